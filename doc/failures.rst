@@ -19,3 +19,39 @@ Channel delay and loss could not all hold
 - **Plan figure corrected:** the dielectric branches add capacitance below their corners, so
   the TIA sees about 370 fF at low frequency and about 300 fF at 4 GHz, not the plan's
   280 fF. The skin branches add 0.73 nH of series inductance at 4 GHz.
+
+TIA bandwidth at the slow corner
+--------------------------------
+
+- **Seen:** a TIA sized to the plan's 52 dBohm and 9 GHz at 1.0 mW gave under 5 GHz at ss
+  with the bench channel (schematic, frontend helper runs at ss).
+- **Cause:** the channel's capacitance is larger than the plan's 280 fF (see above), and the
+  TIA alone sets the front end's bandwidth.
+- **Fix:** 280 + 280 fins with Rf = 600 ohm (0.97 mW at tt). The ``frontend`` bench gives
+  7.06 GHz and 83.5 dBohm at ss.
+
+Offset-loop gain spreads with the LA gain
+-----------------------------------------
+
+- **Seen:** the loop gain spreads about six times from ss to ff (183 at ss, 1111 at ff,
+  loop broken in a copy of the schematic), so a 3 kHz filter put the closed-loop low corner
+  above 0.5 MHz at ff.
+- **Fix:** a 260 Hz filter (22 Mohm to each filter node, 14 pF between them). The
+  ``frontend`` bench gives low corners of 0.151, 0.059 and 0.391 MHz at tt, ss and ff.
+
+Noise after the TIA
+-------------------
+
+- **Seen:** the stages after the TIA add 0.72 uA rms to 6 GHz, against the plan's 0.3 uA
+  (``frontend`` bench at tt, 0.957 uA rms in all).
+- **Cause:** the S2D's current gain is only about 2, and the offset injection and its sinks
+  feed noise current in at the S2D output.
+- **Fix:** none needed for the limit (2.5 uA rms). The plan's noise split is corrected to
+  TIA 0.59 uA and later stages 0.72 uA.
+
+Filter nodes drift in the lane
+------------------------------
+
+- **Seen:** with only the 14 pF between oc_p and oc_n, the filter nodes moved 5 mV during a
+  20 ns PRBS7 run started from rest (schematic, tt), beyond the lane's 2 mV check.
+- **Fix:** 100 fF from each filter node to ground. The drift is 0.4 mV at tt and 0.12 mV at ss.

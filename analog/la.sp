@@ -1,0 +1,111 @@
+.subckt la inp inn outp outn vdd vss
+
+* STAGE 1
+N1p st1p inp vss vss nmos_lvt nfin=20 l=20n $ gm 2.6 mS with the pmos, gain 4.8 into R2
+Np1p st1p inp vdd vdd pmos_lvt nfin=20 l=20n $ same ratio as the s2d replica
+N1n st1n inn vss vss nmos_lvt nfin=20 l=20n $ matches N1p
+Np1n st1n inn vdd vdd pmos_lvt nfin=20 l=20n $ matches Np1p
+
+* STAGE 2
+N2p st2p st1p vss vss nmos_lvt nfin=20 l=20n $ low input impedance for stage 1, 60 GHz for the pair
+Np2p st2p st1p vdd vdd pmos_lvt nfin=20 l=20n $ balanced trip point
+R2p st1p st2p {2.4e3*res_scale} $ gain 4.8 for stages 1 and 2
+N2n st2n st1n vss vss nmos_lvt nfin=20 l=20n $ matches N2p
+Np2n st2n st1n vdd vdd pmos_lvt nfin=20 l=20n $ matches Np2p
+R2n st1n st2n {2.4e3*res_scale} $ matches R2p
+
+* STAGE 3
+N3p st3p st2p vss vss nmos_lvt nfin=20 l=20n $ same as stage 1, gain 4.8 into R4
+Np3p st3p st2p vdd vdd pmos_lvt nfin=20 l=20n $ trip point equal to stage 2
+N3n st3n st2n vss vss nmos_lvt nfin=20 l=20n $ matches N3p
+Np3n st3n st2n vdd vdd pmos_lvt nfin=20 l=20n $ matches Np3p
+
+* STAGE 4
+N4p outp st3p vss vss nmos_lvt nfin=12 l=20n $ 40 GHz into four sampler pairs
+Np4p outp st3p vdd vdd pmos_lvt nfin=36 l=20n $ three times the nmos for a 0.38 V trip, near the sampler common mode
+R4p st3p outp {2.4e3*res_scale} $ gain 4.8 for stages 3 and 4
+N4n outn st3n vss vss nmos_lvt nfin=12 l=20n $ matches N4p
+Np4n outn st3n vdd vdd pmos_lvt nfin=36 l=20n $ matches Np4p
+R4n st3n outn {2.4e3*res_scale} $ matches R4p
+
+* LOOP BIAS
+* A beta multiplier sets every loop current, so the sense and injection gm follow 1/Rbeta
+* rather than temperature and supply, and the offset-loop gain spreads less over corners.
+Nbeta1 bias bias vss vss nmos_lvt nfin=8 l=20n $ unit device of the multiplier
+Nbeta4 pbias bias beta vss nmos_lvt nfin=32 l=20n $ four units, about 50 mV across Rbeta
+Rbeta beta vss {12e3*res_scale} $ 4.6 uA at tt
+Npbeta1 bias pbias vdd vdd pmos_lvt nfin=4 l=20n $ 1:1 mirror feeding the unit device
+Npbeta4 pbias pbias vdd vdd pmos_lvt nfin=4 l=20n $ diode of the 1:1 mirror
+Rstart vdd bias {20e6*res_scale} $ 25 nA keeps the multiplier out of its zero-current state
+
+* COMMON-MODE LOOP
+* Pseudo-differential stages amplify an input common-mode error as much as the signal,
+* so the output common mode is held at cmref by trimming the current fed into inp and inn.
+Rcmtop vdd cmref {250e3*res_scale} $ cmref at 0.643 of vdd, 0.45 V at tt
+Rcmbottom cmref vss {450e3*res_scale} $ cmref at 0.643 of vdd, 0.45 V at tt
+Ncmp cmsense oc_p cmtail vss nmos_lvt nfin=8 l=20n $ half of the sensed common mode
+Ncmn cmsense oc_n cmtail vss nmos_lvt nfin=8 l=20n $ half of the sensed common mode
+Ncmref pgate cmref cmtail vss nmos_lvt nfin=16 l=20n $ equal to Ncmp and Ncmn together
+Ncmtail cmtail bias vss vss nmos_lvt nfin=16 l=20n $ 9 uA tail, two multiplier units
+Npcmsense cmsense cmsense vdd vdd pmos_lvt nfin=4 l=20n $ equal to Npgate
+Npgate pgate pgate vdd vdd pmos_lvt nfin=4 l=20n $ diode that the input sources mirror
+
+* OFFSET FILTER
+* The main capacitor sits between the filter nodes, so their common mode follows the LA
+* output within a few microseconds and the sense pair is never off for long after power-up.
+* Cgroundp and Cgroundn slow that common mode on purpose: with data the output common
+* mode sits some 40 mV below its idle value, and the filter nodes must not follow it
+* within the few tens of nanoseconds of a lane run started from the idle state.
+Rfltp outp oc_p {22e6*res_scale} $ 260 Hz differential corner with Cflt
+Rfltn outn oc_n {22e6*res_scale} $ matches Rfltp
+Cflt oc_p oc_n {14e-12*cap_scale} $ 260 Hz differential corner
+Cgroundp oc_p vss {100e-15*cap_scale} $ 2.5 us common-mode time constant with Rfltp
+Cgroundn oc_n vss {100e-15*cap_scale} $ matches Cgroundp
+
+* SENSE AMPLIFIER
+* Two resistor-loaded stages hold their gain as Rpre over Rbeta. The band-limiting
+* capacitor sits after the second stage, so neither stage adds noise in the signal band.
+Nsensep pre_n oc_p sense vss nmos_lvt nfin=480 l=20n $ 1.3 mV pair sigma sets the residual offset
+Nsensen pre_p oc_n sense vss nmos_lvt nfin=480 l=20n $ matches Nsensep
+Nsense sense bias vss vss nmos_lvt nfin=128 l=20n $ 74 uA, enough pair vgs to leave the drains 0.1 V at ss
+Rprep vdd pre_p {6e3*res_scale} $ gain 8 with a 0.22 V drop
+Rpren vdd pre_n {6e3*res_scale} $ matches Rprep
+Nsecondp gate_p pre_n second vss nmos_lvt nfin=64 l=20n $ offset divided by the first-stage gain
+Nsecondn gate_n pre_p second vss nmos_lvt nfin=64 l=20n $ matches Nsecondp
+Nsecond second bias vss vss nmos_lvt nfin=32 l=20n $ 18 uA tail
+Rgatep vdd gate_p {24e3*res_scale} $ 0.22 V drop sets the injection gate bias
+Rgaten vdd gate_n {24e3*res_scale} $ matches Rgatep
+Rgatediff gate_p gate_n {27e3*res_scale} $ cuts the differential gain to 3, leaves the common mode
+Cgate gate_p gate_n {1.8e-12*cap_scale} $ 5 MHz pole keeps the sense noise out of the band
+
+* INJECTION
+Ninjp inp gate_p inject vss nmos_lvt nfin=64 l=20n $ 45 uA corrects 50 mV of input offset through the s2d loads
+Ninjn inn gate_n inject vss nmos_lvt nfin=64 l=20n $ matches Ninjp
+Ninject inject bias vss vss nmos_lvt nfin=160 l=20n $ 92 uA tail, twenty multiplier units
+Npsrcp inp pgate vdd vdd pmos_lvt nfin=40 l=20n $ ten times Npgate, 46 uA at balance
+Npsrcn inn pgate vdd vdd pmos_lvt nfin=40 l=20n $ matches Npsrcp
+
+* WIRE LOADS
+Cst1p st1p vss {wire_cap*wire_scale}
+Cst1n st1n vss {wire_cap*wire_scale}
+Cst2p st2p vss {wire_cap*wire_scale}
+Cst2n st2n vss {wire_cap*wire_scale}
+Cst3p st3p vss {wire_cap*wire_scale}
+Cst3n st3n vss {wire_cap*wire_scale}
+Cbias bias vss {wire_cap*wire_scale}
+Cpbias pbias vss {wire_cap*wire_scale}
+Cbeta beta vss {wire_cap*wire_scale}
+Cpgate pgate vss {wire_cap*wire_scale}
+Ccmref cmref vss {wire_cap*wire_scale}
+Ccmsense cmsense vss {wire_cap*wire_scale}
+Ccmtail cmtail vss {wire_cap*wire_scale}
+Coc_p oc_p vss {wire_cap*wire_scale}
+Coc_n oc_n vss {wire_cap*wire_scale}
+Csense sense vss {wire_cap*wire_scale}
+Cpre_p pre_p vss {wire_cap*wire_scale}
+Cpre_n pre_n vss {wire_cap*wire_scale}
+Cinject inject vss {wire_cap*wire_scale}
+Csecond second vss {wire_cap*wire_scale}
+Cgate_p gate_p vss {wire_cap*wire_scale}
+Cgate_n gate_n vss {wire_cap*wire_scale}
+.ends la
