@@ -55,3 +55,21 @@ Filter nodes drift in the lane
 - **Seen:** with only the 14 pF between oc_p and oc_n, the filter nodes moved 5 mV during a
   20 ns PRBS7 run started from rest (schematic, tt), beyond the lane's 2 mV check.
 - **Fix:** 100 fF from each filter node to ground. The drift is 0.4 mV at tt and 0.12 mV at ss.
+
+Kit flip-flops would not simulate as shipped
+--------------------------------------------
+
+- **Seen:** the kit's DFFHQNx1 gave a NaN operating point in ngspice, and the OSDI model
+  rejected the W parameter of its devices (``tests/test_kitcells.py``).
+- **Cause:** the extracted cells carry 10 uohm resistors and W beside nfin.
+- **Fix:** ``orx8/kitcells.py`` writes a run-time copy outside the repository with devices
+  renamed to N, W dropped (nfin sets the width) and 10 uohm resistors raised to 1 mohm. The
+  flop's timing is unchanged in the short capture test.
+
+Divider and demux power
+-----------------------
+
+- **Seen:** the divider takes 24 uW and the four demuxes 26 uW at tt (``divider`` and
+  ``demux`` benches), against the plan's 0.4 and 0.5 mW.
+- **Fix:** none needed. The plan's power split is corrected, and about 0.85 mW of the
+  7.5 mW budget is free.
