@@ -73,3 +73,21 @@ Divider and demux power
   ``demux`` benches), against the plan's 0.4 and 0.5 mW.
 - **Fix:** none needed. The plan's power split is corrected, and about 0.85 mW of the
   7.5 mW budget is free.
+
+Sampler offset at the limit
+---------------------------
+
+- **Seen:** with the plan's 32-fin input pair, the sampler's offset was 19.8 mV at 3 sigma at
+  tt (100 seeds, ``sampler_offset`` bench on the first sizing), at the 20 mV limit.
+- **Cause:** the plan counted the input pair alone. The latch NMOS adds about 3.5 mV sigma.
+- **Fix:** 48 fins a side for the pair and 16 for the latch NMOS. The ``sampler_offset``
+  bench gives 15.8 mV at tt (100 seeds), 17.1 mV at ss and 15.4 mV at ff. The input
+  capacitance rises about 1.5 times.
+
+Phase-detector retiming phase
+-----------------------------
+
+- **Seen:** retiming lane a on clk90 left about 5 ps of setup at ss (``bbpd_decisions`` deck,
+  first version).
+- **Fix:** each sample is first captured half a cycle after its own sampler edge, and lane a
+  is retimed on clk180, lane b on clk0. Setup is 63 ps and hold 49 ps at ss.
