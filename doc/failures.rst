@@ -91,3 +91,40 @@ Phase-detector retiming phase
   first version).
 - **Fix:** each sample is first captured half a cycle after its own sampler edge, and lane a
   is retimed on clk180, lane b on clk0. Setup is 63 ps and hold 49 ps at ss.
+
+DCO range and spread
+--------------------
+
+- **Seen:** the ring's period spreads by 1.185 at ss and 0.895 at ff, not the plan's 12 %,
+  and doubled wire loads cost about 15 % of frequency at code 0 against the plan's 3 %
+  (``dco`` bench on the schematic at each corner and at wire_scale 2).
+- **Cause:** each bank unit's off-state load is mostly its plate wire, which doubles with the
+  wire loads.
+- **Fix:** the range at tt is widened to 2.98 to 6.20 GHz (the plan's 3.2 to 5.6 GHz is
+  corrected). The coarse step is about 42 MHz (1.05 %) at 4 GHz, not 1.25 %. The ss top with
+  doubled wire loads is 4.50 GHz, 2 % above the 4.4 GHz limit.
+
+Ring stuck at code 0
+--------------------
+
+- **Seen:** with a cross-coupling latch a quarter the size of the stage inverter, the ring sat
+  in a static state at coarse code 0 (schematic, tt, first sizing).
+- **Fix:** the latch is half the stage inverter (12 fins against 24).
+
+Long instance lines lose their supply
+-------------------------------------
+
+- **Seen:** on an instance line of more than 100 words, ngspice read a node named like a
+  parameter (vdd) past the 100th word as the parameter's value, so the DCO's supply was
+  silently disconnected.
+- **Fix:** the generated DCO instance lines put the supply first, and the benches name the IP
+  supply vdda.
+
+DCO bench CPU time
+------------------
+
+- **Seen:** every coarse code at both fine ends, plus every fine code near 4.4 GHz, needs about
+  130 ns of simulation at about 8 CPU s/ns, well over the bench's 13 minutes.
+- **Fix:** the bench checks both fine ends only for the coarse codes that can reach 3.5 to
+  4.5 GHz at that corner, the corner codes for the range, and fine codes 20 to 43 at the coarse
+  code nearest 4.4 GHz. It states this reduction. It takes 523 CPU s at tt.

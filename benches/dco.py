@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from orx8 import dco  # noqa: E402
+
+# Reduction: one code-stepped transient. It holds both fine ends of the coarse codes whose
+# segments can reach 3.5 to 4.5 GHz at this corner (the gap check), the two extreme codes for
+# the range, 24 neighbouring fine codes (20 to 43) at the coarse code nearest 4.4 GHz, where the
+# fine step is largest because it grows as f squared, and the four proportional loads switched
+# one at a time near 4 GHz between base points. Coarse codes outside that band are run only at
+# their extremes, and the other fine codes are not run.
+BAND = (3.6e9, 4.4e9)
+GAP_BAND = (3.5e9, 4.5e9)
+SWEEP_FINE = range(20, 44)
+PROPORTIONAL = (("up_a", (1, 0, 0, 0), 1), ("dn_a", (0, 1, 0, 0), -1),
+                ("up_b", (0, 0, 1, 0), 1), ("dn_b", (0, 0, 0, 1), -1))
+CORNER_PERIOD = {"tt": 1.0, "ss": 1.185, "ff": 0.895}  # period against tt, from the corner runs
+WINDOW_MARGIN = 1.08  # room in each slot for a period longer than expected
+LEVEL = 0.5
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"dco bench: {name} is not set")
+    return value
+
+
+def nearest_coarse(target_hz, scale):
+    costs = [abs(dco.expected_period(coarse, 32, scale) - 1 / target_hz) for coarse in range(64)]
+    return int(np.argmin(costs))
+
+
+def gap_codes(scale):
+    """Coarse codes whose segment, from fine 63 to fine 0, can reach GAP_BAND."""
+    codes = []
+    for coarse in range(dco.COARSE_UNITS + 1):
+        low = 1 / dco.expected_period(coarse, dco.FINE_UNITS, scale)
+        high = 1 / dco.expected_period(coarse, 0, scale)
+        if high >= GAP_BAND[0] and low <= GAP_BAND[1]:
+            codes.append(coarse)
+    return codes
+
+
+def schedule(scale):
+    # Jumps across many codes move the bank plates, so the points after them settle longer
+    extremes = [dco.Point(0, 0, periods=2), dco.Point(dco.COARSE_UNITS, dco.FINE_UNITS, periods=2, settle=3)]
+    gaps = []
+    for coarse in gap_codes(scale):
+        gaps += [dco.Point(coarse, 0, settle=0.2), dco.Point(coarse, dco.FINE_UNITS, settle=0.2)]
+    gaps[0].settle = 3
+    sweep_coarse = nearest_coarse(BAND[1], scale)
+    sweep = [dco.Point(sweep_coarse, SWEEP_FINE[0], periods=3, settle=8)]
+    sweep += [dco.Point(sweep_coarse, fine, periods=3) for fine in SWEEP_FINE[1:]]
+    mid = dco.Point(32, 32, periods=2, label="mid")
+    base_coarse = nearest_coarse(4e9, scale)
+    proportional = [dco.Point(base_coarse, 32, periods=2, settle=6, label="base")]
+    for name, lanes, _ in PROPORTIONAL:
+        proportional += [dco.Point(base_coarse, 32, lanes, periods=2, label=name),
+                         dco.Point(base_coarse, 32, periods=2, label="base")]
+    return extremes, gaps, sweep, mid, proportional
+
+
+def main():
+    corner = setting("SIGNOFF_CORNER")
+    header = setting("SIGNOFF_HEADER")
+    netlist = setting("SIGNOFF_NETLIST")
+    workdir = Path(setting("SIGNOFF_DIR"))
+    vdd = float(setting("SIGNOFF_VDD"))
+    setting("SIGNOFF_TEMP")
+    wire_scale = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
+    scale = CORNER_PERIOD.get(corner, 1.2) * (1 + 0.12 * (wire_scale - 1))
+
+    extremes, gaps, sweep, mid, proportional = schedule(scale)
+    points = extremes + gaps + sweep + [mid] + proportional
+    probes = ("v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)", "i(vdda)")
+    found, data, cpu = dco.run_points("dco", header, netlist, workdir, points,
+                                      scale * WINDOW_MARGIN, probes)
+    frequency = dict(zip(map(id, points), found))
+
+    # RANGE AND FINE STEP
+    pairs = [(frequency[id(low)], frequency[id(high)]) for high, low in zip(gaps[::2], gaps[1::2])]
+    gap = dco.largest_gap(pairs, *BAND)
+    sweep_frequencies = [frequency[id(point)] for point in sweep]
+    fine = dco.largest_step(sweep_frequencies)
+    figures = {
+        "f_min_ghz": min(found) / 1e9,
+        "f_max_ghz": max(found) / 1e9,
+        "f_mid_code_ghz": frequency[id(mid)] / 1e9,
+        "fine_step_mhz": max(fine, gap) / 1e6,
+        "fine_sweep_step_mhz": fine / 1e6,
+        "coarse_gap_mhz": gap / 1e6,
+        "fine_sweep_coarse": sweep[0].coarse,
+        "gap_check_coarse_low": gaps[0].coarse,
+        "gap_check_coarse_high": gaps[-1].coarse,
+        "fine_sweep_low_ghz": min(sweep_frequencies) / 1e9,
+        "fine_sweep_high_ghz": max(sweep_frequencies) / 1e9,
+    }
+
+    # PROPORTIONAL STEPS
+    steps = {}
+    for index, (name, _, direction) in enumerate(PROPORTIONAL):
+        before, stepped, after = proportional[2 * index: 2 * index + 3]
+        steps[name] = dco.signed_step(frequency[id(before)], frequency[id(stepped)],
+                                      frequency[id(after)], direction)
+    figures["prop_step_mhz"] = min(steps.values()) / 1e6
+    figures["prop_step_max_mhz"] = max(steps.values()) / 1e6
+    for name, value in steps.items():
+        figures[f"prop_{name}_mhz"] = value / 1e6
+    figures["prop_base_ghz"] = frequency[id(proportional[0])] / 1e9
+    figures["prop_base_coarse"] = proportional[0].coarse
+
+    # CLOCKS AND POWER AT THE BASE POINT
+    base = proportional[-1]
+    t = data["time"]
+    clocks = [data[f"v(clk{phase})"] for phase in (0, 90, 180, 270)]
+    level = LEVEL * vdd
+    figures["quadrature_error_ps"] = 1e12 * dco.quadrature_error(t, clocks, level, base.measured, base.stop)
+    figures["clk0_rise_20_80_ps"] = 1e12 * dco.edge_time(t, clocks[0], 0.2 * vdd, 0.8 * vdd, "rise",
+                                                         base.measured, base.stop)
+    figures["clk0_fall_80_20_ps"] = 1e12 * dco.edge_time(t, clocks[0], 0.2 * vdd, 0.8 * vdd, "fall",
+                                                         base.measured, base.stop)
+    inside = (t >= base.measured) & (t <= base.stop)
+    current = -np.trapezoid(data["i(vdda)"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
+    if not current > 0:
+        raise SystemExit("dco bench: the dco supply delivers no power")
+    figures["dco_power_mw"] = 1e3 * vdd * current
+    figures["cpu_seconds"] = cpu
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,297 @@
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from orx8 import measure, spice, waves
+
+ROOT = Path(__file__).resolve().parents[1]
+DCO_NETLIST = ROOT / "analog" / "dco.sp"
+COARSE_UNITS = 63
+FINE_UNITS = 63
+LANE_PORTS = ("up_a", "dn_a", "up_b", "dn_b")
+SOURCE_RESISTANCE = "1k"
+CODE_EDGE = 10e-12
+LOAD_FINS = 15  # each side of the load inverter, 30 fins of gate a clock
+STEP = "1p"
+THRESHOLD = 0.5  # share of the supply for clock crossings
+
+# Kick of the balanced ring. It goes on stage 1, whose taps feed only dummy buffers, so the
+# coupling capacitors of the four clock buffers start equal. The bank plates and the buffer
+# bias settle within 3 ns.
+KICK = {"ph1p": 0.4, "ph1n": 0.05}
+START = 3e-9
+
+
+class DcoError(RuntimeError):
+    pass
+
+
+# FREQUENCY FROM CROSSINGS
+
+def window_frequency(t, v, level, t_from, t_to):
+    """Frequency in Hz from every whole period, rise to rise and fall to fall, inside the window."""
+    t_from, t_to = float(t_from), float(t_to)
+    if not t_to > t_from:
+        raise ValueError(f"empty window {t_from!r} .. {t_to!r}")
+    periods = []
+    for edge in ("rise", "fall"):
+        times = measure.crossings(t, v, level, edge)
+        times = times[(times >= t_from) & (times <= t_to)]
+        periods.extend(np.diff(times))
+    if not periods:
+        raise ValueError(f"no whole period of the clock between {t_from:.4e} and {t_to:.4e} s")
+    return 1.0 / float(np.mean(periods))
+
+
+# SCHEDULE
+
+class Point:
+    """One code setting of a stepped run: the codes, how long they hold and the measured window."""
+
+    def __init__(self, coarse, fine, lanes=(0, 0, 0, 0), periods=1.0, settle=0.3, label=""):
+        if not 0 <= coarse <= COARSE_UNITS or not 0 <= fine <= FINE_UNITS:
+            raise ValueError(f"code out of range: coarse {coarse}, fine {fine}")
+        if len(lanes) != len(LANE_PORTS) or any(bit not in (0, 1) for bit in lanes):
+            raise ValueError(f"lane bits must be four 0/1 values, got {lanes!r}")
+        if periods < 1:
+            raise ValueError("a point must hold at least one whole period")
+        self.coarse, self.fine, self.lanes = int(coarse), int(fine), tuple(lanes)
+        self.periods, self.settle, self.label = float(periods), float(settle), label
+        self.start = self.measured = self.stop = None
+
+
+def expected_period(coarse, fine, scale=1.0):
+    """Rough period from the typical characterisation, within a few percent at every code."""
+    coarse_period = 161.2e-12 + 1.925e-12 * coarse + 0.01162e-12 * coarse ** 2
+    return scale * coarse_period * (1 + 0.00055 * fine)
+
+
+def lay_out(points, scale):
+    """Give each point its slot: a settling time, then room for its whole periods.
+
+    A window of n + 0.6 periods holds at least n whole periods, rise to rise or fall to fall.
+    """
+    time = START
+    for point in points:
+        period = expected_period(point.coarse, point.fine, scale)
+        point.start = time
+        point.measured = time + point.settle * period
+        point.stop = point.measured + (point.periods + 0.6) * period
+        time = point.stop
+    return time
+
+
+def code_source(name, levels, times):
+    """A PWL supply-level source for one code bit, with real edges, through the source resistance."""
+    pairs = [(0.0, levels[0])]
+    for time, before, after in zip(times[1:], levels, levels[1:]):
+        if after != before:
+            pairs += [(time, before), (time + CODE_EDGE, after)]
+    text = " ".join(f"{time:.6e} {{{'vdd' if level else 0}}}" for time, level in pairs)
+    return [f"Vsrc_{name} src_{name} 0 pwl({text})",
+            f"Rsrc_{name} src_{name} {name} {SOURCE_RESISTANCE}"]
+
+
+def bench_lines(points, iring_line):
+    """Sources, loads and the dco instance for a laid-out schedule."""
+    times = [point.start for point in points]
+    times[0] = 0.0
+    lines = ["Vdda vdda 0 {vdd}", "Vload vload 0 {vdd}", iring_line]
+    for index in range(COARSE_UNITS):
+        lines += code_source(f"coarse{index}", [int(index < p.coarse) for p in points], times)
+    for index in range(FINE_UNITS):
+        lines += code_source(f"fine{index}", [int(index < p.fine) for p in points], times)
+    for position, name in enumerate(LANE_PORTS):
+        lines += code_source(name, [p.lanes[position] for p in points], times)
+
+    # The supply is named vdda because ngspice reads a node named like a parameter (vdd)
+    # as that parameter beyond the hundredth word of an instance line.
+    ports = (["clk0", "clk90", "clk180", "clk270"]
+             + [f"coarse{index}" for index in range(COARSE_UNITS)]
+             + [f"fine{index}" for index in range(FINE_UNITS)]
+             + list(LANE_PORTS) + ["iring", "vdda", "0"])
+    lines.append("xdco " + " ".join(ports) + " dco")
+
+    # clock loads
+    for clock in ("clk0", "clk90", "clk180", "clk270"):
+        lines.append(f"Nload_{clock}_p load_{clock} {clock} vload vload pmos_lvt nfin={LOAD_FINS} l=20n")
+        lines.append(f"Nload_{clock}_n load_{clock} {clock} 0 0 nmos_lvt nfin={LOAD_FINS} l=20n")
+    # Gmin stepping from the start, because the first plain Newton step on the held ring is singular
+    lines.append(".option noopiter")
+    lines.append(".ic " + " ".join(f"v(xdco.{node})={value}" for node, value in KICK.items()))
+    return lines
+
+
+def iring_sink(netlist):
+    """The bias cell sinks the ring current when the netlist holds it; else an ideal 40 uA sink."""
+    text = Path(netlist).read_text().lower()
+    if ".subckt bias " in text:
+        return "Vbias vbias 0 {vdd}\nIref vbias iref 20u\nxbias iref itail iring vbias 0 bias\nVtail itail 0 0.3"
+    return "Iring iring 0 40u"
+
+
+def deck_text(title, header, netlist, points, output, probes, stop):
+    lines = [title, f".include {header}", f".include {netlist}", f".include {DCO_NETLIST}"]
+    lines += bench_lines(points, iring_sink(netlist))
+    # Fifteen digits, because the steps after a code edge can be shorter than 1e-18 s
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+              f"tran {STEP} {stop:.6e} 0 {STEP}",
+              f"wrdata {output} " + " ".join(probes), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_points(name, header, netlist, workdir, points, scale=1.0, probes=("v(clk0)",)):
+    """Simulate a schedule and return the frequency of each point, the waves and the CPU seconds."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    stop = lay_out(points, scale)
+    output = f"{name}.txt"
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text(f"dco {name}", header, netlist, points, output, probes, stop))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.run(deck, workdir, expect=[output])
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    data = waves.read_wrdata(workdir / output, list(probes))
+    supply = level_of(data["v(clk0)"])
+    frequencies = [window_frequency(data["time"], data["v(clk0)"], THRESHOLD * supply,
+                                    p.measured, p.stop) for p in points]
+    return np.array(frequencies), data, seconds
+
+
+def level_of(clock):
+    high = float(np.max(clock))
+    if not 0.3 < high < 1.0:
+        raise DcoError(f"clock swings to {high:.3f} V, not a supply level")
+    return high
+
+
+# FIGURES FROM THE MEASURED CODES
+
+def largest_gap(segments, low, high):
+    """Largest gap in Hz between neighbouring coarse segments that touches the band low..high.
+
+    segments[c] is (f at fine 63, f at fine 0) of coarse code c, and frequency falls with c.
+    Segments that overlap leave no gap.
+    """
+    segments = np.asarray(segments, float)
+    if segments.ndim != 2 or segments.shape[1] != 2 or len(segments) < 2:
+        raise ValueError("segments must be at least two (low, high) pairs")
+    if not np.all(np.isfinite(segments)) or np.any(segments[:, 0] > segments[:, 1]):
+        raise ValueError("each segment must be a finite (low, high) pair")
+    largest = 0.0
+    for upper, lower in zip(segments[:-1], segments[1:]):
+        bottom, top = lower[1], upper[0]
+        if top > bottom and top >= low and bottom <= high:
+            largest = max(largest, top - bottom)
+    return largest
+
+
+def largest_step(frequencies):
+    """Largest difference in Hz between neighbouring codes of a sweep."""
+    frequencies = np.asarray(frequencies, float)
+    if frequencies.ndim != 1 or frequencies.size < 2 or not np.all(np.isfinite(frequencies)):
+        raise ValueError("a sweep needs at least two finite frequencies")
+    return float(np.max(np.abs(np.diff(frequencies))))
+
+
+def signed_step(base_before, stepped, base_after, direction):
+    """Step in Hz from the mean of the bases around it, positive when it goes the intended way.
+
+    direction is +1 for a load that should raise the frequency (up) and -1 for one that should
+    lower it (dn).
+    """
+    if direction not in (1, -1):
+        raise ValueError(f"direction must be +1 or -1, got {direction!r}")
+    values = np.array([base_before, stepped, base_after], float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("frequencies must be finite and positive")
+    return direction * (stepped - 0.5 * (base_before + base_after))
+
+
+def quadrature_error(t, clocks, level, t_from, t_to):
+    """Largest offset in s of each later phase's rising edge from its place k/4 of a period after clk0.
+
+    clocks holds the four waveforms in phase order (0, 90, 180, 270 degrees).
+    """
+    if len(clocks) != 4:
+        raise ValueError("quadrature needs four clock waveforms")
+    period = 1.0 / window_frequency(t, clocks[0], level, t_from, t_to)
+    references = measure.crossings(t, clocks[0], level, "rise")
+    references = references[(references >= t_from) & (references + period <= t_to)]
+    if references.size == 0:
+        raise ValueError("no clk0 edge with a whole period after it in the window")
+    worst = 0.0
+    for quarter, clock in enumerate(clocks[1:], start=1):
+        edges = measure.crossings(t, clock, level, "rise")
+        for reference in references:
+            later = edges[edges > reference]
+            if later.size == 0:
+                raise ValueError(f"phase {quarter * 90} has no edge after clk0 at {reference:.4e} s")
+            worst = max(worst, abs(later[0] - reference - quarter * period / 4))
+    return worst
+
+
+def edge_time(t, v, low, high, edge, t_from, t_to):
+    """Mean time in s for v to go from low to high (rise) or high to low (fall) inside the window."""
+    if not high > low:
+        raise ValueError("high must lie above low")
+    first, last = (low, high) if edge == "rise" else (high, low)
+    starts = measure.crossings(t, v, first, edge)
+    ends = measure.crossings(t, v, last, edge)
+    starts = starts[(starts >= t_from) & (starts <= t_to)]
+    times = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size and later[0] <= t_to:
+            times.append(later[0] - start)
+    if not times:
+        raise ValueError(f"no whole {edge} edge in the window")
+    return float(np.mean(times))
+
+
+# CODE SEARCH
+
+def fit_inverse(codes, frequencies, target_hz):
+    """Code at which 1/f, fitted as a straight line in the code, reaches 1/target."""
+    slope, offset = np.polyfit(np.asarray(codes, float), 1.0 / np.asarray(frequencies), 1)
+    if slope <= 0:
+        raise DcoError("frequency does not fall as units are switched on")
+    return (1.0 / target_hz - offset) / slope, slope
+
+
+def find_codes(target_hz, header, netlist, workdir, scale=1.0):
+    """Coarse and fine codes for target_hz, with the frequency measured there and the CPU seconds.
+
+    Three short runs: coarse codes at fine mid, the fine ends at the nearest coarse code, then
+    the chosen code, and a fourth when that misses by more than a fine step. The coarse code is
+    moved so that the fine code lands within half a coarse step of mid range.
+    """
+    cpu = 0.0
+    coarse_points = [Point(coarse, 32, periods=4) for coarse in (8, 24, 40, 56)]
+    found, data, seconds = run_points("coarse", header, netlist, workdir, coarse_points, scale)
+    cpu += seconds
+    estimate, coarse_slope = fit_inverse([p.coarse for p in coarse_points], found, target_hz)
+    coarse = int(np.clip(round(estimate), 0, COARSE_UNITS))
+
+    fine_points = [Point(coarse, fine, periods=4) for fine in (0, 32, 63)]
+    found, data, seconds = run_points("fine", header, netlist, workdir, fine_points, scale)
+    cpu += seconds
+    estimate, fine_slope = fit_inverse([p.fine for p in fine_points], found, target_hz)
+
+    # Move coarse by whole steps, each worth coarse_slope / fine_slope fine codes, toward mid fine
+    ratio = coarse_slope / fine_slope
+    shift = int(np.clip(round((estimate - 32) / ratio), -coarse, COARSE_UNITS - coarse))
+    coarse += shift
+    fine = int(np.clip(round(estimate - shift * ratio), 0, FINE_UNITS))
+
+    check = [Point(coarse, fine, periods=6)]
+    found, data, seconds = run_points("check", header, netlist, workdir, check, scale)
+    cpu += seconds
+    error_codes = (1.0 / target_hz - 1.0 / found[0]) / fine_slope
+    if abs(error_codes) > 1.0:
+        fine = int(np.clip(round(fine + error_codes), 0, FINE_UNITS))
+        check = [Point(coarse, fine, periods=6)]
+        found, data, seconds = run_points("recheck", header, netlist, workdir, check, scale)
+        cpu += seconds
+    return coarse, fine, float(found[0]), cpu

@@ -1,0 +1,184 @@
+import numpy as np
+import pytest
+
+from orx8 import dco
+
+STEP = 0.5e-12
+
+
+def square(frequency, stop, delay=0.0, duty=0.5, edge=15e-12, high=0.7):
+    """Trapezoid clock with linear edges, starting low."""
+    t = np.arange(0.0, stop, STEP)
+    phase = ((t - delay) * frequency) % 1.0
+    period = 1.0 / frequency
+    rise = edge / period
+    v = np.where(phase < rise, phase / rise,
+                 np.where(phase < duty, 1.0,
+                          np.where(phase < duty + rise, 1.0 - (phase - duty) / rise, 0.0)))
+    return t, high * v
+
+
+# WINDOW FREQUENCY
+
+def test_window_frequency_known_clock():
+    t, v = square(4.0e9, 3e-9)
+    assert dco.window_frequency(t, v, 0.35, 0.2e-9, 2.9e-9) == pytest.approx(4.0e9, rel=1e-6)
+
+
+def test_window_frequency_is_not_doubled_by_both_edges():
+    t, v = square(2.0e9, 4e-9, duty=0.3)
+    assert dco.window_frequency(t, v, 0.35, 0.1e-9, 3.9e-9) == pytest.approx(2.0e9, rel=1e-6)
+
+
+def test_window_frequency_one_whole_period():
+    t, v = square(4.0e9, 2e-9)
+    # 1.6 periods hold exactly one whole period of one edge type
+    assert dco.window_frequency(t, v, 0.35, 0.51e-9, 0.91e-9) == pytest.approx(4.0e9, rel=1e-6)
+
+
+def test_window_frequency_without_whole_period_raises():
+    t, v = square(4.0e9, 2e-9)
+    with pytest.raises(ValueError):
+        dco.window_frequency(t, v, 0.35, 0.5e-9, 0.6e-9)
+
+
+def test_window_frequency_garbled_input_raises():
+    t, v = square(4.0e9, 2e-9)
+    v[100] = np.nan
+    with pytest.raises(ValueError):
+        dco.window_frequency(t, v, 0.35, 0.1e-9, 1.9e-9)
+    with pytest.raises(ValueError):
+        dco.window_frequency(t[::-1], v, 0.35, 0.1e-9, 1.9e-9)
+    with pytest.raises(ValueError):
+        dco.window_frequency(t, v[:-5], 0.35, 0.1e-9, 1.9e-9)
+
+
+def test_window_frequency_empty_window_raises():
+    t, v = square(4.0e9, 2e-9)
+    with pytest.raises(ValueError):
+        dco.window_frequency(t, v, 0.35, 1.0e-9, 1.0e-9)
+
+
+# GAPS AND STEPS
+
+def test_largest_gap_finds_the_gap_in_band():
+    segments = [(4.50e9, 4.60e9), (4.38e9, 4.48e9), (4.30e9, 4.37e9), (4.10e9, 4.29e9)]
+    # 4.38 - 4.37 = 10 MHz, 4.30 - 4.29 = 10 MHz, 4.50 - 4.48 = 20 MHz (above the band edge)
+    assert dco.largest_gap(segments, 3.6e9, 4.4e9) == pytest.approx(10e6)
+    assert dco.largest_gap(segments, 3.6e9, 4.6e9) == pytest.approx(20e6)
+
+
+def test_largest_gap_either_order_of_unequal_gaps():
+    first = [(4.30e9, 4.40e9), (4.10e9, 4.27e9), (3.90e9, 4.09e9)]
+    second = [(4.30e9, 4.40e9), (4.10e9, 4.29e9), (3.90e9, 4.07e9)]
+    assert dco.largest_gap(first, 3.6e9, 4.4e9) == pytest.approx(30e6)
+    assert dco.largest_gap(second, 3.6e9, 4.4e9) == pytest.approx(30e6)
+
+
+def test_largest_gap_overlap_is_no_gap():
+    segments = [(4.20e9, 4.40e9), (4.10e9, 4.30e9)]
+    assert dco.largest_gap(segments, 3.6e9, 4.4e9) == 0.0
+
+
+def test_largest_gap_garbled_raises():
+    with pytest.raises(ValueError):
+        dco.largest_gap([(4.2e9, 4.4e9)], 3.6e9, 4.4e9)
+    with pytest.raises(ValueError):
+        dco.largest_gap([(4.4e9, 4.2e9), (4.0e9, 4.1e9)], 3.6e9, 4.4e9)
+    with pytest.raises(ValueError):
+        dco.largest_gap([(4.2e9, np.nan), (4.0e9, 4.1e9)], 3.6e9, 4.4e9)
+
+
+def test_largest_step_both_orders():
+    assert dco.largest_step([4.400e9, 4.398e9, 4.393e9, 4.391e9]) == pytest.approx(5e6)
+    assert dco.largest_step([4.400e9, 4.395e9, 4.393e9, 4.391e9]) == pytest.approx(5e6)
+
+
+def test_largest_step_garbled_raises():
+    with pytest.raises(ValueError):
+        dco.largest_step([4.4e9])
+    with pytest.raises(ValueError):
+        dco.largest_step([4.4e9, np.inf])
+
+
+def test_signed_step_directions():
+    assert dco.signed_step(4.000e9, 4.011e9, 4.000e9, 1) == pytest.approx(11e6)
+    assert dco.signed_step(4.000e9, 3.989e9, 4.002e9, -1) == pytest.approx(12e6)
+    # a load that moves the wrong way gives a negative step
+    assert dco.signed_step(4.000e9, 3.989e9, 4.000e9, 1) == pytest.approx(-11e6)
+
+
+def test_signed_step_garbled_raises():
+    with pytest.raises(ValueError):
+        dco.signed_step(4e9, 4.01e9, 4e9, 0)
+    with pytest.raises(ValueError):
+        dco.signed_step(4e9, np.nan, 4e9, 1)
+
+
+# CLOCK PHASES AND EDGES
+
+def test_quadrature_error_known_offset():
+    frequency = 4e9
+    period = 1 / frequency
+    t, clk0 = square(frequency, 3e-9)
+    _, clk90 = square(frequency, 3e-9, delay=period / 4 + 2e-12)
+    _, clk180 = square(frequency, 3e-9, delay=period / 2)
+    _, clk270 = square(frequency, 3e-9, delay=3 * period / 4 - 1e-12)
+    error = dco.quadrature_error(t, [clk0, clk90, clk180, clk270], 0.35, 0.3e-9, 2.9e-9)
+    assert error == pytest.approx(2e-12, abs=0.02e-12)
+
+
+def test_quadrature_error_swapped_phases():
+    frequency = 4e9
+    period = 1 / frequency
+    t, clk0 = square(frequency, 3e-9)
+    _, clk90 = square(frequency, 3e-9, delay=period / 4)
+    _, clk180 = square(frequency, 3e-9, delay=period / 2)
+    _, clk270 = square(frequency, 3e-9, delay=3 * period / 4)
+    error = dco.quadrature_error(t, [clk0, clk270, clk180, clk90], 0.35, 0.3e-9, 2.9e-9)
+    assert error == pytest.approx(period / 2, rel=1e-3)
+
+
+def test_quadrature_error_needs_four_clocks():
+    t, clk0 = square(4e9, 2e-9)
+    with pytest.raises(ValueError):
+        dco.quadrature_error(t, [clk0, clk0, clk0], 0.35, 0.3e-9, 1.9e-9)
+
+
+def test_edge_time_rise_and_fall():
+    t, v = square(4e9, 2e-9, edge=20e-12)
+    # 20 to 80 % of a linear 20 ps edge is 12 ps
+    assert dco.edge_time(t, v, 0.14, 0.56, "rise", 0.1e-9, 1.9e-9) == pytest.approx(12e-12, rel=1e-3)
+    assert dco.edge_time(t, v, 0.14, 0.56, "fall", 0.1e-9, 1.9e-9) == pytest.approx(12e-12, rel=1e-3)
+
+
+def test_edge_time_bad_levels_raise():
+    t, v = square(4e9, 2e-9)
+    with pytest.raises(ValueError):
+        dco.edge_time(t, v, 0.56, 0.14, "rise", 0.1e-9, 1.9e-9)
+    with pytest.raises(ValueError):
+        dco.edge_time(t, v, 0.14, 0.56, "rise", 0.1e-9, 0.105e-9)
+
+
+# SCHEDULE
+
+def test_point_rejects_bad_codes():
+    with pytest.raises(ValueError):
+        dco.Point(64, 0)
+    with pytest.raises(ValueError):
+        dco.Point(0, -1)
+    with pytest.raises(ValueError):
+        dco.Point(0, 0, lanes=(1, 0, 2, 0))
+
+
+def test_fit_inverse_finds_the_code():
+    codes = [0, 20, 40]
+    frequencies = [1 / (170e-12 + 2.5e-12 * code) for code in codes]
+    code, slope = dco.fit_inverse(codes, frequencies, 1 / (170e-12 + 2.5e-12 * 31))
+    assert code == pytest.approx(31)
+    assert slope == pytest.approx(2.5e-12)
+
+
+def test_fit_inverse_rising_frequency_raises():
+    with pytest.raises(dco.DcoError):
+        dco.fit_inverse([0, 20], [4e9, 4.5e9], 4.2e9)
