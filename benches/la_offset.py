@@ -1,0 +1,333 @@
+#!/usr/bin/env python3
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import numpy as np  # noqa: E402
+
+from orx8 import spice  # noqa: E402
+from sampler_offset import (OffsetBenchError, join_continuations, mismatched_copy,  # noqa: E402
+                            subckt_lines)
+
+SAMPLES = 100
+SEED_OFFSET = 1000  # sample k draws its mismatch from seed SEED_OFFSET + k
+PHOTOCURRENT_A = 42e-6
+REFERENCE_A = 20e-6
+SOURCE_OHM = 50  # about the TIA output resistance
+
+# Each sample starts from its own operating point with the filter nodes pushed this far
+# apart, alternating in sign, so the LA output begins on one rail. A reversed loop then runs
+# away instead of resting on its balance point.
+KICK_V = 0.020
+KICK_READ_S = 1e-6
+KICK_MIN_V = 0.1
+
+# A healthy loop slews back from the kick in about 40 us and settles in a few more. A sample
+# still moving at the end of the first run is run again, longer, because a weak loop can
+# take hundreds of microseconds. Nothing switches, so a 200 ns step follows the loop as
+# closely as a 5 ns one.
+STOPS_S = (200e-6, 800e-6)
+STEP_S = 200e-9
+SETTLE_FRACTION = 0.1  # last part of the run that must be quiet
+SETTLE_LIMIT_V = 0.1e-3
+
+TOP_NETS = ("in", "s2d_p", "s2d_n", "la_p", "la_n", "itail", "iref", "iring")
+NODE_FIELDS = {"N": 4, "R": 2, "C": 2}
+PIVOT_WARNING = re.compile(r"^warning: singular matrix:", re.IGNORECASE)
+PRINTED = re.compile(rf"^v\((\S+)\) = ({spice.NUMBER}|[-+]?nan|[-+]?inf)\s*$",
+                     re.IGNORECASE | re.MULTILINE)
+
+
+# MISMATCH
+
+def sample_cells(netlist, sample):
+    rng = np.random.default_rng(SEED_OFFSET + sample)
+    s2d = mismatched_copy(subckt_lines(netlist, "s2d"), f"s2d_seed{sample}", rng)
+    la = mismatched_copy(subckt_lines(netlist, "la"), f"la_seed{sample}", rng)
+    return s2d + la
+
+
+# NET NAMES
+
+def inner_nets(lines):
+    lines = join_continuations(lines)
+    ports = set(lines[0].split()[2:])
+    nets = []
+    for line in lines[1:-1]:
+        words = line.split("$")[0].split()
+        if not words or words[0][0] == "*":
+            continue
+        count = NODE_FIELDS.get(words[0][0].upper())
+        if count is None:
+            raise OffsetBenchError(f"unexpected element: {line}")
+        if len(words) < count + 2:
+            raise OffsetBenchError(f"element with too few fields: {line}")
+        nets += [net for net in words[1:count + 1]
+                 if net not in ports and net != "0" and net not in nets]
+    return nets
+
+
+def sample_nets(sample, inner):
+    # An empty sample gives the names in the nominal deck.
+    k = sample
+    return ([f"{net}{k}" for net in TOP_NETS]
+            + [f"x{cell}{k}.{net}" for cell, nets in inner.items() for net in nets])
+
+
+# DECKS
+
+def print_analysis(names, guess=None):
+    lines = [f".nodeset v({name})={value:.9g}" for name, value in (guess or {}).items()]
+    return lines + [".control", "op"] + [f"print v({name})" for name in names] + [".endc"]
+
+
+def nominal_deck(header, netlist, link, names):
+    lines = ["la offset nominal operating point",
+             f".include {header}",
+             f".include {netlist}",
+             f".include {link}",
+             "",
+             "Vdd vdd 0 {vdd}",
+             f"Ipd 0 ipd {PHOTOCURRENT_A}",
+             f"Iref 0 iref {REFERENCE_A}",
+             "Xlink ipd pad link",
+             "Xtia pad in vdd 0 tia",
+             "Xs2d in s2d_p s2d_n itail vdd 0 s2d",
+             "Xla s2d_p s2d_n la_p la_n vdd 0 la",
+             "Xbias iref itail iring vdd 0 bias",
+             "Npring iring iring vdd vdd pmos_lvt nfin=8 l=20n",
+             "Cpad pad 0 {wire_cap*wire_scale}"]
+    lines += [f"C{net} {net} 0 {{wire_cap*wire_scale}}" for net in TOP_NETS]
+    lines += [".option reltol=1e-4"] + print_analysis(names)
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def sample_deck(title, header, netlist, sample, cells, input_v, analysis):
+    k = sample
+    lines = [title, f".include {header}", f".include {netlist}", ""] + cells + [""]
+
+    # The ring source stands in for the DCO. The sampler input pairs are left off because
+    # their gate leakage moves the output by under 1 uV, and their shorted terminals make
+    # the operating point singular.
+    lines += ["Vdd vdd 0 {vdd}",
+              f"Vinput input 0 {input_v:.9g}",
+              f"Iref{k} 0 iref{k} {REFERENCE_A}",
+              f"Xbias{k} iref{k} itail{k} iring{k} vdd 0 bias",
+              f"Npring{k} iring{k} iring{k} vdd vdd pmos_lvt nfin=8 l=20n",
+              f"Rsource{k} input in{k} {SOURCE_OHM}",
+              f"Xs2d{k} in{k} s2d_p{k} s2d_n{k} itail{k} vdd 0 s2d_seed{k}",
+              f"Xla{k} s2d_p{k} s2d_n{k} la_p{k} la_n{k} vdd 0 la_seed{k}"]
+    lines += [f"C{net}{k} {net}{k} 0 {{wire_cap*wire_scale}}" for net in TOP_NETS]
+
+    # The default reltol lets a node stop 0.5 mV from its solution, a tenth of the residual
+    # being measured.
+    lines += [".option reltol=1e-4"]
+    return "\n".join(lines + analysis + [".end"]) + "\n"
+
+
+def settling_analysis(sample, initial, stop):
+    k = sample
+    window = f"from={stop * (1 - SETTLE_FRACTION):g} to={stop:g}"
+    # Only the filter nodes are held, at their kicked values, in the operating point that
+    # starts the transient. Every other net starts its search from the sample's balance.
+    # Holding every net instead leaves the LA stages to flip in the first time step, which
+    # ngspice can fail to converge.
+    filters = (f"xla{k}.oc_p", f"xla{k}.oc_n")
+    lines = [f".{'ic' if name in filters else 'nodeset'} v({name})={value:.9g}"
+             for name, value in initial.items()]
+    return lines + [f".save v(la_p{k}) v(la_n{k})",
+                    ".control",
+                    f"tran {STEP_S:g} {stop:g}",
+                    f"let difference = v(la_p{k}) - v(la_n{k})",
+                    f"meas tran kick find difference at={KICK_READ_S:g}",
+                    f"meas tran final find difference at={stop:g}",
+                    f"meas tran high max difference {window}",
+                    f"meas tran low min difference {window}",
+                    ".endc"]
+
+
+def kick_sign(sample):
+    return 1 if sample % 2 == 0 else -1
+
+
+def kicked(voltages, sample, kick=KICK_V):
+    initial = dict(voltages)
+    for node, sign in (("oc_p", 1), ("oc_n", -1)):
+        name = f"xla{sample}.{node}"
+        if name not in initial:
+            raise OffsetBenchError(f"no operating point for {name}")
+        initial[name] += sign * kick_sign(sample) * kick / 2
+    return initial
+
+
+# LOG READING
+
+def read_voltages(log, names):
+    printed = {}
+    for match in PRINTED.finditer(log):
+        printed[match.group(1).lower()] = match.group(2)
+    voltages = {}
+    for name in names:
+        text = printed.get(name.lower())
+        if text is None:
+            raise OffsetBenchError(f"no operating point printed for {name}")
+        value = float(text)
+        if not np.isfinite(value):
+            raise OffsetBenchError(f"operating point of {name} is not finite")
+        voltages[name] = value
+    return voltages
+
+
+def read_measures(log, names):
+    try:
+        return {name: spice.meas(log, name) for name in names}
+    except spice.SimulationError as error:
+        raise OffsetBenchError(str(error)) from error
+
+
+# CHECKS AND FIGURES
+
+def unresponsive(kick, balance, samples, minimum):
+    kick = np.asarray(kick, dtype=float)
+    balance = np.asarray(balance, dtype=float)
+    if kick.shape != (len(samples),) or balance.shape != kick.shape:
+        raise OffsetBenchError("kick values do not pair up with the samples")
+    return [k for k, moved in zip(samples, np.abs(kick - balance)) if not moved >= minimum]
+
+
+def unsettled(high, low, samples, limit):
+    high = np.asarray(high, dtype=float)
+    low = np.asarray(low, dtype=float)
+    if high.shape != (len(samples),) or low.shape != high.shape:
+        raise OffsetBenchError("settling window values do not pair up with the samples")
+    if np.any(high < low):
+        raise OffsetBenchError("a settling window has its maximum below its minimum")
+    return [k for k, spread in zip(samples, high - low) if not spread < limit]
+
+
+def verdict(dead, moving):
+    problems = []
+    if dead:
+        problems.append(f"samples {dead} did not respond to the kick (output moved under "
+                        f"{KICK_MIN_V * 1e3:g} mV), so their loop or common mode is saturated")
+    if moving:
+        problems.append(f"samples {moving} had not settled (output moved {SETTLE_LIMIT_V * 1e3:g} "
+                        f"mV or more in the last {SETTLE_FRACTION * STOPS_S[-1] * 1e6:g} us "
+                        f"of {STOPS_S[-1] * 1e6:g} us)")
+    if problems:
+        raise OffsetBenchError("; ".join(problems))
+
+
+def figures(residuals_mv):
+    values = np.asarray(residuals_mv, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise OffsetBenchError("need at least two finite residuals")
+    mean = values.mean()
+    sigma = values.std(ddof=1)
+    return {
+        "residual_3sigma_mv": abs(mean) + 3.0 * sigma,
+        "residual_mean_mv": mean,
+        "residual_sigma_mv": sigma,
+        "samples": values.size,
+    }
+
+
+# RUN
+
+def pivot_warnings_only(log):
+    failures = spice.log_failures(log)
+    return bool(failures) and all(PIVOT_WARNING.match(line) for line in failures)
+
+
+def simulate(work, stem, text):
+    deck = work / f"{stem}.sp"
+    deck.write_text(text)
+    try:
+        return spice.run(deck, work)
+    except spice.SimulationError as error:
+        # During gmin stepping a pivot of these models can fall under pivtol. ngspice then
+        # warns of a singular matrix, reorders and goes on, and the solution matches a run
+        # without the warning. A run with no other complaint and a zero exit is kept. A
+        # stepping that fails still aborts the analysis, which fails the run.
+        log = work / f"{stem}.log"
+        if (str(error).startswith("ngspice log of") and log.is_file()
+                and pivot_warnings_only(log.read_text())):
+            return log.read_text()
+        raise OffsetBenchError(str(error)) from error
+
+
+def nominal_point(work, header, netlist, link, inner):
+    names = sample_nets("", inner)
+    log = simulate(work, "la_offset_nominal", nominal_deck(header, netlist, link, names))
+    return read_voltages(log, names)
+
+
+def settle_sample(work, header, netlist, sample, cells, nominal, inner):
+    k = sample
+    names = sample_nets(k, inner)
+    input_v = nominal["in"]
+
+    # OWN BALANCE
+    # Starting from the nominal solution spares the gmin stepping that a mismatched copy
+    # otherwise needs, which costs twenty times the operating point itself.
+    guess = {name: nominal[base] for base, name in zip(sample_nets("", inner), names)}
+    log = simulate(work, f"la_offset_{k}_balance",
+                   sample_deck("la offset balance", header, netlist, k, cells, input_v,
+                               print_analysis(names, guess)))
+    voltages = read_voltages(log, names)
+
+    # SETTLING FROM THE KICK
+    initial = kicked(voltages, k)
+    for stop in STOPS_S:
+        log = simulate(work, f"la_offset_{k}_settle",
+                       sample_deck("la offset settling", header, netlist, k, cells, input_v,
+                                   settling_analysis(k, initial, stop)))
+        values = read_measures(log, ("kick", "final", "high", "low"))
+        if values["high"] - values["low"] < SETTLE_LIMIT_V:
+            break
+    values["balance"] = voltages[f"la_p{k}"] - voltages[f"la_n{k}"]
+    return values
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise OffsetBenchError(f"{name} is not set")
+    return value
+
+
+def main():
+    header = Path(setting("SIGNOFF_HEADER")).resolve()
+    netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
+    work = Path(setting("SIGNOFF_DIR")).resolve()
+    link = ROOT / "channel" / "link.sp"
+    for path in (header, netlist, link):
+        if not path.is_file():
+            raise OffsetBenchError(f"missing file {path}")
+    work.mkdir(parents=True, exist_ok=True)
+    text = netlist.read_text()
+    inner = {cell: inner_nets(subckt_lines(text, cell)) for cell in ("bias", "s2d", "la")}
+
+    nominal = nominal_point(work, header, netlist, link, inner)
+    samples = list(range(SAMPLES))
+    runs = [settle_sample(work, header, netlist, k, sample_cells(text, k), nominal, inner)
+            for k in samples]
+    column = {name: [run[name] for run in runs] for name in runs[0]}
+    verdict(unresponsive(column["kick"], column["balance"], samples, KICK_MIN_V),
+            unsettled(column["high"], column["low"], samples, SETTLE_LIMIT_V))
+
+    for name, value in figures(np.array(column["final"]) * 1e3).items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except OffsetBenchError as error:
+        print(f"ERROR: {error}", file=sys.stderr)
+        sys.exit(1)

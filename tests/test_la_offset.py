@@ -1,0 +1,305 @@
+import importlib.util
+import os
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("la_offset", ROOT / "benches" / "la_offset.py")
+la_offset = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(la_offset)
+OffsetBenchError = la_offset.OffsetBenchError
+
+NETLIST = """\
+.subckt other a b
+Nx a b 0 0 nmos_lvt nfin=2 l=20n
+.ends other
+.subckt cell in out vdd vss
+* bias
+Nbig mid in vss vss nmos_lvt nfin=16 l=20n $ wide
+Nsmall out mid
++ vdd vdd pmos_lvt nfin=1 l=20n
+Rload mid tap {1e3*res_scale}
+Cw tap 0 1f
+.ends cell
+"""
+
+
+def analog_text():
+    return "".join((ROOT / "analog" / f"{name}.sp").read_text() for name in ("s2d", "la"))
+
+
+# STATISTICS
+
+def test_figures_known_answer():
+    result = la_offset.figures([2.0, 4.0, 6.0])
+    assert result["residual_mean_mv"] == pytest.approx(4.0)
+    assert result["residual_sigma_mv"] == pytest.approx(2.0)
+    assert result["residual_3sigma_mv"] == pytest.approx(10.0)
+    assert result["samples"] == 3
+
+
+def test_figures_negative_mean_counts_its_size():
+    result = la_offset.figures([-2.0, -4.0, -6.0])
+    assert result["residual_mean_mv"] == pytest.approx(-4.0)
+    assert result["residual_3sigma_mv"] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("values", [[], [3.0], [1.0, float("nan")], [[1.0, 2.0], [3.0, 4.0]]])
+def test_figures_reject_bad_input(values):
+    with pytest.raises(OffsetBenchError):
+        la_offset.figures(values)
+
+
+# SETTLING CHECK
+
+def test_unsettled_finds_the_moving_sample_in_both_orders():
+    assert la_offset.unsettled([1.00e-3, 2.0e-3], [0.99e-3, 1.5e-3], [4, 7], 0.1e-3) == [7]
+    assert la_offset.unsettled([2.0e-3, 1.00e-3], [1.5e-3, 0.99e-3], [4, 7], 0.1e-3) == [4]
+
+
+def test_unsettled_passes_quiet_samples_of_either_sign():
+    assert la_offset.unsettled([-3.00e-3, 5.00e-3], [-3.05e-3, 4.98e-3], [0, 1], 0.1e-3) == []
+
+
+def test_unsettled_counts_a_spread_at_the_limit_and_nan():
+    assert la_offset.unsettled([0.5, np.nan], [0.25, 0.0], [0, 1], 0.25) == [0, 1]
+
+
+@pytest.mark.parametrize("high, low", [([1.0, 2.0], [1.0]), ([1.0], [2.0]), ([[1.0]], [[0.0]])])
+def test_unsettled_rejects_garbled_windows(high, low):
+    with pytest.raises(OffsetBenchError):
+        la_offset.unsettled(high, low, [0], 0.1e-3)
+
+
+# KICK CHECK
+
+def test_unresponsive_finds_the_stuck_sample_in_both_orders():
+    assert la_offset.unresponsive([-0.5, 0.003], [0.001, 0.002], [2, 3], 0.1) == [3]
+    assert la_offset.unresponsive([0.003, 0.5], [0.002, 0.001], [2, 3], 0.1) == [2]
+
+
+def test_unresponsive_measures_from_the_balance():
+    # Both outputs railed together leave a large but unmoved difference.
+    assert la_offset.unresponsive([0.30, 0.30], [0.25, -0.25], [0, 1], 0.1) == [0]
+
+
+def test_unresponsive_rejects_unpaired_values():
+    with pytest.raises(OffsetBenchError):
+        la_offset.unresponsive([0.5, 0.5], [0.0], [0, 1], 0.1)
+
+
+def test_verdict():
+    la_offset.verdict([], [])
+    with pytest.raises(OffsetBenchError, match=r"\[3\].*respond"):
+        la_offset.verdict([3], [])
+    with pytest.raises(OffsetBenchError, match=r"\[5, 9\].*settled"):
+        la_offset.verdict([], [5, 9])
+
+
+# KICK
+
+def test_kick_alternates_and_keeps_the_common_mode():
+    voltages = {"xla4.oc_p": 0.45, "xla4.oc_n": 0.44, "la_p4": 0.5,
+                "xla5.oc_p": 0.45, "xla5.oc_n": 0.44}
+    even = la_offset.kicked(voltages, 4, kick=0.02)
+    odd = la_offset.kicked(voltages, 5, kick=0.02)
+    assert even["xla4.oc_p"] - even["xla4.oc_n"] == pytest.approx(0.03)
+    assert odd["xla5.oc_p"] - odd["xla5.oc_n"] == pytest.approx(-0.01)
+    assert even["xla4.oc_p"] + even["xla4.oc_n"] == pytest.approx(0.89)
+    assert even["la_p4"] == 0.5 and even["xla5.oc_p"] == 0.45
+    assert voltages["xla4.oc_p"] == 0.45
+
+
+def test_kick_needs_the_filter_nodes():
+    with pytest.raises(OffsetBenchError):
+        la_offset.kicked({"xla1.oc_p": 0.45}, 1)
+
+
+# MISMATCH
+
+def test_every_device_of_both_cells_gets_a_shift():
+    lines = la_offset.sample_cells(analog_text(), 7)
+    names = [line.split()[1] for line in lines if line.startswith(".subckt")]
+    assert names == ["s2d_seed7", "la_seed7"]
+    devices = [line for line in lines if line.startswith("N")]
+    assert len(devices) == 13 + 37
+    assert all("delvtrand=" in line for line in devices)
+
+
+def test_mismatch_is_fixed_by_the_seed():
+    text = analog_text()
+    assert la_offset.sample_cells(text, 3) == la_offset.sample_cells(text, 3)
+    assert la_offset.sample_cells(text, 3) != la_offset.sample_cells(text, 4)
+
+
+def test_mismatch_sigma_follows_fins():
+    text = analog_text()
+    wide, narrow = [], []
+    for k in range(800):
+        for line in la_offset.sample_cells(text, k):
+            if line.startswith("Nsensep "):
+                wide.append(float(line.split("delvtrand=")[1]))
+            elif line.startswith("Npbeta1 "):
+                narrow.append(float(line.split("delvtrand=")[1]))
+    assert np.std(wide) == pytest.approx(0.020 / np.sqrt(480), rel=0.1)
+    assert np.std(narrow) == pytest.approx(0.020 / np.sqrt(4), rel=0.1)
+
+
+# NET NAMES
+
+def test_inner_nets_skip_ports_ground_and_comments():
+    lines = la_offset.subckt_lines(NETLIST, "cell")
+    assert la_offset.inner_nets(lines) == ["mid", "tap"]
+
+
+def test_inner_nets_of_the_la_hold_the_filter_nodes():
+    nets = la_offset.inner_nets(la_offset.subckt_lines(analog_text(), "la"))
+    assert {"oc_p", "oc_n", "gate_p", "st1p"} <= set(nets)
+    assert not {"inp", "outp", "vdd", "vss"} & set(nets)
+
+
+@pytest.mark.parametrize("line", ["Eamp out 0 mid 0 10", "Rshort mid", "Xsub mid out cell"])
+def test_inner_nets_reject_unknown_or_short_elements(line):
+    lines = la_offset.subckt_lines(NETLIST.replace("Cw tap 0 1f", line), "cell")
+    with pytest.raises(OffsetBenchError):
+        la_offset.inner_nets(lines)
+
+
+def test_sample_nets_name_the_copy():
+    inner = {"la": ["oc_p"], "s2d": ["ref"]}
+    names = la_offset.sample_nets(3, inner)
+    assert names[:2] == ["in3", "s2d_p3"]
+    assert names[-2:] == ["xla3.oc_p", "xs2d3.ref"]
+    assert la_offset.sample_nets("", inner)[-2:] == ["xla.oc_p", "xs2d.ref"]
+
+
+# LOG READING
+
+def test_read_voltages():
+    log = "v(xla0.oc_p) = 4.5219945240e-01\nv(in0) = 3.1e-01\n"
+    assert la_offset.read_voltages(log, ["xla0.oc_p", "in0"]) == {"xla0.oc_p": 0.4521994524,
+                                                                  "in0": 0.31}
+
+
+@pytest.mark.parametrize("log", ["v(in0) = 3.1e-01\n",
+                                 "v(in0) = 3.1e-01\nv(xla0.oc_p) = garbled\n",
+                                 "v(in0) = 3.1e-01\nv(xla0.oc_p) = nan\n"])
+def test_read_voltages_rejects_missing_or_garbled(log):
+    with pytest.raises(OffsetBenchError):
+        la_offset.read_voltages(log, ["in0", "xla0.oc_p"])
+
+
+def test_read_measures():
+    log = "kick                =  -5.150890e-01\nfinal = 2.1e-06\n"
+    assert la_offset.read_measures(log, ["kick", "final"]) == {"kick": -0.515089,
+                                                               "final": 2.1e-06}
+
+
+@pytest.mark.parametrize("log", [
+    "kick = -0.5\n",
+    "kick = -0.5\nfinal = garbled\n",
+    "kick = -0.5\nfinal = 1e-3\n meas tran final find x at=1u failed!\n",
+])
+def test_read_measures_rejects_missing_garbled_or_failed(log):
+    with pytest.raises(OffsetBenchError):
+        la_offset.read_measures(log, ["kick", "final"])
+
+
+# DECKS
+
+def test_settling_analysis_holds_only_the_filter_nodes():
+    lines = la_offset.settling_analysis(2, {"in2": 0.31, "xla2.oc_p": 0.46, "xla2.oc_n": 0.44,
+                                            "xla12.oc_p": 0.45}, 200e-6)
+    assert lines[:4] == [".nodeset v(in2)=0.31", ".ic v(xla2.oc_p)=0.46",
+                         ".ic v(xla2.oc_n)=0.44", ".nodeset v(xla12.oc_p)=0.45"]
+    assert "tran 2e-07 0.0002" in lines
+    assert "meas tran final find difference at=0.0002" in lines
+    assert "meas tran high max difference from=0.00018 to=0.0002" in lines
+
+
+# PIVOT WARNINGS
+
+SINGULAR = "Warning: singular matrix:  check nodes xbias4.pgate and vdd#branch\n"
+
+
+def test_pivot_warnings_only():
+    assert la_offset.pivot_warnings_only("Note: Starting dynamic gmin stepping\n" + SINGULAR)
+    assert not la_offset.pivot_warnings_only(SINGULAR + "op simulation(s) aborted\n")
+    assert not la_offset.pivot_warnings_only(SINGULAR + "Error: measure final failed\n")
+    assert not la_offset.pivot_warnings_only("Note: Dynamic gmin stepping completed\n")
+
+
+def fake_run(log, message):
+    def run(deck, workdir):
+        Path(workdir, Path(deck).stem + ".log").write_text(log)
+        raise la_offset.spice.SimulationError(message)
+    return run
+
+
+def test_simulate_keeps_a_run_with_only_pivot_warnings(tmp_path, monkeypatch):
+    log = SINGULAR + "v(in0) = 3.1e-01\n"
+    monkeypatch.setattr(la_offset.spice, "run",
+                        fake_run(log, "ngspice log of deck.sp shows: " + SINGULAR))
+    assert la_offset.simulate(tmp_path, "deck", "title\n.end\n") == log
+
+
+@pytest.mark.parametrize("log, message", [
+    (SINGULAR + "tran simulation(s) aborted\n", "ngspice log of deck.sp shows: aborted"),
+    (SINGULAR, "ngspice exited with 1 on deck.sp: " + SINGULAR),
+])
+def test_simulate_fails_on_anything_more(tmp_path, monkeypatch, log, message):
+    monkeypatch.setattr(la_offset.spice, "run", fake_run(log, message))
+    with pytest.raises(OffsetBenchError):
+        la_offset.simulate(tmp_path, "deck", "title\n.end\n")
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(OffsetBenchError):
+        la_offset.main()
+
+
+# SIMULATION
+
+@pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
+                    reason="needs ngspice and the ASAP7 models")
+def test_planted_sense_pair_shift_sets_the_residual(tmp_path):
+    # A higher threshold on the oc_p sense device settles with outp below outn by the shift,
+    # from a kick of either sign.
+    models = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "ngspice"
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {models / '7nm_TT.pm'}\n.temp 25\n.param vdd=0.7\n"
+                      ".param res_scale=1.0\n.param cap_scale=1.0\n.param wire_cap=1.5e-16\n"
+                      ".param clock_wire_cap=1e-15\n.param wire_scale=1.0\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((ROOT / "analog" / f"{name}.sp").read_text()
+                               for name in ("tia", "s2d", "la", "bias")))
+    text = netlist.read_text()
+    inner = {cell: la_offset.inner_nets(la_offset.subckt_lines(text, cell))
+             for cell in ("bias", "s2d", "la")}
+    nominal = la_offset.nominal_point(tmp_path, header, netlist, ROOT / "channel" / "link.sp",
+                                      inner)
+
+    def planted(sample, shift):
+        lines = []
+        for cell in ("s2d", "la"):
+            copy = [line.split("$")[0].rstrip() for line in
+                    la_offset.join_continuations(la_offset.subckt_lines(text, cell))]
+            copy[0] = copy[0].replace(f" {cell} ", f" {cell}_seed{sample} ", 1)
+            copy[-1] = f".ends {cell}_seed{sample}"
+            lines += [f"{line} delvtrand={shift}" if line.startswith("Nsensep ") else line
+                      for line in copy]
+        return lines
+
+    runs = {k: la_offset.settle_sample(tmp_path, header, netlist, k, planted(k, shift),
+                                       nominal, inner)
+            for k, shift in ((0, 0.0), (1, 0.005), (2, 0.005))}
+    assert abs(runs[0]["final"]) < 0.05e-3
+    assert runs[1]["final"] == pytest.approx(-0.005, abs=0.3e-3)
+    assert runs[2]["final"] == pytest.approx(-0.005, abs=0.3e-3)
+    assert runs[1]["kick"] > 0.1 and runs[2]["kick"] < -0.1
+    for run in runs.values():
+        assert run["high"] - run["low"] < 0.01e-3
