@@ -1,0 +1,1 @@
+The logic's self-checking bench goes here. It is not built yet; its rows stand in signoff/pending.
