@@ -29,26 +29,24 @@ Np4n outn st3n vdd vdd pmos_lvt nfin=36 l=20n $ matches Np4p
 R4n st3n outn {2.4e3*res_scale} $ matches R4p
 
 * LOOP BIAS
-* A beta multiplier sets every loop current, so the sense and injection gm follow 1/Rbeta
-* rather than temperature and supply, and the offset-loop gain spreads less over corners.
-Nbeta1 bias bias vss vss nmos_lvt nfin=8 l=20n $ unit device of the multiplier
-Nbeta4 pbias bias beta vss nmos_lvt nfin=32 l=20n $ four units, about 50 mV across Rbeta
-Rbeta beta vss {12e3*res_scale} $ 4.6 uA at tt
-Npbeta1 bias pbias vdd vdd pmos_lvt nfin=4 l=20n $ 1:1 mirror feeding the unit device
-Npbeta4 pbias pbias vdd vdd pmos_lvt nfin=4 l=20n $ diode of the 1:1 mirror
-Rstart vdd bias {20e6*res_scale} $ 25 nA keeps the multiplier out of its zero-current state
+* Every loop tail copies the gate voltage of one wide diode fed from vdd through Rbias, so the
+* drops across the sense loads follow Rpre over Rbias. A beta multiplier must not be used
+* here: with 50 mV across its resistor, mismatch in its small mirror moved every loop
+* current by a factor of two and left the sense stage without gain.
+Rbias vdd bias {25e3*res_scale} $ 18 uA at tt, four units of 4.6 uA
+Nbias bias bias vss vss nmos_lvt nfin=32 l=20n $ four 8-fin units, 3.5 mV sigma on the shared gate
 
 * COMMON-MODE LOOP
 * Pseudo-differential stages amplify an input common-mode error as much as the signal,
 * so the output common mode is held at cmref by trimming the current fed into inp and inn.
 Rcmtop vdd cmref {250e3*res_scale} $ cmref at 0.643 of vdd, 0.45 V at tt
 Rcmbottom cmref vss {450e3*res_scale} $ cmref at 0.643 of vdd, 0.45 V at tt
-Ncmp cmsense oc_p cmtail vss nmos_lvt nfin=8 l=20n $ half of the sensed common mode
-Ncmn cmsense oc_n cmtail vss nmos_lvt nfin=8 l=20n $ half of the sensed common mode
-Ncmref pgate cmref cmtail vss nmos_lvt nfin=16 l=20n $ equal to Ncmp and Ncmn together
-Ncmtail cmtail bias vss vss nmos_lvt nfin=16 l=20n $ 9 uA tail, two multiplier units
-Npcmsense cmsense cmsense vdd vdd pmos_lvt nfin=4 l=20n $ equal to Npgate
-Npgate pgate pgate vdd vdd pmos_lvt nfin=4 l=20n $ diode that the input sources mirror
+Ncmp cmsense oc_p cmtail vss nmos_lvt nfin=16 l=20n $ half of the sensed common mode, 5 mV sigma
+Ncmn cmsense oc_n cmtail vss nmos_lvt nfin=16 l=20n $ half of the sensed common mode
+Ncmref pgate cmref cmtail vss nmos_lvt nfin=32 l=20n $ equal to Ncmp and Ncmn together
+Ncmtail cmtail bias vss vss nmos_lvt nfin=32 l=20n $ 18 uA, sources span 0 to 180 uA a side
+Npcmsense cmsense cmsense vdd vdd pmos_lvt nfin=8 l=20n $ equal to Npgate, 7 mV sigma
+Npgate pgate pgate vdd vdd pmos_lvt nfin=8 l=20n $ diode that the input sources mirror
 
 * OFFSET FILTER
 * The main capacitor sits between the filter nodes, so their common mode follows the LA
@@ -63,7 +61,7 @@ Cgroundp oc_p vss {100e-15*cap_scale} $ 2.5 us common-mode time constant with Rf
 Cgroundn oc_n vss {100e-15*cap_scale} $ matches Cgroundp
 
 * SENSE AMPLIFIER
-* Two resistor-loaded stages hold their gain as Rpre over Rbeta. The band-limiting
+* Two resistor-loaded stages hold their gain as Rpre over Rbias. The band-limiting
 * capacitor sits after the second stage, so neither stage adds noise in the signal band.
 Nsensep pre_n oc_p sense vss nmos_lvt nfin=480 l=20n $ 1.3 mV pair sigma sets the residual offset
 Nsensen pre_p oc_n sense vss nmos_lvt nfin=480 l=20n $ matches Nsensep
@@ -79,11 +77,15 @@ Rgatediff gate_p gate_n {27e3*res_scale} $ cuts the differential gain to 3, leav
 Cgate gate_p gate_n {1.8e-12*cap_scale} $ 5 MHz pole keeps the sense noise out of the band
 
 * INJECTION
+* Nsinkp and Nsinkn take half of the source current, so the common-mode sources can move
+* 92 uA either way and absorb the common-mode current error of the s2d sinks.
 Ninjp inp gate_p inject vss nmos_lvt nfin=64 l=20n $ 45 uA corrects 50 mV of input offset through the s2d loads
 Ninjn inn gate_n inject vss nmos_lvt nfin=64 l=20n $ matches Ninjp
-Ninject inject bias vss vss nmos_lvt nfin=160 l=20n $ 92 uA tail, twenty multiplier units
-Npsrcp inp pgate vdd vdd pmos_lvt nfin=40 l=20n $ ten times Npgate, 46 uA at balance
-Npsrcn inn pgate vdd vdd pmos_lvt nfin=40 l=20n $ matches Npsrcp
+Ninject inject bias vss vss nmos_lvt nfin=160 l=20n $ 92 uA tail, twenty bias units
+Npsrcp inp pgate vdd vdd pmos_lvt nfin=80 l=20n $ ten times Npgate, 92 uA at balance
+Npsrcn inn pgate vdd vdd pmos_lvt nfin=80 l=20n $ matches Npsrcp
+Nsinkp inp bias vss vss nmos_lvt nfin=80 l=20n $ 46 uA puts the sources mid-range
+Nsinkn inn bias vss vss nmos_lvt nfin=80 l=20n $ matches Nsinkp
 
 * WIRE LOADS
 Cst1p st1p vss {wire_cap*wire_scale}
@@ -93,8 +95,6 @@ Cst2n st2n vss {wire_cap*wire_scale}
 Cst3p st3p vss {wire_cap*wire_scale}
 Cst3n st3n vss {wire_cap*wire_scale}
 Cbias bias vss {wire_cap*wire_scale}
-Cpbias pbias vss {wire_cap*wire_scale}
-Cbeta beta vss {wire_cap*wire_scale}
 Cpgate pgate vss {wire_cap*wire_scale}
 Ccmref cmref vss {wire_cap*wire_scale}
 Ccmsense cmsense vss {wire_cap*wire_scale}

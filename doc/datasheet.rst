@@ -25,9 +25,9 @@ within 2 mV after a supply ramp.
 ==========  ==========  ========  ===========  ==============  ===========
 Corner      Zt (dBohm)  BW (GHz)  Noise (uA)   Low corner MHz  Power-up us
 ==========  ==========  ========  ===========  ==============  ===========
-tt          90.0        10.47     0.957        0.151           13.5
-ss          83.5        7.06      1.20         0.059           17.9
-ff          93.2        13.99     0.947        0.391           10.2
+tt          89.5        10.03     1.03         0.143           13.5
+ss          83.0        6.89      1.28         0.050           17.9
+ff          92.7        13.22     1.03         0.408           10.2
 tt wire x2  90.0        10.51     0.957        0.151
 ss wire x2  83.5        7.08      1.20         0.059
 ff wire x2  93.2        14.05     0.947        0.391
@@ -42,7 +42,10 @@ tt      54.8 dBohm, 10.9   7.9 dB, 31     13.6 dB, 61     13.6 dB, 41
 ss      55.9 dBohm, 7.3    6.2 dB, 29     10.7 dB, 52     10.7 dB, 35
 ======  =================  =============  ==============  ==============
 
-(bandwidths in GHz). The LA output common mode at rest is 0.452, 0.434 and 0.475 V at tt, ss
+(bandwidths in GHz). The wire x2 rows, the power-up times and the ``la_stage`` table were run
+on the LA before its loop bias was reworked (see the design failures); the signal path is
+unchanged, and the reworked LA gave power-up times of 7.8, 13.0 and 5.3 us for the filter
+nodes. The LA output common mode at rest is 0.452, 0.434 and 0.475 V at tt, ss
 and ff.
 
 DCO
@@ -74,6 +77,7 @@ Samplers, phase detector, retimer, divider, demux
 Figure                                        tt     ss     ff     Bench
 ============================================  =====  =====  =====  ===========================
 Sampler offset, abs(mean) + 3 sigma (mV)      15.8   17.1   15.4   ``sampler_offset``, 100 seeds
+LA residual offset, abs(mean) + 3 sigma (mV)  4.5    5.4    4.2    ``la_offset``, 100 seeds
 Sampler clock to q, 10 mV input (ps)          29.4   38.4   24.2   ``sampler_delay``
 Phase detector errors (all cases)             0      0      0      ``bbpd_decisions``
 Retimer errors, clk90 to q max (ps)           0, 36  0, 48  0, 29  ``retimer_alignment``
@@ -92,7 +96,7 @@ Block              Budget (mW)  Measured mW
 =================  ===========  ===========
 TIA                1.0          0.973
 S2D                0.8          0.271
-LA                 2.5          0.717
+LA                 2.5          0.798
 Bias               ..           0.035
 Samplers (4)       0.3          0.062
 Phase detector     0.6          0.040

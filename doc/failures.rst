@@ -128,3 +128,16 @@ DCO bench CPU time
 - **Fix:** the bench checks both fine ends only for the coarse codes that can reach 3.5 to
   4.5 GHz at that corner, the corner codes for the range, and fine codes 20 to 43 at the coarse
   code nearest 4.4 GHz. It states this reduction. It takes 523 CPU s at tt.
+
+LA residual offset under mismatch
+---------------------------------
+
+- **Seen:** 27 mV at 3 sigma at tt, 42 mV at ss and 38 mV at ff, against the 10 mV limit, with
+  13 of 100 samples at tt not responding to the kick (``la_offset`` bench, first LA).
+- **Cause:** the loop's beta-multiplier bias had only about 50 mV across its resistor, so a few
+  mV of mismatch in its 4-fin mirror doubled or halved every loop current, and the sense gain
+  collapsed. The common-mode loop could move only 46 uA a side, less than the S2D's
+  common-mode current error, so some samples had their outputs stuck at a rail.
+- **Fix:** a 25 kohm resistor into a 32-fin diode biases the loop, the common-mode loop moves
+  92 uA a side around fixed sinks, and its devices are doubled. The bench gives 4.5, 5.4 and
+  4.2 mV at tt, ss and ff (100 seeds each). The LA takes 0.80 mW at tt instead of 0.72 mW.
