@@ -141,3 +141,32 @@ LA residual offset under mismatch
 - **Fix:** a 25 kohm resistor into a 32-fin diode biases the loop, the common-mode loop moves
   92 uA a side around fixed sinks, and its devices are doubled. The bench gives 4.5, 5.4 and
   4.2 mV at tt, ss and ff (100 seeds each). The LA takes 0.80 mW at tt instead of 0.72 mW.
+
+DCO codes found on the wrong ring current
+-----------------------------------------
+
+- **Seen:** the lane's ring ran at 3.93 GHz with codes 38 and 38, and two bits were lost
+  (lane bench at tt, first run with the transistor DCO).
+- **Cause:** the code search was given a list of include files rather than the netlist text,
+  did not see the bias cell and fell back to an ideal 40 uA sink for the ring current.
+- **Fix:** the search is given the composed netlist. It finds coarse 37 and fine 25 at tt and
+  the lane's ring runs at 3.9992 GHz.
+
+Path latency search at ff
+-------------------------
+
+- **Seen:** the lane bench stopped at ff with "the best opening reaches an end of the search
+  range" (``signoff sim`` of the lane at ff).
+- **Cause:** the eye at ff is so wide that the delays within 1 % of the best opening reached
+  below the search's first delay of 1 ps.
+- **Fix:** the search runs from -120 ps to 300 ps.
+
+Lane bench CPU time
+-------------------
+
+- **Seen:** the lane bench takes 1017 CPU s at tt and 979 s at ss (``signoff sim``), over the
+  plan's 16 CPU minutes (960 s).
+- **Cause:** the ring and the four clock buffers must settle before the data starts, and the
+  DCO code search and the latency run each cost minutes of their own.
+- **Fix:** not yet. The time is recorded here and in the README. The whole sign-off run still
+  fits CI's time because the corners run in parallel.

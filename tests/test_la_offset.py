@@ -125,7 +125,7 @@ def test_every_device_of_both_cells_gets_a_shift():
     names = [line.split()[1] for line in lines if line.startswith(".subckt")]
     assert names == ["s2d_seed7", "la_seed7"]
     devices = [line for line in lines if line.startswith("N")]
-    assert len(devices) == 13 + 37
+    assert len(devices) == 13 + 36
     assert all("delvtrand=" in line for line in devices)
 
 
@@ -142,10 +142,10 @@ def test_mismatch_sigma_follows_fins():
         for line in la_offset.sample_cells(text, k):
             if line.startswith("Nsensep "):
                 wide.append(float(line.split("delvtrand=")[1]))
-            elif line.startswith("Npbeta1 "):
+            elif line.startswith("Npgate "):
                 narrow.append(float(line.split("delvtrand=")[1]))
     assert np.std(wide) == pytest.approx(0.020 / np.sqrt(480), rel=0.1)
-    assert np.std(narrow) == pytest.approx(0.020 / np.sqrt(4), rel=0.1)
+    assert np.std(narrow) == pytest.approx(0.020 / np.sqrt(8), rel=0.1)
 
 
 # NET NAMES

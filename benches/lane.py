@@ -1,0 +1,269 @@
+#!/usr/bin/env python3
+import json
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from orx8 import kitcells, lane, measure, prbs, spice, stimulus, waves  # noqa: E402
+
+PREAMBLE = 1.25e-9  # mean photocurrent while the ring, clock buffers and divider start
+LATENCY_BITS = 24
+LATENCY_START = 0.3e-9
+LATENCY_SKIPPED = 2  # bits that leave the mean level, left out of the fit
+LATENCY_SEARCH = np.arange(-120e-12, 300e-12, 1e-12)  # the top of the wide ff eye reaches below zero
+FLUSH = 0.9e-9  # retimer, demux and the read at the falling edge of clk2g
+TRAN = "0.5p {stop:.6e} 0 1p"
+TARGET_HZ = 4e9
+VIEWS_VARIABLE = "ORX8_LANE_BEHAVIOURAL"
+
+PROBES = {
+    "la_p": "v(xlane.la_p)", "la_n": "v(xlane.la_n)",
+    "clk0": "v(xlane.clk0)", "clk90": "v(xlane.clk90)", "clk180": "v(xlane.clk180)",
+    "clk2g": "v(clk2g)",
+    **{name: f"v({name})" for name in lane.DEMUX_OUTPUTS},
+    "up_a": "v(xlane.up_a)", "dn_a": "v(xlane.dn_a)",
+    "up_b": "v(xlane.up_b)", "dn_b": "v(xlane.dn_b)",
+    "oc_p": "v(xlane.xla.oc_p)", "oc_n": "v(xlane.xla.oc_n)", "ref": "v(xlane.xs2d.ref)",
+    "vdda": "i(vdda)", "vddl": "i(vddl)",
+}
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise lane.LaneError(f"{name} is not set")
+    return value
+
+
+class Bench:
+    def __init__(self):
+        self.corner = setting("SIGNOFF_CORNER")
+        self.vdd = float(setting("SIGNOFF_VDD"))
+        self.header = Path(setting("SIGNOFF_HEADER")).resolve()
+        self.workdir = Path(setting("SIGNOFF_DIR")).resolve()
+        self.views = lane.behavioural_views(os.environ.get(VIEWS_VARIABLE))
+        self.workdir.mkdir(parents=True, exist_ok=True)
+
+        # Behavioural runs compose their own netlist and print no figure that a row can read.
+        if self.views:
+            self.netlist, self.dco = lane.compose_netlist(ROOT, self.views,
+                                                          self.workdir / "cells.sp")
+            self.prefix = "behavioural_"
+        else:
+            self.netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
+            self.dco = ROOT / "analog" / "dco.sp"
+            self.prefix = ""
+        extracted = kitcells.write(self.workdir / "kit", (lane.KIT_DFF, lane.KIT_INV))
+        self.kit = self.workdir / "kitloads.sp"
+        self.kit.write_text(lane.capacitance_only(extracted.read_text(),
+                                                  (lane.KIT_DFF, lane.KIT_INV)))
+
+    def report(self, name, value):
+        print(f"{self.prefix}{name} = {value:.6g}", flush=True)
+
+    # DECKS
+
+    def deck(self, name, body):
+        includes = [self.header, self.netlist, self.dco, ROOT / "analog" / "rx_lane.sp",
+                    ROOT / "channel" / "link.sp", self.kit]
+        text = "\n".join([f"* orx8 lane, {name}, {self.corner}",
+                          *(f".include {path}" for path in includes), "", body, ".end", ""])
+        path = self.workdir / f"{name}.sp"
+        path.write_text(text)
+        return path
+
+    def lane_network(self, photocurrent, codes):
+        return "\n".join([
+            "* SUPPLIES",
+            "Vdda vdda 0 {vdd}",
+            "Vddl vddl 0 {vdd}",
+            "Vcode_high code_high 0 {vdd}",
+            "Vcode_low code_low 0 0",
+            "Venable enable_high 0 {vdd}",
+            "",
+            "* PHOTODIODE, CHANNEL AND REFERENCE",
+            photocurrent.rstrip(),
+            "xlink ipd pad link",
+            "Iref vdda iref 20u",
+            "",
+            "* LANE",
+            lane.lane_instance("vdda"),
+            f"Renable prop_en enable_high {lane.CODE_RESISTANCE:g}",
+            lane.code_lines(*codes),
+            "",
+            "* LOGIC LOADS",
+            lane.logic_loads(),
+        ])
+
+    def front_network(self, photocurrent, samplers):
+        """The front end as the lane connects it, with the ring's pmos diode as a resistor."""
+        lines = [
+            "Vdda vdda 0 {vdd}",
+            photocurrent.rstrip(),
+            "xlink ipd pad link",
+            "Iref vdda iref 20u",
+            *(line.replace(" vdd vss ", " vdda 0 ") for line in lane.FRONT_END),
+            "Rring vdda iring 5k",
+        ]
+        # Samplers held in reset load the LA as the lane's do, less their kickback.
+        if samplers:
+            lines += [f"xsampler_{stream} la_p la_n 0 {stream} {stream}_b vdda 0 sampler"
+                      for stream in lane.STREAMS]
+        return "\n".join(lines)
+
+    def photocurrent(self, name, bits, t_start):
+        table = self.workdir / f"{name}.pwl"
+        centres = stimulus.photocurrent_pwl(bits, lane.UNIT_INTERVAL, t_start, lane.I_MEAN,
+                                            lane.I_PP, lane.EDGE_20_80, table)
+        return stimulus.pwl_instance("Ipd", "0", "ipd", table), np.array(centres)
+
+    def nodes(self, name, network):
+        """Every node of a network, from a listing after one femtosecond."""
+        listing = "\n".join([".control", "tran 1f 2f uic", "display", ".endc"])
+        deck = self.deck(f"{name}_nodes", network + "\n" + listing)
+        return lane.voltage_nodes(spice.run(deck, self.workdir))
+
+    def transient(self, name, network, initial, stop, probes):
+        output = f"{name}.txt"
+        # KLU takes 8 % less CPU time than Sparse on the lane, with the same waveforms. It
+        # cannot hold a node by .ic that only XSPICE bridges reach, so behavioural runs keep Sparse.
+        control = "\n".join([
+            "" if self.views else ".option klu",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "tran " + TRAN.format(stop=stop),
+            "wrdata " + output + " " + " ".join(probes),
+            ".endc",
+        ])
+        deck = self.deck(name, "\n".join([network, initial, control]))
+        spice.run(deck, self.workdir, expect=[output])
+        return waves.read_wrdata(self.workdir / output, list(probes))
+
+    # STEPS
+
+    def codes(self):
+        if "dco" in self.views:
+            return 32, 32
+        from orx8 import dco
+        coarse, fine = dco.find_codes(TARGET_HZ, self.header, self.netlist,
+                                      self.workdir / "codes")[:2]
+        return int(coarse), int(fine)
+
+    def settled(self):
+        """Front-end node voltages at the mean photocurrent."""
+        network = self.front_network(f"Ipd 0 ipd {lane.I_MEAN:g}", samplers=False)
+        # The first plain Newton step is singular at the pmos diodes, so gmin stepping starts
+        # at once.
+        control = "\n".join([".option noopiter", ".control", "op", "print all", ".endc"])
+        deck = self.deck("settled", network + "\n" + control)
+        return lane.operating_point(spice.run(deck, self.workdir))
+
+    def latency(self, voltages):
+        """Delay from a bit centre at the photodiode to the eye centre at the sampler input."""
+        bits = prbs.prbs7(LATENCY_BITS)
+        photocurrent, centres = self.photocurrent("latency", bits, LATENCY_START)
+        network = self.front_network(photocurrent, samplers=True)
+        initial = lane.initial_conditions(self.nodes("latency", network), voltages, {},
+                                          inside_lane=False)
+        stop = centres[-1] + LATENCY_SEARCH[-1] + lane.UNIT_INTERVAL
+        data = self.transient("latency", network, initial, stop, ("v(la_p)", "v(la_n)"))
+        fitted = slice(LATENCY_SKIPPED, None)
+        return measure.latency(data["time"], data["v(la_p)"] - data["v(la_n)"],
+                               centres[fitted], np.array(bits)[fitted], lane.UNIT_INTERVAL,
+                               LATENCY_SEARCH)
+
+    def lane_start(self, voltages, codes):
+        """.ic for every node of the lane: the front end at its operating point, the rest from 0 V.
+
+        An operating point of the whole lane stalls on its many latches and costs minutes
+        when it fails, while uic would start the devices' internal nodes at 0 V and kick the
+        offset filter's common mode, which takes microseconds to return.
+        """
+        network = self.lane_network(f"Ipd 0 ipd {lane.I_MEAN:g}", codes)
+        fixed = {"prop_en": self.vdd}
+        for name, code in (("coarse", codes[0]), ("fine", codes[1])):
+            fixed.update({f"{name}{index}": self.vdd if index < code else 0.0
+                          for index in range(lane.CODE_UNITS)})
+        if "dco" not in self.views:
+            from orx8 import dco
+            fixed.update({f"xlane.xdco.xdco.{node}": value for node, value in dco.KICK.items()})
+        return lane.initial_conditions(self.nodes("lane", network), voltages, fixed)
+
+    def preamble(self, codes, initial):
+        """Ring phase and period at the end of the preamble, at the mean photocurrent."""
+        network = self.lane_network(f"Ipd 0 ipd {lane.I_MEAN:g}", codes)
+        data = self.transient("preamble", network, initial, PREAMBLE, (PROBES["clk0"],))
+        # The first cycle after the start runs long, so only the three periods before the end count.
+        return lane.clock_phase(data["time"], data[PROBES["clk0"]], self.vdd, PREAMBLE, count=3)
+
+    def main_run(self, codes, initial, start, latency):
+        sent = prbs.prbs7(lane.LANE_BITS)
+        photocurrent, centres = self.photocurrent("main_run", sent, start)
+        stop = centres[-1] + lane.UNIT_INTERVAL / 2 + latency + FLUSH
+        data = self.transient("main_run", self.lane_network(photocurrent, codes), initial, stop,
+                              tuple(PROBES.values()))
+        named = {name: data[probe] for name, probe in PROBES.items()}
+        return sent, data["time"], named, centres
+
+
+def main():
+    bench = Bench()
+
+    # 1. DCO codes near 4 GHz
+    codes = bench.codes()
+    bench.report("coarse_code", codes[0])
+    bench.report("fine_code", codes[1])
+
+    # 2. Front end at the mean photocurrent, offset loop and S2D reference among it
+    voltages = bench.settled()
+    settled = {name: voltages[node] for name, node in lane.SETTLED_NODES.items()}
+    initial = bench.lane_start(voltages, codes)
+
+    # 3. Path latency to the samplers, ring phase at the end of the preamble, data start
+    latency = bench.latency(voltages)
+    last_edge, period = bench.preamble(codes, initial)
+    start = lane.data_start(last_edge, period, latency, PREAMBLE)
+    bench.report("dco_ghz", 1e-9 / period)
+    bench.report("data_start_ns", start * 1e9)
+    # A ring far beyond the pull of the proportional path would only lose bits, so the main
+    # run is not worth its CPU time.
+    error = 1 / (period * TARGET_HZ) - 1
+    if abs(error) > lane.FREQUENCY_LIMIT:
+        raise lane.LaneError(f"the ring runs at {1e-9 / period:.4f} GHz in the lane, "
+                             f"{1e6 * error:+.0f} ppm from the target")
+
+    # 4. Whole lane, proportional path live
+    sent, t, named, centres = bench.main_run(codes, initial, start, latency)
+
+    # 5. Bits, eye, energy and start state over the compared bits
+    figures, failures, eye_data = lane.evaluate(t, named, centres, sent, latency, settled,
+                                                bench.vdd)
+    eye_data.update({"corner": bench.corner, "waveforms": "main_run.txt",
+                     "la_p": PROBES["la_p"], "la_n": PROBES["la_n"]})
+    (bench.workdir / "eye.json").write_text(json.dumps(eye_data))
+
+    # 6. Figures
+    for name, value in figures.items():
+        bench.report(name, value)
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    bench.report("cpu_s", sum(item.ru_utime + item.ru_stime for item in usage))
+
+    for failure in failures:
+        print(f"lane: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (lane.LaneError, spice.SimulationError, kitcells.KitCellError, ValueError,
+            OSError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,523 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from orx8 import measure
+
+BIT_RATE = 8e9
+UNIT_INTERVAL = 1 / BIT_RATE
+DCO_PERIOD = 2 * UNIT_INTERVAL
+I_MEAN = 42e-6
+I_PP = 50e-6
+EDGE_20_80 = 30e-12
+LANE_BITS = 160
+COMPARED_BITS = 127
+FIRST_COMPARED = LANE_BITS - COMPARED_BITS
+SETTLE_LIMIT = 2e-3  # V, offset loop and S2D reference at the first compared bit
+PHASE_LIMIT = 0.05  # UI, sampling phase at the data start
+# Ring frequency at the end of the preamble, relative to 4 GHz. The ring still drifts some
+# 0.4 % there at ss, while the proportional path pulls about 0.6 % with both lanes.
+FREQUENCY_LIMIT = 1e-2
+ALIGN_MARGIN = 32  # errors between the best shift and the runner-up
+CODE_UNITS = 63
+CODE_RESISTANCE = 1e3
+
+STREAMS = ("d0", "e90", "d180", "e270")
+DEMUX_OUTPUTS = tuple(f"dm_{stream}_{half}" for stream in STREAMS for half in ("even", "odd"))
+DCO_CELLS = ("dco_stage", "dco_coarse", "dco_fine", "dco_prop")
+LEAF_BLOCKS = ("tia", "s2d", "la", "bias", "sampler", "bbpd", "retimer", *DCO_CELLS, "clkbuf",
+               "divider", "demux")
+# Units that have a behavioural view. The DCO's view replaces its four leaf cells and the
+# generated parent together.
+VIEWS = ("tia", "s2d", "la", "bias", "sampler", "bbpd", "retimer", "dco", "clkbuf", "divider",
+         "demux")
+
+# The front end as rx_lane connects it, for its operating point on its own
+FRONT_END = (
+    "xtia pad tia_out vdd vss tia",
+    "xs2d tia_out s2d_p s2d_n itail vdd vss s2d",
+    "xla s2d_p s2d_n la_p la_n vdd vss la",
+    "xbias iref itail iring vdd vss bias",
+)
+
+FRONT_END_NETS = ("tia_out", "s2d_p", "s2d_n", "la_p", "la_n", "itail")
+BENCH_NETS = ("pad", "ipd", "iref")
+SOURCE_NETS = ("vdda", "vddl", "code_high", "code_low", "enable_high")
+SETTLED_NODES = {"oc_p": "xla.oc_p", "oc_n": "xla.oc_n", "ref": "xs2d.ref"}
+
+KIT_DFF = "DFFHQNx1_ASAP7_75t_R"  # VSS VDD CLK D QN
+KIT_INV = "INVx1_ASAP7_75t_R"  # VSS VDD A Y
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+# VIEWS AND NETLISTS
+
+def behavioural_views(text):
+    """The set of units to run on behavioural views, from 'all' or a comma-separated list."""
+    if text is None or not text.strip():
+        return frozenset()
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    if names == ["all"]:
+        return frozenset(VIEWS)
+    unknown = [name for name in names if name not in VIEWS]
+    if unknown:
+        raise LaneError(f"no behavioural view for {', '.join(unknown)}; views: {', '.join(VIEWS)}")
+    return frozenset(names)
+
+
+def compose_netlist(root, views, path):
+    """Write a netlist of every leaf cell, behavioural where asked; return it and the DCO parent."""
+    root = Path(root)
+    files = []
+    for block in LEAF_BLOCKS:
+        unit = "dco" if block in DCO_CELLS else block
+        if unit in views:
+            if block in DCO_CELLS:
+                continue
+            files.append(root / "analog" / "behavioural" / f"{block}.sp")
+        else:
+            files.append(root / "analog" / f"{block}.sp")
+    dco = root / "analog" / ("behavioural" if "dco" in views else "") / "dco.sp"
+    missing = [str(file) for file in files + [dco] if not file.is_file()]
+    if missing:
+        raise LaneError("missing cell files: " + ", ".join(missing))
+    # The text itself, not .include lines, because find_codes reads the netlist for the bias cell.
+    Path(path).write_text("".join(file.read_text() + "\n" for file in files))
+    return Path(path), dco
+
+
+# DECK PIECES
+
+def wrap(fields, width=98):
+    """One SPICE statement from fields, continued with '+' past width characters."""
+    lines = []
+    line = ""
+    for field in fields:
+        if line and len(line) + len(field) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line = f"{line} {field}" if line else field
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def code_lines(coarse, fine):
+    """Thermometer codes from two rails, each through its own source resistance."""
+    for name, code in (("coarse", coarse), ("fine", fine)):
+        whole = isinstance(code, (int, np.integer)) and not isinstance(code, bool)
+        if not whole or not 0 <= code <= CODE_UNITS:
+            raise LaneError(f"{name} code must be 0..{CODE_UNITS}, got {code!r}")
+    lines = []
+    for name, code in (("coarse", coarse), ("fine", fine)):
+        for index in range(CODE_UNITS):
+            rail = "code_high" if index < code else "code_low"
+            lines.append(f"R{name}{index} {name}{index} {rail} {CODE_RESISTANCE:g}")
+    return "\n".join(lines)
+
+
+def lane_instance(supply):
+    """The rx_lane instance, xlane.
+
+    The supply must not be named vdd: ngspice reads a node named like a parameter as that
+    parameter when it stands past the 99th node of an instance line.
+    """
+    if supply.lower() == "vdd":
+        raise LaneError("the lane's supply node must not be named vdd")
+    return wrap(["xlane", "pad", "iref", "prop_en",
+                 *(f"coarse{index}" for index in range(CODE_UNITS)),
+                 *(f"fine{index}" for index in range(CODE_UNITS)),
+                 "clk2g", "clk500", "clk125", *DEMUX_OUTPUTS, supply, "0", "rx_lane"])
+
+
+def logic_loads():
+    """Kit flip-flops for the logic's first flops, on their own supply vddl."""
+    lines = [f"xlogic_clock 0 vddl clk2g clk2g_logic {KIT_INV}"]
+    for output in DEMUX_OUTPUTS:
+        lines.append(f"xlogic_{output} 0 vddl clk2g_logic {output} {output}_qn {KIT_DFF}")
+    # The word and reference clock flops toggle, as the logic's counters will.
+    for clock in ("clk500", "clk125"):
+        lines.append(f"xlogic_{clock} 0 vddl {clock} {clock}_qn {clock}_qn {KIT_DFF}")
+    return "\n".join(lines)
+
+
+# KIT LOADS
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise LaneError("continuation line with nothing before it")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def _subcircuits(text):
+    subcircuits = {}
+    current = None
+    for line in _logical_lines(text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if current is not None or len(fields) < 2:
+                raise LaneError(f"misplaced or empty .subckt: {line}")
+            current = {"name": fields[1], "ports": fields[2:], "body": []}
+        elif keyword == ".ends":
+            if current is None:
+                raise LaneError(".ends without .subckt")
+            subcircuits[current["name"].lower()] = current
+            current = None
+        elif current is None:
+            raise LaneError(f"line outside a sub-circuit: {line}")
+        else:
+            current["body"].append(fields)
+    if current is not None:
+        raise LaneError(f"{current['name']} has no .ends")
+    return subcircuits
+
+
+class _Nodes:
+    """Union of node names, which keeps a port as the name of its group."""
+
+    def __init__(self, ports):
+        self.parent = {}
+        self.ports = {port.lower() for port in ports}
+
+    def find(self, node):
+        node = node.lower()
+        self.parent.setdefault(node, node)
+        while self.parent[node] != node:
+            self.parent[node] = self.parent[self.parent[node]]
+            node = self.parent[node]
+        return node
+
+    def join(self, first, second):
+        first, second = self.find(first), self.find(second)
+        if first == second:
+            return
+        if first in self.ports and second in self.ports:
+            raise LaneError(f"resistors short the ports {first} and {second}")
+        if first in self.ports:
+            first, second = second, first
+        self.parent[first] = second
+
+
+def _capacitance(field):
+    units = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
+    text = field.lower()
+    try:
+        if text[-1] in units:
+            return float(text[:-1]) * units[text[-1]]
+        return float(text)
+    except ValueError:
+        raise LaneError(f"not a capacitance: {field}") from None
+
+
+def capacitance_only(text, cells):
+    """Flatten kit cells and their parasitic nets, shorting resistors and keeping capacitors.
+
+    Each parasitic net of the kit's layout netlist is an R network of a few ohms, which
+    changes no delay at 4 GHz but triples the cell's CPU time in ngspice.
+    """
+    subcircuits = _subcircuits(text)
+    blocks = []
+    for cell in cells:
+        if cell.lower() not in subcircuits:
+            raise LaneError(f"cell {cell} not in the kit netlist")
+        top = subcircuits[cell.lower()]
+        nodes = _Nodes(top["ports"])
+        devices = []
+        capacitors = []
+        for fields in top["body"]:
+            kind = fields[0][0].lower()
+            if kind == "n":
+                devices.append(fields)
+            elif kind == "c":
+                if len(fields) < 4:
+                    raise LaneError(f"capacitor with too few fields: {' '.join(fields)}")
+                capacitors.append((fields[1], fields[2], _capacitance(fields[3])))
+            elif kind == "x":
+                _flatten_net(subcircuits, fields, nodes, capacitors)
+            else:
+                raise LaneError(f"unexpected element in {cell}: {' '.join(fields)}")
+
+        merged = {}
+        for first, second, value in capacitors:
+            pair = tuple(sorted((nodes.find(first), nodes.find(second))))
+            if pair[0] != pair[1]:
+                merged[pair] = merged.get(pair, 0.0) + value
+        lines = [f".subckt {top['name']} {' '.join(top['ports'])}"]
+        for fields in devices:
+            names = [field for field in fields[1:] if "=" not in field]
+            if len(names) < 5:
+                raise LaneError(f"device with too few nodes: {' '.join(fields)}")
+            mapped = [nodes.find(node) for node in names[:4]]
+            lines.append(" ".join([fields[0], *mapped, *fields[5:]]))
+        for index, ((first, second), value) in enumerate(sorted(merged.items())):
+            lines.append(f"C{index} {first} {second} {value:.6e}")
+        lines.append(f".ends {top['name']}")
+        blocks.append("\n".join(lines))
+    return "\n\n".join(blocks) + "\n"
+
+
+def _flatten_net(subcircuits, fields, nodes, capacitors):
+    """Join the parent nodes that one parasitic net connects and move its capacitors up."""
+    name = fields[-1].lower()
+    if name not in subcircuits:
+        raise LaneError(f"sub-circuit {fields[-1]} not in the kit netlist")
+    net = subcircuits[name]
+    actual = fields[1:-1]
+    if len(actual) != len(net["ports"]):
+        raise LaneError(f"{fields[0]} has {len(actual)} nodes for {len(net['ports'])} ports")
+    inner = _Nodes([])
+    for element in net["body"]:
+        kind = element[0][0].lower()
+        if kind == "r" and len(element) >= 4:
+            inner.join(element[1], element[2])
+        elif kind != "c":
+            raise LaneError(f"unexpected element in {net['name']}: {' '.join(element)}")
+
+    # each group of the inner network is named by the first parent node that reaches it
+    outside = {}
+    for port, node in zip(net["ports"], actual):
+        group = inner.find(port)
+        if group in outside:
+            nodes.join(outside[group], node)
+        else:
+            outside[group] = node
+    for element in net["body"]:
+        if element[0][0].lower() != "c":
+            continue
+        if len(element) < 4:
+            raise LaneError(f"capacitor with too few fields: {' '.join(element)}")
+        ends = []
+        for end in element[1:3]:
+            group = inner.find(end)
+            if group not in outside:
+                raise LaneError(f"{net['name']}: node {end} reaches no port")
+            ends.append(outside[group])
+        capacitors.append((ends[0], ends[1], _capacitance(element[3])))
+
+
+# START STATE
+
+def operating_point(log):
+    """Node voltages that ngspice printed with 'print all' after an operating point."""
+    pattern = re.compile(r"^([a-z0-9_.]+) = ([-+]?\d+\.\d+e[-+]\d+)$", re.MULTILINE)
+    voltages = {name: float(value) for name, value in pattern.findall(log)}
+    missing = [node for node in SETTLED_NODES.values() if node not in voltages]
+    if missing:
+        raise LaneError("operating point lacks " + ", ".join(missing))
+    if not all(math.isfinite(value) for value in voltages.values()):
+        raise LaneError("operating point holds a value that is not finite")
+    return voltages
+
+
+def lane_node(name):
+    """The name in the lane deck of a front-end node, or None for a node the lane does not share."""
+    if name in FRONT_END_NETS or name.startswith(("xtia.", "xs2d.", "xla.", "xbias.")):
+        return "xlane." + name
+    if name in BENCH_NETS or name.startswith("xlink."):
+        return name
+    return None
+
+
+def voltage_nodes(log):
+    """The circuit's own nodes in an ngspice 'display' listing, less device-internal ones."""
+    names = re.findall(r"^\s+(\S+)\s*: voltage, real", log, re.MULTILINE)
+    nodes = [name for name in names if "#" not in name]
+    if not nodes:
+        raise LaneError("the listing holds no node")
+    return nodes
+
+
+def initial_conditions(nodes, voltages, fixed, inside_lane=True):
+    """.ic lines that hold every node for the operating point.
+
+    The front end takes its own operating point (renamed into the lane unless inside_lane is
+    false), the nodes in fixed take their values, and every other node starts at 0 V. With
+    every node held, the operating point only has the devices' internal nodes left to solve,
+    so the latches cannot stall it.
+    """
+    if inside_lane:
+        front = {lane_node(name): value for name, value in voltages.items() if lane_node(name)}
+    else:
+        front = dict(voltages)
+    known = set(nodes)
+    missing = [node for node in [*front, *fixed] if node not in known]
+    if missing:
+        raise LaneError("nodes not in the lane: " + ", ".join(sorted(missing)[:5]))
+    return wrap([".ic", *(f"v({node})={front.get(node, fixed.get(node, 0.0)):.9g}"
+                          for node in nodes if node not in SOURCE_NETS)])
+
+
+def clock_phase(t, clock, vdd, t_end, count=4):
+    """The last rising edge of clock before t_end and the mean of the count periods before it."""
+    edges = measure.crossings(t, clock, vdd / 2, "rise")
+    edges = edges[edges <= t_end]
+    if edges.size < count + 1:
+        raise LaneError(f"{edges.size} clock edges before {t_end:.4e} s, need {count + 1}")
+    recent = edges[-(count + 1):]
+    return float(recent[-1]), float((recent[-1] - recent[0]) / count)
+
+
+def data_start(last_edge, period, latency, t_from, unit_interval=UNIT_INTERVAL):
+    """Earliest data start at or after t_from that puts a predicted clock edge at a bit centre."""
+    if not (math.isfinite(period) and period > 0):
+        raise LaneError(f"clock period must be positive, got {period!r}")
+    first = last_edge + latency + unit_interval / 2
+    edges_needed = max(0, math.ceil((t_from - first) / period))
+    edge = last_edge + edges_needed * period
+    # edge - latency - (k + 1/2) UI >= t_from for the largest whole k
+    bits_before = math.floor((edge - latency - unit_interval / 2 - t_from) / unit_interval)
+    return edge - latency - (bits_before + 0.5) * unit_interval
+
+
+# RECEIVED BITS
+
+def recover(t, waves, vdd, first_centre, unit_interval=UNIT_INTERVAL):
+    """Data and edge samples at the demux outputs, keyed by the index of the bit they belong to.
+
+    Each word is read at a falling edge of clk2g. It was captured at the rising edge before,
+    from the retimer output that the clk90 edge half a DCO cycle earlier launched, which
+    holds D0, E90, D180, E270 sampled from the clk0 edge 1.25 cycles before that clk90 edge
+    (q_even), and one cycle earlier again (q_odd).
+    """
+    period = 2 * unit_interval
+    level = vdd / 2
+    clk0 = measure.crossings(t, waves["clk0"], level, "rise")
+    clk90 = measure.crossings(t, waves["clk90"], level, "rise")
+    rising = measure.crossings(t, waves["clk2g"], level, "rise")
+    falling = measure.crossings(t, waves["clk2g"], level, "fall")
+    if clk0.size < 3 or clk90.size < 3 or rising.size < 2 or falling.size < 2:
+        raise LaneError("too few clock edges to read the demux outputs")
+
+    data = {}
+    edges = {}
+    for read in falling:
+        before = rising[rising < read]
+        if before.size == 0:
+            continue
+        capture = before[-1]
+        launch = clk90[np.argmin(np.abs(clk90 - (capture - period / 2)))]
+        if abs(launch - (capture - period / 2)) > period / 4:
+            continue
+        index = int(np.argmin(np.abs(clk0 - (launch - 1.25 * period))))
+        if abs(clk0[index] - (launch - 1.25 * period)) > period / 4 or index == 0:
+            continue
+        values = {name: int(measure.sample(t, waves[name], [read])[0] > level)
+                  for name in DEMUX_OUTPUTS}
+        for half, edge_index in (("even", index), ("odd", index - 1)):
+            bit = round((clk0[edge_index] - first_centre) / unit_interval)
+            data[bit] = values[f"dm_d0_{half}"]
+            data[bit + 1] = values[f"dm_d180_{half}"]
+            edges[bit] = values[f"dm_e90_{half}"]
+            edges[bit + 1] = values[f"dm_e270_{half}"]
+    return data, edges
+
+
+def compare(data, edges, sent):
+    """Align and compare the last COMPARED_BITS bits sent with those received."""
+    sent = list(sent)
+    if len(sent) != LANE_BITS:
+        raise LaneError(f"{len(sent)} bits sent, expected {LANE_BITS}")
+    window = range(FIRST_COMPARED, LANE_BITS)
+    missing = [bit for bit in window if bit not in data]
+    missing_edges = [bit for bit in window[:-1] if bit not in edges]
+    if missing or missing_edges:
+        raise LaneError(f"{len(missing)} data and {len(missing_edges)} edge samples of the "
+                        "compared bits never reached the demux outputs")
+    received = [data[bit] for bit in window]
+    shift, errors, runner_up = measure.align(received, sent, FIRST_COMPARED)
+    if runner_up - errors < ALIGN_MARGIN:
+        raise LaneError(f"alignment not decided: {errors} errors at shift {shift}, "
+                        f"{runner_up} at the next best")
+    if shift != FIRST_COMPARED:
+        raise LaneError(f"received bits align at shift {shift}, not {FIRST_COMPARED}: the "
+                        "demux words do not hold the bits their clock edges say")
+    edge_errors = measure.edge_order_errors(received, [edges[bit] for bit in window[:-1]])
+    return {"errors": errors, "runner_up": runner_up, "edge_errors": edge_errors}
+
+
+def sampling_phase(clock_edges, first_centre, bit, unit_interval=UNIT_INTERVAL):
+    """Signed distance, in UI, from the centre of a bit to the nearest sampling edge."""
+    centre = first_centre + bit * unit_interval
+    nearest = clock_edges[np.argmin(np.abs(clock_edges - centre))]
+    return float((nearest - centre) / unit_interval)
+
+
+# MAIN RUN
+
+def edge_count(t, wave, level, t_from, t_to):
+    edges = measure.crossings(t, wave, level, "rise")
+    return int(np.count_nonzero((edges >= t_from) & (edges <= t_to)))
+
+
+def evaluate(t, named, centres, sent, latency, settled, vdd):
+    """Figures of the main run, the checks it failed, and the data for the eye plot.
+
+    The bit centres at the sampler input are the photodiode's plus the latency of the front
+    end on its own. The lane's own waveform would place them late, because the samplers'
+    kickback at their clock edges dents the eye where they sample.
+    """
+    unit = UNIT_INTERVAL
+    window = slice(FIRST_COMPARED, LANE_BITS)
+    bits = np.array(sent)[window]
+    vdiff = named["la_p"] - named["la_n"]
+    first_centre = centres[0] + latency
+
+    data, edges = recover(t, named, vdd, first_centre)
+    result = compare(data, edges, sent)
+    at_sampler = centres[window] + latency
+    opening = measure.eye(t, vdiff, at_sampler, bits, unit)
+    t_from = at_sampler[0] - unit / 2
+    t_to = at_sampler[-1] + unit / 2
+    energy = measure.energy_pj_per_bit(t, named["vdda"], vdd, t_from, t_to, BIT_RATE)
+    logic = measure.energy_pj_per_bit(t, named["vddl"], vdd, t_from, t_to, BIT_RATE)
+    sampling = np.sort(np.concatenate([measure.crossings(t, named[clock], vdd / 2, "rise")
+                                       for clock in ("clk0", "clk180")]))
+    start_phase = sampling_phase(sampling, first_centre, 0)
+    at_first = {name: float(measure.sample(t, named[name], [at_sampler[0]])[0])
+                for name in settled}
+    pulses = {name: edge_count(t, named[name], vdd / 2, t_from, t_to)
+              for name in ("up_a", "dn_a", "up_b", "dn_b")}
+
+    figures = {
+        "errors": result["errors"],
+        "bits": COMPARED_BITS,
+        "eye_mv": opening["height"] * 1e3,
+        "eye_ui": opening["width"],
+        "pj_per_bit": energy,
+        "edge_errors": result["edge_errors"],
+        "logic_pj_per_bit": logic,
+        "align_runner_up": result["runner_up"],
+        "latency_ps": latency * 1e12,
+        "start_phase_ui": start_phase,
+        "compared_phase_ui": sampling_phase(sampling, first_centre, FIRST_COMPARED),
+    }
+    figures.update({f"{name}_pulses": count for name, count in pulses.items()})
+    failures = []
+    for name in settled:
+        figures[f"{name}_v"] = at_first[name]
+        figures[f"{name}_settled_v"] = settled[name]
+        if abs(at_first[name] - settled[name]) > SETTLE_LIMIT:
+            failures.append(f"{name} is {1e3 * (at_first[name] - settled[name]):.2f} mV from "
+                            "its settled value at the first compared bit")
+    if abs(start_phase) > PHASE_LIMIT:
+        failures.append(f"sampling phase {start_phase:.3f} UI from the bit centre at the start")
+    if sum(pulses.values()) == 0:
+        failures.append("the phase detector gave no up or dn pulse over the compared bits")
+
+    eye_data = {"bit_times": at_sampler.tolist(), "bits": bits.tolist(), "unit_interval": unit,
+                "height_mv": opening["height"] * 1e3, "width_ui": opening["width"]}
+    return figures, failures, eye_data
