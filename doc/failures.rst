@@ -166,7 +166,29 @@ Lane bench CPU time
 
 - **Seen:** the lane bench takes 1017 CPU s at tt and 979 s at ss (``signoff sim``), over the
   plan's 16 CPU minutes (960 s).
-- **Cause:** the ring and the four clock buffers must settle before the data starts, and the
-  DCO code search and the latency run each cost minutes of their own.
-- **Fix:** not yet. The time is recorded here and in the README. The whole sign-off run still
-  fits CI's time because the corners run in parallel.
+- **Cause:** the plan's "about one CPU second a bit" is wrong for this lane. The main run
+  costs about 5 CPU s a bit (902 s for 22.2 ns of about 1400 transistors at a 1 ps maximum
+  step, tt). The phase detector (286 transistors), the DCO (259) and the kit flip-flop loads
+  (242) cost the most, and the DCO code search adds 90 to 150 s.
+- **Fix:** not yet. The kit loads are already reduced to their capacitance (their parasitic
+  resistor networks tripled their CPU time), and KLU saves 8 %. The time is recorded here and
+  in the README. The whole sign-off run still fits CI's time because the corners run in
+  parallel.
+
+Whole-lane operating point
+--------------------------
+
+- **Seen:** an operating point of the whole lane failed after 8.7 CPU minutes, and a start
+  with ``uic`` disturbed the offset filter's common mode, which takes microseconds to recover
+  (lane bench at tt). 8 mV on the oc_p and oc_n common mode moved the LA output common mode by
+  180 mV.
+- **Fix:** the bench sets every node by ``.ic``: the front end at its own operating point, the
+  ring's start kick, every other node at 0 V.
+
+Sampler kickback on the bit-centre estimate
+-------------------------------------------
+
+- **Seen:** the samplers' kickback dents the LA output at the sampling instant, which moved a
+  bit-centre estimate taken from the lane's own waveform by about 19 ps (lane bench at tt).
+- **Fix:** the bit centres come from a short run of the front end alone with the samplers
+  held in reset.
