@@ -106,5 +106,9 @@ benches. The results land in `build/signoff/`. `make pending` prints the open it
 - A 127-bit run proves no low error rate. ngspice's devices are silent in transient, so the
   lane shows function, eye and energy, not a bit error rate.
 - The bench channel is our own model. No compliance with a standard is claimed.
+- One planted fault is listed for sign-off: up and dn swapped at the phase detector's output,
+  which fails ``bbpd_function``. The reversed offset loop is planted too, but the
+  ``la_offset`` bench stops with an error on it instead of failing its row, so it stands in
+  `signoff/pending`.
 - `doc/datasheet.rst` holds the block figures at every corner, `doc/design_review.rst` the
   review table, and `doc/failures.rst` the failures met so far.
