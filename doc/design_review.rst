@@ -56,7 +56,9 @@ for it while the part is not built.
      - The model measures the proportional step through the phase detector. la_offset settles
        from a perturbed start. The dco bench prints each step signed, intended direction
        positive.
-     - ``dco`` bench (``prop_up_a_mhz`` ... signed); pending: faults, ``la_offset``, model
+     - ``dco`` bench (``prop_up_a_mhz`` ... signed); ``la_offset`` settles each sample from a
+       kick; fault ``bbpd_up_dn_swapped`` fails ``bbpd_function``; pending: the reversed-loop
+       fault and the model's measured sign
    * - 7
      - The proportional and fine steps had no margin at ss, because both scale with the
        capacitors' spread and the ring's own V/I.
