@@ -213,23 +213,41 @@ class Bench:
         return sent, data["time"], named, centres
 
 
-def main():
+def main(lock=None):
+    """The lane run, from the lock state that the logic found on the model when one is given.
+
+    lock holds the codes, the offset-loop and S2D reference voltages, the model's sampling
+    phase in UI from the eye centre, and the model's eye height on the same bits. Without it
+    the bench finds its own codes and samples at the eye centre, which is only for
+    behavioural views while designing.
+    """
     bench = Bench()
 
-    # 1. DCO codes near 4 GHz
-    codes = bench.codes()
+    # 1. DCO codes
+    if lock is None:
+        codes = bench.codes()
+        phase = 0.0
+    else:
+        codes = (int(lock["coarse"]), int(lock["fine"]))
+        phase = float(lock["phase_ui"])
     bench.report("coarse_code", codes[0])
     bench.report("fine_code", codes[1])
+    bench.report("model_phase_ui", phase)
 
     # 2. Front end at the mean photocurrent, offset loop and S2D reference among it
     voltages = bench.settled()
+    if lock is not None:
+        for name, node in lane.SETTLED_NODES.items():
+            voltages[node] = float(lock[name])
     settled = {name: voltages[node] for name, node in lane.SETTLED_NODES.items()}
     initial = bench.lane_start(voltages, codes)
 
     # 3. Path latency to the samplers, ring phase at the end of the preamble, data start
     latency = bench.latency(voltages)
     last_edge, period = bench.preamble(codes, initial)
-    start = lane.data_start(last_edge, period, latency, PREAMBLE)
+    # Data earlier by the model's phase puts the lane's clock where the model's sampled.
+    start = lane.data_start(last_edge, period, latency,
+                            PREAMBLE + lane.UNIT_INTERVAL) - phase * lane.UNIT_INTERVAL
     bench.report("dco_ghz", 1e-9 / period)
     bench.report("data_start_ns", start * 1e9)
     # A ring far beyond the pull of the proportional path would only lose bits, so the main
@@ -244,7 +262,11 @@ def main():
 
     # 5. Bits, eye, energy and start state over the compared bits
     figures, failures, eye_data = lane.evaluate(t, named, centres, sent, latency, settled,
-                                                bench.vdd)
+                                                bench.vdd, phase)
+    if lock is not None:
+        figures["model_eye_mv"] = float(lock["model_eye_mv"])
+        figures["model_eye_error_pct"] = lane.eye_error_pct(figures["eye_mv"],
+                                                            figures["model_eye_mv"])
     eye_data.update({"corner": bench.corner, "waveforms": "main_run.txt",
                      "la_p": PROBES["la_p"], "la_n": PROBES["la_n"]})
     (bench.workdir / "eye.json").write_text(json.dumps(eye_data))

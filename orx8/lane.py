@@ -463,7 +463,17 @@ def edge_count(t, wave, level, t_from, t_to):
     return int(np.count_nonzero((edges >= t_from) & (edges <= t_to)))
 
 
-def evaluate(t, named, centres, sent, latency, settled, vdd):
+def eye_error_pct(lane_mv, model_mv):
+    """The model's eye height against the lane's, in percent of the lane's."""
+    for name, value in (("lane eye", lane_mv), ("model eye", model_mv)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise LaneError(f"{name} must be a finite number, got {value!r}")
+    if lane_mv <= 0:
+        raise LaneError(f"the lane's eye is closed ({lane_mv:.3g} mV), so no agreement is defined")
+    return 100.0 * abs(model_mv - lane_mv) / lane_mv
+
+
+def evaluate(t, named, centres, sent, latency, settled, vdd, phase=0.0):
     """Figures of the main run, the checks it failed, and the data for the eye plot.
 
     The bit centres at the sampler input are the photodiode's plus the latency of the front
@@ -513,8 +523,9 @@ def evaluate(t, named, centres, sent, latency, settled, vdd):
         if abs(at_first[name] - settled[name]) > SETTLE_LIMIT:
             failures.append(f"{name} is {1e3 * (at_first[name] - settled[name]):.2f} mV from "
                             "its settled value at the first compared bit")
-    if abs(start_phase) > PHASE_LIMIT:
-        failures.append(f"sampling phase {start_phase:.3f} UI from the bit centre at the start")
+    if abs(start_phase - phase) > PHASE_LIMIT:
+        failures.append(f"sampling phase {start_phase:.3f} UI from the bit centre at the start, "
+                        f"against the model's {phase:.3f} UI")
     if sum(pulses.values()) == 0:
         failures.append("the phase detector gave no up or dn pulse over the compared bits")
 

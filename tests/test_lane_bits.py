@@ -158,6 +158,28 @@ def test_sampling_phase_off_centre_fails(sent, shift):
     assert any("sampling phase" in failure for failure in failures)
 
 
+@pytest.mark.parametrize("shift", [0.1, -0.1])
+def test_sampling_phase_held_against_the_model(sent, shift):
+    data = synthetic_lane(sent, clock_shift=shift * UI)
+    _, failures, _ = lane.evaluate(*data, sent, LATENCY, SETTLED, VDD, shift)
+    assert not any("sampling phase" in failure for failure in failures)
+    _, failures, _ = lane.evaluate(*data, sent, LATENCY, SETTLED, VDD, -shift)
+    assert any("sampling phase" in failure for failure in failures)
+
+
+def test_eye_error_against_the_lane():
+    assert lane.eye_error_pct(500.0, 400.0) == pytest.approx(20.0)
+    assert lane.eye_error_pct(400.0, 500.0) == pytest.approx(25.0)
+    assert lane.eye_error_pct(300.0, 300.0) == 0.0
+
+
+@pytest.mark.parametrize("lane_mv, model_mv", [(0.0, 100.0), (-5.0, 100.0),
+                                               (float("nan"), 100.0), (100.0, None)])
+def test_eye_error_refuses_a_closed_or_missing_eye(lane_mv, model_mv):
+    with pytest.raises(lane.LaneError):
+        lane.eye_error_pct(lane_mv, model_mv)
+
+
 @pytest.mark.parametrize("error", [0.08, -0.08])
 def test_wrong_latency_shows_as_sampling_phase(clean, sent, error):
     figures, failures, _ = evaluate(*clean, sent, latency=LATENCY + error * UI)
