@@ -1,0 +1,221 @@
+#!/usr/bin/env python3
+import argparse
+import copy
+import json
+import math
+import resource
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+TB = ROOT / "tb"
+TOP = "harness"
+MODULE = "logic_cases"
+PARAMS = ROOT / "tests" / "cases"
+CORNERS = ("tt", "ss", "ff")
+
+
+# The runner hands this process's sys.path to the simulator as PYTHONPATH.
+for folder in (ROOT, TB):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
+
+
+class LogicError(Exception):
+    pass
+
+
+def sources():
+    files = sorted((ROOT / "rtl").glob("*.sv"))
+    if not any(path.name == "rx_digital.sv" for path in files):
+        raise LogicError("rtl/rx_digital.sv is missing")
+    return files + [TB / "harness.sv"]
+
+
+def expected_cases():
+    """Names of every case in logic_cases, as cocotb names them."""
+    import logic_cases
+    names = []
+    for value in vars(logic_cases).values():
+        if hasattr(value, "generate_tests") and getattr(value, "module", None) == MODULE:
+            names += [test.name for test in value.generate_tests()]
+    if not names:
+        raise LogicError("logic_cases holds no case")
+    return names
+
+
+def check_params(folder):
+    missing = [corner for corner in CORNERS if not (folder / f"model_params_{corner}.json").is_file()]
+    if missing:
+        raise LogicError(f"no model parameter set for {', '.join(missing)} in {folder}")
+
+
+def runner():
+    from cocotb_tools.runner import get_runner
+    return get_runner("icarus")
+
+
+def build(workdir):
+    """The built runner; each group of cases takes its own copy."""
+    log = workdir / "build.log"
+    built = runner()
+    try:
+        built.build(sources=sources(), hdl_toplevel=TOP, build_dir=workdir / "sim_build",
+                    timescale=("1ps", "1fs"), build_args=["-g2012"], always=True, log_file=log)
+    except SystemExit as error:  # the runner exits on a compile error
+        raise LogicError(f"build failed ({error}), see {log}") from None
+    except Exception as error:
+        raise LogicError(f"build failed: {error}, see {log}") from None
+    return built
+
+
+def run_group(built, workdir, params, index, names):
+    folder = workdir / f"group{index}"
+    folder.mkdir(parents=True, exist_ok=True)
+    results = folder / "results.xml"
+    figures = folder / "figures.jsonl"
+    for path in (results, figures):
+        path.unlink(missing_ok=True)
+    try:
+        copy.deepcopy(built).test(test_module=MODULE, hdl_toplevel=TOP, build_dir=workdir / "sim_build",
+                      test_dir=folder, results_xml=str(results), testcase=names,
+                      extra_env={"LOGIC_PARAMS": str(params), "LOGIC_RESULTS": str(figures),
+                                 "COCOTB_RANDOM_SEED": "1",
+                                 # rewriting every imported file costs seconds of scipy
+                                 "COCOTB_REWRITE_ASSERTION_FILES": f"{MODULE}.py"},
+                      log_file=folder / "sim.log")
+    except (SystemExit, Exception) as error:
+        print(f"group {index}: the simulator stopped: {error}", file=sys.stderr)
+    return results, figures
+
+
+# RESULTS
+def read_results(path):
+    """Pass or fail of every test case in a cocotb results file."""
+    if not path.is_file():
+        raise LogicError(f"no results file {path}")
+    try:
+        tree = ElementTree.parse(path)
+    except ElementTree.ParseError as error:
+        raise LogicError(f"garbled results file {path}: {error}") from None
+    outcome = {}
+    for case in tree.iter("testcase"):
+        name = case.get("name")
+        if not name:
+            raise LogicError(f"a test case without a name in {path}")
+        failed = any(case.find(tag) is not None for tag in ("failure", "error", "skipped"))
+        outcome[name] = not failed
+    return outcome
+
+
+def read_figures(path):
+    """Per case figures, one JSON object a line, each with its case name and pass flag."""
+    if not path.is_file():
+        raise LogicError(f"no figures file {path}")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        try:
+            record = json.loads(line)
+        except json.JSONDecodeError:
+            raise LogicError(f"{path}:{number}: garbled figures line") from None
+        if not isinstance(record, dict) or not isinstance(record.get("case"), str) \
+                or not isinstance(record.get("passed"), bool):
+            raise LogicError(f"{path}:{number}: a figures line needs case and passed")
+        cpu = record.get("cpu_s")
+        if not isinstance(cpu, (int, float)) or not math.isfinite(cpu):
+            raise LogicError(f"{path}:{number}: no CPU time for {record['case']}")
+        if record["case"] in figures:
+            raise LogicError(f"{path}:{number}: {record['case']} reported twice")
+        figures[record["case"]] = record
+    return figures
+
+
+def merge(expected, outcome, figures):
+    """One record a case. A case with no result or no figures means the run broke, and raises."""
+    extra = sorted((set(outcome) | set(figures)) - set(expected))
+    if extra:
+        raise LogicError(f"results for unknown cases: {', '.join(extra)}")
+    missing = [name for name in expected if name not in outcome or name not in figures]
+    if missing:
+        raise LogicError(f"no result for {', '.join(missing)}")
+    cases = []
+    for name in expected:
+        record = dict(figures[name])
+        if record["passed"] != outcome[name]:
+            raise LogicError(f"{name}: the figures and the simulator's result disagree")
+        cases.append(record)
+    return cases
+
+
+def groups(names, jobs):
+    """Spread the cases over jobs, the long ones first, each group in its own simulator."""
+    weight = {"repeated_loss": 8, "temperature_drift": 6, "payload_not_prbs": 4}
+    order = sorted(names, key=lambda name: -weight.get(name.split("/")[0], 1))
+    buckets = [[] for _ in range(jobs)]
+    loads = [0] * jobs
+    for name in order:
+        index = loads.index(min(loads))
+        buckets[index].append(name)
+        loads[index] += weight.get(name.split("/")[0], 1)
+    return [bucket for bucket in buckets if bucket]
+
+
+def run(workdir, params=PARAMS, jobs=2, only=None):
+    """Build once and run the cases; returns (failed count, case records, CPU seconds)."""
+    workdir = Path(workdir).resolve()
+    params = Path(params).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    start = time.process_time()
+    check_params(params)
+    expected = expected_cases()
+    if only:
+        expected = [name for name in expected if any(name.startswith(prefix) for prefix in only)]
+        if not expected:
+            raise LogicError(f"no case starts with {only}")
+    built = build(workdir)
+    batches = groups(expected, max(1, jobs))
+    with ThreadPoolExecutor(len(batches)) as pool:
+        files = list(pool.map(lambda item: run_group(built, workdir, params, *item), enumerate(batches)))
+    outcome, figures = {}, {}
+    for results, figure_file in files:
+        outcome.update(read_results(results))
+        figures.update(read_figures(figure_file))
+    cases = merge(expected, outcome, figures)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = time.process_time() - start + children.ru_utime + children.ru_stime
+    return sum(not case["passed"] for case in cases), cases, cpu
+
+
+def summary(case):
+    keys = ("lock_us", "coarse", "fine", "leave_us", "relock_us", "fail_us", "recentres",
+            "prbs_errors", "counted", "worst_count_error", "fmax_ghz", "cpu_s")
+    figures = " ".join(f"{key}={case[key]}" for key in keys if case.get(key) is not None)
+    verdict = "pass" if case["passed"] else "FAIL " + "; ".join(case["failed_checks"])
+    return f"{case['case']}: {figures} {verdict}"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Build rx_digital and run the logic cases.")
+    parser.add_argument("--workdir", default=str(ROOT / "build" / "logic"))
+    parser.add_argument("--params", default=str(PARAMS))
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--only", nargs="*", help="run the cases whose names start so")
+    args = parser.parse_args()
+    try:
+        failed, cases, cpu = run(args.workdir, args.params, args.jobs, args.only)
+    except LogicError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 255
+    for case in cases:
+        print(summary(case))
+    print(f"failures = {failed}")
+    print(f"cases = {len(cases)}")
+    print(f"cpu_s = {cpu:.1f}")
+    return min(failed, 254)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

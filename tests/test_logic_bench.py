@@ -1,0 +1,266 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import run_logic  # noqa: E402
+from run_logic import LogicError, merge, read_figures, read_results  # noqa: E402
+
+RESULTS = """<?xml version='1.0' encoding='utf-8'?>
+<testsuites name="cocotb tests"><testsuite name="logic_cases" tests="2">
+<testcase classname="logic_cases" name="cold_lock/corner=tt/ppm=200" time="3.1" />
+<testcase classname="logic_cases" name="rate_step" time="8.8"><failure message="still LOCKED" /></testcase>
+</testsuite></testsuites>
+"""
+
+
+def record(name, passed, **figures):
+    return json.dumps({"case": name, "passed": passed, "cpu_s": 1.5, "failed_checks": [], **figures})
+
+
+@pytest.fixture
+def files(tmp_path):
+    results = tmp_path / "results.xml"
+    results.write_text(RESULTS)
+    figures = tmp_path / "figures.jsonl"
+    figures.write_text(record("cold_lock/corner=tt/ppm=200", True, lock_us=19.6) + "\n"
+                       + record("rate_step", False) + "\n")
+    return results, figures
+
+
+# RESULTS FILE
+
+def test_results_pass_and_fail(files):
+    assert read_results(files[0]) == {"cold_lock/corner=tt/ppm=200": True, "rate_step": False}
+
+
+def test_results_error_and_skip_fail(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text('<testsuites><testsuite><testcase name="a"><error message="x"/></testcase>'
+                    '<testcase name="b"><skipped/></testcase><testcase name="c"/></testsuite></testsuites>')
+    assert read_results(path) == {"a": False, "b": False, "c": True}
+
+
+def test_results_missing_file(tmp_path):
+    with pytest.raises(LogicError, match="no results"):
+        read_results(tmp_path / "results.xml")
+
+
+def test_results_garbled(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text("<testsuites><testsuite><testcase name='a'>")
+    with pytest.raises(LogicError, match="garbled"):
+        read_results(path)
+
+
+def test_results_case_without_name(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text("<testsuites><testsuite><testcase/></testsuite></testsuites>")
+    with pytest.raises(LogicError, match="without a name"):
+        read_results(path)
+
+
+# FIGURES FILE
+
+def test_figures_read(files):
+    figures = read_figures(files[1])
+    assert figures["cold_lock/corner=tt/ppm=200"]["lock_us"] == 19.6
+    assert figures["rate_step"]["passed"] is False
+
+
+@pytest.mark.parametrize("line, message", [
+    ("{not json", "garbled"),
+    ('{"case": "a", "cpu_s": 1}', "needs case and passed"),
+    ('{"case": "a", "passed": "yes", "cpu_s": 1}', "needs case and passed"),
+    ('["a", true]', "needs case and passed"),
+    ('{"case": "a", "passed": true}', "no CPU time"),
+    ('{"case": "a", "passed": true, "cpu_s": NaN}', "no CPU time"),
+])
+def test_figures_bad_line(tmp_path, line, message):
+    path = tmp_path / "figures.jsonl"
+    path.write_text(line + "\n")
+    with pytest.raises(LogicError, match=message):
+        read_figures(path)
+
+
+def test_figures_repeated_case(tmp_path):
+    path = tmp_path / "figures.jsonl"
+    path.write_text(record("a", True) + "\n" + record("a", True) + "\n")
+    with pytest.raises(LogicError, match="twice"):
+        read_figures(path)
+
+
+def test_figures_missing_file(tmp_path):
+    with pytest.raises(LogicError, match="no figures"):
+        read_figures(tmp_path / "figures.jsonl")
+
+
+# MERGE
+
+def test_merge_counts_failures_in_order(files):
+    expected = ["rate_step", "cold_lock/corner=tt/ppm=200"]
+    cases = merge(expected, read_results(files[0]), read_figures(files[1]))
+    assert [case["case"] for case in cases] == expected
+    assert [case["passed"] for case in cases] == [False, True]
+
+
+def test_merge_case_that_never_ran(files):
+    expected = ["cold_lock/corner=tt/ppm=200", "rate_step", "repeated_loss"]
+    with pytest.raises(LogicError, match="no result for repeated_loss"):
+        merge(expected, read_results(files[0]), read_figures(files[1]))
+
+
+def test_merge_result_without_figures(files):
+    outcome = read_results(files[0])
+    figures = read_figures(files[1])
+    del figures["rate_step"]
+    with pytest.raises(LogicError, match="no result for rate_step"):
+        merge(list(outcome), outcome, figures)
+
+
+def test_merge_unknown_case(files):
+    with pytest.raises(LogicError, match="unknown cases: rate_step"):
+        merge(["cold_lock/corner=tt/ppm=200"], read_results(files[0]), read_figures(files[1]))
+
+
+def test_merge_disagreement(files):
+    outcome = read_results(files[0])
+    outcome["rate_step"] = True
+    with pytest.raises(LogicError, match="disagree"):
+        merge(list(outcome), outcome, read_figures(files[1]))
+
+
+# CASE LIST AND GROUPS
+
+def test_expected_cases_cover_the_review():
+    names = run_logic.expected_cases()
+    assert len(names) == len(set(names))
+    assert sum(name.startswith("coarse_sweep/") for name in names) == 30
+    assert sum(name.startswith("cold_lock/") for name in names) == 6
+    for case in ("range_fail", "missing_reference", "payload_not_prbs", "rate_step",
+                 "temperature_drift", "repeated_loss", "prbs_errors", "reference_phase"):
+        assert any(name.startswith(case) for name in names), case
+
+
+def test_groups_hold_every_case_once():
+    names = [f"coarse_sweep/tenths={index}" for index in range(7)] + ["repeated_loss", "rate_step"]
+    batches = run_logic.groups(names, 3)
+    assert sorted(sum(batches, [])) == sorted(names)
+    assert len(batches) == 3
+    assert run_logic.groups(names[:1], 3) == [names[:1]]
+
+
+# BENCH
+
+def test_unknown_words_sum_and_missing():
+    import logic
+    assert logic.unknown_words([{"unknown_outputs": 2}, {"unknown_outputs": 0}]) == 2
+    with pytest.raises(LogicError):
+        logic.unknown_words([{"unknown_outputs": 2}, {}])
+    with pytest.raises(LogicError):
+        logic.unknown_words([{"unknown_outputs": "2"}])
+
+
+def test_missing_parameter_set(tmp_path):
+    (tmp_path / "model_params_tt.json").write_text("{}")
+    with pytest.raises(LogicError, match="ss, ff"):
+        run_logic.check_params(tmp_path)
+
+
+# OBSERVE VECTOR AND WORDS
+
+def observe_text(coarse=0, fine=0, prop_en=0, locked=0, valid=0, rdata="0" * 16, words="0" * 32):
+    controls = (locked << 127) | (prop_en << 126) | (fine << 63) | coarse
+    return words + rdata + str(valid) + format(controls, "0128b")
+
+
+def test_observed_fields():
+    import logic_cases
+    text = observe_text(coarse=(1 << 36) - 1, fine=(1 << 33) - 1, prop_en=1, locked=0,
+                        rdata=format(0x0143, "016b"))
+    observed = logic_cases.Observed(text)
+    assert observed.codes == (36, 33)
+    assert observed.controls == (1, 0)
+    assert observed.rdata == 0x0143
+    assert not observed.unknown
+    status = logic_cases.Status(observed.rdata)
+    assert (status.state, status.reason, status.reference, status.retries) == (3, 0, 0, 1)
+    assert status.sync == 1
+
+
+def test_observed_not_thermometer_and_unknown():
+    import logic_cases
+    observed = logic_cases.Observed(observe_text(coarse=0b101))
+    assert observed.codes is None and observed.controls == (0, 0)
+    unknown_bus = logic_cases.Observed(observe_text(rdata="x" * 16))
+    assert unknown_bus.unknown and unknown_bus.rdata is None and unknown_bus.codes == (0, 0)
+    # unknown words count only while rx_valid is high
+    assert not logic_cases.Observed(observe_text(words="z" * 32)).unknown
+    assert logic_cases.Observed(observe_text(valid=1, words="z" * 32)).unknown
+    with pytest.raises(ValueError):
+        logic_cases.Observed(observe_text()[1:])
+
+
+def test_thermometer():
+    import logic_cases
+    assert logic_cases.thermometer(0) == 0
+    assert logic_cases.thermometer((1 << 63) - 1) == 63
+    assert logic_cases.thermometer(0b1011) is None
+
+
+def test_balanced_words_order_and_balance():
+    import logic_cases
+    bits = logic_cases.Prbs(7).bits(127 * 16)
+    words = logic_cases.balanced_words(bits)
+    assert len(words) == 127
+    assert [(words[0] >> index) & 1 for index in range(16)] == bits[:16]
+    ups = dns = 0
+    stream = [(word >> index) & 1 for word in words for index in range(16)]
+    edges = [(word >> (16 + index)) & 1 for word in words for index in range(16)]
+    for index, edge in enumerate(edges):
+        now, after = stream[index], stream[(index + 1) % len(stream)]
+        if now != after:
+            ups += edge != now
+            dns += edge != after
+    assert ups == dns == 512
+
+
+def test_prbs_stream_continues():
+    import logic_cases
+    from orx8.prbs import prbs31
+    stream = logic_cases.Prbs(31)
+    assert stream.bits(40) + stream.bits(60) == prbs31(100)
+
+
+def test_bench_fails_on_a_broken_run(monkeypatch, tmp_path, capsys):
+    import logic
+
+    def broken(*args, **kwargs):
+        raise LogicError("no result for rate_step")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic.run_logic, "run", broken)
+    assert logic.main() != 0
+    assert "failures =" not in capsys.readouterr().out
+
+
+def test_bench_prints_its_figures(monkeypatch, tmp_path, capsys):
+    import logic
+    cases = [{"case": "rate_step", "passed": False, "failed_checks": ["still LOCKED"], "cpu_s": 2.0,
+              "unknown_outputs": 1},
+             {"case": "reference_phase", "passed": True, "failed_checks": [], "cpu_s": 3.0,
+              "unknown_outputs": 0}]
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic.run_logic, "run", lambda *args, **kwargs: (1, cases, 5.0))
+    monkeypatch.setattr(logic.reset_check, "run", lambda folder: (2, ["coarse[0]", "locked"]))
+    assert logic.main() == 0
+    out = capsys.readouterr().out
+    assert "failures = 1\n" in out
+    assert "unknown_outputs = 3\n" in out
+    assert "cases = 2\n" in out
+    assert "case rate_step: cpu_s=2.0 FAIL still LOCKED" in out

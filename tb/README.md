@@ -1,1 +1,11 @@
-The logic's self-checking bench goes here. It is not built yet; its rows stand in signoff/pending.
+The logic bench runs rx_digital in Icarus under cocotb, with its loops closed around the model's
+lane. `harness.sv` makes clk2g from a period that Python sets every word, clk500 from it by four,
+and the reference with its own period, phase and enable. At each falling edge of clk500 one
+callback reads the RTL's codes, steps the lane at them and hands the next 16 data and 16 edge
+bits to the demux inputs. In COARSE, FINE and CAL_FAIL the RTL uses no data, so the lane's time
+moves on without sampling and the line is idle. Long locked holds (the 1 ms retry clear, the
+reference phase steps) repeat one balanced word inside the harness with no Python per word.
+`logic_cases.py` holds the cases of the design review, on the model parameter sets in
+`tests/cases`, and `run_logic.py` builds once and runs them, two simulators at a time. The
+`logic` bench (`benches/logic.py`) adds the reset test in `reset/` and prints the failed cases,
+the unknown outputs and the CPU time.
