@@ -34,22 +34,19 @@ module loop_filter #(
   assign stream = {rx_data, last_data};
   assign edges = {rx_edge[14:0], last_edge};
 
-  always_comb begin
-    up_count = '0;
-    dn_count = '0;
-    for (int i = 0; i < 16; i++) begin
-      up[i] = (stream[i] ^ stream[i + 1]) & (edges[i] ^ stream[i]);
-      dn[i] = (stream[i] ^ stream[i + 1]) & (edges[i] ^ stream[i + 1]);
-    end
-    if (!have_last) begin
-      up[0] = 1'b0;
-      dn[0] = 1'b0;
-    end
-    for (int i = 0; i < 16; i++) begin
-      up_count = up_count + {4'd0, up[i]};
-      dn_count = dn_count + {4'd0, dn[i]};
-    end
-  end
+  // Vector expressions and a counting function, because a loop that writes and reads up and
+  // dn inside one always_comb wakes itself once a bit in event-driven simulation.
+  function automatic logic [4:0] ones(input logic [15:0] bits);
+    logic [4:0] total;
+    total = '0;
+    for (int i = 0; i < 16; i++) total = total + {4'd0, bits[i]};
+    return total;
+  endfunction
+
+  assign up = (stream[15:0] ^ stream[16:1]) & (edges ^ stream[15:0]) & {15'h7fff, have_last};
+  assign dn = (stream[15:0] ^ stream[16:1]) & (edges ^ stream[16:1]) & {15'h7fff, have_last};
+  assign up_count = ones(up);
+  assign dn_count = ones(dn);
 
   logic [4:0] ups;
   logic [4:0] dns;
