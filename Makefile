@@ -2,12 +2,15 @@ PYTHON ?= python3
 CONFIG := signoff/orx8.toml
 CORNER ?= tt
 
-.PHONY: all lane dco frontend test signoff ci pending plots clean
+.PHONY: all deps lane dco frontend test signoff ci pending plots record-runs record-logic datasheet clean
 
 all: test
 
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
 # ONE BENCH AT ONE CORNER
-lane:
+lane: deps
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 dco:
@@ -17,7 +20,7 @@ frontend:
 	signoff sim $(CONFIG) frontend --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 pending:
@@ -33,5 +36,55 @@ ci: test signoff
 plots:
 	$(PYTHON) channel/plot_loss.py
 
+# DATASHEET RECORDS
+# Each record is named BENCH_CORNER, or BENCH_wire2_CORNER for doubled wire loads, and holds
+# the spec/values.csv of one signoff sim run with the figures that the bench printed. Run
+# them two at a time (make -j2 record-runs).
+CORNERS3 := tt ss ff
+RUNS := $(foreach corner,$(CORNERS3),frontend_$(corner) frontend_powerup_$(corner) \
+	sampler_offset_$(corner) la_offset_$(corner) sampler_delay_$(corner) \
+	bbpd_decisions_$(corner) retimer_alignment_$(corner) divider_$(corner) demux_$(corner) \
+	dco_$(corner)) \
+	la_stage_tt la_stage_ss frontend_wire2_tt frontend_wire2_ss dco_wire2_tt dco_wire2_ss
+
+run_corner = $(lastword $(subst _, ,$1))
+run_stem = $(patsubst %_$(call run_corner,$1),%,$1)
+run_bench = $(patsubst %_wire2,%,$(call run_stem,$1))
+run_at = $(if $(filter %_wire2,$(call run_stem,$1)),--at wire_scale=2)
+
+record-runs: $(RUNS:%=record-%)
+
+record-%:
+	@mkdir -p build/runs doc/runs
+	signoff sim $(CONFIG) $(call run_bench,$*) --corner $(call run_corner,$*) $(call run_at,$*) \
+		--out build/runs/$* > build/runs/$*.out
+	$(PYTHON) doc/gen_datasheet.py record build/runs/$*.out build/runs/$*/spec/values.csv \
+		doc/runs/$*.csv
+
+# The logic bench runs at no corner.
+record-logic:
+	@mkdir -p build/runs doc/runs
+	signoff sim $(CONFIG) logic --out build/runs/logic > build/runs/logic.out
+	$(PYTHON) doc/gen_datasheet.py record build/runs/logic.out build/runs/logic/spec/values.csv \
+		doc/runs/logic.csv
+
+datasheet:
+	$(PYTHON) doc/gen_datasheet.py write doc/runs doc/datasheet.rst
+
 clean:
 	rm -rf build
+
+# LOGIC
+RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
+
+.PHONY: rtl synth
+
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -s rx_digital -o build/rtl/rx_digital.vvp $(RTL_SOURCES)
+
+synth:
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p "read_slang $(RTL_SOURCES); synth -top rx_digital; tee -o build/synth/stat.txt stat"
+	@cat build/synth/stat.txt
+	@! grep -qi latch build/synth/stat.txt || { echo "latches inferred"; exit 1; }

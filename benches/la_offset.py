@@ -36,6 +36,11 @@ STEP_S = 200e-9
 SETTLE_FRACTION = 0.1  # last part of the run that must be quiet
 SETTLE_LIMIT_V = 0.1e-3
 
+# A broken loop leaves most samples unsettled, and each one costs both runs. The bench stops
+# after a few, so that a faulty design costs less than a clean one, and prints the figures of
+# the samples run so far with their count of unsettled samples.
+UNSETTLED_STOP = 3
+
 TOP_NETS = ("in", "s2d_p", "s2d_n", "la_p", "la_n", "itail", "iref", "iring")
 NODE_FIELDS = {"N": 4, "R": 2, "C": 2}
 PIVOT_WARNING = re.compile(r"^warning: singular matrix:", re.IGNORECASE)
@@ -210,23 +215,34 @@ def unsettled(high, low, samples, limit):
     return [k for k, spread in zip(samples, high - low) if not spread < limit]
 
 
-def verdict(dead, moving):
-    problems = []
+def problems(dead, moving):
+    found = []
     if dead:
-        problems.append(f"samples {dead} did not respond to the kick (output moved under "
-                        f"{KICK_MIN_V * 1e3:g} mV), so their loop or common mode is saturated")
+        found.append(f"samples {dead} did not respond to the kick (output moved under "
+                     f"{KICK_MIN_V * 1e3:g} mV), so their loop or common mode is saturated")
     if moving:
-        problems.append(f"samples {moving} had not settled (output moved {SETTLE_LIMIT_V * 1e3:g} "
-                        f"mV or more in the last {SETTLE_FRACTION * STOPS_S[-1] * 1e6:g} us "
-                        f"of {STOPS_S[-1] * 1e6:g} us)")
-    if problems:
-        raise OffsetBenchError("; ".join(problems))
+        found.append(f"samples {moving} had not settled (output moved {SETTLE_LIMIT_V * 1e3:g} "
+                     f"mV or more in the last {SETTLE_FRACTION * STOPS_S[-1] * 1e6:g} us "
+                     f"of {STOPS_S[-1] * 1e6:g} us)")
+    return found
 
 
-def figures(residuals_mv):
+def failed_samples(runs, samples):
+    names = ("kick", "balance", "high", "low")
+    if any(name not in run for run in runs for name in names):
+        raise OffsetBenchError("a sample's run lacks a kick, balance or settling window value")
+    column = {name: [run[name] for run in runs] for name in names}
+    dead = unresponsive(column["kick"], column["balance"], samples, KICK_MIN_V)
+    moving = unsettled(column["high"], column["low"], samples, SETTLE_LIMIT_V)
+    return dead, moving
+
+
+def figures(residuals_mv, unsettled_count=0):
     values = np.asarray(residuals_mv, dtype=float)
     if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
         raise OffsetBenchError("need at least two finite residuals")
+    if not 0 <= unsettled_count <= values.size:
+        raise OffsetBenchError("unsettled count does not fit the samples")
     mean = values.mean()
     sigma = values.std(ddof=1)
     return {
@@ -234,6 +250,7 @@ def figures(residuals_mv):
         "residual_mean_mv": mean,
         "residual_sigma_mv": sigma,
         "samples": values.size,
+        "unsettled": unsettled_count,
     }
 
 
@@ -294,6 +311,20 @@ def settle_sample(work, header, netlist, sample, cells, nominal, inner):
     return values
 
 
+def run_samples(settle, count=SAMPLES, stop=UNSETTLED_STOP):
+    # A sample that never left its balance did not settle from the kick either, so both
+    # kinds count as unsettled.
+    runs, failed = [], []
+    for k in range(count):
+        runs.append(settle(k))
+        dead, moving = failed_samples(runs[-1:], [k])
+        if dead or moving:
+            failed.append(k)
+        if len(failed) >= stop:
+            break
+    return runs, failed
+
+
 def setting(name):
     value = os.environ.get(name)
     if not value:
@@ -314,14 +345,17 @@ def main():
     inner = {cell: inner_nets(subckt_lines(text, cell)) for cell in ("bias", "s2d", "la")}
 
     nominal = nominal_point(work, header, netlist, link, inner)
-    samples = list(range(SAMPLES))
-    runs = [settle_sample(work, header, netlist, k, sample_cells(text, k), nominal, inner)
-            for k in samples]
-    column = {name: [run[name] for run in runs] for name in runs[0]}
-    verdict(unresponsive(column["kick"], column["balance"], samples, KICK_MIN_V),
-            unsettled(column["high"], column["low"], samples, SETTLE_LIMIT_V))
+    runs, failed = run_samples(
+        lambda k: settle_sample(work, header, netlist, k, sample_cells(text, k), nominal, inner))
+    dead, moving = failed_samples(runs, list(range(len(runs))))
+    for problem in problems(dead, moving):
+        print(f"la_offset: {problem}", file=sys.stderr)
+    if len(runs) < SAMPLES:
+        print(f"la_offset: stopped after {len(runs)} samples, {len(failed)} of them unsettled",
+              file=sys.stderr)
 
-    for name, value in figures(np.array(column["final"]) * 1e3).items():
+    residuals_mv = np.array([run["final"] for run in runs]) * 1e3
+    for name, value in figures(residuals_mv, len(failed)).items():
         print(f"{name} = {value:.4g}")
 
 

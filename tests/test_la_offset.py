@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -47,10 +48,21 @@ def test_figures_negative_mean_counts_its_size():
     assert result["residual_3sigma_mv"] == pytest.approx(10.0)
 
 
+def test_figures_carry_the_unsettled_count():
+    assert la_offset.figures([1.0, 2.0, 3.0])["unsettled"] == 0
+    assert la_offset.figures([1.0, 2.0, 3.0], 2)["unsettled"] == 2
+
+
 @pytest.mark.parametrize("values", [[], [3.0], [1.0, float("nan")], [[1.0, 2.0], [3.0, 4.0]]])
 def test_figures_reject_bad_input(values):
     with pytest.raises(OffsetBenchError):
         la_offset.figures(values)
+
+
+@pytest.mark.parametrize("count", [-1, 4])
+def test_figures_reject_an_unsettled_count_that_does_not_fit(count):
+    with pytest.raises(OffsetBenchError):
+        la_offset.figures([1.0, 2.0, 3.0], count)
 
 
 # SETTLING CHECK
@@ -91,12 +103,99 @@ def test_unresponsive_rejects_unpaired_values():
         la_offset.unresponsive([0.5, 0.5], [0.0], [0, 1], 0.1)
 
 
-def test_verdict():
-    la_offset.verdict([], [])
-    with pytest.raises(OffsetBenchError, match=r"\[3\].*respond"):
-        la_offset.verdict([3], [])
-    with pytest.raises(OffsetBenchError, match=r"\[5, 9\].*settled"):
-        la_offset.verdict([], [5, 9])
+def test_problems():
+    assert la_offset.problems([], []) == []
+    assert re.search(r"\[3\].*respond", la_offset.problems([3], [])[0])
+    assert re.search(r"\[5, 9\].*settled", la_offset.problems([], [5, 9])[0])
+    assert len(la_offset.problems([3], [5, 9])) == 2
+
+
+# STOPPING ON UNSETTLED SAMPLES
+
+def sample_run(final=1e-3, kick=0.5, spread=0.01e-3):
+    return {"kick": kick, "balance": 0.0, "final": final, "high": final + spread / 2,
+            "low": final - spread / 2}
+
+
+def test_failed_samples_sorts_dead_from_moving():
+    runs = [sample_run(), sample_run(kick=0.002), sample_run(spread=0.5e-3), sample_run()]
+    assert la_offset.failed_samples(runs, [0, 1, 2, 3]) == ([1], [2])
+
+
+@pytest.mark.parametrize("missing", ["kick", "balance", "high", "low"])
+def test_failed_samples_rejects_a_run_without_its_values(missing):
+    run = sample_run()
+    del run[missing]
+    with pytest.raises(OffsetBenchError):
+        la_offset.failed_samples([sample_run(), run], [0, 1])
+
+
+def test_run_samples_runs_them_all_when_every_sample_settles():
+    seen = []
+    runs, failed = la_offset.run_samples(lambda k: seen.append(k) or sample_run(), count=100)
+    assert len(runs) == 100 and seen == list(range(100)) and failed == []
+
+
+def test_run_samples_stops_at_the_third_unsettled_sample():
+    # Samples 2 and 7 never settle and sample 5 never responds, so the third is sample 7.
+    bad = {2: sample_run(spread=1e-3), 5: sample_run(kick=0.0), 7: sample_run(spread=1e-3)}
+    seen = []
+    runs, failed = la_offset.run_samples(lambda k: seen.append(k) or bad.get(k, sample_run()),
+                                         count=100, stop=3)
+    assert seen == list(range(8)) and len(runs) == 8
+    assert failed == [2, 5, 7]
+
+
+def test_run_samples_passes_a_simulation_error_on():
+    def settle(k):
+        if k == 4:
+            raise OffsetBenchError("ngspice failed")
+        return sample_run()
+    with pytest.raises(OffsetBenchError):
+        la_offset.run_samples(settle, count=10)
+
+
+def run_main(tmp_path, monkeypatch, settle):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / name
+        path.write_text(analog_text() + (ROOT / "analog" / "bias.sp").read_text()
+                        if name == "SIGNOFF_NETLIST" else "* header\n")
+        monkeypatch.setenv(name, str(path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
+    monkeypatch.setattr(la_offset, "nominal_point", lambda *arguments: {})
+    monkeypatch.setattr(la_offset, "settle_sample",
+                        lambda work, header, netlist, k, *rest: settle(k))
+    la_offset.main()
+
+
+def printed(capsys):
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+
+def test_main_prints_the_residual_of_a_clean_run(tmp_path, monkeypatch, capsys):
+    # Residuals of +1 and -1 mV alternate, so the mean is 0 and 3 sigma is 3 mV.
+    run_main(tmp_path, monkeypatch, lambda k: sample_run(final=1e-3 if k % 2 else -1e-3))
+    figures = printed(capsys)
+    assert figures["unsettled"] == 0 and figures["samples"] == la_offset.SAMPLES
+    assert figures["residual_mean_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["residual_3sigma_mv"] == pytest.approx(3.0, rel=0.01)
+
+
+def test_main_prints_its_figures_when_it_stops_early(tmp_path, monkeypatch, capsys):
+    # A reversed loop rails every sample at the alternating sign of its kick.
+    run_main(tmp_path, monkeypatch,
+             lambda k: sample_run(final=0.3 if k % 2 == 0 else -0.3, spread=2e-3))
+    figures = printed(capsys)
+    assert figures["unsettled"] == 3 and figures["samples"] == 3
+    assert figures["residual_3sigma_mv"] > 100
+
+
+def test_main_fails_on_a_simulation_error(tmp_path, monkeypatch):
+    def settle(k):
+        raise OffsetBenchError("ngspice failed")
+    with pytest.raises(OffsetBenchError):
+        run_main(tmp_path, monkeypatch, settle)
 
 
 # KICK

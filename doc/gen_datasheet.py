@@ -1,0 +1,436 @@
+#!/usr/bin/env python3
+import csv
+import math
+import re
+import sys
+import textwrap
+from pathlib import Path
+
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+PRINTED_LINE = re.compile(r"^(\w+)(?: ([^:]+))?: (\w+=.*)$")
+VECTOR = re.compile(r"^\S+\.\.\S+$")  # signoff shows a vector as its first and last values
+NETLIST_LINE = re.compile(r"^Not a sign-off\. (\w+) of ")
+RECORD_NAME = re.compile(r"^(?P<bench>[a-z0-9_]+?)(?P<wire>_wire2)?(?:_(?P<corner>tt|ss|ff))?$")
+CORNERS = ("tt", "ss", "ff")
+NOT_RECORDED = "not recorded yet"
+
+
+class RecordError(Exception):
+    pass
+
+
+# RECORDS
+
+def printed_figures(text, bench):
+    for line in text.splitlines():
+        match = PRINTED_LINE.match(line.strip())
+        if not match or match.group(1) != bench:
+            continue
+        figures = {}
+        for item in match.group(3).split(", "):
+            name, _, value = item.partition("=")
+            if VECTOR.match(value):
+                continue
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                raise RecordError(f"{bench} printed {name} as {value!r}") from None
+        return match.group(2) or "", figures
+    raise RecordError(f"no figures printed by {bench}")
+
+
+def netlist_kind(text):
+    for line in text.splitlines():
+        match = NETLIST_LINE.match(line.strip())
+        if match:
+            return match.group(1).lower()
+    raise RecordError("the run does not say which netlists it simulated")
+
+
+def read_values(path):
+    with open(path, newline="") as handle:
+        header = next(csv.reader(handle), None)
+        if header != COLUMNS:
+            raise RecordError(f"{path} is not a values table with columns {', '.join(COLUMNS)}")
+        handle.seek(0)
+        rows = list(csv.DictReader(handle))
+    for row in rows:
+        if None in row or None in row.values():
+            raise RecordError(f"{path} has a row of the wrong length")
+        try:
+            float(row["value"])
+        except ValueError:
+            raise RecordError(f"{path} gives {row['row']} as {row['value']!r}") from None
+    return rows
+
+
+def record(output_path, values_path, record_path):
+    match = RECORD_NAME.match(Path(record_path).stem)
+    if not match:
+        raise RecordError(f"{record_path} is not named BENCH_CORNER")
+    bench = match.group("bench")
+    text = Path(output_path).read_text()
+    rows = read_values(values_path)
+    where, figures = printed_figures(text, bench)
+    if any(row["where"] != where for row in rows):
+        raise RecordError(f"{values_path} and {output_path} are from different runs")
+    kind = netlist_kind(text)
+    for name, value in figures.items():
+        rows.append({"row": f"{bench}.{name}", "where": where, "value": f"{value:.6g}",
+                     "unit": "", "netlist": kind})
+    with open(record_path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+# READING RECORDS
+
+class Run:
+    def __init__(self, path):
+        self.name = path.stem
+        self.rows = read_values(path)
+        self.values = {row["row"]: float(row["value"]) for row in self.rows}
+        if not self.values:
+            raise RecordError(f"{path} holds no figures")
+        self.netlists = sorted({row["netlist"] for row in self.rows})
+
+    def get(self, name):
+        if name not in self.values:
+            raise RecordError(f"run {self.name} has no figure {name}")
+        return self.values[name]
+
+
+def load_runs(folder):
+    runs = {}
+    for path in sorted(Path(folder).glob("*.csv")):
+        if not RECORD_NAME.match(path.stem):
+            raise RecordError(f"{path.name} is not named BENCH_CORNER")
+        runs[path.stem] = Run(path)
+    return runs
+
+
+# FORMATTING
+
+def number(value, digits=3):
+    if not math.isfinite(value):
+        return str(value)
+    if value == int(value) and abs(value) < 1e6:
+        return str(int(value))
+    if value == 0:
+        return "0"
+    decimals = max(0, digits - 1 - int(math.floor(math.log10(abs(value)))))
+    return f"{value:.{decimals}f}"
+
+
+def table(header, rows):
+    cells = [header] + [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(row[i]) for row in cells) for i in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(),
+             rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+              for row in cells[1:]]
+    return lines + [rule]
+
+
+def source_line(runs, kind=None):
+    names = ", ".join(f"``{run.name}``" for run in runs)
+    kinds = kind or "/".join(sorted({name for run in runs for name in run.netlists}))
+    plural = "Runs" if len(runs) > 1 else "Run"
+    return textwrap.wrap(f"{plural} {names} ({kinds}).", 92)
+
+
+def section(title, lines):
+    return [title, "-" * len(title), ""] + lines + [""]
+
+
+def missing(runs, names):
+    return [name for name in names if name not in runs]
+
+
+# SECTIONS
+
+def lane_section(runs):
+    names = [f"lane_{corner}" for corner in CORNERS]
+    present = [runs[name] for name in names if name in runs]
+    prose = ["The lane runs the whole transistor receive slice from the photodiode current through",
+             "the bench's bump, trace and pad to the demux outputs, loaded by kit flip-flops. It",
+             "sends 160 bits of PRBS7 at 8 Gb/s and 50 uA pp and compares the last 127 at the",
+             "demux outputs. A 127-bit run shows function, not an error rate.", ""]
+    if not present:
+        return section("Lane", prose + [f"The lane runs are {NOT_RECORDED}."])
+    figures = [("Bit errors", "lane.errors"),
+               ("Bits compared", "lane.bits"),
+               ("Edge-order errors", "lane.edge_errors"),
+               ("Eye height at the sampler input (mVppd)", "lane.eye_mv"),
+               ("Eye width at the sampler input (UI)", "lane.eye_ui"),
+               ("Energy, transistor blocks (pJ/bit)", "lane.pj_per_bit"),
+               ("Kit flip-flop loads, apart (pJ/bit)", "lane.logic_pj_per_bit"),
+               ("CPU time of the lane bench (s)", "lane.cpu_s")]
+    header = ["Figure"] + [run.name.split("_")[-1] for run in present]
+    rows = [[label] + [number(run.get(name)) if name in run.values else "not printed"
+                       for run in present]
+            for label, name in figures]
+    lines = prose + table(header, rows) + ["", *source_line(present)]
+    if missing(runs, names):
+        lines += ["", f"Corners {', '.join(name.split('_')[-1] for name in missing(runs, names))}: "
+                      f"{NOT_RECORDED}."]
+    return section("Lane", lines)
+
+
+FRONTEND_RUNS = [("tt", "frontend_tt", "frontend_powerup_tt"),
+                 ("ss", "frontend_ss", "frontend_powerup_ss"),
+                 ("ff", "frontend_ff", "frontend_powerup_ff"),
+                 ("tt wire x2", "frontend_wire2_tt", None),
+                 ("ss wire x2", "frontend_wire2_ss", None)]
+
+
+def frontend_section(runs):
+    rows, used = [], []
+    for label, name, powerup in FRONTEND_RUNS:
+        if name not in runs:
+            rows.append([label, NOT_RECORDED, "", "", "", "", ""])
+            continue
+        run = runs[name]
+        used.append(run)
+        settle = "not run" if powerup is None else NOT_RECORDED
+        if powerup in runs:
+            settle = number(runs[powerup].get("frontend_powerup.powerup_us"))
+            used.append(runs[powerup])
+        rows.append([label, number(run.get("transimpedance"), 3),
+                     number(run.get("bandwidth"), 3), number(run.get("noise"), 3),
+                     number(run.get("offset_loop_low_corner"), 3), settle,
+                     number(run.get("frontend.output_cm_v"), 3)])
+    header = ["Corner", "Zt (dBohm)", "BW (GHz)", "Noise (uA)", "Low corner (MHz)",
+              "Power-up (us)", "Output CM (V)"]
+    lines = ["The ``frontend`` bench gives the differential transimpedance from the photodiode",
+             "current to the LA output at the 42 uA mean, its -3 dB bandwidth, the input-referred",
+             "noise to 6 GHz and the closed-loop low corner of the offset loop. The LA drives the",
+             "four samplers of the lane, held in reset with their clock low. ``frontend_powerup``",
+             "gives the time for the offset-loop filter and the S2D reference to settle within",
+             "2 mV after a 1 us supply ramp. Output CM is the LA output common mode at rest.", ""]
+    lines += table(header, rows) + ["", *source_line(used)]
+    return section("Front end", lines)
+
+
+def la_stage_section(runs):
+    names = ["la_stage_tt", "la_stage_ss"]
+    rows, used = [], []
+    for name in names:
+        corner = name.split("_")[-1]
+        if name not in runs:
+            rows.append([corner, NOT_RECORDED, "", "", ""])
+            continue
+        run = runs[name]
+        used.append(run)
+        rows.append([corner] + [
+            f"{number(run.get(f'la_stage.{stage}_db'), 3)}, "
+            f"{number(run.get(f'la_stage.{stage}_ghz'), 3)}"
+            for stage in ("tia", "s2d", "la12", "la34")])
+    lines = ["The ``la_stage`` bench gives the gain at 100 MHz and the -3 dB bandwidth of each",
+             "block in place, loaded by the next. The TIA gain is in dBohm, the others in dB, and",
+             "the bandwidths are in GHz.", ""]
+    lines += table(["Corner", "TIA", "S2D", "LA stages 1, 2", "LA stages 3, 4"], rows)
+    if used:
+        lines += ["", *source_line(used)]
+    return section("Limiting-amplifier stages", lines)
+
+
+DCO_RUNS = [("tt", "dco_tt"), ("ss", "dco_ss"), ("ff", "dco_ff"),
+            ("tt wire x2", "dco_wire2_tt"), ("ss wire x2", "dco_wire2_ss")]
+
+
+def dco_section(runs):
+    rows, used = [], []
+    for label, name in DCO_RUNS:
+        if name not in runs:
+            rows.append([label, NOT_RECORDED, "", "", "", "", "", ""])
+            continue
+        run = runs[name]
+        used.append(run)
+        rows.append([label,
+                     f"{number(run.get('dco.f_min_ghz'), 4)}-{number(run.get('dco.f_max_ghz'), 4)}",
+                     number(run.get("dco.f_mid_code_ghz"), 4),
+                     number(run.get("dco.fine_step_mhz"), 3),
+                     f"{number(run.get('dco.prop_step_mhz'), 4)}-"
+                     f"{number(run.get('dco.prop_step_max_mhz'), 4)}",
+                     number(run.get("dco.quadrature_error_ps"), 2),
+                     number(run.get("dco.dco_power_mw"), 3),
+                     number(run.get("dco.cpu_seconds"), 3)])
+    header = ["Corner", "Range (GHz)", "Mid code (GHz)", "Fine step (MHz)", "Prop step (MHz)",
+              "Quad. (ps)", "Power (mW)", "CPU (s)"]
+    lines = ["The ``dco`` bench runs one code-stepped transient a corner. Both fine ends are run",
+             "for each coarse code that can reach 3.5 to 4.5 GHz, the corner codes give the range,",
+             "and a fine sweep runs at the coarse code nearest 4.4 GHz. The fine step counts a gap",
+             "between coarse segments as a step. The proportional step is the smallest and largest",
+             "of the four lanes (up and dn of lanes a and b), signed so that the intended",
+             "direction is positive. CPU is the bench's own figure.", ""]
+    lines += table(header, rows) + ["", *source_line(used)]
+    sweeps = [f"{label} {number(runs[name].get('dco.fine_sweep_low_ghz'), 4)} to "
+              f"{number(runs[name].get('dco.fine_sweep_high_ghz'), 4)} GHz"
+              for label, name in DCO_RUNS if name in runs]
+    wrong = [f"{name} of {label}" for label, run in DCO_RUNS if run in runs
+             for name in ("up_a", "dn_a", "up_b", "dn_b")
+             if not runs[run].get(f"dco.prop_{name}_mhz") > 0]
+    if used:
+        text = "The fine sweep landed at " + ", ".join(sweeps) + ". "
+        if wrong:
+            text += "These proportional steps have the wrong sign: " + ", ".join(wrong) + "."
+        else:
+            text += "All four proportional steps have the intended sign in every run."
+        lines += ["", *textwrap.wrap(text, 92)]
+    return section("DCO", lines)
+
+
+BLOCK_FIGURES = [
+    ("Sampler offset, abs(mean) + 3 sigma (mV)", "sampler_offset", "sampler_offset",
+     lambda run: number(run.get("sampler_offset"), 3)),
+    ("LA residual offset, abs(mean) + 3 sigma (mV)", "la_offset", "la_offset",
+     lambda run: number(run.get("la_offset"), 2)),
+    ("LA offset loop, unsettled samples", "la_offset", "la_offset",
+     lambda run: number(run.get("la_offset_settled"))),
+    ("Sampler clock to q, 10 mV input (ps)", "sampler_delay", "sampler_delay",
+     lambda run: number(run.get("sampler_delay.clk_to_q_10mv_ps"), 3)),
+    ("Phase detector errors (all cases)", "bbpd_decisions", "bbpd_decisions",
+     lambda run: number(run.get("bbpd_function"))),
+    ("Retimer errors, clk90 to q max (ps)", "retimer_alignment", "retimer_alignment",
+     lambda run: f"{number(run.get('retimer_function'))}, "
+                 f"{number(run.get('retimer_alignment.clk90_to_q_max_ps'), 2)}"),
+    ("Divider errors, clk270 to clk2g (ps)", "divider", "divider",
+     lambda run: f"{number(run.get('divider_function'))}, "
+                 f"{number(run.get('divider.clk_to_clk2g_rise_ps'), 2)}"),
+    ("Demux errors, clock to q (ps)", "demux", "demux",
+     lambda run: f"{number(run.get('demux_function'))}, "
+                 f"{number(run.get('demux.demux_clk_to_q_max_ps'), 2)}"),
+]
+
+
+def blocks_section(runs):
+    rows, used = [], []
+    for label, bench, shown, read in BLOCK_FIGURES:
+        row = [label]
+        for corner in CORNERS:
+            name = f"{bench}_{corner}"
+            if name in runs:
+                row.append(read(runs[name]))
+                if runs[name] not in used:
+                    used.append(runs[name])
+            else:
+                row.append(NOT_RECORDED)
+        rows.append(row + [f"``{shown}``"])
+    lines = ["Offsets are over 100 seeded samples of threshold mismatch, each device drawn with",
+             "sigma = 20 mV / sqrt(fins). The ``la_offset`` bench pushes the offset-loop filter",
+             "nodes of each sample 20 mV apart, so that the LA output starts on one rail, and",
+             "counts the samples that do not settle. It stops after three of them.", ""]
+    lines += table(["Figure", *CORNERS, "Bench"], rows) + ["", *source_line(used)]
+    return section("Samplers, phase detector, retimer, divider, demux", lines)
+
+
+POWER_FIGURES = [("TIA", "frontend_tt", "frontend.tia_mw", 1.0),
+                 ("S2D", "frontend_tt", "frontend.s2d_mw", 1.0),
+                 ("LA", "frontend_tt", "frontend.la_mw", 1.0),
+                 ("Bias", "frontend_tt", "frontend.bias_mw", 1.0),
+                 ("Samplers (4)", "sampler_delay_tt", "sampler_delay.power_uw", 4e-3),
+                 ("Phase detector", "bbpd_decisions_tt", "bbpd_decisions.power_uw", 1e-3),
+                 ("Retimer", "retimer_alignment_tt", "retimer_alignment.power_uw", 1e-3),
+                 ("DCO ring and clock buffers (8)", "dco_tt", "dco.dco_power_mw", 1.0),
+                 ("Divider", "divider_tt", "divider.divider_power_uw", 1e-3),
+                 ("Demux (4)", "demux_tt", "demux.demux_power_uw", 1e-3)]
+
+
+def power_section(runs):
+    rows, used = [], []
+    for label, name, figure, scale in POWER_FIGURES:
+        if name in runs and figure in runs[name].values:
+            rows.append([label, number(runs[name].get(figure) * scale, 3), f"``{name}``"])
+            if runs[name] not in used:
+                used.append(runs[name])
+        else:
+            rows.append([label, NOT_RECORDED, f"``{name}``"])
+    lines = ["Each block's supply power at tt, read from its own bench. The samplers are",
+             "clocked at 4 GHz, and one sampler's figure is counted four times. The lane's own",
+             "energy figure is in the lane table.", ""]
+    lines += table(["Block", "Power (mW)", "Run"], rows) + ["", *source_line(used)]
+    return section("Power at tt", lines)
+
+
+MODEL_FIGURES = [("Lock time from cold, 200 ppm offset (us)", "lock_time"),
+                 ("Jitter tolerance at 4 MHz (UIpp)", "jitter_tolerance"),
+                 ("Sensitivity at 1e-12 (uA pp)", "sensitivity")]
+
+
+def model_section(runs):
+    names = [f"model_{corner}" for corner in CORNERS]
+    present = [runs[name] for name in names if name in runs]
+    lines = ["The model runs the loop with the block parameters measured at its corner.", ""]
+    rows = [[label] + [number(runs[name].get(row), 3) if name in runs else NOT_RECORDED
+                       for name in names]
+            for label, row in MODEL_FIGURES]
+    lines += table(["Figure", *CORNERS], rows)
+    if present:
+        lines += ["", *source_line(present, "model")]
+    return section("Model", lines)
+
+
+LOGIC_FIGURES = [("Logic bench failures", "logic_bench"),
+                 ("Outputs unknown after reset", "logic_reset")]
+
+
+def logic_section(runs):
+    lines = ["The logic bench closes the loops around the model on its committed parameter sets,",
+             "so it runs once and at no transistor corner.", ""]
+    run = runs.get("logic")
+    rows = [[label, number(run.get(row)) if run else NOT_RECORDED] for label, row in LOGIC_FIGURES]
+    lines += table(["Figure", "Result"], rows)
+    if run:
+        lines += ["", *source_line([run], "RTL on the model")]
+    return section("Logic", lines)
+
+
+# DATASHEET
+
+def datasheet(runs):
+    lines = [".. Generated by doc/gen_datasheet.py from the run records in doc/runs (make",
+             "   datasheet). Edit the generator or rerun the benches, not this file.", "",
+             "orx8 datasheet", "==============", "",
+             "This datasheet is generated by ``doc/gen_datasheet.py`` from the run records in",
+             "``doc/runs``. Each record holds the ``spec/values.csv`` of one ``signoff sim`` run",
+             "with the figures that its bench printed, and is named after the bench and corner:",
+             "``frontend_ss`` is ``signoff sim signoff/orx8.toml frontend --corner ss``, and a",
+             "``_wire2`` name adds ``--at wire_scale=2``. ``make record-runs`` remakes the",
+             "records. Under each table the runs are named, with the source of their figures:",
+             '"schematic" for transistors with estimated wire loads and ideal R and C scaled by',
+             'corner, "model" for the Python model. Nothing is from an extracted layout.', "",
+             "Corners: tt 0.7 V 25 C, ss 0.665 V 100 C with R and C 15 % high, ff 0.735 V 0 C",
+             'with R and C 15 % low. "wire x2" doubles every estimated wire load (wire_scale = 2)',
+             "and is recorded, not judged.", ""]
+    for build in (lane_section, frontend_section, la_stage_section, dco_section,
+                  blocks_section, power_section, model_section, logic_section):
+        lines += build(runs)
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def write(folder, output):
+    runs = load_runs(folder)
+    if not runs:
+        raise RecordError(f"no run records in {folder}")
+    Path(output).write_text(datasheet(runs))
+
+
+def main(arguments):
+    if arguments[:1] == ["record"] and len(arguments) == 4:
+        record(*arguments[1:])
+    elif arguments[:1] == ["write"] and len(arguments) == 3:
+        write(*arguments[1:])
+    else:
+        raise RecordError("usage: gen_datasheet.py record OUTPUT VALUES RECORD | "
+                          "write RUNS DATASHEET")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (RecordError, OSError) as error:
+        print(f"ERROR: {error}", file=sys.stderr)
+        sys.exit(1)

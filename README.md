@@ -69,19 +69,24 @@ agreement with the lane) are not built; they stand in `signoff/pending`.
 
 ## Set-up and use
 
-The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT/asap7`, Python 3 with
-the packages in `requirements.txt`, and `signoff`, the project's sign-off tool. Only a last
-line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
-failing item is on the pending list.
+The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT/asap7`, Icarus Verilog
+13, Python 3.11 with pip, and `signoff`, the project's sign-off tool. The Python packages in
+`requirements.txt` (cocotb among them) are installed by `make deps`, which `make lane` and
+`make test` run first, so the set-up is the two commands:
 
 ```
-python3 -m pip install -r requirements.txt
 make lane        # the typical lane: prints errors, bits, eye, energy and CPU time
-make ci          # the tests and the whole sign-off run (what .ci/run calls)
+make test        # the pytest tests
 ```
 
 `make lane CORNER=ss` runs another corner, and `make dco` and `make frontend` run those
-benches. The results land in `build/signoff/`. `make pending` prints the open items.
+benches. The results land in `build/signoff/`. `make ci` runs the tests and the whole sign-off
+run (what .ci/run calls). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off,
+and `SIGNOFF OPEN` means that every failing item is on the pending list, which `make pending`
+prints.
+
+`make -j2 record-runs` reruns the benches behind the datasheet and keeps each run's figures in
+`doc/runs/`, and `make datasheet` writes `doc/datasheet.rst` from them.
 
 ## Layout of the repository
 
