@@ -23,10 +23,14 @@ Xbias iref itail iring vdd_bias 0 bias
 * DCO RING SOURCE
 Npring iring iring vdd_ring vdd_ring pmos_lvt nfin=8 l=20n
 
-* SAMPLER INPUT PAIRS
-* Four StrongARM input pairs of 32 fins a side, held in inversion as their largest load.
-Nsamplep 0 la_p 0 0 nmos_lvt nfin=128 l=20n
-Nsamplen 0 la_n 0 0 nmos_lvt nfin=128 l=20n
+* SAMPLERS
+* The four samplers of the lane load the LA, held in reset with their clock low.
+Vsampler vdd_sampler 0 {vdd}
+Vclk clk 0 0
+Xd0 la_p la_n clk q_d0 qb_d0 vdd_sampler 0 sampler
+Xe90 la_p la_n clk q_e90 qb_e90 vdd_sampler 0 sampler
+Xd180 la_p la_n clk q_d180 qb_d180 vdd_sampler 0 sampler
+Xe270 la_p la_n clk q_e270 qb_e270 vdd_sampler 0 sampler
 
 * LANE WIRE LOADS
 Cpad pad 0 {wire_cap*wire_scale}
