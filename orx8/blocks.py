@@ -1,0 +1,835 @@
+import importlib.util
+import json
+import math
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from orx8 import dco, lane, measure, spice, waves
+
+ROOT = Path(__file__).resolve().parents[1]
+LINK = ROOT / "channel" / "link.sp"
+
+# FRONT END
+AC_START = 1e4
+AC_STOP = 100e9
+AC_POINTS_PER_DECADE = 20
+MID_BAND = 100e6  # transimpedance reference for the low corner
+NOISE_START = 1e6
+NOISE_STOP = 6e9
+POWERUP_RAMP = 1e-6
+POWERUP_STOP = 80e-6
+SETTLE_BAND = 2e-3  # V, offset filter difference and S2D reference
+LIMIT_SPAN = 0.15  # V of LA input differential, each side
+LIMIT_STEP = 1e-3
+SLOPE_SPAN = 2e-3  # fine sweep around the origin for the small-signal slope
+SLOPE_STEP = 1e-4
+LIMIT_RANGE = 3.0  # v_linear must reach this many times the output swing
+# The saturated LA output droops some 0.3 mV past its peak, because the last stage's input
+# keeps rising. A larger fall means the curve is not a limiter.
+FOLD_BACK = 0.01
+FRONT_BLOCKS = ("tia", "s2d", "la", "bias")
+
+# SAMPLER
+OFFSET_SEEDS = 8
+SAMPLER_COMMON_MODE = 0.45
+SAMPLER_INPUT = 0.02  # V differential, a clear decision each cycle
+SAMPLER_PATTERN = (1, 1, 0, 0)  # one toggle every two cycles, as random data
+SAMPLER_CYCLES = 8
+SAMPLER_MEASURED = 4  # last cycles averaged for the supply power
+
+# DCO
+TARGET_HZ = 4e9
+CLIMB_STEP = 4
+CLIMB_TOP_HZ = 4.6e9
+SAMPLE_PORTS = ("d0", "e90", "d180", "e270")
+LANE_DECISIONS = ("up_a", "dn_a", "up_b", "dn_b")
+# Sample levels (d0, e90, d180, e270) for each proportional state. The four states and the base
+# are the fewest that separate the four decisions, because every state with d0 and d180 apart
+# decides in both lanes. d0 stays low throughout, and only the last state moves a data sample.
+PROPORTIONAL_STATES = (
+    ("both_up", (0, 1, 1, 0)),
+    ("both_dn", (0, 0, 1, 1)),
+    ("up_a_dn_b", (0, 1, 1, 1)),
+    ("lane_b_both", (0, 0, 0, 1)),
+)
+# From the edge sample's clock to the lane's own clock edge: the first capture is half a cycle
+# after the sample, and the lane flop takes it on the next lane clock, three quarters later.
+LANE_CLOCK_AFTER_SAMPLE = 1.25
+# Periods from a level change to the earliest and the latest load change it can cause, by what
+# changed. An edge sample waits up to a cycle for its first capture and three quarters more for
+# the lane flop. A data sample can reach lane a half a cycle after its capture, and lane b only
+# a cycle later. prop_en gates the outputs directly.
+LOAD_DELAY = {"enable": (0.0, 0.3), "edge": (0.7, 2.1), "data": (0.45, 2.4)}
+WINDOW = 1.6  # periods, holds a whole period rise to rise or fall to fall
+JUMP_SETTLE = 1.0  # periods after a jump of many bank units
+LAYOUT_MARGIN = 1.05  # layout period over the expected one
+
+
+class BlocksError(RuntimeError):
+    pass
+
+
+def bench_module(name):
+    """A bench script of benches/ loaded as a module, for its helper functions."""
+    path = ROOT / "benches" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", path)
+    if spec is None or not path.is_file():
+        raise BlocksError(f"bench script not found: {path}")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def write_deck(path, title, includes, body):
+    text = "\n".join([title, *(f".include {item}" for item in includes), "", body, ".end", ""])
+    Path(path).write_text(text)
+    return Path(path)
+
+
+# FRONT END DECKS
+
+def front_end_network(photocurrent, samplers=True):
+    """Photodiode, channel and front end as the lane connects them, one supply a block.
+
+    The four samplers sit on la_p and la_n with their clock low, so their input pairs load the
+    LA as in the lane while they are held in reset.
+    """
+    lines = [*(f"V{block} vdd_{block} 0 {{vdd}}" for block in FRONT_BLOCKS),
+             "Vsamplers vdd_samplers 0 {vdd}",
+             "Vring vdd_ring 0 {vdd}",
+             photocurrent,
+             "xlink ipd pad link",
+             "Iref vdd_bias iref 20u"]
+    for line in lane.FRONT_END:
+        block = line.split()[-1]
+        lines.append(line.replace(" vdd vss ", f" vdd_{block} 0 "))
+    # ring mirror as the lane bench draws it
+    lines.append("Rring vdd_ring iring 5k")
+    for net in ("tia_out", "s2d_p", "s2d_n", "la_p", "la_n", "itail", "iring"):
+        lines.append(f"Cw_{net} {net} 0 {{wire_cap*wire_scale}}")
+    if samplers:
+        lines += [f"xsampler_{stream} la_p la_n 0 {stream} {stream}_b vdd_samplers 0 sampler"
+                  for stream in lane.STREAMS]
+        # Each SR latch is set to one side, because its balanced state draws crowbar current.
+        lines.append(".nodeset " + " ".join(f"v({stream})=0" for stream in lane.STREAMS))
+    return "\n".join(lines)
+
+
+def small_signal_deck(path, header, netlist):
+    supplies = (*FRONT_BLOCKS, "samplers")
+    power = [f"let {block}_w = -i(v{block})*v(vdd_{block})" for block in supplies]
+    control = [
+        # gmin stepping from the start, as the pmos diodes make the first Newton step singular
+        ".option noopiter",
+        ".control",
+        "op",
+        "print all",
+        *power,
+        "let la_out_v = v(la_p)-v(la_n)",
+        "print " + " ".join(f"{block}_w" for block in supplies) + " la_out_v",
+        f"ac dec {AC_POINTS_PER_DECADE} {AC_START:g} {AC_STOP:g}",
+        "let zt_re = real(v(la_p)-v(la_n))",
+        "let zt_im = imag(v(la_p)-v(la_n))",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata ac.txt zt_re zt_im",
+        f"noise v(la_p,la_n) ipd dec {AC_POINTS_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
+        "setplot noise2",
+        "let noise_in_arms = inoise_total",
+        "print noise_in_arms",
+        ".endc",
+    ]
+    network = front_end_network(f"Ipd 0 ipd dc {lane.I_MEAN:g} ac 1")
+    return write_deck(path, "orx8 blocks: front end small signal", [header, netlist, LINK],
+                      network + "\n\n" + "\n".join(control))
+
+
+def read_ac(path):
+    """Frequency and complex transfer from a wrdata file of zt_re and zt_im."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 3 or [name.lower() for name in lines[0]] != ["frequency", "zt_re", "zt_im"]:
+        raise BlocksError(f"{path}: expected a frequency, zt_re, zt_im header and rows")
+    try:
+        rows = np.array([[float(field) for field in line] for line in lines[1:]])
+    except ValueError:
+        raise BlocksError(f"{path}: a row is not numeric") from None
+    if rows.ndim != 2 or rows.shape[1] != 3:
+        raise BlocksError(f"{path}: every row needs three fields")
+    if not np.all(np.isfinite(rows)):
+        raise BlocksError(f"{path}: NaN or infinite value")
+    frequency = rows[:, 0]
+    if np.any(frequency <= 0) or not np.all(np.diff(frequency) > 0):
+        raise BlocksError(f"{path}: frequencies must be positive and increasing")
+    return frequency, rows[:, 1] + 1j * rows[:, 2]
+
+
+def low_corner(frequency, transfer, reference=MID_BAND):
+    """Lowest frequency at which |transfer| rises through 3 dB below its value at reference."""
+    frequency = np.asarray(frequency, float)
+    level = 20 * np.log10(np.abs(np.asarray(transfer)))
+    if frequency.size < 2 or not reference >= frequency[0] or not reference <= frequency[-1]:
+        raise BlocksError("the sweep does not hold the reference frequency")
+    if not np.all(np.isfinite(level)):
+        raise BlocksError("transfer is zero or not finite")
+    target = np.interp(np.log10(reference), np.log10(frequency), level) - 3.0
+    below = level < target
+    inside = frequency <= reference
+    if not below[0]:
+        raise BlocksError("the transfer is within 3 dB of mid band at the lowest frequency")
+    rising = np.nonzero(below[:-1] & ~below[1:] & inside[1:])[0]
+    if rising.size == 0:
+        raise BlocksError("no low corner below the reference frequency")
+    k = rising[0]
+    share = (target - level[k]) / (level[k + 1] - level[k])
+    return float(10 ** (np.log10(frequency[k]) + share * np.log10(frequency[k + 1] / frequency[k])))
+
+
+def small_signal(header, netlist, workdir):
+    """Operating point, AC transfer, input noise and block power of the front end."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = small_signal_deck(workdir / "small_signal.sp", header, netlist)
+    log = spice.run(deck, workdir, expect=["ac.txt"])
+    voltages = lane.operating_point(log)
+    frequency, transfer = read_ac(workdir / "ac.txt")
+    power = {block: spice.meas(log, f"{block}_w") for block in (*FRONT_BLOCKS, "samplers")}
+    if any(value <= 0 for value in power.values()):
+        raise BlocksError(f"a front-end supply delivers no power: {power}")
+    noise = spice.meas(log, "noise_in_arms")
+    if not noise > 0:
+        raise BlocksError("input noise is not positive")
+    return {
+        "voltages": voltages,
+        "frequency": frequency,
+        "transfer": transfer,
+        "low_corner_hz": low_corner(frequency, transfer),
+        "noise_in_arms": noise,
+        "power_w": power,
+        "la_out_v": spice.meas(log, "la_out_v"),
+    }
+
+
+# LIMITING CURVE
+
+def limiting_deck(path, header, netlist, voltages):
+    held = [f"Vhold_{node.replace('.', '_')} {node} 0 {voltages[node]:.9g}"
+            for node in ("xla.oc_p", "xla.oc_n")]
+    lines = [
+        "Vla vdd_la 0 {vdd}",
+        "Vdiff diff 0 0",
+        f"Binp inp 0 v = {voltages['s2d_p']:.9g} + 0.5*v(diff)",
+        f"Binn inn 0 v = {voltages['s2d_n']:.9g} - 0.5*v(diff)",
+        "xla inp inn la_p la_n vdd_la 0 la",
+        # The offset filter is microseconds slow, so the data sees it held at its settled level.
+        *held,
+        ".option noopiter",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc vdiff {-SLOPE_SPAN:g} {SLOPE_SPAN:g} {SLOPE_STEP:g}",
+        "let vout = v(la_p)-v(la_n)",
+        "wrdata limit_fine.txt vout",
+        f"dc vdiff {-LIMIT_SPAN:g} {LIMIT_SPAN:g} {LIMIT_STEP:g}",
+        "let vout = v(la_p)-v(la_n)",
+        "wrdata limit_wide.txt vout",
+        ".endc",
+    ]
+    return write_deck(path, "orx8 blocks: LA static limiting curve", [header, netlist],
+                      "\n".join(lines))
+
+
+def read_sweep(path):
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 3 or len(lines[0]) != 2 or lines[0][1].lower() != "vout":
+        raise BlocksError(f"{path}: expected a sweep and vout header and rows")
+    try:
+        rows = np.array([[float(field) for field in line] for line in lines[1:]])
+    except ValueError:
+        raise BlocksError(f"{path}: a row is not numeric") from None
+    if rows.ndim != 2 or rows.shape[1] != 2 or not np.all(np.isfinite(rows)):
+        raise BlocksError(f"{path}: rows must be two finite numbers")
+    return rows[:, 0], rows[:, 1]
+
+
+def origin_slope(v_in, v_out, span):
+    """Slope of v_out against v_in from a straight-line fit over |v_in| <= span."""
+    v_in, v_out = np.asarray(v_in, float), np.asarray(v_out, float)
+    near = np.abs(v_in) <= span * (1 + 1e-9)
+    if np.count_nonzero(near) < 3:
+        raise BlocksError("fewer than three points around the origin")
+    if not (np.any(v_in[near] < 0) and np.any(v_in[near] > 0)):
+        raise BlocksError("the points around the origin do not straddle it")
+    slope, intercept = np.polyfit(v_in[near], v_out[near], 1)
+    if slope == 0 or not math.isfinite(slope):
+        raise BlocksError("no small-signal slope at the origin")
+    return float(slope), float(intercept)
+
+
+def limiting_curve(v_in, v_out, slope, offset, range_ratio=LIMIT_RANGE):
+    """The contract's (v_linear, v_out) form of a static sweep.
+
+    v_linear is slope * v_in, the output without limiting, and v_out is taken less its value
+    at the origin, which the parameter set carries as the LA residual. The sweep must reach
+    range_ratio times the output swing on each side, and the curve may fall back by no more
+    than FOLD_BACK of the swing.
+    """
+    v_in, v_out = np.asarray(v_in, float), np.asarray(v_out, float)
+    if v_in.ndim != 1 or v_in.shape != v_out.shape or v_in.size < 5:
+        raise BlocksError("the sweep needs at least five matching points")
+    if not (np.all(np.isfinite(v_in)) and np.all(np.isfinite(v_out))):
+        raise BlocksError("the sweep holds a value that is not finite")
+    if not (math.isfinite(slope) and slope != 0 and math.isfinite(offset)):
+        raise BlocksError("slope and offset must be finite and the slope nonzero")
+    order = np.argsort(v_in)
+    v_in, v_out = v_in[order], v_out[order]
+    if np.any(np.diff(v_in) <= 0):
+        raise BlocksError("repeated input values in the sweep")
+    linear = slope * v_in
+    output = v_out - offset
+    if slope < 0:
+        linear, output = linear[::-1], output[::-1]
+    swing = float(np.max(np.abs(output)))
+    fall = float(np.max(np.maximum.accumulate(output) - output))
+    if fall > FOLD_BACK * swing:
+        raise BlocksError(f"the static curve falls back by {fall:.3g} V where it should limit")
+    if linear[0] > -range_ratio * swing or linear[-1] < range_ratio * swing:
+        raise BlocksError(f"the sweep reaches {linear[0]:.3g} .. {linear[-1]:.3g} V of v_linear, "
+                          f"less than {range_ratio:g} times the {swing:.3g} V swing")
+    return linear, output
+
+
+def limiting(header, netlist, workdir, voltages):
+    """LA static curve in the contract's form, the slope at the origin and the output offset."""
+    workdir = Path(workdir)
+    deck = limiting_deck(workdir / "limiting.sp", header, netlist, voltages)
+    spice.run(deck, workdir, expect=["limit_fine.txt", "limit_wide.txt"])
+    fine_in, fine_out = read_sweep(workdir / "limit_fine.txt")
+    wide_in, wide_out = read_sweep(workdir / "limit_wide.txt")
+    slope, offset = origin_slope(fine_in, fine_out, SLOPE_SPAN / 2)
+    keep = np.abs(wide_in) > SLOPE_SPAN * (1 + 1e-9)
+    v_in = np.concatenate([fine_in, wide_in[keep]])
+    v_out = np.concatenate([fine_out, wide_out[keep]])
+    linear, output = limiting_curve(v_in, v_out, slope, offset)
+    return {"v_linear": linear, "v_out": output, "gain": slope, "offset_v": offset,
+            "swing_v": float(np.max(np.abs(output)))}
+
+
+# POWER-UP
+
+def powerup_deck(path, header, netlist):
+    network = front_end_network(f"Ipd 0 ipd dc {lane.I_MEAN:g}")
+    ramp = f"pwl(0 0 {POWERUP_RAMP:g} {{vdd}})"
+    network = "\n".join(line.replace(" 0 {vdd}", f" 0 {ramp}") if line.startswith("V") else line
+                        for line in network.splitlines())
+    control = [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        # Large steps, because nothing switches and the slowest node settles in tens of us
+        f"tran 10n {POWERUP_STOP:g} 0 20n",
+        "wrdata powerup.txt v(xla.oc_p) v(xla.oc_n) v(xs2d.ref)",
+        ".endc",
+    ]
+    return write_deck(path, "orx8 blocks: front-end power-up", [header, netlist, LINK],
+                      network + "\n\n" + "\n".join(control))
+
+
+def settle_time(t, error, band):
+    """Time after which |error| stays within band, 0 when it never leaves it.
+
+    The last crossing out of the band is interpolated. A run that ends outside it fails.
+    """
+    t, error = np.asarray(t, float), np.abs(np.asarray(error, float))
+    if t.ndim != 1 or t.shape != error.shape or t.size < 2:
+        raise BlocksError("settling needs matching time and error vectors")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(error))) or np.any(np.diff(t) <= 0):
+        raise BlocksError("settling needs finite values and increasing time")
+    if not band > 0:
+        raise BlocksError("the settling band must be positive")
+    outside = error > band
+    if outside[-1]:
+        raise BlocksError(f"still {error[-1]:.3g} V from the settled value at the end of the run")
+    if not np.any(outside):
+        return 0.0
+    k = np.nonzero(outside)[0][-1]
+    share = (error[k] - band) / (error[k] - error[k + 1])
+    return float(t[k] + share * (t[k + 1] - t[k]))
+
+
+def powerup(header, netlist, workdir, voltages):
+    """Settling of the offset filter difference and the S2D reference after a supply ramp."""
+    workdir = Path(workdir)
+    deck = powerup_deck(workdir / "powerup.sp", header, netlist)
+    spice.run(deck, workdir, expect=["powerup.txt"])
+    probes = ["v(xla.oc_p)", "v(xla.oc_n)", "v(xs2d.ref)"]
+    data = waves.read_wrdata(workdir / "powerup.txt", probes)
+    filter_settled = voltages["xla.oc_p"] - voltages["xla.oc_n"]
+    filter_error = data["v(xla.oc_p)"] - data["v(xla.oc_n)"] - filter_settled
+    reference_error = data["v(xs2d.ref)"] - voltages["xs2d.ref"]
+    times = {"filter_s": settle_time(data["time"], filter_error, SETTLE_BAND),
+             "reference_s": settle_time(data["time"], reference_error, SETTLE_BAND)}
+    times["powerup_s"] = max(times.values())
+    return times
+
+
+# SAMPLER
+
+def sampler_offsets(header, netlist, workdir, seeds=OFFSET_SEEDS):
+    """Input offset of seeded mismatched samplers, with the sampler offset bench's own search."""
+    offset_bench = bench_module("sampler_offset")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    sampler = offset_bench.subckt_lines(Path(netlist).read_text(), "sampler")
+    copies = [offset_bench.mismatched_copy(sampler, f"sampler_seed{k}",
+                                           np.random.default_rng(k + 1))
+              for k in range(seeds)]
+    try:
+        decide = offset_bench.simulated_decide(workdir, Path(header).resolve(),
+                                               Path(netlist).resolve(), copies)
+        offsets = offset_bench.search_offsets(decide, seeds)
+        figures = offset_bench.figures(offsets * 1e3)
+    except offset_bench.OffsetBenchError as error:
+        raise BlocksError(f"sampler offset: {error}") from error
+    return {"offsets_v": offsets, "offset_mean_v": figures["offset_mean_mv"] * 1e-3,
+            "offset_sigma_v": figures["offset_sigma_mv"] * 1e-3, "seeds": seeds}
+
+
+def sampler_power_deck(path, header, netlist, period):
+    times, levels = [], []
+    for cycle in range(SAMPLER_CYCLES):
+        bit = SAMPLER_PATTERN[cycle % len(SAMPLER_PATTERN)]
+        times.append(cycle * period)
+        levels.append(SAMPLER_INPUT / 2 if bit else -SAMPLER_INPUT / 2)
+    pairs = []
+    for time, level in zip(times, levels):
+        pairs += [(time, level), (time + period * 0.9, level)]
+    half = " ".join(f"{time:.6e} {value:.6e}" for time, value in pairs)
+    lines = [
+        "Vsampler vdd_sampler 0 {vdd}",
+        # input changes in the clock's low half, away from the decision
+        f"Vhalf half 0 pwl({half})",
+        f"Binp source_p 0 v = {SAMPLER_COMMON_MODE} + v(half)",
+        f"Binn source_n 0 v = {SAMPLER_COMMON_MODE} - v(half)",
+        "Rinp source_p inp 1k",
+        "Rinn source_n inn 1k",
+        f"Vclock clock_ideal 0 pulse(0 {{vdd}} {period / 2:.6e} 20p 20p {period / 2 - 20e-12:.6e} "
+        f"{period:.6e})",
+        "Rclock clock_ideal clk 200",
+        "Cw_clk clk 0 {clock_wire_cap*wire_scale}",
+        "xsampler inp inn clk q qb vdd_sampler 0 sampler",
+        "Cw_q q 0 {wire_cap*wire_scale}",
+        "Cw_qb qb 0 {wire_cap*wire_scale}",
+        ".option noopiter",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1p {SAMPLER_CYCLES * period:.6e} 0 1p",
+        "wrdata sampler_power.txt i(vsampler) v(q)",
+        ".endc",
+    ]
+    return write_deck(path, "orx8 blocks: sampler power", [header, netlist], "\n".join(lines))
+
+
+def average_power(t, current, vdd, t_from, t_to):
+    """Mean power in W delivered by a supply source whose branch current is current."""
+    t, current = np.asarray(t, float), np.asarray(current, float)
+    inside = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(inside) < 2:
+        raise BlocksError("no samples in the power window")
+    span = t[inside][-1] - t[inside][0]
+    power = -vdd * np.trapezoid(current[inside], t[inside]) / span
+    if not power > 0:
+        raise BlocksError("the supply delivers no power")
+    return float(power)
+
+
+def sampler_power(header, netlist, workdir, vdd):
+    """Supply power of one sampler clocked near 4 GHz with data that toggles every other cycle."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = sampler_power_deck(workdir / "sampler_power.sp", header, netlist, 1 / TARGET_HZ)
+    spice.run(deck, workdir, expect=["sampler_power.txt"])
+    data = waves.read_wrdata(workdir / "sampler_power.txt", ["i(vsampler)", "v(q)"])
+    if measure.crossings(data["time"], data["v(q)"], vdd / 2, "rise").size == 0:
+        raise BlocksError("the sampler output never switched")
+    stop = SAMPLER_CYCLES / TARGET_HZ
+    return average_power(data["time"], data["i(vsampler)"], vdd,
+                         stop - SAMPLER_MEASURED / TARGET_HZ, stop)
+
+
+# DCO POINTS
+
+def period_scale(corner, wire_scale):
+    """The dco bench's period estimate against tt for a corner and wire load."""
+    dco_bench = bench_module("dco")
+    return dco_bench.CORNER_PERIOD.get(corner, 1.2) * (1 + 0.12 * (wire_scale - 1))
+
+
+def expected_hz(coarse, fine, scale):
+    return 1.0 / dco.expected_period(coarse, fine, scale)
+
+
+def climb_codes(scale, top_hz=CLIMB_TOP_HZ):
+    """Coarse codes of the training climb from 63 down to the first above top_hz, and the
+    neighbours of that code."""
+    codes = []
+    coarse = dco.COARSE_UNITS
+    while coarse >= 0:
+        codes.append(coarse)
+        if expected_hz(coarse, 32, scale) > top_hz:
+            break
+        coarse -= CLIMB_STEP
+    last = codes[-1]
+    codes += [code for code in (last + 1, last - 1) if 0 <= code <= dco.COARSE_UNITS]
+    return codes
+
+
+def nearest_codes(target_hz, scale, count=2):
+    """The count coarse codes whose fine-mid frequency lies nearest target_hz."""
+    costs = [abs(expected_hz(coarse, 32, scale) - target_hz)
+             for coarse in range(dco.COARSE_UNITS + 1)]
+    return sorted(int(code) for code in np.argsort(costs)[:count])
+
+
+def training_codes(scale):
+    """(coarse, fine) pairs that training visits: the climb at fine 32, and both fine ends and
+    mid range at the two coarse codes nearest the target."""
+    pairs = [(coarse, 32) for coarse in climb_codes(scale)]
+    for coarse in nearest_codes(TARGET_HZ, scale):
+        pairs += [(coarse, fine) for fine in (0, 32, dco.FINE_UNITS) if (coarse, fine) not in pairs]
+    return pairs
+
+
+def coarse_for(points, target_hz, fine=32):
+    """Coarse code whose frequency at fine is nearest target_hz, from measured [coarse, fine, f]
+    rows, with 1/f taken as straight between the two codes around the target."""
+    rows = sorted((int(row[0]), float(row[2])) for row in points if row[1] == fine)
+    if any(not (math.isfinite(f) and f > 0) for _, f in rows):
+        raise BlocksError("measured frequencies must be finite and positive")
+    for (low_code, low_hz), (high_code, high_hz) in zip(rows, rows[1:]):
+        if low_hz >= target_hz >= high_hz and low_hz > high_hz:
+            share = (1 / target_hz - 1 / low_hz) / (1 / high_hz - 1 / low_hz)
+            return int(round(low_code + share * (high_code - low_code)))
+    raise BlocksError(f"no two measured codes at fine {fine} lie around {target_hz / 1e9:g} GHz")
+
+
+def code_schedule(codes):
+    """One dco.Point a code pair, with a longer settling after a jump of many units."""
+    points = []
+    previous = None
+    for coarse, fine in codes:
+        settle = 0.2
+        if previous and (abs(coarse - previous[0]) > CLIMB_STEP or abs(fine - previous[1]) > 8):
+            settle = JUMP_SETTLE
+        points.append(dco.Point(coarse, fine, settle=settle, label="code"))
+        previous = (coarse, fine)
+    return points
+
+
+def measure_points(header, netlist, workdir, codes, scale=1.0):
+    """Transistor ring frequency at each (coarse, fine) pair, from one code-stepped transient.
+
+    Returns [[coarse, fine, f_hz], ...] in the order given and the CPU seconds.
+    """
+    codes = [(int(coarse), int(fine)) for coarse, fine in codes]
+    if not codes:
+        raise BlocksError("no DCO codes to measure")
+    points = code_schedule(codes)
+    found, _, seconds = dco.run_points("points", header, netlist, workdir, points,
+                                       scale * LAYOUT_MARGIN)
+    return [[p.coarse, p.fine, float(f)] for p, f in zip(points, found)], seconds
+
+
+# PROPORTIONAL PATH THROUGH THE PHASE DETECTOR
+
+def decisions(d0, e90, d180, e270):
+    """(up_a, dn_a, up_b, dn_b) that the phase detector should give for static sample levels."""
+    levels = (d0, e90, d180, e270)
+    if any(level not in (0, 1) for level in levels):
+        raise BlocksError(f"sample levels must be 0 or 1, got {levels!r}")
+    return (e90 ^ d0, e90 ^ d180, e270 ^ d180, e270 ^ d0)
+
+
+def lane_steps(rows, deltas):
+    """Signed proportional steps per lane and direction from states with several decisions.
+
+    rows holds one (up_a, dn_a, up_b, dn_b) decision vector a state and deltas the ring's
+    frequency change from the base in that state. The change each decision causes is found
+    by least squares, then signed positive when the ring moves the way the decision asks.
+    Returns the signed steps and the largest residual in Hz.
+    """
+    matrix = np.asarray(rows, float)
+    deltas = np.asarray(deltas, float)
+    if matrix.ndim != 2 or matrix.shape[1] != 4 or matrix.shape[0] != deltas.size:
+        raise BlocksError("each state needs four decisions and one frequency change")
+    if not (np.all(np.isfinite(matrix)) and np.all(np.isfinite(deltas))):
+        raise BlocksError("decisions and frequency changes must be finite")
+    if np.linalg.matrix_rank(matrix) < 4:
+        raise BlocksError("the states do not separate the four decisions")
+    solved, *_ = np.linalg.lstsq(matrix, deltas, rcond=None)
+    residual = float(np.max(np.abs(matrix @ solved - deltas)))
+    signs = {"up_a": 1, "dn_a": -1, "up_b": 1, "dn_b": -1}
+    steps = {f"{name}_hz": float(signs[name] * value)
+             for name, value in zip(LANE_DECISIONS, solved)}
+    return steps, residual
+
+
+def change_kind(before, after):
+    """What a step from one (d0, e90, d180, e270, prop_en) setting to the next changes."""
+    if len(before) != 5 or len(after) != 5:
+        raise BlocksError("a setting holds four sample levels and prop_en")
+    if before[0] != after[0] or before[2] != after[2]:
+        return "data"
+    if before[1] != after[1] or before[3] != after[3]:
+        return "edge"
+    if before[4] != after[4]:
+        return "enable"
+    raise BlocksError(f"no change between {before!r} and {after!r}")
+
+
+def proportional_layout(settings, period, start):
+    """Change time and measured window of each setting.
+
+    The first setting holds from time 0 and is measured from start. Each later window opens
+    once the latest load change its step can cause is past, and the next step is placed so
+    that its earliest load change comes after the window closes.
+    """
+    if not period > 0:
+        raise BlocksError("the period must be positive")
+    slots = [(0.0, start, start + WINDOW * period)]
+    for before, after in zip(settings, settings[1:]):
+        earliest, latest = LOAD_DELAY[change_kind(before, after)]
+        change = slots[-1][2] - earliest * period
+        opens = change + latest * period
+        slots.append((change, opens, opens + WINDOW * period))
+    return slots
+
+
+def proportional_settings():
+    """(d0, e90, d180, e270, prop_en) of the base, each state and the base again."""
+    first, last = PROPORTIONAL_STATES[0][1], PROPORTIONAL_STATES[-1][1]
+    return [(*first, 0), *((*state, 1) for _, state in PROPORTIONAL_STATES), (*last, 0)]
+
+
+def proportional_network(netlist, coarse, fine, settings, times):
+    """The dco at fixed codes with its loads, the bbpd on its clocks and lanes, and the bbpd's
+    sample and enable sources stepping through settings at times."""
+    held = [dco.Point(coarse, fine)]
+    held[0].start = 0.0
+    lane_sources = tuple(f"{kind}_{name} " for kind in ("Vsrc", "Rsrc") for name in LANE_DECISIONS)
+    lines = [line for line in dco.bench_lines(held, dco.iring_sink(netlist))
+             if not line.startswith(lane_sources)]
+    lines.append("Vpd vddpd 0 {vdd}")
+    for index, name in enumerate((*SAMPLE_PORTS, "prop_en")):
+        lines += dco.code_source(name, [setting[index] for setting in settings], times)
+    lines += [f"Cw_{name} {name} 0 {{wire_cap*wire_scale}}" for name in SAMPLE_PORTS]
+    lines.append("xbbpd d0 e90 d180 e270 clk0 clk90 clk180 clk270 prop_en "
+                 "up_a dn_a up_b dn_b vddpd 0 bbpd")
+    lines += [f"Cw_{name} {name} 0 {{clock_wire_cap*wire_scale}}" for name in LANE_DECISIONS]
+    return "\n".join(lines)
+
+
+def detector_start(header, netlist, workdir, network):
+    """.ic that holds every bbpd node at 0 V through the operating point.
+
+    The clock buffers idle at their trip points in the operating point, which leaves the
+    bbpd's latches balanced, and Newton, gmin and source stepping all fail on them. Held, the
+    latches resolve within the first clock cycles of the transient.
+    """
+    listing = "\n".join([".control", "tran 1f 2f uic", "display", ".endc"])
+    deck = write_deck(Path(workdir) / "dco_bbpd_nodes.sp", "orx8 blocks: bbpd nodes",
+                      [header, netlist, dco.DCO_NETLIST], network + "\n" + listing)
+    nodes = [node for node in lane.voltage_nodes(spice.run(deck, workdir))
+             if node.startswith("xbbpd.")]
+    if not nodes:
+        raise BlocksError("the listing holds no bbpd node")
+    return lane.wrap([".ic", *(f"v({node})=0" for node in nodes)])
+
+
+def decision_delay(t, clock, output, vdd, t_from, t_to, period):
+    """DCO cycles from the edge sample's clock edge to the output's first crossing in the window.
+
+    clock is the lane's own clock, whose last rising edge before the crossing loaded the
+    decision, LANE_CLOCK_AFTER_SAMPLE cycles after the sampler took the edge sample.
+    """
+    level = vdd / 2
+    changes = np.concatenate([measure.crossings(t, output, level, edge)
+                              for edge in ("rise", "fall")])
+    changes = np.sort(changes[(changes >= t_from) & (changes <= t_to)])
+    if changes.size == 0:
+        raise BlocksError("the decision output does not change in the window")
+    edges = measure.crossings(t, clock, level, "rise")
+    edges = edges[edges < changes[0]]
+    if edges.size == 0:
+        raise BlocksError("no lane clock edge before the decision")
+    return float((changes[0] - edges[-1]) / period + LANE_CLOCK_AFTER_SAMPLE)
+
+
+def measure_proportional(header, netlist, workdir, vdd, coarse, fine, scale=1.0):
+    """Signed proportional steps through the bbpd into the ring at (coarse, fine), the delay
+    from the edge sample to the load in DCO cycles, and the ring's power at the base."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    settings = proportional_settings()
+    period = dco.expected_period(coarse, fine, scale) * LAYOUT_MARGIN
+    slots = proportional_layout(settings, period, dco.START)
+    output = "proportional.txt"
+    probes = ("v(clk0)", "v(clk180)", *(f"v({name})" for name in LANE_DECISIONS), "i(vdda)")
+    before = child_cpu()
+    network = proportional_network(netlist, coarse, fine, settings, [slot[0] for slot in slots])
+    start = detector_start(header, netlist, workdir, network)
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+               f"tran {dco.STEP} {slots[-1][2]:.6e} 0 {dco.STEP}",
+               f"wrdata {output} " + " ".join(probes), ".endc"]
+    deck = write_deck(workdir / "proportional.sp",
+                      "orx8 blocks: proportional steps through the bbpd into the DCO",
+                      [header, netlist, dco.DCO_NETLIST], "\n".join([network, start, *control]))
+    spice.run(deck, workdir, expect=[output])
+    seconds = child_cpu() - before
+    data = waves.read_wrdata(workdir / output, list(probes))
+    t = data["time"]
+    supply = dco.level_of(data["v(clk0)"])
+    found = [dco.window_frequency(t, data["v(clk0)"], dco.THRESHOLD * supply, opens, closes)
+             for _, opens, closes in slots]
+
+    # STEPS
+    # The ring still drifts by a few MHz at ss after the start, so the base is taken as a
+    # straight line between the bases before and after the states.
+    centres = [(opens + closes) / 2 for _, opens, closes in slots]
+    bases = np.interp(centres[1:-1], [centres[0], centres[-1]], [found[0], found[-1]])
+    rows = [decisions(*state) for _, state in PROPORTIONAL_STATES]
+    steps, residual = lane_steps(rows, np.array(found[1:-1]) - bases)
+
+    # DELAY
+    # from both lanes deciding up to both deciding dn: dn_a and dn_b rise after their lane clocks
+    change, _, closes = slots[2]
+    delays = [decision_delay(t, data[f"v({clock})"], data[f"v({name})"], supply, change, closes,
+                             1.0 / found[1])
+              for clock, name in (("clk180", "dn_a"), ("clk0", "dn_b"))]
+
+    # POWER
+    power = average_power(t, data["i(vdda)"], vdd, slots[0][1], slots[0][2])
+    return {"prop": steps, "residual_hz": residual, "base_hz": float(found[0]),
+            "base_drift_hz": float(found[-1] - found[0]),
+            "delay_cycles": float(np.mean(delays)), "power_w": power, "cpu_s": seconds}
+
+
+def measure_dco(header, netlist, workdir, vdd, coarse, fine, codes=(), scale=1.0):
+    """Ring points at codes and the proportional steps at (coarse, fine), as two transients.
+
+    The points run on the dco alone, because the bbpd's devices nearly triple the CPU time of
+    every simulated nanosecond.
+    """
+    workdir = Path(workdir)
+    result = measure_proportional(header, netlist, workdir / "proportional", vdd, coarse, fine,
+                                  scale)
+    result["points"], seconds = (measure_points(header, netlist, workdir / "points", codes, scale)
+                                 if codes else ([], 0.0))
+    result["cpu_s"] += seconds
+    result["points_cpu_s"] = seconds
+    return result
+
+
+# PARAMETER SET
+
+REQUIRED = {
+    "corner": str,
+    "source": str,
+    "vdd": float,
+    "frontend": {
+        "ac": {"freq_hz": list, "re_ohm": list, "im_ohm": list},
+        "limit": {"v_linear": list, "v_out": list},
+        "noise_in_arms": float,
+        "low_corner_hz": float,
+        "powerup_s": float,
+        "power_w": float,
+    },
+    "sampler": {"offset_sigma_v": float, "offset_mean_v": float, "seeds": int, "power_w": float},
+    "la_residual_v": float,
+    "dco": {
+        "points": list,
+        "prop": {"up_a_hz": float, "dn_a_hz": float, "up_b_hz": float, "dn_b_hz": float},
+        "prop_delay_cycles": float,
+        "power_w": float,
+    },
+}
+
+
+def _check_numbers(value, where):
+    if isinstance(value, bool):
+        raise BlocksError(f"{where} is a boolean, not a number")
+    if isinstance(value, (int, float)):
+        if not math.isfinite(value):
+            raise BlocksError(f"{where} is not finite")
+    elif isinstance(value, dict):
+        for key, item in value.items():
+            _check_numbers(item, f"{where}.{key}")
+    elif isinstance(value, list):
+        if not value:
+            raise BlocksError(f"{where} is empty")
+        for index, item in enumerate(value):
+            _check_numbers(item, f"{where}[{index}]")
+    elif not isinstance(value, str):
+        raise BlocksError(f"{where} has the unexpected type {type(value).__name__}")
+
+
+def _check_keys(params, required, where):
+    if not isinstance(params, dict):
+        raise BlocksError(f"{where or 'the set'} is not a mapping")
+    for key, kind in required.items():
+        name = f"{where}.{key}" if where else key
+        if key not in params:
+            raise BlocksError(f"missing {name}")
+        value = params[key]
+        if isinstance(kind, dict):
+            _check_keys(value, kind, name)
+        elif kind is float:
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise BlocksError(f"{name} is not a number")
+        elif kind is int:
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise BlocksError(f"{name} is not a whole number")
+        elif not isinstance(value, kind):
+            raise BlocksError(f"{name} is not a {kind.__name__}")
+
+
+def check_params(params):
+    """Refuse a parameter set with a missing key, a value that is not finite or a bad table."""
+    _check_keys(params, REQUIRED, "")
+    _check_numbers(params, "params")
+    front = params["frontend"]
+    ac = front["ac"]
+    if not len(ac["freq_hz"]) == len(ac["re_ohm"]) == len(ac["im_ohm"]) >= 2:
+        raise BlocksError("frontend.ac needs matching frequency, real and imaginary lists")
+    if any(later <= earlier for earlier, later in zip(ac["freq_hz"], ac["freq_hz"][1:])):
+        raise BlocksError("frontend.ac frequencies must increase")
+    limit = front["limit"]
+    if not len(limit["v_linear"]) == len(limit["v_out"]) >= 5:
+        raise BlocksError("frontend.limit needs matching lists of at least five points")
+    if any(later <= earlier for earlier, later in zip(limit["v_linear"], limit["v_linear"][1:])):
+        raise BlocksError("frontend.limit v_linear must increase")
+    for row in params["dco"]["points"]:
+        if (not isinstance(row, list) or len(row) != 3 or not isinstance(row[0], int)
+                or not isinstance(row[1], int) or not 0 <= row[0] <= dco.COARSE_UNITS
+                or not 0 <= row[1] <= dco.FINE_UNITS or not row[2] > 0):
+            raise BlocksError(f"dco.points row {row!r} is not [coarse, fine, f_hz]")
+    for name in ("noise_in_arms", "low_corner_hz", "powerup_s", "power_w"):
+        if front[name] < 0 or (name != "powerup_s" and front[name] == 0):
+            raise BlocksError(f"frontend.{name} must be positive")
+    if params["sampler"]["seeds"] < 2:
+        raise BlocksError("sampler.seeds must be at least 2")
+    return params
+
+
+def write_params(path, params):
+    """Check a parameter set and write it as JSON."""
+    check_params(params)
+    Path(path).write_text(json.dumps(params, indent=1) + "\n")
+    return Path(path)

@@ -1,0 +1,444 @@
+import copy
+import json
+import math
+
+import numpy as np
+import pytest
+
+from orx8 import blocks
+from orx8.blocks import BlocksError
+
+
+def valid_params():
+    return {
+        "corner": "tt",
+        "source": "benches/blocks.py, corner tt, wire_scale 1",
+        "vdd": 0.7,
+        "frontend": {
+            "ac": {"freq_hz": [1e4, 1e5, 1e6], "re_ohm": [1e3, 2e4, 3e4], "im_ohm": [5e3, 1e3, -10.0]},
+            "limit": {"v_linear": [-2.0, -1.0, 0.0, 1.0, 2.0], "v_out": [-0.5, -0.4, 0.0, 0.4, 0.5]},
+            "noise_in_arms": 1.0e-6,
+            "low_corner_hz": 1.4e5,
+            "powerup_s": 1.3e-5,
+            "power_w": 2.1e-3,
+        },
+        "sampler": {"offset_sigma_v": 6e-3, "offset_mean_v": 1e-3, "seeds": 8, "power_w": 1.2e-5},
+        "la_residual_v": 2e-6,
+        "dco": {
+            "points": [[63, 32, 3.0e9], [36, 32, 4.0e9]],
+            "prop": {"up_a_hz": 1.1e7, "dn_a_hz": 1.1e7, "up_b_hz": 1.1e7, "dn_b_hz": 1.1e7},
+            "prop_delay_cycles": 1,
+            "power_w": 3e-4,
+        },
+    }
+
+
+# LIMITING CURVE
+
+def tanh_sweep(gain=20.0, swing=0.5, span=0.15, step=1e-3):
+    v_in = np.arange(-span, span + step / 2, step)
+    return v_in, swing * np.tanh(gain * v_in / swing)
+
+
+def test_origin_slope_of_a_line():
+    v_in = np.linspace(-2e-3, 2e-3, 41)
+    slope, offset = blocks.origin_slope(v_in, 23.0 * v_in + 0.004, 1e-3)
+    assert slope == pytest.approx(23.0)
+    assert offset == pytest.approx(0.004)
+
+
+@pytest.mark.parametrize("v_in", [np.array([0.0, 1e-4, 2e-4, 3e-4]), np.array([-1e-4, 0.0])])
+def test_origin_slope_needs_points_on_both_sides(v_in):
+    with pytest.raises(BlocksError):
+        blocks.origin_slope(v_in, 10 * v_in, 1e-3)
+
+
+def test_limiting_curve_known_answer():
+    v_in, v_out = tanh_sweep()
+    linear, output = blocks.limiting_curve(v_in, v_out, 20.0, 0.0)
+    assert linear == pytest.approx(20.0 * v_in)
+    assert output == pytest.approx(v_out)
+    # slope 1 at the origin
+    middle = np.argmin(np.abs(linear))
+    assert (output[middle + 1] - output[middle - 1]) / (linear[middle + 1] - linear[middle - 1]) \
+        == pytest.approx(1.0, rel=1e-3)
+
+
+def test_limiting_curve_removes_the_offset_and_sorts():
+    v_in, v_out = tanh_sweep()
+    order = np.arange(v_in.size)[::-1]
+    linear, output = blocks.limiting_curve(v_in[order], v_out[order] + 0.01, 20.0, 0.01)
+    assert np.all(np.diff(linear) > 0)
+    assert output[np.argmin(np.abs(linear))] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_limiting_curve_of_an_inverting_stage_still_rises():
+    v_in, v_out = tanh_sweep()
+    linear, output = blocks.limiting_curve(v_in, -v_out, -20.0, 0.0)
+    assert np.all(np.diff(linear) > 0)
+    assert output[-1] == pytest.approx(0.5, rel=1e-3)
+    assert output[0] == pytest.approx(-0.5, rel=1e-3)
+
+
+def test_limiting_curve_range_too_short():
+    v_in, v_out = tanh_sweep(span=0.05)  # v_linear reaches 2 x the swing
+    with pytest.raises(BlocksError, match="swing"):
+        blocks.limiting_curve(v_in, v_out, 20.0, 0.0)
+
+
+def test_limiting_curve_small_droop_passes_and_fold_back_fails():
+    v_in, v_out = tanh_sweep()
+    droop = v_out - 1e-4 * np.sign(v_in) * np.abs(v_in) / 0.15
+    blocks.limiting_curve(v_in, droop, 20.0, 0.0)
+    folded = v_out - 0.2 * np.sign(v_in) * np.clip(np.abs(v_in) - 0.1, 0, None) / 0.05
+    with pytest.raises(BlocksError, match="falls back"):
+        blocks.limiting_curve(v_in, folded, 20.0, 0.0)
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "mismatch", "repeat", "zero_slope"])
+def test_limiting_curve_garbled(case):
+    v_in, v_out = tanh_sweep()
+    slope = 20.0
+    if case == "nan":
+        v_out[10] = math.nan
+    elif case == "short":
+        v_in, v_out = v_in[:4], v_out[:4]
+    elif case == "mismatch":
+        v_out = v_out[:-1]
+    elif case == "repeat":
+        v_in[5] = v_in[6]
+    elif case == "zero_slope":
+        slope = 0.0
+    with pytest.raises(BlocksError):
+        blocks.limiting_curve(v_in, v_out, slope, 0.0)
+
+
+def test_read_sweep(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" v-sweep vout\n -1e-3 -0.02\n 0 0\n 1e-3 0.02\n")
+    v_in, v_out = blocks.read_sweep(path)
+    assert v_in.tolist() == [-1e-3, 0.0, 1e-3]
+    assert v_out.tolist() == [-0.02, 0.0, 0.02]
+
+
+@pytest.mark.parametrize("text", [
+    " v-sweep vout\n",
+    " v-sweep other\n 0 1\n 1 2\n",
+    " v-sweep vout\n 0 1\n 1 x\n",
+    " v-sweep vout\n 0 1\n 1\n",
+    " v-sweep vout\n 0 1\n 1 nan\n",
+])
+def test_read_sweep_garbled(tmp_path, text):
+    path = tmp_path / "sweep.txt"
+    path.write_text(text)
+    with pytest.raises(BlocksError):
+        blocks.read_sweep(path)
+
+
+# AC AND LOW CORNER
+
+def high_pass(frequency, corner, gain=3e4):
+    ratio = 1j * frequency / corner
+    return gain * ratio / (1 + ratio)
+
+
+def test_low_corner_of_a_high_pass():
+    frequency = np.logspace(4, 11, 141)
+    assert blocks.low_corner(frequency, high_pass(frequency, 1.4e5)) == pytest.approx(1.4e5, rel=0.01)
+    assert blocks.low_corner(frequency, high_pass(frequency, 3e5)) == pytest.approx(3e5, rel=0.01)
+
+
+def test_low_corner_ignores_the_high_roll_off():
+    frequency = np.logspace(4, 11, 141)
+    transfer = high_pass(frequency, 1.4e5) / (1 + 1j * frequency / 8e9)
+    assert blocks.low_corner(frequency, transfer) == pytest.approx(1.4e5, rel=0.01)
+
+
+def test_low_corner_fails_without_one():
+    frequency = np.logspace(4, 11, 141)
+    with pytest.raises(BlocksError):
+        blocks.low_corner(frequency, np.full(frequency.size, 3e4 + 0j))
+    with pytest.raises(BlocksError):
+        blocks.low_corner(frequency[frequency < 1e7], high_pass(frequency[frequency < 1e7], 1e5))
+
+
+def test_read_ac(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency zt_re zt_im\n 1e4 1.0 -2.0\n 1e5 3.0 4.0\n")
+    frequency, transfer = blocks.read_ac(path)
+    assert frequency.tolist() == [1e4, 1e5]
+    assert transfer.tolist() == [1 - 2j, 3 + 4j]
+
+
+@pytest.mark.parametrize("text", [
+    " time zt_re zt_im\n 1e4 1 2\n 1e5 3 4\n",
+    " frequency zt_re zt_im\n 1e4 1 2\n",
+    " frequency zt_re zt_im\n 1e4 1 2\n 1e5 3\n",
+    " frequency zt_re zt_im\n 1e4 1 2\n 1e5 3 inf\n",
+    " frequency zt_re zt_im\n 1e5 1 2\n 1e4 3 4\n",
+    " frequency zt_re zt_im\n 1e4 1 2\n 1e5 three 4\n",
+])
+def test_read_ac_garbled(tmp_path, text):
+    path = tmp_path / "ac.txt"
+    path.write_text(text)
+    with pytest.raises(BlocksError):
+        blocks.read_ac(path)
+
+
+# SETTLING
+
+def test_settle_time_of_an_exponential():
+    t = np.linspace(0, 80e-6, 8001)
+    tau = 3e-6
+    error = 0.1 * np.exp(-t / tau)
+    assert blocks.settle_time(t, error, 2e-3) == pytest.approx(tau * math.log(50), rel=1e-3)
+    assert blocks.settle_time(t, -error, 2e-3) == pytest.approx(tau * math.log(50), rel=1e-3)
+
+
+def test_settle_time_takes_the_last_excursion():
+    t = np.linspace(0, 10e-6, 1001)
+    error = np.where((t > 6e-6) & (t < 7e-6), 5e-3, 0.0)
+    assert blocks.settle_time(t, error, 2e-3) == pytest.approx(7e-6, abs=2e-8)
+
+
+def test_settle_time_inside_the_band_from_the_start():
+    t = np.linspace(0, 1e-6, 11)
+    assert blocks.settle_time(t, np.full(11, 1e-3), 2e-3) == 0.0
+
+
+@pytest.mark.parametrize("case", ["unsettled", "nan", "backwards", "mismatch"])
+def test_settle_time_garbled(case):
+    t = np.linspace(0, 1e-6, 11)
+    error = np.zeros(11)
+    if case == "unsettled":
+        error[-1] = 0.01
+    elif case == "nan":
+        error[3] = math.nan
+    elif case == "backwards":
+        t = t[::-1].copy()
+    elif case == "mismatch":
+        error = error[:-1]
+    with pytest.raises(BlocksError):
+        blocks.settle_time(t, error, 2e-3)
+
+
+def test_average_power_of_a_constant_current():
+    t = np.linspace(0, 1e-9, 101)
+    assert blocks.average_power(t, np.full(101, -1e-4), 0.7, 0.2e-9, 0.8e-9) == pytest.approx(7e-5)
+    with pytest.raises(BlocksError):
+        blocks.average_power(t, np.full(101, 1e-4), 0.7, 0.2e-9, 0.8e-9)
+    with pytest.raises(BlocksError):
+        blocks.average_power(t, np.full(101, -1e-4), 0.7, 2e-9, 3e-9)
+
+
+# PROPORTIONAL STEPS
+
+def test_decisions_follow_the_convention():
+    assert blocks.decisions(0, 1, 1, 0) == (1, 0, 1, 0)  # both lanes up
+    assert blocks.decisions(0, 0, 1, 1) == (0, 1, 0, 1)  # both lanes dn
+    assert blocks.decisions(1, 0, 0, 1) == (1, 0, 1, 0)  # late clock of the bbpd bench
+    assert blocks.decisions(1, 1, 1, 1) == (0, 0, 0, 0)  # no transition
+    with pytest.raises(BlocksError):
+        blocks.decisions(0, 2, 1, 0)
+
+
+def ring_changes(raw):
+    """Frequency change of each proportional state from the raw change each decision causes."""
+    rows = [blocks.decisions(*state) for _, state in blocks.PROPORTIONAL_STATES]
+    return rows, [float(np.dot(row, raw)) for row in rows]
+
+
+def test_lane_steps_known_answer():
+    # up raises, dn lowers: raw changes up_a, dn_a, up_b, dn_b
+    rows, deltas = ring_changes([11e6, -12e6, 10e6, -9e6])
+    steps, residual = blocks.lane_steps(rows, deltas)
+    assert steps == pytest.approx({"up_a_hz": 11e6, "dn_a_hz": 12e6, "up_b_hz": 10e6, "dn_b_hz": 9e6})
+    assert residual < 1.0
+
+
+def test_lane_steps_unequal_in_the_other_order():
+    rows, deltas = ring_changes([9e6, -10e6, 12e6, -11e6])
+    steps, _ = blocks.lane_steps(rows, deltas)
+    assert steps == pytest.approx({"up_a_hz": 9e6, "dn_a_hz": 10e6, "up_b_hz": 12e6, "dn_b_hz": 11e6})
+
+
+def test_lane_steps_swapped_lane_is_negative():
+    # up and dn of lane a swapped at the detector's output
+    rows, deltas = ring_changes([-11e6, 11e6, 11e6, -11e6])
+    steps, _ = blocks.lane_steps(rows, deltas)
+    assert steps["up_a_hz"] == pytest.approx(-11e6)
+    assert steps["dn_a_hz"] == pytest.approx(-11e6)
+    assert steps["up_b_hz"] > 0 and steps["dn_b_hz"] > 0
+
+
+def test_lane_steps_reports_a_residual():
+    rows, deltas = ring_changes([11e6, -11e6, 11e6, -11e6])
+    rows.append(blocks.decisions(0, 0, 1, 0))
+    deltas.append(0.0)
+    deltas[0] += 1e6
+    _, residual = blocks.lane_steps(rows, deltas)
+    assert residual > 0.2e6
+
+
+def test_lane_steps_need_separable_states():
+    # both up and both dn alone cannot tell the lanes apart
+    rows = [blocks.decisions(0, 1, 1, 0), blocks.decisions(0, 0, 1, 1)]
+    with pytest.raises(BlocksError, match="separate"):
+        blocks.lane_steps(rows, [22e6, -22e6])
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "columns"])
+def test_lane_steps_garbled(case):
+    rows, deltas = ring_changes([11e6, -11e6, 11e6, -11e6])
+    if case == "nan":
+        deltas[2] = math.nan
+    elif case == "short":
+        deltas = deltas[:-1]
+    elif case == "columns":
+        rows = [row[:3] for row in rows]
+    with pytest.raises(BlocksError):
+        blocks.lane_steps(rows, deltas)
+
+
+def test_change_kind():
+    assert blocks.change_kind((0, 1, 1, 0, 0), (0, 1, 1, 0, 1)) == "enable"
+    assert blocks.change_kind((0, 1, 1, 0, 1), (0, 0, 1, 1, 1)) == "edge"
+    assert blocks.change_kind((0, 1, 1, 1, 1), (0, 0, 0, 1, 1)) == "data"
+    assert blocks.change_kind((1, 1, 1, 1, 1), (0, 1, 1, 1, 1)) == "data"
+    with pytest.raises(BlocksError):
+        blocks.change_kind((0, 1, 1, 0, 1), (0, 1, 1, 0, 1))
+    with pytest.raises(BlocksError):
+        blocks.change_kind((0, 1, 1, 0), (0, 1, 1, 1))
+
+
+def test_proportional_layout_keeps_windows_clear_of_load_changes():
+    settings = blocks.proportional_settings()
+    assert settings[0][4] == 0 and settings[-1][4] == 0
+    assert all(setting[4] == 1 for setting in settings[1:-1])
+    period = 250e-12
+    slots = blocks.proportional_layout(settings, period, 3e-9)
+    assert slots[0] == pytest.approx((0.0, 3e-9, 3e-9 + blocks.WINDOW * period))
+    for (change, opens, closes), before, after in zip(slots[1:], settings, settings[1:]):
+        earliest, latest = blocks.LOAD_DELAY[blocks.change_kind(before, after)]
+        assert opens == pytest.approx(change + latest * period)
+        assert closes - opens == pytest.approx(blocks.WINDOW * period)
+    for (_, _, closes), (change, _, _), before, after in zip(slots, slots[1:], settings, settings[1:]):
+        earliest, _ = blocks.LOAD_DELAY[blocks.change_kind(before, after)]
+        assert change + earliest * period >= closes - 1e-18
+    with pytest.raises(BlocksError):
+        blocks.proportional_layout(settings, 0.0, 3e-9)
+
+
+def test_proportional_states_separate_the_decisions():
+    rows = [blocks.decisions(*state) for _, state in blocks.PROPORTIONAL_STATES]
+    assert np.linalg.matrix_rank(np.array(rows)) == 4
+    assert rows[0] == (1, 0, 1, 0) and rows[1] == (0, 1, 0, 1)
+
+
+def test_decision_delay():
+    period = 250e-12
+    t = np.arange(0, 2e-9, 1e-12)
+    clock = np.where((t % period) < period / 2, 0.7, 0.0)  # rising edges at every period
+    output = np.where(t > 1.06e-9, 0.7, 0.0)
+    delay = blocks.decision_delay(t, clock, output, 0.7, 0.9e-9, 1.5e-9, period)
+    assert delay == pytest.approx(0.06e-9 / period + 1.25, abs=0.01)
+    with pytest.raises(BlocksError):
+        blocks.decision_delay(t, clock, np.zeros_like(t), 0.7, 0.9e-9, 1.5e-9, period)
+
+
+# CODES
+
+def test_climb_codes_reach_past_the_top():
+    codes = blocks.climb_codes(1.0)
+    climb = codes[:-2]
+    assert climb[0] == 63
+    assert all(earlier - later == 4 for earlier, later in zip(climb, climb[1:]))
+    assert blocks.expected_hz(climb[-1], 32, 1.0) > blocks.CLIMB_TOP_HZ
+    assert blocks.expected_hz(climb[-2], 32, 1.0) <= blocks.CLIMB_TOP_HZ
+    assert sorted(codes[-2:]) == [climb[-1] - 1, climb[-1] + 1]
+
+
+def test_training_codes_hold_the_fine_ends_near_the_target():
+    codes = blocks.training_codes(1.0)
+    assert len(codes) == len(set(codes))
+    near = blocks.nearest_codes(4e9, 1.0)
+    assert len(near) == 2 and near[1] == near[0] + 1
+    assert all((coarse, fine) in codes for coarse in near for fine in (0, 32, 63))
+
+
+def test_coarse_for_interpolates_between_measured_codes():
+    points = [[40, 32, 3.9e9], [36, 32, 4.1e9], [36, 0, 4.2e9], [44, 32, 3.7e9]]
+    # 1/f runs straight from 36 to 40, so 4 GHz lies 0.49 of the way
+    assert blocks.coarse_for(points, 4.0e9) == 38
+    assert blocks.coarse_for(list(reversed(points)), 4.0e9) == 38
+    assert blocks.coarse_for(points, 4.09e9) == 36
+    assert blocks.coarse_for(points, 3.91e9) == 40
+
+
+@pytest.mark.parametrize("points", [
+    [[40, 32, 3.9e9], [44, 32, 3.7e9]],
+    [[36, 32, 4.1e9]],
+    [[36, 32, 4.1e9], [40, 32, math.nan]],
+    [[36, 0, 4.1e9], [40, 0, 3.9e9]],
+])
+def test_coarse_for_without_codes_around_the_target(points):
+    with pytest.raises(BlocksError):
+        blocks.coarse_for(points, 4.0e9)
+
+
+# PARAMETER SET
+
+def test_write_params_round_trip(tmp_path):
+    path = blocks.write_params(tmp_path / "params.json", valid_params())
+    assert json.loads(path.read_text()) == valid_params()
+
+
+@pytest.mark.parametrize("keys", [
+    ("corner",), ("frontend", "ac"), ("frontend", "noise_in_arms"), ("sampler", "seeds"),
+    ("la_residual_v",), ("dco", "prop", "up_b_hz"), ("dco", "prop_delay_cycles"),
+])
+def test_write_params_refuses_a_missing_key(tmp_path, keys):
+    params = valid_params()
+    target = params
+    for key in keys[:-1]:
+        target = target[key]
+    del target[keys[-1]]
+    with pytest.raises(BlocksError, match="missing"):
+        blocks.write_params(tmp_path / "params.json", params)
+    assert not (tmp_path / "params.json").exists()
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+@pytest.mark.parametrize("keys", [
+    ("vdd",), ("frontend", "ac", "re_ohm", 1), ("frontend", "limit", "v_out", 0),
+    ("dco", "points", 1, 2), ("dco", "prop", "dn_a_hz"), ("sampler", "offset_sigma_v"),
+])
+def test_write_params_refuses_a_value_that_is_not_finite(tmp_path, keys, value):
+    params = valid_params()
+    target = params
+    for key in keys[:-1]:
+        target = target[key]
+    target[keys[-1]] = value
+    with pytest.raises(BlocksError):
+        blocks.write_params(tmp_path / "params.json", params)
+    assert not (tmp_path / "params.json").exists()
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p["frontend"].update(power_w="2 mW"),
+    lambda p: p["sampler"].update(seeds=8.0),
+    lambda p: p["dco"].update(prop_delay_cycles=True),
+    lambda p: p["frontend"]["ac"]["im_ohm"].pop(),
+    lambda p: p["frontend"]["ac"]["freq_hz"].reverse(),
+    lambda p: p["frontend"]["limit"]["v_linear"].reverse(),
+    lambda p: p["dco"].update(points=[]),
+    lambda p: p["dco"].update(points=[[64, 32, 3e9]]),
+    lambda p: p["dco"].update(points=[[40, 32]]),
+    lambda p: p["frontend"].update(low_corner_hz=0.0),
+    lambda p: p.update(frontend=[]),
+])
+def test_write_params_refuses_a_garbled_set(tmp_path, change):
+    params = copy.deepcopy(valid_params())
+    change(params)
+    with pytest.raises(BlocksError):
+        blocks.write_params(tmp_path / "params.json", params)
