@@ -439,14 +439,15 @@ def main(argv):
     note(f"model figures at {bench.corner}: training at {PPM[0]:+d} and {PPM[1]:+d} ppm, "
          f"seed {SEED}, give-up limit {GIVE_UP_S * 1e6:g} us, LOCKED held {HOLD_S * 1e6:g} us "
          "to count")
-    note(f"jitter tolerance: {JITTER_HZ / 1e6:g} MHz sine on PRBS31 at {lane.I_PP * 1e6:g} uA pp, "
-         f"steps of {JITTER_STEP_UIPP:g} UIpp halved once, BER estimate at most {BER_LIMIT:g} "
-         f"with {ASSUMED['noise_in_arms'] * 1e6:g} uA rms noise, {ASSUMED['rj_ui']:g} UI rms "
-         f"random jitter, {offsets[0] * 1e3:g} mV sampler and {offsets[1] * 1e3:g} mV LA offsets")
-    note(f"sensitivity: PRBS31 statistical eye at the lock phase, measured noise "
-         f"{rows['noise_in_arms'] * 1e6:.3g} uA rms, {ASSUMED['rj_ui']:g} UI rms random jitter, "
-         f"offsets {rows['sampler_offset_v'] * 1e3:.3g} mV sampler (|mean| + 3 sigma of "
-         f"{params.sampler.seeds} seeds) and {rows['la_residual_v'] * 1e3:.3g} mV LA residual")
+    if mode == "model":
+        note(f"jitter tolerance: {JITTER_HZ / 1e6:g} MHz sine on PRBS31 at {lane.I_PP * 1e6:g} uA pp, "
+             f"steps of {JITTER_STEP_UIPP:g} UIpp halved once, BER estimate at most {BER_LIMIT:g} "
+             f"with {ASSUMED['noise_in_arms'] * 1e6:g} uA rms noise, {ASSUMED['rj_ui']:g} UI rms "
+             f"random jitter, {offsets[0] * 1e3:g} mV sampler and {offsets[1] * 1e3:g} mV LA offsets")
+        note(f"sensitivity: PRBS31 statistical eye at the lock phase, measured noise "
+             f"{rows['noise_in_arms'] * 1e6:.3g} uA rms, {ASSUMED['rj_ui']:g} UI rms random jitter, "
+             f"offsets {rows['sampler_offset_v'] * 1e3:.3g} mV sampler (|mean| + 3 sigma of "
+             f"{params.sampler.seeds} seeds) and {rows['la_residual_v'] * 1e3:.3g} mV LA residual")
     note("eye and power are model estimates, and every rate is an estimate, not a count of errors")
 
     if mode == "lane":

@@ -112,11 +112,12 @@ while k lt edges
   let check = k*250e-12 + 200e-12
   let tclk = -1
   let tq = -1
+  * q can settle a few microvolts below ground when cold, so an unset qend is -1 V, not -1e-6
   let qend = -1
   meas tran tclk when v(clk)=$&half rise=1 td=$&start
   meas tran tq when v(q)=$&half cross=1 td=$&start
   meas tran qend find v(q) at=$&check
-  if tclk lt 0 or tq lt 0 or qend lt 0
+  if tclk lt 0 or tq lt 0 or qend lt -0.5
     echo ERROR: edge $&k measurement failed
     let failed = failed + 1
   else

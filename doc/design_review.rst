@@ -3,7 +3,8 @@ Design review
 
 The plan was read by reviewers who had no part in it, with only the specification, the plan,
 the locked limits and the kit notes. They worked concrete cases through it by reading and
-arithmetic. A second reading of the plan and the specification added cases 11 to 15. Each
+arithmetic. A second reading of the plan and the specification added cases 11 to 15, and a reading of
+the built lane against the plan for the logic and the model added cases 16 to 20. Each
 fault was checked against the plan before it was fixed, and no limit was eased. The last
 column names the run or test that covers the fix, or the ``signoff/pending`` row that stands
 for it while the part is not built.
@@ -37,18 +38,22 @@ for it while the part is not built.
      - serious
      - Nearer of the two codes, fine range 2.5 coarse steps, one FINE retry after a coarse step,
        every return to COARSE counted.
-     - pending: ``logic_bench`` (logic not built)
+     - ``logic`` bench (row ``logic_bench``): ``coarse_sweep`` moves the tt, ss and ff DCO
+       tables across one coarse step in tenths, each LOCKED within 50 us with fine at least 8
+       from an end; ``range_fail`` ends in CAL_FAIL (range)
    * - 4
      - Lock waited for PRBS sync, so payload that is not PRBS could never stay locked.
      - serious
      - Lock from frequency, guard band and balanced up/dn. PRBS sync is a status only.
-     - pending: ``logic_bench`` (logic not built)
+     - ``logic`` bench cases ``payload_not_prbs`` (seeded random payload, LOCKED for 100 us)
+       and ``rate_step`` (3000 ppm step leaves LOCKED within one window and relocks)
    * - 5
      - A count of clk500 cycles was coarser than the fine step, so FINE ended inside the
        counter's quantisation.
      - minor
      - The counter reads the last fraction of a DCO/32 period in clk2g cycles (0.98 MHz a count).
-     - pending: ``logic_bench`` (logic not built)
+     - ``logic`` bench case ``cold_lock`` at +200 and -200 ppm on each corner's table: fine
+       code equal to the best code after FINE
    * - 6
      - Neither planted circuit fault was sure to fail: the model read the proportional step at
        the DCO's ports, and la_offset could settle on the balance point of a reversed loop.
@@ -57,8 +62,9 @@ for it while the part is not built.
        from a perturbed start. The dco bench prints each step signed, intended direction
        positive.
      - ``dco`` bench (``prop_up_a_mhz`` ... signed); ``la_offset`` settles each sample from a
-       kick; fault ``bbpd_up_dn_swapped`` fails ``bbpd_function``; pending: the reversed-loop
-       fault and the model's measured sign
+       kick; fault ``bbpd_up_dn_swapped`` fails ``bbpd_function`` and, as
+       ``bbpd_up_dn_swapped_model``, ``lock_time`` through the model's measured sign; fault
+       ``la_offset_loop_reversed`` fails our row ``la_offset_settled``
    * - 7
      - The proportional and fine steps had no margin at ss, because both scale with the
        capacitors' spread and the ring's own V/I.
@@ -96,23 +102,65 @@ for it while the part is not built.
      - serious
      - Every frequency the search can visit must be inside the signed-off period (see the
        training note).
-     - pending: flow and ``logic_bench`` (logic not built)
+     - The coarse search climbs from the slowest code (see the training note); ``model`` bench
+       prints ``search_fmax_ghz`` over every training run; pending: ``flow`` and the row that
+       holds the flow's clock above it
    * - 13
      - A 3 kHz filter with capacitors to ground leaves the filter nodes far below the LA common
        mode for tens of microseconds after power-up, so the sense pair is off when TRACK starts.
      - serious
      - Filter capacitor between oc_p and oc_n, so the common mode follows at once. Power-up
        settling is measured.
-     - ``frontend.powerup_us``; pending: lock time in the model
+     - ``frontend_powerup`` bench; the ``model`` bench measures the settling itself and holds
+       the samplers' data off until then, so it is inside ``lock_us`` (row ``lock_time``)
    * - 14
      - Re-centring the fine bank while locked went through FINE with ``prop_en`` low, losing
        about 98,000 bits, or a bare coarse step of 12,500 ppm.
      - serious
      - Hitless re-centring: coarse and the equivalent fine step in one clk500 cycle.
-     - pending: ``logic_bench`` temperature-drift case (logic not built)
+     - ``logic`` bench case ``temperature_drift``: two hitless re-centrings on PRBS7 with no
+       bit error
    * - 15
      - The retry count never cleared, so a lane that relocked twice over a month went to
        CAL_FAIL at its third disturbance.
      - serious
      - The count clears after LOCKED holds 1 ms, and a register write restarts from CAL_FAIL.
-     - pending: ``logic_bench`` repeated-loss case (logic not built)
+     - ``logic`` bench case ``repeated_loss``: four losses of lock, each relocked after more
+       than 1 ms in LOCKED, never CAL_FAIL
+   * - 16
+     - A counter that counts whole DCO/32 periods and reads only the last fraction loses up to
+       15 clk2g cycles, 2.8 coarse steps at k = 5, and its error drifts with the reference
+       phase near lock.
+     - serious
+     - The counter counts clk2g cycles between two synchronised reference edges, so both ends
+       of the window are read to one clk2g cycle.
+     - ``logic`` bench case ``reference_phase`` (16 reference phases, every reading within one
+       count); ``tests/test_rtl.py`` at k = 5 and k = 8
+   * - 17
+     - A fitted DCO period law can be 0.7 % off at the lock codes, beyond what the
+       proportional path pulls on PRBS7, so the lane slips.
+     - serious
+     - After the RTL locks on the model, the bench measures the ring at the lock codes and
+       their fine neighbours, puts them in the table and trains again.
+     - own row ``model_dco_error`` (``model.dco_error_mhz``, each lock code left out of the
+       table); the ``lane`` bench starts from the codes found
+   * - 18
+     - With faults rerunning their rows, the CI's CPU time passed its 200-minute budget.
+     - serious
+     - la_offset stops after three unsettled samples; the model measures the DCO only at the
+       codes that training needs; the lane does no code search of its own.
+     - the whole sign-off run's CPU time, recorded in the datasheet
+   * - 19
+     - The logic runs from the DCO it searches, and a binary search that reaches code 0 at ff
+       clocks it at 6.8 GHz.
+     - serious
+     - The coarse search starts at the slowest code and climbs four codes at a time.
+     - ``model.search_fmax_ghz`` over every training run; pending: the row that holds it under
+       the flow's clock
+   * - 20
+     - Under the swapped up and dn fault training never locks, and a model bench that stopped
+       with an error would count as no catch.
+     - serious
+     - The model bench prints every figure it owes when training fails (lock_us as the give-up
+       time, jitter tolerance 0, sensitivity at a ceiling) and exits 0.
+     - fault ``bbpd_up_dn_swapped_model`` on row ``lock_time`` at every corner

@@ -192,3 +192,54 @@ Sampler kickback on the bit-centre estimate
   bit-centre estimate taken from the lane's own waveform by about 19 ps (lane bench at tt).
 - **Fix:** the bit centres come from a short run of the front end alone with the samplers
   held in reset.
+
+FINE retry moved the wrong way
+------------------------------
+
+- **Seen:** the first statement of the FINE retry moved coarse one code slower when FINE ended
+  below code 8, and one code faster above 55. Worked through the RTL, that pushes the fine
+  code further to its end at the retry.
+- **Cause:** units slow the ring, so a fine result below 8 means the coarse bank already
+  carries too much load.
+- **Fix:** a fine result below 8 moves coarse one code faster (down), above 55 one code
+  slower, the same direction as the hitless re-centre in LOCKED (``rtl/train_sequencer.sv``,
+  the note *rx_digital ports and registers*).
+
+Loop filter cost in event-driven simulation
+-------------------------------------------
+
+- **Seen:** Icarus spent about 300 us of CPU a word in the loop filter whenever the data moved,
+  most of the logic bench's CPU time (cocotb logic bench, first version of
+  ``rtl/loop_filter.sv``).
+- **Cause:** one ``always_comb`` loop wrote and read the sixteen up and dn bits, so each bit
+  that changed woke the block again.
+- **Fix:** the decisions are vector expressions and the counts a function. The logic bench
+  fell from 259 to 209 CPU s with 0 failures in both.
+
+DCO and phase detector deck without an operating point
+------------------------------------------------------
+
+- **Seen:** a deck of the DCO with the phase detector driving it failed every operating-point
+  method (block measurement for the model, tt).
+- **Cause:** the clock buffers idle at their trip points, which leaves the phase detector's
+  latches balanced.
+- **Fix:** every phase-detector node is held at 0 V by ``.ic``, from a node listing run, and
+  the ring starts from its usual kick.
+
+Proportional sign hidden by two lanes
+-------------------------------------
+
+- **Seen:** measuring the proportional step with both lanes deciding up, then both down, gave
+  about zero under the swapped up and dn fault, because that fault swaps lane a only and
+  lane b still corrects (block measurement for the model, fault patch on a copy at tt).
+- **Fix:** four states of the two lanes between two bases with ``prop_en`` low, solved by
+  least squares for each lane's up and dn step. Under the fault lane a reads -11.3 and
+  -11.2 MHz and lane b +11.2 and +11.0 MHz at tt.
+
+Period law at the fast corner
+-----------------------------
+
+- **Seen:** the coarse code nearest 4 GHz chosen from the rough period law
+  (``orx8.dco.expected_period``) ran at 4.07 GHz at ff, so the proportional step was measured
+  away from 4 GHz.
+- **Fix:** the block measurement picks that code from its own measured points.
