@@ -1,0 +1,331 @@
+Crossed corners
+===============
+
+The three sign-off corners move devices, supply, temperature and passives together: ss with
+0.665 V, 100 C and R and C 15 % high, ff with 0.735 V, 0 C and R and C 15 % low. The
+specification allows any mix inside 0.7 V +-5 %, 0 to 100 C and R and C +-15 %, so we ran each
+block's shortest bench once at four crossings of those ranges before closing the corners. Every
+figure below is from the schematic (transistors with estimated wire loads, ideal R and C scaled
+by the crossing), simulated in ngspice on the ASAP7 models through ``signoff sim``. Each bench
+and crossing had its own run and output folder. The rows in ``spec/values.csv`` of each run are
+kept in ``doc/runs/crossed/BENCH_CROSSING.csv``. ``la_stage`` and ``sampler_delay`` carry no
+row, and the two runs that stopped gave no value, so those files hold only the header.
+
+Crossings
+---------
+
+- **ss cold:** ss devices, 0.665 V, 0 C, R and C 15 % high.
+  ``signoff sim signoff/orx8.toml BENCH --corner ss --at temp=0``
+- **ff hot low:** ff devices, 0.665 V, 100 C, R and C 15 % low.
+  ``signoff sim signoff/orx8.toml BENCH --corner ff --at temp=100 --at vdd=0.665``
+- **ss low RC:** ss devices, 0.665 V, 100 C, R and C 15 % low.
+  ``signoff sim signoff/orx8.toml BENCH --corner ss --at res_scale=0.85 --at cap_scale=0.85``
+- **ff high RC:** ff devices, 0.735 V, 0 C, R and C 15 % high.
+  ``signoff sim signoff/orx8.toml BENCH --corner ff --at res_scale=1.15 --at cap_scale=1.15``
+- **ff hot:** ff devices, 0.735 V, 100 C, R and C 15 % low, for the DCO only.
+  ``signoff sim signoff/orx8.toml dco --corner ff --at temp=100``
+
+``--at`` takes one name, and commas in its value make a sweep of that name, so two names need
+the option twice. ``signoff sim`` refuses a parameter that a deck bench's own text never names,
+even where its cells use it ("the deck of bench la_stage never uses {cap_scale}"). The passive
+crossings of the deck benches (``frontend``, ``la_stage``, ``sampler_delay``,
+``bbpd_decisions``, ``retimer_alignment``) were therefore run as two added corners in a
+configuration that includes ``signoff/orx8.toml`` and adds nothing else, with
+``signoff sim crossed.toml BENCH --corner ss_rc_low`` (or ``ff_rc_high``):
+
+.. code-block:: toml
+
+   include = "signoff/orx8.toml"
+
+   [[corner]]
+   name = "ss_rc_low"
+   process = "ss"
+   vdd = 0.665
+   temp = 100
+   params = { res_scale = 0.85, cap_scale = 0.85, wire_cap = 0.15e-15, clock_wire_cap = 1.0e-15, wire_scale = 1.0 }
+
+   [[corner]]
+   name = "ff_rc_high"
+   process = "ff"
+   vdd = 0.735
+   temp = 0
+   params = { res_scale = 1.15, cap_scale = 1.15, wire_cap = 0.15e-15, clock_wire_cap = 1.0e-15, wire_scale = 1.0 }
+
+The command benches (``dco``, ``divider``, ``demux``) take ``--at`` as listed. R and C do not
+enter the sampler, phase detector, retimer, divider or demux, so their passive crossings repeat
+the datasheet's plain ss and ff figures to the digits given there, which checks the set-up. The
+ff hot crossing was added because the ff hot low run showed that temperature, not the supply,
+lifts the bottom of the DCO range. Plain ss and ff runs of ``frontend`` and ``la_stage`` are
+given as references.
+
+Some figures come from runs by hand, and the table says so where they appear:
+
+- ``sampler_delay`` at ss cold stopped on its own sentinel test (see below). Its log holds every
+  measure, and the figures were computed from them with the deck's formulas.
+- ``dco`` at ss cold stopped in the operating point (see below). ``benches/dco.py`` was run
+  again with the same header, netlist and ``SIGNOFF_`` settings as the ``signoff sim`` run, with
+  ``.option noopiter`` left out of its deck.
+- The ``dco`` bench chooses its fine-sweep and proportional codes from a period law
+  (``expected_period`` in ``orx8/dco.py``) scaled by the corner's name, so at a crossing they
+  land away from 4.4 and 4 GHz. Each DCO crossing was run again in the same way with the law
+  multiplied by 0.95 (ff hot low), 0.895 (ff hot), 0.905 (ss low RC) or 1.10 (ff high RC),
+  which brings those codes back (marked "codes moved" in the table). The fine and proportional
+  steps are judged on these runs.
+
+The figures of the DCO runs by hand are kept in ``doc/runs/crossed/dco_CROSSING_by_hand.csv``.
+
+Results
+-------
+
+Limits: ``transimpedance`` at least 75 dBohm, ``bandwidth`` at least 5 GHz, ``noise`` at most
+2.5 uA rms, ``offset_loop_low_corner`` at most 0.5 MHz, ``dco_low`` at most 3.6 GHz,
+``dco_high`` at least 4.4 GHz, ``dco_fine_step`` at most 4 MHz, ``dco_proportional_step`` 8 to
+16 MHz near 4 GHz, no errors in ``bbpd_function``, ``retimer_function``, ``divider_function``
+and ``demux_function``. The locked front-end rows name one corner each. They are judged here at
+every crossing, because the crossings are inside the specification's ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 54 20
+
+   * - Bench
+     - Crossing
+     - Figures (schematic)
+     - Verdict
+   * - ``frontend``
+     - ss
+     - Zt 82.95 dBohm, bandwidth 6.79 GHz, noise 1.28 uA rms, low corner 0.050 MHz
+     - reference
+   * - ``frontend``
+     - ss cold
+     - 86.26 dBohm, 8.05 GHz, 0.96 uA rms, 0.072 MHz
+     - all four rows hold
+   * - ``frontend``
+     - ff hot low
+     - 83.76 dBohm, 9.88 GHz, 1.41 uA rms, 0.111 MHz
+     - all four rows hold
+   * - ``frontend``
+     - ss low RC
+     - 70.99 dBohm, 8.07 GHz, 1.84 uA rms, 0.078 MHz
+     - ``transimpedance`` misses by 4.0 dB, the others hold
+   * - ``frontend``
+     - ff high RC
+     - 103.46 dBohm, 9.49 GHz, 0.77 uA rms, 0.441 MHz
+     - all four rows hold, low corner 12 % inside
+   * - ``frontend``
+     - ff
+     - 92.72 dBohm, 12.67 GHz, 1.03 uA rms, 0.408 MHz
+     - reference
+   * - ``la_stage``
+     - ss
+     - TIA 55.88 dBohm (7.26 GHz), S2D 5.61 dB (25.7 GHz), LA stages 1 and 2 10.74 dB
+       (54.3 GHz), stages 3 and 4 10.72 dB (43.7 GHz)
+     - reference, no row
+   * - ``la_stage``
+     - ss cold
+     - 56.01 dBohm (8.77), 7.56 dB (24.5), 11.23 dB (55.7), 11.47 dB (46.1)
+     - no row
+   * - ``la_stage``
+     - ff hot low
+     - 53.30 dBohm (10.83), 5.19 dB (31.2), 12.70 dB (67.7), 12.57 dB (55.7)
+     - no row
+   * - ``la_stage``
+     - ss low RC
+     - 53.06 dBohm (8.63), 3.30 dB (33.3), 7.26 dB (64.0), 7.37 dB (50.9)
+     - no row, 12.0 dB below ss in all
+   * - ``la_stage``
+     - ff high RC
+     - 56.20 dBohm (10.88), 9.95 dB (23.8), 18.70 dB (61.8), 18.61 dB (54.4)
+     - no row
+   * - ``la_stage``
+     - ff
+     - 53.49 dBohm (14.66), 7.75 dB (30.4), 15.77 dB (75.2), 15.71 dB (65.1)
+     - reference, no row
+   * - ``sampler_delay``
+     - ss cold
+     - by hand from the run's log: clock to q 35.6 ps at 10 mV and 41.0 ps at 1 mV,
+       smallest input resolved in 40 ps 1.5 mV, 12.2 uW, 0 wrong decisions
+     - no row, bench stopped
+   * - ``sampler_delay``
+     - ff hot low
+     - 28.8 ps, 33.0 ps, 0.027 mV, 17.2 uW, 0 errors
+     - no row
+   * - ``sampler_delay``
+     - ss low RC
+     - 38.4 ps, 44.0 ps, 5.1 mV, 13.8 uW, 0 errors
+     - no row
+   * - ``sampler_delay``
+     - ff high RC
+     - 24.2 ps, 27.5 ps, every input down to 3 uV within 40 ps, 19.0 uW, 0 errors
+     - no row
+   * - ``bbpd_decisions``
+     - ss cold
+     - 0 errors, clk180 to up_a 56.4 ps, lane setup and hold slack 77.2 and 47.7 ps, 33.8 uW
+     - ``bbpd_function`` holds
+   * - ``bbpd_decisions``
+     - ff hot low
+     - 0 errors, 43.3 ps, 88.2 and 36.7 ps, 39.4 uW
+     - holds
+   * - ``bbpd_decisions``
+     - ss low RC
+     - 0 errors, 60.4 ps, 73.9 and 51.0 ps, 35.1 uW
+     - holds
+   * - ``bbpd_decisions``
+     - ff high RC
+     - 0 errors, 36.4 ps, 94.1 and 30.8 ps, 47.2 uW
+     - holds
+   * - ``retimer_alignment``
+     - ss cold
+     - 0 errors, clk90 to q 44.7 ps (skew 0.07 ps), 17.0 uW
+     - ``retimer_function`` holds
+   * - ``retimer_alignment``
+     - ff hot low
+     - 0 errors, 34.7 ps (0.02 ps), 19.9 uW
+     - holds
+   * - ``retimer_alignment``
+     - ss low RC
+     - 0 errors, 48.2 ps (0.08 ps), 17.8 uW
+     - holds
+   * - ``retimer_alignment``
+     - ff high RC
+     - 0 errors, 28.9 ps (0.03 ps), 23.8 uW
+     - holds
+   * - ``divider``
+     - ss cold
+     - 0 errors in 34 samples, clk270 to clk2g 49.9 ps, clk2g to clk500 71.7 ps, duty 50.0 %
+     - ``divider_function`` holds
+   * - ``divider``
+     - ff hot low
+     - 0 errors, 38.3 ps, 54.2 ps, 49.8 %
+     - holds
+   * - ``divider``
+     - ss low RC
+     - 0 errors, 54.7 ps, 77.4 ps, 49.9 %
+     - holds
+   * - ``divider``
+     - ff high RC
+     - 0 errors, 31.9 ps, 45.2 ps, 49.9 %
+     - holds
+   * - ``demux``
+     - ss cold
+     - 0 errors in 31 bits, clock to q 55.0 ps, data lead 132.0 ps
+     - ``demux_function`` holds
+   * - ``demux``
+     - ff hot low
+     - 0 errors, 40.5 ps, 128.7 ps
+     - holds
+   * - ``demux``
+     - ss low RC
+     - 0 errors, 59.1 ps, 133.4 ps
+     - holds
+   * - ``demux``
+     - ff high RC
+     - 0 errors, 33.8 ps, 127.1 ps
+     - holds
+   * - ``dco``
+     - ss cold
+     - bench stopped in the operating point. By hand without ``.option noopiter``: range
+       2.372 to 5.420 GHz, fine step 3.01 MHz (swept at 4.41 to 4.47 GHz), proportional
+       12.31 to 12.35 MHz (at 4.00 GHz)
+     - all four rows hold
+   * - ``dco``
+     - ff hot low
+     - 3.652 to 6.625 GHz, 1.95 MHz (at 4.58 to 4.62 GHz), 9.74 to 9.86 MHz (at 4.25 GHz).
+       Codes moved: 3.651 to 6.625 GHz, 2.00 MHz (at 4.39 to 4.42 GHz), 9.19 to 9.52 MHz
+       (at 4.08 GHz)
+     - ``dco_low`` misses by 52 MHz, the others hold
+   * - ``dco``
+     - ss low RC
+     - 3.004 to 5.610 GHz, 2.25 MHz (at 4.80 to 4.85 GHz), 11.01 to 11.26 MHz (at 4.45 GHz).
+       Codes moved: 3.004 to 5.610 GHz, 1.99 MHz (at 4.39 to 4.43 GHz), 9.86 to 10.00 MHz
+       (at 4.08 GHz)
+     - all four rows hold
+   * - ``dco``
+     - ff high RC
+     - 2.877 to 6.538 GHz, 2.74 MHz (at 3.99 to 4.05 GHz), 10.87 to 11.18 MHz (at 3.60 GHz).
+       Codes moved: 2.878 to 6.538 GHz, 2.90 MHz (at 4.40 to 4.46 GHz), 12.24 to 12.46 MHz
+       (at 4.02 GHz)
+     - all four rows hold
+   * - ``dco``
+     - ff hot
+     - 3.873 to 6.970 GHz, 2.06 MHz (at 4.85 to 4.89 GHz), 10.17 to 10.41 MHz (at 4.50 GHz).
+       Codes moved: 3.871 to 6.970 GHz, 1.83 MHz (at 4.45 to 4.48 GHz), 9.15 to 9.30 MHz
+       (at 4.14 GHz)
+     - ``dco_low`` misses by 273 MHz, the others hold
+
+Every proportional step has the intended sign at every crossing. The ``dco_proportional_step``
+row reads the smallest of the four steps, and the largest (listed) is judged against its
+16 MHz here as well.
+
+Transimpedance with slow devices and low R
+------------------------------------------
+
+- **Seen:** 70.99 dBohm at ss low RC against the 75 dBohm of ``transimpedance``, and
+  82.95 dBohm at plain ss. Bandwidth (8.07 GHz) and noise (1.84 uA rms) still hold there.
+- **Cause:** each gain block sets its gain with an absolute resistor against a device
+  transconductance: Rf of the TIA, the S2D loads and the LA's shunt resistors (R2, R4). From
+  ss to ss low RC every resistor falls by 26 % (0.85/1.15), and the ``la_stage`` gains fall by
+  2.8 dB (TIA), 2.3 dB (S2D), 3.5 and 3.4 dB (LA stages 1 and 2, 3 and 4), 12.0 dB in all. The ss
+  corner pairs slow devices with high R, and the high R hides this case. Over the crossings the
+  transimpedance spreads from 71.0 dBohm (ss low RC) to 103.5 dBohm (ff high RC).
+- **Proposed fix:** the bandwidth at ss low RC (8.07 GHz against 5 GHz, with the LA stages
+  above 50 GHz) leaves room for more gain at the same absolute R. R2 and R4 about 30 % larger
+  would add about 6 dB and bring ss low RC to about 77 dBohm (scaled from the 3.4 dB that each
+  LA pair lost to a 26 % smaller R). The offset loop's low corner is already 0.441 MHz against
+  0.5 MHz at ff high RC, and its loop gain follows the LA gain, so the filter has to move down
+  with any gain added, and both crossings must be rerun. Biasing the gain stages from a
+  reference whose transconductance tracks 1/R of the same resistor type would narrow the
+  32 dB spread rather than shift it, and would suit the TIA as well.
+
+DCO range bottom when fast and hot
+----------------------------------
+
+- **Seen:** the slowest code (coarse 63, fine 63) runs at 3.652 GHz at ff hot low and
+  3.873 GHz at ff hot, against the 3.6 GHz of ``dco_low``. Plain ff gives 3.347 GHz.
+- **Cause:** short transients of the same deck at code 63/63 (ff devices, R and C 15 % low,
+  by hand) give the stage supply ``xdco.xstage0.vring``, the ring supply current and the
+  frequency:
+
+  - 0 C, 0.735 V: 0.419 V, 445 uA, 3.348 GHz
+  - 100 C, 0.735 V: 0.397 V, 490 uA, 3.873 GHz
+  - 100 C, 0.665 V: 0.386 V, 431 uA, 3.652 GHz
+  - 0 C, 0.665 V: 0.415 V, 393 uA, 3.107 GHz
+
+  Heat raises the starved stages' current by about 10 % and lowers their swing with the
+  inverter threshold (the ph0p peak falls from 0.507 to 0.465 V), so the frequency rises 16 %
+  from 0 to 100 C. A lower supply takes back only part of that through the source pmos. The
+  full coarse and fine load, sized for 2.98 GHz at tt, cannot pull the ring down to 3.6 GHz
+  when small capacitors meet hot fast devices.
+- **Proposed fix:** the slowest code must fall by about 10 % at ff hot (3.87 to 3.5 GHz).
+  Coarse units about 20 % larger (0.51 fF to about 0.6 fF, with the fine unit in proportion so
+  that the fine range stays 2.5 coarse steps) lower the bottom of the range at every corner,
+  because the banks carry most of the node capacitance at code 63. They also
+  add off-state residue at code 0, and the top of the range at ss with doubled wire loads is
+  4.499 GHz against 4.4 GHz, so that case decides how far the units can grow. If it leaves too
+  little, the ring's temperature drift has to shrink instead, for example by holding vring at
+  a fixed level and letting the current follow.
+
+Bench faults found at the crossings
+-----------------------------------
+
+- **dco at ss cold:** ``.option noopiter`` (written by ``orx8/dco.py``) sends ngspice straight
+  to gmin stepping. At ss cold gmin and source stepping both fail ("trouble with node iref"),
+  and the bench stops before any code runs. Without the option the same deck converges and the
+  run is whole. A retry without the option when the operating point fails, or a ``.nodeset``
+  on ``iref`` and ``iring`` from the bias cell's own operating point, would mend it.
+- **sampler_delay at ss cold:** after a low decision at 0 C, q settles 1.8 to 4.1 uV below
+  ground. The deck marks an unset measure with -1 and tests ``qend lt 0``, so every odd edge
+  reads as a failed measure and the bench stops, although every decision is right. Testing the
+  sentinel against -0.5 V would mend it.
+- **dco code choice:** the bench scales its period law by the corner's name (``CORNER_PERIOD``
+  in ``benches/dco.py``), so the fine sweep landed at 4.80 GHz (ss low RC) and 4.02 GHz (ff
+  high RC) instead of 4.4 GHz, and the proportional base at 3.60 to 4.50 GHz instead of
+  4 GHz. Scaling the law from a short first run of the extreme codes would hold the sweep at
+  4.4 GHz and the base at 4 GHz at any corner.
+
+Not covered
+-----------
+
+The crossings ran the shortest bench of each block only. The lane, model, offset
+(``la_offset``, ``sampler_offset``) and power-up benches were not run at any crossing, and
+nothing here covers doubled wire loads at a crossing.
