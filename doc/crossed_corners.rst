@@ -315,8 +315,10 @@ Bench faults found at the crossings
   on ``iref`` and ``iring`` from the bias cell's own operating point, would mend it.
 - **sampler_delay at ss cold:** after a low decision at 0 C, q settles 1.8 to 4.1 uV below
   ground. The deck marks an unset measure with -1 and tests ``qend lt 0``, so every odd edge
-  reads as a failed measure and the bench stops, although every decision is right. Testing the
-  sentinel against -0.5 V would mend it.
+  reads as a failed measure and the bench stops, although every decision is right. The deck
+  now tests the sentinel against -0.5 V. Run again
+  (``signoff sim signoff/orx8.toml sampler_delay --corner ss --at temp=0``), it gives 35.6 ps
+  at 10 mV, 1.55 mV resolved in 40 ps, 12.2 uW and 0 errors, as computed by hand before.
 - **dco code choice:** the bench scales its period law by the corner's name (``CORNER_PERIOD``
   in ``benches/dco.py``), so the fine sweep landed at 4.80 GHz (ss low RC) and 4.02 GHz (ff
   high RC) instead of 4.4 GHz, and the proportional base at 3.60 to 4.50 GHz instead of
