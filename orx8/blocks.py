@@ -41,7 +41,7 @@ SAMPLER_MEASURED = 4  # last cycles averaged for the supply power
 
 # DCO
 TARGET_HZ = 4e9
-CLIMB_STEP = 4
+CLIMB_STEP = 8  # every other code of the training climb
 CLIMB_TOP_HZ = 4.6e9
 SAMPLE_PORTS = ("d0", "e90", "d180", "e270")
 LANE_DECISIONS = ("up_a", "dn_a", "up_b", "dn_b")
@@ -62,8 +62,15 @@ LANE_CLOCK_AFTER_SAMPLE = 1.25
 # the lane flop. A data sample can reach lane a half a cycle after its capture, and lane b only
 # a cycle later. prop_en gates the outputs directly.
 LOAD_DELAY = {"enable": (0.0, 0.3), "edge": (0.7, 2.1), "data": (0.45, 2.4)}
-WINDOW = 1.6  # periods, holds a whole period rise to rise or fall to fall
+CLOCKS = ("clk0", "clk90", "clk180", "clk270")
+# Buffered ring taps an eighth of a period apart. Their rising and falling edges are eight
+# trains spread over the period, so a window of 1.125 periods holds a whole period of one.
+TAPS = ("clk0", "xdco.dummy_ph1p", "clk90", "xdco.dummy_ph3p")
+WINDOW = 1.2
+POINT_SETTLE = 0.2  # periods after a change of a few bank units
 JUMP_SETTLE = 1.0  # periods after a jump of many bank units
+JUMP_UNITS = 4  # coarse units, or twice as many fine ones, that make a jump
+STATE_FILE = "ring_state.raw"
 LAYOUT_MARGIN = 1.05  # layout period over the expected one
 
 
@@ -476,18 +483,15 @@ def expected_hz(coarse, fine, scale):
     return 1.0 / dco.expected_period(coarse, fine, scale)
 
 
-def climb_codes(scale, top_hz=CLIMB_TOP_HZ):
-    """Coarse codes of the training climb from 63 down to the first above top_hz, and the
-    neighbours of that code."""
+def climb_codes(scale, top_hz=CLIMB_TOP_HZ, step=CLIMB_STEP):
+    """Every step-th coarse code from 63 down to the first above top_hz, at fine mid range."""
     codes = []
     coarse = dco.COARSE_UNITS
     while coarse >= 0:
         codes.append(coarse)
         if expected_hz(coarse, 32, scale) > top_hz:
             break
-        coarse -= CLIMB_STEP
-    last = codes[-1]
-    codes += [code for code in (last + 1, last - 1) if 0 <= code <= dco.COARSE_UNITS]
+        coarse -= step
     return codes
 
 
@@ -499,12 +503,18 @@ def nearest_codes(target_hz, scale, count=2):
 
 
 def training_codes(scale):
-    """(coarse, fine) pairs that training visits: the climb at fine 32, and both fine ends and
-    mid range at the two coarse codes nearest the target."""
+    """(coarse, fine) pairs for the table: the climb at fine 32, both fine ends at the coarse
+    code nearest the target, and the two codes nearest the target at fine 32.
+
+    The run ends at fine 32 on the nearest code, close to where the proportional deck
+    restarts the ring, so that deck starts with few bank units to settle.
+    """
+    nearest = nearest_codes(TARGET_HZ, scale, count=1)[0]
     pairs = [(coarse, 32) for coarse in climb_codes(scale)]
-    for coarse in nearest_codes(TARGET_HZ, scale):
-        pairs += [(coarse, fine) for fine in (0, 32, dco.FINE_UNITS) if (coarse, fine) not in pairs]
-    return pairs
+    pairs += [(nearest, fine) for fine in (0, dco.FINE_UNITS)]
+    near = sorted(nearest_codes(TARGET_HZ, scale), key=lambda coarse: coarse == nearest)
+    pairs = [pair for pair in pairs if pair not in [(coarse, 32) for coarse in near]]
+    return pairs + [(coarse, 32) for coarse in near]
 
 
 def coarse_for(points, target_hz, fine=32):
@@ -520,30 +530,124 @@ def coarse_for(points, target_hz, fine=32):
     raise BlocksError(f"no two measured codes at fine {fine} lie around {target_hz / 1e9:g} GHz")
 
 
-def code_schedule(codes):
-    """One dco.Point a code pair, with a longer settling after a jump of many units."""
-    points = []
+def clock_frequency(t, clocks, level, t_from, t_to):
+    """Frequency in Hz from every whole period inside the window, rise to rise and fall to
+    fall, of each waveform in clocks (ring taps on the time axis t)."""
+    if not t_to > t_from:
+        raise BlocksError(f"empty window {t_from!r} .. {t_to!r}")
+    periods = []
+    for clock in clocks:
+        for edge in ("rise", "fall"):
+            times = measure.crossings(t, clock, level, edge)
+            periods.extend(np.diff(times[(times >= t_from) & (times <= t_to)]))
+    if not periods:
+        raise BlocksError(f"no whole clock period between {t_from:.4e} and {t_to:.4e} s")
+    return 1.0 / float(np.mean(periods))
+
+
+def code_schedule(codes, scale, start):
+    """One dco.Point a code pair from start, each held for its settling and its window.
+
+    Returns the points and each one's measured window.
+    """
+    points, windows = [], []
+    time = start
     previous = None
     for coarse, fine in codes:
-        settle = 0.2
-        if previous and (abs(coarse - previous[0]) > CLIMB_STEP or abs(fine - previous[1]) > 8):
+        point = dco.Point(coarse, fine, label="code")
+        settle = POINT_SETTLE
+        if previous and (abs(coarse - previous[0]) > JUMP_UNITS
+                         or abs(fine - previous[1]) > 2 * JUMP_UNITS):
             settle = JUMP_SETTLE
-        points.append(dco.Point(coarse, fine, settle=settle, label="code"))
+        period = dco.expected_period(coarse, fine, scale)
+        point.start = time
+        windows.append((time + settle * period, time + (settle + WINDOW) * period))
+        time = windows[-1][1]
+        points.append(point)
         previous = (coarse, fine)
-    return points
+    return points, windows
 
 
-def measure_points(header, netlist, workdir, codes, scale=1.0):
+def read_state(path):
+    """Node voltages at the last time point of an ngspice binary raw file, by node name.
+
+    Branch currents and the devices' internal nodes are left out.
+    """
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise BlocksError(f"{path}: not a binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in header if ":" in line and not line.startswith("\t"))
+    try:
+        count = int(fields["No. Variables"])
+        rows = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise BlocksError(f"{path}: no variable or point count") from None
+    if "complex" in fields.get("Flags", ""):
+        raise BlocksError(f"{path}: complex data")
+    listing = header[header.index("Variables:") + 1:] if "Variables:" in header else []
+    variables = [line.split() for line in listing if line.strip()]
+    if len(variables) != count or rows < 1:
+        raise BlocksError(f"{path}: {len(variables)} variables listed, {count} declared")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != rows * count * 8:
+        raise BlocksError(f"{path}: {len(body)} bytes of data, expected {rows * count * 8}")
+    last = np.frombuffer(body[-count * 8:], dtype="<f8")
+    state = {}
+    for (_, name, kind), value in zip(variables, last):
+        if kind == "voltage" and name.startswith("v(") and "#" not in name:
+            state[name[2:-1]] = float(value)
+    if not state or not all(math.isfinite(value) for value in state.values()):
+        raise BlocksError(f"{path}: no finite node voltage at the last point")
+    return state
+
+
+def state_kick(state):
+    """.ic that restarts the ring where a run left it: every dco node and the clock nets.
+
+    Nets driven by sources (codes, supplies) are left out, so a deck may set other codes.
+    """
+    held = {node: value for node, value in state.items()
+            if node.startswith("xdco.") or node in CLOCKS or node.startswith("load_clk")}
+    if not any(node.startswith("xdco.ph") for node in held):
+        raise BlocksError("the ring state holds no ring node")
+    return lane.wrap([".ic", *(f"v({node})={value:.9g}" for node, value in sorted(held.items()))])
+
+
+def measure_points(header, netlist, workdir, codes, scale=1.0, keep_state=False):
     """Transistor ring frequency at each (coarse, fine) pair, from one code-stepped transient.
 
-    Returns [[coarse, fine, f_hz], ...] in the order given and the CPU seconds.
+    Returns [[coarse, fine, f_hz], ...] in the order given and the CPU seconds. With
+    keep_state, the run also writes every vector to STATE_FILE in workdir for read_state.
     """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
     codes = [(int(coarse), int(fine)) for coarse, fine in codes]
     if not codes:
         raise BlocksError("no DCO codes to measure")
-    points = code_schedule(codes)
-    found, _, seconds = dco.run_points("points", header, netlist, workdir, points,
-                                       scale * LAYOUT_MARGIN)
+    scale = scale * LAYOUT_MARGIN
+    points, windows = code_schedule(codes, scale, dco.START)
+    stop = windows[-1][1]
+    output = "points.txt"
+    probes = [f"v({tap})" for tap in TAPS]
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+               f"tran {dco.STEP} {stop:.6e} 0 {dco.STEP}",
+               f"wrdata {output} " + " ".join(probes)]
+    if keep_state:
+        control.append(f"write {STATE_FILE}")
+    control.append(".endc")
+    lines = dco.bench_lines(points, dco.iring_sink(netlist))
+    deck = write_deck(workdir / "points.sp", "orx8 blocks: dco points",
+                      [header, netlist, dco.DCO_NETLIST], "\n".join([*lines, *control]))
+    before = child_cpu()
+    spice.run(deck, workdir, expect=[output, *([STATE_FILE] if keep_state else [])])
+    seconds = child_cpu() - before
+    data = waves.read_wrdata(workdir / output, probes)
+    level = dco.THRESHOLD * dco.level_of(data["v(clk0)"])
+    clocks = [data[probe] for probe in probes]
+    found = [clock_frequency(data["time"], clocks, level, opens, closes)
+             for opens, closes in windows]
     return [[p.coarse, p.fine, float(f)] for p, f in zip(points, found)], seconds
 
 
@@ -672,39 +776,60 @@ def decision_delay(t, clock, output, vdd, t_from, t_to, period):
     return float((changes[0] - edges[-1]) / period + LANE_CLOCK_AFTER_SAMPLE)
 
 
-def measure_proportional(header, netlist, workdir, vdd, coarse, fine, scale=1.0):
+def quiet_windows(t, outputs, level, slots):
+    """Raise when a decision output crosses level inside a measured window."""
+    for _, opens, closes in slots:
+        for name, output in outputs.items():
+            changes = np.concatenate([measure.crossings(t, output, level, edge)
+                                      for edge in ("rise", "fall")])
+            if np.any((changes >= opens) & (changes <= closes)):
+                raise BlocksError(f"{name} changes inside the window {opens:.4e} .. {closes:.4e} s")
+
+
+def measure_proportional(header, netlist, workdir, vdd, coarse, fine, scale=1.0, state=None):
     """Signed proportional steps through the bbpd into the ring at (coarse, fine), the delay
-    from the edge sample to the load in DCO cycles, and the ring's power at the base."""
+    from the edge sample to the load in DCO cycles, and the ring's power at the base.
+
+    state holds node voltages from read_state. The ring then restarts where that run left it
+    and needs only to settle after the code change, instead of starting from its kick.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     settings = proportional_settings()
     period = dco.expected_period(coarse, fine, scale) * LAYOUT_MARGIN
-    slots = proportional_layout(settings, period, dco.START)
+    start = JUMP_SETTLE * period if state else dco.START
+    slots = proportional_layout(settings, period, start)
     output = "proportional.txt"
-    probes = ("v(clk0)", "v(clk180)", *(f"v({name})" for name in LANE_DECISIONS), "i(vdda)")
+    probes = (*(f"v({tap})" for tap in TAPS), "v(clk180)",
+              *(f"v({name})" for name in LANE_DECISIONS), "i(vdda)")
     before = child_cpu()
     network = proportional_network(netlist, coarse, fine, settings, [slot[0] for slot in slots])
-    start = detector_start(header, netlist, workdir, network)
+    if state:
+        network = "\n".join(line for line in network.splitlines() if not line.startswith(".ic"))
+        network += "\n" + state_kick(state)
+    start_ic = detector_start(header, netlist, workdir, network)
     control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
                f"tran {dco.STEP} {slots[-1][2]:.6e} 0 {dco.STEP}",
                f"wrdata {output} " + " ".join(probes), ".endc"]
     deck = write_deck(workdir / "proportional.sp",
                       "orx8 blocks: proportional steps through the bbpd into the DCO",
-                      [header, netlist, dco.DCO_NETLIST], "\n".join([network, start, *control]))
+                      [header, netlist, dco.DCO_NETLIST], "\n".join([network, start_ic, *control]))
     spice.run(deck, workdir, expect=[output])
     seconds = child_cpu() - before
     data = waves.read_wrdata(workdir / output, list(probes))
     t = data["time"]
     supply = dco.level_of(data["v(clk0)"])
-    found = [dco.window_frequency(t, data["v(clk0)"], dco.THRESHOLD * supply, opens, closes)
+    taps = [data[f"v({tap})"] for tap in TAPS]
+    found = [clock_frequency(t, taps, dco.THRESHOLD * supply, opens, closes)
              for _, opens, closes in slots]
+    quiet_windows(t, {name: data[f"v({name})"] for name in LANE_DECISIONS}, supply / 2, slots)
 
     # STEPS
-    # The ring still drifts by a few MHz at ss after the start, so the base is taken as a
+    # The ring can still drift by a few MHz after its start, so the base is taken as a
     # straight line between the bases before and after the states.
     centres = [(opens + closes) / 2 for _, opens, closes in slots]
     bases = np.interp(centres[1:-1], [centres[0], centres[-1]], [found[0], found[-1]])
-    rows = [decisions(*state) for _, state in PROPORTIONAL_STATES]
+    rows = [decisions(*state_levels) for _, state_levels in PROPORTIONAL_STATES]
     steps, residual = lane_steps(rows, np.array(found[1:-1]) - bases)
 
     # DELAY
@@ -719,22 +844,6 @@ def measure_proportional(header, netlist, workdir, vdd, coarse, fine, scale=1.0)
     return {"prop": steps, "residual_hz": residual, "base_hz": float(found[0]),
             "base_drift_hz": float(found[-1] - found[0]),
             "delay_cycles": float(np.mean(delays)), "power_w": power, "cpu_s": seconds}
-
-
-def measure_dco(header, netlist, workdir, vdd, coarse, fine, codes=(), scale=1.0):
-    """Ring points at codes and the proportional steps at (coarse, fine), as two transients.
-
-    The points run on the dco alone, because the bbpd's devices nearly triple the CPU time of
-    every simulated nanosecond.
-    """
-    workdir = Path(workdir)
-    result = measure_proportional(header, netlist, workdir / "proportional", vdd, coarse, fine,
-                                  scale)
-    result["points"], seconds = (measure_points(header, netlist, workdir / "points", codes, scale)
-                                 if codes else ([], 0.0))
-    result["cpu_s"] += seconds
-    result["points_cpu_s"] = seconds
-    return result
 
 
 # PARAMETER SET

@@ -350,12 +350,12 @@ def test_decision_delay():
 
 def test_climb_codes_reach_past_the_top():
     codes = blocks.climb_codes(1.0)
-    climb = codes[:-2]
-    assert climb[0] == 63
-    assert all(earlier - later == 4 for earlier, later in zip(climb, climb[1:]))
-    assert blocks.expected_hz(climb[-1], 32, 1.0) > blocks.CLIMB_TOP_HZ
-    assert blocks.expected_hz(climb[-2], 32, 1.0) <= blocks.CLIMB_TOP_HZ
-    assert sorted(codes[-2:]) == [climb[-1] - 1, climb[-1] + 1]
+    assert codes[0] == 63
+    assert all(earlier - later == blocks.CLIMB_STEP for earlier, later in zip(codes, codes[1:]))
+    assert blocks.expected_hz(codes[-1], 32, 1.0) > blocks.CLIMB_TOP_HZ
+    assert blocks.expected_hz(codes[-2], 32, 1.0) <= blocks.CLIMB_TOP_HZ
+    # the slower ss estimate climbs further
+    assert blocks.climb_codes(1.2)[-1] < codes[-1]
 
 
 def test_training_codes_hold_the_fine_ends_near_the_target():
@@ -363,7 +363,32 @@ def test_training_codes_hold_the_fine_ends_near_the_target():
     assert len(codes) == len(set(codes))
     near = blocks.nearest_codes(4e9, 1.0)
     assert len(near) == 2 and near[1] == near[0] + 1
-    assert all((coarse, fine) in codes for coarse in near for fine in (0, 32, 63))
+    assert all((coarse, 32) in codes for coarse in near)
+    nearest = blocks.nearest_codes(4e9, 1.0, count=1)[0]
+    assert nearest in near
+    assert (nearest, 0) in codes and (nearest, 63) in codes
+    # the run ends at fine mid range on the nearest code
+    assert codes[-1] == (nearest, 32) and codes[-2][1] == 32 and codes[-2][0] in near
+    assert [fine for coarse, fine in codes].count(32) == len(codes) - 2
+    climb = blocks.climb_codes(1.0)
+    assert [coarse for coarse, fine in codes if fine == 32 and coarse in climb] \
+        == [coarse for coarse in climb if coarse not in near]
+
+
+def test_code_schedule_settles_longer_after_a_jump():
+    scale = 1.05
+    codes = [(63, 32), (59, 32), (51, 32), (37, 0), (37, 8), (37, 63)]
+    points, windows = blocks.code_schedule(codes, scale, 3e-9)
+    assert [(p.coarse, p.fine) for p in points] == codes
+    assert points[0].start == pytest.approx(3e-9)
+    settles = [blocks.POINT_SETTLE, blocks.POINT_SETTLE, blocks.JUMP_SETTLE, blocks.JUMP_SETTLE,
+               blocks.POINT_SETTLE, blocks.JUMP_SETTLE]
+    for point, (opens, closes), settle in zip(points, windows, settles):
+        period = blocks.dco.expected_period(point.coarse, point.fine, scale)
+        assert opens == pytest.approx(point.start + settle * period)
+        assert closes == pytest.approx(opens + blocks.WINDOW * period)
+    for (_, closes), later in zip(windows, points[1:]):
+        assert later.start == pytest.approx(closes)
 
 
 def test_coarse_for_interpolates_between_measured_codes():
@@ -442,3 +467,99 @@ def test_write_params_refuses_a_garbled_set(tmp_path, change):
     change(params)
     with pytest.raises(BlocksError):
         blocks.write_params(tmp_path / "params.json", params)
+
+
+# RING WINDOWS AND STATE
+
+def four_clocks(period, t):
+    """Four ring taps an eighth of a period apart, as square waves of one period on t."""
+    return [np.where(((t / period - eighth / 8) % 1.0) < 0.5, 0.7, 0.0) for eighth in range(4)]
+
+
+def test_clock_frequency_of_four_clocks():
+    t = np.arange(0, 3e-9, 0.5e-12)
+    clocks = four_clocks(250e-12, t)
+    assert blocks.clock_frequency(t, clocks, 0.35, 1e-9, 2e-9) == pytest.approx(4e9, rel=1e-3)
+    slower = four_clocks(260e-12, t)
+    assert blocks.clock_frequency(t, slower, 0.35, 1e-9, 2e-9) == pytest.approx(1 / 260e-12, rel=1e-3)
+
+
+def test_clock_frequency_window_of_just_over_a_period():
+    # 1.15 periods: only one of the eight edge trains may have two edges inside
+    period = 250e-12
+    t = np.arange(0, 3e-9, 0.5e-12)
+    clocks = four_clocks(period, t)
+    for offset in np.linspace(0, period, 9)[:-1]:
+        start = 1e-9 + offset + 3e-12
+        assert blocks.clock_frequency(t, clocks, 0.35, start, start + 1.15 * period) \
+            == pytest.approx(4e9, rel=5e-3)
+    with pytest.raises(BlocksError, match="no whole clock period"):
+        blocks.clock_frequency(t, clocks[:1], 0.35, 1e-9 + 3e-12, 1e-9 + 3e-12 + 0.9 * period)
+    with pytest.raises(BlocksError):
+        blocks.clock_frequency(t, clocks, 0.35, 2e-9, 1e-9)
+
+
+def write_raw(path, names, kinds, rows, points=None, flags="real"):
+    header = ["Title: test", "Date: now", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {points or len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))]
+    body = np.asarray(rows, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
+    return path
+
+
+RAW_NAMES = ["time", "v(xdco.ph0p)", "v(clk0)", "i(vdda)", "v(xdco.xstage0.n#dbody)", "v(src_fine0)"]
+RAW_KINDS = ["time", "voltage", "voltage", "current", "voltage", "voltage"]
+
+
+def test_read_state_takes_the_last_point(tmp_path):
+    rows = [[0.0, 0.1, 0.0, -1e-4, 0.2, 0.0], [1e-9, 0.35, 0.7, -2e-4, 0.3, 0.7]]
+    state = blocks.read_state(write_raw(tmp_path / "state.raw", RAW_NAMES, RAW_KINDS, rows))
+    assert state == {"xdco.ph0p": 0.35, "clk0": 0.7, "src_fine0": 0.7}
+
+
+@pytest.mark.parametrize("case", ["marker", "short", "count", "nan", "complex"])
+def test_read_state_garbled(tmp_path, case):
+    rows = [[0.0, 0.1, 0.0, -1e-4, 0.2, 0.0], [1e-9, 0.35, 0.7, -2e-4, 0.3, 0.7]]
+    path = tmp_path / "state.raw"
+    if case == "marker":
+        path.write_bytes(b"Title: test\nNo. Variables: 1\n")
+    elif case == "short":
+        write_raw(path, RAW_NAMES, RAW_KINDS, rows, points=3)
+    elif case == "count":
+        write_raw(path, RAW_NAMES[:-1], RAW_KINDS[:-1], [row[:-1] for row in rows])
+        path.write_bytes(path.read_bytes().replace(b"No. Variables: 5", b"No. Variables: 6"))
+    elif case == "nan":
+        rows[-1][1] = math.nan
+        write_raw(path, RAW_NAMES, RAW_KINDS, rows)
+    elif case == "complex":
+        write_raw(path, RAW_NAMES, RAW_KINDS, rows, flags="complex")
+    with pytest.raises(BlocksError):
+        blocks.read_state(path)
+
+
+def test_state_kick_holds_the_ring_and_clocks_only():
+    state = {"xdco.ph0p": 0.35, "xdco.xclkbuf_clk0.bias": 0.3377, "clk0": 0.7, "load_clk0": 0.0,
+             "src_fine0": 0.7, "fine0": 0.7, "up_a": 0.0, "xbbpd.s_d0": 0.7}
+    kick = blocks.state_kick(state)
+    assert kick.startswith(".ic ")
+    for node in ("xdco.ph0p", "xdco.xclkbuf_clk0.bias", "clk0", "load_clk0"):
+        assert f"v({node})=" in kick
+    for node in ("src_fine0", "(fine0)", "up_a", "xbbpd"):
+        assert node not in kick
+    assert "v(xdco.ph0p)=0.35" in kick
+    with pytest.raises(BlocksError, match="ring"):
+        blocks.state_kick({"clk0": 0.7, "src_fine0": 0.7})
+
+
+def test_quiet_windows():
+    t = np.arange(0, 2e-9, 1e-12)
+    output = np.where(t > 1e-9, 0.7, 0.0)
+    slots = [(0.0, 0.2e-9, 0.8e-9), (0.9e-9, 1.2e-9, 1.8e-9)]
+    blocks.quiet_windows(t, {"dn_a": output}, 0.35, slots)
+    with pytest.raises(BlocksError, match="dn_a"):
+        blocks.quiet_windows(t, {"dn_a": output}, 0.35, [(0.0, 0.9e-9, 1.1e-9)])
+    falling = 0.7 - output
+    with pytest.raises(BlocksError, match="up_b"):
+        blocks.quiet_windows(t, {"dn_a": np.zeros_like(t), "up_b": falling}, 0.35,
+                             [(0.0, 0.9e-9, 1.1e-9)])
