@@ -9,7 +9,7 @@ from pathlib import Path
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 PRINTED_LINE = re.compile(r"^(\w+)(?: ([^:]+))?: (\w+=.*)$")
 VECTOR = re.compile(r"^\S+\.\.\S+$")  # signoff shows a vector as its first and last values
-NETLIST_LINE = re.compile(r"^Not a sign-off\. (\w+) of ")
+NETLIST_LINE = re.compile(r"^Not a sign-off\. (\w+)(?: of | netlists;)")
 RECORD_NAME = re.compile(r"^(?P<bench>[a-z0-9_]+?)(?P<wire>_wire2)?(?:_(?P<corner>tt|ss|ff))?$")
 CORNERS = ("tt", "ss", "ff")
 NOT_RECORDED = "not recorded yet"
@@ -157,7 +157,10 @@ def lane_section(runs):
     prose = ["The lane runs the whole transistor receive slice from the photodiode current through",
              "the bench's bump, trace and pad to the demux outputs, loaded by kit flip-flops. It",
              "sends 160 bits of PRBS7 at 8 Gb/s and 50 uA pp and compares the last 127 at the",
-             "demux outputs. A 127-bit run shows function, not an error rate.", ""]
+             "demux outputs. A 127-bit run shows function, not an error rate. The bench first",
+             "measures the blocks, trains the RTL on the model and starts the lane from the lock",
+             "state found there: the codes, the offset-loop and S2D reference voltages and the",
+             "model's sampling phase. The model's eye is from the model on the same bits.", ""]
     if not present:
         return section("Lane", prose + [f"The lane runs are {NOT_RECORDED}."])
     figures = [("Bit errors", "lane.errors"),
@@ -167,7 +170,15 @@ def lane_section(runs):
                ("Eye width at the sampler input (UI)", "lane.eye_ui"),
                ("Energy, transistor blocks (pJ/bit)", "lane.pj_per_bit"),
                ("Kit flip-flop loads, apart (pJ/bit)", "lane.logic_pj_per_bit"),
-               ("CPU time of the lane bench (s)", "lane.cpu_s")]
+               ("Coarse code, from the RTL on the model", "lane.coarse_code"),
+               ("Fine code, from the RTL on the model", "lane.fine_code"),
+               ("Ring frequency at the end of the preamble (GHz)", "lane.dco_ghz"),
+               ("Model's sampling phase from the eye centre (UI)", "lane.model_phase_ui"),
+               ("Lane's sampling phase at the first bit (UI)", "lane.start_phase_ui"),
+               ("Model's eye height on the same bits (mVppd)", "lane.model_eye_mv"),
+               ("Model against lane, eye height (%)", "lane.model_eye_error_pct"),
+               ("CPU time of the model part (s)", "lane.model_cpu_s"),
+               ("CPU time of the lane bench, model part included (s)", "lane.cpu_s")]
     header = ["Figure"] + [run.name.split("_")[-1] for run in present]
     rows = [[label] + [number(run.get(name)) if name in run.values else "not printed"
                        for run in present]
@@ -357,13 +368,29 @@ def power_section(runs):
 
 MODEL_FIGURES = [("Lock time from cold, 200 ppm offset (us)", "lock_time"),
                  ("Jitter tolerance at 4 MHz (UIpp)", "jitter_tolerance"),
-                 ("Sensitivity at 1e-12 (uA pp)", "sensitivity")]
+                 ("Sensitivity at 1e-12 (uA pp)", "sensitivity"),
+                 ("Highest DCO frequency visited in training (GHz)", "model.search_fmax_ghz"),
+                 ("DCO table error at the lock codes (MHz)", "model_dco_error"),
+                 ("Coarse code at lock", "model.coarse_code"),
+                 ("Fine code at lock", "model.fine_code"),
+                 ("Eye height, PRBS7 at 50 uA pp (mVppd)", "model.eye_mv_model"),
+                 ("Eye width (UI)", "model.eye_ui_model"),
+                 ("Energy from the power budget (pJ/bit)", "model.pj_per_bit_model"),
+                 ("Input noise to 6 GHz (uA rms)", "model.noise_model_uarms"),
+                 ("CPU time of the model bench (s)", "model.cpu_s")]
 
 
 def model_section(runs):
     names = [f"model_{corner}" for corner in CORNERS]
     present = [runs[name] for name in names if name in runs]
-    lines = ["The model runs the loop with the block parameters measured at its corner.", ""]
+    lines = ["The model bench measures the blocks at its corner, trains the RTL on the model at",
+             "+200 and -200 ppm (in cocotb on Icarus), measures the ring at the lock codes and",
+             "trains again. Lock time counts from power-up, with the front end's power-up",
+             "settling inside it. Jitter tolerance and sensitivity are estimates at 1e-12 from the",
+             "statistical eye at each bit's phase error. Jitter tolerance assumes 2.5 uA rms noise,",
+             "0.01 UI rms random jitter and offsets at their limits (20 mV sampler, 10 mV LA);",
+             "sensitivity uses the measured noise and the sampler offset of 8 seeds. Jitter",
+             "tolerance is swept up to 2.0 UIpp, so 2.0 is a lower bound.", ""]
     rows = [[label] + [number(runs[name].get(row), 3) if name in runs else NOT_RECORDED
                        for name in names]
             for label, row in MODEL_FIGURES]
@@ -374,7 +401,9 @@ def model_section(runs):
 
 
 LOGIC_FIGURES = [("Logic bench failures", "logic_bench"),
-                 ("Outputs unknown after reset", "logic_reset")]
+                 ("Outputs unknown after reset", "logic_reset"),
+                 ("Cases run", "logic.cases"),
+                 ("CPU time of the logic bench (s)", "logic.cpu_s")]
 
 
 def logic_section(runs):
