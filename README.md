@@ -5,13 +5,16 @@ current and delivers a 16-bit word at 500 MHz from 8 Gb/s NRZ, on ASAP7 low-thre
 at 0.7 V. The front end is an inverter TIA, a single-to-differential stage and an inverter
 limiting amplifier with an analog offset loop. Four StrongARM samplers run at half rate from a
 quadrature ring DCO. An Alexander phase detector in transistors switches the DCO's
-proportional loads directly, and the integral path will run through a digital loop filter to
-the DCO's coarse and fine banks. A retimer, a transistor 1:2 demux and a divider bring the
+proportional loads directly, and the integral path runs through a digital loop filter in the
+logic to the DCO's coarse and fine banks. A retimer, a transistor 1:2 demux and a divider bring the
 samples to 2 GHz for the logic.
 
 Every block is a hand-written SPICE subcircuit in `analog/`, simulated in ngspice with
-estimated wire loads. Nothing is laid out. The SystemVerilog and the Python model are not
-built yet (see `signoff/pending`).
+estimated wire loads. Nothing analog is laid out. The logic (`rtl/`, SystemVerilog) trains the
+DCO against the 125 MHz reference and runs the integral path. The Python model (`model/`) takes
+its parameters from block simulations at each corner, and the logic closes its loops around it
+in cocotb on Icarus. The transistor lane starts from the lock state that the logic found on the
+model.
 
 ```
  photodiode    bump+trace      pad/ESD
@@ -28,44 +31,77 @@ built yet (see `signoff/pending`).
 
 ## Results
 
-The lane runs the whole transistor receive slice (every block of the data path, the DCO,
-divider and clock buffers) from the photodiode current through the bench's bump, trace and pad
-to the demux outputs, loaded by kit flip-flops. It sends 160 bits of PRBS7 at 8 Gb/s and
-50 uA pp and compares the last 127 at the demux outputs. Figures are from the schematic (no
-layout exists), run by `signoff sim signoff/orx8.toml lane --corner C` on the committed design.
+Every figure names its run, kept in `doc/runs/` (`lane_tt` is
+`signoff sim signoff/orx8.toml lane --corner tt`), and its source: schematic (transistors with
+estimated wire loads), model, or RTL. No figure is from an extracted layout.
+
+The `lane` bench measures the blocks, trains the RTL on the model and then runs the whole
+transistor receive slice from the photodiode current through the bench's bump, trace and pad to
+the demux outputs, loaded by kit flip-flops. It starts from the codes, offset-loop and S2D
+reference voltages and sampling phase found on the model, sends 160 bits of PRBS7 at 8 Gb/s and
+50 uA pp with the proportional path live, and compares the last 127 at the demux outputs.
+Runs `lane_tt`, `lane_ss`, `lane_ff` (schematic; the model's eye from the model):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bit errors, of 127 compared | 0 | 0 | 0 | 0 |
+| Bit errors, of 127 compared | 0 | 0 | 0 | 0 at every corner |
 | Edge-order errors | 0 | 0 | 0 | 0 (own row) |
-| Eye height at the sampler input (mVppd) | 951 | 577 | 1128 | 130 at ss |
-| Eye width at the sampler input (UI) | 0.988 | 0.986 | 0.988 | 0.55 at ss |
-| Energy, transistor blocks with DCO, divider, clock buffers (pJ/bit) | 0.319 | 0.245 | 0.464 | 1.4 at tt |
-| Kit flip-flop loads, apart (pJ/bit) | 0.0038 | 0.0034 | 0.0045 | |
-| DCO codes found (coarse, fine) and frequency (GHz) | 37, 25, 3.999 | 21, 24, 4.016 | 48, 23, 4.003 | |
-| CPU time of the lane bench (s) | 1017 | 979 | 1196 | |
+| Eye height at the sampler input (mVppd) | 951 | 578 | 1129 | 130 at ss |
+| Eye width at the sampler input (UI) | 0.988 | 0.987 | 0.987 | 0.55 at ss |
+| Model's eye height on the same bits (mVppd), model | 989 | 577 | 1152 | |
+| Model against lane, eye height (%) | 4.1 | 0.2 | 2.0 | 20 |
+| Energy, transistor blocks with DCO, divider, clock buffers (pJ/bit) | 0.319 | 0.246 | 0.464 | 1.4 at tt |
+| Codes from the RTL on the model (coarse, fine) | 37, 25 | 21, 23 | 48, 23 | |
+| Model's sampling phase, lane's at the first bit (UI) | -0.088, -0.081 | -0.123, -0.123 | -0.017, -0.007 | within 0.05 |
+| CPU time of the bench, model part included (s) | 1558 | 1527 | 1658 | |
 
-The proportional path is live throughout: at tt the phase detector gave 17 up and 15 down
-pulses on lane a and 14 and 14 on lane b over the run. A 127-bit run shows function, not an
-error rate, and ngspice adds no device noise in transient. The eye figures are from the
-sampler input (la_p - la_n) over the compared bits, folded on the sent bits.
+A 127-bit run shows function, not an error rate, and ngspice adds no device noise in
+transient. The eye is taken at the sampler input (la_p - la_n) over the compared bits.
 
-Block figures at every corner are in `doc/datasheet.rst`. In short, from the schematic:
+The `model` bench (runs `model_tt`, `model_ss`, `model_ff`, model) measures its own blocks at
+the corner, trains the RTL on the model from power-up at +200 and -200 ppm, measures the ring at
+the lock codes and trains again. The rates are estimates at 1e-12 from the statistical eye at
+each bit's phase error. Jitter tolerance assumes 2.5 uA rms noise, 0.01 UI rms random jitter
+and offsets at their limits (20 mV sampler, 10 mV LA) on PRBS31 at 50 uA pp. Sensitivity uses
+the measured noise and the sampler offset of 8 seeds, with the LA's residual taken from the
+operating point without mismatch.
 
-| Figure | Result | Limit | Bench |
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lock from cold at 200 ppm, power-up included (us) | 19.6 | 20.8 | 18.7 | 50 |
+| Jitter tolerance at 4 MHz (UIpp) | 1.95 | 1.95 | 2.00 | 0.3 |
+| Sensitivity (uA pp) | 16.4 | 23.0 | 16.1 | 30 (stretch) |
+| Highest DCO frequency visited in training (GHz) | 4.069 | 4.072 | 4.071 | |
+| DCO table error at the lock codes (MHz) | 0.37 | 0.54 | 1.56 | 2.5 (own row) |
+| CPU time (s) | 305 | 300 | 331 | |
+
+The sweep of jitter amplitude stops at 2.0 UIpp, so 2.0 at ff is a lower bound.
+
+The `logic` bench (run `logic`, RTL on the model) runs 47 cocotb cases on the parameter sets
+that `tb/write_params.py` wrote from block runs at tt, ss and ff: cold lock at +200 and
+-200 ppm, calibration that can't succeed, missing reference, payload that is not PRBS, a
+3000 ppm step, the coarse-step sweep, temperature drift through two hitless re-centrings,
+four losses of lock, PRBS7 and PRBS31 with planted errors, and the reference phase stepped
+across a DCO/32 period. It gave 0 failed cases and 0 unknown outputs
+after reset (Icarus), in 217 CPU s.
+
+Block figures at every corner are in `doc/datasheet.rst`, generated from the run records. In
+short, from the schematic:
+
+| Figure | Result | Limit | Run |
 |---|---|---|---|
-| Transimpedance at ss (dBohm) | 83.0 | 75 | `frontend` |
-| Bandwidth at ss (GHz) | 6.89 | 5 | `frontend` |
-| Input noise to 6 GHz at tt (uA rms) | 1.03 | 2.5 | `frontend` |
-| Offset-loop low corner, worst corner (MHz) | 0.408 (ff) | 0.5 (own row) | `frontend` |
-| Sampler offset, worst corner (mV, 3 sigma) | 17.1 (ss) | 20 | `sampler_offset`, 100 seeds |
-| LA residual offset, worst corner (mV, 3 sigma) | 5.4 (ss) | 10 | `la_offset`, 100 seeds |
-| DCO range, worst corner (GHz) | 3.35 to 5.30 | 3.6 to 4.4 | `dco` |
-| DCO fine step, worst corner (MHz) | 2.81 (ss) | 4 | `dco` |
-| DCO proportional step, all lanes and corners (MHz) | 10.97 to 11.82 | 8 to 16 | `dco` |
+| Transimpedance at ss (dBohm) | 82.95 | 75 | `frontend_ss` |
+| Bandwidth at ss (GHz) | 6.79 | 5 | `frontend_ss` |
+| Input noise to 6 GHz at tt (uA rms) | 1.02 | 2.5 | `frontend_tt` |
+| Offset-loop low corner, worst corner (MHz) | 0.408 (ff) | 0.5 (own row) | `frontend_ff` |
+| Sampler offset, worst corner (mV, 3 sigma) | 17.1 (ss) | 20 | `sampler_offset_ss`, 100 seeds |
+| LA residual offset, worst corner (mV, 3 sigma) | 5.4 (ss) | 10 | `la_offset_ss`, 100 seeds |
+| DCO range, worst corner (GHz) | 3.35 to 5.30 | 3.6 to 4.4 | `dco_ff`, `dco_ss` |
+| DCO fine step, worst corner (MHz) | 2.81 (ss) | 4 | `dco_ss` |
+| DCO proportional step, all lanes and corners (MHz) | 10.97 to 11.82 | 8 to 16 | `dco_tt`, `dco_ff` |
 
-The model, the logic, its flow and the model's rows (lock time, jitter tolerance, the model's
-agreement with the lane) are not built; they stand in `signoff/pending`.
+The logic's flow and its rows, and the rows at doubled wire loads, are not built; they stand in
+`signoff/pending` with the misses found at crossed corners (`doc/crossed_corners.rst`).
 
 ## Set-up and use
 
@@ -94,26 +130,27 @@ prints.
 |---|---|
 | `analog/` | one leaf block a file; `dco.sp` and `rx_lane.sp` are generated by `gen_dco.py` and `gen_lane.py`; `behavioural/` holds fast views that never enter a sign-off row |
 | `channel/` | the bench's photodiode, bump, trace and pad network, and its generator |
-| `benches/` | ngspice decks and command benches |
-| `orx8/` | measurement and bench code (PRBS, stimulus, waveform reading, eye, alignment, energy, kit cell loads, DCO code search, the lane) |
-| `model/` | the Python model (the channel so far) |
-| `rtl/`, `tb/` | the logic and its bench (not built yet) |
+| `benches/` | ngspice decks and command benches (`blocks`, `model` and `lane` share `benches/model.py`) |
+| `orx8/` | measurement and bench code (PRBS, stimulus, waveform reading, eye, alignment, energy, kit cell loads, DCO runs, block measurements for the model, the lane) |
+| `model/` | the Python model: parameter sets, channel, front end, samplers, DCO table, the analog side of the loop, budgets |
+| `rtl/` | rx_digital and its modules (SystemVerilog); ports and registers in `doc/registers.rst` |
+| `tb/` | the cocotb harness and cases, the training run of the model bench, the Icarus reset test, unit benches, and the writer of the logic bench's parameter sets |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review, design failures, training rules, plots |
+| `doc/` | datasheet and its generator with the run records, design review, design failures, training note, registers, crossed corners, plots |
 | `tests/` | pytest tests, with our own inputs in `cases/` and planted faults in `faults/` |
 
 ## Notes
 
-- The lane's start state (DCO codes, offset-loop and S2D reference voltages, sampling phase)
-  comes from the lane bench's own characterisation at each corner, because the model and the
-  logic that will find it are not built yet.
-- The proportional path is live throughout the lane run, and the integral codes are static.
+- The lane's integral codes are static through its run, taken from the logic's lock on the
+  model, and the proportional path is live throughout.
 - A 127-bit run proves no low error rate. ngspice's devices are silent in transient, so the
-  lane shows function, eye and energy, not a bit error rate.
+  lane shows function, eye and energy, not a bit error rate. Every rate from the model is an
+  estimate with the noise and jitter it states.
 - The bench channel is our own model. No compliance with a standard is claimed.
-- One planted fault is listed for sign-off: up and dn swapped at the phase detector's output,
-  which fails ``bbpd_function``. The reversed offset loop is planted too, but the
-  ``la_offset`` bench stops with an error on it instead of failing its row, so it stands in
-  `signoff/pending`.
+- Four fault entries from three patches are listed for sign-off: up and dn swapped at the phase detector's output
+  (it fails `bbpd_function`, and `lock_time` through the model's measured proportional sign),
+  the offset loop reversed (it fails our row `la_offset_settled`), and the loop filter's
+  integral sign reversed (it fails `logic_bench`). The layout fault waits for the logic's flow.
 - `doc/datasheet.rst` holds the block figures at every corner, `doc/design_review.rst` the
-  review table, and `doc/failures.rst` the failures met so far.
+  review table, `doc/failures.rst` the failures met so far, and `doc/crossed_corners.rst` the
+  blocks at crossings of the specification's ranges.
