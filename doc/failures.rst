@@ -243,3 +243,18 @@ Period law at the fast corner
   (``orx8.dco.expected_period``) ran at 4.07 GHz at ff, so the proportional step was measured
   away from 4 GHz.
 - **Fix:** the block measurement picks that code from its own measured points.
+
+Sign-off run time
+-----------------
+
+- **Seen:** the whole sign-off run with its four faults took 174 CPU minutes, under the
+  200-minute budget, but 38.4 minutes on 8 cores against an aim of 35 (``.ci/run`` on a clean
+  clone). The model bench took 353 CPU s at ff against an aim of 300.
+- **Cause:** each lane bench (1472 to 1646 CPU s) runs on one core, so the three lanes set the
+  wall time, and the four fault entries run after the rows (576 s). The block measurements
+  for the model spend most of their time in two ring transients, at about 11.5 CPU s a
+  simulated ns for the ring alone and 24 with the phase detector.
+- **Fix so far:** the block measurements take every eighth climb code with shorter windows
+  over four taps and restart the proportional deck from the points run's end state (286 to
+  367 CPU s a corner down to 209 to 234). The lane uses the model's codes, so it no longer
+  searches for its own. Not yet fixed: the lane's wall time.

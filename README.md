@@ -85,6 +85,11 @@ four losses of lock, PRBS7 and PRBS31 with planted errors, and the reference pha
 across a DCO/32 period. It gave 0 failed cases and 0 unknown outputs
 after reset (Icarus), in 217 CPU s.
 
+The whole sign-off run with its four faults (`.ci/run` on a clean clone, 8 cores) took
+10,425 CPU s (174 CPU minutes) and 38.4 minutes. Inside it the lane bench took 1472 to
+1646 CPU s a corner, the model bench 282 to 353, the dco bench 607 to 669 and the logic bench
+238, and the fault runs 576 s of wall time after the rows.
+
 Block figures at every corner are in `doc/datasheet.rst`, generated from the run records. In
 short, from the schematic:
 
