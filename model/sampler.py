@@ -9,7 +9,7 @@ class Sampler:
     offset and noise_rms are in the units of the values it decides on.
     """
 
-    def __init__(self, offset=0.0, noise_rms=0.0, rng=None):
+    def __init__(self, offset=0.0, noise_rms=0.0, rng=0):
         if not np.isfinite(offset) or not np.isfinite(noise_rms) or noise_rms < 0:
             raise ValueError(f"offset must be finite and noise_rms finite and >= 0, got "
                              f"{offset!r}, {noise_rms!r}")
