@@ -1,7 +1,7 @@
 .subckt la inp inn outp outn vdd vss
 
 * STAGE 1
-N1p st1p inp vss vss nmos_lvt nfin=20 l=20n $ gm 2.6 mS with the pmos, gain 4.8 into R2
+N1p st1p inp vss vss nmos_lvt nfin=20 l=20n $ gm 2.6 mS with the pmos, gain 6.9 into R2
 Np1p st1p inp vdd vdd pmos_lvt nfin=20 l=20n $ same ratio as the s2d replica
 N1n st1n inn vss vss nmos_lvt nfin=20 l=20n $ matches N1p
 Np1n st1n inn vdd vdd pmos_lvt nfin=20 l=20n $ matches Np1p
@@ -9,13 +9,13 @@ Np1n st1n inn vdd vdd pmos_lvt nfin=20 l=20n $ matches Np1p
 * STAGE 2
 N2p st2p st1p vss vss nmos_lvt nfin=20 l=20n $ low input impedance for stage 1, 60 GHz for the pair
 Np2p st2p st1p vdd vdd pmos_lvt nfin=20 l=20n $ balanced trip point
-R2p st1p st2p {2.4e3*res_scale} $ gain 4.8 for stages 1 and 2
+R2p st1p st2p {3.3e3*res_scale} $ gain 6.9 at tt, keeps 75 dBohm at ss devices with R 15 % low
 N2n st2n st1n vss vss nmos_lvt nfin=20 l=20n $ matches N2p
 Np2n st2n st1n vdd vdd pmos_lvt nfin=20 l=20n $ matches Np2p
-R2n st1n st2n {2.4e3*res_scale} $ matches R2p
+R2n st1n st2n {3.3e3*res_scale} $ matches R2p
 
 * STAGE 3
-N3p st3p st2p vss vss nmos_lvt nfin=20 l=20n $ same as stage 1, gain 4.8 into R4
+N3p st3p st2p vss vss nmos_lvt nfin=20 l=20n $ same as stage 1, gain 6.9 into R4
 Np3p st3p st2p vdd vdd pmos_lvt nfin=20 l=20n $ trip point equal to stage 2
 N3n st3n st2n vss vss nmos_lvt nfin=20 l=20n $ matches N3p
 Np3n st3n st2n vdd vdd pmos_lvt nfin=20 l=20n $ matches Np3p
@@ -23,10 +23,10 @@ Np3n st3n st2n vdd vdd pmos_lvt nfin=20 l=20n $ matches Np3p
 * STAGE 4
 N4p outp st3p vss vss nmos_lvt nfin=12 l=20n $ 40 GHz into four sampler pairs
 Np4p outp st3p vdd vdd pmos_lvt nfin=36 l=20n $ three times the nmos for a 0.38 V trip, near the sampler common mode
-R4p st3p outp {2.4e3*res_scale} $ gain 4.8 for stages 3 and 4
+R4p st3p outp {3.3e3*res_scale} $ same as R2p
 N4n outn st3n vss vss nmos_lvt nfin=12 l=20n $ matches N4p
 Np4n outn st3n vdd vdd pmos_lvt nfin=36 l=20n $ matches Np4p
-R4n st3n outn {2.4e3*res_scale} $ matches R4p
+R4n st3n outn {3.3e3*res_scale} $ matches R4p
 
 * LOOP BIAS
 * Every loop tail copies the gate voltage of one wide diode fed from vdd through Rbias, so the
@@ -54,10 +54,13 @@ Npgate pgate pgate vdd vdd pmos_lvt nfin=8 l=20n $ diode that the input sources 
 * Cgroundp and Cgroundn slow that common mode on purpose: with data the output common
 * mode sits some 40 mV below its idle value, and the filter nodes must not follow it
 * within the few tens of nanoseconds of a lane run started from the idle state.
-Rfltp outp oc_p {22e6*res_scale} $ 260 Hz differential corner with Cflt
-Rfltn outn oc_n {22e6*res_scale} $ matches Rfltp
-Cflt oc_p oc_n {14e-12*cap_scale} $ 260 Hz differential corner
-Cgroundp oc_p vss {100e-15*cap_scale} $ 2.5 us common-mode time constant with Rfltp
+* The loop gain follows the LA gain, which spreads by some 20 dB over process, supply,
+* temperature and R. Rflt sets the filter corner low enough that the closed-loop low corner
+* stays under 0.5 MHz with fast devices and R 15 % high.
+Rfltp outp oc_p {47e6*res_scale} $ 120 Hz differential corner with Cflt
+Rfltn outn oc_n {47e6*res_scale} $ matches Rfltp
+Cflt oc_p oc_n {14e-12*cap_scale} $ 120 Hz differential corner
+Cgroundp oc_p vss {100e-15*cap_scale} $ 5 us common-mode time constant with Rfltp
 Cgroundn oc_n vss {100e-15*cap_scale} $ matches Cgroundp
 
 * SENSE AMPLIFIER
