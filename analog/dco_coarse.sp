@@ -3,8 +3,8 @@
 * One switch joins the two halves, so the sides see the unit against their virtual ground
 * and the bank needs half the switches. The bleed resistors give the plates a DC level and
 * settle it within a few ns after power-up.
-Cunit_p outp plate_p {0.51f*cap_scale} $ 2.5 ps of period a unit at 4 GHz, 2.9 to 6.0 GHz over 63
-Cunit_n outn plate_n {0.51f*cap_scale} $ 2.5 ps of period a unit at 4 GHz
+Cunit_p outp plate_p {0.66f*cap_scale} $ brings code 63 below 3.6 GHz at ff 100 C, the residue stays near the plate load
+Cunit_n outn plate_n {0.66f*cap_scale} $ brings code 63 below 3.6 GHz at ff 100 C
 Nswitch plate_p en plate_n vss nmos_lvt nfin=2 l=20n $ R*C near 2 ps, well inside a 30 ps stage delay
 Rbleed_p plate_p vss {1meg*res_scale} $ 5x the plate reactance at 4 GHz, settles in 0.7 ns
 Rbleed_n plate_n vss {1meg*res_scale} $ 5x the plate reactance at 4 GHz

@@ -18,7 +18,7 @@ Nlatch_up_n outn outp vring vring pmos_lvt nfin=12 l=20n $ half the main, so the
 Nlatch_down_n outn outp vss vss nmos_lvt nfin=12 l=20n $ half the main, so the sides never settle equal
 
 * NODE CAPACITANCE
-Cnode_p outp vss {1.1f*cap_scale} $ with the bank residues, sets 6.2 GHz at code 0
-Cnode_n outn vss {1.1f*cap_scale} $ with the bank residues, sets 6.2 GHz at code 0
+Cnode_p outp vss {0.6f*cap_scale} $ small, so code 0 holds 4.4 GHz at ss with doubled wire loads
+Cnode_n outn vss {0.6f*cap_scale} $ small, so code 0 holds 4.4 GHz at ss with doubled wire loads
 
 .ends dco_stage

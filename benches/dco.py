@@ -21,7 +21,7 @@ GAP_BAND = (3.5e9, 4.5e9)
 SWEEP_FINE = range(20, 44)
 PROPORTIONAL = (("up_a", (1, 0, 0, 0), 1), ("dn_a", (0, 1, 0, 0), -1),
                 ("up_b", (0, 0, 1, 0), 1), ("dn_b", (0, 0, 0, 1), -1))
-CORNER_PERIOD = {"tt": 1.0, "ss": 1.185, "ff": 0.895}  # period against tt, from the corner runs
+CORNER_PERIOD = {"tt": 1.0, "ss": 1.19, "ff": 0.895}  # period against tt, from the corner runs
 WINDOW_MARGIN = 1.08  # room in each slot for a period longer than expected
 LEVEL = 0.5
 

@@ -63,8 +63,8 @@ class Point:
 
 def expected_period(coarse, fine, scale=1.0):
     """Rough period from the typical characterisation, within a few percent at every code."""
-    coarse_period = 161.2e-12 + 1.925e-12 * coarse + 0.01162e-12 * coarse ** 2
-    return scale * coarse_period * (1 + 0.00055 * fine)
+    coarse_period = 154.26e-12 + 2.5915e-12 * coarse + 0.02007e-12 * coarse ** 2
+    return scale * coarse_period * (1 + 0.00049 * fine)
 
 
 def lay_out(points, scale):
