@@ -10,15 +10,21 @@ import numpy as np  # noqa: E402
 
 from orx8 import dco  # noqa: E402
 
-# Reduction: one code-stepped transient. It holds both fine ends of the coarse codes whose
-# segments can reach 3.5 to 4.5 GHz at this corner (the gap check), the two extreme codes for
-# the range, 24 neighbouring fine codes (20 to 43) at the coarse code nearest 4.4 GHz, where the
-# fine step is largest because it grows as f squared, and the four proportional loads switched
-# one at a time near 4 GHz between base points. Coarse codes outside that band are run only at
-# their extremes, and the other fine codes are not run.
+# Reduction: one code-stepped transient. It holds both fine ends of the coarse codes from the
+# last segment wholly above 4.4 GHz to the first wholly below 3.6 GHz, with 2.5 % of room for
+# the expected period (the gap check), the two extreme codes for the range, 8 neighbouring fine
+# codes (20 to 27) at the coarse code nearest 4.4 GHz, where the fine step is largest because
+# it grows as f squared, and the four proportional loads switched one at a time near 4 GHz
+# between base points. Coarse codes outside that band are run only at their extremes, and the
+# other fine codes are not run.
+#
+# The fine bank is a thermometer of equal units, so its steps are regular. A 24-code sweep
+# (20 to 43) at tt gave steps of 2.24 MHz mean with a 0.11 MHz spread and a lag-one
+# correlation of -0.5, which is the noise of each point and not an irregular unit. Eight codes
+# hold the top of that sweep for a third of its time.
 BAND = (3.6e9, 4.4e9)
-GAP_BAND = (3.5e9, 4.5e9)
-SWEEP_FINE = range(20, 44)
+GAP_MARGIN = 0.025  # error of the expected period at the corners
+SWEEP_FINE = range(20, 28)
 PROPORTIONAL = (("up_a", (1, 0, 0, 0), 1), ("dn_a", (0, 1, 0, 0), -1),
                 ("up_b", (0, 0, 1, 0), 1), ("dn_b", (0, 0, 0, 1), -1))
 CORNER_PERIOD = {"tt": 1.0, "ss": 1.19, "ff": 0.895}  # period against tt, from the corner runs
@@ -39,26 +45,46 @@ def nearest_coarse(target_hz, scale):
 
 
 def gap_codes(scale):
-    """Coarse codes whose segment, from fine 63 to fine 0, can reach GAP_BAND."""
-    codes = []
-    for coarse in range(dco.COARSE_UNITS + 1):
-        low = 1 / dco.expected_period(coarse, dco.FINE_UNITS, scale)
-        high = 1 / dco.expected_period(coarse, 0, scale)
-        if high >= GAP_BAND[0] and low <= GAP_BAND[1]:
-            codes.append(coarse)
-    return codes
+    """Coarse codes from the last segment wholly above BAND to the first wholly below it."""
+    def frequency(coarse, fine):
+        return 1 / dco.expected_period(coarse, fine, scale)
+
+    codes = range(dco.COARSE_UNITS + 1)
+    first = max([c for c in codes if frequency(c, 0) > BAND[1] * (1 + GAP_MARGIN)], default=0)
+    last = min([c for c in codes if frequency(c, dco.FINE_UNITS) < BAND[0] * (1 - GAP_MARGIN)],
+               default=dco.COARSE_UNITS)
+    return list(range(first, last + 1))
+
+
+def segment_points(codes, settle=0.2):
+    """Both fine ends of each coarse code. A point after a jump of more than one code settles longer."""
+    points = []
+    for index, coarse in enumerate(codes):
+        first = 3 if index == 0 or coarse != codes[index - 1] + 1 else settle
+        points += [dco.Point(coarse, 0, settle=first), dco.Point(coarse, dco.FINE_UNITS, settle=settle)]
+    return points
+
+
+def extend_gaps(gaps, pairs):
+    """Coarse codes to add when the measured segments stop short of either band edge."""
+    codes = [point.coarse for point in gaps[::2]]
+    extra = []
+    if not pairs[0][1] > BAND[1]:
+        extra += range(max(codes[0] - 2, 0), codes[0])
+    if not pairs[-1][0] < BAND[0]:
+        extra += range(codes[-1] + 1, min(codes[-1] + 3, dco.COARSE_UNITS + 1))
+    return extra
 
 
 def schedule(scale):
-    # Jumps across many codes move the bank plates, so the points after them settle longer
-    extremes = [dco.Point(0, 0, periods=2), dco.Point(dco.COARSE_UNITS, dco.FINE_UNITS, periods=2, settle=3)]
-    gaps = []
-    for coarse in gap_codes(scale):
-        gaps += [dco.Point(coarse, 0, settle=0.2), dco.Point(coarse, dco.FINE_UNITS, settle=0.2)]
-    gaps[0].settle = 3
+    # The sweep runs first and settles over the start, because its steps are the smallest
+    # figure. Mid and the proportional loads follow it, then the extremes and the gap check.
+    # Jumps across many codes move the bank plates, so the points after them settle longer.
     sweep_coarse = nearest_coarse(BAND[1], scale)
-    sweep = [dco.Point(sweep_coarse, SWEEP_FINE[0], periods=3, settle=8)]
-    sweep += [dco.Point(sweep_coarse, fine, periods=3) for fine in SWEEP_FINE[1:]]
+    sweep = [dco.Point(sweep_coarse, fine, periods=3) for fine in SWEEP_FINE]
+    extremes = [dco.Point(0, 0, periods=2, settle=5),
+                dco.Point(dco.COARSE_UNITS, dco.FINE_UNITS, periods=2, settle=3)]
+    gaps = segment_points(gap_codes(scale))
     mid = dco.Point(32, 32, periods=2, label="mid")
     base_coarse = nearest_coarse(4e9, scale)
     proportional = [dco.Point(base_coarse, 32, periods=2, settle=6, label="base")]
@@ -79,14 +105,28 @@ def main():
     scale = CORNER_PERIOD.get(corner, 1.2) * (1 + 0.12 * (wire_scale - 1))
 
     extremes, gaps, sweep, mid, proportional = schedule(scale)
-    points = extremes + gaps + sweep + [mid] + proportional
+    points = sweep + [mid] + proportional + extremes + gaps
     probes = ("v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)", "i(vdda)")
     found, data, cpu = dco.run_points("dco", header, netlist, workdir, points,
                                       scale * WINDOW_MARGIN, probes)
     frequency = dict(zip(map(id, points), found))
 
     # RANGE AND FINE STEP
+    # When the measured segments stop short of a band edge, the next codes run in a further
+    # transient, and the band must be covered after that.
     pairs = [(frequency[id(low)], frequency[id(high)]) for high, low in zip(gaps[::2], gaps[1::2])]
+    for attempt in range(3):
+        extra = extend_gaps(gaps, pairs)
+        if not extra:
+            break
+        more = segment_points(extra)
+        more_found, _, more_cpu = dco.run_points(f"dco_gaps{attempt}", header, netlist, workdir,
+                                                 more, scale * WINDOW_MARGIN)
+        cpu += more_cpu
+        frequency.update(zip(map(id, more), more_found))
+        gaps = sorted(gaps + more, key=lambda point: (point.coarse, point.fine))
+        pairs = [(frequency[id(low)], frequency[id(high)]) for high, low in zip(gaps[::2], gaps[1::2])]
+    dco.check_cover(pairs, *BAND)
     gap = dco.largest_gap(pairs, *BAND)
     sweep_frequencies = [frequency[id(point)] for point in sweep]
     fine = dco.largest_step(sweep_frequencies)
@@ -132,6 +172,7 @@ def main():
     if not current > 0:
         raise SystemExit("dco bench: the dco supply delivers no power")
     figures["dco_power_mw"] = 1e3 * vdd * current
+    figures["simulated_ns"] = 1e9 * points[-1].stop
     figures["cpu_seconds"] = cpu
 
     for name, value in figures.items():

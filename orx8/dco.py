@@ -127,7 +127,10 @@ def iring_sink(netlist):
     """The bias cell sinks the ring current when the netlist holds it; else an ideal 40 uA sink."""
     text = Path(netlist).read_text().lower()
     if ".subckt bias " in text:
-        return "Vbias vbias 0 {vdd}\nIref vbias iref 20u\nxbias iref itail iring vbias 0 bias\nVtail itail 0 0.3"
+        # The reference diode starts near its own voltage. From 0 V the gmin steps of the held
+        # ring lose node iref at ss and 0 C, and 0.4 V fails there too.
+        return ("Vbias vbias 0 {vdd}\nIref vbias iref 20u\nxbias iref itail iring vbias 0 bias\n"
+                "Vtail itail 0 0.3\n.nodeset v(iref)=0.33")
     return "Iring iring 0 40u"
 
 
@@ -185,6 +188,21 @@ def largest_gap(segments, low, high):
         if top > bottom and top >= low and bottom <= high:
             largest = max(largest, top - bottom)
     return largest
+
+
+def check_cover(segments, low, high):
+    """Raise unless the segments run from above high to below low, so no gap in the band is missed.
+
+    segments are ordered as for largest_gap, highest frequency first.
+    """
+    segments = np.asarray(segments, float)
+    if segments.ndim != 2 or segments.shape[1] != 2 or len(segments) < 1:
+        raise ValueError("segments must be (low, high) pairs")
+    if not np.all(np.isfinite(segments)):
+        raise ValueError("segments must be finite")
+    if not segments[0, 1] > high or not segments[-1, 0] < low:
+        raise DcoError(f"the gap check runs {segments[-1, 0] / 1e9:.4f} to {segments[0, 1] / 1e9:.4f} GHz"
+                       f" and does not cover {low / 1e9:.3f} to {high / 1e9:.3f} GHz")
 
 
 def largest_step(frequencies):

@@ -1,7 +1,12 @@
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from orx8 import dco
+
+ROOT = Path(__file__).resolve().parents[1]
 
 STEP = 0.5e-12
 
@@ -89,6 +94,32 @@ def test_largest_gap_garbled_raises():
         dco.largest_gap([(4.2e9, np.nan), (4.0e9, 4.1e9)], 3.6e9, 4.4e9)
 
 
+def test_check_cover_passes_a_covered_band():
+    segments = [(4.42e9, 4.58e9), (4.30e9, 4.46e9), (3.55e9, 3.68e9)]
+    dco.check_cover(segments, 3.6e9, 4.4e9)
+
+
+def test_check_cover_short_ends_raise():
+    # the top segment ends at 4.39 GHz, below the band edge
+    with pytest.raises(dco.DcoError):
+        dco.check_cover([(4.25e9, 4.39e9), (3.50e9, 3.62e9)], 3.6e9, 4.4e9)
+    # the bottom segment starts at 3.61 GHz, above the band edge
+    with pytest.raises(dco.DcoError):
+        dco.check_cover([(4.30e9, 4.45e9), (3.61e9, 3.75e9)], 3.6e9, 4.4e9)
+    # an edge met exactly is not covered
+    with pytest.raises(dco.DcoError):
+        dco.check_cover([(4.30e9, 4.40e9), (3.50e9, 3.70e9)], 3.6e9, 4.4e9)
+
+
+def test_check_cover_garbled_raises():
+    with pytest.raises(ValueError):
+        dco.check_cover([], 3.6e9, 4.4e9)
+    with pytest.raises(ValueError):
+        dco.check_cover([(4.3e9, np.nan), (3.5e9, 3.7e9)], 3.6e9, 4.4e9)
+    with pytest.raises(ValueError):
+        dco.check_cover([4.3e9, 4.5e9], 3.6e9, 4.4e9)
+
+
 def test_largest_step_both_orders():
     assert dco.largest_step([4.400e9, 4.398e9, 4.393e9, 4.391e9]) == pytest.approx(5e6)
     assert dco.largest_step([4.400e9, 4.395e9, 4.393e9, 4.391e9]) == pytest.approx(5e6)
@@ -161,6 +192,50 @@ def test_edge_time_bad_levels_raise():
 
 
 # SCHEDULE
+
+def bench():
+    spec = importlib.util.spec_from_file_location("dco_bench", ROOT / "benches" / "dco.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_segment_points_settle_after_a_jump():
+    points = bench().segment_points([25, 26, 40])
+    assert [(point.coarse, point.fine) for point in points] == [(25, 0), (25, 63), (26, 0), (26, 63),
+                                                                (40, 0), (40, 63)]
+    assert [point.settle for point in points] == [3, 0.2, 0.2, 0.2, 3, 0.2]
+
+
+@pytest.mark.parametrize("scale", [1.0, 1.185, 0.895, 1.12, 1.185 * 1.12])
+def test_gap_codes_reach_past_the_band(scale):
+    module = bench()
+    codes = module.gap_codes(scale)
+    assert codes == list(range(codes[0], codes[-1] + 1))
+    top = 1 / dco.expected_period(codes[0], 0, scale)
+    bottom = 1 / dco.expected_period(codes[-1], dco.FINE_UNITS, scale)
+    assert top > module.BAND[1] * (1 + module.GAP_MARGIN)
+    assert bottom < module.BAND[0] * (1 - module.GAP_MARGIN)
+    # one code fewer at either end would leave the room
+    assert 1 / dco.expected_period(codes[0] + 1, 0, scale) <= module.BAND[1] * (1 + module.GAP_MARGIN)
+    assert 1 / dco.expected_period(codes[-1] - 1, dco.FINE_UNITS, scale) >= module.BAND[0] * (1 - module.GAP_MARGIN)
+
+
+def test_extend_gaps_adds_codes_on_the_short_side():
+    module = bench()
+    gaps = module.segment_points([27, 28, 29])
+    covered = [(4.38e9, 4.52e9), (4.30e9, 4.45e9), (3.55e9, 3.70e9)]
+    assert module.extend_gaps(gaps, covered) == []
+    short_top = [(4.25e9, 4.39e9), (4.10e9, 4.30e9), (3.55e9, 3.70e9)]
+    assert module.extend_gaps(gaps, short_top) == [25, 26]
+    short_bottom = [(4.38e9, 4.52e9), (4.30e9, 4.45e9), (3.65e9, 3.80e9)]
+    assert module.extend_gaps(gaps, short_bottom) == [30, 31]
+    both = [(4.25e9, 4.39e9), (4.10e9, 4.30e9), (3.65e9, 3.80e9)]
+    assert module.extend_gaps(gaps, both) == [25, 26, 30, 31]
+    # nothing is left beyond the last code
+    end = module.segment_points([62, 63])
+    assert module.extend_gaps(end, [(4.38e9, 4.52e9), (3.65e9, 3.80e9)]) == []
+
 
 def test_point_rejects_bad_codes():
     with pytest.raises(ValueError):
