@@ -29,12 +29,22 @@ KICK_MIN_V = 0.1
 
 # A healthy loop slews back from the kick in about 40 us and settles in a few more. A sample
 # still moving at the end of the first run is run again, longer, because a weak loop can
-# take hundreds of microseconds. Nothing switches, so a 200 ns step follows the loop as
-# closely as a 5 ns one.
+# take hundreds of microseconds. After the slew a 200 ns step follows the loop as closely as
+# a 5 ns one.
 STOPS_S = (200e-6, 800e-6)
 STEP_S = 200e-9
 SETTLE_FRACTION = 0.1  # last part of the run that must be quiet
 SETTLE_LIMIT_V = 0.1e-3
+
+# Within the first one or two microseconds the S2D outputs and the filter common mode
+# settle from the kick, and the LA output can drop by 0.15 V in 50 ns. A 200 ns step across
+# that fails to converge, and the run then ends on "timestep too small". ngspice has no
+# maximum step that changes during a run, so a damped sine on a capacitor of its own, tied
+# to nothing else, holds the step at 10 ns or less over the first microsecond and lets it
+# grow back to 200 ns by about 2.5 us.
+PACE_HZ = 10e6
+PACE_DECAY = 4e6  # 1/s
+PACE_F = 1e-12
 
 # A broken loop leaves most samples unsettled, and each one costs both runs. The bench stops
 # after a few, so that a faulty design costs less than a clean one, and prints the figures of
@@ -135,6 +145,19 @@ def sample_deck(title, header, netlist, sample, cells, input_v, analysis):
     return "\n".join(lines + analysis + [".end"]) + "\n"
 
 
+def pacing_lines(sample, frequency=PACE_HZ, decay=PACE_DECAY, capacitance=PACE_F):
+    try:
+        frequency, decay, capacitance = (float(value) for value in (frequency, decay, capacitance))
+    except (TypeError, ValueError) as error:
+        raise OffsetBenchError(f"pacing source values are not numbers: {error}") from error
+    values = np.array([frequency, decay, capacitance])
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise OffsetBenchError("pacing source needs a positive frequency, decay and capacitance")
+    k = sample
+    return [f"Vpace{k} pace{k} 0 SIN(0 1 {frequency:.6g} 0 {decay:.6g})",
+            f"Cpace{k} pace{k} 0 {capacitance:.6g}"]
+
+
 def settling_analysis(sample, initial, stop):
     k = sample
     window = f"from={stop * (1 - SETTLE_FRACTION):g} to={stop:g}"
@@ -145,6 +168,7 @@ def settling_analysis(sample, initial, stop):
     filters = (f"xla{k}.oc_p", f"xla{k}.oc_n")
     lines = [f".{'ic' if name in filters else 'nodeset'} v({name})={value:.9g}"
              for name, value in initial.items()]
+    lines += pacing_lines(k)
     return lines + [f".save v(la_p{k}) v(la_n{k})",
                     ".control",
                     f"tran {STEP_S:g} {stop:g}",

@@ -319,6 +319,31 @@ def test_settling_analysis_holds_only_the_filter_nodes():
     assert "meas tran high max difference from=0.00018 to=0.0002" in lines
 
 
+def test_settling_analysis_paces_the_first_microseconds():
+    lines = la_offset.settling_analysis(2, {"xla2.oc_p": 0.46, "xla2.oc_n": 0.44}, 200e-6)
+    pacing = la_offset.pacing_lines(2)
+    assert lines[2:4] == pacing
+    assert lines.index(".control") > lines.index(pacing[-1])
+
+
+def test_pacing_lines_known_answer():
+    assert la_offset.pacing_lines(7, 10e6, 4e6, 1e-12) == [
+        "Vpace7 pace7 0 SIN(0 1 1e+07 0 4e+06)", "Cpace7 pace7 0 1e-12"]
+
+
+def test_pacing_dies_out_within_the_slew():
+    # The sine must be gone by 10 us, so the long step holds over the rest of the run.
+    assert np.exp(-la_offset.PACE_DECAY * 10e-6) < 1e-9
+
+
+@pytest.mark.parametrize("frequency, decay, capacitance", [
+    (0, 4e6, 1e-12), (10e6, -4e6, 1e-12), (10e6, 4e6, float("nan")), ("fast", 4e6, 1e-12),
+    (None, 4e6, 1e-12), (10e6, float("inf"), 1e-12)])
+def test_pacing_lines_reject_garbled_values(frequency, decay, capacitance):
+    with pytest.raises(OffsetBenchError):
+        la_offset.pacing_lines(1, frequency, decay, capacitance)
+
+
 # PIVOT WARNINGS
 
 SINGULAR = "Warning: singular matrix:  check nodes xbias4.pgate and vdd#branch\n"
@@ -347,6 +372,8 @@ def test_simulate_keeps_a_run_with_only_pivot_warnings(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("log, message", [
     (SINGULAR + "tran simulation(s) aborted\n", "ngspice log of deck.sp shows: aborted"),
+    (SINGULAR + "doAnalyses: TRAN:  Timestep too small; time = 2.56e-07\n",
+     "ngspice log of deck.sp shows: Timestep too small"),
     (SINGULAR, "ngspice exited with 1 on deck.sp: " + SINGULAR),
 ])
 def test_simulate_fails_on_anything_more(tmp_path, monkeypatch, log, message):
