@@ -65,14 +65,14 @@ def segment_points(codes, settle=0.2):
     return points
 
 
-def extend_gaps(gaps, pairs):
-    """Coarse codes to add when the measured segments stop short of either band edge."""
+def extend_gaps(gaps, pairs, count=2):
+    """The count coarse codes to add beyond each band edge that the measured segments stop short of."""
     codes = [point.coarse for point in gaps[::2]]
     extra = []
     if not pairs[0][1] > BAND[1]:
-        extra += range(max(codes[0] - 2, 0), codes[0])
+        extra += range(max(codes[0] - count, 0), codes[0])
     if not pairs[-1][0] < BAND[0]:
-        extra += range(codes[-1] + 1, min(codes[-1] + 3, dco.COARSE_UNITS + 1))
+        extra += range(codes[-1] + 1, min(codes[-1] + 1 + count, dco.COARSE_UNITS + 1))
     return extra
 
 
@@ -115,8 +115,9 @@ def main():
     # When the measured segments stop short of a band edge, the next codes run in a further
     # transient, and the band must be covered after that.
     pairs = [(frequency[id(low)], frequency[id(high)]) for high, low in zip(gaps[::2], gaps[1::2])]
+    # Each further transient runs twice as many codes, for a corner far from the period law.
     for attempt in range(3):
-        extra = extend_gaps(gaps, pairs)
+        extra = extend_gaps(gaps, pairs, 2 << attempt)
         if not extra:
             break
         more = segment_points(extra)

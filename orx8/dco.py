@@ -21,6 +21,7 @@ THRESHOLD = 0.5  # share of the supply for clock crossings
 # bias settle within 3 ns.
 KICK = {"ph1p": 0.4, "ph1n": 0.05}
 START = 3e-9
+NO_OP_ITERATION = ".option noopiter"
 
 
 class DcoError(RuntimeError):
@@ -118,7 +119,7 @@ def bench_lines(points, iring_line):
         lines.append(f"Nload_{clock}_p load_{clock} {clock} vload vload pmos_lvt nfin={LOAD_FINS} l=20n")
         lines.append(f"Nload_{clock}_n load_{clock} {clock} 0 0 nmos_lvt nfin={LOAD_FINS} l=20n")
     # Gmin stepping from the start, because the first plain Newton step on the held ring is singular
-    lines.append(".option noopiter")
+    lines.append(NO_OP_ITERATION)
     lines.append(".ic " + " ".join(f"v(xdco.{node})={value}" for node, value in KICK.items()))
     return lines
 
@@ -151,9 +152,20 @@ def run_points(name, header, netlist, workdir, points, scale=1.0, probes=("v(clk
     stop = lay_out(points, scale)
     output = f"{name}.txt"
     deck = workdir / f"{name}.sp"
-    deck.write_text(deck_text(f"dco {name}", header, netlist, points, output, probes, stop))
+    text = deck_text(f"dco {name}", header, netlist, points, output, probes, stop)
+    deck.write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(deck, workdir, expect=[output])
+    try:
+        spice.run(deck, workdir, expect=[output])
+    except spice.SimulationError as error:
+        # Gmin stepping from zero fails through the bias reference at some corners (ff, 100 C,
+        # 0.665 V), where plain Newton from the nodeset finds the same single operating point.
+        # The other way round holds at tt, so the deck tries the one and then the other.
+        if "operating point" not in str(error).lower():
+            raise
+        (workdir / f"{name}.log").rename(workdir / f"{name}_gmin_stepping.log")
+        deck.write_text(text.replace(NO_OP_ITERATION + "\n", ""))
+        spice.run(deck, workdir, expect=[output])
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     data = waves.read_wrdata(workdir / output, list(probes))
     supply = level_of(data["v(clk0)"])

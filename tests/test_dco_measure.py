@@ -257,3 +257,43 @@ def test_fit_inverse_finds_the_code():
 def test_fit_inverse_rising_frequency_raises():
     with pytest.raises(dco.DcoError):
         dco.fit_inverse([0, 20], [4e9, 4.5e9], 4.2e9)
+
+
+def test_extend_gaps_takes_more_codes_when_asked():
+    module = bench()
+    gaps = module.segment_points([27, 28, 29])
+    both = [(4.25e9, 4.39e9), (4.10e9, 4.30e9), (3.65e9, 3.80e9)]
+    assert module.extend_gaps(gaps, both, 4) == [23, 24, 25, 26, 30, 31, 32, 33]
+    start = module.segment_points([1, 2])
+    assert module.extend_gaps(start, [(4.25e9, 4.39e9), (3.55e9, 3.80e9)], 4) == [0]
+
+
+def run_with_failures(monkeypatch, tmp_path, messages):
+    """run_points with spice.run raising each message in turn; returns the decks it was given."""
+    decks = []
+
+    def fake_run(deck, workdir, expect=()):
+        decks.append(Path(deck).read_text())
+        (Path(workdir) / (Path(deck).stem + ".log")).write_text("log\n")
+        raise dco.spice.SimulationError(messages[len(decks) - 1])
+
+    monkeypatch.setattr(dco.spice, "run", fake_run)
+    cells = tmp_path / "cells.sp"
+    cells.write_text(".subckt bias iref itail iring vdd vss\n.ends bias\n")
+    with pytest.raises(dco.spice.SimulationError):
+        dco.run_points("probe", "header.sp", cells, tmp_path, [dco.Point(10, 32, periods=2)])
+    return decks
+
+
+def test_run_points_retries_a_failed_operating_point_without_noopiter(monkeypatch, tmp_path):
+    decks = run_with_failures(monkeypatch, tmp_path, [
+        "ngspice exited with 1 on dco.sp: Error: The operating point could not be simulated successfully.",
+        "second failure"])
+    assert len(decks) == 2
+    assert dco.NO_OP_ITERATION in decks[0] and dco.NO_OP_ITERATION not in decks[1]
+    assert (tmp_path / "probe_gmin_stepping.log").is_file()
+
+
+def test_run_points_does_not_retry_other_failures(monkeypatch, tmp_path):
+    decks = run_with_failures(monkeypatch, tmp_path, ["ngspice log of dco.sp shows: timestep too small"])
+    assert len(decks) == 1
