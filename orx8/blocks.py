@@ -42,7 +42,8 @@ SAMPLER_MEASURED = 4  # last cycles averaged for the supply power
 # DCO
 TARGET_HZ = 4e9
 CLIMB_STEP = 8  # every other code of the training climb
-CLIMB_TOP_HZ = 4.6e9
+CLIMB_TOP_HZ = 4.4e9  # top of the band, above the climb step past 4 GHz that the search visits
+CLIMB_ROOM = 1.1  # the period law runs fast at the top codes when the wire loads double
 SAMPLE_PORTS = ("d0", "e90", "d180", "e270")
 LANE_DECISIONS = ("up_a", "dn_a", "up_b", "dn_b")
 # Sample levels (d0, e90, d180, e270) for each proportional state. The four states and the base
@@ -332,6 +333,10 @@ def limiting(header, netlist, workdir, voltages):
 
 def powerup_deck(path, header, netlist):
     network = front_end_network(f"Ipd 0 ipd dc {lane.I_MEAN:g}")
+    # Every supply starts at 0 V, so the samplers' inner nodes float in the first operating
+    # point. A 1 Tohm shunt on each node gives them a path and moves the filter nodes, behind
+    # their 47 Mohm, by some 20 uV.
+    network += "\n.option rshunt=1e12"
     ramp = f"pwl(0 0 {POWERUP_RAMP:g} {{vdd}})"
     network = "\n".join(line.replace(" 0 {vdd}", f" 0 {ramp}") if line.startswith("V") else line
                         for line in network.splitlines())
@@ -483,15 +488,18 @@ def expected_hz(coarse, fine, scale):
     return 1.0 / dco.expected_period(coarse, fine, scale)
 
 
-def climb_codes(scale, top_hz=CLIMB_TOP_HZ, step=CLIMB_STEP):
-    """Every step-th coarse code from 63 down to the first above top_hz, at fine mid range."""
+def climb_codes(scale, top_hz=CLIMB_TOP_HZ, step=CLIMB_STEP, room=CLIMB_ROOM):
+    """Every step-th coarse code from 63 down to the first expected above room * top_hz, at
+    fine mid range, ending on code 0 where the estimate never gets there."""
     codes = []
     coarse = dco.COARSE_UNITS
     while coarse >= 0:
         codes.append(coarse)
-        if expected_hz(coarse, 32, scale) > top_hz:
-            break
+        if expected_hz(coarse, 32, scale) > room * top_hz:
+            return codes
         coarse -= step
+    if codes[-1] != 0:
+        codes.append(0)
     return codes
 
 

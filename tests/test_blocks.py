@@ -352,10 +352,19 @@ def test_climb_codes_reach_past_the_top():
     codes = blocks.climb_codes(1.0)
     assert codes[0] == 63
     assert all(earlier - later == blocks.CLIMB_STEP for earlier, later in zip(codes, codes[1:]))
-    assert blocks.expected_hz(codes[-1], 32, 1.0) > blocks.CLIMB_TOP_HZ
-    assert blocks.expected_hz(codes[-2], 32, 1.0) <= blocks.CLIMB_TOP_HZ
+    top = blocks.CLIMB_ROOM * blocks.CLIMB_TOP_HZ
+    assert blocks.expected_hz(codes[-1], 32, 1.0) > top
+    assert blocks.expected_hz(codes[-2], 32, 1.0) <= top
     # the slower ss estimate climbs further
     assert blocks.climb_codes(1.2)[-1] < codes[-1]
+
+
+def test_climb_codes_end_on_code_zero_when_the_top_is_out_of_reach():
+    codes = blocks.climb_codes(1.6)
+    assert codes[0] == 63 and codes[-1] == 0
+    assert all(earlier - later == blocks.CLIMB_STEP for earlier, later in zip(codes[:-1], codes[1:-1]))
+    assert blocks.expected_hz(0, 32, 1.6) < blocks.CLIMB_ROOM * blocks.CLIMB_TOP_HZ
+    assert blocks.climb_codes(1.6, step=9)[-1] == 0 and blocks.climb_codes(1.6, step=9)[-2] == 9
 
 
 def test_training_codes_hold_the_fine_ends_near_the_target():
