@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/orx8.toml
 CORNER ?= tt
 
-.PHONY: all deps lane dco frontend test signoff ci pending plots record-runs record-logic datasheet clean
+.PHONY: all deps lane dco frontend test signoff ci pending plots record-runs record-logic wire-x2 eye-wire-x2 datasheet clean
 
 all: test
 
@@ -38,14 +38,15 @@ plots:
 
 # DATASHEET RECORDS
 # Each record is named BENCH_CORNER, or BENCH_wire2_CORNER for doubled wire loads, and holds
-# the spec/values.csv of one signoff sim run with the figures that the bench printed. Run
+# the spec/values.csv of one signoff sim run with the figures that the bench printed. A bench
+# with rows of ours at doubled wire loads runs them too, so its plain run gives both records. Run
 # them two at a time (make -j2 record-runs).
 CORNERS3 := tt ss ff
 RUNS := $(foreach corner,$(CORNERS3),frontend_$(corner) frontend_powerup_$(corner) \
 	sampler_offset_$(corner) la_offset_$(corner) sampler_delay_$(corner) \
 	bbpd_decisions_$(corner) retimer_alignment_$(corner) divider_$(corner) demux_$(corner) \
 	dco_$(corner)) \
-	la_stage_tt la_stage_ss frontend_wire2_tt frontend_wire2_ss dco_wire2_tt dco_wire2_ss
+	la_stage_tt la_stage_ss
 
 run_corner = $(lastword $(subst _, ,$1))
 run_stem = $(patsubst %_$(call run_corner,$1),%,$1)
@@ -54,12 +55,27 @@ run_at = $(if $(filter %_wire2,$(call run_stem,$1)),--at wire_scale=2)
 
 record-runs: $(RUNS:%=record-%)
 
+# The lane with doubled wire loads at three corners, each started from the codes that the logic
+# found on the model measured with doubled wire loads. A lane costs about 27 CPU minutes, so this
+# is not a CI row (make -j3 wire-x2).
+WIRE_LANES := $(CORNERS3:%=lane_wire2_%)
+
+wire-x2: deps $(WIRE_LANES:%=record-%)
+
+# The ss eye at wire_scale 1 and 2 on shared axes, from the lane runs that record-lane_ss and
+# wire-x2 leave in build/runs.
+eye-wire-x2:
+	$(PYTHON) doc/plot_eye.py build/runs/lane_ss build/runs/lane_wire2_ss
+
 record-%:
 	@mkdir -p build/runs doc/runs
 	signoff sim $(CONFIG) $(call run_bench,$*) --corner $(call run_corner,$*) $(call run_at,$*) \
 		--out build/runs/$* > build/runs/$*.out
 	$(PYTHON) doc/gen_datasheet.py record build/runs/$*.out build/runs/$*/spec/values.csv \
 		doc/runs/$*.csv
+	@if [ -z "$(call run_at,$*)" ] && grep -q "^$(call run_bench,$*) [a-z]* wire_scale=2" build/runs/$*.out; then \
+		$(PYTHON) doc/gen_datasheet.py record build/runs/$*.out build/runs/$*/spec/values.csv \
+			doc/runs/$(call run_bench,$*)_wire2_$(call run_corner,$*).csv; fi
 
 # The logic bench runs at no corner.
 record-logic:

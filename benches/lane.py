@@ -268,6 +268,7 @@ def main(lock=None):
         figures["model_eye_error_pct"] = lane.eye_error_pct(figures["eye_mv"],
                                                             figures["model_eye_mv"])
     eye_data.update({"corner": bench.corner, "waveforms": "main_run.txt",
+                     "wire_scale": float(os.environ.get("SIGNOFF_WIRE_SCALE", "1")),
                      "la_p": PROBES["la_p"], "la_n": PROBES["la_n"]})
     (bench.workdir / "eye.json").write_text(json.dumps(eye_data))
 

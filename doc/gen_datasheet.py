@@ -13,6 +13,7 @@ NETLIST_LINE = re.compile(r"^Not a sign-off\. (\w+)(?: of | netlists;)")
 RECORD_NAME = re.compile(r"^(?P<bench>[a-z0-9_]+?)(?P<wire>_wire2)?(?:_(?P<corner>tt|ss|ff))?$")
 CORNERS = ("tt", "ss", "ff")
 NOT_RECORDED = "not recorded yet"
+DOUBLED = re.compile(r"\bwire_scale=2(?:\.0*)?(?![\d.])")
 
 
 class RecordError(Exception):
@@ -21,10 +22,15 @@ class RecordError(Exception):
 
 # RECORDS
 
-def printed_figures(text, bench):
+def doubled(where):
+    """True for a run condition with doubled wire loads."""
+    return bool(DOUBLED.search(where))
+
+
+def printed_figures(text, bench, wire=False):
     for line in text.splitlines():
         match = PRINTED_LINE.match(line.strip())
-        if not match or match.group(1) != bench:
+        if not match or match.group(1) != bench or doubled(match.group(2) or "") != wire:
             continue
         figures = {}
         for item in match.group(3).split(", "):
@@ -68,11 +74,14 @@ def record(output_path, values_path, record_path):
     match = RECORD_NAME.match(Path(record_path).stem)
     if not match:
         raise RecordError(f"{record_path} is not named BENCH_CORNER")
-    bench = match.group("bench")
+    bench, wire = match.group("bench"), bool(match.group("wire"))
     text = Path(output_path).read_text()
-    rows = read_values(values_path)
-    where, figures = printed_figures(text, bench)
-    if any(row["where"] != where for row in rows):
+    # A run also holds the rows of ours at doubled wire loads, so each record takes the rows
+    # of its own condition.
+    rows = [row for row in read_values(values_path) if doubled(row["where"]) == wire]
+    where, figures = printed_figures(text, bench, wire)
+    if any(row["where"].replace("wire_scale=2.0", "wire_scale=2")
+           != where.replace("wire_scale=2.0", "wire_scale=2") for row in rows):
         raise RecordError(f"{values_path} and {output_path} are from different runs")
     kind = netlist_kind(text)
     for name, value in figures.items():
@@ -192,9 +201,7 @@ def lane_section(runs):
 
 FRONTEND_RUNS = [("tt", "frontend_tt", "frontend_powerup_tt"),
                  ("ss", "frontend_ss", "frontend_powerup_ss"),
-                 ("ff", "frontend_ff", "frontend_powerup_ff"),
-                 ("tt wire x2", "frontend_wire2_tt", None),
-                 ("ss wire x2", "frontend_wire2_ss", None)]
+                 ("ff", "frontend_ff", "frontend_powerup_ff")]
 
 
 def frontend_section(runs):
@@ -205,7 +212,7 @@ def frontend_section(runs):
             continue
         run = runs[name]
         used.append(run)
-        settle = "not run" if powerup is None else NOT_RECORDED
+        settle = NOT_RECORDED
         if powerup in runs:
             settle = number(runs[powerup].get("frontend_powerup.powerup_us"))
             used.append(runs[powerup])
@@ -248,8 +255,7 @@ def la_stage_section(runs):
     return section("Limiting-amplifier stages", lines)
 
 
-DCO_RUNS = [("tt", "dco_tt"), ("ss", "dco_ss"), ("ff", "dco_ff"),
-            ("tt wire x2", "dco_wire2_tt"), ("ss wire x2", "dco_wire2_ss")]
+DCO_RUNS = [("tt", "dco_tt"), ("ss", "dco_ss"), ("ff", "dco_ff")]
 
 
 def dco_section(runs):
@@ -272,9 +278,10 @@ def dco_section(runs):
     header = ["Corner", "Range (GHz)", "Mid code (GHz)", "Fine step (MHz)", "Prop step (MHz)",
               "Quad. (ps)", "Power (mW)", "CPU (s)"]
     lines = ["The ``dco`` bench runs one code-stepped transient a corner. Both fine ends are run",
-             "for each coarse code that can reach 3.5 to 4.5 GHz, the corner codes give the range,",
-             "and a fine sweep runs at the coarse code nearest 4.4 GHz. The fine step counts a gap",
-             "between coarse segments as a step. The proportional step is the smallest and largest",
+             "for each coarse code from the last segment wholly above 4.4 GHz to the first wholly",
+             "below 3.6 GHz, the corner codes give the range, and a sweep of eight fine codes runs",
+             "at the coarse code nearest 4.4 GHz. The fine step counts a gap between coarse",
+             "segments as a step. The proportional step is the smallest and largest",
              "of the four lanes (up and dn of lanes a and b), signed so that the intended",
              "direction is positive. CPU is the bench's own figure.", ""]
     lines += table(header, rows) + ["", *source_line(used)]
@@ -417,6 +424,91 @@ def logic_section(runs):
     return section("Logic", lines)
 
 
+WIRE_FIGURES = [("Eye height at the sampler input (mVppd)", "lane", "lane.eye_mv", 3),
+                ("Eye width at the sampler input (UI)", "lane", "lane.eye_ui", 3),
+                ("Bit errors of 127", "lane", "lane.errors", 1),
+                ("Model against lane, eye height (%)", "lane", "lane.model_eye_error_pct", 2),
+                ("Energy, transistor blocks (pJ/bit)", "lane", "lane.pj_per_bit", 3),
+                ("Transimpedance (dBohm)", "frontend", "frontend.zt_dbohm", 4),
+                ("Bandwidth (GHz)", "frontend", "frontend.bw_ghz", 3),
+                ("Noise to 6 GHz (uA rms)", "frontend", "frontend.noise_uarms", 3),
+                ("Offset-loop low corner (MHz)", "frontend", "frontend.low_corner_mhz", 3),
+                ("DCO lowest code (GHz)", "dco", "dco.f_min_ghz", 4),
+                ("DCO highest code (GHz)", "dco", "dco.f_max_ghz", 4),
+                ("DCO fine step (MHz)", "dco", "dco.fine_step_mhz", 3),
+                ("DCO proportional step, smallest (MHz)", "dco", "dco.prop_step_mhz", 3),
+                ("DCO proportional step, largest (MHz)", "dco", "dco.prop_step_max_mhz", 3),
+                ("Sampler offset, abs(mean) + 3 sigma (mV)", "sampler_offset",
+                 "sampler_offset.offset_3sigma_mv", 3)]
+
+
+def wire_change(runs, bench, figure, corner):
+    """Relative change in % from wire_scale 1 to 2, or None where a run is missing."""
+    single, double = f"{bench}_{corner}", f"{bench}_wire2_{corner}"
+    if single not in runs or double not in runs:
+        return None
+    if figure not in runs[single].values or figure not in runs[double].values:
+        return None
+    before, after = runs[single].get(figure), runs[double].get(figure)
+    return 100 * (after - before) / before if before else None
+
+
+def wire_section(runs, prose):
+    header = ["Figure"] + [f"{corner} x{scale}" for corner in CORNERS for scale in (1, 2)]
+    rows, used = [], []
+    for label, bench, figure, digits in WIRE_FIGURES:
+        row = [label]
+        for corner in CORNERS:
+            for name in (f"{bench}_{corner}", f"{bench}_wire2_{corner}"):
+                if name in runs and figure in runs[name].values:
+                    row.append(number(runs[name].get(figure), digits))
+                    if runs[name] not in used:
+                        used.append(runs[name])
+                else:
+                    row.append(NOT_RECORDED if name not in runs else "not printed")
+        rows.append(row)
+    lines = ["Nothing analog is drawn on this kit, so the layout step for the analog slice is to",
+             "double every estimated wire load (``--at wire_scale=2``) and see what moves. Each",
+             "column pair gives a corner at wire_scale 1 and 2 (schematic, doubled wire loads in",
+             "the x2 columns). The x2 lanes are ``make wire-x2``: each starts from the codes that",
+             "the logic found on the model measured with doubled wire loads.", ""]
+    lines += table(header, rows) + ["", *source_line(used)]
+    lines += [""] + prose(runs)
+    return section("Doubled wire loads", lines)
+
+def percent_text(runs, bench, figure, corners=CORNERS):
+    """'-17 % at tt, ...' for the corners whose both runs are recorded."""
+    changes = [(corner, wire_change(runs, bench, figure, corner)) for corner in corners]
+    changes = [f"{value:+.1f} % at {corner}" for corner, value in changes if value is not None]
+    return ", ".join(changes) if changes else NOT_RECORDED
+
+
+def wire_prose(runs):
+    """What moved with doubled wire loads, each change computed from the records."""
+    text = [
+        "Doubling adds 0.15 fF to every inner net and 1 fF to every clock net. The DCO moves",
+        "most, and the change is carried by its bank plates. Each ring node holds 63 coarse and",
+        "63 fine units, each hanging from a plate whose only other load is its wire, so a unit",
+        "that is switched off still loads the node with the unit in series with the plate wire.",
+        "With the plate wire at 0.3 fF in place of 0.15 fF, a coarse unit's off-state residue",
+        "grows from about 0.12 to 0.21 fF, and 63 of them add some 5 fF to each ring node. The",
+        "fastest code, with every unit off, moves by "
+        + percent_text(runs, "dco", "dco.f_max_ghz") + ". The slowest code, with every plate",
+        "switched to ground, moves by " + percent_text(runs, "dco", "dco.f_min_ghz") + ". A fine",
+        "unit's step is the difference between its on and off loads, and the larger residue",
+        "narrows it, so the fine step moves by " + percent_text(runs, "dco", "dco.fine_step_mhz")
+        + ". The proportional plates carry 1 fF of their own against 0.15 fF of wire, so their",
+        "step moves less, by " + percent_text(runs, "dco", "dco.prop_step_mhz") + ".",
+        "The front end's nets carry tens of femtofarads of devices and photodiode, against",
+        "0.15 fF of wire, so its bandwidth moves by "
+        + percent_text(runs, "frontend", "frontend.bw_ghz") + " and its transimpedance by",
+        percent_text(runs, "frontend", "frontend.zt_dbohm") + ". The eye height at the sampler",
+        "input moves by " + percent_text(runs, "lane", "lane.eye_mv") + ", and the energy by",
+        percent_text(runs, "lane", "lane.pj_per_bit") + ".",
+    ]
+    return textwrap.wrap(" ".join(text), 92)
+
+
 # DATASHEET
 
 def datasheet(runs):
@@ -432,11 +524,12 @@ def datasheet(runs):
              '"schematic" for transistors with estimated wire loads and ideal R and C scaled by',
              'corner, "model" for the Python model. Nothing is from an extracted layout.', "",
              "Corners: tt 0.7 V 25 C, ss 0.665 V 100 C with R and C 15 % high, ff 0.735 V 0 C",
-             'with R and C 15 % low. "wire x2" doubles every estimated wire load (wire_scale = 2)',
-             "and is recorded, not judged.", ""]
+             "with R and C 15 % low. Figures with doubled wire loads are in their own section.",
+             ""]
     for build in (lane_section, frontend_section, la_stage_section, dco_section,
                   blocks_section, power_section, model_section, logic_section):
         lines += build(runs)
+    lines += wire_section(runs, wire_prose)
     return "\n".join(lines).rstrip() + "\n"
 
 

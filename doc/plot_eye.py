@@ -14,40 +14,66 @@ sys.path.insert(0, str(ROOT))
 
 from orx8 import waves  # noqa: E402
 
+COLOURS = ("tab:blue", "tab:orange")
+USAGE = ("usage: python3 doc/plot_eye.py LANE_RUN_FOLDER [DOUBLED_WIRE_RUN_FOLDER]\n"
+         "One folder gives doc/eye_CORNER.png. Two folders of one corner, at wire_scale 1 and 2,\n"
+         "give doc/eye_CORNER_wire_x2.png on shared axes.")
 
-def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: python3 doc/plot_eye.py LANE_RUN_FOLDER")
-    folder = Path(sys.argv[1])
+
+def read_eye(folder):
+    folder = Path(folder)
     eye = json.loads((folder / "eye.json").read_text())
     data = waves.read_wrdata(folder / eye["waveforms"], [eye["la_p"], eye["la_n"]])
-    t = data["time"]
-    vdiff = (data[eye["la_p"]] - data[eye["la_n"]]) * 1e3
-    unit = eye["unit_interval"]
-    centres = np.array(eye["bit_times"])
+    eye["t"] = data["time"]
+    eye["vdiff_mv"] = (data[eye["la_p"]] - data[eye["la_n"]]) * 1e3
+    eye["centres"] = np.array(eye["bit_times"])
+    return eye
 
-    # two unit intervals around each compared bit centre
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+
+def trace_eye(axes, eye, colour, offset, label):
+    """Two unit intervals around each compared bit centre, and the inner height at the centre."""
+    unit = eye["unit_interval"]
     offsets = np.linspace(-unit, unit, 201)
-    for centre in centres:
-        axes.plot(offsets / unit, np.interp(centre + offsets, t, vdiff), color="tab:blue",
-                  linewidth=0.5, alpha=0.4)
+    for centre in eye["centres"]:
+        axes.plot(offsets / unit, np.interp(centre + offsets, eye["t"], eye["vdiff_mv"]),
+                  color=colour, linewidth=0.5, alpha=0.35)
     half = eye["height_mv"] / 2
-    axes.plot([0, 0], [-half, half], color="tab:red", linewidth=1.5,
-              label=f"height {eye['height_mv']:.0f} mV, width {eye['width_ui']:.2f} UI")
+    axes.plot([offset, offset], [-half, half], color=colour, linewidth=2,
+              label=f"{label}: height {eye['height_mv']:.0f} mV, width {eye['width_ui']:.2f} UI")
+    window = (eye["t"] > eye["centres"][0] - unit) & (eye["t"] < eye["centres"][-1] + unit)
+    return float(np.max(np.abs(eye["vdiff_mv"][window])))
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2):
+        sys.exit(USAGE)
+    eyes = [read_eye(folder) for folder in arguments]
+    corners = {eye["corner"] for eye in eyes}
+    if len(corners) != 1:
+        sys.exit(f"the runs are from different corners: {', '.join(sorted(corners))}")
+    corner = corners.pop()
+    if len(eyes) == 2 and [eye.get("wire_scale") for eye in eyes] != [1.0, 2.0]:
+        sys.exit("the two runs must be at wire_scale 1 and 2, in that order")
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    top = 0.0
+    for index, eye in enumerate(eyes):
+        label = f"wire_scale {eye['wire_scale']:g}" if len(eyes) == 2 else "inner eye"
+        top = max(top, trace_eye(axes, eye, COLOURS[index], 0.02 * index, label))
+    bits = len(eyes[0]["centres"])
     axes.set_xlabel("time from the bit centre (UI)")
     axes.set_ylabel("la_p - la_n (mV)")
-    axes.set_title(f"Sampler input, {len(centres)} compared bits, {eye['corner']}")
+    axes.set_title(f"Sampler input, {bits} compared bits, {corner} (schematic)")
     axes.set_xlim(-1, 1)
-    top = 1.3 * float(np.max(np.abs(vdiff[(t > centres[0] - unit) & (t < centres[-1] + unit)])))
-    axes.set_ylim(-top, top)
+    axes.set_ylim(-1.3 * top, 1.3 * top)
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper center", fontsize=8)
     figure.tight_layout()
-    output = ROOT / "doc" / f"eye_{eye['corner']}.png"
+    suffix = "_wire_x2" if len(eyes) == 2 else ""
+    output = ROOT / "doc" / f"eye_{corner}{suffix}.png"
     figure.savefig(output)
     print(output)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])
