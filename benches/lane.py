@@ -200,7 +200,7 @@ class Bench:
         """Ring phase and period at the end of the preamble, at the mean photocurrent."""
         network = self.lane_network(f"Ipd 0 ipd {lane.I_MEAN:g}", codes)
         data = self.transient("preamble", network, initial, PREAMBLE, (PROBES["clk0"],))
-        # The first cycle after the start runs long, so only the three periods before the end count.
+        # Up to three periods before the end count, never the first after the start.
         return lane.clock_phase(data["time"], data[PROBES["clk0"]], self.vdd, PREAMBLE, count=3)
 
     def main_run(self, codes, initial, start, latency):

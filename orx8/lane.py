@@ -361,14 +361,19 @@ def initial_conditions(nodes, voltages, fixed, inside_lane=True):
                           for node in nodes if node not in SOURCE_NETS)])
 
 
-def clock_phase(t, clock, vdd, t_end, count=4):
-    """The last rising edge of clock before t_end and the mean of the count periods before it."""
+def clock_phase(t, clock, vdd, t_end, count=4, least=2):
+    """The last rising edge of clock before t_end and the mean of up to count periods before it.
+
+    The first period after the start runs long and is left out, so a slow start that leaves
+    fewer periods gives a mean over fewer of them, down to least.
+    """
     edges = measure.crossings(t, clock, vdd / 2, "rise")
-    edges = edges[edges <= t_end]
-    if edges.size < count + 1:
-        raise LaneError(f"{edges.size} clock edges before {t_end:.4e} s, need {count + 1}")
-    recent = edges[-(count + 1):]
-    return float(recent[-1]), float((recent[-1] - recent[0]) / count)
+    edges = edges[edges <= t_end][1:]
+    if edges.size < least + 1:
+        raise LaneError(f"{edges.size} clock edges after the first before {t_end:.4e} s, "
+                        f"need {least + 1}")
+    recent = edges[-(min(count, edges.size - 1) + 1):]
+    return float(recent[-1]), float((recent[-1] - recent[0]) / (recent.size - 1))
 
 
 def data_start(last_edge, period, latency, t_from, unit_interval=UNIT_INTERVAL):

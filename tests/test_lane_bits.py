@@ -224,6 +224,21 @@ def test_clock_phase_reads_last_edge_and_period():
     assert period == pytest.approx(0.25e-9, rel=1e-3)
 
 
+def test_clock_phase_leaves_out_the_first_period():
+    t = np.arange(0, 1.3e-9, STEP)
+    # a slow first period, then 0.25 ns: four edges before the end, three periods
+    clock = square(t, np.array([0.1e-9, 0.4e-9, 0.65e-9, 0.9e-9, 1.15e-9]), 0.125e-9)
+    last, period = lane.clock_phase(t, clock, VDD, 1.25e-9, count=3)
+    assert last == pytest.approx(1.15e-9, abs=1e-12)
+    assert period == pytest.approx(0.25e-9, rel=1e-3)
+    # with many edges the first is far behind and the last count periods are taken
+    last, period = lane.clock_phase(t, clock, VDD, 1.25e-9, count=2)
+    assert period == pytest.approx(0.25e-9, rel=1e-3)
+    # one period after the first is too few
+    with pytest.raises(lane.LaneError):
+        lane.clock_phase(t, clock, VDD, 0.8e-9, count=3)
+
+
 def test_clock_phase_without_edges_raises():
     t = np.arange(0, 1e-9, STEP)
     with pytest.raises(lane.LaneError):
