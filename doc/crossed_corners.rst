@@ -94,52 +94,52 @@ every crossing, because the crossings are inside the specification's ranges.
      - Verdict
    * - ``frontend``
      - ss
-     - Zt 82.95 dBohm, bandwidth 6.79 GHz, noise 1.28 uA rms, low corner 0.050 MHz
+     - Zt 89.56 dBohm, bandwidth 6.87 GHz, noise 1.26 uA rms, low corner 0.050 MHz
      - reference
    * - ``frontend``
      - ss cold
-     - 86.26 dBohm, 8.05 GHz, 0.96 uA rms, 0.072 MHz
+     - 92.84 dBohm, 8.23 GHz, 0.96 uA rms, 0.072 MHz
      - all four rows hold
    * - ``frontend``
      - ff hot low
-     - 83.76 dBohm, 9.88 GHz, 1.41 uA rms, 0.111 MHz
+     - 90.10 dBohm, 9.99 GHz, 1.41 uA rms, 0.109 MHz
      - all four rows hold
    * - ``frontend``
      - ss low RC
-     - 70.99 dBohm, 8.07 GHz, 1.84 uA rms, 0.078 MHz
-     - ``transimpedance`` misses by 4.0 dB, the others hold
+     - 78.17 dBohm, 8.19 GHz, 1.79 uA rms, 0.078 MHz (before the fix below: 70.99 dBohm)
+     - all four rows hold, transimpedance 3.2 dB inside
    * - ``frontend``
      - ff high RC
-     - 103.46 dBohm, 9.49 GHz, 0.77 uA rms, 0.441 MHz
-     - all four rows hold, low corner 12 % inside
+     - 109.37 dBohm, 9.56 GHz, 0.77 uA rms, 0.412 MHz
+     - all four rows hold, low corner 18 % inside
    * - ``frontend``
      - ff
-     - 92.72 dBohm, 12.67 GHz, 1.03 uA rms, 0.408 MHz
+     - 98.85 dBohm, 12.89 GHz, 1.02 uA rms, 0.389 MHz
      - reference
    * - ``la_stage``
      - ss
-     - TIA 55.88 dBohm (7.26 GHz), S2D 5.61 dB (25.7 GHz), LA stages 1 and 2 10.74 dB
-       (54.3 GHz), stages 3 and 4 10.72 dB (43.7 GHz)
+     - TIA 55.88 dBohm (7.26 GHz), S2D 5.61 dB (25.1 GHz), LA stages 1 and 2 14.08 dB
+       (44.8 GHz), stages 3 and 4 13.99 dB (36.8 GHz)
      - reference, no row
    * - ``la_stage``
      - ss cold
-     - 56.01 dBohm (8.77), 7.56 dB (24.5), 11.23 dB (55.7), 11.47 dB (46.1)
+     - 56.01 dBohm (8.77), 7.56 dB (24.0), 14.56 dB (46.1), 14.71 dB (39.1)
      - no row
    * - ``la_stage``
      - ff hot low
-     - 53.30 dBohm (10.83), 5.19 dB (31.2), 12.70 dB (67.7), 12.57 dB (55.7)
+     - 53.30 dBohm (10.83), 5.18 dB (30.3), 15.90 dB (55.4), 15.72 dB (46.4)
      - no row
    * - ``la_stage``
      - ss low RC
-     - 53.06 dBohm (8.63), 3.30 dB (33.3), 7.26 dB (64.0), 7.37 dB (50.9)
-     - no row, 12.0 dB below ss in all
+     - 53.06 dBohm (8.63), 3.31 dB (32.5), 10.91 dB (53.8), 10.90 dB (43.4)
+     - no row, 11.4 dB below ss in all
    * - ``la_stage``
      - ff high RC
-     - 56.20 dBohm (10.88), 9.95 dB (23.8), 18.70 dB (61.8), 18.61 dB (54.4)
+     - 56.20 dBohm (10.88), 9.95 dB (23.3), 21.66 dB (49.9), 21.56 dB (44.6)
      - no row
    * - ``la_stage``
      - ff
-     - 53.49 dBohm (14.66), 7.75 dB (30.4), 15.77 dB (75.2), 15.71 dB (65.1)
+     - 53.49 dBohm (14.66), 7.75 dB (29.7), 18.85 dB (61.2), 18.76 dB (53.9)
      - reference, no row
    * - ``sampler_delay``
      - ss cold
@@ -260,22 +260,22 @@ row reads the smallest of the four steps, and the largest (listed) is judged aga
 Transimpedance with slow devices and low R
 ------------------------------------------
 
-- **Seen:** 70.99 dBohm at ss low RC against the 75 dBohm of ``transimpedance``, and
-  82.95 dBohm at plain ss. Bandwidth (8.07 GHz) and noise (1.84 uA rms) still hold there.
+- **Seen:** before the fix, 70.99 dBohm at ss low RC against the 75 dBohm of
+  ``transimpedance``, and 82.95 dBohm at plain ss. Bandwidth (8.07 GHz) and noise (1.84 uA rms) still hold there.
 - **Cause:** each gain block sets its gain with an absolute resistor against a device
   transconductance: Rf of the TIA, the S2D loads and the LA's shunt resistors (R2, R4). From
-  ss to ss low RC every resistor falls by 26 % (0.85/1.15), and the ``la_stage`` gains fall by
+  ss to ss low RC every resistor falls by 26 % (0.85/1.15), and before the fix the ``la_stage`` gains fell by
   2.8 dB (TIA), 2.3 dB (S2D), 3.5 and 3.4 dB (LA stages 1 and 2, 3 and 4), 12.0 dB in all. The ss
   corner pairs slow devices with high R, and the high R hides this case. Over the crossings the
   transimpedance spreads from 71.0 dBohm (ss low RC) to 103.5 dBohm (ff high RC).
-- **Proposed fix:** the bandwidth at ss low RC (8.07 GHz against 5 GHz, with the LA stages
-  above 50 GHz) leaves room for more gain at the same absolute R. R2 and R4 about 30 % larger
-  would add about 6 dB and bring ss low RC to about 77 dBohm (scaled from the 3.4 dB that each
-  LA pair lost to a 26 % smaller R). The offset loop's low corner is already 0.441 MHz against
-  0.5 MHz at ff high RC, and its loop gain follows the LA gain, so the filter has to move down
-  with any gain added, and both crossings must be rerun. Biasing the gain stages from a
-  reference whose transconductance tracks 1/R of the same resistor type would narrow the
-  32 dB spread rather than shift it, and would suit the TIA as well.
+- **Fix:** the LA's feedback resistors R2 and R4 went from 2.4k to 3.3k, which adds about
+  3 dB to each LA pair, and the offset filter's resistors from 22M to 47M, which moves the
+  filter corner from 260 to 120 Hz and takes back the loop gain that the LA added. The front
+  end now gives 78.17 dBohm at ss low RC and the low corner 0.412 MHz at ff high RC (was
+  0.441). The figures in the table above are from the runs after the fix, and
+  ``doc/failures.rst`` lists the attempts. The resistor spread itself remains: the
+  transimpedance spans 78.2 to 109.4 dBohm over the crossings. Biasing the gain stages from a
+  reference whose transconductance tracks 1/R would narrow it and is not done.
 
 DCO range bottom when fast and hot
 ----------------------------------

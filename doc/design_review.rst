@@ -36,8 +36,9 @@ for it while the part is not built.
      - The coarse search could end a whole coarse step from the target, beyond the fine range,
        and the retrain repeated the same search forever.
      - serious
-     - Nearer of the two codes, fine range 2.5 coarse steps, one FINE retry after a coarse step,
-       every return to COARSE counted.
+     - Nearer of the two codes, fine range about 2 coarse steps (2.5 before the coarse unit
+       grew for ff at 100 C), one FINE retry after a coarse step, every return to COARSE
+       counted.
      - ``logic`` bench (row ``logic_bench``): ``coarse_sweep`` moves the tt, ss and ff DCO
        tables across one coarse step in tenths, each LOCKED within 50 us with fine at least 8
        from an end; ``range_fail`` ends in CAL_FAIL (range)

@@ -258,3 +258,133 @@ Sign-off run time
   over four taps and restart the proportional deck from the points run's end state (286 to
   367 CPU s a corner down to 209 to 234). The lane uses the model's codes, so it no longer
   searches for its own. Not yet fixed: the lane's wall time.
+
+Transimpedance at ss devices with R and C low
+---------------------------------------------
+
+- **Seen:** at ss devices, 0.665 V and 100 C with R and C 15 % low, the front end gave
+  70.99 dBohm against 75 (``frontend`` at the ss low RC crossing, schematic,
+  ``doc/crossed_corners.rst``). The plain ss corner, with R high, gave 82.95.
+- **Cause:** every gain in the chain is a resistor against a device gm (the TIA's Rf, the
+  S2D loads and the two LA feedback resistors), so the transimpedance goes roughly as R to
+  the fourth power and falls 12 dB when R moves from 15 % high to 15 % low.
+- **Attempts** (each at tt, ss, ff, the four crossings and doubled wire loads):
+
+  1. LA feedback resistors 2.4k to 3.3k alone: 78.17 dBohm at the crossing, but the offset
+     loop's gain follows the LA's, and its low corner rose to 0.790 MHz at ff with R high
+     (limit 0.5).
+  2. The same, with the sense stage's gain cut (Rgatediff 27k to 10k, Cgate doubled to keep its
+     pole): the front end held, but the LA's residual offset rose to 11.4 mV at tt (limit 10)
+     with one unsettled sample, because the residual goes as the input offsets over the sense
+     gain.
+  3. The same LA gain with the offset filter's resistors 22M to 40M: every row held, with
+     the low corner at 0.476 MHz at ff with R high, too close to 0.5.
+  4. Filter resistors 47M with the filter's ground capacitors halved to keep their
+     common-mode time constant: the front end held, but ``la_offset`` stopped at ff on
+     "timestep too small" (see the next entry).
+
+- **Fix:** LA feedback resistors 3.3k and filter resistors 47M, with the filter capacitors
+  unchanged. The filter corner falls from 260 to 120 Hz and takes back the loop gain that the
+  LA added, so the residual offset keeps the sense chain's gain. Transimpedance at the
+  crossing is 78.17 dBohm, and the worst low corner is 0.412 MHz (ff with R high, was 0.441).
+  The filter nodes' common-mode time constant grows from 2.5 to 5 us, and power-up at tt is
+  still 13.5 us, set by the S2D reference. LA residual offset 4.50, 5.44 and 4.21 mV at tt,
+  ss and ff. The figures at every crossing are in ``doc/crossed_corners.rst``.
+
+LA offset bench stopped on its time step
+----------------------------------------
+
+- **Seen:** with the filter's ground capacitors at 47 fF in place of 100 fF, or with Cflt at
+  30 pF, ``la_offset`` at ff stopped in its first sample on "timestep too small" (helper runs
+  of the bench at ff, schematic). A run of the same deck by hand with a 1 ns step went through.
+- **Cause:** the settling runs took a fixed 200 ns step. Within the first one or two
+  microseconds after the kick the S2D outputs and the filter common mode settle, and the LA
+  output can drop by 0.15 V in 50 ns (about 0.4 us in at ff, 1.3 us at ss). A 200 ns step
+  across that drop does not converge, so whether a design passed was numerical luck.
+- **Fix:** each sample's deck carries a damped 10 MHz sine on a 1 pF capacitor of its own,
+  tied to nothing else, whose error control holds the step at 10 ns or less over the first
+  microsecond and lets it grow back to 200 ns by about 2.5 us. The residual offsets at tt, ss
+  and ff are unchanged to the digits printed (4.503, 5.441 and 4.206 mV), the variant with
+  47 fF runs through at ff, and the bench costs 17 to 28 % more CPU. The reversed-loop fault
+  still stops after three unsettled samples.
+
+DCO range bottom at ff and 100 C
+--------------------------------
+
+- **Seen:** the slowest code ran at 3.873 GHz at ff and 100 C, and 3.652 GHz at 0.665 V,
+  against ``dco_low`` at most 3.6 GHz (``dco`` at the ff hot crossings, schematic,
+  ``doc/crossed_corners.rst``).
+- **Cause:** heat raises the starved stages' current by about 10 % and lowers their swing, so
+  the ring runs 16 % faster from 0 to 100 C, and the full bank load could not pull it down.
+- **Attempts** (short transients of the dco deck at the extreme codes, then the bench):
+
+  1. Coarse unit 0.51 to 0.62 fF, node capacitor 1.1 to 0.75 fF: 3.42 GHz at ff hot and
+     4.578 GHz at the top of ss with doubled wire loads, 4 to 5 % inside both limits.
+  2. Coarse unit 0.66 fF, node capacitor 0.6 fF: taken (below).
+
+- **Fix:** coarse unit 0.66 fF and the fixed node capacitor 0.6 fF. The range at tt is now
+  2.45 to 6.49 GHz, ff at 100 C gives 3.28 GHz at the bottom, and ss with doubled wire loads
+  4.63 GHz at the top. The fine unit stays at 0.063 fF, so the fine bank spans about two
+  coarse steps in place of 2.5, and the smallest proportional step is 9.0 MHz at ff and
+  100 C. The period law that the dco bench and the block measurements use to lay out their
+  windows was refitted at tt (``expected_period`` in ``orx8/dco.py``, within 0.35 % at twelve
+  codes), because the old one left less than a whole period in the gap check's windows at ff.
+
+DCO bench operating point at ss and 0 C
+---------------------------------------
+
+- **Seen:** ``dco`` at ss and 0 C stopped before any code ran, on "trouble with node iref"
+  (``signoff sim ... dco --corner ss --at temp=0``).
+- **Cause:** ``.option noopiter`` sends ngspice straight to gmin stepping from zero, and with
+  the ring held by its ``.ic`` every stepping method failed through the bias cell's
+  high-impedance reference node. Without the option, plain Newton failed at tt instead.
+- **Fix:** a ``.nodeset`` of 0.33 V on ``iref`` seeds the start. The node settles at 0.30 to
+  0.37 V over the corners, and every figure at tt is unchanged.
+
+DCO bench cost
+--------------
+
+- **Seen:** the ``dco`` bench took 607 to 669 CPU s a corner inside the sign-off run, and
+  the rows with doubled wire loads need it at three more corners.
+- **Cause:** the solver holds 1 ps steps throughout, so the cost follows the simulated time
+  (65 ns at tt): a gap check of 50 points over 3.5 to 4.5 GHz, a fine sweep of 24 codes and
+  the proportional steps.
+- **Fix:** the fine sweep runs eight codes at the top of the band, first, while the ring
+  settles from its start. The fine bank is a thermometer of equal units, and the 24-code
+  sweep showed steps of 2.00 to 2.49 MHz with no trend over the codes. The gap check runs
+  from the last coarse code wholly above 4.4 GHz to the first wholly below 3.6 GHz, with 2.5 %
+  room for the period law, and the bench now checks that the measured codes reach past both
+  band edges and runs more codes if they do not. Simulated time fell to 45 ns, and the
+  figures at tt, ss and ff agree with the old schedule within 0.1 % (range), 2.7 % (fine
+  step) and 2.2 % (proportional steps). A 2 ps step would have saved 38 % more, but moved the
+  fine step by 18 %, so it stays at 1 ps.
+
+Block measurements with doubled wire loads
+------------------------------------------
+
+- **Seen:** the first lane runs with doubled wire loads stopped in their model part. At ss,
+  "no climb code above 4.6 GHz was measured". At ff, with the LA's new 47 Mohm filter
+  resistors, the power-up deck's log showed "singular matrix" at the sampler's inner nodes
+  (``make wire-x2`` and ``record-lane_ff``, schematic).
+- **Cause:** the table's climb stopped where the period law put 4.6 GHz, but with doubled wire
+  loads the ring's fastest code at fine mid range runs at 4.56 GHz at ss, and the law runs
+  fast at the top codes, where the wire load moves the period most (20 % at code 0 against
+  8 % at code 32). The power-up deck starts every supply at 0 V, so the samplers' inner nodes
+  float in its first operating point.
+- **Fix:** the climb runs to the first code that the law puts 10 % above 4.4 GHz, the top of
+  the band, or to code 0, and must measure a code above 4.4 GHz. The search visits about
+  4.13 GHz at most. The power-up deck shunts every node with 1 Tohm, which moves the filter
+  nodes behind their 47 Mohm by some 20 uV.
+
+Lane ring read slow at its start
+--------------------------------
+
+- **Seen:** the lane at ss with doubled wire loads stopped before its main run: "the ring runs
+  at 3.9126 GHz in the lane, -21862 ppm from the target", at the codes where the model's own
+  ring measurement gave 4.001 GHz (``make wire-x2``, schematic).
+- **Cause:** the preamble reads the ring period from the last three periods before 1.25 ns,
+  on the view that the long first period after the start lies earlier. With doubled wire loads
+  at ss the clocks start later, only four edges fit, and the mean took in the first period
+  (3.73 GHz, then 4.006 and 4.017 GHz).
+- **Fix:** the first period is always left out, and the mean takes up to three periods after
+  it, at least two. Runs with five or more edges give the same figures as before.
