@@ -24,6 +24,9 @@ from orx8 import dco  # noqa: E402
 # hold the top of that sweep for a third of its time.
 BAND = (3.6e9, 4.4e9)
 GAP_MARGIN = 0.025  # error of the expected period at the corners
+# The law takes doubled wire loads as one period factor, but they lengthen the period by 20 % at
+# code 0 and 8 % at code 32, so the gap check takes more room there rather than a further run.
+WIRE_GAP_MARGIN = 0.03  # more room a unit of wire_scale above 1
 SWEEP_FINE = range(20, 28)
 PROPORTIONAL = (("up_a", (1, 0, 0, 0), 1), ("dn_a", (0, 1, 0, 0), -1),
                 ("up_b", (0, 0, 1, 0), 1), ("dn_b", (0, 0, 0, 1), -1))
@@ -44,14 +47,14 @@ def nearest_coarse(target_hz, scale):
     return int(np.argmin(costs))
 
 
-def gap_codes(scale):
+def gap_codes(scale, margin=GAP_MARGIN):
     """Coarse codes from the last segment wholly above BAND to the first wholly below it."""
     def frequency(coarse, fine):
         return 1 / dco.expected_period(coarse, fine, scale)
 
     codes = range(dco.COARSE_UNITS + 1)
-    first = max([c for c in codes if frequency(c, 0) > BAND[1] * (1 + GAP_MARGIN)], default=0)
-    last = min([c for c in codes if frequency(c, dco.FINE_UNITS) < BAND[0] * (1 - GAP_MARGIN)],
+    first = max([c for c in codes if frequency(c, 0) > BAND[1] * (1 + margin)], default=0)
+    last = min([c for c in codes if frequency(c, dco.FINE_UNITS) < BAND[0] * (1 - margin)],
                default=dco.COARSE_UNITS)
     return list(range(first, last + 1))
 
@@ -76,7 +79,7 @@ def extend_gaps(gaps, pairs, count=2):
     return extra
 
 
-def schedule(scale):
+def schedule(scale, margin=GAP_MARGIN):
     # The sweep runs first and settles over the start, because its steps are the smallest
     # figure. Mid and the proportional loads follow it, then the extremes and the gap check.
     # Jumps across many codes move the bank plates, so the points after them settle longer.
@@ -84,7 +87,7 @@ def schedule(scale):
     sweep = [dco.Point(sweep_coarse, fine, periods=3) for fine in SWEEP_FINE]
     extremes = [dco.Point(0, 0, periods=2, settle=5),
                 dco.Point(dco.COARSE_UNITS, dco.FINE_UNITS, periods=2, settle=3)]
-    gaps = segment_points(gap_codes(scale))
+    gaps = segment_points(gap_codes(scale, margin))
     mid = dco.Point(32, 32, periods=2, label="mid")
     base_coarse = nearest_coarse(4e9, scale)
     proportional = [dco.Point(base_coarse, 32, periods=2, settle=6, label="base")]
@@ -104,7 +107,8 @@ def main():
     wire_scale = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
     scale = CORNER_PERIOD.get(corner, 1.2) * (1 + 0.12 * (wire_scale - 1))
 
-    extremes, gaps, sweep, mid, proportional = schedule(scale)
+    margin = GAP_MARGIN + WIRE_GAP_MARGIN * max(wire_scale - 1, 0)
+    extremes, gaps, sweep, mid, proportional = schedule(scale, margin)
     points = sweep + [mid] + proportional + extremes + gaps
     probes = ("v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)", "i(vdda)")
     found, data, cpu = dco.run_points("dco", header, netlist, workdir, points,

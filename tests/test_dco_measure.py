@@ -259,6 +259,13 @@ def test_fit_inverse_rising_frequency_raises():
         dco.fit_inverse([0, 20], [4e9, 4.5e9], 4.2e9)
 
 
+def test_gap_codes_take_more_room_when_asked():
+    module = bench()
+    plain, wide = module.gap_codes(1.12), module.gap_codes(1.12, 0.055)
+    assert wide[0] < plain[0] and wide[-1] > plain[-1]
+    assert set(plain) < set(wide)
+
+
 def test_extend_gaps_takes_more_codes_when_asked():
     module = bench()
     gaps = module.segment_points([27, 28, 29])
