@@ -119,8 +119,9 @@ def main():
     # When the measured segments stop short of a band edge, the next codes run in a further
     # transient, and the band must be covered after that.
     pairs = [(frequency[id(low)], frequency[id(high)]) for high, low in zip(gaps[::2], gaps[1::2])]
-    # Each further transient runs twice as many codes, for a corner far from the period law.
-    for attempt in range(3):
+    # Each further transient runs twice as many codes, for a corner far from the period law,
+    # so five of them reach every code.
+    for attempt in range(5):
         extra = extend_gaps(gaps, pairs, 2 << attempt)
         if not extra:
             break
