@@ -65,7 +65,7 @@ wire-x2: deps $(WIRE_LANES:%=record-%)
 # The ss eye at wire_scale 1 and 2 on shared axes, from the lane runs that record-lane_ss and
 # wire-x2 leave in build/runs.
 eye-wire-x2:
-	$(PYTHON) doc/plot_eye.py build/runs/lane_ss build/runs/lane_wire2_ss
+	$(PYTHON) doc/plot_eye.py build/runs/lane_ss/spec/lane/ss build/runs/lane_wire2_ss/spec/lane/ss_wire_scale_2.0
 
 record-%:
 	@mkdir -p build/runs doc/runs

@@ -58,21 +58,13 @@ ff hot crossing was added because the ff hot low run showed that temperature, no
 lifts the bottom of the DCO range. Plain ss and ff runs of ``frontend`` and ``la_stage`` are
 given as references.
 
-Some figures come from runs by hand, and the table says so where they appear:
+One figure comes from a run by hand, and the table says so: ``sampler_delay`` at ss cold
+stopped on its own sentinel test (see below). Its log holds every measure, and the figures
+were computed from them with the deck's formulas. The deck is mended and gave the same figures
+when run again.
 
-- ``sampler_delay`` at ss cold stopped on its own sentinel test (see below). Its log holds every
-  measure, and the figures were computed from them with the deck's formulas.
-- ``dco`` at ss cold stopped in the operating point (see below). ``benches/dco.py`` was run
-  again with the same header, netlist and ``SIGNOFF_`` settings as the ``signoff sim`` run, with
-  ``.option noopiter`` left out of its deck.
-- The ``dco`` bench chooses its fine-sweep and proportional codes from a period law
-  (``expected_period`` in ``orx8/dco.py``) scaled by the corner's name, so at a crossing they
-  land away from 4.4 and 4 GHz. Each DCO crossing was run again in the same way with the law
-  multiplied by 0.95 (ff hot low), 0.895 (ff hot), 0.905 (ss low RC) or 1.10 (ff high RC),
-  which brings those codes back (marked "codes moved" in the table). The fine and proportional
-  steps are judged on these runs.
-
-The figures of the DCO runs by hand are kept in ``doc/runs/crossed/dco_CROSSING_by_hand.csv``.
+The front end, ``la_stage`` and DCO rows were run again after the fixes below, and their
+records hold those runs. The other benches' circuits did not change.
 
 Results
 -------
@@ -224,34 +216,38 @@ every crossing, because the crossings are inside the specification's ranges.
      - holds
    * - ``dco``
      - ss cold
-     - bench stopped in the operating point. By hand without ``.option noopiter``: range
-       2.372 to 5.420 GHz, fine step 3.01 MHz (swept at 4.41 to 4.47 GHz), proportional
-       12.31 to 12.35 MHz (at 4.00 GHz)
+     - range 1.932 to 5.734 GHz, fine step 3.13 MHz (swept at 4.48 to 4.50 GHz),
+       proportional 12.30 to 12.48 MHz (at 4.01 GHz)
      - all four rows hold
    * - ``dco``
      - ff hot low
-     - 3.652 to 6.625 GHz, 1.95 MHz (at 4.58 to 4.62 GHz), 9.74 to 9.86 MHz (at 4.25 GHz).
-       Codes moved: 3.651 to 6.625 GHz, 2.00 MHz (at 4.39 to 4.42 GHz), 9.19 to 9.52 MHz
-       (at 4.08 GHz)
-     - ``dco_low`` misses by 52 MHz, the others hold
+     - 3.090 to 6.822 GHz, 1.81 MHz (at 4.54 to 4.55 GHz), 9.65 to 9.84 MHz (at 4.21 GHz)
+     - all four rows hold (before the fix below: ``dco_low`` 3.652 GHz)
    * - ``dco``
      - ss low RC
-     - 3.004 to 5.610 GHz, 2.25 MHz (at 4.80 to 4.85 GHz), 11.01 to 11.26 MHz (at 4.45 GHz).
-       Codes moved: 3.004 to 5.610 GHz, 1.99 MHz (at 4.39 to 4.43 GHz), 9.86 to 10.00 MHz
-       (at 4.08 GHz)
+     - 2.539 to 5.819 GHz, 2.30 MHz (at 4.81 to 4.83 GHz), 11.15 to 11.39 MHz (at 4.42 GHz)
      - all four rows hold
    * - ``dco``
      - ff high RC
-     - 2.877 to 6.538 GHz, 2.74 MHz (at 3.99 to 4.05 GHz), 10.87 to 11.18 MHz (at 3.60 GHz).
-       Codes moved: 2.878 to 6.538 GHz, 2.90 MHz (at 4.40 to 4.46 GHz), 12.24 to 12.46 MHz
-       (at 4.02 GHz)
+     - 2.326 to 6.872 GHz, 2.53 MHz (at 4.00 to 4.01 GHz), 10.90 to 11.43 MHz (at 3.60 GHz)
      - all four rows hold
    * - ``dco``
      - ff hot
-     - 3.873 to 6.970 GHz, 2.06 MHz (at 4.85 to 4.89 GHz), 10.17 to 10.41 MHz (at 4.50 GHz).
-       Codes moved: 3.871 to 6.970 GHz, 1.83 MHz (at 4.45 to 4.48 GHz), 9.15 to 9.30 MHz
-       (at 4.14 GHz)
-     - ``dco_low`` misses by 273 MHz, the others hold
+     - 3.284 to 7.167 GHz, 2.08 MHz (at 4.80 to 4.81 GHz), 10.27 to 10.34 MHz (at 4.45 GHz)
+     - all four rows hold (before the fix below: ``dco_low`` 3.873 GHz)
+
+The DCO rows above are from the runs after the fixes below (coarse unit 0.66 fF, node capacitor
+0.6 fF, the bench's seeded operating point). The bench picks its fine-sweep and proportional
+codes from the period law scaled by the corner's name, so at a crossing they land away from
+4.4 and 4 GHz, and the figures give where. Each run also held the rows of ours with doubled
+wire loads, so its record holds both. With doubled wire loads the crossings gave ranges of
+1.932 to 4.686 GHz (ss cold), 3.088 to 5.795 GHz (ff hot low), 2.535 to 4.857 GHz (ss low RC),
+2.326 to 5.709 GHz (ff high RC) and 3.281 to 6.105 GHz (ff hot), every fine step under
+2.3 MHz, and proportional steps down to 8.36 MHz (ff hot low, at 4.26 GHz) and 8.81 MHz (ff
+hot, at 4.51 GHz). Because the step grows as the frequency squared, those would be about 7.4
+and 6.9 MHz at 4 GHz, under the 8 MHz of ``dco_proportional_step``. Heat and doubled wire
+loads both shrink the proportional plates' share of the node. Doubled wire loads at a crossing
+are not a row, and this is recorded here, not mended.
 
 Every proportional step has the intended sign at every crossing. The ``dco_proportional_step``
 row reads the smallest of the four steps, and the largest (listed) is judged against its
@@ -296,23 +292,22 @@ DCO range bottom when fast and hot
   from 0 to 100 C. A lower supply takes back only part of that through the source pmos. The
   full coarse and fine load, sized for 2.98 GHz at tt, cannot pull the ring down to 3.6 GHz
   when small capacitors meet hot fast devices.
-- **Proposed fix:** the slowest code must fall by about 10 % at ff hot (3.87 to 3.5 GHz).
-  Coarse units about 20 % larger (0.51 fF to about 0.6 fF, with the fine unit in proportion so
-  that the fine range stays 2.5 coarse steps) lower the bottom of the range at every corner,
-  because the banks carry most of the node capacitance at code 63. They also
-  add off-state residue at code 0, and the top of the range at ss with doubled wire loads is
-  4.499 GHz against 4.4 GHz, so that case decides how far the units can grow. If it leaves too
-  little, the ring's temperature drift has to shrink instead, for example by holding vring at
-  a fixed level and letting the current follow.
+- **Fix:** the coarse unit went from 0.51 to 0.66 fF, which pulls the slowest code down at
+  every corner, and the fixed node capacitor from 1.1 to 0.6 fF, which lifts the fastest code
+  so that ss with doubled wire loads keeps 4.4 GHz (4.627 GHz, was 4.499). ff hot now gives
+  3.284 GHz and ff hot low 3.090 GHz. The fine unit stayed at 0.063 fF, so the fine bank spans
+  about two coarse steps in place of 2.5, with no gap at any corner or crossing. The attempts
+  are in ``doc/failures.rst``.
 
 Bench faults found at the crossings
 -----------------------------------
 
 - **dco at ss cold:** ``.option noopiter`` (written by ``orx8/dco.py``) sends ngspice straight
-  to gmin stepping. At ss cold gmin and source stepping both fail ("trouble with node iref"),
-  and the bench stops before any code runs. Without the option the same deck converges and the
-  run is whole. A retry without the option when the operating point fails, or a ``.nodeset``
-  on ``iref`` and ``iring`` from the bias cell's own operating point, would mend it.
+  to gmin stepping. At ss cold gmin and source stepping both failed ("trouble with node iref"),
+  and the bench stopped before any code ran. A ``.nodeset`` of 0.33 V on ``iref`` mended ss
+  cold, and ff hot low then failed the same way, so a deck whose operating point fails under
+  gmin stepping now runs again without ``noopiter``, where plain Newton from the nodeset finds
+  the same single operating point. Both crossings run whole.
 - **sampler_delay at ss cold:** after a low decision at 0 C, q settles 1.8 to 4.1 uV below
   ground. The deck marks an unset measure with -1 and tests ``qend lt 0``, so every odd edge
   reads as a failed measure and the bench stops, although every decision is right. The deck
@@ -320,14 +315,16 @@ Bench faults found at the crossings
   (``signoff sim signoff/orx8.toml sampler_delay --corner ss --at temp=0``), it gives 35.6 ps
   at 10 mV, 1.55 mV resolved in 40 ps, 12.2 uW and 0 errors, as computed by hand before.
 - **dco code choice:** the bench scales its period law by the corner's name (``CORNER_PERIOD``
-  in ``benches/dco.py``), so the fine sweep landed at 4.80 GHz (ss low RC) and 4.02 GHz (ff
-  high RC) instead of 4.4 GHz, and the proportional base at 3.60 to 4.50 GHz instead of
-  4 GHz. Scaling the law from a short first run of the extreme codes would hold the sweep at
-  4.4 GHz and the base at 4 GHz at any corner.
+  in ``benches/dco.py``), so at a crossing the fine sweep and the proportional base land away
+  from 4.4 and 4 GHz (the table gives where), and the gap check's first codes may miss the band.
+  The bench then runs further codes, twice as many each time, until the band is covered or no
+  code is left. Scaling the law from a short first run of the extreme codes would hold the sweep
+  at 4.4 GHz and the base at 4 GHz at any corner, and is not done.
 
 Not covered
 -----------
 
 The crossings ran the shortest bench of each block only. The lane, model, offset
-(``la_offset``, ``sampler_offset``) and power-up benches were not run at any crossing, and
-nothing here covers doubled wire loads at a crossing.
+(``la_offset``, ``sampler_offset``) and power-up benches were not run at any crossing. Doubled
+wire loads at a crossing are covered only by the DCO runs, which hold the rows of ours at
+wire_scale 2 as well.

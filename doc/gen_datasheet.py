@@ -502,10 +502,20 @@ def wire_prose(runs):
         "The front end's nets carry tens of femtofarads of devices and photodiode, against",
         "0.15 fF of wire, so its bandwidth moves by "
         + percent_text(runs, "frontend", "frontend.bw_ghz") + " and its transimpedance by",
-        percent_text(runs, "frontend", "frontend.zt_dbohm") + ". The eye height at the sampler",
-        "input moves by " + percent_text(runs, "lane", "lane.eye_mv") + ", and the energy by",
-        percent_text(runs, "lane", "lane.pj_per_bit") + ".",
+        percent_text(runs, "frontend", "frontend.zt_dbohm") + ". The waveform at the sampler",
+        "input is therefore nearly the same, and its eye height moves by",
+        percent_text(runs, "lane", "lane.eye_mv") + " with where the clocks sample it. The",
+        "clock nets carry 2 fF of wire in place of 1 fF, so clk0's 20-80 % rise time moves by",
+        percent_text(runs, "dco", "dco.clk0_rise_20_80_ps") + ", and the lane locks at a slightly",
+        "different phase. The energy moves by " + percent_text(runs, "lane", "lane.pj_per_bit")
+        + ", and the DCO's own supply power in its bench by",
+        percent_text(runs, "dco", "dco.dco_power_mw") + ".",
     ]
+    errors = [runs[f"lane_wire2_{corner}"].get("lane.errors") for corner in CORNERS
+              if f"lane_wire2_{corner}" in runs]
+    if errors:
+        text.append(f"The x2 lanes that are recorded lost {number(sum(errors))} of "
+                    f"{127 * len(errors)} compared bits.")
     return textwrap.wrap(" ".join(text), 92)
 
 

@@ -27,6 +27,9 @@ def read_eye(folder):
     eye["t"] = data["time"]
     eye["vdiff_mv"] = (data[eye["la_p"]] - data[eye["la_n"]]) * 1e3
     eye["centres"] = np.array(eye["bit_times"])
+    # signoff sim writes a bench's runs under OUT/spec/BENCH/CONDITION, and OUT names the run
+    parts = folder.resolve().parts
+    eye["run"] = parts[parts.index("spec") - 1] if "spec" in parts else folder.name
     return eye
 
 
@@ -63,7 +66,9 @@ def main(arguments):
     bits = len(eyes[0]["centres"])
     axes.set_xlabel("time from the bit centre (UI)")
     axes.set_ylabel("la_p - la_n (mV)")
-    axes.set_title(f"Sampler input, {bits} compared bits, {corner} (schematic)")
+    runs = ", ".join(eye["run"] for eye in eyes)
+    axes.set_title(f"Sampler input, {bits} compared bits, {corner}\nschematic, runs {runs}",
+                   fontsize=10)
     axes.set_xlim(-1, 1)
     axes.set_ylim(-1.3 * top, 1.3 * top)
     axes.grid(True, linewidth=0.3)

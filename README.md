@@ -46,14 +46,14 @@ Runs `lane_tt`, `lane_ss`, `lane_ff` (schematic; the model's eye from the model)
 |---|---|---|---|---|
 | Bit errors, of 127 compared | 0 | 0 | 0 | 0 at every corner |
 | Edge-order errors | 0 | 0 | 0 | 0 (own row) |
-| Eye height at the sampler input (mVppd) | 951 | 578 | 1129 | 130 at ss |
-| Eye width at the sampler input (UI) | 0.988 | 0.987 | 0.987 | 0.55 at ss |
-| Model's eye height on the same bits (mVppd), model | 989 | 577 | 1152 | |
-| Model against lane, eye height (%) | 4.1 | 0.2 | 2.0 | 20 |
-| Energy, transistor blocks with DCO, divider, clock buffers (pJ/bit) | 0.319 | 0.246 | 0.464 | 1.4 at tt |
-| Codes from the RTL on the model (coarse, fine) | 37, 25 | 21, 23 | 48, 23 | |
-| Model's sampling phase, lane's at the first bit (UI) | -0.088, -0.081 | -0.123, -0.123 | -0.017, -0.007 | within 0.05 |
-| CPU time of the bench, model part included (s) | 1558 | 1527 | 1658 | |
+| Eye height at the sampler input (mVppd) | 1151 | 887 | 1239 | 130 at ss |
+| Eye width at the sampler input (UI) | 0.993 | 0.970 | 0.995 | 0.55 at ss |
+| Model's eye height on the same bits (mVppd), model | 1152 | 935 | 1236 | |
+| Model against lane, eye height (%) | 0.08 | 5.4 | 0.19 | 20 |
+| Energy, transistor blocks with DCO, divider, clock buffers (pJ/bit) | 0.315 | 0.244 | 0.455 | 1.4 at tt |
+| Codes from the RTL on the model (coarse, fine) | 29, 35 | 18, 21 | 36, 48 | |
+| Model's sampling phase, lane's at the first bit (UI) | 0.000, 0.007 | -0.105, -0.108 | -0.001, 0.009 | within 0.05 |
+| CPU time of the bench, model part included (s) | 1190 | 1190 | 1247 | |
 
 A 127-bit run shows function, not an error rate, and ngspice adds no device noise in
 transient. The eye is taken at the sampler input (la_p - la_n) over the compared bits.
@@ -68,14 +68,14 @@ operating point without mismatch.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lock from cold at 200 ppm, power-up included (us) | 19.6 | 20.8 | 18.7 | 50 |
-| Jitter tolerance at 4 MHz (UIpp) | 1.95 | 1.95 | 2.00 | 0.3 |
-| Sensitivity (uA pp) | 16.4 | 23.0 | 16.1 | 30 (stretch) |
-| Highest DCO frequency visited in training (GHz) | 4.069 | 4.072 | 4.071 | |
-| DCO table error at the lock codes (MHz) | 0.37 | 0.54 | 1.56 | 2.5 (own row) |
-| CPU time (s) | 305 | 300 | 331 | |
+| Lock from cold at 200 ppm, power-up included (us) | 20.2 | 21.1 | 19.6 | 50 |
+| Jitter tolerance at 4 MHz (UIpp) | 2.0 | 2.0 | 2.0 | 0.3 |
+| Sensitivity (uA pp) | 15.5 | 20.8 | 15.5 | 30 (stretch) |
+| Highest DCO frequency visited in training (GHz) | 4.128 | 4.161 | 4.083 | |
+| DCO table error at the lock codes (MHz) | 0.34 | 0.32 | 0.24 | 2.5 (own row) |
+| CPU time (s) | 204 | 205 | 237 | |
 
-The sweep of jitter amplitude stops at 2.0 UIpp, so 2.0 at ff is a lower bound.
+The sweep of jitter amplitude stops at 2.0 UIpp, so 2.0 is a lower bound at every corner.
 
 The `logic` bench (run `logic`, RTL on the model) runs 47 cocotb cases on the parameter sets
 that `tb/write_params.py` wrote from block runs at tt, ss and ff: cold lock at +200 and
@@ -83,7 +83,7 @@ that `tb/write_params.py` wrote from block runs at tt, ss and ff: cold lock at +
 3000 ppm step, the coarse-step sweep, temperature drift through two hitless re-centrings,
 four losses of lock, PRBS7 and PRBS31 with planted errors, and the reference phase stepped
 across a DCO/32 period. It gave 0 failed cases and 0 unknown outputs
-after reset (Icarus), in 217 CPU s.
+after reset (Icarus), in 142 CPU s.
 
 The whole sign-off run with its four faults (`.ci/run` on a clean clone, 8 cores) took
 10,425 CPU s (174 CPU minutes) and 38.4 minutes. Inside it the lane bench took 1472 to
@@ -95,18 +95,41 @@ short, from the schematic:
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
-| Transimpedance at ss (dBohm) | 82.95 | 75 | `frontend_ss` |
-| Bandwidth at ss (GHz) | 6.79 | 5 | `frontend_ss` |
+| Transimpedance at ss (dBohm) | 89.56 | 75 | `frontend_ss` |
+| Bandwidth at ss (GHz) | 6.87 | 5 | `frontend_ss` |
 | Input noise to 6 GHz at tt (uA rms) | 1.02 | 2.5 | `frontend_tt` |
-| Offset-loop low corner, worst corner (MHz) | 0.408 (ff) | 0.5 (own row) | `frontend_ff` |
+| Offset-loop low corner, worst corner (MHz) | 0.389 (ff) | 0.5 (own row) | `frontend_ff` |
 | Sampler offset, worst corner (mV, 3 sigma) | 17.1 (ss) | 20 | `sampler_offset_ss`, 100 seeds |
 | LA residual offset, worst corner (mV, 3 sigma) | 5.4 (ss) | 10 | `la_offset_ss`, 100 seeds |
-| DCO range, worst corner (GHz) | 3.35 to 5.30 | 3.6 to 4.4 | `dco_ff`, `dco_ss` |
-| DCO fine step, worst corner (MHz) | 2.81 (ss) | 4 | `dco_ss` |
-| DCO proportional step, all lanes and corners (MHz) | 10.97 to 11.82 | 8 to 16 | `dco_tt`, `dco_ff` |
+| DCO range, worst corner (GHz) | 2.74 to 5.58 | covers 3.6 to 4.4 | `dco_ff`, `dco_ss` |
+| DCO fine step, worst corner (MHz) | 2.82 (ss) | 4 | `dco_ss` |
+| DCO proportional step, all lanes and corners (MHz) | 10.96 to 11.95 | 8 to 16 | `dco_tt`, `dco_ff` |
 
-The logic's flow and its rows, and the rows at doubled wire loads, are not built; they stand in
-`signoff/pending` with the misses found at crossed corners (`doc/crossed_corners.rst`).
+Nothing analog is drawn on this kit, so the layout step is to double every estimated wire
+load (`wire_scale = 2`). Rows of ours hold every binding transistor row again at wire_scale 2,
+and `make wire-x2` runs the lane at tt, ss and ff from the codes that the logic found on the
+model measured with doubled wire loads (runs `lane_wire2_tt`, `lane_wire2_ss`,
+`lane_wire2_ff`, schematic, doubled wire loads):
+
+| Figure | wire_scale 1 | wire_scale 2 | Limit | Runs |
+|---|---|---|---|---|
+| Bit errors at tt, ss, ff, of 127 each | 0, 0, 0 | 0, 0, 0 | 0 | `lane_C`, `lane_wire2_C` |
+| Eye height at ss (mVppd) | 887 | 877 | 130 | `lane_ss`, `lane_wire2_ss` |
+| Eye width at ss (UI) | 0.970 | 0.976 | 0.55 | `lane_ss`, `lane_wire2_ss` |
+| DCO range at tt (GHz) | 2.449 to 6.487 | 2.451 to 5.379 | covers 3.6 to 4.4 | `dco_tt`, `dco_wire2_tt` |
+| DCO range at ss (GHz) | 2.099 to 5.581 | 2.096 to 4.627 | covers 3.6 to 4.4 | `dco_ss`, `dco_wire2_ss` |
+| DCO range at ff (GHz) | 2.741 to 7.039 | 2.742 to 5.866 | covers 3.6 to 4.4 | `dco_ff`, `dco_wire2_ff` |
+| DCO fine step, worst corner (MHz) | 2.82 (ss) | 1.62 (ss, ff) | 4 | `dco_C`, `dco_wire2_C` |
+| DCO proportional step, smallest (MHz) | 10.96 (tt) | 9.41 (tt) | 8 to 16 | `dco_tt`, `dco_wire2_tt` |
+
+The DCO's fastest code loses 17 % with doubled wire loads, because every switched-off bank
+unit still loads the ring through its plate wire. The front end and the eye barely move. The
+full side-by-side table, every figure at each corner, and the reasons are in the section
+"Doubled wire loads" of `doc/datasheet.rst`, and `doc/eye_ss_wire_x2.png` shows the ss eye at
+wire_scale 1 and 2 on the same axes.
+
+The logic's flow and its rows stand in `signoff/pending`. The crossed corners of process,
+supply, temperature and passives are in `doc/crossed_corners.rst`.
 
 ## Set-up and use
 
@@ -126,7 +149,8 @@ run (what .ci/run calls). Only a last line of `SIGNOFF PASS` from `signoff run` 
 and `SIGNOFF OPEN` means that every failing item is on the pending list, which `make pending`
 prints.
 
-`make -j2 record-runs` reruns the benches behind the datasheet and keeps each run's figures in
+`make -j3 wire-x2` runs the lane with doubled wire loads at tt, ss and ff, and
+`make eye-wire-x2` then draws the ss eye at wire_scale 1 and 2. `make -j2 record-runs` reruns the benches behind the datasheet and keeps each run's figures in
 `doc/runs/`, and `make datasheet` writes `doc/datasheet.rst` from them.
 
 ## Layout of the repository
