@@ -254,10 +254,13 @@ Sign-off run time
   wall time, and the four fault entries run after the rows (576 s). The block measurements
   for the model spend most of their time in two ring transients, at about 11.5 CPU s a
   simulated ns for the ring alone and 24 with the phase detector.
-- **Fix so far:** the block measurements take every eighth climb code with shorter windows
+- **Fix:** the block measurements take every eighth climb code with shorter windows
   over four taps and restart the proportional deck from the points run's end state (286 to
   367 CPU s a corner down to 209 to 234). The lane uses the model's codes, so it no longer
-  searches for its own. Not yet fixed: the lane's wall time.
+  searches for its own. The dco bench's schedule was cut by a third (see "DCO bench cost").
+  The next whole run, with the rows at doubled wire loads added, took 147 CPU minutes and
+  28.5 minutes on 8 cores (``.ci/run`` on a clean clone), with the lanes at 1188 to
+  1308 CPU s and the faults at 334 s of wall time.
 
 Transimpedance at ss devices with R and C low
 ---------------------------------------------

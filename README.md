@@ -85,10 +85,13 @@ four losses of lock, PRBS7 and PRBS31 with planted errors, and the reference pha
 across a DCO/32 period. It gave 0 failed cases and 0 unknown outputs
 after reset (Icarus), in 142 CPU s.
 
-The whole sign-off run with its four faults (`.ci/run` on a clean clone, 8 cores) took
-10,425 CPU s (174 CPU minutes) and 38.4 minutes. Inside it the lane bench took 1472 to
-1646 CPU s a corner, the model bench 282 to 353, the dco bench 607 to 669 and the logic bench
-238, and the fault runs 576 s of wall time after the rows.
+The whole sign-off run with its four faults (`.ci/run` on a clean clone with an empty HOME,
+8 cores) took 8,792 CPU s (147 CPU minutes) and 28.5 minutes. Inside it the lane bench took
+1188 to 1308 CPU s a corner, the model bench 221 to 290, the dco bench 291 to 305 (its own
+ngspice figure), and the fault runs 334 s of wall time after the rows. The rows at doubled
+wire loads took about 20 CPU minutes of it: the dco bench 973 CPU s at three corners, and
+sampler_offset and frontend about 230 s of wall time, one thread each. On 2 cores the run
+needs about 74 minutes of ideal wall time, with a 22-minute lane as the longest single job.
 
 Block figures at every corner are in `doc/datasheet.rst`, generated from the run records. In
 short, from the schematic:
