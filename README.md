@@ -109,10 +109,12 @@ short, from the schematic:
 | DCO proportional step, all lanes and corners (MHz) | 10.96 to 11.95 | 8 to 16 | `dco_tt`, `dco_ff` |
 
 Nothing analog is drawn on this kit, so the layout step is to double every estimated wire
-load (`wire_scale = 2`). Rows of ours hold every binding transistor row again at wire_scale 2,
-and `make wire-x2` runs the lane at tt, ss and ff from the codes that the logic found on the
-model measured with doubled wire loads (runs `lane_wire2_tt`, `lane_wire2_ss`,
-`lane_wire2_ff`, schematic, doubled wire loads):
+load (`wire_scale = 2`). Rows of ours hold the front-end, DCO and sampler-offset rows again at
+wire_scale 2, at the corners of their twins. The lane's rows cost a lane a corner, so they are
+not CI rows there: `make wire-x2` runs the lane at tt, ss and ff from the codes that the logic
+found on the model measured with doubled wire loads (runs `lane_wire2_tt`, `lane_wire2_ss`,
+`lane_wire2_ff`, schematic, doubled wire loads). The LA's residual-offset row was not run
+with doubled wire loads.
 
 | Figure | wire_scale 1 | wire_scale 2 | Limit | Runs |
 |---|---|---|---|---|
