@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 import csv
+import fnmatch
+import itertools
 import math
 import re
 import sys
 import textwrap
+import tomllib
 from pathlib import Path
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -550,14 +553,183 @@ def write(folder, output):
     Path(output).write_text(datasheet(runs))
 
 
+# README TABLE
+
+README_BEGIN = "<!-- rows begin -->"
+README_END = "<!-- rows end -->"
+SOURCES = {"model": "model", "logic": "RTL", "flow": "routed logic"}
+FIGURE_SOURCES = {"lane.model_eye_error_pct": "schematic and model",
+                  "model.dco_error_mhz": "model and schematic"}
+ABOUT_CUTS = ("; ", ", so ", ", with ")
+
+
+def read_config(path, own=True):
+    """Corner names and [[spec]] rows of a configuration and of the files that it includes."""
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    includes = config.get("include", [])
+    corners, rows = [], []
+    for include in [includes] if isinstance(includes, str) else includes:
+        more_corners, more_rows = read_config(include, own=False)
+        corners += more_corners
+        rows += more_rows
+    corners += [corner["name"] for corner in config.get("corner", [])]
+    rows += [dict(row, own=own) for row in config.get("spec", [])]
+    return corners, rows
+
+
+def setting(value):
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        return str(value)
+
+
+def condition(where):
+    """('ss', (('wire_scale', 2.0),)) from 'ss wire_scale=2.0'."""
+    if not where.split():
+        raise RecordError("a record row has no run condition")
+    corner, *settings = where.split()
+    values = []
+    for item in settings:
+        name, sign, value = item.partition("=")
+        if not sign:
+            raise RecordError(f"can't read the run condition {where!r}")
+        values.append((name, setting(value)))
+    return corner, tuple(sorted(values))
+
+
+def condition_text(corner, settings):
+    return ", ".join([corner] + [f"{name}={number(value) if isinstance(value, float) else value}"
+                                 for name, value in settings])
+
+
+def binding(rows, corners):
+    # A row without corners holds at every corner, and at = {...} adds every combination.
+    for row in rows:
+        at = row.get("at", {})
+        choices = [value if isinstance(value, list) else [value] for value in at.values()]
+        for corner in row.get("corners", corners):
+            for values in itertools.product(*choices):
+                yield row, corner, tuple(sorted(zip(at, map(setting, values))))
+
+
+def row_values(runs):
+    found = {}
+    for run in runs.values():
+        for entry in run.rows:
+            if "." in entry["row"]:  # a bench figure
+                continue
+            key = (entry["row"], *condition(entry["where"]))
+            if key in found:
+                raise RecordError(f"runs {found[key][0].name} and {run.name} both give "
+                                  f"{entry['row']} at {entry['where']}")
+            found[key] = (run, float(entry["value"]), entry["netlist"])
+    return found
+
+
+def read_pending(path):
+    if not Path(path).exists():
+        return {}
+    pending = {}
+    for line in Path(path).read_text().splitlines():
+        key, _, reason = line.strip().partition(" ")
+        if key and not key.startswith("#"):
+            pending[key] = reason.strip()
+    return pending
+
+
+def pending_reason(pending, design, row):
+    for key, reason in pending.items():
+        if fnmatch.fnmatchcase(f"{design}:spec:{row}", key):
+            return reason
+    return None
+
+
+def short_about(row):
+    """The row's about without its source prefix, cut to its first clauses."""
+    about = row.get("about", row["figure"])
+    about = about.partition(": ")[2] or about
+    for clause in ABOUT_CUTS:
+        about = about.split(clause)[0]
+    while len(about) > 90 and ", " in about:
+        about = about.rpartition(", ")[0]
+    return about[:1].upper() + about[1:]
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        text = f"{row['min']:g} to {row['max']:g}{unit}"
+    elif "min" in row:
+        text = f"at least {row['min']:g}{unit}"
+    else:
+        text = f"at most {row['max']:g}{unit}"
+    notes = [note for note, flag in (("stretch", row.get("stretch")), ("own row", row["own"]))
+             if flag]
+    return text + (f" ({', '.join(notes)})" if notes else "")
+
+
+def readme_rows(config_path, runs, pending):
+    design = Path(config_path).stem
+    corners, rows = read_config(config_path)
+    found = row_values(runs)
+    lines, previous = [], None
+    for row, corner, settings in binding(rows, corners):
+        where = condition_text(corner, settings)
+        what = short_about(row) if row is not previous else ""
+        previous = row
+        reason = pending_reason(pending, design, row["name"])
+        source = FIGURE_SOURCES.get(row["figure"]) or SOURCES.get(row["figure"].split(".")[0])
+        if (row["name"], corner, settings) not in found:
+            figure = f"not run ({reason})" if reason else "not run"
+            lines.append([row["name"], what, where, figure, limit_text(row),
+                          "open" if reason else "not run", "", source or ""])
+            continue
+        run, value, netlist = found[row["name"], corner, settings]
+        met = row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+        verdict = "met" if met else "open" if reason else "unmet"
+        figure = f"{number(value, 4)} {row.get('unit', '')}".rstrip()
+        lines.append([row["name"], what, where, figure, limit_text(row), verdict,
+                      f"`{run.name}`", source or netlist])
+    return lines
+
+
+def readme_table(config_path, runs, pending):
+    header = ["Row", "What", "Corner", "Figure", "Limit", "Verdict", "Run", "Source"]
+    rows = readme_rows(config_path, runs, pending)
+    cells = [[cell.replace("|", "\\|") for cell in row] for row in rows]
+    lines = textwrap.wrap(
+        "This table is generated by `doc/gen_datasheet.py` from the run records in `doc/runs`, "
+        "the rows in `signoff/` and `signoff/pending` (`make readme-table`). It gives every "
+        "binding row at every corner where `signoff run` judges it. The verdict compares the "
+        "recorded figure with the limit, and a row that is unmet or not run but stands in "
+        "`signoff/pending` is open.", 95)
+    lines += ["", "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in cells]
+    return "\n".join(lines) + "\n"
+
+
+def readme(config_path, folder, pending_path, readme_path):
+    table = readme_table(config_path, load_runs(folder), read_pending(pending_path))
+    text = Path(readme_path).read_text()
+    before, begin, rest = text.partition(README_BEGIN)
+    _, end, after = rest.partition(README_END)
+    if not begin or not end or README_BEGIN in after:
+        raise RecordError(f"{readme_path} needs exactly one {README_BEGIN} before one {README_END}")
+    Path(readme_path).write_text(f"{before}{README_BEGIN}\n{table}{README_END}{after}")
+
+
 def main(arguments):
     if arguments[:1] == ["record"] and len(arguments) == 4:
         record(*arguments[1:])
     elif arguments[:1] == ["write"] and len(arguments) == 3:
         write(*arguments[1:])
+    elif arguments[:1] == ["readme"] and len(arguments) == 5:
+        readme(*arguments[1:])
     else:
         raise RecordError("usage: gen_datasheet.py record OUTPUT VALUES RECORD | "
-                          "write RUNS DATASHEET")
+                          "write RUNS DATASHEET | readme CONFIG RUNS PENDING README")
 
 
 if __name__ == "__main__":

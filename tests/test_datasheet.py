@@ -92,3 +92,168 @@ def test_a_record_from_another_run_fails(tmp_path):
     (tmp_path / "run.out").write_text("nothing printed\n")
     with pytest.raises(gen.RecordError):
         gen.record(tmp_path / "run.out", tmp_path / "values.csv", tmp_path / "dco_wire2_tt.csv")
+
+
+# README TABLE
+
+LIMITS = """
+[[corner]]
+name = "tt"
+
+[[corner]]
+name = "ss"
+
+[[corner]]
+name = "ff"
+
+[[spec]]
+name = "gain"
+figure = "amp.gain_db"
+min = 20
+unit = "dB"
+corners = ["tt", "ss"]
+about = "transistors: gain at 100 MHz, loaded by the next stage"
+
+[[spec]]
+name = "offset"
+figure = "amp.offset_mv"
+max = 5
+unit = "mV"
+corners = ["tt"]
+
+[[spec]]
+name = "slack"
+figure = "flow.slack_ns"
+min = 0
+unit = "ns"
+corners = ["tt"]
+"""
+OWN_ROWS = """
+[[spec]]
+name = "gain_wire_x2"
+figure = "amp.gain_db"
+min = 20
+unit = "dB"
+corners = ["tt"]
+at = { wire_scale = 2 }
+
+[[spec]]
+name = "settled"
+figure = "amp.unsettled"
+max = 0
+unit = "samples"
+"""
+
+
+def write_config(folder):
+    (folder / "chip.limits.toml").write_text(LIMITS)
+    config = folder / "chip.toml"
+    config.write_text(f'include = "{folder / "chip.limits.toml"}"\n' + OWN_ROWS)
+    return config
+
+
+def write_record(folder, name, rows):
+    lines = [",".join(gen.COLUMNS)]
+    lines += [f"{row},{where},{value},{unit},schematic" for row, where, value, unit in rows]
+    (folder / f"{name}.csv").write_text("\n".join(lines) + "\n")
+
+
+def table_rows(tmp_path, records, pending=None):
+    config = write_config(tmp_path)
+    folder = tmp_path / "runs"
+    folder.mkdir(exist_ok=True)
+    for name, rows in records.items():
+        write_record(folder, name, rows)
+    lines = gen.readme_rows(config, gen.load_runs(folder), pending or {})
+    return {(line[0], line[2]): line for line in lines}
+
+
+def test_a_row_at_two_corners_takes_each_from_its_own_record(tmp_path):
+    rows = table_rows(tmp_path, {"amp_tt": [("gain", "tt", 25.0, "dB")],
+                                 "amp_ss": [("gain", "ss", 21.5, "dB")]})
+    assert rows["gain", "tt"][3:] == ["25 dB", "at least 20 dB", "met", "`amp_tt`", "schematic"]
+    assert rows["gain", "ss"][3:] == ["21.50 dB", "at least 20 dB", "met", "`amp_ss`",
+                                      "schematic"]
+    assert ("gain", "ff") not in rows
+    assert rows["gain", "tt"][1] == "Gain at 100 MHz, loaded by the next stage"
+
+
+def test_a_row_without_corners_stands_at_every_corner(tmp_path):
+    rows = table_rows(tmp_path, {"amp_ss": [("settled", "ss", 0, "samples")]})
+    assert [rows["settled", corner][5] for corner in gen.CORNERS] == ["not run", "met", "not run"]
+
+
+@pytest.mark.parametrize("row, value, verdict", [("gain", 20, "met"), ("gain", 19.9, "unmet"),
+                                                 ("offset", 5, "met"), ("offset", 5.1, "unmet")])
+def test_min_and_max_rows_are_judged_both_ways(tmp_path, row, value, verdict):
+    rows = table_rows(tmp_path, {"amp_tt": [(row, "tt", value, "")]})
+    assert rows[row, "tt"][5] == verdict
+
+
+def test_a_row_at_doubled_wire_loads_takes_only_its_own_condition(tmp_path):
+    rows = table_rows(tmp_path, {"amp_tt": [("gain_wire_x2", "tt", 30, "dB")]})
+    assert rows["gain_wire_x2", "tt, wire_scale=2"][3:6] == ["not run", "at least 20 dB (own row)",
+                                                             "not run"]
+    rows = table_rows(tmp_path, {"amp_wire2_tt": [("gain_wire_x2", "tt wire_scale=2.0", 30, "dB")]})
+    assert rows["gain_wire_x2", "tt, wire_scale=2"][5:7] == ["met", "`amp_wire2_tt`"]
+
+
+def test_a_missing_record_is_not_run_with_its_pending_reason(tmp_path):
+    pending = {"chip:spec:slack": "the flow is not built", "chip:spec:off*": "offset trim to come"}
+    rows = table_rows(tmp_path, {"amp_tt": [("gain", "tt", 25, "dB")]}, pending)
+    assert rows["slack", "tt"][3:] == ["not run (the flow is not built)", "at least 0 ns", "open",
+                                       "", "routed logic"]
+    assert rows["offset", "tt"][5] == "open"
+    assert rows["gain", "ss"][3] == "not run" and rows["gain", "ss"][5] == "not run"
+
+
+def test_an_unmet_row_on_the_pending_list_is_open(tmp_path):
+    rows = table_rows(tmp_path, {"amp_tt": [("offset", "tt", 9, "mV")]},
+                      {"chip:spec:offset": "offset trim to come"})
+    assert rows["offset", "tt"][3] == "9 mV" and rows["offset", "tt"][5] == "open"
+
+
+@pytest.mark.parametrize("text", ["row,where,value\ngain,tt,25\n",
+                                  ",".join(gen.COLUMNS) + "\ngain,tt,high,dB,schematic\n",
+                                  ",".join(gen.COLUMNS) + "\ngain,tt,25,dB\n",
+                                  ",".join(gen.COLUMNS) + "\ngain,tt wire_scale,25,dB,schematic\n"])
+def test_a_garbled_record_fails_the_table(tmp_path, text):
+    write_config(tmp_path)
+    (tmp_path / "runs").mkdir()
+    (tmp_path / "runs" / "amp_tt.csv").write_text(text)
+    (tmp_path / "README.md").write_text("<!-- rows begin -->\n<!-- rows end -->\n")
+    with pytest.raises(gen.RecordError):
+        gen.readme(tmp_path / "chip.toml", tmp_path / "runs", tmp_path / "pending",
+                   tmp_path / "README.md")
+
+
+def test_two_records_of_one_row_and_condition_fail(tmp_path):
+    with pytest.raises(gen.RecordError):
+        table_rows(tmp_path, {"amp_tt": [("gain", "tt", 25, "dB")],
+                              "amp2_tt": [("gain", "tt", 26, "dB")]})
+
+
+def test_the_table_goes_between_the_markers_only(tmp_path):
+    write_config(tmp_path)
+    (tmp_path / "runs").mkdir()
+    write_record(tmp_path / "runs", "amp_tt", [("gain", "tt", 25, "dB")])
+    readme = tmp_path / "README.md"
+    readme.write_text("## Results\n\nBefore.\n\n<!-- rows begin -->\nold\n<!-- rows end -->\n\n"
+                      "After.\n")
+    gen.readme(tmp_path / "chip.toml", tmp_path / "runs", tmp_path / "pending", readme)
+    text = readme.read_text()
+    assert text.startswith("## Results\n\nBefore.\n\n<!-- rows begin -->\n")
+    assert text.endswith("<!-- rows end -->\n\nAfter.\n")
+    assert "old" not in text and "| gain | Gain at 100 MHz" in text
+    readme.write_text("no markers\n")
+    with pytest.raises(gen.RecordError):
+        gen.readme(tmp_path / "chip.toml", tmp_path / "runs", tmp_path / "pending", readme)
+
+
+def test_the_readme_table_is_current(tmp_path, monkeypatch):
+    root = DOC.parent
+    monkeypatch.chdir(root)
+    readme = tmp_path / "README.md"
+    readme.write_text((root / "README.md").read_text())
+    gen.readme("signoff/orx8.toml", "doc/runs", "signoff/pending", readme)
+    assert readme.read_text() == (root / "README.md").read_text(), "run make readme-table"
