@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/orx8.toml
 CORNER ?= tt
 
-.PHONY: all deps lane dco frontend test signoff ci pending plots record-runs record-logic wire-x2 eye-wire-x2 datasheet clean
+.PHONY: all deps lane dco frontend test signoff ci pending plots training-plot record-runs record-logic wire-x2 eye-wire-x2 datasheet readme-table clean
 
 all: test
 
@@ -35,6 +35,11 @@ ci: test signoff
 # PLOTS
 plots:
 	$(PYTHON) channel/plot_loss.py
+
+# The logic bench's cold_lock case at each corner, run alone with its trace on (about 20 CPU
+# seconds), drawn as doc/training_trace.png.
+training-plot:
+	$(PYTHON) doc/plot_training.py --run build/training
 
 # DATASHEET RECORDS
 # Each record is named BENCH_CORNER, or BENCH_wire2_CORNER for doubled wire loads, and holds
@@ -86,6 +91,10 @@ record-logic:
 
 datasheet:
 	$(PYTHON) doc/gen_datasheet.py write doc/runs doc/datasheet.rst
+
+# README RESULTS TABLE
+readme-table:
+	$(PYTHON) doc/gen_datasheet.py readme $(CONFIG) doc/runs signoff/pending README.md
 
 clean:
 	rm -rf build

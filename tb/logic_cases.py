@@ -1,3 +1,4 @@
+import csv
 import json
 import math
 import os
@@ -42,6 +43,9 @@ DRIFT_LIMIT_S = 80e-6
 DRIFT_AFTER_S = 5e-6
 PLANTED_MASKS = [1 << 3, 0, 0, 1 << 11, 0, 0, 0, 1 << 15, 0, 0, (1 << 0) | (1 << 9), 0, 0, 1 << 6]
 PLANTED_REPEATS = 3
+TRACE_TAIL_S = 5e-6  # LOCKED kept after a traced case, so the plot shows the settled codes
+TRACE_COLUMNS = ("time_us", "state", "coarse", "fine", "prop_en", "locked", "dco_hz", "error_ppm",
+                 "data_ppm")
 
 # REGISTERS
 CONTROL, STATUS, COARSE_CODE, FINE_CODE, FREQ_COUNT, PRBS_ERRORS = 0, 1, 2, 3, 4, 5
@@ -183,13 +187,13 @@ class Bench:
         self.after_search = None
         self.drift_per_word = 0.0
         self.reset_time = 0.0
+        self.trace_rows = [] if os.environ.get("LOGIC_TRACE") else None
+        self.monitors = []
 
     async def __aenter__(self):
         return self
 
     async def __aexit__(self, kind, error, trace):
-        if self.task is not None:
-            self.task.cancel()
         self.figures["cpu_s"] = round(time.process_time() - self.cpu_start, 2)
         self.figures["sim_us"] = us(self.now() - self.sim_start)
         self.figures["callbacks"] = self.words
@@ -202,6 +206,10 @@ class Bench:
             self.failures.append(f"{kind.__name__}: {error}")
         self.figures["passed"] = not self.failures
         self.figures["failed_checks"] = self.failures
+        if self.trace_rows is not None:
+            await self.write_trace(error)
+        if self.task is not None:
+            self.task.cancel()
         path = os.environ.get("LOGIC_RESULTS")
         if path:
             with open(path, "a") as handle:
@@ -247,6 +255,10 @@ class Bench:
         dut.rst_n.value = 1
         self.reset_time = self.now()
         self.task = cocotb.start_soon(self.drive())
+        if self.trace_rows is not None and self.direct is None:
+            signals = (dut.dut.state, dut.coarse, dut.fine, dut.prop_en, dut.locked)
+            self.trace_row(signals)
+            self.monitors = [cocotb.start_soon(self.monitor(signal, signals)) for signal in signals]
 
         # The bus takes writes once the reset has passed the clk500 synchroniser
         await self.until(lambda: self.words >= RESET_WORDS, 1e-6)
@@ -408,6 +420,55 @@ class Bench:
     def record_codes(self, prefix=""):
         self.figures[prefix + "coarse"] = self.codes[0]
         self.figures[prefix + "fine"] = self.codes[1]
+
+    # TRACE
+    # With LOGIC_TRACE naming a folder, every case on the lane writes CASE.csv there (slashes
+    # in the name become underscores), one row at every change of the sequencer state, a code,
+    # prop_en or locked, with the time since reset and the DCO frequency at the codes. The bench
+    # runs without it. A traced case checks and reports the same, and one that passed locked
+    # runs TRACE_TAIL_S on after its figures are taken.
+    async def monitor(self, signal, signals):
+        change = ValueChange(signal)
+        while True:
+            await change
+            self.trace_row(signals)
+
+    def trace_row(self, signals):
+        values = [str(signal.value) for signal in signals]
+        if not all(value.isdigit() for value in values):
+            return
+        state, coarse, fine, prop_en, locked = (int(value, 2) for value in values)
+        coarse, fine = thermometer(coarse), thermometer(fine)
+        if coarse is None or fine is None:
+            return
+        frequency = self.dco_hz(coarse, fine)
+        row = [round(1e6 * self.since_reset(), 6), state, coarse, fine, prop_en, locked,
+               round(frequency), round(1e6 * (frequency / TARGET_HZ - 1), 1), self.lane.ppm]
+        rows = self.trace_rows
+        if rows and rows[-1][0] == row[0]:
+            rows.pop()
+        if not rows or rows[-1][1:6] != row[1:6]:
+            rows.append(row)
+
+    async def write_trace(self, error):
+        if not self.trace_rows:
+            return
+        if error is None and not self.failures and self.locked:
+            await self.run_for(TRACE_TAIL_S)
+        for task in self.monitors:
+            task.cancel()
+
+        # A last row at the end time, so that the stretch held last has a length
+        last = self.trace_rows[-1]
+        end = round(1e6 * self.since_reset(), 6)
+        if end > last[0]:
+            self.trace_rows.append([end] + last[1:])
+        folder = Path(os.environ["LOGIC_TRACE"])
+        folder.mkdir(parents=True, exist_ok=True)
+        with open(folder / (self.name.replace("/", "_") + ".csv"), "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(TRACE_COLUMNS)
+            writer.writerows(self.trace_rows)
 
     # HELD PATTERN
     async def hold(self, duration_s=None, during=None):

@@ -9,3 +9,7 @@ reference phase steps) repeat one balanced word inside the harness with no Pytho
 `tests/cases`, and `run_logic.py` builds once and runs them, two simulators at a time. The
 `logic` bench (`benches/logic.py`) adds the reset test in `reset/` and prints the failed cases,
 the unknown outputs and the CPU time.
+
+With `LOGIC_TRACE` set to a folder, each case also writes a CSV of the sequencer state, codes
+and frequency error at every change, which `doc/plot_training.py` draws (`make training-plot`).
+The trace adds no check and no figure, and the bench runs without it.
