@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/orx8.toml
 CORNER ?= tt
 
-.PHONY: all deps lane dco frontend test signoff ci pending plots training-plot record-runs record-logic wire-x2 eye-wire-x2 datasheet readme-table clean
+.PHONY: all deps lane dco frontend test signoff ci pending plots model-plots training-plot record-runs record-logic record-flow layout-plot wire-x2 eye-wire-x2 datasheet readme-table clean
 
 all: test
 
@@ -35,6 +35,13 @@ ci: test signoff
 # PLOTS
 plots:
 	$(PYTHON) channel/plot_loss.py
+
+# The model's bathtub and jitter tolerance at tt, ss and ff, from the committed parameter sets in
+# tests/cases. The jitter sweep trains the RTL on the model in Icarus, two corners at a time, and
+# costs about 2 CPU minutes.
+model-plots:
+	$(PYTHON) doc/plot_margin.py
+	$(PYTHON) doc/plot_jtol.py
 
 # The logic bench's cold_lock case at each corner, run alone with its trace on (about 20 CPU
 # seconds), drawn as doc/training_trace.png.
@@ -88,6 +95,17 @@ record-logic:
 	signoff sim $(CONFIG) logic --out build/runs/logic > build/runs/logic.out
 	$(PYTHON) doc/gen_datasheet.py record build/runs/logic.out build/runs/logic/spec/values.csv \
 		doc/runs/logic.csv
+
+# The flow bench runs at no corner either.
+record-flow:
+	@mkdir -p build/runs doc/runs
+	signoff sim $(CONFIG) flow --out build/runs/flow > build/runs/flow.out
+	$(PYTHON) doc/gen_datasheet.py record build/runs/flow.out build/runs/flow/spec/values.csv \
+		doc/runs/flow.csv
+
+# The routed logic from the flow run that record-flow leaves in build/runs.
+layout-plot:
+	$(PYTHON_EXE) doc/plot_layout.py build/runs/flow/spec/flow/tt
 
 datasheet:
 	$(PYTHON) doc/gen_datasheet.py write doc/runs doc/datasheet.rst
