@@ -17,6 +17,7 @@ module freq_counter #(
 );
 
   // REFERENCE EDGES (clk2g)
+  // The edge is registered, so both ends of a window see the same extra cycle.
   logic ref_seen;
   logic ref_late;
   logic ref_edge;
@@ -24,23 +25,31 @@ module freq_counter #(
   synchroniser u_ref (.clk(clk2g), .rst_n(rst2g_n), .d(ref125), .q(ref_seen));
 
   always_ff @(posedge clk2g or negedge rst2g_n) begin
-    if (!rst2g_n) ref_late <= 1'b0;
-    else ref_late <= ref_seen;
+    if (!rst2g_n) begin
+      ref_late <= 1'b0;
+      ref_edge <= 1'b0;
+    end else begin
+      ref_late <= ref_seen;
+      ref_edge <= ref_seen & ~ref_late;
+    end
   end
-
-  assign ref_edge = ref_seen & ~ref_late;
 
   // MISSING REFERENCE (clk2g)
+  // The count is compared a cycle late and its carries trail by up to two more, which moves
+  // the end of about 1 us by a few cycles.
   logic [11:0] quiet_cycles;
+  logic        quiet_overflow;
   logic        ref_alive;
 
-  always_ff @(posedge clk2g or negedge rst2g_n) begin
-    if (!rst2g_n) quiet_cycles <= '0;
-    else if (ref_edge) quiet_cycles <= '0;
-    else if (quiet_cycles != MISSING_CYCLES[11:0]) quiet_cycles <= quiet_cycles + 12'd1;
-  end
+  carry_counter #(.WIDTH(12)) u_quiet (
+    .clk(clk2g), .rst_n(rst2g_n), .clear(ref_edge), .increment(ref_alive),
+    .count(quiet_cycles), .overflow(quiet_overflow)
+  );
 
-  assign ref_alive = (quiet_cycles != MISSING_CYCLES[11:0]);
+  always_ff @(posedge clk2g or negedge rst2g_n) begin
+    if (!rst2g_n) ref_alive <= 1'b1;
+    else ref_alive <= (quiet_cycles < MISSING_CYCLES[11:0]);
+  end
 
   synchroniser #(.RESET_VALUE(1'b1)) u_present (
     .clk(clk500), .rst_n(rst500_n), .d(ref_alive), .q(ref_present)
@@ -58,24 +67,50 @@ module freq_counter #(
 
   // COUNTING (clk2g)
   // The window opens and closes on synchronised edges, so both ends carry the same
-  // synchroniser delay and the reading is within one clk2g cycle of the true count.
-  typedef enum logic [1:0] {COUNT_IDLE, COUNT_ARMED, COUNT_RUN, COUNT_DONE} count_state_t;
+  // synchroniser delay and the reading is within one clk2g cycle of the true count. The
+  // counters carry between segments a cycle late, so the result is taken once they settle.
+  typedef enum logic [2:0] {COUNT_IDLE, COUNT_ARMED, COUNT_RUN, COUNT_SETTLE, COUNT_DONE}
+    count_state_t;
+
+  localparam int SETTLE_CYCLES = 5;
 
   count_state_t count_state;
   logic         window_long;   // latched at the request
+  logic         counting;
   logic [15:0]  cycles;
+  logic         cycles_overflow;
   logic [8:0]   edges;
+  logic         edges_overflow;
+  logic         edges_done;    // edges is at the window's last edge
+  logic [2:0]   settle_cycles;
   logic [15:0]  result;        // held while acknowledge is high
   logic [8:0]   edges_last;
 
   assign edges_last = window_long ? 9'd255 : 9'd31;
+  assign counting = (count_state == COUNT_RUN);
+
+  // The window's first cycle counts as one, as does the cycle of its last edge.
+  carry_counter #(.WIDTH(16)) u_cycles (
+    .clk(clk2g), .rst_n(rst2g_n), .clear(count_state == COUNT_ARMED), .increment(counting),
+    .count(cycles), .overflow(cycles_overflow)
+  );
+
+  carry_counter #(.WIDTH(9)) u_edges (
+    .clk(clk2g), .rst_n(rst2g_n), .clear(count_state == COUNT_ARMED),
+    .increment(counting & ref_edge), .count(edges), .overflow(edges_overflow)
+  );
+
+  // Reference edges are about 16 cycles apart, so the flag is exact by the next one.
+  always_ff @(posedge clk2g or negedge rst2g_n) begin
+    if (!rst2g_n) edges_done <= 1'b0;
+    else edges_done <= counting && (edges == edges_last);
+  end
 
   always_ff @(posedge clk2g or negedge rst2g_n) begin
     if (!rst2g_n) begin
       count_state <= COUNT_IDLE;
       window_long <= 1'b0;
-      cycles <= '0;
-      edges <= '0;
+      settle_cycles <= '0;
       result <= '0;
       acknowledge <= 1'b0;
     end else if (!request_seen) begin
@@ -88,20 +123,18 @@ module freq_counter #(
           count_state <= COUNT_ARMED;
         end
         COUNT_ARMED: begin
-          if (ref_edge) begin
-            cycles <= 16'd1;
-            edges <= '0;
-            count_state <= COUNT_RUN;
-          end
+          if (ref_edge) count_state <= COUNT_RUN;
         end
         COUNT_RUN: begin
-          if (ref_edge && edges == edges_last) begin
-            result <= cycles;
+          settle_cycles <= '0;
+          if (ref_edge && edges_done) count_state <= COUNT_SETTLE;
+        end
+        COUNT_SETTLE: begin
+          settle_cycles <= settle_cycles + 3'd1;
+          if (settle_cycles == 3'(SETTLE_CYCLES - 1)) begin
+            result <= cycles_overflow ? 16'hFFFF : cycles;
             acknowledge <= 1'b1;
             count_state <= COUNT_DONE;
-          end else begin
-            if (ref_edge) edges <= edges + 9'd1;
-            if (cycles != 16'hFFFF) cycles <= cycles + 16'd1;
           end
         end
         default: ;

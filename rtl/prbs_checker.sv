@@ -48,9 +48,10 @@ module prbs_checker #(
   logic [2:0]  clean_words;
   logic [2:0]  bad_words;
   logic        select_last;
+  logic [4:0]  counted;      // the last word's mismatches, added one cycle later
   logic [16:0] errors_sum;
 
-  assign errors_sum = {1'b0, errors} + {12'd0, mismatches};
+  assign errors_sum = {1'b0, errors} + {12'd0, counted};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -59,9 +60,12 @@ module prbs_checker #(
       clean_words <= '0;
       bad_words <= '0;
       select_last <= 1'b0;
+      counted <= '0;
       errors <= '0;
     end else begin
       select_last <= select;
+      counted <= '0;
+      errors <= errors_sum[16] ? 16'hFFFF : errors_sum[15:0];
       if (clear || select != select_last) begin
         sync <= 1'b0;
         clean_words <= '0;
@@ -81,7 +85,7 @@ module prbs_checker #(
             clean_words <= '0;
           end
         end else begin
-          errors <= errors_sum[16] ? 16'hFFFF : errors_sum[15:0];
+          counted <= mismatches;
           if (mismatches == 5'd0) begin
             bad_words <= '0;
           end else if (bad_words == 3'(LOSS_WORDS - 1)) begin

@@ -52,11 +52,22 @@ def test_word_order_bit_zero_first(tmp_path):
     assert offset % 16 == 4
 
 
+# CARRY COUNTER
+
+def test_carry_counter_settles_to_the_count(tmp_path):
+    printout = simulate(tmp_path, "carry_counter_tb.sv", "carry_counter_tb",
+                        modules=["carry_counter.sv"])
+    checked = re.findall(r"^checked (\d+) (\d+) (\d)", printout, re.MULTILINE)
+    assert [int(expected) for expected, *_ in checked][-2:] == [0, 1030]
+    assert len(checked) == 8 and checked[0][:2] == ("25", "25")
+    assert result(printout) == "PASS", printout
+
+
 # FREQUENCY COUNTER
 
 def test_freq_counter_within_one_count_over_reference_phases(tmp_path):
     printout = simulate(tmp_path, "freq_counter_tb.sv", "freq_counter_tb",
-                        modules=["synchroniser.sv", "freq_counter.sv"])
+                        modules=["synchroniser.sv", "carry_counter.sv", "freq_counter.sv"])
     readings = re.findall(r"phase (\d+) k (\d) reading (\d+) expected ([\d.]+)", printout)
     assert len(readings) == 32
     assert {int(phase) for phase, *_ in readings} == set(range(16))
