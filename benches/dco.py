@@ -10,28 +10,31 @@ import numpy as np  # noqa: E402
 
 from orx8 import dco  # noqa: E402
 
-# Reduction: one code-stepped transient. It holds both fine ends of the coarse codes from the
-# last segment wholly above 4.4 GHz to the first wholly below 3.6 GHz, with 2.5 % of room for
-# the expected period (the gap check), the two extreme codes for the range, 8 neighbouring fine
-# codes (20 to 27) at the coarse code nearest 4.4 GHz, where the fine step is largest because
-# it grows as f squared, and the four proportional loads switched one at a time near 4 GHz
-# between base points. Coarse codes outside that band are run only at their extremes, and the
-# other fine codes are not run.
+# Reduction: two code-stepped transients. The first runs the two extreme codes for the range
+# and code 32/32, and the period law is bent through these three (the anchors), so the codes of
+# the second land where intended at any corner, crossing or wire load. The second holds 8
+# neighbouring fine codes (20 to 27) at the coarse code nearest 4.4 GHz, where the fine step is
+# largest because it grows as f squared, the four proportional loads switched one at a time at
+# the code nearest 4 GHz between base points, and both fine ends of the coarse codes from the
+# last segment wholly above 4.4 GHz to the first wholly below 3.6 GHz, with 2 % of room for the
+# estimate (the gap check). Coarse codes outside that band are run only at their extremes, and
+# the other fine codes are not run.
 #
 # The fine bank is a thermometer of equal units, so its steps are regular. A 24-code sweep
 # (20 to 43) at tt gave steps of 2.24 MHz mean with a 0.11 MHz spread and a lag-one
 # correlation of -0.5, which is the noise of each point and not an irregular unit. Eight codes
 # hold the top of that sweep for a third of its time.
 BAND = (3.6e9, 4.4e9)
-GAP_MARGIN = 0.025  # error of the expected period at the corners
-# The law takes doubled wire loads as one period factor, but they lengthen the period by 20 % at
-# code 0 and 8 % at code 32, so the gap check takes more room there rather than a further run.
-WIRE_GAP_MARGIN = 0.03  # more room a unit of wire_scale above 1
+BASE_HZ = 4e9
+GAP_MARGIN = 0.02  # error of the anchored estimate, within 1.1 % at ff 100 C with doubled wire loads
 SWEEP_FINE = range(20, 28)
 PROPORTIONAL = (("up_a", (1, 0, 0, 0), 1), ("dn_a", (0, 1, 0, 0), -1),
                 ("up_b", (0, 0, 1, 0), 1), ("dn_b", (0, 0, 0, 1), -1))
+ANCHOR_CODES = ((0, 0), (32, 32), (dco.COARSE_UNITS, dco.FINE_UNITS))
+# The corner's name only lays out the anchors' transient. The model's blocks bench reads it too.
 CORNER_PERIOD = {"tt": 1.0, "ss": 1.19, "ff": 0.895}  # period against tt, from the corner runs
-WINDOW_MARGIN = 1.08  # room in each slot for a period longer than expected
+WINDOW_MARGIN = 1.08  # room in each anchor slot for a period longer than the corner's law
+ANCHORED_MARGIN = 1.04  # room in each later slot for the anchored estimate's error
 LEVEL = 0.5
 
 
@@ -42,15 +45,20 @@ def setting(name):
     return value
 
 
-def nearest_coarse(target_hz, scale):
-    costs = [abs(dco.expected_period(coarse, 32, scale) - 1 / target_hz) for coarse in range(64)]
+def nearest_coarse(target_hz, period):
+    costs = [abs(period(coarse, 32) - 1 / target_hz) for coarse in range(dco.COARSE_UNITS + 1)]
     return int(np.argmin(costs))
 
 
-def gap_codes(scale, margin=GAP_MARGIN):
+def nearest_fine(target_hz, period, coarse):
+    costs = [abs(period(coarse, fine) - 1 / target_hz) for fine in range(dco.FINE_UNITS + 1)]
+    return int(np.argmin(costs))
+
+
+def gap_codes(period, margin=GAP_MARGIN):
     """Coarse codes from the last segment wholly above BAND to the first wholly below it."""
     def frequency(coarse, fine):
-        return 1 / dco.expected_period(coarse, fine, scale)
+        return 1 / period(coarse, fine)
 
     codes = range(dco.COARSE_UNITS + 1)
     first = max([c for c in codes if frequency(c, 0) > BAND[1] * (1 + margin)], default=0)
@@ -79,22 +87,25 @@ def extend_gaps(gaps, pairs, count=2):
     return extra
 
 
-def schedule(scale, margin=GAP_MARGIN):
-    # The sweep runs first and settles over the start, because its steps are the smallest
-    # figure. Mid and the proportional loads follow it, then the extremes and the gap check.
+def anchor_points():
     # Jumps across many codes move the bank plates, so the points after them settle longer.
-    sweep_coarse = nearest_coarse(BAND[1], scale)
+    return [dco.Point(coarse, fine, periods=2, settle=5 if index == 0 else 3)
+            for index, (coarse, fine) in enumerate(ANCHOR_CODES)]
+
+
+def schedule(period, margin=GAP_MARGIN):
+    # The sweep runs first and settles over the start, because its steps are the smallest
+    # figure. The proportional loads follow it, then the gap check.
+    sweep_coarse = nearest_coarse(BAND[1], period)
     sweep = [dco.Point(sweep_coarse, fine, periods=3) for fine in SWEEP_FINE]
-    extremes = [dco.Point(0, 0, periods=2, settle=5),
-                dco.Point(dco.COARSE_UNITS, dco.FINE_UNITS, periods=2, settle=3)]
-    gaps = segment_points(gap_codes(scale, margin))
-    mid = dco.Point(32, 32, periods=2, label="mid")
-    base_coarse = nearest_coarse(4e9, scale)
-    proportional = [dco.Point(base_coarse, 32, periods=2, settle=6, label="base")]
+    gaps = segment_points(gap_codes(period, margin))
+    base_coarse = nearest_coarse(BASE_HZ, period)
+    base_fine = nearest_fine(BASE_HZ, period, base_coarse)
+    proportional = [dco.Point(base_coarse, base_fine, periods=2, settle=6, label="base")]
     for name, lanes, _ in PROPORTIONAL:
-        proportional += [dco.Point(base_coarse, 32, lanes, periods=2, label=name),
-                         dco.Point(base_coarse, 32, periods=2, label="base")]
-    return extremes, gaps, sweep, mid, proportional
+        proportional += [dco.Point(base_coarse, base_fine, lanes, periods=2, label=name),
+                         dco.Point(base_coarse, base_fine, periods=2, label="base")]
+    return gaps, sweep, proportional
 
 
 def main():
@@ -107,13 +118,23 @@ def main():
     wire_scale = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
     scale = CORNER_PERIOD.get(corner, 1.2) * (1 + 0.12 * (wire_scale - 1))
 
-    margin = GAP_MARGIN + WIRE_GAP_MARGIN * max(wire_scale - 1, 0)
-    extremes, gaps, sweep, mid, proportional = schedule(scale, margin)
-    points = sweep + [mid] + proportional + extremes + gaps
+    # ANCHORS
+    anchors = anchor_points()
+    anchor_found, _, cpu = dco.run_points("dco_anchors", header, netlist, workdir, anchors,
+                                          scale * WINDOW_MARGIN)
+    period = dco.anchored_law([(point.coarse, point.fine, value)
+                               for point, value in zip(anchors, anchor_found)])
+
+    def window(coarse, fine):
+        return ANCHORED_MARGIN * period(coarse, fine)
+
+    gaps, sweep, proportional = schedule(period)
+    points = sweep + proportional + gaps
     probes = ("v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)", "i(vdda)")
-    found, data, cpu = dco.run_points("dco", header, netlist, workdir, points,
-                                      scale * WINDOW_MARGIN, probes)
-    frequency = dict(zip(map(id, points), found))
+    found, data, main_cpu = dco.run_points("dco", header, netlist, workdir, points, window, probes)
+    cpu += main_cpu
+    frequency = dict(zip(map(id, points + anchors), list(found) + list(anchor_found)))
+    mid = anchors[1]
 
     # RANGE AND FINE STEP
     # When the measured segments stop short of a band edge, the next codes run in a further
@@ -127,7 +148,7 @@ def main():
             break
         more = segment_points(extra)
         more_found, _, more_cpu = dco.run_points(f"dco_gaps{attempt}", header, netlist, workdir,
-                                                 more, scale * WINDOW_MARGIN)
+                                                 more, window)
         cpu += more_cpu
         frequency.update(zip(map(id, more), more_found))
         gaps = sorted(gaps + more, key=lambda point: (point.coarse, point.fine))
@@ -137,8 +158,8 @@ def main():
     sweep_frequencies = [frequency[id(point)] for point in sweep]
     fine = dco.largest_step(sweep_frequencies)
     figures = {
-        "f_min_ghz": min(found) / 1e9,
-        "f_max_ghz": max(found) / 1e9,
+        "f_min_ghz": min(frequency.values()) / 1e9,
+        "f_max_ghz": max(frequency.values()) / 1e9,
         "f_mid_code_ghz": frequency[id(mid)] / 1e9,
         "fine_step_mhz": max(fine, gap) / 1e6,
         "fine_sweep_step_mhz": fine / 1e6,
@@ -162,6 +183,7 @@ def main():
         figures[f"prop_{name}_mhz"] = value / 1e6
     figures["prop_base_ghz"] = frequency[id(proportional[0])] / 1e9
     figures["prop_base_coarse"] = proportional[0].coarse
+    figures["prop_base_fine"] = proportional[0].fine
 
     # CLOCKS AND POWER AT THE BASE POINT
     base = proportional[-1]
@@ -178,7 +200,7 @@ def main():
     if not current > 0:
         raise SystemExit("dco bench: the dco supply delivers no power")
     figures["dco_power_mw"] = 1e3 * vdd * current
-    figures["simulated_ns"] = 1e9 * points[-1].stop
+    figures["simulated_ns"] = 1e9 * (anchors[-1].stop + points[-1].stop)
     figures["cpu_seconds"] = cpu
 
     for name, value in figures.items():

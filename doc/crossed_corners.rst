@@ -216,38 +216,72 @@ every crossing, because the crossings are inside the specification's ranges.
      - holds
    * - ``dco``
      - ss cold
-     - range 1.932 to 5.734 GHz, fine step 3.13 MHz (swept at 4.48 to 4.50 GHz),
-       proportional 12.30 to 12.48 MHz (at 4.01 GHz)
+     - range 1.923 to 5.691 GHz, fine step 3.01 MHz (swept at 4.36 to 4.38 GHz),
+       proportional 14.16 to 14.44 MHz (at 4.00 GHz)
      - all four rows hold
    * - ``dco``
      - ff hot low
-     - 3.090 to 6.822 GHz, 1.81 MHz (at 4.54 to 4.55 GHz), 9.65 to 9.84 MHz (at 4.21 GHz)
+     - 3.079 to 6.809 GHz, 1.97 MHz (at 4.41 to 4.42 GHz), 10.53 to 10.76 MHz (at 3.98 GHz)
      - all four rows hold (before the fix below: ``dco_low`` 3.652 GHz)
    * - ``dco``
      - ss low RC
-     - 2.539 to 5.819 GHz, 2.30 MHz (at 4.81 to 4.83 GHz), 11.15 to 11.39 MHz (at 4.42 GHz)
+     - 2.530 to 5.786 GHz, 1.95 MHz (at 4.40 to 4.42 GHz), 11.26 to 11.45 MHz (at 3.98 GHz)
      - all four rows hold
    * - ``dco``
      - ff high RC
-     - 2.326 to 6.872 GHz, 2.53 MHz (at 4.00 to 4.01 GHz), 10.90 to 11.43 MHz (at 3.60 GHz)
+     - 2.316 to 6.839 GHz, 2.86 MHz (at 4.40 to 4.42 GHz), 14.26 to 14.64 MHz (at 4.01 GHz)
      - all four rows hold
    * - ``dco``
      - ff hot
-     - 3.284 to 7.167 GHz, 2.08 MHz (at 4.80 to 4.81 GHz), 10.27 to 10.34 MHz (at 4.45 GHz)
+     - 3.272 to 7.161 GHz, 1.74 MHz (at 4.39 to 4.40 GHz), 10.01 to 10.34 MHz (at 3.97 GHz)
      - all four rows hold (before the fix below: ``dco_low`` 3.873 GHz)
 
-The DCO rows above are from the runs after the fixes below (coarse unit 0.66 fF, node capacitor
-0.6 fF, the bench's seeded operating point). The bench picks its fine-sweep and proportional
-codes from the period law scaled by the corner's name, so at a crossing they land away from
-4.4 and 4 GHz, and the figures give where. Each run also held the rows of ours with doubled
-wire loads, so its record holds both. With doubled wire loads the crossings gave ranges of
-1.932 to 4.686 GHz (ss cold), 3.088 to 5.795 GHz (ff hot low), 2.535 to 4.857 GHz (ss low RC),
-2.326 to 5.709 GHz (ff high RC) and 3.281 to 6.105 GHz (ff hot), every fine step under
-2.3 MHz, and proportional steps down to 8.36 MHz (ff hot low, at 4.26 GHz) and 8.81 MHz (ff
-hot, at 4.51 GHz). Because the step grows as the frequency squared, those would be about 7.4
-and 6.9 MHz at 4 GHz, under the 8 MHz of ``dco_proportional_step``. Heat and doubled wire
-loads both shrink the proportional plates' share of the node. Doubled wire loads at a crossing
-are not a row, and this is recorded here, not mended.
+The DCO rows above are from the runs after every fix below (coarse unit 0.66 fF, node
+capacitor 0.6 fF, proportional unit 0.195 fF, the bench's seeded operating point and its
+anchored codes), in ``build/h7/a1_ss_cold``, ``build/h7/a1_ff_hot_low``,
+``build/h7/a1_ss_rc_low``, ``build/h7/a1_ff_rc_high`` and ``build/h7/a1_ff_hot``. The bench
+now sets its fine sweep and proportional base from a first transient at the run's own
+condition, so every sweep sits at 4.36 to 4.43 GHz and every base at 3.96 to 4.01 GHz.
+
+Each run also held the rows of ours with doubled wire loads (``wire_scale = 2``), which are
+not rows at a crossing and are judged here against the same limits:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 22 40
+
+   * - Crossing
+     - Range
+     - Fine step
+     - Proportional step
+   * - ss cold
+     - 1.923 to 4.655 GHz
+     - 2.17 MHz (at 4.40 to 4.41 GHz)
+     - 12.31 to 12.47 MHz (at 3.98 GHz)
+   * - ff hot low
+     - 3.077 to 5.769 GHz
+     - 1.10 MHz (at 4.38 GHz)
+     - 8.96 to 9.44 MHz (at 3.99 GHz)
+   * - ss low RC
+     - 2.526 to 4.830 GHz
+     - 1.14 MHz (at 4.39 GHz)
+     - 9.55 to 9.68 MHz (at 3.97 GHz)
+   * - ff high RC
+     - 2.315 to 5.672 GHz
+     - 2.06 MHz (at 4.40 to 4.42 GHz)
+     - 12.22 to 12.54 MHz (at 4.01 GHz)
+   * - ff hot
+     - 3.269 to 6.080 GHz
+     - 1.14 MHz (at 4.41 GHz)
+     - 8.76 to 8.80 MHz (at 3.97 GHz)
+
+Every range, fine-step and proportional-step limit holds with doubled wire loads at every
+crossing. The smallest proportional step is 8.76 MHz (ff hot, doubled wire loads) and the
+largest 14.64 MHz (ff high RC), 9.5 % inside 8 MHz and 8.5 % inside 16 MHz. With the same
+design, the plain corners give 12.64 to 13.05 MHz (tt), 13.11 to 13.25 MHz (ss) and 13.33 to
+13.80 MHz (ff), and 10.94 to 11.21, 11.47 to 11.55 and 11.24 to 11.65 MHz with doubled wire
+loads, and the top of the range at ss with doubled wire loads is 4.597 GHz
+(``build/h7/a1_corners``).
 
 Every proportional step has the intended sign at every crossing. The ``dco_proportional_step``
 row reads the smallest of the four steps, and the largest (listed) is judged against its
@@ -297,7 +331,27 @@ DCO range bottom when fast and hot
   so that ss with doubled wire loads keeps 4.4 GHz (4.627 GHz, was 4.499). ff hot now gives
   3.284 GHz and ff hot low 3.090 GHz. The fine unit stayed at 0.063 fF, so the fine bank spans
   about two coarse steps in place of 2.5, with no gap at any corner or crossing. The attempts
-  are in ``doc/failures.rst``.
+  are in ``doc/failures.rst``. The larger proportional unit (see above) moved these figures to
+  3.272 GHz (ff hot), 3.079 GHz (ff hot low) and 4.597 GHz (ss, doubled wire loads).
+
+Proportional step at ff and 100 C with doubled wire loads
+---------------------------------------------------------
+
+- **Seen:** with the bench's base at 4 GHz, the smallest proportional step was 7.52 MHz at ff
+  hot (at 3.98 GHz) and 7.64 MHz at ff hot low (at 3.99 GHz) with doubled wire loads, against
+  the 8 MHz of ``dco_proportional_step`` (``build/h7/a0_ff_hot``, ``build/h7/a0_ff_hot_low``).
+  The largest over the crossings was 12.51 MHz at ff high RC (``build/h7/a0_ff_rc_high``).
+- **Cause:** at a fixed frequency the step is the unit's switched capacitance over the node
+  capacitance that sets 4 GHz. Hot fast devices need the most node capacitance for 4 GHz, and
+  cap_scale 0.85 shrinks the unit. Doubled wire loads add 0.15 fF to each plate, and the
+  switched capacitance Cu^2 / (Cu + Cplate) falls by 11 %. The largest step was 1.66 times the
+  smallest, inside the 2.0 of the 8 to 16 MHz window, so a larger unit can centre them.
+- **Fix:** the proportional unit went from 0.18 to 0.195 fF (``analog/dco_prop.sp``), which
+  adds 16 % to every step and about 0.05 fF of fixed load to each ring node. The smallest step
+  is now 8.76 MHz (ff hot, doubled wire loads) and the largest 14.64 MHz (ff high RC), with the
+  intended sign everywhere. A larger plate (1.5 fF with a 0.225 fF unit) would cut the wire
+  sensitivity from 11 to 8 %, but its fixed load would take about 2 % off the top of the range
+  at ss with doubled wire loads, the range row with the least room, so it was not taken.
 
 Bench faults found at the crossings
 -----------------------------------
@@ -314,12 +368,17 @@ Bench faults found at the crossings
   now tests the sentinel against -0.5 V. Run again
   (``signoff sim signoff/orx8.toml sampler_delay --corner ss --at temp=0``), it gives 35.6 ps
   at 10 mV, 1.55 mV resolved in 40 ps, 12.2 uW and 0 errors, as computed by hand before.
-- **dco code choice:** the bench scales its period law by the corner's name (``CORNER_PERIOD``
-  in ``benches/dco.py``), so at a crossing the fine sweep and the proportional base land away
-  from 4.4 and 4 GHz (the table gives where), and the gap check's first codes may miss the band.
-  The bench then runs further codes, twice as many each time, until the band is covered or no
-  code is left. Scaling the law from a short first run of the extreme codes would hold the sweep
-  at 4.4 GHz and the base at 4 GHz at any corner, and is not done.
+- **dco code choice:** the bench scaled its period law by the corner's name (``CORNER_PERIOD``
+  in ``benches/dco.py``), so at a crossing the fine sweep and the proportional base landed away
+  from 4.4 and 4 GHz (the sweep up to 4.83 GHz at ss low RC, the base up to 4.51 GHz at ff
+  hot), and the gap check's first codes
+  missed the band, which cost ff hot three further transients. The bench now runs codes 0/0,
+  32/32 and 63/63 in a short first transient and bends the law through them
+  (``anchored_law`` in ``orx8/dco.py``). Replayed on the waves of the old ff hot run with
+  doubled wire loads, the bent law is within 1.1 % at every gap-check code, so the gap check
+  keeps 2 % of room and no crossing needed a further transient. The bench took 281 to 419 CPU s
+  a condition in these runs, three at a time on a shared machine (ff hot: 347 and 373 s, was
+  472 and 501 s).
 
 Not covered
 -----------

@@ -68,14 +68,53 @@ def expected_period(coarse, fine, scale=1.0):
     return scale * coarse_period * (1 + 0.00049 * fine)
 
 
+def anchored_law(anchors):
+    """Period estimate bent through measured codes, as a function of coarse and fine code.
+
+    anchors holds (coarse, fine, frequency) of at least two codes. Between neighbouring anchors
+    the period is interpolated linearly in the typical law's own period, and beyond them it
+    follows the end lines, so the estimate carries whatever corner, crossing and wire load the
+    anchors ran at.
+    """
+    if len(anchors) < 2 or any(len(anchor) != 3 for anchor in anchors):
+        raise ValueError("anchors must be at least two (coarse, fine, frequency) triples")
+    frequencies = np.array([anchor[2] for anchor in anchors], float)
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise ValueError("anchor frequencies must be finite and positive")
+    typical = np.array([expected_period(coarse, fine) for coarse, fine, _ in anchors])
+    order = np.argsort(typical)
+    typical, measured = typical[order], 1.0 / frequencies[order]
+    if np.any(np.diff(typical) <= 0):
+        raise ValueError("each anchor must be a different code")
+    if np.any(np.diff(measured) <= 0):
+        raise DcoError("the anchors' period does not grow as units are switched on")
+
+    def period(coarse, fine):
+        value = expected_period(coarse, fine)
+        index = int(np.clip(np.searchsorted(typical, value) - 1, 0, len(typical) - 2))
+        slope = (measured[index + 1] - measured[index]) / (typical[index + 1] - typical[index])
+        return float(measured[index] + slope * (value - typical[index]))
+
+    return period
+
+
+def period_function(scale):
+    """The period estimate for a scale of the typical law, or scale itself when it is one."""
+    if callable(scale):
+        return scale
+    return lambda coarse, fine: expected_period(coarse, fine, scale)
+
+
 def lay_out(points, scale):
     """Give each point its slot: a settling time, then room for its whole periods.
 
-    A window of n + 0.6 periods holds at least n whole periods, rise to rise or fall to fall.
+    scale is a factor on the typical law or a period function of coarse and fine code. A window
+    of n + 0.6 periods holds at least n whole periods, rise to rise or fall to fall.
     """
+    estimate = period_function(scale)
     time = START
     for point in points:
-        period = expected_period(point.coarse, point.fine, scale)
+        period = estimate(point.coarse, point.fine)
         point.start = time
         point.measured = time + point.settle * period
         point.stop = point.measured + (point.periods + 0.6) * period

@@ -210,7 +210,7 @@ def test_segment_points_settle_after_a_jump():
 @pytest.mark.parametrize("scale", [1.0, 1.185, 0.895, 1.12, 1.185 * 1.12])
 def test_gap_codes_reach_past_the_band(scale):
     module = bench()
-    codes = module.gap_codes(scale)
+    codes = module.gap_codes(dco.period_function(scale))
     assert codes == list(range(codes[0], codes[-1] + 1))
     top = 1 / dco.expected_period(codes[0], 0, scale)
     bottom = 1 / dco.expected_period(codes[-1], dco.FINE_UNITS, scale)
@@ -261,7 +261,8 @@ def test_fit_inverse_rising_frequency_raises():
 
 def test_gap_codes_take_more_room_when_asked():
     module = bench()
-    plain, wide = module.gap_codes(1.12), module.gap_codes(1.12, 0.055)
+    law = dco.period_function(1.12)
+    plain, wide = module.gap_codes(law), module.gap_codes(law, 0.055)
     assert wide[0] < plain[0] and wide[-1] > plain[-1]
     assert set(plain) < set(wide)
 
@@ -304,3 +305,113 @@ def test_run_points_retries_a_failed_operating_point_without_noopiter(monkeypatc
 def test_run_points_does_not_retry_other_failures(monkeypatch, tmp_path):
     decks = run_with_failures(monkeypatch, tmp_path, ["ngspice log of dco.sp shows: timestep too small"])
     assert len(decks) == 1
+
+
+# ANCHORED PERIOD ESTIMATE
+
+def anchors_from(period, codes=((0, 0), (32, 32), (63, 63))):
+    return [(coarse, fine, 1 / period(coarse, fine)) for coarse, fine in codes]
+
+
+CODES = [(0, 0), (5, 40), (17, 3), (29, 32), (44, 63), (63, 0), (63, 63)]
+
+
+@pytest.mark.parametrize("scale", [0.895, 1.0, 1.19 * 1.12])
+def test_anchored_law_keeps_a_scaled_law(scale):
+    law = dco.anchored_law(anchors_from(dco.period_function(scale)))
+    for coarse, fine in CODES:
+        assert law(coarse, fine) == pytest.approx(dco.expected_period(coarse, fine, scale), rel=1e-12)
+
+
+def test_anchored_law_follows_an_added_load():
+    # a fixed load adds the same period at every code, which two anchors carry exactly
+    def loaded(coarse, fine):
+        return 0.9 * dco.expected_period(coarse, fine) + 30e-12
+
+    law = dco.anchored_law(anchors_from(loaded, ((0, 0), (63, 63))))
+    for coarse, fine in CODES:
+        assert law(coarse, fine) == pytest.approx(loaded(coarse, fine), rel=1e-12)
+
+
+def test_anchored_law_bends_at_the_middle_anchor():
+    typical = dco.expected_period
+    anchors = [(0, 0, 1 / (1.2 * typical(0, 0))), (32, 32, 1 / (1.1 * typical(32, 32))),
+               (63, 63, 1 / typical(63, 63))]
+    law = dco.anchored_law(anchors)
+    for coarse, fine, frequency in anchors:
+        assert law(coarse, fine) == pytest.approx(1 / frequency, rel=1e-12)
+    # halfway in the typical period between two anchors is halfway in the measured one
+    low, middle = typical(0, 0), typical(32, 32)
+    coarse = min(range(33), key=lambda code: abs(typical(code, 32) - 0.5 * (low + middle)))
+    share = (typical(coarse, 32) - low) / (middle - low)
+    expected = 1.2 * low + share * (1.1 * middle - 1.2 * low)
+    assert law(coarse, 32) == pytest.approx(expected, rel=1e-12)
+
+
+def test_anchored_law_either_order():
+    anchors = [(0, 0, 6.105e9), (32, 32, 4.379e9), (63, 63, 3.281e9)]
+    forward, backward = dco.anchored_law(anchors), dco.anchored_law(anchors[::-1])
+    shuffled = dco.anchored_law([anchors[1], anchors[2], anchors[0]])
+    for coarse, fine in CODES:
+        assert forward(coarse, fine) == backward(coarse, fine) == shuffled(coarse, fine)
+
+
+def test_anchored_law_garbled_raises():
+    good = [(0, 0, 6.1e9), (32, 32, 4.4e9), (63, 63, 3.3e9)]
+    with pytest.raises(ValueError):
+        dco.anchored_law(good[:1])
+    with pytest.raises(ValueError):
+        dco.anchored_law([(0, 0, 6.1e9), (32, 32, np.nan), (63, 63, 3.3e9)])
+    with pytest.raises(ValueError):
+        dco.anchored_law([(0, 0, 6.1e9), (32, 32, 0.0), (63, 63, 3.3e9)])
+    with pytest.raises(ValueError):
+        dco.anchored_law([(0, 0, 6.1e9), (0, 0, 6.0e9)])
+    with pytest.raises(ValueError):
+        dco.anchored_law([(0, 0), (63, 63)])
+    # a slower code 0 than code 63 is a swapped or garbled measurement
+    with pytest.raises(dco.DcoError):
+        dco.anchored_law([(0, 0, 3.3e9), (32, 32, 4.4e9), (63, 63, 6.1e9)])
+
+
+def test_lay_out_takes_a_scale_or_a_law():
+    by_scale = [dco.Point(10, 32, periods=2), dco.Point(40, 0, periods=3)]
+    by_law = [dco.Point(10, 32, periods=2), dco.Point(40, 0, periods=3)]
+    stop = dco.lay_out(by_scale, 1.19)
+    assert dco.lay_out(by_law, dco.period_function(1.19)) == pytest.approx(stop, rel=1e-12)
+    assert [point.measured for point in by_law] == pytest.approx([point.measured for point in by_scale])
+
+
+# CODE CHOICE AT A CROSSING
+
+# Code 0/0, 32/32 and 63/63 at ff 100 C with doubled wire loads (before the anchors, the base
+# landed at 4.51 GHz there).
+FF_HOT_WIRE_X2 = [(0, 0, 6.105e9), (32, 32, 4.3791e9), (63, 63, 3.281e9)]
+
+
+@pytest.mark.parametrize("anchors", [FF_HOT_WIRE_X2, anchors_from(dco.period_function(1.0)),
+                                     anchors_from(dco.period_function(1.19 * 1.12))])
+def test_schedule_puts_the_base_and_the_sweep_on_target(anchors):
+    module = bench()
+    law = dco.anchored_law(anchors)
+    gaps, sweep, proportional = module.schedule(law)
+    base = proportional[0]
+    assert 1 / law(base.coarse, base.fine) == pytest.approx(module.BASE_HZ, rel=1e-3)
+    assert all((point.coarse, point.fine) == (base.coarse, base.fine) for point in proportional)
+    assert [point.lanes for point in proportional[1::2]] == [lanes for _, lanes, _ in module.PROPORTIONAL]
+    # the sweep's coarse code is the one nearest 4.4 GHz at fine mid
+    costs = [abs(law(coarse, 32) - 1 / module.BAND[1]) for coarse in range(64)]
+    assert sweep[0].coarse == int(np.argmin(costs))
+    assert 1 / law(sweep[0].coarse, 32) == pytest.approx(module.BAND[1], rel=0.01)
+    codes = [point.coarse for point in gaps[::2]]
+    assert 1 / law(codes[0], 0) > module.BAND[1] and 1 / law(codes[-1], 63) < module.BAND[0]
+
+
+def test_nearest_fine_between_codes():
+    module = bench()
+    law = dco.period_function(1.0)
+    below, above = law(29, 20), law(29, 21)
+    assert module.nearest_fine(1 / (0.7 * below + 0.3 * above), law, 29) == 20
+    assert module.nearest_fine(1 / (0.3 * below + 0.7 * above), law, 29) == 21
+    # beyond the bank the end code is taken
+    assert module.nearest_fine(1 / law(29, 0) * 1.01, law, 29) == 0
+    assert module.nearest_fine(1 / law(29, 63) * 0.99, law, 29) == 63
