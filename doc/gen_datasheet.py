@@ -427,6 +427,71 @@ def logic_section(runs):
     return section("Logic", lines)
 
 
+FLOW_FIGURES = [("Violations after detailed routing", "route", 1),
+                ("Setup slack, slow libraries, 5 % derate (ns)", "setup_slack_slow", 3),
+                ("Hold slack, slow libraries, 5 % derate (ns)", "hold_slack_slow", 3),
+                ("Setup slack, fast libraries, 5 % derate (ns)", "setup_slack_fast", 3),
+                ("Hold slack, fast libraries, 5 % derate (ns)", "hold_slack_fast", 3),
+                ("Lines printed by check_setup, slow libraries", "flow.setup_check_lines_slow", 1),
+                ("Lines printed by check_setup, fast libraries", "flow.setup_check_lines_fast", 1),
+                ("DCO frequency that the clocks are set for (GHz)", "flow.dco_ghz", 3),
+                ("Synthesised area (um2)", "flow.synth_area_um2", 4),
+                ("Synthesised cells", "flow.synth_cells", 1),
+                ("Power at 500 MHz, typical libraries (uW)", "flow.power_uw", 3),
+                ("CPU time of the flow bench (s)", "flow.cpu_s", 3)]
+
+
+def flow_section(runs):
+    lines = ["rx_digital goes through the kit's stock OpenROAD flow by ``flow/run.sh``, clocked for a",
+             "DCO above the highest frequency that training visits, with 5 % margin. The routed",
+             "design is timed one library corner at a time with its extracted parasitics, the 5 %",
+             "derate and that corner's clk500 latency and demux delays from the divider and demux",
+             "benches. Power is a vectorless estimate at 500 MHz (DCO at 4 GHz) with the typical",
+             "libraries, the demux bits toggling on half the clk2g cycles. It is the logic's own",
+             "and is not in the transistor blocks' energy per bit.", ""]
+    run = runs.get("flow")
+    rows = [[label, number(run.get(row), digits) if run else NOT_RECORDED]
+            for label, row, digits in FLOW_FIGURES]
+    if run:
+        rows.append(["Logic energy at 8 Gb/s (pJ/bit)", number(run.get("flow.power_uw") / 8e3, 3)])
+    lines += table(["Figure", "Result"], rows)
+    if run:
+        lines += ["", *source_line([run], "routed logic")]
+    return section("Logic layout", lines)
+
+
+PLOTS = [("channel_loss.png", "Loss and pulse response of the bench channel, from the channel model "
+            "(``channel/plot_loss.py``, ``make plots``)."),
+         ("eye_tt.png", "Sampler input (la_p - la_n) over the 127 compared bits at tt, schematic, "
+          "run ``lane_tt`` (``doc/plot_eye.py``)."),
+         ("eye_ss.png", "The same at ss, schematic, run ``lane_ss``."),
+         ("eye_ff.png", "The same at ff, schematic, run ``lane_ff``."),
+         ("eye_ss_wire_x2.png", "The ss eye at wire_scale 1 and 2 on shared axes, schematic, runs "
+          "``lane_ss`` and ``lane_wire2_ss`` (``make eye-wire-x2``)."),
+         ("margin.png", "Bathtub at tt, ss and ff, a BER estimate from the model's statistical eye "
+          "on the committed parameter sets, with the noise, offset and random jitter it assumes "
+          "in the plot (``doc/plot_margin.py``, ``make model-plots``)."),
+         ("jtol.png", "Jitter tolerance against frequency at tt, ss and ff, from the RTL trained on "
+          "the model, with the 4 MHz point and its limit marked (``doc/plot_jtol.py``, "
+          "``make model-plots``)."),
+         ("training_trace.png", "Training from cold at +200 ppm: state, coarse and fine codes and "
+          "frequency error against time, RTL in Icarus on the model at each corner "
+          "(``doc/plot_training.py``, ``make training-plot``)."),
+         ("layout_rx_digital.png", "rx_digital after detailed routing, routed logic, run ``flow`` "
+          "(``doc/plot_layout.py``, ``make layout-plot``).")]
+
+
+def plots_section(folder):
+    lines = ["Each plot is made by the generator named under it, which writes the run or the",
+             "parameter set that it came from into the plot.", ""]
+    for name, caption in PLOTS:
+        if not (Path(folder) / name).is_file():
+            raise RecordError(f"plot {name} is missing")
+        lines += [f".. figure:: {name}", ""]
+        lines += ["   " + line for line in textwrap.wrap(caption, 89)] + [""]
+    return section("Plots", lines)
+
+
 WIRE_FIGURES = [("Eye height at the sampler input (mVppd)", "lane", "lane.eye_mv", 3),
                 ("Eye width at the sampler input (UI)", "lane", "lane.eye_ui", 3),
                 ("Bit errors of 127", "lane", "lane.errors", 1),
@@ -540,9 +605,10 @@ def datasheet(runs):
              "with R and C 15 % low. Figures with doubled wire loads are in their own section.",
              ""]
     for build in (lane_section, frontend_section, la_stage_section, dco_section,
-                  blocks_section, power_section, model_section, logic_section):
+                  blocks_section, power_section, model_section, logic_section, flow_section):
         lines += build(runs)
     lines += wire_section(runs, wire_prose)
+    lines += plots_section(Path(__file__).resolve().parent)
     return "\n".join(lines).rstrip() + "\n"
 
 

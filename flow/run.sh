@@ -1,0 +1,39 @@
+#!/usr/bin/env bash
+# Runs rx_digital through the stock ORFS asap7 flow into WORK, then times the routed design
+# one corner at a time with the 5 % derate.
+set -euo pipefail
+
+if [ $# -ne 1 ]; then
+  echo "usage: flow/run.sh WORK" >&2
+  exit 2
+fi
+here=$(cd "$(dirname "$0")" && pwd)
+work=$(mkdir -p "$1" && cd "$1" && pwd)
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+
+make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" \
+  NUM_CORES="${FLOW_CORES:-2}" finish > "$work/flow.log" 2>&1 || {
+  tail -n 30 "$work/flow.log" >&2
+  exit 1
+}
+
+# TIMING AND POWER
+libraries() {
+  make -s -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" "print-$1" |
+    sed -n "s/^$1: //p"
+}
+
+check() {
+  local log=$1 script=$2 list=$3
+  shift 3
+  env "$@" ORX8_RESULTS="$work/results/asap7/orx8/base" ORX8_FLOW="$here" \
+    ORX8_LIBS="$(libraries "$list")" \
+    openroad -no_init -exit "$here/$script" > "$work/$log" 2>&1 || {
+    tail -n 30 "$work/$log" >&2
+    exit 1
+  }
+}
+
+check sta_slow.log sta.tcl SLOW_LIB_FILES ORX8_CORNER=slow
+check sta_fast.log sta.tcl FAST_LIB_FILES ORX8_CORNER=fast
+check power_typical.log power.tcl TC_NLDM_LIB_FILES

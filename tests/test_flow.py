@@ -1,0 +1,167 @@
+import csv
+import json
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from orx8 import flow
+from orx8.flow import FlowError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+STA_LOG = """\
+Startpoint: u_a (rising edge-triggered flip-flop clocked by clk2g)
+orx8 corner = slow
+orx8 time_unit = ps
+orx8 setup_slack = 12.5000
+orx8 hold_slack = -3.0000
+orx8 setup_tns = 0.0000
+orx8 hold_tns = -7.5000
+orx8 setup_check_lines = 0
+"""
+
+POWER_LOG = """\
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential             2.000000e-04   5.000000e-05   1.000000e-06   2.510000e-04  62.8%
+Total                  3.000000e-04   9.800000e-05   2.000000e-06   4.000000e-04 100.0%
+                          75.0%      24.5%       0.5%
+"""
+
+SYNTH_STAT = """\
+=== rx_digital ===
+       23        - ports
+     5686  741.903 cells
+      241   21.083   AND2x2_ASAP7_75t_R
+   Chip area for module '\\rx_digital': 741.903300
+"""
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+# CONSTRAINTS
+
+def test_dco_frequency_read(tmp_path):
+    assert flow.dco_ghz(write(tmp_path, "a.sdc", "set dco_ghz 4.5\nset x 1\n")) == 4.5
+
+
+@pytest.mark.parametrize("text", ["set x 1\n", "set dco_ghz 4.5\nset dco_ghz 4.4\n",
+                                  "set dco_ghz fast\n"])
+def test_dco_frequency_garbled(tmp_path, text):
+    with pytest.raises(FlowError):
+        flow.dco_ghz(write(tmp_path, "a.sdc", text))
+
+
+def test_dco_frequency_missing(tmp_path):
+    with pytest.raises(FlowError):
+        flow.dco_ghz(tmp_path / "none.sdc")
+
+
+def test_row_holds_search_under_flow_clock_with_margin():
+    rows = tomllib.loads((ROOT / "signoff" / "orx8.toml").read_text())["spec"]
+    row = next(row for row in rows if row["name"] == "search_fmax_under_flow_clock")
+    limit = flow.dco_ghz(ROOT / "flow" / "constraint.sdc") / 1.05
+    assert limit - 0.001 <= row["max"] <= limit
+
+
+def record_figure(name, corner):
+    with open(ROOT / "doc" / "runs" / f"{name.split('.')[0]}_{corner}.csv") as handle:
+        for row in csv.DictReader(handle):
+            if row["row"] == name:
+                return float(row["value"])
+    raise AssertionError(f"{name} not in the {corner} record")
+
+
+@pytest.mark.parametrize("corner,kit", [("ss", "slow"), ("ff", "fast")])
+def test_constraints_take_bench_figures(corner, kit):
+    sdc = (ROOT / "flow" / "constraint.sdc").read_text()
+    tables = {name: dict(re.findall(r"(\w+) ([\d.]+)", body))
+              for name, body in re.findall(r"^set (\w+) \{([^}]*)\}", sdc, re.M)}
+    assert float(tables["clk500_latency"][kit]) == record_figure("divider.clk2g_to_clk500_ps", corner)
+    assert float(tables["demux_delay_max"][kit]) == record_figure("demux.demux_clk_to_q_max_ps", corner)
+    assert float(tables["demux_delay_min"][kit]) == record_figure("demux.demux_clk_to_q_min_ps", corner)
+
+
+# ROUTING
+
+def test_route_violations_read(tmp_path):
+    path = write(tmp_path, "m.json", json.dumps({flow.ROUTE_KEY: 3, "other": 1}))
+    assert flow.route_violations(path) == 3
+
+
+@pytest.mark.parametrize("text", ["{", json.dumps({"other": 0}), json.dumps({flow.ROUTE_KEY: -1}),
+                                  json.dumps({flow.ROUTE_KEY: "none"}), json.dumps([0])])
+def test_route_violations_garbled(tmp_path, text):
+    with pytest.raises(FlowError):
+        flow.route_violations(write(tmp_path, "m.json", text))
+
+
+def test_route_violations_missing(tmp_path):
+    with pytest.raises(FlowError):
+        flow.route_violations(tmp_path / "m.json")
+
+
+# TIMING
+
+def test_slack_in_ns(tmp_path):
+    figures = flow.sta_figures(write(tmp_path, "s.log", STA_LOG), "slow")
+    assert figures == {"setup_slack_slow_ns": pytest.approx(0.0125),
+                       "hold_slack_slow_ns": pytest.approx(-0.003),
+                       "setup_tns_slow_ns": 0.0, "hold_tns_slow_ns": pytest.approx(-0.0075),
+                       "setup_check_lines_slow": 0}
+
+
+def test_slack_in_ns_unit(tmp_path):
+    figures = flow.sta_figures(write(tmp_path, "s.log", STA_LOG.replace("= ps", "= ns")), "slow")
+    assert figures["setup_slack_slow_ns"] == pytest.approx(12.5)
+
+
+@pytest.mark.parametrize("old,new", [("corner = slow", "corner = fast"),
+                                     ("orx8 hold_slack = -3.0000\n", ""),
+                                     ("orx8 time_unit = ps\n", ""),
+                                     ("= ps", "= fs"),
+                                     ("= 12.5000", "= INF"),
+                                     ("= 12.5000", "= twelve"),
+                                     ("orx8 setup_tns", "orx8 setup_slack = 1\norx8 setup_tns"),
+                                     ("orx8 setup_tns", "orx8 slack_total = 1\norx8 setup_tns"),
+                                     ("check_lines = 0", "check_lines = 1.5")])
+def test_slack_garbled(tmp_path, old, new):
+    with pytest.raises(FlowError):
+        flow.sta_figures(write(tmp_path, "s.log", STA_LOG.replace(old, new)), "slow")
+
+
+def test_slack_missing(tmp_path):
+    with pytest.raises(FlowError):
+        flow.sta_figures(tmp_path / "s.log", "slow")
+
+
+# SYNTHESIS AND POWER
+
+def test_synthesis_figures(tmp_path):
+    figures = flow.synth_figures(write(tmp_path, "stat.txt", SYNTH_STAT))
+    assert figures == {"synth_area_um2": pytest.approx(741.9033), "synth_cells": 5686}
+
+
+def test_synthesis_garbled(tmp_path):
+    with pytest.raises(FlowError):
+        flow.synth_figures(write(tmp_path, "stat.txt", SYNTH_STAT.replace("Chip area", "area")))
+
+
+def test_power_in_uw(tmp_path):
+    figures = flow.power_uw(write(tmp_path, "p.log", POWER_LOG))
+    assert figures == {"power_uw": pytest.approx(400.0), "power_leakage_uw": pytest.approx(2.0)}
+
+
+@pytest.mark.parametrize("old,new", [("4.000000e-04 100.0%", "8.000000e-04 100.0%"),
+                                     ("Total ", "Sum "),
+                                     ("3.000000e-04   9.8", "nan   9.8")])
+def test_power_garbled(tmp_path, old, new):
+    with pytest.raises(FlowError):
+        flow.power_uw(write(tmp_path, "p.log", POWER_LOG.replace(old, new)))
