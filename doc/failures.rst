@@ -391,3 +391,34 @@ Lane ring read slow at its start
   (3.73 GHz, then 4.006 and 4.017 GHz).
 - **Fix:** the first period is always left out, and the mean takes up to three periods after
   it, at least two. Runs with five or more edges give the same figures as before.
+
+Proportional step at ff 100 C with doubled wire loads
+-----------------------------------------------------
+
+- **Seen:** with every wire load doubled, the smallest proportional step near 4 GHz was
+  7.52 MHz at ff and 100 C and 7.64 MHz at ff, 100 C and 0.665 V, under the 8 MHz of
+  ``dco_proportional_step`` (``dco`` with ``--at temp=100``, schematic). Before, the bench had
+  read these at 4.51 and 4.26 GHz, where they were over 8 MHz.
+- **Cause:** heat and doubled plate wires both shrink the switched units' share of the ring
+  node. The bench chose its proportional base from the period law scaled by the corner's name,
+  so at a crossing the base landed well above 4 GHz, where the step grows as f squared.
+- **Fix:** the proportional unit went from 0.18 to 0.195 fF, which raises every step by 16 %
+  (8.76 MHz at the worst crossing, 14.64 MHz at the largest, ff with R and C 15 % high). The
+  bench now bends the period law through three measured codes, so the base lands at 3.96 to
+  4.01 GHz and the fine sweep at 4.36 to 4.44 GHz at every condition.
+
+Logic's frequency counter too slow for clk2g
+--------------------------------------------
+
+- **Seen:** the first flow runs gave -207 ps of setup slack at the slow libraries, on paths
+  into the frequency counter's 16-bit count, its 9-bit edge count and its 12-bit missing
+  reference count, and -46 ps in the PRBS checker's error count on clk500 (``flow/run.sh``,
+  routed logic, clk2g at 2.25 GHz with the 5 % derate).
+- **Cause:** each count was a single increment with a compare on the same path, so a
+  ripple of 10 to 12 gates followed a slow asynchronously reset flop, against 444 ps. The
+  kit's adder cells ripple through every bit, and synthesis ran with no clock period.
+- **Fix:** the counts are ``carry_counter`` modules, 4-bit segments that carry into the next a
+  cycle later, and the window's end waits five cycles for them. The reference edge, the end
+  compare and the missing-reference compare are registered. The PRBS checker adds a word's
+  errors a cycle after it counts them. Synthesis takes the clk2g period and maps adders to
+  plain gates. The routed logic then has +31 ps of setup slack at the slow libraries.

@@ -165,3 +165,11 @@ def test_power_in_uw(tmp_path):
 def test_power_garbled(tmp_path, old, new):
     with pytest.raises(FlowError):
         flow.power_uw(write(tmp_path, "p.log", POWER_LOG.replace(old, new)))
+
+
+def test_synthesis_period_is_the_clk2g_period():
+    config = (ROOT / "flow" / "config.mk").read_text()
+    period = re.findall(r"^export ABC_CLOCK_PERIOD_IN_PS = (\d+)$", config, re.M)
+    assert len(period) == 1
+    clk2g_ps = 2000 / flow.dco_ghz(ROOT / "flow" / "constraint.sdc")
+    assert clk2g_ps - 1 <= int(period[0]) <= clk2g_ps
