@@ -26,3 +26,6 @@ export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 1
 export PLACE_DENSITY = 0.60
+
+# ROUTING
+export FASTROUTE_TCL = $(ORX8_ROOT)/flow/fastroute.tcl

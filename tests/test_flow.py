@@ -1,4 +1,5 @@
 import csv
+import subprocess
 import json
 import re
 import tomllib
@@ -173,3 +174,17 @@ def test_synthesis_period_is_the_clk2g_period():
     assert len(period) == 1
     clk2g_ps = 2000 / flow.dco_ghz(ROOT / "flow" / "constraint.sdc")
     assert clk2g_ps - 1 <= int(period[0]) <= clk2g_ps
+
+
+def test_density_fault_raises_only_the_placement_density(tmp_path):
+    (tmp_path / "flow").mkdir()
+    (tmp_path / "flow" / "config.mk").write_text((ROOT / "flow" / "config.mk").read_text())
+    patch = ROOT / "tests" / "faults" / "placement_density.patch"
+    applied = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)],
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    before = (ROOT / "flow" / "config.mk").read_text().splitlines()
+    after = (tmp_path / "flow" / "config.mk").read_text().splitlines()
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    assert len(before) == len(after)
+    assert changed == [("export PLACE_DENSITY = 0.60", "export PLACE_DENSITY = 0.99")]
