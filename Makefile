@@ -105,7 +105,7 @@ record-flow:
 
 # The routed logic from the flow run that record-flow leaves in build/runs.
 layout-plot:
-	$(PYTHON_EXE) doc/plot_layout.py build/runs/flow/spec/flow/tt
+	$(PYTHON) doc/plot_layout.py build/runs/flow/spec/flow/tt
 
 datasheet:
 	$(PYTHON) doc/gen_datasheet.py write doc/runs doc/datasheet.rst

@@ -422,3 +422,30 @@ Logic's frequency counter too slow for clk2g
   compare and the missing-reference compare are registered. The PRBS checker adds a word's
   errors a cycle after it counts them. Synthesis takes the clk2g period and maps adders to
   plain gates. The routed logic then has +31 ps of setup slack at the slow libraries.
+
+Flow bench over its CPU budget
+------------------------------
+
+- **Seen:** the flow bench took 1,879 CPU s (31 minutes) against its budget of 20, with
+  1,404 CPU s of it in detailed routing: 2.5 minutes of pin access, then 7.7 and 9.2 minutes
+  for the first two of four iterations (``flow/run.sh``, routed logic, 5,760 cells after
+  synthesis).
+- **Cause:** detailed routing on this kit costs about 0.15 CPU s a cell for the first two
+  iterations, which route every net, and the logic has 765 flip-flops and 5,000 gates. Every
+  step before routing takes about 8 minutes together.
+- **Attempts, none enough:**
+
+  1. One routing thread in place of two: pin access took 2:34 against 2:31 and the first
+     iteration about the same, so the time is work, not threading.
+  2. Core utilization 30 % and placement density 0.45 in place of 45 % and 0.60: the first
+     iteration took 9:09, longer.
+  3. The CUGR global router (``-use_cugr``): global routing stopped with RSZ-0074 when the
+     resizer rebuilt a net from its routes.
+  4. Synthesis for area: 6,017 cells in place of 5,760.
+  5. Global routing on 30 % of each layer's tracks in place of 75 % (``flow/fastroute.tcl``):
+     the first iteration took 7:04 and the second 8:14, about 10 % less, and this is kept
+     because a too-dense placement then stops in global routing, which makes the fourth fault
+     cost 10 CPU minutes rather than a whole routing run.
+
+  The budget would need about half the cells. It stays open in ``signoff/pending`` with its
+  best figure.

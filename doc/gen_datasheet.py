@@ -600,7 +600,9 @@ def datasheet(runs):
              "``_wire2`` name adds ``--at wire_scale=2``. ``make record-runs`` remakes the",
              "records. Under each table the runs are named, with the source of their figures:",
              '"schematic" for transistors with estimated wire loads and ideal R and C scaled by',
-             'corner, "model" for the Python model. Nothing is from an extracted layout.', "",
+             'corner, "model" for the Python model, "RTL" for the logic in Icarus and "routed',
+             'logic" for the logic after the kit\'s OpenROAD flow, timed with its extracted',
+             'parasitics. No analog figure is from an extracted layout.', "",
              "Corners: tt 0.7 V 25 C, ss 0.665 V 100 C with R and C 15 % high, ff 0.735 V 0 C",
              "with R and C 15 % low. Figures with doubled wire loads are in their own section.",
              ""]

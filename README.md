@@ -51,12 +51,12 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | bits_compared | Bits compared with those sent in the lane run | tt | 127 bits | at least 127 bits | met | `lane_tt` | schematic |
 | bits_compared |  | ss | 127 bits | at least 127 bits | met | `lane_ss` | schematic |
 | bits_compared |  | ff | 127 bits | at least 127 bits | met | `lane_ff` | schematic |
-| eye_height | Inner eye height at the sampler input over the compared bits | ss | 886.8 mVppd | at least 130 mVppd | met | `lane_ss` | schematic |
-| eye_width | Eye width at the zero crossing of the sampler input over the compared bits | ss | 0.9704 UI | at least 0.55 UI | met | `lane_ss` | schematic |
-| energy | Every transistor block with DCO, divider and clock buffers, over the compared bits | tt | 0.3151 pJ/bit | at most 1.4 pJ/bit | met | `lane_tt` | schematic |
-| model_agreement | Eye height at the sampler input, same corner and stimulus | tt | 0.08261 % | at most 20 % | met | `lane_tt` | schematic and model |
-| model_agreement |  | ss | 5.391 % | at most 20 % | met | `lane_ss` | schematic and model |
-| model_agreement |  | ff | 0.1892 % | at most 20 % | met | `lane_ff` | schematic and model |
+| eye_height | Inner eye height at the sampler input over the compared bits | ss | 885.0 mVppd | at least 130 mVppd | met | `lane_ss` | schematic |
+| eye_width | Eye width at the zero crossing of the sampler input over the compared bits | ss | 0.9715 UI | at least 0.55 UI | met | `lane_ss` | schematic |
+| energy | Every transistor block with DCO, divider and clock buffers, over the compared bits | tt | 0.3152 pJ/bit | at most 1.4 pJ/bit | met | `lane_tt` | schematic |
+| model_agreement | Eye height at the sampler input, same corner and stimulus | tt | 0.08540 % | at most 20 % | met | `lane_tt` | schematic and model |
+| model_agreement |  | ss | 5.615 % | at most 20 % | met | `lane_ss` | schematic and model |
+| model_agreement |  | ff | 0.1707 % | at most 20 % | met | `lane_ff` | schematic and model |
 | transimpedance | Small-signal differential transimpedance, photodiode current to limiting-amplifier output | ss | 89.56 dBohm | at least 75 dBohm | met | `frontend_ss` | schematic |
 | bandwidth | -3 dB bandwidth of the same transimpedance | ss | 6.869 GHz | at least 5 GHz | met | `frontend_ss` | schematic |
 | noise | Input-referred noise current integrated to 6 GHz | tt | 1.021 uA rms | at most 2.5 uA rms | met | `frontend_tt` | schematic |
@@ -66,34 +66,34 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | la_offset | Limiting-amplifier output offset after cancellation | tt | 4.503 mV | at most 10 mV | met | `la_offset_tt` | schematic |
 | la_offset |  | ss | 5.441 mV | at most 10 mV | met | `la_offset_ss` | schematic |
 | la_offset |  | ff | 4.206 mV | at most 10 mV | met | `la_offset_ff` | schematic |
-| dco_low | Lowest frequency over all codes | tt | 2.449 GHz | at most 3.6 GHz | met | `dco_tt` | schematic |
-| dco_low |  | ss | 2.099 GHz | at most 3.6 GHz | met | `dco_ss` | schematic |
-| dco_low |  | ff | 2.741 GHz | at most 3.6 GHz | met | `dco_ff` | schematic |
-| dco_high | Highest frequency over all codes | tt | 6.487 GHz | at least 4.4 GHz | met | `dco_tt` | schematic |
-| dco_high |  | ss | 5.581 GHz | at least 4.4 GHz | met | `dco_ss` | schematic |
-| dco_high |  | ff | 7.039 GHz | at least 4.4 GHz | met | `dco_ff` | schematic |
-| dco_fine_step | Largest step between neighbouring codes from 3.6 to 4.4 GHz | tt | 2.352 MHz | at most 4 MHz | met | `dco_tt` | schematic |
-| dco_fine_step |  | ss | 2.823 MHz | at most 4 MHz | met | `dco_ss` | schematic |
-| dco_fine_step |  | ff | 2.231 MHz | at most 4 MHz | met | `dco_ff` | schematic |
-| dco_proportional_step | Proportional step of each phase-detector lane, up and down, near 4 GHz | tt | 10.96 MHz | 8 to 16 MHz | met | `dco_tt` | schematic |
-| dco_proportional_step |  | ss | 11.32 MHz | 8 to 16 MHz | met | `dco_ss` | schematic |
-| dco_proportional_step |  | ff | 11.56 MHz | 8 to 16 MHz | met | `dco_ff` | schematic |
-| lock_time | Lock from cold at a 200 ppm offset | tt | 20.21 us | at most 50 us | met | `model_tt` | model |
-| lock_time |  | ss | 21.14 us | at most 50 us | met | `model_ss` | model |
-| lock_time |  | ff | 19.61 us | at most 50 us | met | `model_ff` | model |
+| dco_low | Lowest frequency over all codes | tt | 2.439 GHz | at most 3.6 GHz | met | `dco_tt` | schematic |
+| dco_low |  | ss | 2.091 GHz | at most 3.6 GHz | met | `dco_ss` | schematic |
+| dco_low |  | ff | 2.731 GHz | at most 3.6 GHz | met | `dco_ff` | schematic |
+| dco_high | Highest frequency over all codes | tt | 6.449 GHz | at least 4.4 GHz | met | `dco_tt` | schematic |
+| dco_high |  | ss | 5.547 GHz | at least 4.4 GHz | met | `dco_ss` | schematic |
+| dco_high |  | ff | 7.000 GHz | at least 4.4 GHz | met | `dco_ff` | schematic |
+| dco_fine_step | Largest step between neighbouring codes from 3.6 to 4.4 GHz | tt | 2.411 MHz | at most 4 MHz | met | `dco_tt` | schematic |
+| dco_fine_step |  | ss | 2.728 MHz | at most 4 MHz | met | `dco_ss` | schematic |
+| dco_fine_step |  | ff | 2.404 MHz | at most 4 MHz | met | `dco_ff` | schematic |
+| dco_proportional_step | Proportional step of each phase-detector lane, up and down, near 4 GHz | tt | 12.64 MHz | 8 to 16 MHz | met | `dco_tt` | schematic |
+| dco_proportional_step |  | ss | 13.11 MHz | 8 to 16 MHz | met | `dco_ss` | schematic |
+| dco_proportional_step |  | ff | 13.33 MHz | 8 to 16 MHz | met | `dco_ff` | schematic |
+| lock_time | Lock from cold at a 200 ppm offset | tt | 20.25 us | at most 50 us | met | `model_tt` | model |
+| lock_time |  | ss | 21.18 us | at most 50 us | met | `model_ss` | model |
+| lock_time |  | ff | 19.63 us | at most 50 us | met | `model_ff` | model |
 | jitter_tolerance | Sinusoidal jitter at 4 MHz tolerated at 1e-12 on PRBS31 at 50 uA pp | tt | 2 UIpp | at least 0.3 UIpp | met | `model_tt` | model |
 | jitter_tolerance |  | ss | 2 UIpp | at least 0.3 UIpp | met | `model_ss` | model |
 | jitter_tolerance |  | ff | 2 UIpp | at least 0.3 UIpp | met | `model_ff` | model |
 | sensitivity | Input at 1e-12 with the measured noise and offsets | tt | 15.54 uA pp | at most 30 uA pp (stretch) | met | `model_tt` | model |
 | sensitivity |  | ss | 20.82 uA pp | at most 30 uA pp (stretch) | met | `model_ss` | model |
-| sensitivity |  | ff | 15.55 uA pp | at most 30 uA pp (stretch) | met | `model_ff` | model |
+| sensitivity |  | ff | 15.54 uA pp | at most 30 uA pp (stretch) | met | `model_ff` | model |
 | logic_bench | Self-checking bench closing the loops around the model | tt | 0 failures | at most 0 failures | met | `logic` | RTL |
 | logic_reset | Outputs that are unknown after reset | tt | 0 outputs | at most 0 outputs | met | `logic` | RTL |
-| route | Violations after detailed routing | tt | not run (the logic's flow script is not built) | at most 0 violations | open |  | routed logic |
-| setup_slack_slow | Routed logic with a 5 % derate at the kit's slow corner | tt | not run (the logic's flow script is not built) | at least 0 ns | open |  | routed logic |
-| hold_slack_slow | Routed logic with a 5 % derate at the kit's slow corner | tt | not run (the logic's flow script is not built) | at least 0 ns | open |  | routed logic |
-| setup_slack_fast | Routed logic with a 5 % derate at the kit's fast corner | tt | not run (the logic's flow script is not built) | at least 0 ns | open |  | routed logic |
-| hold_slack_fast | Routed logic with a 5 % derate at the kit's fast corner | tt | not run (the logic's flow script is not built) | at least 0 ns | open |  | routed logic |
+| route | Violations after detailed routing | tt | 0 violations | at most 0 violations | met | `flow` | routed logic |
+| setup_slack_slow | Routed logic with a 5 % derate at the kit's slow corner | tt | 0.02568 ns | at least 0 ns | met | `flow` | routed logic |
+| hold_slack_slow | Routed logic with a 5 % derate at the kit's slow corner | tt | 0.04717 ns | at least 0 ns | met | `flow` | routed logic |
+| setup_slack_fast | Routed logic with a 5 % derate at the kit's fast corner | tt | 0.1860 ns | at least 0 ns | met | `flow` | routed logic |
+| hold_slack_fast | Routed logic with a 5 % derate at the kit's fast corner | tt | 0.02107 ns | at least 0 ns | met | `flow` | routed logic |
 | offset_loop_low_corner | Closed-loop low corner of the offset loop and the S2D average | tt | 0.1391 MHz | at most 0.5 MHz (own row) | met | `frontend_tt` | schematic |
 | offset_loop_low_corner |  | ss | 0.05010 MHz | at most 0.5 MHz (own row) | met | `frontend_ss` | schematic |
 | offset_loop_low_corner |  | ff | 0.3885 MHz | at most 0.5 MHz (own row) | met | `frontend_ff` | schematic |
@@ -115,27 +115,36 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | la_offset_settled | Samples of the limiting amplifier whose offset loop did not settle from a kick of either sign | tt | 0 samples | at most 0 samples (own row) | met | `la_offset_tt` | schematic |
 | la_offset_settled |  | ss | 0 samples | at most 0 samples (own row) | met | `la_offset_ss` | schematic |
 | la_offset_settled |  | ff | 0 samples | at most 0 samples (own row) | met | `la_offset_ff` | schematic |
-| model_dco_error | The DCO table's error at the lock codes | tt | 0.3396 MHz | at most 2.5 MHz (own row) | met | `model_tt` | model and schematic |
-| model_dco_error |  | ss | 0.3209 MHz | at most 2.5 MHz (own row) | met | `model_ss` | model and schematic |
-| model_dco_error |  | ff | 0.2407 MHz | at most 2.5 MHz (own row) | met | `model_ff` | model and schematic |
+| model_dco_error | The DCO table's error at the lock codes | tt | 0.2691 MHz | at most 2.5 MHz (own row) | met | `model_tt` | model and schematic |
+| model_dco_error |  | ss | 2.281 MHz | at most 2.5 MHz (own row) | met | `model_ss` | model and schematic |
+| model_dco_error |  | ff | 0.3995 MHz | at most 2.5 MHz (own row) | met | `model_ff` | model and schematic |
+| dco_proportional_step_largest | The largest of the four signed proportional steps near 4 GHz | tt | 13.05 MHz | at most 16 MHz (own row) | met | `dco_tt` | schematic |
+| dco_proportional_step_largest |  | ss | 13.25 MHz | at most 16 MHz (own row) | met | `dco_ss` | schematic |
+| dco_proportional_step_largest |  | ff | 13.80 MHz | at most 16 MHz (own row) | met | `dco_ff` | schematic |
+| search_fmax_under_flow_clock | The highest DCO frequency that training visits | tt | 4.104 GHz | at most 4.285 GHz (own row) | met | `model_tt` | model |
+| search_fmax_under_flow_clock |  | ss | 4.136 GHz | at most 4.285 GHz (own row) | met | `model_ss` | model |
+| search_fmax_under_flow_clock |  | ff | 4.067 GHz | at most 4.285 GHz (own row) | met | `model_ff` | model |
 | transimpedance_wire_x2 | Small-signal differential transimpedance, photodiode current to limiting-amplifier output | ss, wire_scale=2 | 89.56 dBohm | at least 75 dBohm (own row) | met | `frontend_wire2_ss` | schematic |
 | bandwidth_wire_x2 | -3 dB bandwidth of the transimpedance | ss, wire_scale=2 | 6.896 GHz | at least 5 GHz (own row) | met | `frontend_wire2_ss` | schematic |
 | noise_wire_x2 | Input-referred noise current integrated to 6 GHz | tt, wire_scale=2 | 1.021 uA rms | at most 2.5 uA rms (own row) | met | `frontend_wire2_tt` | schematic |
 | offset_loop_low_corner_wire_x2 | Closed-loop low corner of the offset loop and the S2D average | tt, wire_scale=2 | 0.1391 MHz | at most 0.5 MHz (own row) | met | `frontend_wire2_tt` | schematic |
 | offset_loop_low_corner_wire_x2 |  | ss, wire_scale=2 | 0.05010 MHz | at most 0.5 MHz (own row) | met | `frontend_wire2_ss` | schematic |
 | offset_loop_low_corner_wire_x2 |  | ff, wire_scale=2 | 0.3885 MHz | at most 0.5 MHz (own row) | met | `frontend_wire2_ff` | schematic |
-| dco_low_wire_x2 | Lowest frequency over all codes | tt, wire_scale=2 | 2.451 GHz | at most 3.6 GHz (own row) | met | `dco_wire2_tt` | schematic |
-| dco_low_wire_x2 |  | ss, wire_scale=2 | 2.096 GHz | at most 3.6 GHz (own row) | met | `dco_wire2_ss` | schematic |
-| dco_low_wire_x2 |  | ff, wire_scale=2 | 2.742 GHz | at most 3.6 GHz (own row) | met | `dco_wire2_ff` | schematic |
-| dco_high_wire_x2 | Highest frequency over all codes | tt, wire_scale=2 | 5.379 GHz | at least 4.4 GHz (own row) | met | `dco_wire2_tt` | schematic |
-| dco_high_wire_x2 |  | ss, wire_scale=2 | 4.627 GHz | at least 4.4 GHz (own row) | met | `dco_wire2_ss` | schematic |
-| dco_high_wire_x2 |  | ff, wire_scale=2 | 5.866 GHz | at least 4.4 GHz (own row) | met | `dco_wire2_ff` | schematic |
-| dco_fine_step_wire_x2 | Largest step between neighbouring codes from 3.6 to 4.4 GHz | tt, wire_scale=2 | 1.505 MHz | at most 4 MHz (own row) | met | `dco_wire2_tt` | schematic |
-| dco_fine_step_wire_x2 |  | ss, wire_scale=2 | 1.623 MHz | at most 4 MHz (own row) | met | `dco_wire2_ss` | schematic |
-| dco_fine_step_wire_x2 |  | ff, wire_scale=2 | 1.618 MHz | at most 4 MHz (own row) | met | `dco_wire2_ff` | schematic |
-| dco_proportional_step_wire_x2 | Proportional step of each phase-detector lane near 4 GHz | tt, wire_scale=2 | 9.413 MHz | 8 to 16 MHz (own row) | met | `dco_wire2_tt` | schematic |
-| dco_proportional_step_wire_x2 |  | ss, wire_scale=2 | 9.585 MHz | 8 to 16 MHz (own row) | met | `dco_wire2_ss` | schematic |
-| dco_proportional_step_wire_x2 |  | ff, wire_scale=2 | 10.04 MHz | 8 to 16 MHz (own row) | met | `dco_wire2_ff` | schematic |
+| dco_low_wire_x2 | Lowest frequency over all codes | tt, wire_scale=2 | 2.441 GHz | at most 3.6 GHz (own row) | met | `dco_wire2_tt` | schematic |
+| dco_low_wire_x2 |  | ss, wire_scale=2 | 2.087 GHz | at most 3.6 GHz (own row) | met | `dco_wire2_ss` | schematic |
+| dco_low_wire_x2 |  | ff, wire_scale=2 | 2.730 GHz | at most 3.6 GHz (own row) | met | `dco_wire2_ff` | schematic |
+| dco_high_wire_x2 | Highest frequency over all codes | tt, wire_scale=2 | 5.346 GHz | at least 4.4 GHz (own row) | met | `dco_wire2_tt` | schematic |
+| dco_high_wire_x2 |  | ss, wire_scale=2 | 4.597 GHz | at least 4.4 GHz (own row) | met | `dco_wire2_ss` | schematic |
+| dco_high_wire_x2 |  | ff, wire_scale=2 | 5.831 GHz | at least 4.4 GHz (own row) | met | `dco_wire2_ff` | schematic |
+| dco_fine_step_wire_x2 | Largest step between neighbouring codes from 3.6 to 4.4 GHz | tt, wire_scale=2 | 1.556 MHz | at most 4 MHz (own row) | met | `dco_wire2_tt` | schematic |
+| dco_fine_step_wire_x2 |  | ss, wire_scale=2 | 1.701 MHz | at most 4 MHz (own row) | met | `dco_wire2_ss` | schematic |
+| dco_fine_step_wire_x2 |  | ff, wire_scale=2 | 1.514 MHz | at most 4 MHz (own row) | met | `dco_wire2_ff` | schematic |
+| dco_proportional_step_wire_x2 | Proportional step of each phase-detector lane near 4 GHz | tt, wire_scale=2 | 10.94 MHz | 8 to 16 MHz (own row) | met | `dco_wire2_tt` | schematic |
+| dco_proportional_step_wire_x2 |  | ss, wire_scale=2 | 11.47 MHz | 8 to 16 MHz (own row) | met | `dco_wire2_ss` | schematic |
+| dco_proportional_step_wire_x2 |  | ff, wire_scale=2 | 11.24 MHz | 8 to 16 MHz (own row) | met | `dco_wire2_ff` | schematic |
+| dco_proportional_step_largest_wire_x2 | The largest of the four signed proportional steps near 4 GHz | tt, wire_scale=2 | 11.21 MHz | at most 16 MHz (own row) | met | `dco_wire2_tt` | schematic |
+| dco_proportional_step_largest_wire_x2 |  | ss, wire_scale=2 | 11.55 MHz | at most 16 MHz (own row) | met | `dco_wire2_ss` | schematic |
+| dco_proportional_step_largest_wire_x2 |  | ff, wire_scale=2 | 11.65 MHz | at most 16 MHz (own row) | met | `dco_wire2_ff` | schematic |
 | sampler_offset_wire_x2 | StrongARM sampler input offset, untrimmed | tt, wire_scale=2 | 15.34 mV | at most 20 mV (own row) | met | `sampler_offset_wire2_tt` | schematic |
 | sampler_offset_wire_x2 |  | ss, wire_scale=2 | 16.40 mV | at most 20 mV (own row) | met | `sampler_offset_wire2_ss` | schematic |
 | sampler_offset_wire_x2 |  | ff, wire_scale=2 | 15 mV | at most 20 mV (own row) | met | `sampler_offset_wire2_ff` | schematic |
@@ -248,13 +257,53 @@ full side-by-side table, every figure at each corner, and the reasons are in the
 "Doubled wire loads" of `doc/datasheet.rst`, and `doc/eye_ss_wire_x2.png` shows the ss eye at
 wire_scale 1 and 2 on the same axes.
 
-The logic's flow and its rows stand in `signoff/pending`. The crossed corners of process,
-supply, temperature and passives are in `doc/crossed_corners.rst`.
+The crossed corners of process, supply, temperature and passives are in
+`doc/crossed_corners.rst`.
+
+### Logic layout
+
+`flow/run.sh` takes rx_digital through the kit's stock OpenROAD flow (ORFS, asap7) with our
+`flow/config.mk`, `flow/constraint.sdc` and `flow/fastroute.tcl`, then times the routed design
+with its extracted parasitics one library corner at a time (`flow/sta.tcl`) and estimates its
+power (`flow/power.tcl`). The `flow` bench runs it and prints the figures.
+
+- The clocks are set for a DCO at 4.5 GHz: clk2g at 444 ps and clk500 at 1778 ps, above the
+  4.136 GHz that training visits at most (ss) with 5 % margin. Our row
+  `search_fmax_under_flow_clock` holds `model.search_fmax_ghz` under 4.5 / 1.05 = 4.285 GHz.
+  The reference is asynchronous to both. DCO/32 does not enter the logic, because the
+  frequency counter counts clk2g cycles between synchronised reference edges.
+- clk500's latency against clk2g is the divider bench's delay at the corner (77.4 ps at ss for
+  the slow libraries, 45.2 ps at ff for the fast ones), and the demux bits arrive after the
+  demux bench's clock-to-output delays. The flow repairs against the whole window.
+- Every check runs with a 5 % derate (0.95 early, 1.05 late).
+
+Run `flow` (routed logic):
+
+| Figure | Result | Limit |
+|---|---|---|
+| Violations after detailed routing | 0 | 0 |
+| Setup slack, slow libraries (ns) | 0.026 | 0 |
+| Hold slack, slow libraries (ns) | 0.047 | 0 |
+| Setup slack, fast libraries (ns) | 0.186 | 0 |
+| Hold slack, fast libraries (ns) | 0.021 | 0 |
+| Synthesised area (um2), cells | 782, 5760 | |
+| Power at 500 MHz, typical libraries, vectorless (uW) | 3579 | |
+| CPU time of the bench (s) | 1696 | 1200 (budget, unmet) |
+
+The power is the logic's own and is not in the transistor blocks' energy per bit. At 8 Gb/s it
+is 0.45 pJ/bit. It is a vectorless estimate, with the demux bits toggling on half the clk2g
+cycles and every other input at the tool's default activity, so it is a rough figure, and
+likely high for a locked lane whose register bus is still. `doc/layout_rx_digital.png` (`make layout-plot`) shows the routed
+layers. The bench takes 28 CPU minutes, over its 20, and `doc/failures.rst` gives the five
+attempts to cut it. The fourth planted fault raises the placement density from 0.60 to 0.99,
+and global routing then stops with congestion (GRT-0116), so `route` fails.
 
 ## Set-up and use
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT/asap7`, Icarus Verilog
-13, Python 3.11 with pip, and `signoff`, the project's sign-off tool. The Python packages in
+13, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts with its asap7 platform under
+`$FLOW_HOME`, Python 3.11 with pip (the layout plot also needs the klayout module), and
+`signoff`, the project's sign-off tool. The Python packages in
 `requirements.txt` (cocotb among them) are installed by `make deps`, which `make lane` and
 `make test` run first, so the set-up is the two commands:
 
@@ -269,6 +318,9 @@ run (what .ci/run calls). Only a last line of `SIGNOFF PASS` from `signoff run` 
 and `SIGNOFF OPEN` means that every failing item is on the pending list, which `make pending`
 prints.
 
+`make record-flow` runs the logic's flow bench and keeps its record, and `make layout-plot`
+then draws the routed layers. `make model-plots` and `make training-plot` remake the model's
+bathtub and jitter tolerance and the training trace, and `make plots` the channel's loss.
 `make -j3 wire-x2` runs the lane with doubled wire loads at tt, ss and ff, and
 `make eye-wire-x2` then draws the ss eye at wire_scale 1 and 2. `make -j2 record-runs` reruns the benches behind the datasheet and keeps each run's figures in
 `doc/runs/`, and `make datasheet` writes `doc/datasheet.rst` from them.
@@ -287,6 +339,7 @@ prints.
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | datasheet and its generator with the run records, design review, design failures, training note, registers, crossed corners, plots |
 | `tests/` | pytest tests, with our own inputs in `cases/` and planted faults in `faults/` |
+| `flow/` | the logic's flow script, its ORFS settings, constraints and global-routing layers, and the timing and power scripts for the routed design |
 
 ## Notes
 
@@ -296,10 +349,11 @@ prints.
   lane shows function, eye and energy, not a bit error rate. Every rate from the model is an
   estimate with the noise and jitter it states.
 - The bench channel is our own model. No compliance with a standard is claimed.
-- Four fault entries from three patches are listed for sign-off: up and dn swapped at the phase detector's output
-  (it fails `bbpd_function`, and `lock_time` through the model's measured proportional sign),
-  the offset loop reversed (it fails our row `la_offset_settled`), and the loop filter's
-  integral sign reversed (it fails `logic_bench`). The layout fault waits for the logic's flow.
+- Five fault entries from four patches are listed for sign-off: up and dn swapped at the
+  phase detector's output (it fails `bbpd_function`, and `lock_time` through the model's
+  measured proportional sign), the offset loop reversed (it fails our row
+  `la_offset_settled`), the loop filter's integral sign reversed (it fails `logic_bench`), and
+  the flow's placement density raised to 0.99 (it fails `route`).
 - `doc/datasheet.rst` holds the block figures at every corner, `doc/design_review.rst` the
   review table, `doc/failures.rst` the failures met so far, and `doc/crossed_corners.rst` the
   blocks at crossings of the specification's ranges.
