@@ -1,4 +1,3 @@
-# rx_digital through the kit's stock OpenROAD flow (ORFS, platform asap7)
 export ORX8_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
 
 export PLATFORM = asap7

@@ -1,8 +1,8 @@
-# rx_digital constraints in ps and fF. The clocks come from the transistor divider, and the DCO
-# frequency is set above the highest that training visits at any corner, with 5 % margin.
 current_design rx_digital
 
 # SETTINGS
+# Times are in ps and loads in fF. The DCO frequency sits above the highest that training
+# visits at any corner, with 5 % margin.
 set dco_ghz 4.5
 set clk2g_period [expr {2000.0 / $dco_ghz}]
 set clk500_period [expr {4 * $clk2g_period}]

@@ -1,4 +1,3 @@
-# Power of the routed rx_digital at 500 MHz (DCO at 4 GHz), typical libraries, vectorless.
 set results $::env(ORX8_RESULTS)
 
 read_db $results/6_final.odb

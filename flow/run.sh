@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Runs rx_digital through the stock ORFS asap7 flow into WORK, then times the routed design
-# one corner at a time with the 5 % derate.
 set -euo pipefail
 
 if [ $# -ne 1 ]; then

@@ -1,5 +1,3 @@
-# One corner of the routed rx_digital: the kit's libraries for it, the extracted parasitics, our
-# constraints with that corner's clock latency and demux delays, and the 5 % derate.
 set results $::env(ORX8_RESULTS)
 set corner $::env(ORX8_CORNER)
 
