@@ -38,6 +38,18 @@ def main():
     run = subprocess.run([str(ROOT / "flow" / "run.sh"), str(work / "orfs")], cwd=ROOT)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = time.process_time() - start + children.ru_utime + children.ru_stime
+    if run.returncode == 3:
+        # Detailed routing never ran, so the route figure is the global router's overflow and
+        # the timing rows get no figure.
+        try:
+            overflow = flow.global_overflow(work / "orfs" / "flow.log")
+        except flow.FlowError as error:
+            print(f"flow bench: {error}", file=sys.stderr)
+            return 1
+        print("routing stopped in global routing with congestion")
+        print(f"route_violations = {overflow}")
+        print(f"cpu_s = {cpu:.1f}")
+        return 0
     if run.returncode != 0:
         print(f"flow bench: flow/run.sh stopped with {run.returncode}", file=sys.stderr)
         return 1

@@ -9,6 +9,7 @@ SYNTH_AREA = re.compile(r"Chip area for module '\\?rx_digital': (\d+(?:\.\d+)?)"
 SYNTH_CELLS = re.compile(r"^\s*(\d+)\s+(?:\d+(?:\.\d+)?\s+)?cells\s*$", re.M)
 POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%?\s*$", re.M)
 ROUTE_KEY = "detailedroute__route__drc_errors"
+CONGESTION = re.compile(r"^Total\s+\d+\s+\d+\s+[\d.]+%\s+(\d+)\s*/\s*(\d+)\s*/\s*(\d+)\s*$", re.M)
 
 
 class FlowError(Exception):
@@ -56,6 +57,21 @@ def route_violations(metrics_path):
     if isinstance(value, bool) or not isinstance(value, int) or value < 0:
         raise FlowError(f"{metrics_path}: {ROUTE_KEY} is {value!r}")
     return value
+
+
+def global_overflow(log_path):
+    """Total overflow of the global router's last congestion report, where it stopped."""
+    text = _read(log_path)
+    if "ERROR GRT-0116" not in text:
+        raise FlowError(f"{log_path}: global routing did not stop with congestion")
+    report = text.rsplit("Final congestion report", 1)
+    totals = CONGESTION.findall(report[1]) if len(report) == 2 else []
+    if not totals:
+        raise FlowError(f"{log_path}: no total in a final congestion report")
+    overflow = int(totals[0][2])
+    if overflow < 1:
+        raise FlowError(f"{log_path}: global routing stopped with an overflow of {overflow}")
+    return overflow
 
 
 # TIMING

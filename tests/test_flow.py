@@ -188,3 +188,31 @@ def test_density_fault_raises_only_the_placement_density(tmp_path):
     changed = [(old, new) for old, new in zip(before, after) if old != new]
     assert len(before) == len(after)
     assert changed == [("export PLACE_DENSITY = 0.60", "export PLACE_DENSITY = 0.99")]
+
+
+CONGESTED = """\
+[INFO GRT-0096] Final congestion report:
+Layer         Resource        Demand        Usage (%)    Max H / Max V / Total Overflow
+M2               16314          7638           46.82%             2 /  0 / 26
+Total            93839         36857           39.28%             6 /  3 / 98
+
+[ERROR GRT-0116] Global routing finished with congestion.
+"""
+
+
+def test_global_overflow_read(tmp_path):
+    assert flow.global_overflow(write(tmp_path, "flow.log", CONGESTED)) == 98
+
+
+@pytest.mark.parametrize("old,new", [("[ERROR GRT-0116]", "[INFO GRT-0018]"),
+                                     ("Final congestion report", "congestion report"),
+                                     ("/ 98", "/ 0"),
+                                     ("/ 98", "/ many")])
+def test_global_overflow_garbled(tmp_path, old, new):
+    with pytest.raises(FlowError):
+        flow.global_overflow(write(tmp_path, "flow.log", CONGESTED.replace(old, new)))
+
+
+def test_global_overflow_missing(tmp_path):
+    with pytest.raises(FlowError):
+        flow.global_overflow(tmp_path / "flow.log")

@@ -296,7 +296,8 @@ cycles and every other input at the tool's default activity, so it is a rough fi
 likely high for a locked lane whose register bus is still. `doc/layout_rx_digital.png` (`make layout-plot`) shows the routed
 layers. The bench takes 28 CPU minutes, over its 20, and `doc/failures.rst` gives the five
 attempts to cut it. The fourth planted fault raises the placement density from 0.60 to 0.99,
-and global routing then stops with congestion (GRT-0116), so `route` fails.
+and global routing then stops with congestion (GRT-0116). The bench then gives the global
+router's total overflow (98 tracks in a trial run) as the route figure, and `route` fails.
 
 ## Set-up and use
 
