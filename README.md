@@ -209,13 +209,15 @@ after reset (Icarus), in 195 CPU s. `doc/training_trace.png` (`make training-plo
 state, the codes and the frequency error from cold to LOCKED at each corner, from the same
 harness and parameter sets.
 
-The whole sign-off run with its four faults (`.ci/run` on a clean clone with an empty HOME,
-8 cores) took 8,792 CPU s (147 CPU minutes) and 28.5 minutes. Inside it the lane bench took
-1188 to 1308 CPU s a corner, the model bench 221 to 290, the dco bench 291 to 305 (its own
-ngspice figure), and the fault runs 334 s of wall time after the rows. The rows at doubled
-wire loads took about 20 CPU minutes of it: the dco bench 973 CPU s at three corners, and
-sampler_offset and frontend about 230 s of wall time, one thread each. On 2 cores the run
-needs about 74 minutes of ideal wall time, with a 22-minute lane as the longest single job.
+The last whole sign-off run with its five faults (`.ci/run` on a clean clone with an empty
+HOME, 8 cores) gave SIGNOFF PASS with 746 tests, 45 of 45 spec items and 5 of 5 faults. It took
+11,504 CPU s (192 CPU minutes) and 38.3 minutes, with a 10-CPU-minute check of the density
+fault running beside it for its first ten minutes. The run before it, on the same design and
+alone on the machine, took 9,386 CPU s (156 CPU minutes) and 30.7 minutes, and failed only
+because the density fault gave no route figure then. In the last run the lane bench took 1,201
+to 1,347 CPU s a corner, the model bench 215 to 263, the logic bench 181, the flow bench 1,790,
+and the fault runs 680 s of wall time after the rows. On 2 cores the run needs 80 to 96 minutes
+of ideal wall time.
 
 Block figures at every corner are in `doc/datasheet.rst`, generated from the run records. In
 short, from the schematic:
@@ -298,6 +300,22 @@ layers. The bench takes 28 CPU minutes, over its 20, and `doc/failures.rst` give
 attempts to cut it. The fourth planted fault raises the placement density from 0.60 to 0.99,
 and global routing then stops with congestion (GRT-0116). The bench then gives the global
 router's total overflow (98 tracks in a trial run) as the route figure, and `route` fails.
+
+## Release check
+
+`signoff run signoff/orx8.toml --release` holds the release bars, under which nothing may stand
+open. It was started twice on this design and did not finish either time.
+
+- The first run read `signoff/pending` at its start, while the pending list still held the
+  flow's five rows. Those rows had met their limits by then, so its spec group gave 45 of 50,
+  and the five misses were "nothing fails under the pending row". It was stopped during the
+  fault runs.
+- The second run was stopped during its rows, when the density fault was found to give no
+  route figure (fixed since).
+
+It can't pass while `signoff/pending` holds anything, and one item stands there:
+`flow_bench_cpu` (the flow bench takes 25 to 30 CPU minutes against its 20). A full release
+run is left for the next round.
 
 ## Set-up and use
 
