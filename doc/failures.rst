@@ -447,5 +447,28 @@ Flow bench over its CPU budget
      because a too-dense placement then stops in global routing, which makes the fourth fault
      cost 10 CPU minutes rather than a whole routing run.
 
-  The budget would need about half the cells. It stays open in ``signoff/pending`` with its
-  best figure.
+  6. Synchronous reset in every block but the synchronisers, with core utilization 60 % and
+     density 0.75: synthesis gave 6,250 cells (the kit's plain flip-flops with reset gates in
+     front), the first iteration took 6:31 and the whole run 1,771 CPU s.
+  7. Core utilization 60 % and density 0.75 alone: the first iteration took 7:03 and the run
+     1,881 CPU s.
+  8. One access point a pin in place of the router's default (``-min_access_points 1``): pin
+     access took 1:24 in place of about 2:30, and the iterations about the same as before;
+     detailed routing took 1,098 CPU s against 1,230 in the last CI run.
+  9. Routing up to M9 in place of M7: the first two iterations took 6:46 and 7:13, as before.
+
+  Attempts 6 to 9 were trial runs of ``flow/run.sh`` on copies of the flow, three at a time
+  with two threads each on an 8-core machine, and none was kept. The budget would need about
+  half the cells. It stays open in ``signoff/pending`` with its best figure.
+
+Flow bench past its time-out in CI
+----------------------------------
+
+- **Seen:** a CI run failed with the ``route`` row failing without the density fault too, so
+  the fault could catch nothing. In the CI run before it on this machine, the flow bench had
+  taken 18.7 minutes of wall time against its 20-minute time-out.
+- **Cause:** the bench's time-out was set equal to its 20-CPU-minute budget, while the bench
+  takes 25 to 30 CPU minutes on two threads beside the other benches; a slower or busier
+  machine runs it past 20 minutes, and a timed-out bench gives no figure.
+- **Fix:** the time-out is 40 minutes, twice the budget. The budget itself stays unmet and
+  listed (above).

@@ -295,10 +295,12 @@ Run `flow` (routed logic):
 The power is the logic's own and is not in the transistor blocks' energy per bit. At 8 Gb/s it
 is 0.45 pJ/bit. It is a vectorless estimate, with the demux bits toggling on half the clk2g
 cycles and every other input at the tool's default activity, so it is a rough figure, and
-likely high for a locked lane whose register bus is still. `doc/layout_rx_digital.png` (`make layout-plot`) shows the routed
-layers. The bench takes 28 CPU minutes, over its 20, and `doc/failures.rst` gives the five
-attempts to cut it. The fourth planted fault raises the placement density from 0.60 to 0.99,
-and global routing then stops with congestion (GRT-0116). The bench then gives the global
+likely high for a locked lane whose register bus is still. `doc/layout_rx_digital.png`
+(`make layout-plot`) shows the routed layers. The bench takes 28 CPU minutes, over its budget
+of 20, and `doc/failures.rst` gives the nine attempts to cut it. Its time-out is 40 minutes,
+after a CI run failed on the route row, most likely because the bench ran past the 20 minutes
+it had at first. The fourth planted fault raises the placement density from 0.60 to 0.99, and
+global routing then stops with congestion (GRT-0116). The bench then gives the global
 router's total overflow (98 tracks in a trial run) as the route figure, and `route` fails.
 
 ## Release check
