@@ -454,7 +454,8 @@ Flow bench over its CPU budget
      1,881 CPU s.
   8. One access point a pin in place of the router's default (``-min_access_points 1``): pin
      access took 1:24 in place of about 2:30, and the iterations about the same as before;
-     detailed routing took 1,098 CPU s against 1,230 in the last CI run.
+     detailed routing took 1,098 CPU s against 1,230 in the last CI run, and the whole run
+     1,631 CPU s.
   9. Routing up to M9 in place of M7: the first two iterations took 6:46 and 7:13, as before.
 
   Attempts 6 to 9 were trial runs of ``flow/run.sh`` on copies of the flow, three at a time

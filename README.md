@@ -306,18 +306,28 @@ router's total overflow (98 tracks in a trial run) as the route figure, and `rou
 ## Release check
 
 `signoff run signoff/orx8.toml --release` holds the release bars, under which nothing may stand
-open. It was started twice on this design and did not finish either time.
+open. It was run once to the end on commit 58fb458, in a clean clone with the locked limits
+beside it, on 8 cores, and its last line was `SIGNOFF PASS`:
 
-- The first run read `signoff/pending` at its start, while the pending list still held the
-  flow's five rows. Those rows had met their limits by then, so its spec group gave 45 of 50,
-  and the five misses were "nothing fails under the pending row". It was stopped during the
-  fault runs.
-- The second run was stopped during its rows, when the density fault was found to give no
-  route figure (fixed since).
+- lock: 2 of 2 items passed;
+- spec: 45 of 45 items passed, in 1,390 s of wall time;
+- faults: 5 of 5 caught, in 539 s;
+- logic, liberty, arcs and reference: not applicable, as the slice has no Liberty view and is
+  judged by its specification rows; rebuilt: not applicable, as no rebuilt view is listed;
+  goals: not applicable, as no goal has a bound.
 
-It can't pass while `signoff/pending` holds anything, and one item stands there:
-`flow_bench_cpu` (the flow bench takes 25 to 30 CPU minutes against its 20). A full release
-run is left for the next round.
+It took 10,237 CPU s (171 CPU minutes) and 32.2 minutes, of which the flow bench took
+1,693 CPU s and 17.4 minutes. Two earlier starts on this design were stopped before the end:
+one had read an older pending list, and the other was stopped to mend the density fault's
+figure.
+
+Two items stand in `signoff/pending` under the project's own keys, which the release bars do
+not judge:
+
+- `flow_bench_cpu`: the flow bench takes 25 to 30 CPU minutes against its budget of 20, and
+  nine recorded attempts did not cut it enough (`doc/failures.rst`).
+- `ci_cost`: the whole CI run is near its limits of 200 CPU minutes and 35 minutes on
+  8 cores.
 
 ## Set-up and use
 
