@@ -209,15 +209,12 @@ after reset (Icarus), in 195 CPU s. `doc/training_trace.png` (`make training-plo
 state, the codes and the frequency error from cold to LOCKED at each corner, from the same
 harness and parameter sets.
 
-The last whole sign-off run with its five faults (`.ci/run` on a clean clone with an empty
-HOME, 8 cores) gave SIGNOFF PASS with 746 tests, 45 of 45 spec items and 5 of 5 faults. It took
-11,504 CPU s (192 CPU minutes) and 38.3 minutes, with a 10-CPU-minute check of the density
-fault running beside it for its first ten minutes. The run before it, on the same design and
-alone on the machine, took 9,386 CPU s (156 CPU minutes) and 30.7 minutes, and failed only
-because the density fault gave no route figure then. In the last run the lane bench took 1,201
-to 1,347 CPU s a corner, the model bench 215 to 263, the logic bench 181, the flow bench 1,790,
-and the fault runs 680 s of wall time after the rows. On 2 cores the run needs 80 to 96 minutes
-of ideal wall time.
+The last whole sign-off run with its five faults (`.ci/run` on a clean clone of commit 251e054
+with an empty HOME, alone on 8 cores) gave SIGNOFF PASS with 746 tests, 45 of 45 spec items and
+5 of 5 faults. It took 10,852 CPU s (181 CPU minutes) and 34.1 minutes. In it the lane bench
+took 1,135 to 1,229 CPU s a corner, the model bench 247 to 258, the logic bench 164, the flow
+bench 1,623 (17.0 minutes of wall time), and the fault runs 561 s of wall time after the rows.
+On 2 cores the run needs about 91 minutes of ideal wall time.
 
 Block figures at every corner are in `doc/datasheet.rst`, generated from the run records. In
 short, from the schematic:
@@ -321,13 +318,11 @@ It took 10,237 CPU s (171 CPU minutes) and 32.2 minutes, of which the flow bench
 one had read an older pending list, and the other was stopped to mend the density fault's
 figure.
 
-Two items stand in `signoff/pending` under the project's own keys, which the release bars do
-not judge:
-
-- `flow_bench_cpu`: the flow bench takes 25 to 30 CPU minutes against its budget of 20, and
-  nine recorded attempts did not cut it enough (`doc/failures.rst`).
-- `ci_cost`: the whole CI run is near its limits of 200 CPU minutes and 35 minutes on
-  8 cores.
+One item stands in `signoff/pending` under the project's own keys, which the release bars do
+not judge: `flow_bench_cpu`, as the flow bench takes 25 to 30 CPU minutes against its budget of
+20, and nine recorded attempts did not cut it enough (`doc/failures.rst`). The item `ci_cost`,
+which stood at the release run, was removed after the CI run above came in under both of its
+limits.
 
 ## Set-up and use
 
