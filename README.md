@@ -209,11 +209,15 @@ after reset (Icarus), in 195 CPU s. `doc/training_trace.png` (`make training-plo
 state, the codes and the frequency error from cold to LOCKED at each corner, from the same
 harness and parameter sets.
 
-The last whole sign-off run with its five faults (`.ci/run` on a clean clone of commit 251e054
-with an empty HOME, alone on 8 cores) gave SIGNOFF PASS with 746 tests, 45 of 45 spec items and
-5 of 5 faults. It took 10,852 CPU s (181 CPU minutes) and 34.1 minutes. In it the lane bench
-took 1,135 to 1,229 CPU s a corner, the model bench 247 to 258, the logic bench 164, the flow
-bench 1,623 (17.0 minutes of wall time), and the fault runs 561 s of wall time after the rows.
+The last two whole sign-off runs with their five faults (`.ci/run` on clean clones of commits
+251e054 and f3fe640, which differ only in this README and `signoff/pending`, with an empty HOME,
+alone on 8 cores) each gave SIGNOFF PASS with 746 tests, 45 of 45 spec items and 5 of 5 faults.
+They took 10,852 and 10,903 CPU s (181 and 182 CPU minutes) and 34.1 and 35.3 minutes. In the
+second, the lane bench took 1,135 to 1,229 CPU s a corner and the flow bench 1,714 CPU s. The
+rows took 23.9 minutes of wall time, and the flow bench, started 6.5 minutes in behind the
+lanes, finished last after 17.4 minutes. The faults took 10.5 minutes after the rows, set by the
+model bench under the swapped phase detector, whose corners ran in two waves (tt and ss, then
+ff, which started when ss ended), of 3.6 to 7.1 minutes each.
 On 2 cores the run needs about 91 minutes of ideal wall time.
 
 Block figures at every corner are in `doc/datasheet.rst`, generated from the run records. In
@@ -318,11 +322,10 @@ It took 10,237 CPU s (171 CPU minutes) and 32.2 minutes, of which the flow bench
 one had read an older pending list, and the other was stopped to mend the density fault's
 figure.
 
-One item stands in `signoff/pending` under the project's own keys, which the release bars do
+Two items stand in `signoff/pending` under the project's own keys, which the release bars do
 not judge: `flow_bench_cpu`, as the flow bench takes 25 to 30 CPU minutes against its budget of
-20, and nine recorded attempts did not cut it enough (`doc/failures.rst`). The item `ci_cost`,
-which stood at the release run, was removed after the CI run above came in under both of its
-limits.
+20, and nine recorded attempts did not cut it enough (`doc/failures.rst`); and `ci_cost`, as the
+whole CI run takes 34 to 35 minutes on 8 cores, at the 35 it is given.
 
 ## Set-up and use
 
