@@ -9,10 +9,9 @@ here=$(cd "$(dirname "$0")" && pwd)
 work=$(mkdir -p "$1" && cd "$1" && pwd)
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 
-# Four threads, so that in a CI run the bench ends before the lanes do.
 # A placement that the layers can't carry stops in global routing, which exits with 3.
 make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" \
-  NUM_CORES="${FLOW_CORES:-4}" finish > "$work/flow.log" 2>&1 || {
+  NUM_CORES="${FLOW_CORES:-2}" finish > "$work/flow.log" 2>&1 || {
   grep -q "ERROR GRT-0116" "$work/flow.log" && exit 3
   tail -n 30 "$work/flow.log" >&2
   exit 1

@@ -218,7 +218,11 @@ rows took 23.9 minutes of wall time, and the flow bench, started 6.5 minutes in 
 lanes, finished last after 17.4 minutes. The faults took 10.5 minutes after the rows, set by the
 model bench under the swapped phase detector, whose corners ran in two waves (tt and ss, then
 ff, which started when ss ended), of 3.6 to 7.1 minutes each.
-On 2 cores the run needs about 91 minutes of ideal wall time.
+A third run (commit b223213) gave the flow four threads in place of two, so that it would end
+before the lanes. It passed the same way in 11,262 CPU s (188 CPU minutes) and 34.4 minutes: the
+rows ended with the ff lane after 23.6 minutes, but the flow bench took 2,042 CPU s against 1,714
+with two threads, so the flow went back to two. On 2 cores the run needs about 91 minutes of
+ideal wall time.
 
 Block figures at every corner are in `doc/datasheet.rst`, generated from the run records. In
 short, from the schematic:
@@ -291,17 +295,14 @@ Run `flow` (routed logic):
 | Hold slack, fast libraries (ns) | 0.021 | 0 |
 | Synthesised area (um2), cells | 782, 5760 | |
 | Power at 500 MHz, typical libraries, vectorless (uW) | 3579 | |
-| CPU time of the bench (s) | 1442 | 1200 (budget, unmet) |
+| CPU time of the bench (s) | 1696 | 1200 (budget, unmet) |
 
 The power is the logic's own and is not in the transistor blocks' energy per bit. At 8 Gb/s it
 is 0.45 pJ/bit. It is a vectorless estimate, with the demux bits toggling on half the clk2g
 cycles and every other input at the tool's default activity, so it is a rough figure, and
 likely high for a locked lane whose register bus is still. `doc/layout_rx_digital.png`
-(`make layout-plot`) shows the routed layers. The bench took 1,442 CPU s (24 minutes) and
-9.3 minutes of wall time in run `flow`, alone on the machine with four threads, and 1,510 to
-1,790 CPU s in CI runs with two. That is over its budget of 20 CPU minutes, and
-`doc/failures.rst` gives the nine attempts to cut it. It runs four threads so that it ends
-before the lanes in a CI run rather than after them. Its time-out is 40 minutes,
+(`make layout-plot`) shows the routed layers. The bench takes 28 CPU minutes, over its budget
+of 20, and `doc/failures.rst` gives the nine attempts to cut it. Its time-out is 40 minutes,
 after a CI run failed on the route row, most likely because the bench ran past the 20 minutes
 it had at first. The fourth planted fault raises the placement density from 0.60 to 0.99, and
 global routing then stops with congestion (GRT-0116). The bench then gives the global
