@@ -221,8 +221,9 @@ ff, which started when ss ended), of 3.6 to 7.1 minutes each.
 A third run (commit b223213) gave the flow four threads in place of two, so that it would end
 before the lanes. It passed the same way in 11,262 CPU s (188 CPU minutes) and 34.4 minutes: the
 rows ended with the ff lane after 23.6 minutes, but the flow bench took 2,042 CPU s against 1,714
-with two threads, so the flow went back to two. On 2 cores the run needs about 91 minutes of
-ideal wall time.
+with two threads, so the flow went back to two. The last run, on commit 2dec240 (whose code is
+that of f3fe640), passed the same way in 11,172 CPU s (186 CPU minutes) and 37.4 minutes, with
+the flow bench at 1,827 CPU s. On 2 cores the run needs about 93 minutes of ideal wall time.
 
 Block figures at every corner are in `doc/datasheet.rst`, generated from the run records. In
 short, from the schematic:
@@ -327,9 +328,9 @@ one had read an older pending list, and the other was stopped to mend the densit
 figure.
 
 Two items stand in `signoff/pending` under the project's own keys, which the release bars do
-not judge: `flow_bench_cpu`, as the flow bench takes 25 to 30 CPU minutes against its budget of
+not judge: `flow_bench_cpu`, as the flow bench takes 25 to 31 CPU minutes against its budget of
 20, and nine recorded attempts did not cut it enough (`doc/failures.rst`); and `ci_cost`, as the
-whole CI run takes 34 to 35 minutes on 8 cores, at the 35 it is given.
+whole CI run takes 34 to 37 minutes on 8 cores, against the 35 it is given.
 
 ## Set-up and use
 
