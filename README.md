@@ -223,8 +223,9 @@ before the lanes. It passed the same way in 11,262 CPU s (188 CPU minutes) and 3
 rows ended with the ff lane after 23.6 minutes, but the flow bench took 2,042 CPU s against 1,714
 with two threads, so the flow went back to two. The last run, on commit 2dec240 (whose code is
 that of f3fe640), passed the same way in 11,172 CPU s (186 CPU minutes) and 37.4 minutes, with
-the flow bench at 1,827 CPU s; the flow bench again ended the rows, started 5.9 minutes in
-and taking 19.0, and the faults took 11.6 minutes after them. On 2 cores the run needs about 93 minutes of ideal wall time.
+the flow bench at 1,827 CPU s. The flow bench again ended the rows, starting 5.9 minutes in
+and taking 19.0, and the faults took 11.6 minutes after them. On 2 cores the run needs about
+93 minutes of ideal wall time.
 
 Block figures at every corner are in `doc/datasheet.rst`, generated from the run records. In
 short, from the schematic:
