@@ -120,11 +120,17 @@ clean:
 # LOGIC
 RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: rtl synth
+.PHONY: rtl synth params
 
 rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -s rx_digital -o build/rtl/rx_digital.vvp $(RTL_SOURCES)
+
+# The logic bench's parameter sets in tests/cases, from the blocks bench at tt, ss and ff one
+# after another (a few CPU minutes each). Each set carries a digest of the files listed in
+# tb/params_digest.py, and the logic bench fails on a set whose digest no longer matches.
+params:
+	$(PYTHON) tb/write_params.py
 
 synth:
 	mkdir -p build/synth

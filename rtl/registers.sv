@@ -41,6 +41,9 @@ module registers (
   localparam logic [5:0] ADDR_INTEGRAL_SHIFT = 6'h0A;
 
   localparam logic [15:0] TARGET_RESET = 16'd4096;
+  // The climb can stop up to one 4-code step (6.8 %) above the target, so 4.0 GHz is the
+  // highest target that keeps the search under the 4.285 GHz that the flow times with margin.
+  localparam logic [15:0] TARGET_MAX = 16'd4096;
   localparam logic [3:0]  SHIFT_RESET = 4'd8;
 
   // WRITES
@@ -61,7 +64,7 @@ module registers (
             prbs_select <= reg_wdata[1];
             prbs_clear <= reg_wdata[2];
           end
-          ADDR_TARGET: target <= reg_wdata;
+          ADDR_TARGET: target <= (reg_wdata > TARGET_MAX) ? TARGET_MAX : reg_wdata;
           ADDR_INTEGRAL_SHIFT: integral_shift <= reg_wdata[3:0];
           default: ;
         endcase

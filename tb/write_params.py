@@ -6,7 +6,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tb"))
 
+import params_digest  # noqa: E402
 from orx8 import blocks  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
@@ -18,6 +20,8 @@ def command(corner):
 
 
 def generate(corner):
+    # Taken before the run, so that a file edited while the bench runs makes the set stale
+    digest = params_digest.digest(corner)
     out = ROOT / "build" / "params" / corner
     produced = out / "spec" / "blocks" / corner / "params.json"
     # A set left by an earlier run must not pass for this one.
@@ -31,6 +35,7 @@ def generate(corner):
 
     params = blocks.check_params(json.loads(produced.read_text()))
     params["generated_by"] = f"tb/write_params.py, from: {' '.join(command(corner))}"
+    params["digest"] = digest
     target = ROOT / "tests" / "cases" / f"model_params_{corner}.json"
     target.write_text(json.dumps(params, indent=1) + "\n")
     print(f"write_params: wrote {target.relative_to(ROOT)}")

@@ -144,12 +144,20 @@ module training_tb;
     check(status[2:0] == 3'd3 && status[5:4] == 2'd0 && status[11:8] == 4'd0,
           $sformatf("relock after a restart in %.1f us", took_us));
 
-    // TARGET OUT OF RANGE
+    // TARGET ABOVE THE CEILING
     write_register(6'h06, 16'd6000);
+    read_register(6'h06, value);
+    check(value == 4096, $sformatf("target %0d after writing 6000, not 4096", value));
+
+    // TARGET OUT OF RANGE
+    // Coarse 63 at fine 32 runs at 3.16 GHz, a count of 3238.
+    write_register(6'h06, 16'd3000);
+    read_register(6'h06, value);
+    check(value == 3000, $sformatf("target %0d after writing 3000", value));
     write_register(6'h00, 16'h0001);
     wait_state(3'd4, 20.0, took_us);
     read_register(6'h02, value);
-    check(status[2:0] == 3'd4 && status[5:4] == 2'd1 && value == 0,
+    check(status[2:0] == 3'd4 && status[5:4] == 2'd1 && value == 63,
           $sformatf("CAL_FAIL (range) at coarse %0d after %.1f us", value, took_us));
     write_register(6'h06, 16'd4096);
     write_register(6'h00, 16'h0001);
