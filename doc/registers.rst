@@ -128,7 +128,7 @@ Register map
    * - 0x06
      - TARGET
      - rw
-     - target count at k = 8, reset 4096
+     - target count at k = 8, reset 4096, saturates at 4096
    * - 0x07
      - RATIO
      - ro
@@ -160,6 +160,15 @@ Value  state     fail_reason
 
 Writing 1 to restart sends training to COARSE from any state, CAL_FAIL included, and clears
 the retry count and fail_reason. prbs_clear clears the error count and drops PRBS sync.
+
+A TARGET write above 4096 stores 4096, and TARGET reads back the value in force. The logic is
+clocked by the DCO it trains, and the flow times it for a 4.5 GHz DCO, which leaves 5 % of
+margin over the highest frequency that training may visit (4.285 GHz). The climb stops at the
+first code that reaches the target, and one climb step of 4 coarse codes is at most 6.8 % of
+the frequency between 4 and 4.3 GHz in the tables of all three corners, so a target of 4.0 GHz
+keeps the climb within about 4.28 GHz. A DCO that can't reach the target ends its climb at
+code 0, below the target. Lower targets are taken as written. The logic bench fails every case
+whose DCO visits more than 4.285 GHz.
 
 Frequency counter
 -----------------

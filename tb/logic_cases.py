@@ -23,6 +23,11 @@ TARGET_HZ = 32 * REF_HZ
 WORD_S = 8 / TARGET_HZ
 WINDOW_K8_S = 256 / REF_HZ
 LOCK_LIMIT_S = 50e-6
+# The flow times the logic for a 4.5 GHz DCO. The model bench's search_fmax row holds training
+# 5 % under it, and every case here is held to the same line.
+CEILING_HZ = 4.5e9 / 1.05
+TARGET_MAX = 4096  # rtl/registers.sv
+RANGE_TOP_HZ = 3.9e9  # the DCO's top in the case that can't reach the target
 REFERENCE_LIMIT_S = 5e-6
 RANGE_LIMIT_S = 20e-6
 RETRY_CLEAR_S = 1e-3
@@ -59,6 +64,14 @@ STATE_NAMES = ("COARSE", "FINE", "TRACK", "LOCKED", "CAL_FAIL", "5", "6", "7")
 def parameter_set(corner):
     folder = Path(os.environ.get("LOGIC_PARAMS", ROOT / "tests" / "cases"))
     return model_params.load(folder / f"model_params_{corner}.json")
+
+
+def over_ceiling(frequency):
+    """Why a highest visited frequency fails, or None."""
+    if not frequency <= CEILING_HZ:
+        return (f"the DCO reached {frequency / 1e9:.4f} GHz, above the {CEILING_HZ / 1e9:.4f} GHz "
+                "that the flow is timed for with margin")
+    return None
 
 
 def thermometer(value):
@@ -184,6 +197,10 @@ class Bench:
         self.thermometer_errors = 0
         self.flip = []
         self.fmax_hz = 0.0
+        # Both lanes of the proportional path can raise the ring in the same cycle.
+        table = Table(self.params)
+        self.raise_hz = sum(max(0.0, table.prop_step(lane, "up"), table.prop_step(lane, "dn"))
+                            for lane in ("a", "b"))
         self.after_search = None
         self.drift_per_word = 0.0
         self.reset_time = 0.0
@@ -200,6 +217,9 @@ class Bench:
         self.figures["model_words"] = self.model_words
         self.figures["unknown_outputs"] = self.unknown_words
         self.figures["fmax_ghz"] = round(self.fmax_hz / 1e9, 4)
+        above = over_ceiling(self.fmax_hz)
+        if above:
+            self.failures.append(above)
         if self.thermometer_errors:
             self.failures.append(f"{self.thermometer_errors} words with a code that is not a thermometer")
         if error is not None:
@@ -271,7 +291,7 @@ class Bench:
     def set_clock(self):
         frequency = self.dco_hz(*self.codes)
         half = round(1e15 / frequency) / 1000  # the harness runs to 1 fs
-        self.fmax_hz = max(self.fmax_hz, frequency)
+        self.fmax_hz = max(self.fmax_hz, frequency + (self.raise_hz if self.prop_en else 0.0))
         if half != self.half_ps:
             self.dut.clk2g_half_ps.value = half
             self.half_ps = half
@@ -550,20 +570,49 @@ async def cold_lock(dut, corner, ppm):
 @cocotb.parametrize(side=("high", "low"))
 async def range_fail(dut, side):
     async with Bench(dut, f"range_fail/side={side}") as bench:
-        await bench.start()
-        top = bench.lane.dco_hz(0, 0)
-        bottom = bench.lane.dco_hz(63, 63)
-        frequency = top * 1.1 if side == "high" else bottom * 0.9
-        target = round(4096 * frequency / TARGET_HZ)
-        bench.figures["target"] = target
-        await bench.write(TARGET, target)
-        await bench.write(CONTROL, RESTART)
-        since = bench.now()
+        if side == "high":
+            # A DCO whose top is below the reset target: the climb runs out of codes under it.
+            top = Table(bench.params).frequency(0, 0)
+            await bench.start(table_scale=RANGE_TOP_HZ / top)
+            since = bench.reset_time
+            bench.figures["target"] = await bench.read(TARGET)
+            bench.check(bench.figures["target"] == 4096, f"target {bench.figures['target']} after reset")
+        else:
+            await bench.start()
+            target = round(4096 * 0.9 * bench.lane.dco_hz(63, 63) / TARGET_HZ)
+            await bench.write(TARGET, target)
+            bench.figures["target"] = await bench.read(TARGET)
+            bench.check(bench.figures["target"] == target, f"target {bench.figures['target']}, "
+                        f"{target} written")
+            await bench.write(CONTROL, RESTART)
+            since = bench.now()
         failed = await bench.until(lambda: bench.state() == CAL_FAIL, RANGE_LIMIT_S)
         bench.figures["fail_us"] = us(bench.now() - since)
         bench.check(failed, f"no CAL_FAIL within {us(RANGE_LIMIT_S)} us")
         if failed:
             bench.check(bench.status.reason == REASON_RANGE, f"reason {bench.status.reason}, not range")
+            end = 0 if side == "high" else 63
+            bench.check(bench.codes[0] == end, f"CAL_FAIL at coarse {bench.codes[0]}, not {end}")
+        bench.record_codes()
+
+
+@cocotb.test()
+async def target_ceiling(dut):
+    async with Bench(dut, "target_ceiling") as bench:
+        await bench.start()
+        reads = {}
+        for value in (TARGET_MAX - 96, TARGET_MAX + 1, 0xFFFF):
+            await bench.write(TARGET, value)
+            reads[value] = await bench.read(TARGET)
+        bench.figures["target_reads"] = {str(value): read for value, read in reads.items()}
+        for value, read in reads.items():
+            bench.check(read == min(value, TARGET_MAX), f"target {read} after writing {value}")
+
+        # Training at the saturated target
+        await bench.write(CONTROL, RESTART)
+        locked, elapsed = await bench.lock()
+        bench.figures["lock_us"] = us(elapsed)
+        bench.check(locked, f"not LOCKED within {us(LOCK_LIMIT_S)} us at the saturated target")
         bench.record_codes()
 
 
@@ -764,10 +813,15 @@ async def reference_phase(dut):
         bench.figures["expected_count"] = round(expected, 3)
         readings = []
 
+        # Each step delays the reference by a clk2g period and a sixteenth, so the 16 phases
+        # lie across one DCO/32 period and take every sixteenth of a clk2g period once.
+        step_ps = 2 * bench.half_ps * 17 / 16
+        bench.figures["phase_step_ps"] = round(step_ps, 3)
+
         async def steps():
             # The reading whose window holds a step is skipped.
             for _ in range(16):
-                dut.ref_shift_ps.value = 2 * bench.half_ps  # a sixteenth of a DCO/32 period
+                dut.ref_shift_ps.value = step_ps
                 await Timer(round(2 * WINDOW_K8_S * 1e12) + 100_000, unit="ps")
                 readings.append(await bench.held_read(FREQ_COUNT))
                 await Timer(round(WINDOW_K8_S * 1e12), unit="ps")

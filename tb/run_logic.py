@@ -23,6 +23,8 @@ for folder in (ROOT, TB):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
+import params_digest  # noqa: E402
+
 
 class LogicError(Exception):
     pass
@@ -51,6 +53,20 @@ def check_params(folder):
     missing = [corner for corner in CORNERS if not (folder / f"model_params_{corner}.json").is_file()]
     if missing:
         raise LogicError(f"no model parameter set for {', '.join(missing)} in {folder}")
+
+
+def digest_records(folder, root=ROOT):
+    """One record a corner: does the set's digest match the files that make it today?"""
+    records = []
+    for corner in CORNERS:
+        path = Path(folder) / f"model_params_{corner}.json"
+        try:
+            problems = params_digest.compare(json.loads(path.read_text()), corner, root)
+        except (OSError, json.JSONDecodeError) as error:
+            problems = [f"cannot read {path.name}: {error}"]
+        records.append({"case": f"parameter_digest/corner={corner}", "passed": not problems,
+                        "failed_checks": problems, "cpu_s": 0.0, "unknown_outputs": 0})
+    return records
 
 
 def runner():
@@ -170,6 +186,8 @@ def run(workdir, params=PARAMS, jobs=2, only=None):
     workdir.mkdir(parents=True, exist_ok=True)
     start = time.process_time()
     check_params(params)
+    # A stale set is a failure beside the cases, which still run on it
+    digests = digest_records(params, ROOT)
     expected = expected_cases()
     if only:
         expected = [name for name in expected if any(name.startswith(prefix) for prefix in only)]
@@ -183,7 +201,7 @@ def run(workdir, params=PARAMS, jobs=2, only=None):
     for results, figure_file in files:
         outcome.update(read_results(results))
         figures.update(read_figures(figure_file))
-    cases = merge(expected, outcome, figures)
+    cases = digests + merge(expected, outcome, figures)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = time.process_time() - start + children.ru_utime + children.ru_stime
     return sum(not case["passed"] for case in cases), cases, cpu

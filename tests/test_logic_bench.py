@@ -264,3 +264,140 @@ def test_bench_prints_its_figures(monkeypatch, tmp_path, capsys):
     assert "unknown_outputs = 3\n" in out
     assert "cases = 2\n" in out
     assert "case rate_step: cpu_s=2.0 FAIL still LOCKED" in out
+
+
+# HIGHEST DCO FREQUENCY
+
+def test_ceiling_is_the_flow_clock_with_margin():
+    import logic_cases
+    assert logic_cases.CEILING_HZ == pytest.approx(4.2857e9, rel=1e-4)
+    assert logic_cases.over_ceiling(4.28e9) is None
+    assert "4.2900 GHz" in logic_cases.over_ceiling(4.29e9)
+    assert logic_cases.over_ceiling(6.3e9)
+    assert logic_cases.over_ceiling(float("nan"))
+
+
+# PARAMETER DIGEST
+
+@pytest.fixture
+def tree(tmp_path):
+    """A copy of every file a parameter set depends on, with a set whose digest matches."""
+    import params_digest
+    root = tmp_path / "tree"
+    for name in params_digest.inputs() + [params_digest.CONFIG, "signoff/orx8.limits.toml"]:
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_bytes((ROOT / name).read_bytes())
+    params = {"corner": "tt", "digest": params_digest.digest("tt", root)}
+    return root, params
+
+
+def test_digest_lists_the_blocks_inputs():
+    import params_digest
+    names = params_digest.inputs()
+    for name in ("analog/tia.sp", "analog/dco_stage.sp", "analog/dco.sp", "channel/link.sp",
+                 "orx8/blocks.py", "orx8/dco.py", "benches/blocks.py"):
+        assert name in names
+    assert not [name for name in names if name.startswith(("model/", "rtl/", "tb/"))]
+
+
+def test_digest_matches(tree):
+    import params_digest
+    root, params = tree
+    assert params_digest.compare(params, "tt", root) == []
+    assert params_digest.compare(json.loads(json.dumps(params)), "tt", root) == []
+
+
+def test_digest_changed_netlist_byte(tree):
+    import params_digest
+    root, params = tree
+    path = root / "analog" / "tia.sp"
+    text = bytearray(path.read_bytes())
+    text[-2] ^= 1
+    path.write_bytes(bytes(text))
+    problems = params_digest.compare(params, "tt", root)
+    assert len(problems) == 1 and "analog/tia.sp" in problems[0]
+    assert "analog/la.sp" not in problems[0]
+
+
+def test_digest_changed_code_and_corner(tree):
+    import params_digest
+    root, params = tree
+    path = root / "orx8" / "dco.py"
+    path.write_text(path.read_text() + "\n")
+    assert "orx8/dco.py" in params_digest.compare(params, "tt", root)[0]
+    limits = root / "signoff" / "orx8.limits.toml"
+    limits.write_text(limits.read_text().replace("wire_cap = 0.15e-15", "wire_cap = 0.3e-15"))
+    assert "corner tt settings" in params_digest.compare(params, "tt", root)[0]
+
+
+@pytest.mark.parametrize("digest", [None, {}, {"sha256": 5}, "abc"])
+def test_digest_missing(tree, digest):
+    import params_digest
+    root, params = tree
+    params = dict(params)
+    if digest is None:
+        del params["digest"]
+    else:
+        params["digest"] = digest
+    assert "no digest" in params_digest.compare(params, "tt", root)[0]
+
+
+def test_digest_input_missing(tree):
+    import params_digest
+    root, params = tree
+    (root / "analog" / "dco.sp").unlink()
+    assert "analog/dco.sp" in params_digest.compare(params, "tt", root)[0]
+
+
+def test_digest_other_corner(tree):
+    import params_digest
+    root, params = tree
+    assert params_digest.compare(params, "ss", root)
+
+
+def test_stale_set_is_a_failure_beside_the_cases(tree, tmp_path, monkeypatch):
+    import params_digest
+    root, params = tree
+    folder = tmp_path / "sets"
+    folder.mkdir()
+    for corner in run_logic.CORNERS:
+        good = {"corner": corner, "digest": params_digest.digest(corner, root)}
+        (folder / f"model_params_{corner}.json").write_text(json.dumps(good))
+    (folder / "model_params_ff.json").write_text(json.dumps({"corner": "ff"}))
+    netlist = root / "analog" / "sampler.sp"
+    netlist.write_text(netlist.read_text() + "*\n")
+
+    def run_group(built, workdir, params, index, names):
+        results = workdir / "results.xml"
+        figures = workdir / "figures.jsonl"
+        results.write_text(RESULTS)
+        figures.write_text(record("cold_lock/corner=tt/ppm=200", True) + "\n"
+                           + record("rate_step", False) + "\n")
+        return results, figures
+
+    monkeypatch.setattr(run_logic, "ROOT", root)
+    monkeypatch.setattr(run_logic, "expected_cases", lambda: ["cold_lock/corner=tt/ppm=200", "rate_step"])
+    monkeypatch.setattr(run_logic, "build", lambda workdir: None)
+    monkeypatch.setattr(run_logic, "run_group", run_group)
+    failed, cases, _ = run_logic.run(tmp_path / "work", folder, jobs=1)
+    verdicts = {case["case"]: case["passed"] for case in cases}
+    assert verdicts == {"parameter_digest/corner=tt": False, "parameter_digest/corner=ss": False,
+                        "parameter_digest/corner=ff": False, "cold_lock/corner=tt/ppm=200": True,
+                        "rate_step": False}
+    assert failed == 4
+    checks = {case["case"]: case["failed_checks"] for case in cases}
+    assert "analog/sampler.sp" in checks["parameter_digest/corner=tt"][0]
+    assert "no digest" in checks["parameter_digest/corner=ff"][0]
+
+
+def test_matching_sets_add_no_failure(tree, tmp_path):
+    import params_digest
+    root, _ = tree
+    for corner in run_logic.CORNERS:
+        (tmp_path / f"model_params_{corner}.json").write_text(
+            json.dumps({"digest": params_digest.digest(corner, root)}))
+    records = run_logic.digest_records(tmp_path, root)
+    assert [record["passed"] for record in records] == [True, True, True]
+    (tmp_path / "model_params_ss.json").write_text("{garbled")
+    assert [record["passed"] for record in run_logic.digest_records(tmp_path, root)] == [True, False, True]
+

@@ -10,6 +10,16 @@ reference phase steps) repeat one balanced word inside the harness with no Pytho
 `logic` bench (`benches/logic.py`) adds the reset test in `reset/` and prints the failed cases,
 the unknown outputs and the CPU time.
 
+Every case fails when the DCO visited more than 4.285 GHz (the 4.5 GHz that the flow times,
+over 1.05), counting both proportional lanes raising it while prop_en is high, as the model
+bench's search_fmax figure does.
+
+`write_params.py` writes the three sets from the blocks bench (`make params`, a few CPU
+minutes a corner). Each set carries a sha256 digest of the leaf cells, decks and code that
+made it, listed once in `params_digest.py`. The bench checks every set against the current
+files and counts a set that does not match, or has no digest, as a failed case
+(`parameter_digest/corner=tt`). The cases still run on it.
+
 With `LOGIC_TRACE` set to a folder, each case also writes a CSV of the sequencer state, codes
 and frequency error at every change, which `doc/plot_training.py` draws (`make training-plot`).
 The trace adds no check and no figure, and the bench runs without it.
