@@ -473,3 +473,39 @@ Flow bench past its time-out in CI
   machine runs it past 20 minutes, and a timed-out bench gives no figure.
 - **Fix:** the time-out is 40 minutes, twice the budget. The budget itself stays unmet and
   listed (above).
+
+Logic clocked far above its timed frequency in the range-fail case
+-------------------------------------------------------------------
+
+- **Seen:** the logic bench's ``range_fail/side=high`` case wrote a target of 1.1 times the
+  DCO's top and passed, while its climb ran to coarse 0 and clocked the logic at the DCO's top
+  (6.30 GHz at tt, 7.20 GHz in the ff table) against the 4.5 GHz that the flow times. Run on a
+  copy with the target saturation taken out (``tb/run_logic.py --only target_ceiling``, model
+  tt set): the DCO reached 6.3034 GHz and training ended at coarse 0.
+- **Cause:** TARGET took any value, and the climb stops only at a code that reaches the target,
+  so a target above the DCO's top sends it through every code. No case checked the highest
+  frequency that it visited.
+- **Fix:** a TARGET write saturates at 4096 (``rtl/registers.sv``). Every logic case fails when
+  the DCO, with both proportional lanes raising it, visits more than 4.285 GHz. The range-fail
+  case runs on a DCO table scaled so that its top is 3.9 GHz at the reset target, and
+  ``target_ceiling`` checks the saturation and a lock after writing 65535.
+
+Reference-phase case stepped by whole clk2g periods
+---------------------------------------------------
+
+- **Seen:** ``reference_phase`` moved the reference by exactly one clk2g period at each of its
+  16 steps, so the frequency counter's synchroniser saw the reference at one phase only.
+- **Cause:** the step was written as a sixteenth of a DCO/32 period, which is one clk2g period.
+- **Fix:** each step is 17/16 of a clk2g period (531 ps at the tt lock), so the 16 phases lie
+  across one DCO/32 period and fall on every sixteenth of a clk2g period. In the ``logic`` run
+  every reading stayed within 0.705 counts of the expected count.
+
+Parameter sets not tied to the netlists
+---------------------------------------
+
+- **Seen:** the logic bench ran on the committed sets in ``tests/cases`` with nothing to show
+  which netlists and measurement code had made them.
+- **Fix:** ``tb/write_params.py`` stores a sha256 digest of the blocks bench's leaf cells, the
+  DCO parent and channel decks, the corner's settings and the measurement code
+  (``tb/params_digest.py``), and the logic bench counts a set whose digest differs from the
+  current files as a failed case. ``make params`` writes the three sets again.
