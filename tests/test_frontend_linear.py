@@ -1,0 +1,190 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import params as model_params
+from model.frontend import FrontEnd
+from orx8 import blocks
+from orx8 import frontend_linear as linear
+from orx8.frontend_linear import FrontEndLinearError
+from orx8.prbs import prbs7
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 0.7
+PERIOD = 250e-12
+STEP = 0.25e-12
+
+
+def square(t, first_rise, period=PERIOD, ramp=20e-12, vdd=VDD):
+    """A clock with linear ramps of ramp (0-100 %), high for half a period from first_rise."""
+    phase = np.mod(t - first_rise, period)
+    half = period / 2
+    rising = np.clip(phase / ramp, 0, 1)
+    falling = np.clip((phase - half) / ramp, 0, 1)
+    value = vdd * (rising - falling)
+    return np.where(t < first_rise, 0.0, value)
+
+
+def clocks(shift=None, ramp=20e-12):
+    t = np.arange(0, 6 * PERIOD, STEP)
+    found = {}
+    for name, share in linear.CLOCKS.items():
+        start = 30e-12 + share * PERIOD + (shift or {}).get(name, 0.0)
+        found[name] = square(t, start, ramp=ramp)
+    return t, found
+
+
+# CLOCK TIMING
+
+def test_clock_timing_known_answer():
+    t, waves = clocks()
+    timing = linear.clock_timing(t, waves, VDD, PERIOD, PERIOD)
+    assert timing["period"] == pytest.approx(PERIOD, rel=1e-4)
+    # 50 % of a 20 ps ramp is 10 ps after its start
+    assert timing["last_edge"] == pytest.approx(30e-12 + 5 * PERIOD + 10e-12, abs=0.1e-12)
+    assert timing["rise"] == pytest.approx(12e-12, rel=1e-3)
+    assert timing["phase_error"] < 1e-3
+
+
+def test_clock_rise_catches_a_factor_of_two():
+    t, waves = clocks(ramp=40e-12)
+    assert linear.clock_timing(t, waves, VDD, PERIOD, PERIOD)["rise"] == pytest.approx(24e-12,
+                                                                                       rel=1e-3)
+
+
+@pytest.mark.parametrize("late", ["clk90", "clk270"])
+def test_clock_timing_finds_a_late_phase(late):
+    t, waves = clocks({late: 10e-12})
+    assert linear.clock_timing(t, waves, VDD, PERIOD, PERIOD)["phase_error"] == \
+        pytest.approx(10e-12 / PERIOD, rel=1e-2)
+
+
+def test_swapped_quadrature_clocks_are_far_off():
+    t, waves = clocks()
+    waves["clk90"], waves["clk270"] = waves["clk270"], waves["clk90"]
+    assert linear.clock_timing(t, waves, VDD, PERIOD, PERIOD)["phase_error"] == \
+        pytest.approx(0.5, abs=1e-3)
+
+
+def test_clock_timing_needs_every_clock():
+    t, waves = clocks()
+    del waves["clk180"]
+    with pytest.raises(FrontEndLinearError):
+        linear.clock_timing(t, waves, VDD, PERIOD, PERIOD)
+
+
+def test_clock_timing_needs_edges_after_the_start():
+    t, waves = clocks()
+    with pytest.raises(FrontEndLinearError):
+        linear.clock_timing(t, waves, VDD, 5.5 * PERIOD, PERIOD)
+
+
+def test_clock_timing_refuses_a_garbled_waveform():
+    t, waves = clocks()
+    waves["clk0"] = waves["clk0"].copy()
+    waves["clk0"][10] = math.nan
+    with pytest.raises(ValueError):
+        linear.clock_timing(t, waves, VDD, PERIOD, PERIOD)
+
+
+# CLOCK DRIVERS
+
+def test_clock_lines_place_the_quarter_phases():
+    lines = linear.clock_lines(PERIOD, 100e-12)
+    starts = {line.split()[0][1:-6]: float(line.split()[5])
+              for line in lines if line.startswith("V") and "_ideal" in line}
+    assert starts == pytest.approx({"clk0": 100e-12, "clk90": 162.5e-12, "clk180": 225e-12,
+                                    "clk270": 287.5e-12})
+
+
+@pytest.mark.parametrize("period, delay", [(0.0, 1e-10), (-PERIOD, 0.0), (PERIOD, -1e-12),
+                                           (math.nan, 0.0)])
+def test_clock_lines_refuse_bad_timing(period, delay):
+    with pytest.raises(FrontEndLinearError):
+        linear.clock_lines(period, delay)
+
+
+def test_each_sampler_has_its_own_clock():
+    lines = [line for line in linear.sampler_lines() if line.startswith("xsampler")]
+    assert [line.split()[3] for line in lines] == list(linear.CLOCKS)
+    assert [line.split()[4] for line in lines] == ["d0", "e90", "d180", "e270"]
+
+
+# START STATE
+
+SETTLED = {"oc_p": 0.4516, "oc_n": 0.4515, "ref": 0.3142}
+
+
+def test_settle_failures_none_within_the_limit():
+    near = {name: value + 1.9e-3 for name, value in SETTLED.items()}
+    assert linear.settle_failures(near, SETTLED) == []
+
+
+@pytest.mark.parametrize("name", ["oc_p", "ref"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_failures_name_the_node_in_either_direction(name, sign):
+    at_first = dict(SETTLED)
+    at_first[name] += sign * 2.5e-3
+    failures = linear.settle_failures(at_first, SETTLED)
+    assert len(failures) == 1 and failures[0].startswith(name)
+    assert f"{sign * 2.5:.2f} mV" in failures[0]
+
+
+@pytest.mark.parametrize("garbled", [{"oc_p": 0.45, "oc_n": 0.45},
+                                     {"oc_p": math.nan, "oc_n": 0.45, "ref": 0.31},
+                                     {"oc_p": "0.45", "oc_n": 0.45, "ref": 0.31}])
+def test_settle_failures_refuse_garbled_values(garbled):
+    with pytest.raises(FrontEndLinearError):
+        linear.settle_failures(garbled, SETTLED)
+
+
+# MODEL PARAMETERS
+
+def measured_like(case):
+    front = json.loads((CASES / case).read_text())["frontend"]
+    ac = front["ac"]
+    small = {"frequency": np.array(ac["freq_hz"]),
+             "transfer": np.array(ac["re_ohm"]) + 1j * np.array(ac["im_ohm"]),
+             "noise_in_arms": front["noise_in_arms"], "low_corner_hz": front["low_corner_hz"],
+             "power_w": {block: front["power_w"] / 4 for block in blocks.FRONT_BLOCKS}}
+    curve = {"v_linear": np.array(front["limit"]["v_linear"]),
+             "v_out": np.array(front["limit"]["v_out"])}
+    return small, curve
+
+
+@pytest.mark.parametrize("case", ["model_params_tt.json", "model_params_ss.json"])
+def test_front_end_alone_gives_the_parameter_sets_eye(case):
+    small, curve = measured_like(case)
+    alone = FrontEnd(linear.FrontEndOnly(linear.front_end_params(small, curve)))
+    whole = FrontEnd(model_params.load(CASES / case))
+    bits = np.array(prbs7(160))
+    for i_pp in (5e-6, 50e-6):
+        assert alone.eye(bits, i_pp, first=33) == pytest.approx(whole.eye(bits, i_pp, first=33))
+    assert math.isnan(alone.powerup_s)
+
+
+def test_front_end_params_keep_the_measurements():
+    small, curve = measured_like("model_params_tt.json")
+    front = linear.front_end_params(small, curve)
+    assert front.transimpedance == pytest.approx(small["transfer"])
+    assert front.low_corner_hz == small["low_corner_hz"]
+    assert front.power_w == pytest.approx(sum(small["power_w"].values()))
+
+
+@pytest.mark.parametrize("garble", ["reversed", "nan", "short", "missing"])
+def test_front_end_params_refuse_garbled_measurements(garble):
+    small, curve = measured_like("model_params_tt.json")
+    if garble == "reversed":
+        small["frequency"] = small["frequency"][::-1]
+    elif garble == "nan":
+        small["transfer"] = small["transfer"].copy()
+        small["transfer"][3] = math.nan
+    elif garble == "short":
+        small["transfer"] = small["transfer"][:-1]
+    else:
+        del small["low_corner_hz"]
+    with pytest.raises(FrontEndLinearError):
+        linear.front_end_params(small, curve)
