@@ -152,6 +152,8 @@ def main():
                                        for name in ("clk0", "clk180")]))
     first_centre = centres[0] + latency
     phase = lane.sampling_phase(sampling, first_centre, lane.FIRST_COMPARED)
+    decided = linear.opening_at_edges(t, vdiff, sampling[sampling <= t[-1]], first_centre, sent,
+                                      lane.FIRST_COMPARED)
     if abs(phase) > lane.PHASE_LIMIT:
         failures.append(f"data clocks {phase:.3f} UI from the bit centre at the first compared bit")
     at_first = {name: float(measure.sample(t, named[name], [at_sampler[0]])[0])
@@ -168,6 +170,7 @@ def main():
         "eye_ui_model": model["width"],
         "eye_error_pct": lane.eye_error_pct(opening["height"] * 1e3, model["height"] * 1e3),
         "eye_mv_model_unlimited": unlimited["height"] * 1e3,
+        "opening_at_clock_mv": decided * 1e3,
         "peak_mv": float(np.max(np.abs(vdiff[inside]))) * 1e3,
         "la_swing_mv": float(np.max(np.abs(curve["v_out"]))) * 1e3,
         "latency_ps": latency * 1e12,

@@ -119,6 +119,30 @@ def clock_rise(t, clock, vdd, t_from):
     return float(np.mean(times))
 
 
+# OPENING WHERE THE SAMPLERS DECIDE
+
+def opening_at_edges(t, vdiff, edges, first_centre, sent, first, unit_interval=lane.UNIT_INTERVAL):
+    """Lowest 1 minus highest 0 of vdiff at the data clock edges that fall on bits first onwards.
+
+    Each edge belongs to the bit whose centre (first_centre + k UI) lies nearest. An edge more
+    than a quarter UI from that centre fails, as a clock far from the bit centres does.
+    """
+    edges = np.asarray(edges, float)
+    sent = np.asarray(sent)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise FrontEndLinearError("clock edges must be a list of finite times")
+    index = np.round((edges - first_centre) / unit_interval).astype(int)
+    away = np.abs(edges - first_centre - index * unit_interval)
+    keep = (index >= first) & (index < sent.size)
+    if np.any(away[keep] > unit_interval / 4):
+        raise FrontEndLinearError("a data clock edge lies more than a quarter UI from a bit centre")
+    bits = sent[index[keep]]
+    if not (np.any(bits == 1) and np.any(bits == 0)):
+        raise FrontEndLinearError("the clock edges fall on too few bits to hold both values")
+    values = measure.sample(t, vdiff, edges[keep])
+    return float(values[bits == 1].min() - values[bits == 0].max())
+
+
 # START STATE
 
 def settle_failures(at_first, settled, limit=lane.SETTLE_LIMIT):

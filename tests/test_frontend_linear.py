@@ -188,3 +188,68 @@ def test_front_end_params_refuse_garbled_measurements(garble):
         del small["low_corner_hz"]
     with pytest.raises(FrontEndLinearError):
         linear.front_end_params(small, curve)
+
+
+# OPENING AT THE CLOCK EDGES
+
+UI = 125e-12
+
+
+def nrz(bits, high=0.15, low=-0.1):
+    """Bits as levels held over their UI, bit k from k UI, sampled every ps."""
+    t = np.arange(0, len(bits) * UI, 1e-12)
+    level = np.where(np.asarray(bits)[np.minimum((t // UI).astype(int), len(bits) - 1)] == 1,
+                     high, low)
+    return t, level
+
+
+def test_opening_at_edges_known_answer():
+    bits = [0, 1, 1, 0, 1, 0, 0, 1]
+    t, v = nrz(bits)
+    v = v.copy()
+    v[(t > 5.3 * UI) & (t < 5.7 * UI)] += 0.02  # a high 0 at bit 5
+    edges = (np.arange(len(bits)) + 0.5) * UI + 3e-12
+    opening = linear.opening_at_edges(t, v, edges, 0.5 * UI, bits, 2)
+    assert opening == pytest.approx(0.15 - (-0.08))
+
+
+def test_opening_at_edges_counts_only_bits_from_first():
+    bits = [0, 1, 1, 0, 1, 0, 0, 1]
+    t, v = nrz(bits)
+    v = v.copy()
+    v[t < 2 * UI] = 0.0  # the bits before first are closed
+    edges = (np.arange(len(bits)) + 0.5) * UI
+    assert linear.opening_at_edges(t, v, edges, 0.5 * UI, bits, 2) == pytest.approx(0.25)
+    assert linear.opening_at_edges(t, v, edges, 0.5 * UI, bits, 0) == pytest.approx(0.0)
+
+
+def test_opening_at_edges_is_negative_for_inverted_data():
+    bits = [0, 1, 1, 0, 1, 0, 0, 1]
+    t, v = nrz(bits)
+    edges = (np.arange(len(bits)) + 0.5) * UI
+    inverted = [1 - bit for bit in bits]
+    assert linear.opening_at_edges(t, v, edges, 0.5 * UI, inverted, 0) == pytest.approx(-0.25)
+
+
+def test_opening_at_edges_refuses_edges_between_bits():
+    bits = [0, 1, 1, 0, 1, 0, 0, 1]
+    t, v = nrz(bits)
+    edges = (np.arange(len(bits)) + 0.5) * UI + 0.4 * UI
+    with pytest.raises(FrontEndLinearError):
+        linear.opening_at_edges(t, v, edges[:-1], 0.5 * UI, bits, 0)
+
+
+@pytest.mark.parametrize("garble", ["nan_edge", "one_value", "nan_wave"])
+def test_opening_at_edges_refuses_garbled_input(garble):
+    bits = [0, 1, 1, 0, 1, 0, 0, 1]
+    t, v = nrz(bits)
+    edges = (np.arange(len(bits)) + 0.5) * UI
+    if garble == "nan_edge":
+        edges[3] = math.nan
+    elif garble == "one_value":
+        bits = [1] * len(bits)
+    else:
+        v = v.copy()
+        v[100] = math.nan
+    with pytest.raises((FrontEndLinearError, ValueError)):
+        linear.opening_at_edges(t, v, edges, 0.5 * UI, bits, 0)
