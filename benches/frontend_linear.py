@@ -110,6 +110,8 @@ class Bench:
         sent = prbs.prbs7(lane.LANE_BITS)
         photocurrent, centres = self.photocurrent("main_run", sent, start)
         stop = centres[-1] + latency + lane.UNIT_INTERVAL
+        # Every clock starts low, so the run's operating point is the small-signal run's, with
+        # the offset loop and the S2D reference settled, and needs no .ic.
         network = linear.clocked_network(photocurrent, self.period, CLOCK_DELAY)
         data = self.transient("main_run", network, stop, tuple(PROBES.values()))
         named = {name: data[probe] for name, probe in PROBES.items()}

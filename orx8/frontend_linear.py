@@ -11,7 +11,6 @@ CLOCKS = {"clk0": 0.0, "clk90": 0.25, "clk180": 0.5, "clk270": 0.75}  # share of
 CLOCK_STREAMS = {"clk0": "d0", "clk90": "e90", "clk180": "d180", "clk270": "e270"}
 SOURCE_EDGE = 20e-12  # 0-100 % of the ideal pulse ahead of the driver
 QUADRATURE_LIMIT = 0.02  # of a period, each phase against its place
-RISE_RANGE = (0.5, 2.0)  # driver rise time against the lane's clock buffer at the corner
 
 
 class FrontEndLinearError(RuntimeError):
