@@ -42,6 +42,30 @@ Clan la_n 0 {wire_cap*wire_scale}
 Citail itail 0 {wire_cap*wire_scale}
 Ciring iring 0 {wire_cap*wire_scale}
 
+* TIMED SAMPLER
+* A fifth sampler, fed from the LA output through unity buffers so that it loads nothing, is
+* clocked once to time its integration.
+Esample_p sample_p 0 la_p 0 1
+Esample_n sample_n 0 la_n 0 1
+Vclock clock_ideal 0 pulse(0 {vdd} 10p 20p 20p 1n 2n)
+Rclock clock_ideal clock 200
+Cw_clock clock 0 {clock_wire_cap*wire_scale}
+Xtimed sample_p sample_n clock q_timed qb_timed vdd_sampler 0 sampler
+Cw_q_timed q_timed 0 {wire_cap*wire_scale}
+Cw_qb_timed qb_timed 0 {wire_cap*wire_scale}
+
+* INPUT DEVICE PROBE
+* One input device of the sampler pair, biased after the transient at its mid-integration
+* point. Its drain current is read as a voltage across Hpair, 1 V per A.
+Vpair_gate pair_gate 0 dc 0.45 ac 1
+Vpair_source pair_source 0 0.1
+Vpair_drain pair_drain 0 0.5
+Vpair_sense pair_drain pair_inner 0
+Npair pair_inner pair_gate pair_source 0 nmos_lvt nfin=48 l=20n $ as Ninp in the sampler
+Hpair pair_current 0 Vpair_sense 1
+* threshold of the sampler's PMOS latch pair, held at its precharge bias
+Nthreshold vdd_sampler vdd_sampler vdd_sampler vdd_sampler pmos_lvt nfin=8 l=20n $ as Nlatch_pp
+
 .control
 
 * OPERATING POINT
@@ -57,6 +81,8 @@ let ref_v = v(xs2d.ref)
 let oc_settled = v(xla.oc_p)-v(xla.oc_n)
 let ref_settled = v(xs2d.ref)
 print tia_mw s2d_mw la_mw bias_mw output_cm_v oc_p_v oc_n_v ref_v
+let supply_v = v(vdd_sampler)
+let threshold_v = abs(@nthreshold[vth])
 
 * TRANSIMPEDANCE
 ac dec 20 1e3 40e9
@@ -74,6 +100,52 @@ noise v(la_p,la_n) ipd dec 20 1e6 6e9
 setplot noise2
 let noise_uarms = inoise_total*1e6
 print noise_uarms
+
+* LA NOISE
+* Every sampler sees the whole LA band, so the decision noise is the LA output noise to
+* 40 GHz, referred to the input by the mid-band transimpedance.
+noise v(la_p,la_n) ipd dec 20 1e6 40e9
+setplot noise4
+let zt_mid_ohm = 10^(ac1.zt_dbohm/20)
+let la_noise_uarms = onoise_total/zt_mid_ohm*1e6
+print la_noise_uarms
+set zt_mid_ohm = $&zt_mid_ohm
+set la_noise_uarms = $&la_noise_uarms
+
+* INTEGRATION TIME
+* Integration runs from the clock's mid-rise until the output common mode has fallen by one
+* PMOS threshold, where the PMOS latch pair turns on and regeneration takes over.
+tran 0.5p 60p
+let common = (v(xtimed.sa_p)+v(xtimed.sa_n))/2
+let tail_v = v(xtimed.tail)
+let drain_v = (v(xtimed.drain_p)+v(xtimed.drain_n))/2
+let clock_mid = op1.supply_v/2
+let common_end = op1.supply_v-op1.threshold_v
+meas tran clock_rise when v(clock)=$&clock_mid rise=1
+meas tran integration_end when common=$&common_end fall=1
+let integration_ps = (integration_end-clock_rise)*1e12
+let middle = (clock_rise+integration_end)/2
+meas tran tail_mid_v find tail_v at=$&middle
+meas tran drain_mid_v find drain_v at=$&middle
+print integration_ps
+let integration_s = integration_ps*1e-12
+set integration_s = $&integration_s
+
+* SAMPLER NOISE
+* The pair integrates the difference of two white drain-noise currents, each of one-sided
+* density S, for the time T. With the input gm of one device the charge gives
+* v^2 = 2*(S/2)*T/(gm*T)^2 = e^2/T, where e = sqrt(S)/gm is one device's input-referred
+* density, read from the probe device at 1 GHz, above its flicker corner.
+alter vpair_gate dc = $&op1.output_cm_v
+alter vpair_source dc = $&tail_mid_v
+alter vpair_drain dc = $&drain_mid_v
+noise v(pair_current) vpair_gate lin 2 1e9 10e9
+setplot noise5
+let pair_density = inoise_spectrum[0]
+let sampler_noise_mvrms = pair_density/sqrt($integration_s)*1e3
+let sampler_noise_uarms = sampler_noise_mvrms*1e-3/$zt_mid_ohm*1e6
+let decision_noise_uarms = sqrt($la_noise_uarms^2+sampler_noise_uarms^2)
+print sampler_noise_mvrms sampler_noise_uarms decision_noise_uarms
 
 .endc
 .end
