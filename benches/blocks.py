@@ -41,8 +41,7 @@ def main():
     voltages = front["voltages"]
     curve = blocks.limiting(header, netlist, workdir / "frontend", voltages)
     settling = blocks.powerup(header, netlist, workdir / "frontend", voltages)
-    mid_band = np.interp(np.log10(blocks.MID_BAND), np.log10(front["frequency"]),
-                         np.abs(front["transfer"]))
+    mid_band = blocks.mid_band(front["frequency"], front["transfer"])
     figures.update({
         "zt_dbohm": 20 * np.log10(mid_band),
         "low_corner_mhz": front["low_corner_hz"] / 1e6,
@@ -53,6 +52,31 @@ def main():
         "powerup_us": settling["powerup_s"] * 1e6,
         "filter_settle_us": settling["filter_s"] * 1e6,
         "reference_settle_us": settling["reference_s"] * 1e6,
+    })
+
+    # DECISION NOISE
+    before = blocks.child_cpu()
+    common_mode = (voltages["la_p"] + voltages["la_n"]) / 2
+    sampler_noise = blocks.sampler_noise(header, netlist, workdir / "sampler_noise", common_mode)
+    noise = blocks.decision_noise(front["la_noise_out_vrms"], sampler_noise["vrms"], mid_band)
+    noise["integration_s"] = sampler_noise["integration_s"]
+    figures.update({
+        "la_noise_uarms": noise["la_in_arms"] * 1e6,
+        "integration_ps": sampler_noise["integration_s"] * 1e12,
+        "sampler_noise_mvrms": sampler_noise["vrms"] * 1e3,
+        "sampler_noise_uarms": noise["sampler_in_arms"] * 1e6,
+        "decision_noise_uarms": noise["in_arms"] * 1e6,
+        "sampler_noise_cpu_s": blocks.child_cpu() - before,
+    })
+
+    # LA RESIDUAL
+    before = blocks.child_cpu()
+    la_offset = blocks.la_offsets(header, netlist, workdir / "la_offset")
+    figures.update({
+        "la_offset_mean_mv": la_offset["mean_v"] * 1e3,
+        "la_offset_sigma_mv": la_offset["sigma_v"] * 1e3,
+        "la_offset_seeds": len(la_offset["seeds"]),
+        "la_offset_cpu_s": blocks.child_cpu() - before,
     })
 
     # SAMPLER
@@ -118,6 +142,9 @@ def main():
                     "offset_mean_v": offsets["offset_mean_v"],
                     "seeds": offsets["seeds"], "power_w": sampler_power},
         "la_residual_v": front["la_out_v"],
+        "la_offset": {"mean_v": la_offset["mean_v"], "sigma_v": la_offset["sigma_v"],
+                      "seeds": la_offset["seeds"]},
+        "decision_noise": noise,
         "dco": {"points": points, "prop": ring["prop"],
                 "prop_delay_cycles": round(ring["delay_cycles"], 3),
                 "power_w": ring["power_w"]},

@@ -39,9 +39,10 @@ BER_LIMIT = 1e-12
 ASSUMED = {"noise_in_arms": 2.5e-6, "rj_ui": 0.01, "sampler_offset_v": 20e-3, "la_offset_v": 10e-3}
 SENSITIVITY_CEILING_UAPP = 200.0  # printed when training fails; the search stops here too
 
-FIGURES = ("lock_us", "search_fmax_ghz", "jtol_4mhz_uipp", "sensitivity_uapp", "dco_error_mhz",
-           "coarse_code", "fine_code", "eye_mv_model", "eye_ui_model", "pj_per_bit_model",
-           "noise_model_uarms", "cpu_s")
+FIGURES = ("lock_us", "search_fmax_ghz", "jtol_4mhz_uipp", "sensitivity_uapp",
+           "sensitivity_6ghz_uapp", "dco_error_mhz", "coarse_code", "fine_code", "eye_mv_model",
+           "eye_ui_model", "pj_per_bit_model", "noise_model_uarms", "decision_noise_model_uarms",
+           "la_residual_model_mv", "cpu_s")
 
 
 class ModelBenchError(RuntimeError):
@@ -405,12 +406,19 @@ def main(argv):
     figures["fine_code"] = fine
 
     # 5. SENSITIVITY
+    # The row's figure takes the decision noise. The same search with the noise row's 6 GHz
+    # noise is printed beside it, for comparison only.
     if locked and mode == "model":
-        found = budget.sensitivity(params, phase_ui=phase_ui, random_ui=ASSUMED["rj_ui"],
-                                   ceiling=SENSITIVITY_CEILING_UAPP * 1e-6)
-        figures["sensitivity_uapp"] = found["sensitivity_app"] * 1e6
-        if found["at_limit"]:
-            note(f"sensitivity search ended at its limit, {figures['sensitivity_uapp']:.4g} uA pp")
+        for name, noise in (("sensitivity_uapp", None),
+                            ("sensitivity_6ghz_uapp", params.frontend.noise_in_arms)):
+            found = budget.sensitivity(params, phase_ui=phase_ui, noise_in_arms=noise,
+                                       random_ui=ASSUMED["rj_ui"],
+                                       ceiling=SENSITIVITY_CEILING_UAPP * 1e-6)
+            figures[name] = found["sensitivity_app"] * 1e6
+            if found["at_limit"]:
+                note(f"{name} search ended at its limit, {figures[name]:.4g} uA pp")
+    elif mode == "model":
+        figures["sensitivity_6ghz_uapp"] = SENSITIVITY_CEILING_UAPP
 
     # 6. EYE, POWER AND NOISE
     frontend = FrontEnd(params)
@@ -421,7 +429,9 @@ def main(argv):
     power = budget.power_budget(params)
     noise = budget.noise_budget(params, frontend)
     figures["pj_per_bit_model"] = power["pj_per_bit"]
-    figures["noise_model_uarms"] = noise["rows"]["noise_in_arms"] * 1e6
+    figures["noise_model_uarms"] = noise["rows"]["noise_6ghz_in_arms"] * 1e6
+    figures["decision_noise_model_uarms"] = noise["rows"]["decision_noise_in_arms"] * 1e6
+    figures["la_residual_model_mv"] = noise["rows"]["la_residual_v"] * 1e3
 
     state = {
         "corner": bench.corner, "locked": locked, "coarse": int(coarse), "fine": int(fine),
@@ -444,10 +454,22 @@ def main(argv):
              f"steps of {JITTER_STEP_UIPP:g} UIpp halved once, BER estimate at most {BER_LIMIT:g} "
              f"with {ASSUMED['noise_in_arms'] * 1e6:g} uA rms noise, {ASSUMED['rj_ui']:g} UI rms "
              f"random jitter, {offsets[0] * 1e3:g} mV sampler and {offsets[1] * 1e3:g} mV LA offsets")
-        note(f"sensitivity: PRBS31 statistical eye at the lock phase, measured noise "
-             f"{rows['noise_in_arms'] * 1e6:.3g} uA rms, {ASSUMED['rj_ui']:g} UI rms random jitter, "
-             f"offsets {rows['sampler_offset_v'] * 1e3:.3g} mV sampler (|mean| + 3 sigma of "
-             f"{params.sampler.seeds} seeds) and {rows['la_residual_v'] * 1e3:.3g} mV LA residual")
+        note(f"sensitivity_uapp: PRBS31 statistical eye at the lock phase, decision noise "
+             f"{rows['decision_noise_in_arms'] * 1e6:.3g} uA rms (LA output noise to "
+             f"{params.decision_noise.band_hz / 1e9:g} GHz, {rows['la_noise_in_arms'] * 1e6:.3g} "
+             f"uA rms, and the sampler's own {rows['sampler_noise_vrms'] * 1e3:.3g} mV rms over "
+             f"{params.decision_noise.integration_s * 1e12:.3g} ps of integration, "
+             f"{rows['sampler_noise_in_arms'] * 1e6:.3g} uA rms, both over the mid-band "
+             f"transimpedance), {ASSUMED['rj_ui']:g} UI rms random jitter, offsets "
+             f"{rows['sampler_offset_v'] * 1e3:.3g} mV sampler (|mean| + 3 sigma of "
+             f"{params.sampler.seeds} seeds) and {rows['la_residual_v'] * 1e3:.3g} mV LA residual "
+             f"(|mean| + 3 sigma of {len(params.la_offset.seeds)} seeds, "
+             f"{params.la_offset.seeds[0]} to {params.la_offset.seeds[-1]})")
+        note(f"sensitivity_6ghz_uapp: the same with the noise row's "
+             f"{rows['noise_6ghz_in_arms'] * 1e6:.3g} uA rms to 6 GHz, for comparison")
+    note(f"noise_model_uarms is the noise row's input-referred noise to 6 GHz; "
+         "decision_noise_model_uarms is the decision noise that the sensitivity and the margins "
+         "use; la_residual_model_mv is the LA residual's |mean| + 3 sigma")
     note("eye and power are model estimates, and every rate is an estimate, not a count of errors")
 
     if mode == "lane":

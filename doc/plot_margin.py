@@ -12,7 +12,6 @@ sys.path.insert(0, str(ROOT))
 
 from model import budget, params as model_params  # noqa: E402
 from model.frontend import FrontEnd  # noqa: E402
-from model.sampler import offset_limits  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 OUTPUT = ROOT / "doc" / "margin.png"
@@ -78,6 +77,9 @@ def bathtubs(corner, assumed):
     params = model_params.load(ROOT / "tests" / "cases" / f"model_params_{corner}.json")
     if params.corner != corner:
         raise ValueError(f"model_params_{corner}.json holds corner {params.corner!r}")
+    if params.decision_noise is None or params.la_offset is None:
+        raise ValueError(f"model_params_{corner}.json carries no decision_noise or la_offset; "
+                         "tb/write_params.py writes a set that has them")
     frontend = FrontEnd(params)
     measured = budget.ber_curve(params, frontend, random_ui=assumed["random_ui"])
     assumed_curve = budget.ber_curve(params, frontend, **assumed)
@@ -122,7 +124,8 @@ def plot(curves, assumed, output=OUTPUT):
                     f"{assumed['random_ui']:g} UI rms random jitter", fontsize=10)
     caption = ("model/budget.py ber_curve on tests/cases/model_params_{tt,ss,ff}.json, each from "
                "signoff sim blocks --corner C (schematic).\nOffsets are taken at the worse sign. "
-               "Left panel: sampler |mean| + 3 sigma of the set's seeds plus the LA residual.")
+               "Left panel: decision noise (LA to 40 GHz and sampler), sampler and LA residual "
+               "offsets at |mean| + 3 sigma of the set's seeds.")
     figure.text(0.01, 0.01, caption, fontsize=6.5, va="bottom")
     figure.tight_layout(rect=(0, 0.06, 1, 1))
     figure.savefig(output, pil_kwargs={"optimize": True})

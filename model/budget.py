@@ -5,7 +5,6 @@ from scipy.optimize import brentq
 from scipy.special import erfc, erfcinv
 
 from model.frontend import BIT_RATE, FrontEnd
-from model.sampler import offset_limits
 from orx8.prbs import prbs31
 
 TARGET_BER = 1e-12
@@ -15,6 +14,7 @@ PATTERN_BITS = 4096  # PRBS31 bits folded into the statistical eye
 SETTLE_BITS = 64  # first rows, which lack their history
 RANDOM_SIGMAS = 5.0  # reach of the random jitter kernel
 BER_FLOOR = 1e-300
+SIGMAS = 3.0  # offsets at |mean| + 3 sigma of their seeds
 
 
 def q_function(x):
@@ -29,10 +29,32 @@ def _frontend(params, frontend):
     return frontend if frontend is not None else FrontEnd(params)
 
 
+# NOISE AND OFFSETS OF THE SET
+
+def decision_noise(params):
+    """Noise in A rms at the input that a decision sees: the LA over its whole band and the
+    sampler's own, from the set."""
+    if params.decision_noise is None:
+        raise ValueError(f"the {params.corner} parameter set carries no decision_noise; a set "
+                         "from the blocks bench has it")
+    return params.decision_noise.in_arms
+
+
+def offset_limits(params, sigmas=SIGMAS):
+    """Offsets in V at the sampler input: the sampler's and the LA residual's, each
+    |mean| + sigmas * sigma of its seeds, and their sum."""
+    if params.la_offset is None:
+        raise ValueError(f"the {params.corner} parameter set carries no la_offset; a set from "
+                         "the blocks bench has it")
+    sampler = abs(params.sampler.offset_mean_v) + sigmas * params.sampler.offset_sigma_v
+    la = abs(params.la_offset.mean_v) + sigmas * params.la_offset.sigma_v
+    return {"sampler_v": sampler, "la_v": la, "total_v": sampler + la}
+
+
 def _assumed(params, frontend, noise_in_arms, offset_v):
     """Noise in A rms and offset in A at the input, from the set unless given."""
     if noise_in_arms is None:
-        noise_in_arms = params.frontend.noise_in_arms
+        noise_in_arms = decision_noise(params)
     if offset_v is None:
         offset_v = offset_limits(params)["total_v"]
     if not (math.isfinite(noise_in_arms) and noise_in_arms >= 0):
@@ -133,7 +155,8 @@ def ber_curve(params, frontend=None, i_pp=I_PP, noise_in_arms=None, random_ui=0.
 
     The limiting curve is monotonic, so it leaves the sign of every decision as it is, and the
     eye is worked at the input. offset_v is the decision offset at the sampler input (V), both
-    signs tried; by default the sampler's |mean| + 3 sigma plus the LA's residual.
+    signs tried; by default the sampler's and the LA residual's |mean| + 3 sigma. The noise is
+    by default the set's decision noise.
     """
     frontend = _frontend(params, frontend)
     noise, offset_v, offset_in = _assumed(params, frontend, noise_in_arms, offset_v)
@@ -239,17 +262,26 @@ def power_budget(params, bit_rate=BIT_RATE):
 
 
 def noise_budget(params, frontend=None, target=TARGET_BER):
-    """Noise and offset rows, at the sampler input and referred to the photodiode current."""
+    """Noise and offset rows, at the sampler input and referred to the photodiode current.
+
+    The margins use the decision noise. The noise to 6 GHz, the specification's noise row, is
+    carried beside it for comparison.
+    """
     frontend = _frontend(params, frontend)
     gain = abs(frontend.transimpedance)
     limits = offset_limits(params)
-    noise = params.frontend.noise_in_arms
+    noise = decision_noise(params)
+    parts = params.decision_noise
     offset_in = float(frontend.to_linear(limits["total_v"])) / gain
     q = q_inverse(target)
     rows = {
         "transimpedance_ohm": gain,
         "transimpedance_dbohm": 20 * math.log10(gain),
-        "noise_in_arms": noise,
+        "noise_6ghz_in_arms": params.frontend.noise_in_arms,
+        "la_noise_in_arms": parts.la_in_arms,
+        "sampler_noise_in_arms": parts.sampler_in_arms,
+        "sampler_noise_vrms": parts.sampler_vrms,
+        "decision_noise_in_arms": noise,
         "noise_out_vrms": noise * gain,
         "sampler_offset_v": limits["sampler_v"],
         "la_residual_v": limits["la_v"],
@@ -258,5 +290,7 @@ def noise_budget(params, frontend=None, target=TARGET_BER):
         # opening a decision needs at the input: both levels clear of the threshold
         "input_needed_app": 2 * (q * noise + offset_in),
     }
-    return {"rows": rows, "assumptions": {"target_ber": target, "sampler_sigmas": 3.0,
-                                          "seeds": params.sampler.seeds}}
+    return {"rows": rows, "assumptions": {
+        "target_ber": target, "sigmas": SIGMAS, "sampler_seeds": params.sampler.seeds,
+        "la_seeds": len(params.la_offset.seeds), "noise_band_hz": parts.band_hz,
+        "integration_s": parts.integration_s}}

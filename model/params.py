@@ -32,6 +32,24 @@ class SamplerParams:
 
 
 @dataclass(frozen=True)
+class DecisionNoiseParams:
+    in_arms: float  # at the input, LA and sampler added in power
+    la_in_arms: float  # LA output noise to band_hz over the mid-band transimpedance
+    sampler_in_arms: float
+    sampler_vrms: float  # at the sampler input
+    integration_s: float
+    transimpedance_ohm: float  # mid band
+    band_hz: float
+
+
+@dataclass(frozen=True)
+class LaOffsetParams:
+    mean_v: float  # residual at the LA output, with mismatch
+    sigma_v: float
+    seeds: tuple
+
+
+@dataclass(frozen=True)
 class DcoParams:
     points: tuple  # (coarse, fine, f_hz) each
     prop_hz: dict  # signed step by (lane, direction), positive when it moves the way asked
@@ -48,6 +66,10 @@ class Params:
     sampler: SamplerParams
     la_residual_v: float
     dco: DcoParams
+    # The logic bench's committed sets predate these two, so they stay optional here and
+    # the budget asks for them where it needs them.
+    decision_noise: DecisionNoiseParams | None = None
+    la_offset: LaOffsetParams | None = None
     power_w: dict = field(default_factory=dict)  # optional block breakdown
     raw: dict = field(default_factory=dict, repr=False)
 
@@ -194,6 +216,41 @@ def _dco(tree):
     )
 
 
+def _decision_noise(tree):
+    path = "decision_noise"
+    if path not in tree:
+        return None
+    section = _take(tree, path, "")
+    values = {name: _number(section, name, path, "positive")
+              for name in ("in_arms", "la_in_arms", "sampler_in_arms", "sampler_vrms",
+                           "integration_s", "transimpedance_ohm", "band_hz")}
+    # the total is the two parts in power, the sampler's referred by the transimpedance
+    if not math.isclose(values["in_arms"], math.hypot(values["la_in_arms"],
+                                                     values["sampler_in_arms"]), rel_tol=1e-6):
+        raise ValueError("decision_noise.in_arms is not the LA and sampler noise added in power")
+    if not math.isclose(values["sampler_in_arms"],
+                        values["sampler_vrms"] / values["transimpedance_ohm"], rel_tol=1e-6):
+        raise ValueError("decision_noise.sampler_in_arms is not sampler_vrms over the "
+                         "transimpedance")
+    return DecisionNoiseParams(**values)
+
+
+def _la_offset(tree):
+    path = "la_offset"
+    if path not in tree:
+        return None
+    section = _take(tree, path, "")
+    seeds = _take(section, "seeds", path)
+    if not isinstance(seeds, list) or len(seeds) < 2 or any(
+            isinstance(seed, bool) or not isinstance(seed, int) for seed in seeds):
+        raise ValueError(f"la_offset.seeds must list at least two whole seeds, got {seeds!r}")
+    if len(set(seeds)) != len(seeds):
+        raise ValueError("la_offset.seeds repeats a seed")
+    return LaOffsetParams(mean_v=_number(section, "mean_v", path),
+                          sigma_v=_number(section, "sigma_v", path, "non-negative"),
+                          seeds=tuple(seeds))
+
+
 def _breakdown(tree):
     if "power_w" not in tree:
         return {}
@@ -227,6 +284,8 @@ def load(source):
         sampler=_sampler(tree),
         la_residual_v=_number(tree, "la_residual_v", "", "non-negative"),
         dco=_dco(tree),
+        decision_noise=_decision_noise(tree),
+        la_offset=_la_offset(tree),
         power_w=_breakdown(tree),
         raw=tree,
     )

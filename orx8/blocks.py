@@ -18,6 +18,7 @@ AC_POINTS_PER_DECADE = 20
 MID_BAND = 100e6  # transimpedance reference for the low corner
 NOISE_START = 1e6
 NOISE_STOP = 6e9
+DECISION_STOP = 40e9  # the samplers see the whole LA band
 POWERUP_RAMP = 1e-6
 POWERUP_STOP = 80e-6
 SETTLE_BAND = 2e-3  # V, offset filter difference and S2D reference
@@ -33,6 +34,11 @@ FRONT_BLOCKS = ("tia", "s2d", "la", "bias")
 
 # SAMPLER
 OFFSET_SEEDS = 8
+LA_OFFSET_SEEDS = 12  # the la_offset bench's first twelve draws
+TIMING_CLOCK = (10e-12, 20e-12)  # delay and edge of the clock that starts the integration
+TIMING_STEP = 0.5e-12
+TIMING_STOP = 60e-12
+PAIR_DENSITY_HZ = 1e9  # white region of the input device's drain noise
 SAMPLER_COMMON_MODE = 0.45
 SAMPLER_INPUT = 0.02  # V differential, a clear decision each cycle
 SAMPLER_PATTERN = (1, 1, 0, 0)  # one toggle every two cycles, as random data
@@ -152,6 +158,10 @@ def small_signal_deck(path, header, netlist):
         "setplot noise2",
         "let noise_in_arms = inoise_total",
         "print noise_in_arms",
+        f"noise v(la_p,la_n) ipd dec {AC_POINTS_PER_DECADE} {NOISE_START:g} {DECISION_STOP:g}",
+        "setplot noise4",
+        "let la_noise_out_vrms = onoise_total",
+        "print la_noise_out_vrms",
         ".endc",
     ]
     network = front_end_network(f"Ipd 0 ipd dc {lane.I_MEAN:g} ac 1")
@@ -199,8 +209,22 @@ def low_corner(frequency, transfer, reference=MID_BAND):
     return float(10 ** (np.log10(frequency[k]) + share * np.log10(frequency[k + 1] / frequency[k])))
 
 
+def mid_band(frequency, transfer, reference=MID_BAND):
+    """|transfer| at the reference frequency, interpolated against log frequency."""
+    frequency = np.asarray(frequency, float)
+    magnitude = np.abs(np.asarray(transfer))
+    if frequency.size < 2 or frequency.shape != magnitude.shape:
+        raise BlocksError("mid band needs matching frequency and transfer vectors")
+    if not frequency[0] <= reference <= frequency[-1]:
+        raise BlocksError("the sweep does not hold the mid-band frequency")
+    value = float(np.interp(np.log10(reference), np.log10(frequency), magnitude))
+    if not (math.isfinite(value) and value > 0):
+        raise BlocksError("the mid-band transimpedance is not positive")
+    return value
+
+
 def small_signal(header, netlist, workdir):
-    """Operating point, AC transfer, input noise and block power of the front end."""
+    """Operating point, AC transfer, input noise, LA output noise and block power of the front end."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck = small_signal_deck(workdir / "small_signal.sp", header, netlist)
@@ -213,7 +237,11 @@ def small_signal(header, netlist, workdir):
     noise = spice.meas(log, "noise_in_arms")
     if not noise > 0:
         raise BlocksError("input noise is not positive")
+    la_noise = spice.meas(log, "la_noise_out_vrms")
+    if not la_noise > 0:
+        raise BlocksError("LA output noise is not positive")
     return {
+        "la_noise_out_vrms": la_noise,
         "voltages": voltages,
         "frequency": frequency,
         "transfer": transfer,
@@ -411,6 +439,159 @@ def sampler_offsets(header, netlist, workdir, seeds=OFFSET_SEEDS):
         raise BlocksError(f"sampler offset: {error}") from error
     return {"offsets_v": offsets, "offset_mean_v": figures["offset_mean_mv"] * 1e-3,
             "offset_sigma_v": figures["offset_sigma_mv"] * 1e-3, "seeds": seeds}
+
+
+def sampler_timing_deck(path, header, netlist, common_mode):
+    delay, edge = TIMING_CLOCK
+    lines = [
+        "Vsampler vdd_sampler 0 {vdd}",
+        f"Vinp inp 0 {common_mode:.9g}",
+        f"Vinn inn 0 {common_mode:.9g}",
+        f"Vclock clock_ideal 0 pulse(0 {{vdd}} {delay:g} {edge:g} {edge:g} 1n 2n)",
+        "Rclock clock_ideal clk 200",
+        "Cw_clk clk 0 {clock_wire_cap*wire_scale}",
+        "xsampler inp inn clk q qb vdd_sampler 0 sampler",
+        "Cw_q q 0 {wire_cap*wire_scale}",
+        "Cw_qb qb 0 {wire_cap*wire_scale}",
+        "Nthreshold vdd_sampler vdd_sampler vdd_sampler vdd_sampler pmos_lvt nfin=8 l=20n $ as Nlatch_pp",
+        ".control",
+        "op",
+        "let supply_v = v(vdd_sampler)",
+        "let threshold_v = abs(@nthreshold[vth])",
+        "print supply_v threshold_v",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {TIMING_STEP:g} {TIMING_STOP:g} 0 {TIMING_STEP:g}",
+        "wrdata timing.txt " + " ".join(TIMING_PROBES),
+        ".endc",
+    ]
+    return write_deck(path, "orx8 blocks: sampler integration time", [header, netlist],
+                      "\n".join(lines))
+
+
+TIMING_PROBES = ("v(clk)", "v(xsampler.sa_p)", "v(xsampler.sa_n)", "v(xsampler.tail)",
+                 "v(xsampler.drain_p)", "v(xsampler.drain_n)")
+
+
+def integration_window(t, clock, common, supply, threshold):
+    """Start and end of the StrongARM's integration.
+
+    It starts at the clock's first mid-rise and ends where the output common mode first
+    falls one PMOS threshold below the supply, so that the PMOS latch pair conducts.
+    """
+    if not (math.isfinite(supply) and supply > 0 and math.isfinite(threshold)
+            and 0 < threshold < supply):
+        raise BlocksError(f"supply {supply!r} V and threshold {threshold!r} V do not fit")
+    starts = measure.crossings(t, clock, supply / 2, "rise")
+    if starts.size == 0:
+        raise BlocksError("the clock never rises through mid supply")
+    ends = measure.crossings(t, common, supply - threshold, "fall")
+    ends = ends[ends > starts[0]]
+    if ends.size == 0:
+        raise BlocksError("the output common mode never falls by a threshold after the clock")
+    return float(starts[0]), float(ends[0])
+
+
+def pair_noise_deck(path, header, netlist, gate_v, source_v, drain_v):
+    lines = [
+        f"Vgate gate 0 dc {gate_v:.9g} ac 1",
+        f"Vsource source 0 {source_v:.9g}",
+        f"Vdrain drain 0 {drain_v:.9g}",
+        "Vsense drain inner 0",
+        "Npair inner gate source 0 nmos_lvt nfin=48 l=20n $ as Ninp in the sampler",
+        "Hsense current 0 Vsense 1",
+        ".control",
+        f"noise v(current) vgate lin 2 {PAIR_DENSITY_HZ:g} {10 * PAIR_DENSITY_HZ:g}",
+        "setplot noise1",
+        "let pair_density = inoise_spectrum[0]",
+        "let pair_gm = onoise_spectrum[0]/inoise_spectrum[0]",
+        "print pair_density pair_gm",
+        ".endc",
+    ]
+    return write_deck(path, "orx8 blocks: sampler input device noise", [header, netlist],
+                      "\n".join(lines))
+
+
+def pair_noise(density_v, integration_s):
+    """Input-referred rms voltage of the StrongARM pair from one device's white density.
+
+    Each device's drain noise of one-sided density S integrates on the output nodes for T,
+    against a signal charge of gm * v * T. The two devices give a charge variance of
+    2 * (S / 2) * T, so v^2 = S / (gm^2 * T) = e^2 / T with e = sqrt(S) / gm.
+    """
+    if not (math.isfinite(density_v) and density_v > 0):
+        raise BlocksError(f"the input device density {density_v!r} V/rtHz is not positive")
+    if not (math.isfinite(integration_s) and integration_s > 0):
+        raise BlocksError(f"the integration time {integration_s!r} s is not positive")
+    return density_v / math.sqrt(integration_s)
+
+
+def sampler_noise(header, netlist, workdir, common_mode):
+    """The sampler's own input-referred noise over its integration time at the corner."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = sampler_timing_deck(workdir / "timing.sp", header, netlist, common_mode)
+    log = spice.run(deck, workdir, expect=["timing.txt"])
+    supply = spice.meas(log, "supply_v")
+    threshold = spice.meas(log, "threshold_v")
+    data = waves.read_wrdata(workdir / "timing.txt", list(TIMING_PROBES))
+    t = data["time"]
+    common = (data["v(xsampler.sa_p)"] + data["v(xsampler.sa_n)"]) / 2
+    start, end = integration_window(t, data["v(clk)"], common, supply, threshold)
+
+    # the input device at mid integration
+    middle = (start + end) / 2
+    source = float(np.interp(middle, t, data["v(xsampler.tail)"]))
+    drain = float(np.interp(middle, t, (data["v(xsampler.drain_p)"]
+                                        + data["v(xsampler.drain_n)"]) / 2))
+    deck = pair_noise_deck(workdir / "pair_noise.sp", header, netlist, common_mode, source, drain)
+    log = spice.run(deck, workdir)
+    density = spice.meas(log, "pair_density")
+    return {"vrms": pair_noise(density, end - start), "integration_s": end - start,
+            "density_v": density, "gm_s": spice.meas(log, "pair_gm"),
+            "threshold_v": threshold, "source_v": source, "drain_v": drain}
+
+
+def decision_noise(la_out_vrms, sampler_vrms, transimpedance_ohm):
+    """The decision noise set: LA and sampler noise referred to the input, added in power."""
+    values = (la_out_vrms, sampler_vrms, transimpedance_ohm)
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise BlocksError(f"noise and transimpedance must be positive, got {values!r}")
+    la_in = la_out_vrms / transimpedance_ohm
+    sampler_in = sampler_vrms / transimpedance_ohm
+    return {"in_arms": math.hypot(la_in, sampler_in), "la_in_arms": la_in,
+            "sampler_in_arms": sampler_in, "sampler_vrms": sampler_vrms,
+            "transimpedance_ohm": transimpedance_ohm, "band_hz": DECISION_STOP}
+
+
+# LA RESIDUAL OFFSET
+
+def la_offsets(header, netlist, workdir, seeds=LA_OFFSET_SEEDS):
+    """Residual LA output offset of seeded mismatched front ends, with the la_offset bench's
+    own settling. Sample k draws as the bench's sample k, so the seeds are its first ones."""
+    offset_bench = bench_module("la_offset")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    text = netlist.read_text()
+    try:
+        inner = {cell: offset_bench.inner_nets(offset_bench.subckt_lines(text, cell))
+                 for cell in ("bias", "s2d", "la")}
+        nominal = offset_bench.nominal_point(workdir, header, netlist, LINK, inner)
+        samples = list(range(seeds))
+        runs = [offset_bench.settle_sample(workdir, header, netlist, k,
+                                           offset_bench.sample_cells(text, k), nominal, inner)
+                for k in samples]
+        dead, moving = offset_bench.failed_samples(runs, samples)
+        if dead or moving:
+            raise BlocksError("la offset: " + "; ".join(offset_bench.problems(dead, moving)))
+        residuals = np.array([run["final"] for run in runs])
+        figures = offset_bench.figures(residuals * 1e3)
+    except offset_bench.OffsetBenchError as error:
+        raise BlocksError(f"la offset: {error}") from error
+    return {"residuals_v": residuals, "mean_v": figures["residual_mean_mv"] * 1e-3,
+            "sigma_v": figures["residual_sigma_mv"] * 1e-3,
+            "seeds": [offset_bench.SEED_OFFSET + k for k in samples]}
 
 
 def sampler_power_deck(path, header, netlist, period):
@@ -870,6 +1051,10 @@ REQUIRED = {
     },
     "sampler": {"offset_sigma_v": float, "offset_mean_v": float, "seeds": int, "power_w": float},
     "la_residual_v": float,
+    "la_offset": {"mean_v": float, "sigma_v": float, "seeds": list},
+    "decision_noise": {"in_arms": float, "la_in_arms": float, "sampler_in_arms": float,
+                       "sampler_vrms": float, "integration_s": float,
+                       "transimpedance_ohm": float, "band_hz": float},
     "dco": {
         "points": list,
         "prop": {"up_a_hz": float, "dn_a_hz": float, "up_b_hz": float, "dn_b_hz": float},
@@ -942,6 +1127,20 @@ def check_params(params):
             raise BlocksError(f"frontend.{name} must be positive")
     if params["sampler"]["seeds"] < 2:
         raise BlocksError("sampler.seeds must be at least 2")
+    la_offset = params["la_offset"]
+    if len(la_offset["seeds"]) < 2 or not all(isinstance(seed, int) for seed in la_offset["seeds"]):
+        raise BlocksError("la_offset.seeds must list at least two whole seeds")
+    if la_offset["sigma_v"] < 0:
+        raise BlocksError("la_offset.sigma_v must not be negative")
+    noise = params["decision_noise"]
+    if any(not value > 0 for value in noise.values()):
+        raise BlocksError("every decision_noise value must be positive")
+    rebuilt = decision_noise(noise["la_in_arms"] * noise["transimpedance_ohm"],
+                             noise["sampler_vrms"], noise["transimpedance_ohm"])
+    if any(not math.isclose(noise[name], rebuilt[name], rel_tol=1e-6)
+           for name in ("in_arms", "sampler_in_arms")):
+        raise BlocksError("decision_noise does not add up: the total is the LA and sampler "
+                          "noise in power, each referred by the transimpedance")
     return params
 
 

@@ -24,6 +24,10 @@ def valid_params():
         },
         "sampler": {"offset_sigma_v": 6e-3, "offset_mean_v": 1e-3, "seeds": 8, "power_w": 1.2e-5},
         "la_residual_v": 2e-6,
+        "la_offset": {"mean_v": -3e-4, "sigma_v": 1.5e-3, "seeds": list(range(1000, 1012))},
+        "decision_noise": {"in_arms": math.hypot(2.3e-6, 1.2e-8), "la_in_arms": 2.3e-6,
+                           "sampler_in_arms": 1.2e-8, "sampler_vrms": 6e-4,
+                           "integration_s": 8.4e-12, "transimpedance_ohm": 5e4, "band_hz": 40e9},
         "dco": {
             "points": [[63, 32, 3.0e9], [36, 32, 4.0e9]],
             "prop": {"up_a_hz": 1.1e7, "dn_a_hz": 1.1e7, "up_b_hz": 1.1e7, "dn_b_hz": 1.1e7},
@@ -420,6 +424,138 @@ def test_coarse_for_without_codes_around_the_target(points):
         blocks.coarse_for(points, 4.0e9)
 
 
+# DECISION NOISE
+
+def test_mid_band_reads_the_reference_point():
+    frequency = np.logspace(4, 10, 121)
+    transfer = 6e4 / (1 + 1j * frequency / 8e9)
+    assert blocks.mid_band(frequency, transfer) == pytest.approx(6e4, rel=1e-3)
+    with pytest.raises(BlocksError):
+        blocks.mid_band(frequency[frequency > 1e9], transfer[frequency > 1e9])
+    with pytest.raises(BlocksError):
+        blocks.mid_band(frequency, transfer[:-1])
+
+
+def ramps(clock_mid=20e-12, fall_start=25e-12):
+    """A clock rising 0 to 0.7 V over 20 ps centred on clock_mid, and an output common mode
+    falling 0.1 V/ps from 0.7 V at fall_start."""
+    t = np.arange(0, 60e-12, 0.5e-12)
+    clock = np.clip((t - clock_mid) / 20e-12 + 0.5, 0, 1) * 0.7
+    common = np.clip(0.7 - 0.1 * (t - fall_start) / 1e-12, 0, 0.7)
+    return t, clock, common
+
+
+def test_integration_window_known_answer():
+    t, clock, common = ramps()
+    start, end = blocks.integration_window(t, clock, common, 0.7, 0.25)
+    assert start == pytest.approx(20e-12, abs=1e-15)
+    assert end == pytest.approx(27.5e-12, abs=1e-15)
+
+
+def test_integration_window_needs_a_falling_common_mode_after_the_clock():
+    t, clock, common = ramps()
+    # the common mode rising instead, as with swapped edges
+    with pytest.raises(BlocksError):
+        blocks.integration_window(t, clock, 0.7 - common, 0.7, 0.25)
+    with pytest.raises(BlocksError):
+        blocks.integration_window(t, 0.7 - clock, common, 0.7, 0.25)
+    late, early = ramps(clock_mid=40e-12, fall_start=5e-12)[1:]
+    with pytest.raises(BlocksError, match="after the clock"):
+        blocks.integration_window(t, late, early, 0.7, 0.25)
+
+
+@pytest.mark.parametrize("supply, threshold", [(0.7, 0.0), (0.7, 0.7), (0.7, math.nan), (0, 0.2)])
+def test_integration_window_refuses_a_bad_threshold(supply, threshold):
+    t, clock, common = ramps()
+    with pytest.raises(BlocksError):
+        blocks.integration_window(t, clock, common, supply, threshold)
+
+
+def test_pair_noise_known_answer():
+    # one device of gm 2 mS and gamma 0.6: S = 4kT * 0.6 * gm, e^2 = S / gm^2
+    kt = 1.380649e-23 * 298.15
+    gm, integration = 2e-3, 8e-12
+    density = math.sqrt(4 * kt * 0.6 * gm) / gm
+    assert blocks.pair_noise(density, integration) ** 2 == pytest.approx(
+        4 * kt * 0.6 / (gm * integration), rel=1e-12)
+    assert blocks.pair_noise(2e-9, 8e-12) == pytest.approx(7.0711e-4, rel=1e-4)
+    for bad in ((0.0, 8e-12), (2e-9, 0.0), (math.nan, 8e-12), (2e-9, -1e-12)):
+        with pytest.raises(BlocksError):
+            blocks.pair_noise(*bad)
+
+
+def test_decision_noise_adds_in_power():
+    noise = blocks.decision_noise(0.15, 1e-3, 5e4)
+    assert noise["la_in_arms"] == pytest.approx(3e-6)
+    assert noise["sampler_in_arms"] == pytest.approx(2e-8)
+    assert noise["in_arms"] == pytest.approx(math.sqrt(9e-12 + 4e-16))
+    swapped = blocks.decision_noise(1e-3, 0.15, 5e4)
+    assert swapped["in_arms"] == pytest.approx(noise["in_arms"])
+    assert swapped["la_in_arms"] == pytest.approx(2e-8)
+    with pytest.raises(BlocksError):
+        blocks.decision_noise(0.15, 1e-3, 0.0)
+
+
+class FakeOffsetBench:
+    """The la_offset bench's functions, with a known residual a sample."""
+
+    OffsetBenchError = RuntimeError
+    SEED_OFFSET = 1000
+
+    def __init__(self, residuals, moving=()):
+        self.residuals = residuals
+        self.moving = list(moving)
+        self.settled = []
+
+    def subckt_lines(self, text, cell):
+        return [cell]
+
+    def inner_nets(self, lines):
+        return []
+
+    def nominal_point(self, work, header, netlist, link, inner):
+        return {}
+
+    def sample_cells(self, text, k):
+        return []
+
+    def settle_sample(self, work, header, netlist, k, cells, nominal, inner):
+        self.settled.append(k)
+        return {"final": self.residuals[k]}
+
+    def failed_samples(self, runs, samples):
+        return [], [k for k in samples if k in self.moving]
+
+    def problems(self, dead, moving):
+        return [f"samples {moving} had not settled"] if moving else []
+
+    def figures(self, residuals_mv, unsettled_count=0):
+        values = np.asarray(residuals_mv)
+        return {"residual_mean_mv": values.mean(), "residual_sigma_mv": values.std(ddof=1)}
+
+
+def test_la_offsets_carry_mean_sigma_and_seeds(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    residuals = [1e-3, -3e-3, 2e-3, 0.0]
+    fake = FakeOffsetBench(residuals)
+    monkeypatch.setattr(blocks, "bench_module", lambda name: fake)
+    found = blocks.la_offsets(tmp_path / "header.spice", netlist, tmp_path / "work", seeds=4)
+    assert fake.settled == [0, 1, 2, 3]
+    assert found["seeds"] == [1000, 1001, 1002, 1003]
+    assert found["mean_v"] == pytest.approx(0.0)
+    assert found["sigma_v"] == pytest.approx(np.std(residuals, ddof=1))
+
+
+def test_la_offsets_refuse_an_unsettled_sample(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    monkeypatch.setattr(blocks, "bench_module",
+                        lambda name: FakeOffsetBench([1e-3, 2e-3, 3e-3], moving=[1]))
+    with pytest.raises(BlocksError, match="not settled"):
+        blocks.la_offsets(tmp_path / "header.spice", netlist, tmp_path / "work", seeds=3)
+
+
 # PARAMETER SET
 
 def test_write_params_round_trip(tmp_path):
@@ -430,6 +566,7 @@ def test_write_params_round_trip(tmp_path):
 @pytest.mark.parametrize("keys", [
     ("corner",), ("frontend", "ac"), ("frontend", "noise_in_arms"), ("sampler", "seeds"),
     ("la_residual_v",), ("dco", "prop", "up_b_hz"), ("dco", "prop_delay_cycles"),
+    ("la_offset", "sigma_v"), ("decision_noise",), ("decision_noise", "sampler_vrms"),
 ])
 def test_write_params_refuses_a_missing_key(tmp_path, keys):
     params = valid_params()
@@ -470,6 +607,12 @@ def test_write_params_refuses_a_value_that_is_not_finite(tmp_path, keys, value):
     lambda p: p["dco"].update(points=[[40, 32]]),
     lambda p: p["frontend"].update(low_corner_hz=0.0),
     lambda p: p.update(frontend=[]),
+    lambda p: p["la_offset"].update(seeds=[1000]),
+    lambda p: p["la_offset"].update(seeds=[1000, 1001.0]),
+    lambda p: p["la_offset"].update(sigma_v=-1e-3),
+    lambda p: p["decision_noise"].update(in_arms=2.0e-6),
+    lambda p: p["decision_noise"].update(sampler_in_arms=2.4e-8),
+    lambda p: p["decision_noise"].update(integration_s=0.0),
 ])
 def test_write_params_refuses_a_garbled_set(tmp_path, change):
     params = copy.deepcopy(valid_params())

@@ -50,6 +50,10 @@ def synthetic(limit="tanh", prop_hz=1.1e7, powerup_s=0.0, **shape):
                      "powerup_s": powerup_s, "power_w": 2.0e-3},
         "sampler": {"offset_sigma_v": 5e-3, "offset_mean_v": 0.0, "seeds": 8, "power_w": 6e-5},
         "la_residual_v": 0.0,
+        "la_offset": {"mean_v": -1e-3, "sigma_v": 2e-3, "seeds": list(range(1000, 1012))},
+        "decision_noise": {"in_arms": math.hypot(2.0e-6, 1.0e-7), "la_in_arms": 2.0e-6,
+                           "sampler_in_arms": 1.0e-7, "sampler_vrms": 3e-3,
+                           "integration_s": 8e-12, "transimpedance_ohm": GAIN, "band_hz": 40e9},
         "dco": {"points": points,
                 "prop": {"up_a_hz": prop_hz, "dn_a_hz": prop_hz, "up_b_hz": prop_hz, "dn_b_hz": prop_hz},
                 "prop_delay_cycles": 1, "power_w": 3e-4},
@@ -91,6 +95,49 @@ def test_load_accepts_file_and_dict(tmp_path):
 def test_missing_key_is_named(section, key):
     tree = synthetic()
     del (tree[section] if section else tree)[key]
+    with pytest.raises(ValueError, match=key):
+        params.load(tree)
+
+
+def test_decision_noise_and_la_offset_load():
+    loaded = params.load(synthetic())
+    assert loaded.decision_noise.in_arms == pytest.approx(2.0025e-6, rel=1e-4)
+    assert loaded.decision_noise.transimpedance_ohm == GAIN
+    assert loaded.la_offset.mean_v == -1e-3 and loaded.la_offset.seeds[-1] == 1011
+
+
+def test_sets_without_decision_noise_or_la_offset_still_load():
+    tree = synthetic()
+    del tree["decision_noise"], tree["la_offset"]
+    loaded = params.load(tree)
+    assert loaded.decision_noise is None and loaded.la_offset is None
+
+
+@pytest.mark.parametrize("section, key, value, named", [
+    ("decision_noise", "in_arms", 2.1e-6, "added in power"),
+    ("decision_noise", "in_arms", 2.1e-6 / 2, "added in power"),
+    ("decision_noise", "sampler_in_arms", 2e-7, "added in power"),
+    ("decision_noise", "sampler_vrms", 6e-3, "sampler_vrms over the transimpedance"),
+    ("decision_noise", "la_in_arms", float("nan"), "la_in_arms"),
+    ("decision_noise", "integration_s", 0.0, "integration_s"),
+    ("la_offset", "sigma_v", -1e-3, "sigma_v"),
+    ("la_offset", "mean_v", "1e-3", "mean_v"),
+    ("la_offset", "seeds", [1000], "seeds"),
+    ("la_offset", "seeds", [1000, 1000], "repeats"),
+    ("la_offset", "seeds", [1000, 1.5], "seeds"),
+    ("la_offset", "seeds", 12, "seeds"),
+])
+def test_garbled_decision_noise_or_la_offset_raises(section, key, value, named):
+    tree = synthetic()
+    tree[section][key] = value
+    with pytest.raises(ValueError, match=named):
+        params.load(tree)
+
+
+@pytest.mark.parametrize("section, key", [("decision_noise", "band_hz"), ("la_offset", "seeds")])
+def test_missing_key_in_a_new_section_is_named(section, key):
+    tree = synthetic()
+    del tree[section][key]
     with pytest.raises(ValueError, match=key):
         params.load(tree)
 
@@ -549,6 +596,44 @@ def test_sensitivity_of_a_wide_channel():
     assert offset["assumptions"]["offset_v"] == 0.03
 
 
+@pytest.mark.parametrize("sampler_mean, la_mean", [(2e-3, -1e-3), (-1e-3, 2e-3)])
+def test_offset_limits_take_each_mean_and_three_sigma(sampler_mean, la_mean):
+    tree = synthetic()
+    tree["sampler"].update(offset_mean_v=sampler_mean, offset_sigma_v=5e-3)
+    tree["la_offset"].update(mean_v=la_mean, sigma_v=1e-3)
+    limits = budget.offset_limits(params.load(tree))
+    assert limits["sampler_v"] == pytest.approx(abs(sampler_mean) + 15e-3)
+    assert limits["la_v"] == pytest.approx(abs(la_mean) + 3e-3)
+    assert limits["total_v"] == pytest.approx(abs(sampler_mean) + abs(la_mean) + 18e-3)
+
+
+def test_budget_asks_for_decision_noise_and_la_offset():
+    for section in ("decision_noise", "la_offset"):
+        tree = synthetic()
+        del tree[section]
+        loaded = params.load(tree)
+        with pytest.raises(ValueError, match=section):
+            budget.noise_budget(loaded)
+        with pytest.raises(ValueError, match=section):
+            budget.ber_curve(loaded)
+    # given both, a set without them still gives a curve
+    assert budget.ber_curve(loaded, noise_in_arms=2.5e-6, offset_v=0.03).at(0.0) < 1e-12
+
+
+def test_sensitivity_takes_the_decision_noise():
+    loaded = params.load(synthetic(bandwidth=40e9, low_corner=1e3))
+    found = budget.sensitivity(loaded)
+    assert found["assumptions"]["noise_in_arms"] == loaded.decision_noise.in_arms
+    assert found["assumptions"]["offset_v"] == pytest.approx(0.015 + 0.007)
+    explicit = budget.sensitivity(loaded, noise_in_arms=loaded.decision_noise.in_arms,
+                                  offset_v=0.022)
+    assert found["sensitivity_app"] == pytest.approx(explicit["sensitivity_app"], rel=1e-9)
+    narrow = budget.sensitivity(loaded, noise_in_arms=loaded.frontend.noise_in_arms)
+    q = budget.q_inverse(1e-12)
+    assert found["sensitivity_app"] - narrow["sensitivity_app"] == pytest.approx(
+        2 * q * (loaded.decision_noise.in_arms - loaded.frontend.noise_in_arms), rel=0.03)
+
+
 def test_power_and_noise_budgets(typical):
     loaded, front = typical
     power = budget.power_budget(loaded)
@@ -560,4 +645,10 @@ def test_power_and_noise_budgets(typical):
     noise = budget.noise_budget(loaded, front)["rows"]
     assert noise["transimpedance_dbohm"] == pytest.approx(89.54, abs=0.01)
     assert noise["sampler_offset_v"] == pytest.approx(0.015)
-    assert noise["noise_out_vrms"] == pytest.approx(0.03, rel=1e-3)
+    assert noise["la_residual_v"] == pytest.approx(0.007)
+    assert noise["noise_6ghz_in_arms"] == 1.0e-6
+    assert noise["decision_noise_in_arms"] == pytest.approx(2.0025e-6, rel=1e-4)
+    assert noise["noise_out_vrms"] == pytest.approx(0.060075, rel=1e-3)
+    q = budget.q_inverse(1e-12)
+    assert noise["input_needed_app"] == pytest.approx(
+        2 * (q * 2.0025e-6 + noise["offset_in_a"]), rel=1e-4)

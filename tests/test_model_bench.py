@@ -233,3 +233,16 @@ def test_read_runs_refuses_a_missing_or_broken_file(tmp_path):
         model_bench.read_runs(write(tmp_path, '{"runs": [{"ppm": 200,'), 2)
     with pytest.raises(ModelBenchError):
         model_bench.read_runs(write(tmp_path, "[]"), 2)
+
+
+# ASSUMPTIONS
+
+def test_jitter_tolerance_keeps_the_specification_assumptions():
+    assert model_bench.ASSUMED == {"noise_in_arms": 2.5e-6, "rj_ui": 0.01,
+                                   "sampler_offset_v": 20e-3, "la_offset_v": 10e-3}
+
+
+def test_both_noise_figures_are_printed():
+    for name in ("noise_model_uarms", "decision_noise_model_uarms", "sensitivity_uapp",
+                 "sensitivity_6ghz_uapp", "la_residual_model_mv"):
+        assert name in model_bench.FIGURES
