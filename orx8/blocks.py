@@ -38,6 +38,8 @@ LA_OFFSET_SEEDS = 12  # the la_offset bench's first twelve draws
 TIMING_CLOCK = (10e-12, 20e-12)  # delay and edge of the clock that starts the integration
 TIMING_STEP = 0.5e-12
 TIMING_STOP = 60e-12
+TIMING_PROBES = ("v(clk)", "v(xsampler.sa_p)", "v(xsampler.sa_n)", "v(xsampler.tail)",
+                 "v(xsampler.drain_p)", "v(xsampler.drain_n)")
 PAIR_DENSITY_HZ = 1e9  # white region of the input device's drain noise
 SAMPLER_COMMON_MODE = 0.45
 SAMPLER_INPUT = 0.02  # V differential, a clear decision each cycle
@@ -467,10 +469,6 @@ def sampler_timing_deck(path, header, netlist, common_mode):
     ]
     return write_deck(path, "orx8 blocks: sampler integration time", [header, netlist],
                       "\n".join(lines))
-
-
-TIMING_PROBES = ("v(clk)", "v(xsampler.sa_p)", "v(xsampler.sa_n)", "v(xsampler.tail)",
-                 "v(xsampler.drain_p)", "v(xsampler.drain_n)")
 
 
 def integration_window(t, clock, common, supply, threshold):
