@@ -53,6 +53,9 @@ Cw_clock clock 0 {clock_wire_cap*wire_scale}
 Xtimed sample_p sample_n clock q_timed qb_timed vdd_sampler 0 sampler
 Cw_q_timed q_timed 0 {wire_cap*wire_scale}
 Cw_qb_timed qb_timed 0 {wire_cap*wire_scale}
+* The SR latch is set to one side, because its balanced state slows the operating point
+* fivefold at ff.
+.nodeset v(q_timed)=0
 
 * INPUT DEVICE PROBE
 * One input device of the sampler pair, biased after the transient at its mid-integration

@@ -473,3 +473,17 @@ Flow bench past its time-out in CI
   machine runs it past 20 minutes, and a timed-out bench gives no figure.
 - **Fix:** the time-out is 40 minutes, twice the budget. The budget itself stays unmet and
   listed (above).
+
+Frontend bench slow at ff with the timed sampler
+------------------------------------------------
+
+- **Seen:** with a fifth sampler added to ``benches/frontend.sp`` to time its integration,
+  ``signoff sim frontend --corner ff`` took 74 CPU s for its two runs (tt 23 s, ss 11 s). Each
+  analysis at ff spent about 5 s in the operating point against 1.5 s before.
+- **Cause:** the new sampler's SR latch sits at its balanced point in the operating point, and
+  at ff the gmin stepping takes many more steps around it.
+- **Fix:** a ``.nodeset`` sets that latch to one side, as the blocks measurement already does
+  for the lane's samplers. The same run then took 20.6 CPU s. The operating point lands
+  slightly differently at ff, so the ff figures of the existing rows move in their fifth or
+  sixth digit (transimpedance 98.85096 to 98.85141 dBohm, bandwidth 12.8887 to 12.88882 GHz).
+  The tt and ss figures agree with their records to six digits or better.
