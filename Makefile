@@ -54,7 +54,7 @@ training-plot:
 # with rows of ours at doubled wire loads runs them too, so its plain run gives both records. Run
 # them two at a time (make -j2 record-runs).
 CORNERS3 := tt ss ff
-RUNS := $(foreach corner,$(CORNERS3),frontend_$(corner) frontend_powerup_$(corner) \
+RUNS := $(foreach corner,$(CORNERS3),frontend_$(corner) frontend_powerup_$(corner) frontend_linear_$(corner) \
 	sampler_offset_$(corner) la_offset_$(corner) sampler_delay_$(corner) \
 	bbpd_decisions_$(corner) retimer_alignment_$(corner) divider_$(corner) demux_$(corner) \
 	dco_$(corner)) \

@@ -235,6 +235,78 @@ def frontend_section(runs):
     return section("Front end", lines)
 
 
+NOISE_FIGURES = [("Input noise to 6 GHz (uA rms)", "noise"),
+                 ("LA output noise to 40 GHz over the mid-band Zt (uA rms)", "frontend.la_noise_uarms"),
+                 ("Sampler integration time (ps)", "frontend.integration_ps"),
+                 ("Sampler noise at its input (mV rms)", "frontend.sampler_noise_mvrms"),
+                 ("Sampler noise over the mid-band Zt (uA rms)", "frontend.sampler_noise_uarms"),
+                 ("Decision noise (uA rms)", "frontend.decision_noise_uarms")]
+
+
+def noise_section(runs):
+    names = [f"frontend_{corner}" for corner in CORNERS]
+    present = [runs[name] for name in names if name in runs]
+    lines = ["The noise row integrates the input-referred noise to 6 GHz. The samplers see the",
+             "whole LA band, so the decision noise adds the LA output noise integrated to 40 GHz",
+             "and the sampler's own noise, each referred to the photodiode current by the",
+             "transimpedance at 100 MHz, in power. The model's sensitivity, bathtub and printed",
+             "margins use the decision noise, while jitter tolerance keeps the 2.5 uA rms that the",
+             "specification states.", "",
+             "A StrongARM integrates the difference of its input pair's drain currents on its",
+             "output nodes from the clock's mid-rise until the output common mode has fallen by",
+             "one PMOS threshold, when the latch takes over. The ``frontend`` bench times that",
+             "window in a transient of a fifth sampler fed from the LA output through unity",
+             "buffers, so it loads nothing. Over an integration time T, each input device's white",
+             "drain noise of one-sided density S gives a charge variance of S T / 2 against a",
+             "signal charge of gm v T, so the pair's input-referred variance is S / (gm^2 T) =",
+             "e^2 / T, with e one device's input-referred density. The bench reads e from a noise",
+             "run at 1 GHz of one input device biased at the voltages of the window's middle, so",
+             "the kit model's own noise and gm are used. Noise of the latch during regeneration",
+             "is not included.", ""]
+    rows = [[label] + [number(runs[name].get(row), 3) if name in runs else NOT_RECORDED
+                       for name in names]
+            for label, row in NOISE_FIGURES]
+    lines += table(["Figure", *CORNERS], rows)
+    if present:
+        lines += ["", *source_line(present)]
+    return section("Noise at the decision", lines)
+
+
+LINEAR_FIGURES = [("Eye height at the sampler input (mVppd)", "frontend_linear.eye_mv"),
+                  ("Model's eye height on the same bits (mVppd)", "frontend_linear.eye_mv_model"),
+                  ("Model against transistors, eye height (%)", "model_agreement_linear"),
+                  ("Eye width (UI)", "frontend_linear.eye_ui"),
+                  ("Model's eye width (UI)", "frontend_linear.eye_ui_model"),
+                  ("Opening at the data clocks' edges (mVppd)", "frontend_linear.opening_at_clock_mv"),
+                  ("Peak of the sampler input (mV)", "frontend_linear.peak_mv"),
+                  ("CPU time of the bench (s)", "frontend_linear.cpu_s")]
+
+
+def linear_section(runs):
+    names = [f"frontend_linear_{corner}" for corner in CORNERS]
+    present = [runs[name] for name in names if name in runs]
+    lines = ["The row ``model_agreement`` compares the model's eye height at the sampler input",
+             "with the transistor lane's on the same 127 bits of PRBS7 at 50 uA pp. There the",
+             "linear eye would be about 3.1 Vpp against the LA's 1.15 Vpp swing, so both eyes sit",
+             "on the LA's limiting curve, and the row checks the clipped swing and the limiting",
+             "curve more than the model's gain and pulse response. Our row",
+             "``model_agreement_linear`` makes the same comparison at 5 uA pp on the 42 uA mean,",
+             "where the LA is linear and the eye is set by the front end's transimpedance and",
+             "pulse response. Its bench, ``frontend_linear``, runs the photodiode, channel, TIA,",
+             "S2D and LA with the four samplers clocked at 4 GHz through inverter drivers, and",
+             "builds the model's front end from block runs at the same corner. The model has no",
+             "sampler kickback, and the transistor eye overshoots by about 20 mV some 12 ps after",
+             "each clock edge, which the best-phase eye height picks up. At the data clocks' edges",
+             "the transistors' opening is close to the model's eye.", ""]
+    rows = [[label] + [number(runs[name].get(row), 3) if name in runs else NOT_RECORDED
+                       for name in names]
+            for label, row in LINEAR_FIGURES]
+    lines += table(["Figure", *CORNERS], rows)
+    if present:
+        lines += ["", *source_line(present)]
+    return section("Model where the LA is linear", lines)
+
+
 def la_stage_section(runs):
     names = ["la_stage_tt", "la_stage_ss"]
     rows, used = [], []
@@ -387,6 +459,10 @@ MODEL_FIGURES = [("Lock time from cold, 200 ppm offset (us)", "lock_time"),
                  ("Eye width (UI)", "model.eye_ui_model"),
                  ("Energy from the power budget (pJ/bit)", "model.pj_per_bit_model"),
                  ("Input noise to 6 GHz (uA rms)", "model.noise_model_uarms"),
+                 ("Decision noise (uA rms)", "model.decision_noise_model_uarms"),
+                 ("Sensitivity with the noise to 6 GHz, comparison only (uA pp)",
+                  "model.sensitivity_6ghz_uapp"),
+                 ("LA residual offset, |mean| + 3 sigma of 12 seeds (mV)", "model.la_residual_model_mv"),
                  ("CPU time of the model bench (s)", "model.cpu_s")]
 
 
@@ -398,9 +474,10 @@ def model_section(runs):
              "trains again. Lock time counts from power-up, with the front end's power-up",
              "settling inside it. Jitter tolerance and sensitivity are estimates at 1e-12 from the",
              "statistical eye at each bit's phase error. Jitter tolerance assumes 2.5 uA rms noise,",
-             "0.01 UI rms random jitter and offsets at their limits (20 mV sampler, 10 mV LA);",
-             "sensitivity uses the measured noise and the sampler offset of 8 seeds. Jitter",
-             "tolerance is swept up to 2.0 UIpp, so 2.0 is a lower bound.", ""]
+             "0.01 UI rms random jitter and offsets at their limits (20 mV sampler, 10 mV LA).",
+             "Sensitivity uses the decision noise, the sampler offset of 8 seeds and the LA",
+             "residual of 12 seeds, each at |mean| + 3 sigma. Jitter tolerance is swept up to",
+             "2.0 UIpp, so 2.0 is a lower bound.", ""]
     rows = [[label] + [number(runs[name].get(row), 3) if name in runs else NOT_RECORDED
                        for name in names]
             for label, row in MODEL_FIGURES]
@@ -606,8 +683,9 @@ def datasheet(runs):
              "Corners: tt 0.7 V 25 C, ss 0.665 V 100 C with R and C 15 % high, ff 0.735 V 0 C",
              "with R and C 15 % low. Figures with doubled wire loads are in their own section.",
              ""]
-    for build in (lane_section, frontend_section, la_stage_section, dco_section,
-                  blocks_section, power_section, model_section, logic_section, flow_section):
+    for build in (lane_section, frontend_section, noise_section, linear_section, la_stage_section,
+                  dco_section, blocks_section, power_section, model_section, logic_section,
+                  flow_section):
         lines += build(runs)
     lines += wire_section(runs, wire_prose)
     lines += plots_section(Path(__file__).resolve().parent)
@@ -627,6 +705,7 @@ README_BEGIN = "<!-- rows begin -->"
 README_END = "<!-- rows end -->"
 SOURCES = {"model": "model", "logic": "RTL", "flow": "routed logic"}
 FIGURE_SOURCES = {"lane.model_eye_error_pct": "schematic and model",
+                  "frontend_linear.eye_error_pct": "schematic and model",
                   "model.dco_error_mhz": "model and schematic"}
 ABOUT_CUTS = ("; ", ", so ", ", with ")
 
