@@ -227,8 +227,14 @@ def small_signal(header, netlist, workdir):
 # LIMITING CURVE
 
 def limiting_deck(path, header, netlist, voltages):
+    held_nodes = ("xla.oc_p", "xla.oc_n")
     held = [f"Vhold_{node.replace('.', '_')} {node} 0 {voltages[node]:.9g}"
-            for node in ("xla.oc_p", "xla.oc_n")]
+            for node in held_nodes]
+    seeded = sorted(node for node in voltages
+                    if node in ("la_p", "la_n")
+                    or (node.startswith("xla.") and node not in held_nodes))
+    if not any(node.startswith("xla.st") for node in seeded):
+        raise BlocksError("the front-end operating point holds no LA stage node")
     lines = [
         "Vla vdd_la 0 {vdd}",
         "Vdiff diff 0 0",
@@ -237,6 +243,9 @@ def limiting_deck(path, header, netlist, voltages):
         "xla inp inn la_p la_n vdd_la 0 la",
         # The offset filter is microseconds slow, so the data sees it held at its settled level.
         *held,
+        # At ss and 0 C a gmin step from zero loses xla.st1n (singular matrix), so the sweep
+        # starts from the front end's own operating point, which is this deck's at vdiff 0.
+        ".nodeset " + " ".join(f"v({node})={voltages[node]:.9g}" for node in seeded),
         ".option noopiter",
         ".control",
         "set wr_singlescale",
@@ -649,7 +658,7 @@ def measure_points(header, netlist, workdir, codes, scale=1.0, keep_state=False)
     deck = write_deck(workdir / "points.sp", "orx8 blocks: dco points",
                       [header, netlist, dco.DCO_NETLIST], "\n".join([*lines, *control]))
     before = child_cpu()
-    spice.run(deck, workdir, expect=[output, *([STATE_FILE] if keep_state else [])])
+    dco.run_deck(deck, deck.read_text(), workdir, [output, *([STATE_FILE] if keep_state else [])])
     seconds = child_cpu() - before
     data = waves.read_wrdata(workdir / output, probes)
     level = dco.THRESHOLD * dco.level_of(data["v(clk0)"])
@@ -822,7 +831,7 @@ def measure_proportional(header, netlist, workdir, vdd, coarse, fine, scale=1.0,
     deck = write_deck(workdir / "proportional.sp",
                       "orx8 blocks: proportional steps through the bbpd into the DCO",
                       [header, netlist, dco.DCO_NETLIST], "\n".join([network, start_ic, *control]))
-    spice.run(deck, workdir, expect=[output])
+    dco.run_deck(deck, deck.read_text(), workdir, [output])
     seconds = child_cpu() - before
     data = waves.read_wrdata(workdir / output, list(probes))
     t = data["time"]

@@ -184,6 +184,27 @@ def deck_text(title, header, netlist, points, output, probes, stop):
     return "\n".join(lines)
 
 
+def run_deck(deck, text, workdir, expect):
+    """Write and run a ring deck, and run it again without noopiter if no operating point is found.
+
+    The first log is kept as NAME_gmin_stepping.log.
+    """
+    deck, workdir = Path(deck), Path(workdir)
+    deck.write_text(text)
+    try:
+        return spice.run(deck, workdir, expect=expect)
+    except spice.SimulationError as error:
+        # Gmin stepping from zero fails through the bias reference at some corners and codes
+        # (ff, 100 C, 0.665 V), where plain Newton from the nodeset finds the same single
+        # operating point that a supply ramp settles to. The other way round holds at tt, so
+        # the deck tries the one and then the other.
+        if "operating point" not in str(error).lower() or NO_OP_ITERATION + "\n" not in text:
+            raise
+    (workdir / f"{deck.stem}.log").replace(workdir / f"{deck.stem}_gmin_stepping.log")
+    deck.write_text(text.replace(NO_OP_ITERATION + "\n", ""))
+    return spice.run(deck, workdir, expect=expect)
+
+
 def run_points(name, header, netlist, workdir, points, scale=1.0, probes=("v(clk0)",)):
     """Simulate a schedule and return the frequency of each point, the waves and the CPU seconds."""
     workdir = Path(workdir)
@@ -192,19 +213,8 @@ def run_points(name, header, netlist, workdir, points, scale=1.0, probes=("v(clk
     output = f"{name}.txt"
     deck = workdir / f"{name}.sp"
     text = deck_text(f"dco {name}", header, netlist, points, output, probes, stop)
-    deck.write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    try:
-        spice.run(deck, workdir, expect=[output])
-    except spice.SimulationError as error:
-        # Gmin stepping from zero fails through the bias reference at some corners (ff, 100 C,
-        # 0.665 V), where plain Newton from the nodeset finds the same single operating point.
-        # The other way round holds at tt, so the deck tries the one and then the other.
-        if "operating point" not in str(error).lower():
-            raise
-        (workdir / f"{name}.log").rename(workdir / f"{name}_gmin_stepping.log")
-        deck.write_text(text.replace(NO_OP_ITERATION + "\n", ""))
-        spice.run(deck, workdir, expect=[output])
+    run_deck(deck, text, workdir, [output])
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     data = waves.read_wrdata(workdir / output, list(probes))
     supply = level_of(data["v(clk0)"])
