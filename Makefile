@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/orx8.toml
 CORNER ?= tt
 
-.PHONY: all deps lane dco frontend test signoff ci pending plots model-plots training-plot record-runs record-logic record-flow layout-plot wire-x2 eye-wire-x2 datasheet readme-table clean
+.PHONY: all deps lane dco frontend test signoff ci pending plots model-plots training-plot record-runs record-logic record-flow lane-crossings layout-plot wire-x2 eye-wire-x2 datasheet readme-table clean
 
 all: test
 
@@ -88,6 +88,31 @@ record-%:
 	@if [ -z "$(call run_at,$*)" ] && grep -q "^$(call run_bench,$*) [a-z]* wire_scale=2" build/runs/$*.out; then \
 		$(PYTHON) doc/gen_datasheet.py record build/runs/$*.out build/runs/$*/spec/values.csv \
 			doc/runs/$(call run_bench,$*)_wire2_$(call run_corner,$*).csv; fi
+
+# CROSSED CORNERS
+# The lane at the four crossings of doc/crossed_corners.rst. A lane costs about 17 to 20 CPU
+# minutes, so run them two at a time (make -j2 lane-crossings). gen_datasheet.py names a
+# record BENCH_CORNER, so each record is written under the bench's name first and then moved to
+# doc/runs/crossed/BENCH_CROSSING.csv.
+CROSSINGS := ss_cold ff_hot_low ss_rc_low ff_rc_high
+AT_ss_cold := --corner ss --at temp=0
+AT_ff_hot_low := --corner ff --at temp=100 --at vdd=0.665
+AT_ss_rc_low := --corner ss --at res_scale=0.85 --at cap_scale=0.85
+AT_ff_rc_high := --corner ff --at res_scale=1.15 --at cap_scale=1.15
+
+crossing_of = $(firstword $(foreach crossing,$(CROSSINGS),$(if $(filter %_$(crossing),$1),$(crossing))))
+crossed_bench = $(patsubst %_$(call crossing_of,$1),%,$1)
+
+lane-crossings: deps $(CROSSINGS:%=record-crossed-lane_%)
+
+record-crossed-%:
+	@test -n "$(call crossing_of,$*)" || { echo "$*: no crossing of $(CROSSINGS)"; exit 1; }
+	@mkdir -p build/crossed/$* doc/runs/crossed
+	signoff sim $(CONFIG) $(call crossed_bench,$*) $(AT_$(call crossing_of,$*)) \
+		--out build/crossed/$* > build/crossed/$*.out
+	$(PYTHON) doc/gen_datasheet.py record build/crossed/$*.out build/crossed/$*/spec/values.csv \
+		build/crossed/$*/$(call crossed_bench,$*).csv
+	cp build/crossed/$*/$(call crossed_bench,$*).csv doc/runs/crossed/$*.csv
 
 # The logic bench runs at no corner.
 record-logic:
