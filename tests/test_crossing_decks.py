@@ -1,8 +1,9 @@
 import re
+from pathlib import Path
 
 import pytest
 
-from orx8 import blocks
+from orx8 import blocks, dco, spice
 from orx8.blocks import BlocksError
 
 
@@ -42,3 +43,67 @@ def test_limiting_deck_without_the_stage_nodes_fails(tmp_path):
                 if not name.startswith("xla.st")}
     with pytest.raises(BlocksError):
         blocks.limiting_deck(tmp_path / "limiting.sp", "h", "n", voltages)
+
+
+# RING DECK RETRY
+
+OP_FAILURE = ("ngspice exited with 1 on points.sp: Error: The operating point could not be "
+              "simulated successfully.")
+
+
+def fake_ngspice(monkeypatch, failures):
+    """spice.run that fails with the given messages in turn, writes a log and records the decks."""
+    decks = []
+
+    def run(deck, workdir, expect=()):
+        decks.append(Path(deck).read_text())
+        (Path(workdir) / (Path(deck).stem + ".log")).write_text(f"log {len(decks)}")
+        if failures:
+            raise spice.SimulationError(failures.pop(0))
+        return "done"
+
+    monkeypatch.setattr(spice, "run", run)
+    return decks
+
+
+def ring_text():
+    return "title\nXdco a b dco\n" + dco.NO_OP_ITERATION + "\n.ic v(xdco.ph1p)=0.4\n.end\n"
+
+
+def test_run_deck_passes_through_on_the_first_try(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, [])
+    assert dco.run_deck(tmp_path / "points.sp", ring_text(), tmp_path, ["points.txt"]) == "done"
+    assert len(decks) == 1 and dco.NO_OP_ITERATION in decks[0]
+
+
+def test_run_deck_retries_without_noopiter_and_keeps_the_first_log(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, [OP_FAILURE])
+    assert dco.run_deck(tmp_path / "points.sp", ring_text(), tmp_path, ["points.txt"]) == "done"
+    assert len(decks) == 2
+    assert dco.NO_OP_ITERATION in decks[0] and dco.NO_OP_ITERATION not in decks[1]
+    assert decks[1] == ring_text().replace(dco.NO_OP_ITERATION + "\n", "")
+    assert (tmp_path / "points_gmin_stepping.log").read_text() == "log 1"
+    assert (tmp_path / "points.log").read_text() == "log 2"
+
+
+def test_run_deck_fails_when_the_retry_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, [OP_FAILURE, OP_FAILURE])
+    with pytest.raises(spice.SimulationError):
+        dco.run_deck(tmp_path / "points.sp", ring_text(), tmp_path, ["points.txt"])
+
+
+@pytest.mark.parametrize("message", ["ngspice log of points.sp shows: timestep too small",
+                                     "points.sp wrote no points.txt"])
+def test_run_deck_does_not_retry_other_failures(tmp_path, monkeypatch, message):
+    decks = fake_ngspice(monkeypatch, [message])
+    with pytest.raises(spice.SimulationError, match=message.split(":")[0]):
+        dco.run_deck(tmp_path / "points.sp", ring_text(), tmp_path, ["points.txt"])
+    assert len(decks) == 1
+
+
+def test_run_deck_without_noopiter_is_not_retried(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, [OP_FAILURE])
+    text = ring_text().replace(dco.NO_OP_ITERATION + "\n", "")
+    with pytest.raises(spice.SimulationError):
+        dco.run_deck(tmp_path / "points.sp", text, tmp_path, ["points.txt"])
+    assert len(decks) == 1
