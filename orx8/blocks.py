@@ -71,6 +71,11 @@ WINDOW = 1.2
 POINT_SETTLE = 0.2  # periods after a change of a few bank units
 JUMP_SETTLE = 1.0  # periods after a jump of many bank units
 JUMP_UNITS = 4  # coarse units, or twice as many fine ones, that make a jump
+# A coarse unit switched off leaves its plates pumped some 60 mV below ground, and they return
+# through the bleed resistors with a time constant near 0.7 ns. Hot fast switches leak from the
+# low plates into the ring meanwhile, which read 25 MHz slow at 0.665 V and 100 C one period
+# after 8 units went off, so such a jump settles for three time constants.
+PLATE_SETTLE = 2e-9
 STATE_FILE = "ring_state.raw"
 LAYOUT_MARGIN = 1.05  # layout period over the expected one
 
@@ -523,11 +528,13 @@ def training_codes(scale):
     """(coarse, fine) pairs for the table: the climb at fine 32, both fine ends at the coarse
     code nearest the target, and the two codes nearest the target at fine 32.
 
-    The run ends at fine 32 on the nearest code, close to where the proportional deck
-    restarts the ring, so that deck starts with few bank units to settle.
+    The climb runs from its fastest code down in frequency, so that each of its jumps switches
+    units on and only the jump to the nearest codes waits for PLATE_SETTLE. The run ends at fine
+    32 on the nearest code, close to where the proportional deck restarts the ring, so that
+    deck starts with few bank units to settle.
     """
     nearest = nearest_codes(TARGET_HZ, scale, count=1)[0]
-    pairs = [(coarse, 32) for coarse in climb_codes(scale)]
+    pairs = [(coarse, 32) for coarse in reversed(climb_codes(scale))]
     pairs += [(nearest, fine) for fine in (0, dco.FINE_UNITS)]
     near = sorted(nearest_codes(TARGET_HZ, scale), key=lambda coarse: coarse == nearest)
     pairs = [pair for pair in pairs if pair not in [(coarse, 32) for coarse in near]]
@@ -578,7 +585,10 @@ def code_schedule(codes, scale, start):
             settle = JUMP_SETTLE
         period = dco.expected_period(coarse, fine, scale)
         point.start = time
-        windows.append((time + settle * period, time + (settle + WINDOW) * period))
+        opens = time + settle * period
+        if previous and previous[0] - coarse > JUMP_UNITS:
+            opens = max(opens, time + PLATE_SETTLE)
+        windows.append((opens, opens + WINDOW * period))
         time = windows[-1][1]
         points.append(point)
         previous = (coarse, fine)

@@ -381,7 +381,11 @@ def test_training_codes_hold_the_fine_ends_near_the_target():
     assert [fine for coarse, fine in codes].count(32) == len(codes) - 2
     climb = blocks.climb_codes(1.0)
     assert [coarse for coarse, fine in codes if fine == 32 and coarse in climb] \
-        == [coarse for coarse in climb if coarse not in near]
+        == [coarse for coarse in reversed(climb) if coarse not in near]
+    # the climb switches units on, so only the step to the nearest codes switches many off
+    falls = [before[0] - after[0] for before, after in zip(codes, codes[1:])
+             if before[0] - after[0] > blocks.JUMP_UNITS]
+    assert len(falls) == 1
 
 
 def test_code_schedule_settles_longer_after_a_jump():
@@ -392,12 +396,27 @@ def test_code_schedule_settles_longer_after_a_jump():
     assert points[0].start == pytest.approx(3e-9)
     settles = [blocks.POINT_SETTLE, blocks.POINT_SETTLE, blocks.JUMP_SETTLE, blocks.JUMP_SETTLE,
                blocks.POINT_SETTLE, blocks.JUMP_SETTLE]
-    for point, (opens, closes), settle in zip(points, windows, settles):
+    # 59 to 51 and 51 to 37 switch coarse units off and wait for the plates
+    plates = [False, False, True, True, False, False]
+    for point, (opens, closes), settle, plate in zip(points, windows, settles, plates):
         period = blocks.dco.expected_period(point.coarse, point.fine, scale)
-        assert opens == pytest.approx(point.start + settle * period)
+        wait = max(settle * period, blocks.PLATE_SETTLE) if plate else settle * period
+        assert opens == pytest.approx(point.start + wait)
+        assert plate == (opens - point.start > 4 * period)
         assert closes == pytest.approx(opens + blocks.WINDOW * period)
     for (_, closes), later in zip(windows, points[1:]):
         assert later.start == pytest.approx(closes)
+
+
+def test_code_schedule_switching_units_on_never_waits_for_the_plates():
+    scale = 1.05
+    codes = [(23, 32), (31, 32), (39, 32), (47, 32), (36, 0)]
+    points, windows = blocks.code_schedule(codes, scale, 3e-9)
+    waits = [opens - point.start for point, (opens, _) in zip(points, windows)]
+    for point, wait in zip(points[1:4], waits[1:4]):
+        assert wait == pytest.approx(blocks.JUMP_SETTLE
+                                     * blocks.dco.expected_period(point.coarse, point.fine, scale))
+    assert waits[4] == pytest.approx(blocks.PLATE_SETTLE)
 
 
 def test_coarse_for_interpolates_between_measured_codes():
