@@ -380,6 +380,78 @@ Bench faults found at the crossings
   a condition in these runs, three at a time on a shared machine (ff hot: 347 and 373 s, was
   472 and 501 s).
 
+The lane and the model at the crossings
+---------------------------------------
+
+The ``lane`` bench first measures the blocks at the crossing, trains the RTL on the model
+built from them and then runs the transistor lane from the lock state that the RTL found.
+Before the fixes below, it stopped in its model part at two crossings. Neither was a fault of
+the circuit: the LA's loop bias is a resistor into a diode, the ring's reference is a current
+source into a diode, and the LA inputs are held by the limiting deck, so no bias can rest at
+zero current. The attempts are in ``doc/failures.rst``.
+
+- **Limiting deck at ss cold:** the deck's gmin steps start from 0 V, and one of them met a
+  zero pivot at ``xla.st1n`` and the source ``binn`` ("singular matrix"). ngspice raised gmin
+  and finished both sweeps, with 0.537 V at either end, but the harness stops on that line.
+  The deck now seeds every LA node and both outputs with ``.nodeset`` from the front end's own
+  operating point at the same crossing, which is the deck's solution at zero input. The
+  sweeps then agree with the unseeded ones to 3 nV, except 67 uV at the first point of the
+  fine sweep, inside ngspice's relative tolerance on a 0.43 V node.
+- **Ring operating point at ff hot low:** the model's second ring run, at code (40, 1), lost
+  ``iref`` in gmin and source stepping ("trouble with node iref"), while its first run, at
+  (39, 41), found it. Plain Newton from the ``iref`` nodeset gives ``iref`` 0.3014 V and
+  ``iring`` 0.2781 V. A transient of the same deck with every supply and the reference
+  ramped from 0 in 1 ns settles at the same two voltages within 1 ns and runs the ring at
+  4.04 GHz. The model's ring decks and the proportional deck now share the dco bench's retry
+  without ``noopiter`` (``run_deck`` in ``orx8/dco.py``).
+- **DCO table at ff hot low:** with the operating point mended, the model's second training
+  pass ended in CAL_FAIL, because the first ring run read (39, 41) at 4.026 GHz, above the
+  table's 4.016 GHz at (39, 32), although fine units lower the frequency. A coarse unit
+  switched off leaves its plates some 60 mV below ground, they return through the bleed
+  resistors with a time constant near 0.7 ns, and until then the ring at ff and 100 C runs
+  slow. The table's climb switched 8 units off before each code and read it one period
+  later. The climb now runs from its fastest code down in frequency, so that each jump
+  switches units on, and the one jump that switches coarse units off waits 2 ns
+  (``PLATE_SETTLE`` in ``orx8/blocks.py``). At ff hot low the climb codes now read 15 to
+  31 MHz faster, (39, 32) gives 4.040 GHz, and both passes lock at (40, 26) and (40, 27).
+
+The table change moves the model at tt. ``signoff sim signoff/orx8.toml model --corner tt``
+gave the figures below, against ``doc/runs/model_tt.csv`` before the change. The climb codes
+read 4 to 13 MHz faster at tt and the codes nearest 4 GHz moved by 0.6 to 4.7 MHz. The lock
+codes (29, 24) and the model's eye, energy and noise did not change, so the tt lane, which
+starts from those codes, was not run again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure (model, tt)
+     - Before
+     - After
+   * - ``lock_time``
+     - 20.249 us
+     - 20.242 us
+   * - ``jitter_tolerance``
+     - 2 UIpp
+     - 2 UIpp
+   * - ``sensitivity``
+     - 15.540 uA pp
+     - 15.541 uA pp
+   * - ``model_dco_error``
+     - 0.269 MHz
+     - 0.192 MHz
+   * - ``search_fmax_under_flow_clock``
+     - 4.104 GHz
+     - 4.107 GHz
+   * - lock codes
+     - 29, 24
+     - 29, 24
+
+The front-end benches do not use the limiting deck or the ring decks, so the ``frontend``,
+``la_stage``, ``sampler_delay``, ``bbpd_decisions``, ``retimer_alignment``, ``divider``,
+``demux`` and ``dco`` records above stand. The ``dco`` bench runs through the same
+``run_deck`` as before, which now lives in one function.
+
 Not covered
 -----------
 

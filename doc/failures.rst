@@ -473,3 +473,52 @@ Flow bench past its time-out in CI
   machine runs it past 20 minutes, and a timed-out bench gives no figure.
 - **Fix:** the time-out is 40 minutes, twice the budget. The budget itself stays unmet and
   listed (above).
+
+LA limiting deck at ss and 0 C
+------------------------------
+
+- **Seen:** the ``lane`` and ``model`` benches at ss devices, 0.665 V and 0 C stopped in the
+  model's limiting-curve deck on "singular matrix: check nodes xla.st1n and binn#branch"
+  (``signoff sim signoff/orx8.toml model --corner ss --at temp=0``).
+- **Cause:** the solver, not the circuit. The deck starts its gmin steps from 0 V, where the
+  cold slow devices around ``xla.st1n`` conduct almost nothing, and one step meets a zero
+  pivot. ngspice then raised gmin and finished both sweeps, and the curve it wrote is the
+  same as the one found from the seeded start below (0.537 V at either end). The LA's loop
+  bias is a resistor into a diode and its inputs are held by the bench, so it has no state
+  without current. The harness stops on any "singular matrix" line, which is kept.
+- **Fix:** the deck sets a ``.nodeset`` on every LA node and the outputs from the front end's
+  own operating point at the same corner, which is this deck's solution at zero input. The
+  log is clean at ss and 0 C, and the curve moved by at most 3 nV in the wide sweep and
+  67 uV (within ngspice's 1e-3 relative tolerance on a 0.43 V node) at the fine sweep's first
+  point.
+
+Model ring runs at ff, 100 C and 0.665 V
+----------------------------------------
+
+- **Seen:** at ff devices, 100 C and 0.665 V the lane stopped in the model's second ring run
+  on "Transient op failed ... trouble with node iref", after the ring had run at codes
+  (39, 41) to (39, 44) in the first. With that mended, the second training pass failed with
+  CAL_FAIL at codes (40, 1), so the lane had no lock state to start from
+  (``signoff sim signoff/orx8.toml lane --corner ff --at temp=100 --at vdd=0.665``).
+- **Cause:** two faults, neither in the circuit.
+
+  1. The operating point: gmin and source stepping from 0 V lose ``iref`` at code (40, 1)
+     but not at (39, 41), and the node list shows NaN even on the supply. Plain Newton from
+     the ``iref`` nodeset finds ``iref`` 0.3014 V and ``iring`` 0.2781 V, and a 12 ns
+     transient with every supply and the reference ramped from 0 in 1 ns settles at the same
+     0.3014 V and 0.2781 V, with the ring running at 4.04 GHz. The reference is a current
+     source into a diode, so the bias has no state without current. The dco bench already
+     ran its decks again without ``noopiter`` when this happened, and the model's ring decks
+     did not.
+  2. The table: the first ring run read (39, 41) at 4.026 GHz, above the 4.016 GHz that the
+     table's code-stepped run had given (39, 32), although fine units lower the frequency.
+     A coarse unit switched off leaves its plates some 60 mV below ground, and they return
+     through the 1 Mohm bleed resistors with a time constant near 0.7 ns. Hot fast switches
+     leak from the low plates meanwhile, and the table's climb switched 8 units off before
+     each code and read it one period later. With a longer wait the climb codes read 15 to
+     31 MHz faster, and (39, 32) gave 4.040 GHz.
+- **Fix:** the model's ring decks and the proportional deck go through the dco bench's own
+  retry (``run_deck`` in ``orx8/dco.py``). The table's climb now runs from its fastest code
+  down in frequency, so each jump switches units on, and the one jump that switches coarse
+  units off (to the codes nearest 4 GHz) waits 2 ns (``PLATE_SETTLE`` in ``orx8/blocks.py``).
+  The points run is 22 % longer at ff hot low (10.5 ns against 8.7 ns), and both passes lock.
