@@ -67,7 +67,10 @@ CLOCKS = ("clk0", "clk90", "clk180", "clk270")
 # Buffered ring taps an eighth of a period apart. Their rising and falling edges are eight
 # trains spread over the period, so a window of 1.125 periods holds a whole period of one.
 TAPS = ("clk0", "xdco.dummy_ph1p", "clk90", "xdco.dummy_ph3p")
-WINDOW = 1.2
+# Periods of the law a frequency window holds. With four taps and both edges, a window must
+# be an eighth longer than the real period, and at ff devices with C 15 % high the ring
+# runs 13 % slower than the ff law, so 1.2 missed a whole period there.
+WINDOW = 1.5
 POINT_SETTLE = 0.2  # periods after a change of a few bank units
 JUMP_SETTLE = 1.0  # periods after a jump of many bank units
 JUMP_UNITS = 4  # coarse units, or twice as many fine ones, that make a jump
