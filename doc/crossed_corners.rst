@@ -4,12 +4,17 @@ Crossed corners
 The three sign-off corners move devices, supply, temperature and passives together: ss with
 0.665 V, 100 C and R and C 15 % high, ff with 0.735 V, 0 C and R and C 15 % low. The
 specification allows any mix inside 0.7 V +-5 %, 0 to 100 C and R and C +-15 %, so we ran each
-block's shortest bench once at four crossings of those ranges before closing the corners. Every
+block's shortest bench once at four crossings of those ranges before closing the corners, and
+later every other bench that a row uses, the model and the lane included. Every
 figure below is from the schematic (transistors with estimated wire loads, ideal R and C scaled
 by the crossing), simulated in ngspice on the ASAP7 models through ``signoff sim``. Each bench
 and crossing had its own run and output folder. The rows in ``spec/values.csv`` of each run are
 kept in ``doc/runs/crossed/BENCH_CROSSING.csv``. ``la_stage`` and ``sampler_delay`` carry no
-row, and the two runs that stopped gave no value, so those files hold only the header.
+row, and the two runs that stopped gave no value, so those files hold only the header. The
+later runs (``frontend_powerup``, ``sampler_offset``, ``la_offset``, ``model``, ``lane``) were
+made with ``make record-crossed-BENCH_CROSSING``, whose records also hold the figures that the
+bench printed, as the records in ``doc/runs`` do. ``make -j2 lane-crossings`` runs the four
+lanes, at 17 to 27 CPU minutes each.
 
 Crossings
 ---------
@@ -414,6 +419,14 @@ zero current. The attempts are in ``doc/failures.rst``.
   switches units on, and the one jump that switches coarse units off waits 2 ns
   (``PLATE_SETTLE`` in ``orx8/blocks.py``). At ff hot low the climb codes now read 15 to
   31 MHz faster, (39, 32) gives 4.040 GHz, and both passes lock at (40, 26) and (40, 27).
+- **Table windows at ff high RC:** the lane then stopped in the table's run at ff high RC on
+  "no whole clock period between 9.2644e-09 and 9.5824e-09 s". The run lays out its windows
+  with the period law of the corner's name, and at ff devices with C 15 % high the ring runs
+  13 % slower than the ff law (284 ps at (36, 63) against 252 ps). A window of 1.2 law periods
+  with the 5 % layout margin held 318 ps, and with four taps and both edges a window must be
+  an eighth longer than the real period to hold a whole one. The windows of the table and the
+  proportional deck now hold 1.5 law periods, which covers a ring up to 37 % slower than its
+  law.
 
 The table change moves the model at tt. ``signoff sim signoff/orx8.toml model --corner tt``
 gave the figures below, against ``doc/runs/model_tt.csv`` before the change. The climb codes

@@ -522,3 +522,16 @@ Model ring runs at ff, 100 C and 0.665 V
   down in frequency, so each jump switches units on, and the one jump that switches coarse
   units off (to the codes nearest 4 GHz) waits 2 ns (``PLATE_SETTLE`` in ``orx8/blocks.py``).
   The points run is 22 % longer at ff hot low (10.5 ns against 8.7 ns), and both passes lock.
+
+Model table windows at ff with C high
+-------------------------------------
+
+- **Seen:** the lane at ff devices, 0.735 V, 0 C and R and C 15 % high stopped in the blocks'
+  ring run on "no whole clock period between 9.2644e-09 and 9.5824e-09 s"
+  (``signoff sim signoff/orx8.toml lane --corner ff --at res_scale=1.15 --at cap_scale=1.15``).
+- **Cause:** the ring's windows are laid out by the ff period law, since a crossing carries
+  the name of its devices' corner, and with C 15 % high the ring ran 284 ps at (36, 63)
+  against the law's 252 ps. The window of 1.2 law periods and the 5 % layout margin held
+  318 ps, and no tap had two rising or two falling edges inside it.
+- **Fix:** 1.5 law periods a window (``WINDOW`` in ``orx8/blocks.py``) for the table and the
+  proportional deck, which holds a whole period for a ring up to 37 % slower than its law.
