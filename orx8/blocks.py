@@ -75,10 +75,18 @@ CLOCKS = ("clk0", "clk90", "clk180", "clk270")
 # Buffered ring taps an eighth of a period apart. Their rising and falling edges are eight
 # trains spread over the period, so a window of 1.125 periods holds a whole period of one.
 TAPS = ("clk0", "xdco.dummy_ph1p", "clk90", "xdco.dummy_ph3p")
-WINDOW = 1.2
+# Periods of the law a frequency window holds. With four taps and both edges, a window must
+# be an eighth longer than the real period, and at ff devices with C 15 % high the ring
+# runs 13 % slower than the ff law, so 1.2 missed a whole period there.
+WINDOW = 1.5
 POINT_SETTLE = 0.2  # periods after a change of a few bank units
 JUMP_SETTLE = 1.0  # periods after a jump of many bank units
 JUMP_UNITS = 4  # coarse units, or twice as many fine ones, that make a jump
+# A coarse unit switched off leaves its plates pumped some 60 mV below ground, and they return
+# through the bleed resistors with a time constant near 0.7 ns. Hot fast switches leak from the
+# low plates into the ring meanwhile, which read 25 MHz slow at 0.665 V and 100 C one period
+# after 8 units went off, so such a jump settles for three time constants.
+PLATE_SETTLE = 2e-9
 STATE_FILE = "ring_state.raw"
 LAYOUT_MARGIN = 1.05  # layout period over the expected one
 
@@ -257,8 +265,14 @@ def small_signal(header, netlist, workdir):
 # LIMITING CURVE
 
 def limiting_deck(path, header, netlist, voltages):
+    held_nodes = ("xla.oc_p", "xla.oc_n")
     held = [f"Vhold_{node.replace('.', '_')} {node} 0 {voltages[node]:.9g}"
-            for node in ("xla.oc_p", "xla.oc_n")]
+            for node in held_nodes]
+    seeded = sorted(node for node in voltages
+                    if node in ("la_p", "la_n")
+                    or (node.startswith("xla.") and node not in held_nodes))
+    if not any(node.startswith("xla.st") for node in seeded):
+        raise BlocksError("the front-end operating point holds no LA stage node")
     lines = [
         "Vla vdd_la 0 {vdd}",
         "Vdiff diff 0 0",
@@ -267,6 +281,9 @@ def limiting_deck(path, header, netlist, voltages):
         "xla inp inn la_p la_n vdd_la 0 la",
         # The offset filter is microseconds slow, so the data sees it held at its settled level.
         *held,
+        # At ss and 0 C a gmin step from zero loses xla.st1n (singular matrix), so the sweep
+        # starts from the front end's own operating point, which is this deck's at vdiff 0.
+        ".nodeset " + " ".join(f"v({node})={voltages[node]:.9g}" for node in seeded),
         ".option noopiter",
         ".control",
         "set wr_singlescale",
@@ -693,11 +710,13 @@ def training_codes(scale):
     """(coarse, fine) pairs for the table: the climb at fine 32, both fine ends at the coarse
     code nearest the target, and the two codes nearest the target at fine 32.
 
-    The run ends at fine 32 on the nearest code, close to where the proportional deck
-    restarts the ring, so that deck starts with few bank units to settle.
+    The climb runs from its fastest code down in frequency, so that each of its jumps switches
+    units on and only the jump to the nearest codes waits for PLATE_SETTLE. The run ends at fine
+    32 on the nearest code, close to where the proportional deck restarts the ring, so that
+    deck starts with few bank units to settle.
     """
     nearest = nearest_codes(TARGET_HZ, scale, count=1)[0]
-    pairs = [(coarse, 32) for coarse in climb_codes(scale)]
+    pairs = [(coarse, 32) for coarse in reversed(climb_codes(scale))]
     pairs += [(nearest, fine) for fine in (0, dco.FINE_UNITS)]
     near = sorted(nearest_codes(TARGET_HZ, scale), key=lambda coarse: coarse == nearest)
     pairs = [pair for pair in pairs if pair not in [(coarse, 32) for coarse in near]]
@@ -748,7 +767,10 @@ def code_schedule(codes, scale, start):
             settle = JUMP_SETTLE
         period = dco.expected_period(coarse, fine, scale)
         point.start = time
-        windows.append((time + settle * period, time + (settle + WINDOW) * period))
+        opens = time + settle * period
+        if previous and previous[0] - coarse > JUMP_UNITS:
+            opens = max(opens, time + PLATE_SETTLE)
+        windows.append((opens, opens + WINDOW * period))
         time = windows[-1][1]
         points.append(point)
         previous = (coarse, fine)
@@ -828,7 +850,7 @@ def measure_points(header, netlist, workdir, codes, scale=1.0, keep_state=False)
     deck = write_deck(workdir / "points.sp", "orx8 blocks: dco points",
                       [header, netlist, dco.DCO_NETLIST], "\n".join([*lines, *control]))
     before = child_cpu()
-    spice.run(deck, workdir, expect=[output, *([STATE_FILE] if keep_state else [])])
+    dco.run_deck(deck, deck.read_text(), workdir, [output, *([STATE_FILE] if keep_state else [])])
     seconds = child_cpu() - before
     data = waves.read_wrdata(workdir / output, probes)
     level = dco.THRESHOLD * dco.level_of(data["v(clk0)"])
@@ -1001,7 +1023,7 @@ def measure_proportional(header, netlist, workdir, vdd, coarse, fine, scale=1.0,
     deck = write_deck(workdir / "proportional.sp",
                       "orx8 blocks: proportional steps through the bbpd into the DCO",
                       [header, netlist, dco.DCO_NETLIST], "\n".join([network, start_ic, *control]))
-    spice.run(deck, workdir, expect=[output])
+    dco.run_deck(deck, deck.read_text(), workdir, [output])
     seconds = child_cpu() - before
     data = waves.read_wrdata(workdir / output, list(probes))
     t = data["time"]
