@@ -213,3 +213,93 @@ for it while the part is not built.
        and its times from one short transient. Room is made first in the lane and flow benches.
      - the whole CI run's CPU time with faults, recorded in the README; pending
        ``band_limited_front_end`` for the pole
+
+Review of the built design
+--------------------------
+
+A reading of the built design's figures against its rows found the cases below. Each names
+the run or test that covers its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The sensitivity took the input noise to 6 GHz (1.02 uA rms at tt), while the samplers
+       see the whole LA band: 2.31 uA rms to 40 GHz at tt and 2.43 at ss.
+     - serious
+     - The decision noise (the LA output noise to 40 GHz and the sampler's own noise over its
+       measured integration time, both over the mid-band transimpedance, added in power) feeds
+       the sensitivity, the bathtub and the printed margins. The noise row stays at 6 GHz.
+     - ``frontend`` bench (``decision_noise_uarms``) and ``model`` bench
+       (``decision_noise_model_uarms``, row ``sensitivity``) at tt, ss and ff;
+       ``tests/test_blocks.py`` (``test_pair_noise_known_answer``), ``tests/test_model.py``
+       (``test_sensitivity_takes_the_decision_noise``); pending ``sensitivity_decision_noise``
+       while the stretch row is missed
+   * - 27
+     - The model's eye agreement was judged only at 50 uA pp, where both the lane's and the
+       model's LA clip, so it confirmed the clipped swing rather than the model's gain and
+       pulse response.
+     - serious
+     - A second comparison at 5 uA pp on the 42 uA mean, where the LA is linear, with the four
+       samplers clocked through inverter drivers, on the same bits and eye definition.
+     - own row ``model_agreement_linear`` (``frontend_linear.eye_error_pct``) at tt, ss and ff
+   * - 28
+     - The model's LA residual offset was the operating point without mismatch (2.2 uV at tt),
+       against 4.5 mV at 3 sigma from the la_offset bench.
+     - serious
+     - The block measurement settles the LA on the la_offset bench's first 12 seeds and
+       carries their mean and sigma. The budget takes abs(mean) + 3 sigma, as for the sampler.
+     - ``model`` bench (``la_residual_model_mv``); ``tests/test_model.py``
+       (``test_offset_limits_take_each_mean_and_three_sigma``), ``tests/test_blocks.py``
+       (``test_la_offsets_carry_mean_sigma_and_seeds``)
+   * - 29
+     - A target written above the DCO's top sent the climb to code 0, and clocked the logic at
+       6.3 GHz (tt) to 7.2 GHz (ff) against the 4.5 GHz that the flow is timed for.
+     - serious
+     - TARGET saturates at 4096 (4 GHz), so the climb, which stops at the first code that
+       reaches the target, stays within about 4.28 GHz. The logic bench fails every case whose
+       DCO passes 4.285 GHz, both proportional lanes included.
+     - ``logic`` bench (row ``logic_bench``): cases ``target_ceiling`` and
+       ``range_fail/side=high`` (a DCO whose top is 3.9 GHz ends in CAL_FAIL (range));
+       ``tests/test_rtl.py``
+   * - 30
+     - The logic bench ran on committed parameter sets that nothing tied to the current
+       netlists.
+     - serious
+     - Each set carries a sha256 of the blocks bench's leaf cells, decks, corner settings and
+       measurement code (``tb/params_digest.py``), written by ``make params``. A set whose
+       digest differs counts as a failure.
+     - ``logic`` bench records ``parameter_digest/corner=tt``, ``ss`` and ``ff``;
+       ``tests/test_logic_bench.py``
+   * - 31
+     - The reference-phase case stepped the reference by exactly one clk2g period, so the
+       synchroniser always saw the same phase.
+     - minor
+     - 16 steps of 17/16 of a clk2g period, which land on every sixteenth of a clk2g period
+       across one DCO/32 period.
+     - ``logic`` bench case ``reference_phase`` (every reading within one count)
+   * - 32
+     - The lane bench stopped before the lane at ss cold (the model's limiting deck, "singular
+       matrix") and at ff hot low (the model's ring operating point, "trouble with node
+       iref"). A transient from power-up settles every bias at its operating point, so the
+       solver, not the circuit, was at fault. The ring table then failed at ff hot low and at
+       ff high RC.
+     - serious
+     - The limiting deck is seeded from the front end's own operating point, the model's ring
+       decks share the dco bench's retry without ``noopiter``, the table's climb switches units
+       on and waits 2 ns after switching coarse units off, and its windows hold 1.5 law
+       periods.
+     - ``make lane-crossings`` (records ``doc/runs/crossed/lane_*.csv``);
+       ``tests/test_crossing_decks.py``
+   * - 33
+     - The lane started from the offset loop's idle state, while under data the filter nodes'
+       common mode sits about 40 mV lower.
+     - serious
+     - LANE_START_FIX
+     - LANE_START_COVER
