@@ -91,6 +91,97 @@ def compose_netlist(root, views, path):
     return Path(path), dco
 
 
+# STATIC BANKS
+
+BANK_UNIT = re.compile(r"^x(coarse|fine)(\d+) (\S+) (\S+) (\S+) vdd vss dco_(coarse|fine)\s*$")
+
+
+def _leaf(text, name):
+    """Body lines of one sub-circuit, comments and inline comments dropped."""
+    match = re.search(rf"^\.subckt {name} (.*?)$(.*?)^\.ends", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise LaneError(f"sub-circuit {name} not in the netlist")
+    body = []
+    for line in match.group(2).splitlines():
+        line = line.split("$")[0].strip()
+        if line and not line.startswith("*"):
+            body.append(line)
+    return match.group(1).split(), body
+
+
+def scaled_unit(text, name, count):
+    """A bank unit equal to count copies in parallel: devices m=count, C times and R over count."""
+    if not isinstance(count, int) or count < 1:
+        raise LaneError(f"a unit count must be a whole number of at least 1, got {count!r}")
+    ports, body = _leaf(text, name)
+    lines = [f".subckt {name}_x{count} {' '.join(ports)}"]
+    for line in body:
+        fields = line.split()
+        kind = fields[0][0].lower()
+        if kind == "n":
+            if any(field.lower().startswith("m=") for field in fields):
+                raise LaneError(f"{name}: device already has a multiplier: {line}")
+            lines.append(f"{line} m={count}")
+        elif kind in "cr" and len(fields) == 4:
+            value = fields[3].strip("{}")
+            scaled = f"{count}*({value})" if kind == "c" else f"({value})/{count}"
+            lines.append(" ".join(fields[:3] + ["{" + scaled + "}"]))
+        else:
+            raise LaneError(f"{name}: cannot scale {line}")
+    lines.append(f".ends {name}_x{count}")
+    return "\n".join(lines)
+
+
+def static_banks(dco_text, cells_text, coarse, fine):
+    """The DCO parent with each stage's bank units that share a code state joined into one.
+
+    At static codes the units of one bank on one stage are either all on or all off and see
+    the same ring nodes, so each such group is one scaled unit. The gate takes the first
+    unit's code node, and the group's other code nodes join it, so that the gate sees all of
+    their source resistors as the separate gates did.
+    """
+    codes = {"coarse": coarse, "fine": fine}
+    for name, code in codes.items():
+        if not isinstance(code, (int, np.integer)) or isinstance(code, bool) \
+                or not 0 <= code <= CODE_UNITS:
+            raise LaneError(f"{name} code must be 0..{CODE_UNITS}, got {code!r}")
+    groups = {}
+    lines = []
+    for line in dco_text.splitlines():
+        match = BANK_UNIT.match(line)
+        if not match:
+            lines.append(line)
+            continue
+        bank, index, outp, outn, gate, cell = match.groups()
+        if bank != cell or gate != f"{bank}{index}":
+            raise LaneError(f"unexpected bank unit: {line}")
+        state = "on" if int(index) < codes[bank] else "off"
+        key = (bank, outp, outn, state)
+        if key not in groups:
+            groups[key] = [gate, 0]
+            lines.append(key)
+        else:
+            lines.append(f"Rjoin_{gate} {gate} {groups[key][0]} 1m")
+        groups[key][1] += 1
+    count = sum(item[1] for item in groups.values())
+    if count != 2 * CODE_UNITS:
+        raise LaneError(f"{count} bank units in the DCO, expected {2 * CODE_UNITS}")
+
+    units = sorted({(bank, number) for (bank, *_), (_, number) in groups.items()})
+    text = []
+    for line in lines:
+        if isinstance(line, tuple):
+            bank, outp, outn, state = line
+            gate, number = groups[line]
+            text.append(f"x{bank}_{outp}_{state} {outp} {outn} {gate} vdd vss "
+                        f"dco_{bank}_x{number}")
+        else:
+            text.append(line)
+    cells = [scaled_unit(cells_text, f"dco_{bank}", number) for bank, number in units]
+    return "\n".join(cells) + "\n\n" + "\n".join(text) + "\n"
+
+
 # DECK PIECES
 
 def wrap(fields, width=98):
