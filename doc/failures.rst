@@ -473,3 +473,45 @@ Flow bench past its time-out in CI
   machine runs it past 20 minutes, and a timed-out bench gives no figure.
 - **Fix:** the time-out is 40 minutes, twice the budget. The budget itself stays unmet and
   listed (above).
+
+Lane bench CPU time, second look
+--------------------------------
+
+- **Seen:** the lane bench took 996 to 1,062 CPU s a corner in a loaded CI run, about 840 of
+  it in the main transient, against an aim of 700. Our baseline ``lane_0`` (tt, commit
+  abac0b0, beside other runs at a load of 6 to 7 on 8 cores) took 1,627 CPU s, 311 of them in
+  the model part.
+- **Cause:** measured on the main run's own deck cut at 3 ns (tt, ``rusage all``), the step
+  sits at its 1 ps limit throughout: 3,033 time points, none rejected, so no node limits it.
+  Newton takes 3.26 iterations a point, and 147 of the 165 s go to loading the devices, with
+  7.7 s in KLU's factor and solve and 5.2 s in truncation error. Every device is evaluated at
+  every iteration (the OSDI devices have no bypass), so the cost follows the device count:
+  1,395 BSIM-CMG devices, of which the phase detector has 286, the DCO 259 (126 of them bank
+  switches), the kit flip-flop loads 242, the demuxes 216, the divider 126, the retimer 118,
+  the samplers 92 and the front end 56.
+- **Attempts:**
+
+  1. ``reltol=3e-3`` (3 ns deck): 9,587 iterations against 9,887, 3 % fewer. Not kept.
+  2. ``method=gear`` (3 ns deck): 10,016 iterations, 1 % more. Not kept.
+  3. ``vntol=1e-5`` with ``abstol=1e-10`` (preamble deck, 1.25 ns): 3,964 iterations against
+     4,061, 2.4 % fewer. Not kept. The iteration count does not follow the tolerances.
+  4. The bank units at their fixed codes joined, one scaled unit for each bank, stage and
+     state (devices ``m=k``, capacitors times k, resistors over k, the group's code nodes
+     joined): 16 units in place of 126. On the preamble deck the iterations stay at 4,061,
+     the clk0 edges agree within 0.001 fs, and the load time fell from 62.2 to 53.8 s. Kept.
+  5. The kit flip-flops reduced to pin capacitors, to measure their share: the 3 ns deck
+     crashed (signal 11) after 304 CPU s and the preamble deck did not end within 300 s. Not
+     followed further.
+  6. Only the probes saved (``.save``): the main run no longer holds every node, some
+     575 MB. Kept.
+
+- **Fix, in part:** attempts 4 and 6 (commit d8ffb8c). ``lane_1`` (tt) gave the same figures as
+  ``lane_0``: 0 errors, 0 edge errors, 127 bits, eye 1,150.6 mV and 0.98948 UI, 0.31523 pJ/bit,
+  model eye agreement 0.0854 %. It took 1,371 CPU s, with the model part at 260, so the lane
+  part fell from 1,316 to 1,111 CPU s (16 %). The model part, which did not change, moved by
+  51 s between the two runs, so the load on the machine blurs these figures by some 10 %.
+  The aim of 700 CPU s is not met. With the 1 ps step and every transistor kept, the main run
+  costs about 3.3 iterations of about 1,300 devices a picosecond. What is left to take is the
+  model part (260 to 311 s here, 217 of it in the block measurements), the preamble run, which
+  repeats the main run's first 1.25 ns (about 45 s), and the kit flip-flop loads (17 % of the
+  devices).
