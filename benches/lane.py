@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import json
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -294,8 +295,32 @@ def main(lock=None):
     return 1 if failures else 0
 
 
+def from_run(folder, shift, out):
+    """The lane alone from a lane run's lock state, its filter nodes moved by shift volts.
+
+    This reruns a corner without the model part, to compare start states. It prints figures
+    that no row reads.
+    """
+    folder = Path(folder).resolve()
+    state = json.loads((folder / "lock.json").read_text())
+    found = re.search(r"^\.param vdd=(\S+)$", (folder / "header.spice").read_text(), re.MULTILINE)
+    if not found:
+        raise lane.LaneError(f"{folder / 'header.spice'} sets no vdd")
+    vdd = float(found.group(1))
+    os.environ.update({"SIGNOFF_CORNER": state["corner"], "SIGNOFF_VDD": f"{vdd:g}",
+                       "SIGNOFF_HEADER": str(folder / "header.spice"),
+                       "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+                       "SIGNOFF_DIR": str(Path(out).resolve())})
+    lock = {"coarse": state["coarse"], "fine": state["fine"], "ref": state["ref"],
+            "oc_p": state["oc_p"] + shift, "oc_n": state["oc_n"] + shift,
+            "phase_ui": state["sampling_phase_ui"], "model_eye_mv": state["eye"]["height_mv"]}
+    return main(lock)
+
+
 if __name__ == "__main__":
     try:
+        if len(sys.argv) == 4:
+            sys.exit(from_run(sys.argv[1], float(sys.argv[2]), sys.argv[3]))
         sys.exit(main())
     except (lane.LaneError, spice.SimulationError, kitcells.KitCellError, ValueError,
             OSError) as error:
