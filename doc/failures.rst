@@ -515,3 +515,41 @@ Lane bench CPU time, second look
   model part (260 to 311 s here, 217 of it in the block measurements), the preamble run, which
   repeats the main run's first 1.25 ns (about 45 s), and the kit flip-flop loads (17 % of the
   devices).
+
+Lane start state against the state under data
+---------------------------------------------
+
+- **Seen:** the lane starts its offset filter nodes (``oc_p``, ``oc_n``) at the front end's
+  operating point at the mean photocurrent, which is their idle state. Under data the LA
+  output common mode sits 67.5 mV lower (0.384 V over the compared bits of ``lane_1``, tt,
+  against 0.452 V idle), so those nodes drift down (0.2 mV over the run), and the lane never
+  sees the state that the common-mode loop reaches under data.
+- **Cause:** with the filter nodes forced (front-end operating points, tt), the common-mode
+  loop moves the idle LA output common mode by about -110 V/V of filter common mode (0.519 V
+  at -0.6 mV, 0.561 V at -1.0 mV, 0.655 V at -3 mV), but under data, with the LA limiting,
+  by only some -11 to -28 V/V. The filter common mode under data therefore settles a few
+  millivolts below idle, not the 40 mV that the output moves.
+- **Runs from other start states** (the lane alone from ``lane_1``'s lock state, tt, with the
+  filter nodes moved by the shift: -2.6 mV by ``python3 benches/lane.py RUN SHIFT OUT`` at
+  commit ab00170, -0.6 and -5.5 mV by the same steps from a script at commit 86eb05a):
+
+  ============ ====== ===== ======== ======= ========= ========== ============ ==========
+  Shift (mV)   Errors Edge  Eye (mV) Eye UI  pJ/bit    Model (%)  Data CM (V)  Lane CPU s
+  ============ ====== ===== ======== ======= ========= ========== ============ ==========
+  0 (lane_1)   0      0     1,150.6  0.9895  0.31523   0.085      0.384        1,111
+  -0.6         0      0     1,143.9  0.9882  0.31530   0.68       0.391        974
+  -2.6         0      0     1,040.9  0.9822  0.31621   10.6       0.429        931
+  -5.5         0      0     583.6    0.9707  0.31757   97.3       0.51 to 0.55 895
+  ============ ====== ===== ======== ======= ========= ========== ============ ==========
+
+  The settled check held in each (the filter nodes within 0.2 mV of their start at the first
+  compared bit). At -2.6 mV the data common mode (0.429 V) still lies below the filter's
+  (0.449 V), and at -5.5 mV above it, so the state under data lies between, near -3.2 mV by
+  interpolation. There the LA output sits higher, its negative output stops short of the low
+  rail (0.12 V at -2.6 mV, 0.39 V at -5.5 mV, against 0.07 V), and the eye shrinks.
+- **Fix:** not yet. The lane is free of errors and edge errors from every start state tried,
+  but its eye height, and with it the model agreement, depends on the start: the idle start
+  gives the largest eye. The lane still starts from the idle state, and the eye and model
+  agreement rows should be read with this. Starting from the state under data needs the
+  shift found by two or three lane runs, or a front-end run under data long enough for the
+  common-mode loop, which the lane's CPU budget does not hold.
