@@ -527,8 +527,8 @@ Lane start state against the state under data
 - **Cause:** with the filter nodes forced (front-end operating points, tt), the common-mode
   loop moves the idle LA output common mode by about -110 V/V of filter common mode (0.519 V
   at -0.6 mV, 0.561 V at -1.0 mV, 0.655 V at -3 mV), but under data, with the LA limiting,
-  by only some -11 to -28 V/V. The filter common mode under data therefore settles a few
-  millivolts below idle, not the 40 mV that the output moves.
+  by only some -12 to -35 V/V (from the runs below). The filter common mode under data
+  therefore settles a few millivolts below idle, not by the 67 mV that the output moves.
 - **Runs from other start states** (the lane alone from ``lane_1``'s lock state, tt, with the
   filter nodes moved by the shift: -2.6 mV by ``python3 benches/lane.py RUN SHIFT OUT`` at
   commit ab00170, -0.6 and -5.5 mV by the same steps from a script at commit 86eb05a):
