@@ -26,10 +26,10 @@ module loop_filter #(
   logic        have_last;
   logic [16:0] stream;
   logic [15:0] edges;
+  logic [15:0] decided;          // a transition between two bits
   logic [15:0] up;
-  logic [15:0] dn;
   logic [4:0]  up_count;
-  logic [4:0]  dn_count;
+  logic [4:0]  decided_count;
 
   assign stream = {rx_data, last_data};
   assign edges = {rx_edge[14:0], last_edge};
@@ -43,22 +43,24 @@ module loop_filter #(
     return total;
   endfunction
 
-  assign up = (stream[15:0] ^ stream[16:1]) & (edges ^ stream[15:0]) & {15'h7fff, have_last};
-  assign dn = (stream[15:0] ^ stream[16:1]) & (edges ^ stream[16:1]) & {15'h7fff, have_last};
+  // Every transition is exactly one up or one dn, so the word keeps its up count and its
+  // net count (ups - dns) rather than two counts.
+  assign decided = (stream[15:0] ^ stream[16:1]) & {15'h7fff, have_last};
+  assign up = decided & (edges ^ stream[15:0]);
   assign up_count = ones(up);
-  assign dn_count = ones(dn);
+  assign decided_count = ones(decided);
 
-  logic [4:0] ups;
-  logic [4:0] dns;
-  logic       counted;
+  logic signed [5:0] net;        // ups - dns
+  logic [4:0]        decisions;  // ups + dns
+  logic              counted;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       last_data <= 1'b0;
       last_edge <= 1'b0;
       have_last <= 1'b0;
-      ups <= '0;
-      dns <= '0;
+      net <= '0;
+      decisions <= '0;
       counted <= 1'b0;
     end else begin
       counted <= rx_valid;
@@ -66,41 +68,46 @@ module loop_filter #(
         last_data <= rx_data[15];
         last_edge <= rx_edge[15];
         have_last <= 1'b1;
-        ups <= up_count;
-        dns <= dn_count;
+        net <= $signed({up_count, 1'b0}) - $signed({1'b0, decided_count});
+        decisions <= decided_count;
       end
     end
   end
 
   // INTEGRATOR
   // An up means the clock is late, so the ring must run faster and the fine code goes down.
+  // The limit is a power of two, so it is compared by masks and added or taken off by one
+  // adder.
   logic signed [17:0] accumulator;
   logic signed [17:0] sum;
-  logic signed [17:0] limit;
+  logic [17:0]        limit;
+  logic [17:0]        at_or_above_limit;  // bits shift and up
+  logic [16:0]        magnitude;          // ~sum, for a negative sum
+  logic               over;               // sum >= limit
+  logic               under;              // sum <= -limit
+  logic [17:0]        overflow;           // -limit, limit or 0
   logic signed [17:0] accumulator_next;
   logic               step_down;
   logic               step_up;
   logic [5:0]         base;
 
-  assign limit = 18'sd1 <<< shift;
+  assign limit = 18'd1 << shift;
+  assign at_or_above_limit = ~(limit - 18'd1);
+  assign sum = accumulator + 18'(net);
+  assign magnitude = ~sum[16:0];
+  assign over = !sum[17] && (sum[16:0] & at_or_above_limit[16:0]) != '0;
+  assign under = sum[17] && ((magnitude & at_or_above_limit[16:0]) != '0
+                             || (magnitude | at_or_above_limit[16:0]) == '1);
+  assign step_down = enable && counted && over;
+  assign step_up = enable && counted && under;
 
   always_comb begin
-    sum = accumulator + $signed({13'd0, ups}) - $signed({13'd0, dns});
-    accumulator_next = sum;
-    step_down = 1'b0;
-    step_up = 1'b0;
-    if (sum >= limit) begin
-      accumulator_next = sum - limit;
-      step_down = 1'b1;
-    end else if (sum <= -limit) begin
-      accumulator_next = sum + limit;
-      step_up = 1'b1;
-    end
-    if (!(enable && counted)) begin
-      accumulator_next = enable ? accumulator : 18'sd0;
-      step_down = 1'b0;
-      step_up = 1'b0;
-    end
+    if (over) overflow = at_or_above_limit;
+    else if (under) overflow = limit;
+    else overflow = '0;
+    if (!enable) accumulator_next = 18'sd0;
+    else if (!counted) accumulator_next = accumulator;
+    else accumulator_next = sum + $signed(overflow);
   end
 
   assign base = load ? load_code : fine;
@@ -118,36 +125,36 @@ module loop_filter #(
   end
 
   // BALANCE WINDOW
-  logic [12:0] window_ups;
-  logic [12:0] window_dns;
-  logic [12:0] ups_total;
-  logic [12:0] dns_total;
-  logic [12:0] difference;
+  // BALANCE_DECISIONS is 2^12, so the window is full when the total carries into bit 12. It
+  // holds fewer decisions than that, so its net count fits in 13 bits.
+  logic [11:0]        window_decisions;
+  logic signed [12:0] window_net;
+  logic [12:0]        decisions_total;
+  logic signed [13:0] net_total;
 
-  assign ups_total = window_ups + {8'd0, ups};
-  assign dns_total = window_dns + {8'd0, dns};
-  assign difference = (ups_total > dns_total) ? ups_total - dns_total : dns_total - ups_total;
+  assign decisions_total = {1'b0, window_decisions} + {8'd0, decisions};
+  assign net_total = 14'(window_net) + 14'(net);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      window_ups <= '0;
-      window_dns <= '0;
+      window_decisions <= '0;
+      window_net <= '0;
       balance_valid <= 1'b0;
       balanced <= 1'b0;
     end else if (window_clear || !enable) begin
-      window_ups <= '0;
-      window_dns <= '0;
+      window_decisions <= '0;
+      window_net <= '0;
       balance_valid <= 1'b0;
       balanced <= 1'b0;
     end else if (counted) begin
-      if ({1'b0, ups_total} + {1'b0, dns_total} >= 14'(BALANCE_DECISIONS)) begin
-        balanced <= (difference <= 13'(BALANCE_LIMIT));
+      if (decisions_total[12]) begin
+        balanced <= (net_total <= 14'(BALANCE_LIMIT)) && (net_total >= -14'(BALANCE_LIMIT));
         balance_valid <= 1'b1;
-        window_ups <= '0;
-        window_dns <= '0;
+        window_decisions <= '0;
+        window_net <= '0;
       end else begin
-        window_ups <= ups_total;
-        window_dns <= dns_total;
+        window_decisions <= decisions_total[11:0];
+        window_net <= net_total[12:0];
       end
     end
   end

@@ -85,9 +85,8 @@ module train_sequencer #(
   logic [5:0]  fine_result, fine_result_n;
   logic [5:0]  saved_coarse, saved_coarse_n;
   logic [15:0] count_middle, count_middle_n;
-  logic [15:0] count_second, count_second_n;
-  logic [13:0] track_timer, track_timer_n;
-  logic [18:0] hold_timer, hold_timer_n;
+  logic [15:0] fine_step, fine_step_n;        // count change over the first fine step
+  logic [18:0] timer, timer_n;                // TRACK time-out, then LOCKED hold
   logic        hold_done, hold_done_n;
   logic [1:0]  fail_reason_n;
   logic [3:0]  retries_n;
@@ -98,8 +97,12 @@ module train_sequencer #(
   // DECISION TERMS
   logic [15:0] target_short;     // k = 5
   logic [15:0] compare_target;
+  logic [16:0] compare_difference;
   logic        at_or_above;
-  logic [15:0] error;
+  logic        above_short;
+  logic [15:0] error_ones;       // |count - target|, one less below the target
+  logic        error_within;     // error <= TARGET / 2048
+  logic        error_beyond;     // error > TARGET / 512
   logic        in_guard;
   logic [6:0]  shift_codes;      // rounded ratio
   logic [16:0] ratio_rounded;
@@ -114,16 +117,29 @@ module train_sequencer #(
   logic [5:0]  bracket_slow;
   logic [15:0] bracket_fast_count;
   logic [15:0] bracket_slow_count;
+  logic [15:0] other_difference;
+  logic        nearer_fast;
   logic        enter_fine;
   logic [5:0]  fine_coarse;
   logic [5:0]  kept;
-  logic [15:0] coarse_difference;
-  logic [15:0] fine_difference;
+  logic [16:0] middle_step;
+  logic [15:0] count_difference; // |count - count_middle|
 
   assign target_short = target >> 3;
   assign compare_target = (state == COARSE) ? target_short : target;
-  assign at_or_above = (meas_count >= compare_target);
-  assign error = (meas_count > target) ? meas_count - target : target - meas_count;
+  assign compare_difference = {1'b0, meas_count} - {1'b0, compare_target};
+  assign at_or_above = !compare_difference[16];
+  assign above_short = at_or_above && compare_difference[15:0] != '0;
+
+  // TRACK and LOCKED compare with the target itself. Below it, the one's complement of the
+  // difference is the error less one, so the small comparisons take that one back.
+  assign error_ones = compare_difference[15:0] ^ {16{compare_difference[16]}};
+  assign error_within = error_ones[15:5] == '0
+                        && (error_ones[4:0] < target[15:11]
+                            || (at_or_above && error_ones[4:0] == target[15:11]));
+  assign error_beyond = error_ones[15:7] != '0 || error_ones[6:0] > target[15:9]
+                        || (!at_or_above && error_ones[6:0] == target[15:9]);
+
   assign in_guard = (fine >= GUARD_LOW) && (fine <= GUARD_HIGH);
   assign ratio_rounded = {1'b0, ratio} + 17'd8;
   assign shift_codes = (ratio_rounded[16:4] > 13'd63) ? 7'd63 : ratio_rounded[10:4];
@@ -132,12 +148,18 @@ module train_sequencer #(
   assign recentre_up_code = recentre_up[5:0];
   assign recentre_down_code = recentre_down[5:0];
   assign meas_long = (state != COARSE);
-  assign coarse_difference = (count_middle > meas_count) ? count_middle - meas_count
-                                                         : meas_count - count_middle;
-  assign fine_difference = (count_middle > count_second) ? count_middle - count_second
-                                                         : count_second - count_middle;
-  assign dividend = {(coarse_difference > 16'd255) ? 8'd255 : coarse_difference[7:0], 8'd0};
-  assign divisor = fine_difference;
+  assign middle_step = {1'b0, meas_count} - {1'b0, count_middle};
+  assign count_difference = middle_step[16] ? 16'(-middle_step[15:0]) : middle_step[15:0];
+  assign dividend = {(count_difference[15:8] != '0) ? 8'd255 : count_difference[7:0], 8'd0};
+  assign divisor = fine_step;
+
+  // NEARER BRACKET END
+  // The count just taken is the fast end when it is at or above TARGET / 8 and the slow end
+  // otherwise, so only the other end's difference needs its own subtraction.
+  assign other_difference = (at_or_above ? target_short : fast_count)
+                            - (at_or_above ? slow_count : target_short);
+  assign nearer_fast = at_or_above ? compare_difference[15:0] <= other_difference
+                                   : other_difference <= 16'(-compare_difference[15:0]);
 
   always_comb begin
     step_n = step;
@@ -156,9 +178,8 @@ module train_sequencer #(
     fine_result_n = fine_result;
     saved_coarse_n = saved_coarse;
     count_middle_n = count_middle;
-    count_second_n = count_second;
-    track_timer_n = track_timer;
-    hold_timer_n = hold_timer;
+    fine_step_n = fine_step;
+    timer_n = timer;
     hold_done_n = hold_done;
     fail_reason_n = fail_reason;
     retries_n = retries;
@@ -203,7 +224,7 @@ module train_sequencer #(
               if (climbing) begin
                 if (at_or_above) begin
                   if (!have_slow) begin
-                    if (meas_count > target_short) begin
+                    if (above_short) begin
                       state_n = CAL_FAIL;
                       fail_reason_n = REASON_RANGE;
                       step_n = STEP_STOP;
@@ -246,8 +267,7 @@ module train_sequencer #(
                   coarse_n = 6'((7'(bracket_fast) + 7'(bracket_slow)) >> 1);
                 end else begin
                   enter_fine = 1'b1;
-                  fine_coarse = (bracket_fast_count - target_short <= target_short - bracket_slow_count)
-                              ? bracket_fast : bracket_slow;
+                  fine_coarse = nearer_fast ? bracket_fast : bracket_slow;
                 end
               end
 
@@ -267,7 +287,7 @@ module train_sequencer #(
               if (!ratio_phase) begin
                 kept = at_or_above ? fine : fine & ~(6'd1 << sar_bit);
                 if (sar_bit == 3'd5) count_middle_n = meas_count;
-                if (sar_bit == 3'd4) count_second_n = meas_count;
+                if (sar_bit == 3'd4) fine_step_n = count_difference;
                 if (sar_bit != 3'd0) begin
                   fine_load = 1'b1;
                   fine_load_code = kept | (6'd1 << (sar_bit - 3'd1));
@@ -302,16 +322,16 @@ module train_sequencer #(
 
             TRACK: begin
               settle_n = 4'd0;
-              if (error <= (target >> 11) && in_guard && balance_valid && balanced) begin
+              if (error_within && in_guard && balance_valid && balanced) begin
                 state_n = LOCKED;
-                hold_timer_n = '0;
+                timer_n = '0;
                 hold_done_n = 1'b0;
               end
             end
 
             LOCKED: begin
               settle_n = 4'd0;
-              if (error > (target >> 9)) begin
+              if (error_beyond) begin
                 go_coarse = 1'b1;
                 lock_lost = 1'b1;
               end
@@ -326,7 +346,7 @@ module train_sequencer #(
         if (divide_done) begin
           ratio_n = quotient;
           state_n = TRACK;
-          track_timer_n = '0;
+          timer_n = '0;
           window_clear = 1'b1;
           settle_n = 4'd0;
           step_n = STEP_SETTLE;
@@ -338,8 +358,8 @@ module train_sequencer #(
 
     // TRACK TIME-OUT
     if (state == TRACK && state_n == TRACK) begin
-      if (track_timer == 14'(TRACK_CYCLES - 1)) go_coarse = 1'b1;
-      else track_timer_n = track_timer + 14'd1;
+      if (timer == 19'(TRACK_CYCLES - 1)) go_coarse = 1'b1;
+      else timer_n = timer + 19'd1;
     end
 
     // HITLESS RE-CENTRE
@@ -364,11 +384,11 @@ module train_sequencer #(
 
     // RETRY COUNT CLEAR
     if (state == LOCKED && !hold_done) begin
-      if (hold_timer == 19'(HOLD_CYCLES - 1)) begin
+      if (timer == 19'(HOLD_CYCLES - 1)) begin
         retries_n = 4'd0;
         hold_done_n = 1'b1;
       end else begin
-        hold_timer_n = hold_timer + 19'd1;
+        timer_n = timer + 19'd1;
       end
     end
 
@@ -438,9 +458,8 @@ module train_sequencer #(
       fine_result <= 6'd32;
       saved_coarse <= 6'd63;
       count_middle <= '0;
-      count_second <= '0;
-      track_timer <= '0;
-      hold_timer <= '0;
+      fine_step <= '0;
+      timer <= '0;
       hold_done <= 1'b0;
       fail_reason <= REASON_NONE;
       retries <= '0;
@@ -466,9 +485,8 @@ module train_sequencer #(
       fine_result <= fine_result_n;
       saved_coarse <= saved_coarse_n;
       count_middle <= count_middle_n;
-      count_second <= count_second_n;
-      track_timer <= track_timer_n;
-      hold_timer <= hold_timer_n;
+      fine_step <= fine_step_n;
+      timer <= timer_n;
       hold_done <= hold_done_n;
       fail_reason <= fail_reason_n;
       retries <= retries_n;
