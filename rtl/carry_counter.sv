@@ -1,7 +1,8 @@
 // Counter in short segments, each carrying into the next a cycle later, for counts at 2 GHz.
 module carry_counter #(
   parameter int WIDTH = 16,
-  parameter int SEGMENT = 4
+  parameter int SEGMENT = 4,
+  parameter bit RESET = 1'b1     // 0 when the clear always comes before a read
 ) (
   input  logic             clk,
   input  logic             rst_n,
@@ -26,16 +27,28 @@ module carry_counter #(
       logic [SIZE-1:0] value;
       logic            carry_out;
 
-      always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-          value <= '0;
-          carry_out <= 1'b0;
-        end else if (clear) begin
-          value <= '0;
-          carry_out <= 1'b0;
-        end else begin
-          carry_out <= carry[k] & (&value);
-          if (carry[k]) value <= value + 1'b1;
+      if (RESET) begin : g_reset
+        always_ff @(posedge clk or negedge rst_n) begin
+          if (!rst_n) begin
+            value <= '0;
+            carry_out <= 1'b0;
+          end else if (clear) begin
+            value <= '0;
+            carry_out <= 1'b0;
+          end else begin
+            carry_out <= carry[k] & (&value);
+            if (carry[k]) value <= value + 1'b1;
+          end
+        end
+      end else begin : g_no_reset
+        always_ff @(posedge clk) begin
+          if (clear) begin
+            value <= '0;
+            carry_out <= 1'b0;
+          end else begin
+            carry_out <= carry[k] & (&value);
+            if (carry[k]) value <= value + 1'b1;
+          end
         end
       end
 
@@ -44,10 +57,19 @@ module carry_counter #(
     end
   endgenerate
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) overflow <= 1'b0;
-    else if (clear) overflow <= 1'b0;
-    else if (carry[SEGMENTS]) overflow <= 1'b1;
-  end
+  generate
+    if (RESET) begin : g_overflow_reset
+      always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) overflow <= 1'b0;
+        else if (clear) overflow <= 1'b0;
+        else if (carry[SEGMENTS]) overflow <= 1'b1;
+      end
+    end else begin : g_overflow
+      always_ff @(posedge clk) begin
+        if (clear) overflow <= 1'b0;
+        else if (carry[SEGMENTS]) overflow <= 1'b1;
+      end
+    end
+  endgenerate
 
 endmodule

@@ -22,29 +22,31 @@ module divider (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      remainder <= '0;
-      shifted <= '0;
-      bits_left <= '0;
       busy <= 1'b0;
       done <= 1'b0;
     end else begin
       done <= 1'b0;
       if (!busy) begin
-        if (start) begin
-          remainder <= '0;
-          shifted <= dividend;
-          bits_left <= 5'd16;
-          busy <= 1'b1;
-        end
-      end else begin
-        remainder <= fits ? 16'(trial - {1'b0, divisor}) : trial[15:0];
-        shifted <= {shifted[14:0], fits};
-        bits_left <= bits_left - 5'd1;
-        if (bits_left == 5'd1) begin
-          busy <= 1'b0;
-          done <= 1'b1;
-        end
+        if (start) busy <= 1'b1;
+      end else if (bits_left == 5'd1) begin
+        busy <= 1'b0;
+        done <= 1'b1;
       end
+    end
+  end
+
+  // The data registers are loaded at the start, so they have no reset.
+  always_ff @(posedge clk) begin
+    if (!busy) begin
+      if (start) begin
+        remainder <= '0;
+        shifted <= dividend;
+        bits_left <= 5'd16;
+      end
+    end else begin
+      remainder <= fits ? 16'(trial - {1'b0, divisor}) : trial[15:0];
+      shifted <= {shifted[14:0], fits};
+      bits_left <= bits_left - 5'd1;
     end
   end
 

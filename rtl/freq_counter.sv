@@ -89,13 +89,14 @@ module freq_counter #(
   assign edges_last = window_long ? 9'd255 : 9'd31;
   assign counting = (count_state == COUNT_RUN);
 
-  // The window's first cycle counts as one, as does the cycle of its last edge.
-  carry_counter #(.WIDTH(16)) u_cycles (
+  // The window's first cycle counts as one, as does the cycle of its last edge. Both counters
+  // are cleared while armed, before any read, so they have no reset.
+  carry_counter #(.WIDTH(16), .RESET(1'b0)) u_cycles (
     .clk(clk2g), .rst_n(rst2g_n), .clear(count_state == COUNT_ARMED), .increment(counting),
     .count(cycles), .overflow(cycles_overflow)
   );
 
-  carry_counter #(.WIDTH(9)) u_edges (
+  carry_counter #(.WIDTH(9), .RESET(1'b0)) u_edges (
     .clk(clk2g), .rst_n(rst2g_n), .clear(count_state == COUNT_ARMED),
     .increment(counting & ref_edge), .count(edges), .overflow(edges_overflow)
   );
@@ -109,33 +110,36 @@ module freq_counter #(
   always_ff @(posedge clk2g or negedge rst2g_n) begin
     if (!rst2g_n) begin
       count_state <= COUNT_IDLE;
-      window_long <= 1'b0;
-      settle_cycles <= '0;
-      result <= '0;
       acknowledge <= 1'b0;
     end else if (!request_seen) begin
       count_state <= COUNT_IDLE;
       acknowledge <= 1'b0;
     end else begin
       case (count_state)
-        COUNT_IDLE: begin
-          window_long <= long_request;
-          count_state <= COUNT_ARMED;
-        end
-        COUNT_ARMED: begin
-          if (ref_edge) count_state <= COUNT_RUN;
-        end
-        COUNT_RUN: begin
-          settle_cycles <= '0;
-          if (ref_edge && edges_done) count_state <= COUNT_SETTLE;
-        end
+        COUNT_IDLE: count_state <= COUNT_ARMED;
+        COUNT_ARMED: if (ref_edge) count_state <= COUNT_RUN;
+        COUNT_RUN: if (ref_edge && edges_done) count_state <= COUNT_SETTLE;
         COUNT_SETTLE: begin
-          settle_cycles <= settle_cycles + 3'd1;
           if (settle_cycles == 3'(SETTLE_CYCLES - 1)) begin
-            result <= cycles_overflow ? 16'hFFFF : cycles;
             acknowledge <= 1'b1;
             count_state <= COUNT_DONE;
           end
+        end
+        default: ;
+      endcase
+    end
+  end
+
+  // The window length, settle count and result are written in the states before the ones
+  // that read them, so they have no reset.
+  always_ff @(posedge clk2g) begin
+    if (request_seen) begin
+      case (count_state)
+        COUNT_IDLE: window_long <= long_request;
+        COUNT_RUN: settle_cycles <= '0;
+        COUNT_SETTLE: begin
+          settle_cycles <= settle_cycles + 3'd1;
+          if (settle_cycles == 3'(SETTLE_CYCLES - 1)) result <= cycles_overflow ? 16'hFFFF : cycles;
         end
         default: ;
       endcase

@@ -54,23 +54,23 @@ module loop_filter #(
   logic [4:0]        decisions;  // ups + dns
   logic              counted;
 
+  // The word registers are read only while counted is set, so they have no reset.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      last_data <= 1'b0;
-      last_edge <= 1'b0;
       have_last <= 1'b0;
-      net <= '0;
-      decisions <= '0;
       counted <= 1'b0;
     end else begin
       counted <= rx_valid;
-      if (rx_valid) begin
-        last_data <= rx_data[15];
-        last_edge <= rx_edge[15];
-        have_last <= 1'b1;
-        net <= $signed({up_count, 1'b0}) - $signed({1'b0, decided_count});
-        decisions <= decided_count;
-      end
+      if (rx_valid) have_last <= 1'b1;
+    end
+  end
+
+  always_ff @(posedge clk) begin
+    if (rx_valid) begin
+      last_data <= rx_data[15];
+      last_edge <= rx_edge[15];
+      net <= $signed({up_count, 1'b0}) - $signed({1'b0, decided_count});
+      decisions <= decided_count;
     end
   end
 
@@ -112,17 +112,19 @@ module loop_filter #(
 
   assign base = load ? load_code : fine;
 
+  // The accumulator and the window clear on every cycle without enable, which is low from
+  // reset until TRACK, so they have no reset of their own.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      accumulator <= '0;
       fine <= 6'd32;
     end else begin
-      accumulator <= accumulator_next;
       if (step_down && base != 6'd0) fine <= base - 6'd1;
       else if (step_up && base != 6'd63) fine <= base + 6'd1;
       else fine <= base;
     end
   end
+
+  always_ff @(posedge clk) accumulator <= accumulator_next;
 
   // BALANCE WINDOW
   // BALANCE_DECISIONS is 2^12, so the window is full when the total carries into bit 12. It
@@ -137,25 +139,24 @@ module loop_filter #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      window_decisions <= '0;
-      window_net <= '0;
       balance_valid <= 1'b0;
       balanced <= 1'b0;
     end else if (window_clear || !enable) begin
-      window_decisions <= '0;
-      window_net <= '0;
       balance_valid <= 1'b0;
       balanced <= 1'b0;
+    end else if (counted && decisions_total[12]) begin
+      balanced <= (net_total <= 14'(BALANCE_LIMIT)) && (net_total >= -14'(BALANCE_LIMIT));
+      balance_valid <= 1'b1;
+    end
+  end
+
+  always_ff @(posedge clk) begin
+    if (window_clear || !enable || (counted && decisions_total[12])) begin
+      window_decisions <= '0;
+      window_net <= '0;
     end else if (counted) begin
-      if (decisions_total[12]) begin
-        balanced <= (net_total <= 14'(BALANCE_LIMIT)) && (net_total >= -14'(BALANCE_LIMIT));
-        balance_valid <= 1'b1;
-        window_decisions <= '0;
-        window_net <= '0;
-      end else begin
-        window_decisions <= decisions_total[11:0];
-        window_net <= net_total[12:0];
-      end
+      window_decisions <= decisions_total[11:0];
+      window_net <= net_total[12:0];
     end
   end
 

@@ -448,19 +448,6 @@ module train_sequencer #(
       coarse <= 6'd63;
       climbing <= 1'b1;
       have_slow <= 1'b0;
-      fast_code <= '0;
-      slow_code <= '0;
-      fast_count <= '0;
-      slow_count <= '0;
-      sar_bit <= 3'd5;
-      fine_retry <= 1'b0;
-      ratio_phase <= 1'b0;
-      fine_result <= 6'd32;
-      saved_coarse <= 6'd63;
-      count_middle <= '0;
-      fine_step <= '0;
-      timer <= '0;
-      hold_done <= 1'b0;
       fail_reason <= REASON_NONE;
       retries <= '0;
       ratio <= '0;
@@ -475,19 +462,6 @@ module train_sequencer #(
       coarse <= coarse_n;
       climbing <= climbing_n;
       have_slow <= have_slow_n;
-      fast_code <= fast_code_n;
-      slow_code <= slow_code_n;
-      fast_count <= fast_count_n;
-      slow_count <= slow_count_n;
-      sar_bit <= sar_bit_n;
-      fine_retry <= fine_retry_n;
-      ratio_phase <= ratio_phase_n;
-      fine_result <= fine_result_n;
-      saved_coarse <= saved_coarse_n;
-      count_middle <= count_middle_n;
-      fine_step <= fine_step_n;
-      timer <= timer_n;
-      hold_done <= hold_done_n;
       fail_reason <= fail_reason_n;
       retries <= retries_n;
       ratio <= ratio_n;
@@ -496,6 +470,24 @@ module train_sequencer #(
       prop_en <= (state_n == TRACK) || (state_n == LOCKED);
       locked <= (state_n == LOCKED);
     end
+  end
+
+  // Search, ratio and timer registers are written on entry to the state that reads them, so
+  // they have no reset.
+  always_ff @(posedge clk) begin
+    fast_code <= fast_code_n;
+    slow_code <= slow_code_n;
+    fast_count <= fast_count_n;
+    slow_count <= slow_count_n;
+    sar_bit <= sar_bit_n;
+    fine_retry <= fine_retry_n;
+    ratio_phase <= ratio_phase_n;
+    fine_result <= fine_result_n;
+    saved_coarse <= saved_coarse_n;
+    count_middle <= count_middle_n;
+    fine_step <= fine_step_n;
+    timer <= timer_n;
+    hold_done <= hold_done_n;
   end
 
 endmodule
