@@ -473,3 +473,57 @@ Flow bench past its time-out in CI
   machine runs it past 20 minutes, and a timed-out bench gives no figure.
 - **Fix:** the time-out is 40 minutes, twice the budget. The budget itself stays unmet and
   listed (above).
+
+Flow bench over its CPU budget, with smaller logic
+--------------------------------------------------
+
+- **Seen:** after the nine flow-setting attempts (above), the flow bench still took 1,696 CPU s
+  alone, with the logic at 5,760 cells after synthesis (4,876 generic cells in ``make synth``,
+  2,434 of them in the training sequencer with its divider and 1,004 in the loop filter).
+- **Cause:** the sequencer and the loop filter computed the same differences several times, the
+  sequencer had two timers for two states that never overlap, the divider held copies of its
+  divisor and quotient, and every flip-flop had an asynchronous reset. On this kit a reset
+  flip-flop is the set-and-reset cell, so each one also gets its own tie cell (770 of them) and
+  two more pins to reach.
+- **Attempts:** each was a ``flow`` bench run on a worktree commit, with two threads, while three
+  to five other benches ran on the 8-core machine. All of them routed with 0 violations and
+  every slack at or above 0.
+
+  ====================  =========  ======  ========  =========  ===========================
+  Run                   Generic    Cells   Area      CPU s      Routing iterations 0 and 1
+                        cells              (um2)                (CPU minutes)
+  ====================  =========  ======  ========  =========  ===========================
+  flow_base (abac0b0)   4,876      5,760   782       2,298      8:44, 11:10
+  flow_1 (d59f3d8)      4,288      5,324   735       2,529      9:16, 11:53
+  flow_2 (81b978c)      4,100      5,171   715       2,088      7:34, 10:01
+  ====================  =========  ======  ========  =========  ===========================
+
+  1. Shared arithmetic (flow_1): the loop filter keeps each word's net and total decisions in
+     place of its up and dn counts, so the window keeps a total and a net count, and it
+     compares the accumulator with its power-of-two limit by masks with one adder for the
+     overflow. The sequencer takes the count's difference from the target once for the
+     comparison and both error bounds, keeps the first fine step's difference in place of the
+     second count, works out the nearer bracket end with one subtraction, and has one timer
+     for the TRACK time-out and the LOCKED hold. The divider reads the sequencer's steady
+     divisor and gives its shift register as the quotient. Routing took 1,813 CPU s.
+  2. No reset where the value is written before it is read (flow_2): the search codes and
+     counts, the timer, the divider's registers, the loop filter's word, accumulator and
+     window, and the frequency counter's window counters, length, settle count and result,
+     257 flip-flops in all. The tie cells fell from 725 to 468, and routing took 1,501 CPU s.
+
+  The bench's CPU time grows with the machine's load (1,696 CPU s alone, 2,298 here), so the
+  baseline was rerun under the same load (flow_base, a copy of commit abac0b0). Routing took
+  1,647 CPU s there. The shared arithmetic alone gave no gain in time (flow_1 routed slower than
+  the baseline), and the unreset registers cut the whole run by 9 %. Both commits pass the
+  logic bench (0 failures, 0 unknown outputs) and ``tests/test_rtl.py``. The sequencer with its
+  divider and the loop filter were also run beside the RTL of abac0b0 in Icarus, comparing
+  every output on every cycle, under random stimulus with resets (a
+  scratch testbench, not committed), with no mismatch: the final RTL over 1 million cycles a
+  block, an earlier step over 3 and 4 million. The loop filter check holds enable low
+  through each reset, as prop_en is in rx_digital. The frequency counter's change was checked
+  by the logic bench and its unit test only.
+- **Fix:** the shared arithmetic and the unreset registers are kept. Scaled by the baseline's
+  two figures, the bench would take about 1,540 CPU s alone (2,088 x 1,696 / 2,298), still over
+  its budget, so it stays open in ``signoff/pending``. The vectorless power rose from 3,579 uW
+  to 3,842 and then 3,936. The second rise is in the registers (0.71 to 0.86 mW), because the
+  flow maps an unreset register to the kit's x4 flip-flop. The first was not looked into.
