@@ -14,7 +14,9 @@ row, and the two runs that stopped gave no value, so those files hold only the h
 later runs (``frontend_powerup``, ``sampler_offset``, ``la_offset``, ``model``, ``lane``) were
 made with ``make record-crossed-BENCH_CROSSING``, whose records also hold the figures that the
 bench printed, as the records in ``doc/runs`` do. ``make -j2 lane-crossings`` runs the four
-lanes, at 17 to 27 CPU minutes each.
+lanes, which took 22 to 27 CPU minutes each here, two at a time on a shared machine.
+``frontend_powerup`` at the two RC crossings ran in the configuration below and was recorded
+the same way by hand.
 
 Crossings
 ---------
@@ -292,6 +294,139 @@ Every proportional step has the intended sign at every crossing. The ``dco_propo
 row reads the smallest of the four steps, and the largest (listed) is judged against its
 16 MHz here as well.
 
+Later runs
+----------
+
+Limits: ``sampler_offset`` at most 20 mV, ``la_offset`` at most 10 mV with no unsettled
+sample (``la_offset_settled``), ``lock_time`` at most 50 us, ``jitter_tolerance`` at least
+0.3 UIpp, ``sensitivity`` at most 30 uA pp (a stretch row), ``model_dco_error`` at most
+2.5 MHz, ``search_fmax_under_flow_clock`` at most 4.285 GHz, and for the lane no errors in
+``prbs7`` and ``edge_order``, ``bits_compared`` at least 127, ``eye_height`` at least
+130 mVppd, ``eye_width`` at least 0.55 UI, ``energy`` at most 1.4 pJ/bit and
+``model_agreement`` at most 20 %. ``frontend_powerup`` carries no row. As above, rows that
+name one corner are judged at every crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 54 20
+
+   * - Bench
+     - Crossing
+     - Figures (schematic, model for ``model``)
+     - Verdict
+   * - ``frontend_powerup``
+     - ss cold
+     - settled 16.40 us after power-up (reference 16.40 us, offset filter 10.30 us)
+     - no row
+   * - ``frontend_powerup``
+     - ff hot low
+     - 10.42 us (10.42, 6.77)
+     - no row
+   * - ``frontend_powerup``
+     - ss low RC
+     - 10.14 us (10.14, 5.87)
+     - no row
+   * - ``frontend_powerup``
+     - ff high RC
+     - 17.98 us (17.98, 11.09)
+     - no row
+   * - ``sampler_offset``
+     - ss cold
+     - mean plus 3 sigma 15.96 mV over 100 seeds (sigma 5.10 mV, worst 14.06 mV)
+     - ``sampler_offset`` holds
+   * - ``sampler_offset``
+     - ff hot low
+     - 17.33 mV (5.53, 15.94 mV)
+     - ``sampler_offset`` holds
+   * - ``sampler_offset``
+     - ss low RC
+     - 17.13 mV (5.46, 15.31 mV)
+     - ``sampler_offset`` holds
+   * - ``sampler_offset``
+     - ff high RC
+     - 15.39 mV (4.92, 13.44 mV)
+     - ``sampler_offset`` holds
+   * - ``la_offset``
+     - ss cold
+     - residual mean plus 3 sigma 4.77 mV over 100 seeds (sigma 1.59 mV), 0 unsettled
+     - ``la_offset`` and ``la_offset_settled`` hold
+   * - ``la_offset``
+     - ff hot low
+     - 5.33 mV (1.77 mV), 0 unsettled
+     - ``la_offset`` and ``la_offset_settled`` hold
+   * - ``la_offset``
+     - ss low RC
+     - 5.23 mV (1.73 mV), 0 unsettled
+     - ``la_offset`` and ``la_offset_settled`` hold
+   * - ``la_offset``
+     - ff high RC
+     - 59.67 mV (19.27 mV), 1 unsettled
+     - ``la_offset`` and ``la_offset_settled`` fail
+   * - ``model``
+     - ss cold
+     - lock 21.20 us, jitter tolerance 2.00 UIpp, sensitivity 15.06 uA pp, table error 0.259 MHz, highest search frequency 4.196 GHz, lock codes (18, 25), 275 CPU s
+     - all five rows hold
+   * - ``model``
+     - ff hot low
+     - 19.32 us, 2.00 UIpp, 21.93 uA pp, 0.240 MHz, 4.039 GHz, (40, 27), 280 s
+     - all five rows hold
+   * - ``model``
+     - ss low RC
+     - 20.52 us, 1.85 UIpp, 32.65 uA pp, 1.551 MHz, 4.104 GHz, (25, 30), 299 s
+     - ``sensitivity`` fails, the other rows hold
+   * - ``model``
+     - ff high RC
+     - 20.25 us, 2.00 UIpp, 11.65 uA pp, 0.348 MHz, 4.164 GHz, (29, 44), 274 s
+     - all five rows hold
+   * - ``lane``
+     - ss cold
+     - 0 errors in 127 bits, 0 edge errors, eye 1014.6 mVppd and 0.987 UI, 0.196 pJ/bit, model eye 1062.6 mVppd (4.73 % off), from codes (18, 25), 1615 CPU s
+     - all seven rows hold
+   * - ``lane``
+     - ff hot low
+     - 0 errors in 127, 0 edge errors, 966.4 mVppd and 0.988 UI, 0.368 pJ/bit, model 998.0 mVppd (3.27 %), (40, 27), 1502 s
+     - all seven rows hold
+   * - ``lane``
+     - ss low RC
+     - 0 errors in 127, 0 edge errors, 382.8 mVppd and 0.983 UI, 0.252 pJ/bit, model 371.8 mVppd (2.87 %), (25, 30), 1363 s
+     - all seven rows hold
+   * - ``lane``
+     - ff high RC
+     - 0 errors in 127, 0 edge errors, 1293.0 mVppd and 0.994 UI, 0.433 pJ/bit, model 1291.2 mVppd (0.14 %), (29, 44), 1342 s
+     - all seven rows hold
+
+Every bench that a row uses now has a run at every crossing. Two rows fail:
+
+- **la_offset at ff high RC:** 59.67 mV against 10 mV, with sample 28 of 100 unsettled
+  (``signoff sim signoff/orx8.toml la_offset --corner ff --at res_scale=1.15 --at
+  cap_scale=1.15``). The other three crossings give 4.77 to 5.33 mV, and plain ff 4.21 mV.
+  Sample 28 balances with the LA output at -191 mV and does not move with the 20 mV kick.
+  In its operating point the sense pair is fully steered (``pre_n`` at the supply), the
+  injection gates sit at 0.42 and 0.59 V, and the output common mode is 0.36 V against the
+  0.4725 V of ``cmref``, so the common-mode loop is at its end as well. One sample alone sets
+  the 19.3 mV sigma. A 200 us transient of sample 28 with the supply, input and reference
+  ramped from 0 in 1 us ends in the same state (-196 mV at 200 us), so this is a fault of the
+  circuit, not of the solver. Whether the seed's offset is beyond the loops' range where R is
+  high and the LA gain is largest (21.6 dB a pair, against 18.9 dB at ff), or the loops hold a
+  second, saturated state, was not found, and it is not mended. The record holds the failing
+  run.
+- **sensitivity at ss low RC:** the model estimate is 32.65 uA pp against the 30 uA pp of the
+  stretch row, with 1.85 UIpp of jitter tolerance. The front end there has the least gain
+  (78.2 dBohm) and the most noise (1.79 uA rms, 0.77 to 1.41 uA rms at the other crossings),
+  which is the resistor spread described below. It is not mended here.
+
+The lane's eye is smallest at ss low RC, 382.8 mVppd, 2.9 times the 130 mVppd of
+``eye_height``, and the model's eye is within 2.9 % of it. ``sampler_offset`` at the two RC
+crossings repeats plain ss and ff to the digit (17.13 and 15.39 mV), as R and C do not enter
+the sampler. ``frontend_powerup`` follows the offset filter's R and C, from 10.14 us at ss low
+RC to 17.98 us at ff high RC (17.94 us at plain ss).
+
+The four lanes ran as the fixes went in. The ff hot low and ss low RC lanes ran with the
+table's plate wait and the 1.2-period windows (commit 6cf2054), and the ff high RC lane on the
+final code (commit 1ccd1e9). The ss cold lane ran before both (commit 4a634f2). The model runs in
+the table are all on the final code, and at each crossing they lock at the same codes, with the
+same model eye, as the lane's own model part did.
+
 Transimpedance with slow devices and low R
 ------------------------------------------
 
@@ -428,11 +563,13 @@ zero current. The attempts are in ``doc/failures.rst``.
   proportional deck now hold 1.5 law periods, which covers a ring up to 37 % slower than its
   law.
 
-The table change moves the model at tt. ``signoff sim signoff/orx8.toml model --corner tt``
-gave the figures below, against ``doc/runs/model_tt.csv`` before the change. The climb codes
-read 4 to 13 MHz faster at tt and the codes nearest 4 GHz moved by 0.6 to 4.7 MHz. The lock
-codes (29, 24) and the model's eye, energy and noise did not change, so the tt lane, which
-starts from those codes, was not run again.
+The table changes move the model at tt. ``signoff sim signoff/orx8.toml model --corner tt``
+on the final code gave the figures below, against ``doc/runs/model_tt.csv`` before the
+changes. The climb codes read up to 12 MHz faster at tt, the codes nearest 4 GHz moved by
+0.3 to 4.6 MHz, and the proportional steps by at most 0.35 MHz. The lock codes (29, 24), the
+model's eye and noise did not change, and its energy moved from 0.30321 to 0.30304 pJ/bit.
+The tt lane, which starts from those codes, was not run again. The blocks bench took 176 CPU s
+at tt, 85 s of it in the table's ring run.
 
 .. list-table::
    :header-rows: 1
@@ -443,32 +580,33 @@ starts from those codes, was not run again.
      - After
    * - ``lock_time``
      - 20.249 us
-     - 20.242 us
+     - 20.233 us
    * - ``jitter_tolerance``
      - 2 UIpp
      - 2 UIpp
    * - ``sensitivity``
      - 15.540 uA pp
-     - 15.541 uA pp
+     - 15.540 uA pp
    * - ``model_dco_error``
      - 0.269 MHz
-     - 0.192 MHz
+     - 0.076 MHz
    * - ``search_fmax_under_flow_clock``
      - 4.104 GHz
-     - 4.107 GHz
+     - 4.106 GHz
    * - lock codes
      - 29, 24
      - 29, 24
 
 The front-end benches do not use the limiting deck or the ring decks, so the ``frontend``,
 ``la_stage``, ``sampler_delay``, ``bbpd_decisions``, ``retimer_alignment``, ``divider``,
-``demux`` and ``dco`` records above stand. The ``dco`` bench runs through the same
-``run_deck`` as before, which now lives in one function.
+``demux`` and ``dco`` records above stand. The ``dco`` bench's own retry moved into
+``run_deck`` unchanged.
 
 Not covered
 -----------
 
-The crossings ran the shortest bench of each block only. The lane, model, offset
-(``la_offset``, ``sampler_offset``) and power-up benches were not run at any crossing. Doubled
-wire loads at a crossing are covered only by the DCO runs, which hold the rows of ours at
-wire_scale 2 as well.
+Doubled wire loads at a crossing are covered only by the DCO runs, which hold the rows of
+ours at wire_scale 2 as well. After the table changes, the tt, ss and ff lanes, the lanes with
+doubled wire loads and the committed parameter sets in ``tests/cases`` were not run again. The
+model at tt was, and its lock codes did not move. The failing ``la_offset`` sample at ff high
+RC was run from power-up by hand only (``build/la28``), and not mended.

@@ -535,3 +535,20 @@ Model table windows at ff with C high
   318 ps, and no tap had two rising or two falling edges inside it.
 - **Fix:** 1.5 law periods a window (``WINDOW`` in ``orx8/blocks.py``) for the table and the
   proportional deck, which holds a whole period for a ring up to 37 % slower than its law.
+
+LA offset at ff with R and C high
+---------------------------------
+
+- **Seen:** ``la_offset`` at ff devices, 0.735 V, 0 C and R and C 15 % high gave 59.67 mV
+  against 10 mV, with sample 28 of 100 unsettled (``signoff sim signoff/orx8.toml la_offset
+  --corner ff --at res_scale=1.15 --at cap_scale=1.15``). Plain ff gives 4.21 mV and the
+  other crossings 4.77 to 5.33 mV.
+- **Cause:** the circuit, found only in part. Sample 28 balances with the LA output at
+  -191 mV and does not move with the bench's 20 mV kick. Its sense pair is fully steered, and
+  the output common mode sits at 0.36 V against the 0.4725 V of ``cmref``, so both loops are
+  at their ends. A 200 us transient of the same sample with the supply, the input and the
+  reference ramped from 0 in 1 us reaches the same state (-248 mV at 50 us, -205 mV at
+  100 us, -196 mV at 200 us), so the solver is not at fault. Whether the seed's offset is
+  beyond the loops' range at this crossing or the loops hold a second, saturated state was not
+  found. That one sample sets the 19.3 mV sigma.
+- **Fix:** none yet. The row stays failing at this crossing, and the record holds the run.
