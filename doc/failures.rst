@@ -513,10 +513,11 @@ Model ring runs at ff, 100 C and 0.665 V
   2. The table: the first ring run read (39, 41) at 4.026 GHz, above the 4.016 GHz that the
      table's code-stepped run had given (39, 32), although fine units lower the frequency.
      A coarse unit switched off leaves its plates some 60 mV below ground, and they return
-     through the 1 Mohm bleed resistors with a time constant near 0.7 ns. Hot fast switches
-     leak from the low plates meanwhile, and the table's climb switched 8 units off before
-     each code and read it one period later. With a longer wait the climb codes read 15 to
-     31 MHz faster, and (39, 32) gave 4.040 GHz.
+     through the 1 Mohm bleed resistors with a time constant near 0.7 ns. At ff and 100 C the
+     ring runs slow until they are back: at a fixed code, the first ring run climbed from
+     4.011 to 4.026 GHz over its first 3 ns while the plates returned from -67 mV. The
+     table's climb switched 8 units off before each code and read it one period later. With a
+     longer wait the climb codes read 15 to 31 MHz faster, and (39, 32) gave 4.040 GHz.
 - **Fix:** the model's ring decks and the proportional deck go through the dco bench's own
   retry (``run_deck`` in ``orx8/dco.py``). The table's climb now runs from its fastest code
   down in frequency, so each jump switches units on, and the one jump that switches coarse
