@@ -549,7 +549,9 @@ LA offset at ff with R and C high
   the output common mode sits at 0.36 V against the 0.4725 V of ``cmref``, so both loops are
   at their ends. A 200 us transient of the same sample with the supply, the input and the
   reference ramped from 0 in 1 us reaches the same state (-248 mV at 50 us, -205 mV at
-  100 us, -196 mV at 200 us), so the solver is not at fault. Whether the seed's offset is
+  100 us, -196 mV at 200 us), so the solver is not at fault. The bench's balance deck also
+  starts the sample from the nominal operating point by ``.nodeset`` (both outputs at
+  0.4755 V) and still ends there. Whether the seed's offset is
   beyond the loops' range at this crossing or the loops hold a second, saturated state was not
   found. That one sample sets the 19.3 mV sigma.
 - **Fix:** none yet. The row stays failing at this crossing, and the record holds the run.
