@@ -14,7 +14,7 @@ row, and the two runs that stopped gave no value, so those files hold only the h
 later runs (``frontend_powerup``, ``sampler_offset``, ``la_offset``, ``model``, ``lane``) were
 made with ``make record-crossed-BENCH_CROSSING``, whose records also hold the figures that the
 bench printed, as the records in ``doc/runs`` do. ``make -j2 lane-crossings`` runs the four
-lanes, which took 22 to 27 CPU minutes each here, two at a time on a shared machine.
+lanes, which took 22 to 24 CPU minutes each here (27 for the first ss cold run), two at a time on a shared machine.
 ``frontend_powerup`` at the two RC crossings ran in the configuration below and was recorded
 the same way by hand.
 
@@ -380,7 +380,7 @@ name one corner are judged at every crossing.
      - all five rows hold
    * - ``lane``
      - ss cold
-     - 0 errors in 127 bits, 0 edge errors, eye 1014.6 mVppd and 0.987 UI, 0.196 pJ/bit, model eye 1062.6 mVppd (4.73 % off), from codes (18, 25), 1615 CPU s
+     - 0 errors in 127 bits, 0 edge errors, eye 1014.9 mVppd and 0.986 UI, 0.196 pJ/bit, model eye 1062.6 mVppd (4.71 % off), from codes (18, 25), 1443 CPU s
      - all seven rows hold
    * - ``lane``
      - ff hot low
@@ -423,7 +423,9 @@ RC to 17.98 us at ff high RC (17.94 us at plain ss).
 
 The four lanes ran as the fixes went in. The ff hot low and ss low RC lanes ran with the
 table's plate wait and the 1.2-period windows (commit 6cf2054), and the ff high RC lane on the
-final code (commit 1ccd1e9). The ss cold lane ran before both (commit 4a634f2). The model runs in
+final code (commit 1ccd1e9). The ss cold lane ran first before both (commit 4a634f2) and
+again on the final code, which is the record: eye 1014.9 against 1014.6 mVppd, 0.986 against
+0.987 UI, the same energy and codes. The model runs in
 the table are all on the final code, and at each crossing they lock at the same codes, with the
 same model eye, as the lane's own model part did.
 
