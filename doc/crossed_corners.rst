@@ -14,7 +14,8 @@ row, and the two runs that stopped gave no value, so those files hold only the h
 later runs (``frontend_powerup``, ``sampler_offset``, ``la_offset``, ``model``, ``lane``) were
 made with ``make record-crossed-BENCH_CROSSING``, whose records also hold the figures that the
 bench printed, as the records in ``doc/runs`` do. ``make -j2 lane-crossings`` runs the four
-lanes, which took 22 to 24 CPU minutes each here (27 for the first ss cold run), two at a time on a shared machine.
+lanes, which took 22 to 24 CPU minutes each here (27 for the first ss cold run), two at a
+time on a shared machine.
 ``frontend_powerup`` at the two RC crossings ran in the configuration below and was recorded
 the same way by hand.
 
