@@ -426,9 +426,9 @@ The four lanes ran as the fixes went in. The ff hot low and ss low RC lanes ran 
 table's plate wait and the 1.2-period windows (commit 6cf2054), and the ff high RC lane on the
 final code (commit 1ccd1e9). The ss cold lane ran first before both (commit 4a634f2) and
 again on the final code, which is the record: eye 1014.9 against 1014.6 mVppd, 0.986 against
-0.987 UI, the same energy and codes. The model runs in
-the table are all on the final code, and at each crossing they lock at the same codes, with the
-same model eye, as the lane's own model part did.
+0.987 UI, the same energy and codes. The model runs in the table are all on the final code,
+and at each crossing they lock at the same codes, with the same model eye, as the lane's own
+model part did.
 
 Transimpedance with slow devices and low R
 ------------------------------------------
