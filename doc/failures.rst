@@ -561,10 +561,11 @@ Model ring runs at ff, 100 C and 0.665 V
   2. The table: the first ring run read (39, 41) at 4.026 GHz, above the 4.016 GHz that the
      table's code-stepped run had given (39, 32), although fine units lower the frequency.
      A coarse unit switched off leaves its plates some 60 mV below ground, and they return
-     through the 1 Mohm bleed resistors with a time constant near 0.7 ns. Hot fast switches
-     leak from the low plates meanwhile, and the table's climb switched 8 units off before
-     each code and read it one period later. With a longer wait the climb codes read 15 to
-     31 MHz faster, and (39, 32) gave 4.040 GHz.
+     through the 1 Mohm bleed resistors with a time constant near 0.7 ns. At ff and 100 C the
+     ring runs slow until they are back: at a fixed code, the first ring run climbed from
+     4.011 to 4.026 GHz over its first 3 ns while the plates returned from -67 mV. The
+     table's climb switched 8 units off before each code and read it one period later. With a
+     longer wait the climb codes read 15 to 31 MHz faster, and (39, 32) gave 4.040 GHz.
 - **Fix:** the model's ring decks and the proportional deck go through the dco bench's own
   retry (``run_deck`` in ``orx8/dco.py``). The table's climb now runs from its fastest code
   down in frequency, so each jump switches units on, and the one jump that switches coarse
@@ -715,3 +716,22 @@ Flow bench over its CPU budget, with smaller logic
   its budget, so it stays open in ``signoff/pending``. The vectorless power rose from 3,579 uW
   to 3,842 and then 3,936. The second rise is in the registers (0.71 to 0.86 mW), because the
   flow maps an unreset register to the kit's x4 flip-flop. The first was not looked into.
+
+LA offset at ff with R and C high
+---------------------------------
+
+- **Seen:** ``la_offset`` at ff devices, 0.735 V, 0 C and R and C 15 % high gave 59.67 mV
+  against 10 mV, with sample 28 of 100 unsettled (``signoff sim signoff/orx8.toml la_offset
+  --corner ff --at res_scale=1.15 --at cap_scale=1.15``). Plain ff gives 4.21 mV and the
+  other crossings 4.77 to 5.33 mV.
+- **Cause:** the circuit, found only in part. Sample 28 balances with the LA output at
+  -191 mV and does not move with the bench's 20 mV kick. Its sense pair is fully steered, and
+  the output common mode sits at 0.36 V against the 0.4725 V of ``cmref``, so both loops are
+  at their ends. A 200 us transient of the same sample with the supply, the input and the
+  reference ramped from 0 in 1 us reaches the same state (-248 mV at 50 us, -205 mV at
+  100 us, -196 mV at 200 us), so the solver is not at fault. The bench's balance deck also
+  starts the sample from the nominal operating point by ``.nodeset`` (both outputs at
+  0.4755 V) and still ends there. Whether the seed's offset is
+  beyond the loops' range at this crossing or the loops hold a second, saturated state was not
+  found. That one sample sets the 19.3 mV sigma.
+- **Fix:** none yet. The row stays failing at this crossing, and the record holds the run.
