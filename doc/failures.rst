@@ -509,6 +509,7 @@ Parameter sets not tied to the netlists
   DCO parent and channel decks, the corner's settings and the measurement code
   (``tb/params_digest.py``), and the logic bench counts a set whose digest differs from the
   current files as a failed case. ``make params`` writes the three sets again.
+
 Frontend bench slow at ff with the timed sampler
 ------------------------------------------------
 
@@ -522,6 +523,7 @@ Frontend bench slow at ff with the timed sampler
   slightly differently at ff, so the ff figures of the existing rows move in their fifth or
   sixth digit (transimpedance 98.85096 to 98.85141 dBohm, bandwidth 12.8887 to 12.88882 GHz).
   The tt and ss figures agree with their records to six digits or better.
+
 LA limiting deck at ss and 0 C
 ------------------------------
 
@@ -584,6 +586,7 @@ Model table windows at ff with C high
   318 ps, and no tap had two rising or two falling edges inside it.
 - **Fix:** 1.5 law periods a window (``WINDOW`` in ``orx8/blocks.py``) for the table and the
   proportional deck, which holds a whole period for a ring up to 37 % slower than its law.
+
 Lane bench CPU time, second look
 --------------------------------
 
@@ -663,6 +666,7 @@ Lane start state against the state under data
   agreement rows should be read with this. Starting from the state under data needs the
   shift found by two or three lane runs, or a front-end run under data long enough for the
   common-mode loop, which the lane's CPU budget does not hold.
+
 Flow bench over its CPU budget, with smaller logic
 --------------------------------------------------
 
