@@ -305,7 +305,11 @@ sample (``la_offset_settled``), ``lock_time`` at most 50 us, ``jitter_tolerance`
 ``prbs7`` and ``edge_order``, ``bits_compared`` at least 127, ``eye_height`` at least
 130 mVppd, ``eye_width`` at least 0.55 UI, ``energy`` at most 1.4 pJ/bit and
 ``model_agreement`` at most 20 %. ``frontend_powerup`` carries no row. As above, rows that
-name one corner are judged at every crossing.
+name one corner are judged at every crossing. The ``model`` and ``lane`` records at the
+crossings were made before the model took the decision noise and the seeded LA residual, so
+their sensitivity uses the noise to 6 GHz and the LA residual without mismatch. With the
+decision noise the sensitivity at the plain corners is 34 to 39 uA pp (``README.md``), and
+the crossings were not run again with it. ``frontend_linear`` was not run at the crossings.
 
 .. list-table::
    :header-rows: 1

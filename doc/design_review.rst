@@ -301,5 +301,9 @@ the run or test that covers its fix.
      - The lane started from the offset loop's idle state, while under data the filter nodes'
        common mode sits about 40 mV lower.
      - serious
-     - LANE_START_FIX
-     - LANE_START_COVER
+     - Not fixed: the lane still starts from the idle state. Runs of the tt lane from its lock
+       state with the filter nodes moved toward the state under data (-0.6 to -5.5 mV) gave no
+       errors, but the eye falls from 1,151 to 975 mVppd near the state under data (-3.2 mV),
+       where the model's eye is 18.1 % above the lane's.
+     - runs in ``doc/failures.rst`` ("Lane start state against the state under data",
+       ``benches/lane.py`` from a run's lock state); pending ``lane_start_state``

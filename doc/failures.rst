@@ -652,6 +652,7 @@ Lane start state against the state under data
   0 (lane_1)   0      0     1,150.6  0.9895  0.31523   0.085      0.384        1,111
   -0.6         0      0     1,143.9  0.9882  0.31530   0.68       0.391        974
   -2.6         0      0     1,040.9  0.9822  0.31621   10.6       0.429        931
+  -3.2         0      0     975.4    0.9806  0.31655   18.1       not read     1,055
   -5.5         0      0     583.6    0.9707  0.31757   97.3       0.51 to 0.55 895
   ============ ====== ===== ======== ======= ========= ========== ============ ==========
 
@@ -659,13 +660,18 @@ Lane start state against the state under data
   compared bit). At -2.6 mV the data common mode (0.429 V) still lies below the filter's
   (0.449 V), and at -5.5 mV above it, so the state under data lies between, near -3.2 mV by
   interpolation. There the LA output sits higher, its negative output stops short of the low
-  rail (0.12 V at -2.6 mV, 0.39 V at -5.5 mV, against 0.07 V), and the eye shrinks.
+  rail (0.12 V at -2.6 mV, 0.39 V at -5.5 mV, against 0.07 V), and the eye shrinks. The
+  -3.2 mV run was made afterwards with ``python3 benches/lane.py RUN -0.0032 OUT`` from the
+  same lock state, on the lane code of commit ab00170.
 - **Fix:** not yet. The lane is free of errors and edge errors from every start state tried,
-  but its eye height, and with it the model agreement, depends on the start: the idle start
-  gives the largest eye. The lane still starts from the idle state, and the eye and model
-  agreement rows should be read with this. Starting from the state under data needs the
-  shift found by two or three lane runs, or a front-end run under data long enough for the
-  common-mode loop, which the lane's CPU budget does not hold.
+  the idle one and the one near the state under data among them, but its eye height, and
+  with it the model agreement, depends on the start: the idle start gives the largest eye.
+  Near the state under data the tt eye is 975 mVppd and the model's 1,152 mVppd is 18.1 %
+  above it, inside the 20 % of ``model_agreement`` but with little room. The lane still starts
+  from the idle state, so its eye and model agreement rows are figures from that start, and
+  the item stays open in ``signoff/pending`` (``lane_start_state``). Starting from the state
+  under data needs the model to find it, from a front-end run under data long enough for
+  the common-mode loop, which the lane's CPU budget does not hold today.
 
 Flow bench over its CPU budget, with smaller logic
 --------------------------------------------------

@@ -34,7 +34,9 @@ Rules from the review
   at the first code above the target, and four coarse units are about 5 % of the frequency,
   so no code that a successful search visits runs more than about 6 % above the target. The
   highest frequency that training visits at each corner is printed by the ``model`` bench
-  (``model.search_fmax_ghz``), and the logic's flow must be clocked above it.
+  (``model.search_fmax_ghz``), and the logic's flow must be clocked above it. A target
+  written above 4096 (4 GHz) is stored as 4096, so no target can send the climb past about
+  4.28 GHz, and the logic bench fails every case that visits more than 4.285 GHz.
 - **The coarse code is the nearer one.** The search keeps whichever of the two codes around
   the target reads closer, so the fine bank starts within half a coarse step of its centre.
 - **Re-centring in LOCKED is hitless.** When the fine code leaves its guard band while locked,

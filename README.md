@@ -53,10 +53,10 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | bits_compared |  | ff | 127 bits | at least 127 bits | met | `lane_ff` | schematic |
 | eye_height | Inner eye height at the sampler input over the compared bits | ss | 885.0 mVppd | at least 130 mVppd | met | `lane_ss` | schematic |
 | eye_width | Eye width at the zero crossing of the sampler input over the compared bits | ss | 0.9715 UI | at least 0.55 UI | met | `lane_ss` | schematic |
-| energy | Every transistor block with DCO, divider and clock buffers, over the compared bits | tt | 0.3152 pJ/bit | at most 1.4 pJ/bit | met | `lane_tt` | schematic |
-| model_agreement | Eye height at the sampler input, same corner and stimulus | tt | 0.08540 % | at most 20 % | met | `lane_tt` | schematic and model |
-| model_agreement |  | ss | 5.615 % | at most 20 % | met | `lane_ss` | schematic and model |
-| model_agreement |  | ff | 0.1707 % | at most 20 % | met | `lane_ff` | schematic and model |
+| energy | Every transistor block with DCO, divider and clock buffers, over the compared bits | tt | 0.3149 pJ/bit | at most 1.4 pJ/bit | met | `lane_tt` | schematic |
+| model_agreement | Eye height at the sampler input, same corner and stimulus | tt | 0.06640 % | at most 20 % | met | `lane_tt` | schematic and model |
+| model_agreement |  | ss | 5.611 % | at most 20 % | met | `lane_ss` | schematic and model |
+| model_agreement |  | ff | 0.1713 % | at most 20 % | met | `lane_ff` | schematic and model |
 | transimpedance | Small-signal differential transimpedance, photodiode current to limiting-amplifier output | ss | 89.56 dBohm | at least 75 dBohm | met | `frontend_ss` | schematic |
 | bandwidth | -3 dB bandwidth of the same transimpedance | ss | 6.869 GHz | at least 5 GHz | met | `frontend_ss` | schematic |
 | noise | Input-referred noise current integrated to 6 GHz | tt | 1.021 uA rms | at most 2.5 uA rms | met | `frontend_tt` | schematic |
@@ -78,15 +78,15 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | dco_proportional_step | Proportional step of each phase-detector lane, up and down, near 4 GHz | tt | 12.64 MHz | 8 to 16 MHz | met | `dco_tt` | schematic |
 | dco_proportional_step |  | ss | 13.11 MHz | 8 to 16 MHz | met | `dco_ss` | schematic |
 | dco_proportional_step |  | ff | 13.33 MHz | 8 to 16 MHz | met | `dco_ff` | schematic |
-| lock_time | Lock from cold at a 200 ppm offset | tt | 20.25 us | at most 50 us | met | `model_tt` | model |
+| lock_time | Lock from cold at a 200 ppm offset | tt | 20.23 us | at most 50 us | met | `model_tt` | model |
 | lock_time |  | ss | 21.18 us | at most 50 us | met | `model_ss` | model |
 | lock_time |  | ff | 19.63 us | at most 50 us | met | `model_ff` | model |
 | jitter_tolerance | Sinusoidal jitter at 4 MHz tolerated at 1e-12 on PRBS31 at 50 uA pp | tt | 2 UIpp | at least 0.3 UIpp | met | `model_tt` | model |
 | jitter_tolerance |  | ss | 2 UIpp | at least 0.3 UIpp | met | `model_ss` | model |
 | jitter_tolerance |  | ff | 2 UIpp | at least 0.3 UIpp | met | `model_ff` | model |
-| sensitivity | Input at 1e-12 with the measured noise and offsets | tt | 15.54 uA pp | at most 30 uA pp (stretch) | met | `model_tt` | model |
-| sensitivity |  | ss | 20.82 uA pp | at most 30 uA pp (stretch) | met | `model_ss` | model |
-| sensitivity |  | ff | 15.54 uA pp | at most 30 uA pp (stretch) | met | `model_ff` | model |
+| sensitivity | Input at 1e-12 with the measured noise and offsets | tt | 34.37 uA pp | at most 30 uA pp (stretch) | unmet | `model_tt` | model |
+| sensitivity |  | ss | 38.85 uA pp | at most 30 uA pp (stretch) | unmet | `model_ss` | model |
+| sensitivity |  | ff | 37.24 uA pp | at most 30 uA pp (stretch) | unmet | `model_ff` | model |
 | logic_bench | Self-checking bench closing the loops around the model | tt | 0 failures | at most 0 failures | met | `logic` | RTL |
 | logic_reset | Outputs that are unknown after reset | tt | 0 outputs | at most 0 outputs | met | `logic` | RTL |
 | route | Violations after detailed routing | tt | 0 violations | at most 0 violations | met | `flow` | routed logic |
@@ -115,15 +115,18 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | la_offset_settled | Samples of the limiting amplifier whose offset loop did not settle from a kick of either sign | tt | 0 samples | at most 0 samples (own row) | met | `la_offset_tt` | schematic |
 | la_offset_settled |  | ss | 0 samples | at most 0 samples (own row) | met | `la_offset_ss` | schematic |
 | la_offset_settled |  | ff | 0 samples | at most 0 samples (own row) | met | `la_offset_ff` | schematic |
-| model_dco_error | The DCO table's error at the lock codes | tt | 0.2691 MHz | at most 2.5 MHz (own row) | met | `model_tt` | model and schematic |
-| model_dco_error |  | ss | 2.281 MHz | at most 2.5 MHz (own row) | met | `model_ss` | model and schematic |
-| model_dco_error |  | ff | 0.3995 MHz | at most 2.5 MHz (own row) | met | `model_ff` | model and schematic |
+| model_dco_error | The DCO table's error at the lock codes | tt | 0.07639 MHz | at most 2.5 MHz (own row) | met | `model_tt` | model and schematic |
+| model_dco_error |  | ss | 2.169 MHz | at most 2.5 MHz (own row) | met | `model_ss` | model and schematic |
+| model_dco_error |  | ff | 0.1638 MHz | at most 2.5 MHz (own row) | met | `model_ff` | model and schematic |
 | dco_proportional_step_largest | The largest of the four signed proportional steps near 4 GHz | tt | 13.05 MHz | at most 16 MHz (own row) | met | `dco_tt` | schematic |
 | dco_proportional_step_largest |  | ss | 13.25 MHz | at most 16 MHz (own row) | met | `dco_ss` | schematic |
 | dco_proportional_step_largest |  | ff | 13.80 MHz | at most 16 MHz (own row) | met | `dco_ff` | schematic |
-| search_fmax_under_flow_clock | The highest DCO frequency that training visits | tt | 4.104 GHz | at most 4.285 GHz (own row) | met | `model_tt` | model |
-| search_fmax_under_flow_clock |  | ss | 4.136 GHz | at most 4.285 GHz (own row) | met | `model_ss` | model |
+| search_fmax_under_flow_clock | The highest DCO frequency that training visits | tt | 4.106 GHz | at most 4.285 GHz (own row) | met | `model_tt` | model |
+| search_fmax_under_flow_clock |  | ss | 4.156 GHz | at most 4.285 GHz (own row) | met | `model_ss` | model |
 | search_fmax_under_flow_clock |  | ff | 4.067 GHz | at most 4.285 GHz (own row) | met | `model_ff` | model |
+| model_agreement_linear | Eye height at the sampler input at 5 uA pp on the 42 uA mean, PRBS7, last 127 of 160 bits | tt | 6.618 % | at most 20 % (own row) | met | `frontend_linear_tt` | schematic and model |
+| model_agreement_linear |  | ss | 6.379 % | at most 20 % (own row) | met | `frontend_linear_ss` | schematic and model |
+| model_agreement_linear |  | ff | 7.109 % | at most 20 % (own row) | met | `frontend_linear_ff` | schematic and model |
 | transimpedance_wire_x2 | Small-signal differential transimpedance, photodiode current to limiting-amplifier output | ss, wire_scale=2 | 89.56 dBohm | at least 75 dBohm (own row) | met | `frontend_wire2_ss` | schematic |
 | bandwidth_wire_x2 | -3 dB bandwidth of the transimpedance | ss, wire_scale=2 | 6.896 GHz | at least 5 GHz (own row) | met | `frontend_wire2_ss` | schematic |
 | noise_wire_x2 | Input-referred noise current integrated to 6 GHz | tt, wire_scale=2 | 1.021 uA rms | at most 2.5 uA rms (own row) | met | `frontend_wire2_tt` | schematic |
@@ -161,14 +164,15 @@ Runs `lane_tt`, `lane_ss`, `lane_ff` (schematic; the model's eye from the model)
 |---|---|---|---|---|
 | Bit errors, of 127 compared | 0 | 0 | 0 | 0 at every corner |
 | Edge-order errors | 0 | 0 | 0 | 0 (own row) |
-| Eye height at the sampler input (mVppd) | 1151 | 885 | 1239 | 130 at ss |
-| Eye width at the sampler input (UI) | 0.989 | 0.971 | 0.996 | 0.55 at ss |
-| Model's eye height on the same bits (mVppd), model | 1152 | 935 | 1236 | |
-| Model against lane, eye height (%) | 0.09 | 5.6 | 0.17 | 20 |
+| Eye height at the sampler input (mVppd) | 1151 | 885 | 1238 | 130 at ss |
+| Eye width at the sampler input (UI) | 0.991 | 0.971 | 0.996 | 0.55 at ss |
+| Model's eye height on the same bits (mVppd), model | 1152 | 935 | 1236 |  |
+| Model against lane, eye height (%) | 0.07 | 5.61 | 0.17 | 20 |
 | Energy, transistor blocks with DCO, divider, clock buffers (pJ/bit) | 0.315 | 0.244 | 0.456 | 1.4 at tt |
 | Codes from the RTL on the model (coarse, fine) | 29, 24 | 17, 39 | 36, 36 | |
-| Model's sampling phase, lane's at the first bit (UI) | 0.000, 0.007 | -0.105, -0.108 | -0.001, 0.009 | within 0.05 |
-| CPU time of the bench, model part included (s) | 1375 | 1303 | 1399 | |
+| Model's sampling phase, lane's at the first bit (UI) | 0.000, 0.007 | -0.106, -0.108 | -0.001, 0.009 | within 0.05 |
+| CPU time of the model part (s) | 357 | 352 | 335 |  |
+| CPU time of the bench, model part included (s) | 1355 | 1326 | 1391 | 700 (budget, unmet) |
 
 A 127-bit run shows function, not an error rate, and ngspice adds no device noise in
 transient. The eye is taken at the sampler input (la_p - la_n) over the compared bits, and
@@ -179,33 +183,83 @@ The `model` bench (runs `model_tt`, `model_ss`, `model_ff`, model) measures its 
 the corner, trains the RTL on the model from power-up at +200 and -200 ppm, measures the ring at
 the lock codes and trains again. The rates are estimates at 1e-12 from the statistical eye at
 each bit's phase error. Jitter tolerance assumes 2.5 uA rms noise, 0.01 UI rms random jitter
-and offsets at their limits (20 mV sampler, 10 mV LA) on PRBS31 at 50 uA pp. Sensitivity uses
-the measured noise and the sampler offset of 8 seeds, with the LA's residual taken from the
-operating point without mismatch.
+and offsets at their limits (20 mV sampler, 10 mV LA) on PRBS31 at 50 uA pp, as the
+specification states. Sensitivity uses the decision noise (below), the sampler offset of 8
+seeds and the LA residual of 12 seeds, each at abs(mean) + 3 sigma.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Lock from cold at 200 ppm, power-up included (us) | 20.2 | 21.2 | 19.6 | 50 |
 | Jitter tolerance at 4 MHz (UIpp) | 2.0 | 2.0 | 2.0 | 0.3 |
-| Sensitivity (uA pp) | 15.5 | 20.8 | 15.5 | 30 (stretch) |
-| Highest DCO frequency visited in training (GHz) | 4.104 | 4.136 | 4.067 | 4.285 (own row) |
-| DCO table error at the lock codes (MHz) | 0.27 | 2.28 | 0.40 | 2.5 (own row) |
-| CPU time (s) | 247 | 241 | 266 | |
+| Decision noise (uA rms) | 2.31 | 2.43 | 2.50 |  |
+| Sensitivity with the decision noise (uA pp) | 34.4 | 38.9 | 37.2 | 30 (stretch) |
+| Sensitivity with the noise to 6 GHz, for comparison (uA pp) | 15.7 | 21.3 | 15.7 |  |
+| LA residual offset, abs(mean) + 3 sigma of 12 seeds (mV) | 4.91 | 5.94 | 4.59 | 10 (la_offset row, 100 seeds) |
+| Highest DCO frequency visited in training (GHz) | 4.106 | 4.156 | 4.067 | 4.285 (own row) |
+| DCO table error at the lock codes (MHz) | 0.08 | 2.17 | 0.16 | 2.5 (own row) |
+| CPU time (s) | 308 | 300 | 321 |  |
 
 The sweep of jitter amplitude stops at 2.0 UIpp, so 2.0 is a lower bound at every corner. The
 fuller sweep behind `doc/jtol.png` (`make model-plots`, model on the committed parameter sets)
 finds 2.1 to 2.4 UIpp at 4 MHz and 0.47 to 0.48 UIpp at 128 MHz, and `doc/margin.png` gives the
-bathtub at each corner. At ss the DCO table misses the lock codes' measured point by 2.28 MHz,
-close to the row's 2.5 MHz (it was 0.32 MHz before the proportional unit grew); the cause was
-not looked into.
+bathtub at each corner with the decision noise. At ss the DCO table misses the lock codes'
+measured point by 2.17 MHz, close to the row's 2.5 MHz (it was 0.32 MHz before the
+proportional unit grew); the cause was not looked into.
 
-The `logic` bench (run `logic`, RTL on the model) runs 47 cocotb cases on the parameter sets
-that `tb/write_params.py` wrote from block runs at tt, ss and ff: cold lock at +200 and
--200 ppm, calibration that can't succeed, missing reference, payload that is not PRBS, a
-3000 ppm step, the coarse-step sweep, temperature drift through two hitless re-centrings,
-four losses of lock, PRBS7 and PRBS31 with planted errors, and the reference phase stepped
-across a DCO/32 period. It gave 0 failed cases and 0 unknown outputs
-after reset (Icarus), in 195 CPU s. `doc/training_trace.png` (`make training-plot`) shows the
+### Noise at the decision and the model where the LA is linear
+
+The noise row integrates the input-referred noise to 6 GHz, as the specification defines it.
+The samplers see the whole LA band, so the sensitivity takes the decision noise: the LA output
+noise integrated to 40 GHz and the sampler's own noise, each referred to the photodiode
+current by the transimpedance at 100 MHz, added in power. The sampler's noise is the white
+drain noise of its input pair integrated over its integration time, which the `frontend` bench
+times in a transient of a fifth, unloading sampler at the corner (the method is in
+`doc/datasheet.rst`, section "Noise at the decision"). With the decision noise the sensitivity
+misses the 30 uA pp stretch row at every corner, because the front end passes 6.9 to 12.9 GHz
+and the LA stages add noise far above that. It stays open in `signoff/pending`, and the
+band-limited front end is the fix.
+
+The row `model_agreement` compares eye heights at 50 uA pp, where both the lane's and the
+model's LA clip, so it checks mostly the LA's swing and limiting curve. Our row
+`model_agreement_linear` compares them at 5 uA pp on the 42 uA mean, where the LA is linear,
+on a transistor front-end run with the four samplers clocked at 4 GHz through inverter drivers
+(bench `frontend_linear`). The model is 6 to 7 % low there, because it has no sampler
+kickback: at the data clocks' edges the transistors' opening is close to the model's eye.
+
+| Figure | tt | ss | ff | Runs | Source |
+|---|---|---|---|---|---|
+| Input noise to 6 GHz (uA rms) | 1.021 | 1.265 | 1.024 | `frontend_C` | schematic |
+| LA output noise to 40 GHz over the mid-band Zt (uA rms) | 2.308 | 2.429 | 2.495 | `frontend_C` | schematic |
+| Sampler noise over the mid-band Zt (uA rms) | 0.012 | 0.031 | 0.008 | `frontend_C` | schematic |
+| Decision noise (uA rms) | 2.308 | 2.429 | 2.495 | `frontend_C` | schematic |
+| Sensitivity at 1e-12 with the noise to 6 GHz (uA pp) | 15.7 | 21.3 | 15.7 | `model_C` | model |
+| Sensitivity at 1e-12 with the decision noise (uA pp) | 34.4 | 38.9 | 37.2 | `model_C` | model |
+| LA residual in the model, abs(mean) + 3 sigma of 12 seeds (mV) | 4.91 | 5.94 | 4.59 | `model_C` | model |
+| Model against lane, eye height at 50 uA pp (%) | 0.07 | 5.61 | 0.17 | `lane_C` | schematic and model |
+| Model against transistors, eye height at 5 uA pp (%) | 6.62 | 6.38 | 7.11 | `frontend_linear_C` | schematic and model |
+| Eye width at 5 uA pp, transistors and model (UI) | 0.997, 0.998 | 0.991, 0.994 | 0.998, 0.998 | `frontend_linear_C` | schematic and model |
+
+The lane starts its offset-filter nodes at their idle operating point, while under data the LA
+output common mode sits 67.5 mV lower. Runs of the tt lane from its lock state with the filter
+nodes moved by -0.6, -2.6, -3.2 and -5.5 mV gave 0 errors and 0 edge errors of 127 bits each,
+with the eye at 1,144, 1,041, 975 and 584 mVppd against 1,151 from the idle start
+(schematic; `doc/failures.rst`, "Lane start state against the state under data"). The state
+under data lies near -3.2 mV, where the model's eye is 18.1 % above the lane's, inside the
+20 % of `model_agreement` with little room. The lane rows are figures from the idle start,
+and the item stays open in `signoff/pending` (`lane_start_state`).
+
+The `logic` bench (run `logic`, RTL on the model) runs 48 cocotb cases on the parameter sets
+that `tb/write_params.py` wrote from block runs at tt, ss and ff (`make params`): cold lock at
++200 and -200 ppm, calibration that can't succeed (one with a DCO whose top is 3.9 GHz), a
+target written above the ceiling, missing reference, payload that is not PRBS, a 3000 ppm step,
+the coarse-step sweep, temperature drift through two hitless re-centrings, four losses of lock,
+PRBS7 and PRBS31 with planted errors, and the reference stepped by sixteenths of a clk2g period
+across a DCO/32 period. A target written above 4096 (4 GHz) is stored as 4096, and every case
+whose DCO passes 4.285 GHz fails. Each parameter set carries a digest of the netlists and
+measurement code that made it (`tb/params_digest.py`), and a set whose digest differs from the
+current files counts as a failure, so `make params` is due after any change to those files. It
+gave 0 failures in 51 records (48 cases and the three digests) and 0 unknown outputs after reset
+(Icarus), in 234 CPU s. `doc/training_trace.png` (`make training-plot`) shows the
 state, the codes and the frequency error from cold to LOCKED at each corner, from the same
 harness and parameter sets.
 
