@@ -235,6 +235,19 @@ def frontend_section(runs):
     return section("Front end", lines)
 
 
+def corner_table(runs, stem, figures, lines, title, kind=None):
+    """A figure a line with a column a corner, from the records STEM_CORNER."""
+    names = [f"{stem}_{corner}" for corner in CORNERS]
+    present = [runs[name] for name in names if name in runs]
+    rows = [[label] + [number(runs[name].get(row), 3) if name in runs else NOT_RECORDED
+                       for name in names]
+            for label, row in figures]
+    lines = lines + table(["Figure", *CORNERS], rows)
+    if present:
+        lines += ["", *source_line(present, kind)]
+    return section(title, lines)
+
+
 NOISE_FIGURES = [("Input noise to 6 GHz (uA rms)", "noise"),
                  ("LA output noise to 40 GHz over the mid-band Zt (uA rms)", "frontend.la_noise_uarms"),
                  ("Sampler integration time (ps)", "frontend.integration_ps"),
@@ -244,8 +257,6 @@ NOISE_FIGURES = [("Input noise to 6 GHz (uA rms)", "noise"),
 
 
 def noise_section(runs):
-    names = [f"frontend_{corner}" for corner in CORNERS]
-    present = [runs[name] for name in names if name in runs]
     lines = ["The noise row integrates the input-referred noise to 6 GHz. The samplers see the",
              "whole LA band, so the decision noise adds the LA output noise integrated to 40 GHz",
              "and the sampler's own noise, each referred to the photodiode current by the",
@@ -263,13 +274,7 @@ def noise_section(runs):
              "run at 1 GHz of one input device biased at the voltages of the window's middle, so",
              "the kit model's own noise and gm are used. Noise of the latch during regeneration",
              "is not included.", ""]
-    rows = [[label] + [number(runs[name].get(row), 3) if name in runs else NOT_RECORDED
-                       for name in names]
-            for label, row in NOISE_FIGURES]
-    lines += table(["Figure", *CORNERS], rows)
-    if present:
-        lines += ["", *source_line(present)]
-    return section("Noise at the decision", lines)
+    return corner_table(runs, "frontend", NOISE_FIGURES, lines, "Noise at the decision")
 
 
 LINEAR_FIGURES = [("Eye height at the sampler input (mVppd)", "frontend_linear.eye_mv"),
@@ -283,8 +288,6 @@ LINEAR_FIGURES = [("Eye height at the sampler input (mVppd)", "frontend_linear.e
 
 
 def linear_section(runs):
-    names = [f"frontend_linear_{corner}" for corner in CORNERS]
-    present = [runs[name] for name in names if name in runs]
     lines = ["The row ``model_agreement`` compares the model's eye height at the sampler input",
              "with the transistor lane's on the same 127 bits of PRBS7 at 50 uA pp. There the",
              "linear eye would be about 3.1 Vpp against the LA's 1.15 Vpp swing, so both eyes sit",
@@ -298,13 +301,8 @@ def linear_section(runs):
              "sampler kickback, and the transistor eye overshoots by about 20 mV some 12 ps after",
              "each clock edge, which the best-phase eye height picks up. At the data clocks' edges",
              "the transistors' opening is close to the model's eye.", ""]
-    rows = [[label] + [number(runs[name].get(row), 3) if name in runs else NOT_RECORDED
-                       for name in names]
-            for label, row in LINEAR_FIGURES]
-    lines += table(["Figure", *CORNERS], rows)
-    if present:
-        lines += ["", *source_line(present)]
-    return section("Model where the LA is linear", lines)
+    return corner_table(runs, "frontend_linear", LINEAR_FIGURES, lines,
+                        "Model where the LA is linear")
 
 
 def la_stage_section(runs):
@@ -467,8 +465,6 @@ MODEL_FIGURES = [("Lock time from cold, 200 ppm offset (us)", "lock_time"),
 
 
 def model_section(runs):
-    names = [f"model_{corner}" for corner in CORNERS]
-    present = [runs[name] for name in names if name in runs]
     lines = ["The model bench measures the blocks at its corner, trains the RTL on the model at",
              "+200 and -200 ppm (in cocotb on Icarus), measures the ring at the lock codes and",
              "trains again. Lock time counts from power-up, with the front end's power-up",
@@ -478,13 +474,7 @@ def model_section(runs):
              "Sensitivity uses the decision noise, the sampler offset of 8 seeds and the LA",
              "residual of 12 seeds, each at |mean| + 3 sigma. Jitter tolerance is swept up to",
              "2.0 UIpp, so 2.0 is a lower bound.", ""]
-    rows = [[label] + [number(runs[name].get(row), 3) if name in runs else NOT_RECORDED
-                       for name in names]
-            for label, row in MODEL_FIGURES]
-    lines += table(["Figure", *CORNERS], rows)
-    if present:
-        lines += ["", *source_line(present, "model")]
-    return section("Model", lines)
+    return corner_table(runs, "model", MODEL_FIGURES, lines, "Model", "model")
 
 
 LOGIC_FIGURES = [("Logic bench failures", "logic_bench"),
