@@ -301,8 +301,9 @@ load (`wire_scale = 2`). Rows of ours hold the front-end, DCO and sampler-offset
 wire_scale 2, at the corners of their twins. The lane's rows cost a lane a corner, so they are
 not CI rows there: `make wire-x2` runs the lane at tt, ss and ff from the codes that the logic
 found on the model measured with doubled wire loads (runs `lane_wire2_tt`, `lane_wire2_ss`,
-`lane_wire2_ff`, schematic, doubled wire loads). The LA's residual-offset row was not run
-with doubled wire loads.
+`lane_wire2_ff`, schematic, doubled wire loads). These three lanes were run on an earlier
+design, before the bank units of the lane were joined and the DCO table's climb was reversed,
+and were not run again. The LA's residual-offset row was not run with doubled wire loads.
 
 | Figure | wire_scale 1 | wire_scale 2 | Limit | Runs |
 |---|---|---|---|---|
@@ -341,27 +342,32 @@ power (`flow/power.tcl`). The `flow` bench runs it and prints the figures.
   demux bench's clock-to-output delays. The flow repairs against the whole window.
 - Every check runs with a 5 % derate (0.95 early, 1.05 late).
 
-Run `flow` (routed logic):
+Run `flow` (routed logic), made beside the lane and model records on a loaded machine:
 
 | Figure | Result | Limit |
 |---|---|---|
 | Violations after detailed routing | 0 | 0 |
-| Setup slack, slow libraries (ns) | 0.026 | 0 |
-| Hold slack, slow libraries (ns) | 0.047 | 0 |
-| Setup slack, fast libraries (ns) | 0.186 | 0 |
+| Setup slack, slow libraries (ns) | 0.053 | 0 |
+| Hold slack, slow libraries (ns) | 0.050 | 0 |
+| Setup slack, fast libraries (ns) | 0.192 | 0 |
 | Hold slack, fast libraries (ns) | 0.021 | 0 |
-| Synthesised area (um2), cells | 782, 5760 | |
-| Power at 500 MHz, typical libraries, vectorless (uW) | 3579 | |
-| CPU time of the bench (s) | 1696 | 1200 (budget, unmet) |
+| Synthesised area (um2), cells | 718, 5227 | |
+| Power at 500 MHz, typical libraries, vectorless (uW) | 4083 | |
+| CPU time of the bench (s) | 2125 | 1200 (budget, unmet) |
 
 The power is the logic's own and is not in the transistor blocks' energy per bit. At 8 Gb/s it
-is 0.45 pJ/bit. It is a vectorless estimate, with the demux bits toggling on half the clk2g
+is 0.51 pJ/bit. It is a vectorless estimate, with the demux bits toggling on half the clk2g
 cycles and every other input at the tool's default activity, so it is a rough figure, and
-likely high for a locked lane whose register bus is still. `doc/layout_rx_digital.png`
-(`make layout-plot`) shows the routed layers. The bench takes 28 CPU minutes, over its budget
-of 20, and `doc/failures.rst` gives the nine attempts to cut it. Its time-out is 40 minutes,
-after a CI run failed on the route row, most likely because the bench ran past the 20 minutes
-it had at first. The fourth planted fault raises the placement density from 0.60 to 0.99, and
+likely high for a locked lane whose register bus is still. The logic was shrunk from 5,760 to
+5,227 cells by sharing the sequencer's and the loop filter's arithmetic, one timer for two
+states, and no reset on registers that are written before they are read. The estimate rose
+from 3,579 uW, because the flow maps the unreset registers to the kit's x4 flip-flop.
+`doc/layout_rx_digital.png` (`make layout-plot`) shows the routed layers. The bench took
+1,696 CPU s alone on the earlier logic, and 2,298 against 2,088 CPU s for the earlier and the
+shrunk logic in trial runs beside other benches, so the shrink cut about 9 %. It stays over its
+budget of 20 CPU minutes and the aim of 18, and `doc/failures.rst` gives the eleven attempts to
+cut it. Its time-out is 40 minutes, after a CI run failed on the route row, most likely because
+the bench ran past the 20 minutes it had at first. The fourth planted fault raises the placement density from 0.60 to 0.99, and
 global routing then stops with congestion (GRT-0116). The bench then gives the global
 router's total overflow (98 tracks in a trial run) as the route figure, and `route` fails.
 
@@ -383,10 +389,9 @@ It took 10,237 CPU s (171 CPU minutes) and 32.2 minutes, of which the flow bench
 one had read an older pending list, and the other was stopped to mend the density fault's
 figure.
 
-Two items stand in `signoff/pending` under the project's own keys, which the release bars do
-not judge: `flow_bench_cpu`, as the flow bench takes 25 to 31 CPU minutes against its budget of
-20, and nine recorded attempts did not cut it enough (`doc/failures.rst`); and `ci_cost`, as the
-whole CI run takes 34 to 37 minutes on 8 cores, against the 35 it is given.
+That run was made on an earlier design, before the decision noise, the linear agreement, the
+repairs to the logic and the lane at the crossings, and the release check was not run again on
+this one. The items that now stand in `signoff/pending` are under the project's own keys.
 
 ## Set-up and use
 
@@ -408,12 +413,15 @@ run (what .ci/run calls). Only a last line of `SIGNOFF PASS` from `signoff run` 
 and `SIGNOFF OPEN` means that every failing item is on the pending list, which `make pending`
 prints.
 
-`make record-flow` runs the logic's flow bench and keeps its record, and `make layout-plot`
-then draws the routed layers. `make model-plots` and `make training-plot` remake the model's
+`make params` writes the logic bench's parameter sets again from block runs at tt, ss and ff,
+and is due after any change to the files that `tb/params_digest.py` lists. `make -j2
+lane-crossings` runs the lane at the four crossings of `doc/crossed_corners.rst` and keeps their
+records in `doc/runs/crossed`. `make record-flow` runs the logic's flow bench and keeps its
+record, and `make layout-plot` then draws the routed layers. `make model-plots` and `make training-plot` remake the model's
 bathtub and jitter tolerance and the training trace, and `make plots` the channel's loss.
 `make -j3 wire-x2` runs the lane with doubled wire loads at tt, ss and ff, and
-`make eye-wire-x2` then draws the ss eye at wire_scale 1 and 2. `make -j2 record-runs` reruns the benches behind the datasheet and keeps each run's figures in
-`doc/runs/`, and `make datasheet` writes `doc/datasheet.rst` from them.
+`make eye-wire-x2` then draws the ss eye at wire_scale 1 and 2. `make -j2 record-runs` reruns
+the benches behind the datasheet and keeps each run's figures in `doc/runs/`, and `make datasheet` writes `doc/datasheet.rst` from them.
 
 ## Layout of the repository
 
