@@ -201,7 +201,7 @@ seeds and the LA residual of 12 seeds, each at abs(mean) + 3 sigma.
 
 The sweep of jitter amplitude stops at 2.0 UIpp, so 2.0 is a lower bound at every corner. The
 fuller sweep behind `doc/jtol.png` (`make model-plots`, model on the committed parameter sets)
-finds 2.1 to 2.4 UIpp at 4 MHz and 0.47 to 0.48 UIpp at 128 MHz, and `doc/margin.png` gives the
+finds 2.1 to 2.5 UIpp at 4 MHz and 0.45 to 0.50 UIpp at 128 MHz, and `doc/margin.png` gives the
 bathtub at each corner with the decision noise. At ss the DCO table misses the lock codes'
 measured point by 2.17 MHz, close to the row's 2.5 MHz (it was 0.32 MHz before the
 proportional unit grew); the cause was not looked into.
