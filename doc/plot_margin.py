@@ -119,15 +119,15 @@ def plot(curves, assumed, output=OUTPUT):
         axes.legend(fontsize=7, loc="upper center", title="width at 1e-12", title_fontsize=7)
         axes.tick_params(labelsize=8)
     panels[0].set_ylabel("BER estimate")
-    figure.supxlabel("sampling phase from the eye centre (UI)", fontsize=9, y=0.09)
+    figure.supxlabel("sampling phase from the eye centre (UI)", fontsize=9, y=0.12)
     figure.suptitle("Bathtub from the model, PRBS31 at 50 uA pp, "
                     f"{assumed['random_ui']:g} UI rms random jitter", fontsize=10)
     caption = ("model/budget.py ber_curve on tests/cases/model_params_{tt,ss,ff}.json, each from "
                "signoff sim blocks --corner C (schematic).\nOffsets are taken at the worse sign. "
-               "Left panel: decision noise (LA to 40 GHz and sampler), sampler and LA residual "
+               "Left panel: decision noise (LA to 40 GHz and sampler),\nsampler and LA residual "
                "offsets at |mean| + 3 sigma of the set's seeds.")
     figure.text(0.01, 0.01, caption, fontsize=6.5, va="bottom")
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    figure.tight_layout(rect=(0, 0.11, 1, 1))
     figure.savefig(output, pil_kwargs={"optimize": True})
     plt.close(figure)
     return output
