@@ -90,10 +90,10 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | logic_bench | Self-checking bench closing the loops around the model | tt | 0 failures | at most 0 failures | met | `logic` | RTL |
 | logic_reset | Outputs that are unknown after reset | tt | 0 outputs | at most 0 outputs | met | `logic` | RTL |
 | route | Violations after detailed routing | tt | 0 violations | at most 0 violations | met | `flow` | routed logic |
-| setup_slack_slow | Routed logic with a 5 % derate at the kit's slow corner | tt | 0.02568 ns | at least 0 ns | met | `flow` | routed logic |
-| hold_slack_slow | Routed logic with a 5 % derate at the kit's slow corner | tt | 0.04717 ns | at least 0 ns | met | `flow` | routed logic |
-| setup_slack_fast | Routed logic with a 5 % derate at the kit's fast corner | tt | 0.1860 ns | at least 0 ns | met | `flow` | routed logic |
-| hold_slack_fast | Routed logic with a 5 % derate at the kit's fast corner | tt | 0.02107 ns | at least 0 ns | met | `flow` | routed logic |
+| setup_slack_slow | Routed logic with a 5 % derate at the kit's slow corner | tt | 0.05256 ns | at least 0 ns | met | `flow` | routed logic |
+| hold_slack_slow | Routed logic with a 5 % derate at the kit's slow corner | tt | 0.05025 ns | at least 0 ns | met | `flow` | routed logic |
+| setup_slack_fast | Routed logic with a 5 % derate at the kit's fast corner | tt | 0.1920 ns | at least 0 ns | met | `flow` | routed logic |
+| hold_slack_fast | Routed logic with a 5 % derate at the kit's fast corner | tt | 0.02125 ns | at least 0 ns | met | `flow` | routed logic |
 | offset_loop_low_corner | Closed-loop low corner of the offset loop and the S2D average | tt | 0.1391 MHz | at most 0.5 MHz (own row) | met | `frontend_tt` | schematic |
 | offset_loop_low_corner |  | ss | 0.05010 MHz | at most 0.5 MHz (own row) | met | `frontend_ss` | schematic |
 | offset_loop_low_corner |  | ff | 0.3885 MHz | at most 0.5 MHz (own row) | met | `frontend_ff` | schematic |
