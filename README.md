@@ -263,23 +263,34 @@ gave 0 failures in 51 records (48 cases and the three digests) and 0 unknown out
 state, the codes and the frequency error from cold to LOCKED at each corner, from the same
 harness and parameter sets.
 
-The last two whole sign-off runs with their five faults (`.ci/run` on clean clones of commits
-251e054 and f3fe640, which differ only in this README and `signoff/pending`, with an empty HOME,
-alone on 8 cores) each gave SIGNOFF PASS with 746 tests, 45 of 45 spec items and 5 of 5 faults.
-They took 10,852 and 10,903 CPU s (181 and 182 CPU minutes) and 34.1 and 35.3 minutes. In the
-second, the lane bench took 1,135 to 1,229 CPU s a corner and the flow bench 1,714 CPU s. The
-rows took 23.9 minutes of wall time, and the flow bench, started 6.5 minutes in behind the
-lanes, finished last after 17.4 minutes. The faults took 10.5 minutes after the rows, set by the
-model bench under the swapped phase detector, whose corners ran in two waves (tt and ss, then
-ff, which started when ss ended), of 3.6 to 7.1 minutes each.
-A third run (commit b223213) gave the flow four threads in place of two, so that it would end
-before the lanes. It passed the same way in 11,262 CPU s (188 CPU minutes) and 34.4 minutes: the
-rows ended with the ff lane after 23.6 minutes, but the flow bench took 2,042 CPU s against 1,714
-with two threads, so the flow went back to two. The last run, on commit 2dec240 (whose code is
-that of f3fe640), passed the same way in 11,172 CPU s (186 CPU minutes) and 37.4 minutes, with
-the flow bench at 1,827 CPU s. The flow bench again ended the rows, starting 5.9 minutes in
-and taking 19.0, and the faults took 11.6 minutes after them. On 2 cores the run needs about
-93 minutes of ideal wall time.
+The whole sign-off run with its five faults was run once on this design, by `.ci/run` on a
+clean clone of commit 87d4728 with an empty HOME, alone on the 8-core machine, under
+`/usr/bin/time -v`. It gave 853 passed tests and SIGNOFF PASS, with 2 of 2 lock items, 46 of 46
+spec items in 1,949 s of wall time and 5 of 5 faults in 837 s. It took 14,349 CPU s
+(239 CPU minutes, user and system time of the run and its children) and 47.4 minutes. That is
+over the 170 CPU minutes that the margins work aims at and over the 200 CPU minutes that a
+2-core machine can take, and it stays open in `signoff/pending` (`ci_cost`). The CPU time that
+each bench printed in that run:
+
+| Bench | tt | ss | ff | Doubled wire loads, tt, ss, ff |
+|---|---|---|---|---|
+| lane (model part) | 1,360 (351) | 1,327 (352) | 1,424 (336) | |
+| model | 362 | 356 | 352 | |
+| dco | 374 | 369 | 386 | 406, 402, 395 |
+| frontend_linear | 129 | 120 | 128 | |
+| logic | 272 | | | |
+| flow | 2,255 | | | |
+| faults: model under the swapped phase detector | 262 | 289 | 281 | |
+| faults: logic under the reversed integral sign | 340 | | | |
+| faults: flow at a placement density of 0.99 | 935 | | | |
+
+The deck benches, `sampler_offset` and `la_offset` print no CPU time. The same code costs
+more CPU on this machine than in the runs recorded before: the lane bench on commit abac0b0
+took 1,627 CPU s at tt in a trial beside other runs, against 996 to 1,062 in the CI run on
+which the margins plan was costed (157 CPU minutes in all), and the flow bench on the earlier
+logic 2,298 against 1,696 alone. Part of the rise is ours: the `frontend_linear` bench adds
+377 CPU s, and the decision noise and the seeded LA residual add about 25 CPU s to every model
+part (six in the rows, three in the faults).
 
 Block figures at every corner are in `doc/datasheet.rst`, generated from the run records. In
 short, from the schematic:
