@@ -302,7 +302,7 @@ def linear_section(runs):
              "each clock edge, which the best-phase eye height picks up. At the data clocks' edges",
              "the transistors' opening is close to the model's eye.", ""]
     return corner_table(runs, "frontend_linear", LINEAR_FIGURES, lines,
-                        "Model where the LA is linear")
+                        "Model where the LA is linear", "schematic and model")
 
 
 def la_stage_section(runs):
