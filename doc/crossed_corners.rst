@@ -309,7 +309,8 @@ name one corner are judged at every crossing. The ``model`` and ``lane`` records
 crossings were made before the model took the decision noise and the seeded LA residual, so
 their sensitivity uses the noise to 6 GHz and the LA residual without mismatch. With the
 decision noise the sensitivity at the plain corners is 34 to 39 uA pp (``README.md``), and
-the crossings were not run again with it. ``frontend_linear`` was not run at the crossings.
+the crossings were not run again with it. The decision noise and ``frontend_linear`` at the
+crossings are in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -608,6 +609,63 @@ The front-end benches do not use the limiting deck or the ring decks, so the ``f
 ``la_stage``, ``sampler_delay``, ``bbpd_decisions``, ``retimer_alignment``, ``divider``,
 ``demux`` and ``dco`` records above stand. The ``dco`` bench's own retry moved into
 ``run_deck`` unchanged.
+
+Decision noise and the linear agreement at the crossings
+--------------------------------------------------------
+
+``frontend`` (deck, the RC crossings through the added corners above) and ``frontend_linear``
+(``--at`` as listed) were run once at each crossing on the design with the decision noise, one
+run a bench and crossing. The records are ``doc/runs/crossed/frontend_CROSSING.csv`` and
+``doc/runs/crossed/frontend_linear_CROSSING.csv``. The noise to 6 GHz is the noise row's band,
+and the decision noise is the LA output noise to 40 GHz with the sampler's own, both over the
+transimpedance at 100 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Crossing
+     - Zt (dBohm)
+     - Noise to 6 GHz (uA rms)
+     - Decision noise (uA rms)
+     - Eye at 5 uA pp, transistors (mVppd)
+     - Model's eye (mVppd)
+     - model_agreement_linear (%)
+   * - ss cold
+     - 92.84
+     - 0.956
+     - 1.99
+     - 227.2
+     - 209.6
+     - 7.75, met
+   * - ff hot low
+     - 90.10
+     - 1.405
+     - 3.14
+     - 166.0
+     - 155.5
+     - 6.37, met
+   * - ss low RC
+     - 78.17
+     - 1.787
+     - 3.77
+     - 42.8
+     - 38.7
+     - 9.78, met
+   * - ff high RC
+     - 109.37
+     - 0.773
+     - 1.72
+     - 1072.5
+     - 1131.3
+     - 5.48, met
+
+``model_agreement_linear`` holds at every crossing. At ff high RC the transimpedance is high
+enough that the LA limits even at 5 uA pp (the model's eye without its limiting curve would be
+1,439 mVppd), so there the row checks the limiting curve, as ``model_agreement`` does. The
+decision noise reaches 3.77 uA rms at ss low RC and 3.14 at ff hot low, well over the 1.5 uA rms
+that the band-limited front end is budgeted for, so the crossings are where that work must be
+judged. ``frontend_linear`` took 106 to 112 CPU s a crossing.
 
 Not covered
 -----------
