@@ -239,6 +239,10 @@ kickback: at the data clocks' edges the transistors' opening is close to the mod
 | Model against transistors, eye height at 5 uA pp (%) | 6.62 | 6.38 | 7.11 | `frontend_linear_C` | schematic and model |
 | Eye width at 5 uA pp, transistors and model (UI) | 0.997, 0.998 | 0.991, 0.994 | 0.998, 0.998 | `frontend_linear_C` | schematic and model |
 
+At the four crossings of `doc/crossed_corners.rst` the decision noise is 1.72 to 3.77 uA rms
+(3.77 at ss devices with R and C 15 % low) and `model_agreement_linear` holds at 5.5 to 9.8 %
+(schematic and model, records `doc/runs/crossed/frontend_*` and `frontend_linear_*`).
+
 The lane starts its offset-filter nodes at their idle operating point, while under data the LA
 output common mode sits 67.5 mV lower. Runs of the tt lane from its lock state with the filter
 nodes moved by -0.6, -2.6, -3.2 and -5.5 mV gave 0 errors and 0 edge errors of 127 bits each,
