@@ -184,7 +184,7 @@ def deck_text(title, header, netlist, points, output, probes, stop):
     return "\n".join(lines)
 
 
-def run_deck(deck, text, workdir, expect):
+def run_deck(deck, text, workdir, expect, cache=False):
     """Write and run a ring deck, and run it again without noopiter if no operating point is found.
 
     The first log is kept as NAME_gmin_stepping.log.
@@ -192,7 +192,7 @@ def run_deck(deck, text, workdir, expect):
     deck, workdir = Path(deck), Path(workdir)
     deck.write_text(text)
     try:
-        return spice.run(deck, workdir, expect=expect)
+        return spice.run(deck, workdir, expect=expect, cache=cache)
     except spice.SimulationError as error:
         # Gmin stepping from zero fails through the bias reference at some corners and codes
         # (ff, 100 C, 0.665 V), where plain Newton from the nodeset finds the same single
@@ -202,7 +202,7 @@ def run_deck(deck, text, workdir, expect):
             raise
     (workdir / f"{deck.stem}.log").replace(workdir / f"{deck.stem}_gmin_stepping.log")
     deck.write_text(text.replace(NO_OP_ITERATION + "\n", ""))
-    return spice.run(deck, workdir, expect=expect)
+    return spice.run(deck, workdir, expect=expect, cache=cache)
 
 
 def run_points(name, header, netlist, workdir, points, scale=1.0, probes=("v(clk0)",)):

@@ -4,6 +4,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from orx8 import simcache
+
 OSDI_MODEL = Path("asap7") / "models" / "osdi" / "bsimcmg.osdi"
 INIT_LINES = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10")
 
@@ -37,14 +39,19 @@ def log_failures(log):
             if any(pattern.search(line) for pattern in FAILURE_PATTERNS)]
 
 
-def run(deck_path, workdir, expect=()):
-    """Run ngspice in batch mode on a deck inside workdir and return its log."""
+def run(deck_path, workdir, expect=(), cache=False):
+    """Run ngspice in batch mode on a deck inside workdir and return its log.
+
+    With cache, a deck whose inputs match a run already stored in build/simcache is not run
+    again: its log and output files are copied back from there (orx8/simcache.py).
+    """
     deck = Path(deck_path).resolve()
     if not deck.is_file():
         raise SimulationError(f"deck not found: {deck}")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(spiceinit_text())
+    spiceinit = spiceinit_text()
+    (workdir / ".spiceinit").write_text(spiceinit)
 
     # Expected files are removed first because one left by an earlier run would pass the check.
     expected = [workdir / name for name in expect]
@@ -52,6 +59,13 @@ def run(deck_path, workdir, expect=()):
         if path.exists():
             path.unlink()
 
+    if cache:
+        return simcache.run(deck, workdir, spiceinit, list(expect),
+                            lambda: simulate(deck, workdir, expected))
+    return simulate(deck, workdir, expected)
+
+
+def simulate(deck, workdir, expected):
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = result.stdout

@@ -532,13 +532,13 @@ class FakeOffsetBench:
     def inner_nets(self, lines):
         return []
 
-    def nominal_point(self, work, header, netlist, link, inner):
+    def nominal_point(self, work, header, netlist, link, inner, cache=False):
         return {}
 
     def sample_cells(self, text, k):
         return []
 
-    def settle_sample(self, work, header, netlist, k, cells, nominal, inner):
+    def settle_sample(self, work, header, netlist, k, cells, nominal, inner, cache=False):
         self.settled.append(k)
         return {"final": self.residuals[k]}
 
