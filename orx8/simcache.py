@@ -160,17 +160,18 @@ def reachable(deck_lines, sources):
     return reached
 
 
-def data_files(lines, places, listings):
-    """Digest lines of every other token that names an existing file, by content.
+def with_data(lines, places, listings):
+    """Lines with every token that names an existing file replaced by a digest of its contents.
 
-    The first word after an output command (wrdata, write) names what the run writes, so it is
-    left out, and an output path outside the workdir makes the deck uncacheable because a hit
-    would not restore it.
+    A PWL table or any other data file so enters the key by content and not by path. The first
+    word after an output command (wrdata, write) names what the run writes, so it is left as it
+    is, and an output path outside the workdir makes the deck uncacheable because a hit would
+    not restore it.
     """
     for place in places:
         if place not in listings:
             listings[place] = set(os.listdir(place)) if place.is_dir() else set()
-    digests = []
+    rewritten = []
     for line in lines:
         words = tokens(line)
         skip = None
@@ -189,9 +190,10 @@ def data_files(lines, places, listings):
                               if word in listings[place]]
             for candidate in candidates:
                 if os.path.isfile(candidate):
-                    digests.append(f"data {word} {file_sha(candidate)}")
+                    line = line.replace(word, f"<data {file_sha(candidate)}>")
                     break
-    return digests
+        rewritten.append(line)
+    return rewritten
 
 
 def source_digest(source, reached, places, listings):
@@ -200,14 +202,11 @@ def source_digest(source, reached, places, listings):
         parts.append(f"include {match.group(1).lower()}{match.group(3)} "
                      f"{source_digest(included, reached, places, listings)}")
     parts += source.global_lines
-    body = []
     for name in sorted(source.definitions):
         if name in reached:
             for definition in source.definitions[name]:
-                body += definition
-    parts += body
-    parts += data_files(source.global_lines + body, [source.path.parent, *places], listings)
-    return sha256("\n".join(parts).encode())
+                parts += definition
+    return sha256("\n".join(with_data(parts, [source.path.parent, *places], listings)).encode())
 
 
 def key(deck_text, deck_dir, workdir, spiceinit, expect):
@@ -229,9 +228,7 @@ def key(deck_text, deck_dir, workdir, spiceinit, expect):
             parts.append(f"include {match.group(1).lower()}{match.group(3)} "
                          f"{source_digest(source, reached, places, listings)}")
         else:
-            parts.append(line)
-    parts += data_files([line for line in lines if not INCLUDE.match(line)], places,
-                        listings)
+            parts += with_data([line], places, listings)
     parts.append("expect " + json.dumps(sorted(expect)))
     return sha256("\n".join(parts).encode())
 
