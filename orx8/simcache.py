@@ -197,7 +197,7 @@ def with_data(lines, places, listings):
 
 
 def source_digest(source, reached, places, listings):
-    parts = [f"file {len(source.lines)}"]
+    parts = ["file"]
     for match, included in source.includes:
         parts.append(f"include {match.group(1).lower()}{match.group(3)} "
                      f"{source_digest(included, reached, places, listings)}")

@@ -305,3 +305,11 @@ def test_same_data_contents_under_another_path_are_a_hit(tmp_path, stub):
         spice.run(write_deck(tmp_path / name, cells, extra=f"Vpwl in 0 pwl file={table}\n"),
                   tmp_path / name, cache=True)
     assert runs(stub) == 1
+
+
+def test_netlist_with_fewer_unreached_cells_is_a_hit(tmp_path, stub):
+    spice.run(write_deck(tmp_path / "a", netlist(tmp_path / "x")), tmp_path / "a", cache=True)
+    fewer = CELLS[:CELLS.index(".subckt spare")]
+    spice.run(write_deck(tmp_path / "b", netlist(tmp_path / "y", fewer)), tmp_path / "b",
+              cache=True)
+    assert runs(stub) == 1
