@@ -266,7 +266,7 @@ def load(name, expect):
             if file_sha(path) != digest:
                 return None
             files[relative] = path
-        if any(name_ not in files for name_ in expect):
+        if any(output not in files for output in expect):
             return None
         return log_path.read_text(), files
     except (OSError, ValueError, KeyError, TypeError):
