@@ -812,12 +812,13 @@ def read_state(path):
     return state
 
 
-def state_kick(state):
+def state_kick(state, network):
     """.ic that restarts the ring where a run left it: every dco node and the clock nets.
 
-    Nets driven by sources (codes, supplies) are left out, so a deck may set other codes.
+    Nets driven by sources (codes, supplies) are left out, so a deck may set other codes. The
+    bank units' nodes move onto the joined units of network, the deck's text.
     """
-    held = {node: value for node, value in state.items()
+    held = {node: value for node, value in dco.moved_state(state, network).items()
             if node.startswith("xdco.") or node in CLOCKS or node.startswith("load_clk")}
     if not any(node.startswith("xdco.ph") for node in held):
         raise BlocksError("the ring state holds no ring node")
@@ -846,9 +847,9 @@ def measure_points(header, netlist, workdir, codes, scale=1.0, keep_state=False)
     if keep_state:
         control.append(f"write {STATE_FILE}")
     control.append(".endc")
-    lines = dco.bench_lines(points, dco.iring_sink(netlist))
+    lines = dco.bench_lines(points, netlist)
     deck = write_deck(workdir / "points.sp", "orx8 blocks: dco points",
-                      [header, netlist, dco.DCO_NETLIST], "\n".join([*lines, *control]))
+                      [header, netlist], "\n".join([*lines, *control]))
     before = child_cpu()
     dco.run_deck(deck, deck.read_text(), workdir, [output, *([STATE_FILE] if keep_state else [])])
     seconds = child_cpu() - before
@@ -937,7 +938,7 @@ def proportional_network(netlist, coarse, fine, settings, times):
     held = [dco.Point(coarse, fine)]
     held[0].start = 0.0
     lane_sources = tuple(f"{kind}_{name} " for kind in ("Vsrc", "Rsrc") for name in LANE_DECISIONS)
-    lines = [line for line in dco.bench_lines(held, dco.iring_sink(netlist))
+    lines = [line for line in dco.bench_lines(held, netlist)
              if not line.startswith(lane_sources)]
     lines.append("Vpd vddpd 0 {vdd}")
     for index, name in enumerate((*SAMPLE_PORTS, "prop_en")):
@@ -958,7 +959,7 @@ def detector_start(header, netlist, workdir, network):
     """
     listing = "\n".join([".control", "tran 1f 2f uic", "display", ".endc"])
     deck = write_deck(Path(workdir) / "dco_bbpd_nodes.sp", "orx8 blocks: bbpd nodes",
-                      [header, netlist, dco.DCO_NETLIST], network + "\n" + listing)
+                      [header, netlist], network + "\n" + listing)
     nodes = [node for node in lane.voltage_nodes(spice.run(deck, workdir))
              if node.startswith("xbbpd.")]
     if not nodes:
@@ -1015,14 +1016,14 @@ def measure_proportional(header, netlist, workdir, vdd, coarse, fine, scale=1.0,
     network = proportional_network(netlist, coarse, fine, settings, [slot[0] for slot in slots])
     if state:
         network = "\n".join(line for line in network.splitlines() if not line.startswith(".ic"))
-        network += "\n" + state_kick(state)
+        network += "\n" + state_kick(state, network)
     start_ic = detector_start(header, netlist, workdir, network)
     control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
                f"tran {dco.STEP} {slots[-1][2]:.6e} 0 {dco.STEP}",
                f"wrdata {output} " + " ".join(probes), ".endc"]
     deck = write_deck(workdir / "proportional.sp",
                       "orx8 blocks: proportional steps through the bbpd into the DCO",
-                      [header, netlist, dco.DCO_NETLIST], "\n".join([network, start_ic, *control]))
+                      [header, netlist], "\n".join([network, start_ic, *control]))
     dco.run_deck(deck, deck.read_text(), workdir, [output])
     seconds = child_cpu() - before
     data = waves.read_wrdata(workdir / output, list(probes))

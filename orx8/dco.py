@@ -1,9 +1,10 @@
+import re
 import resource
 from pathlib import Path
 
 import numpy as np
 
-from orx8 import measure, spice, waves
+from orx8 import lane, measure, spice, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 DCO_NETLIST = ROOT / "analog" / "dco.sp"
@@ -22,6 +23,9 @@ THRESHOLD = 0.5  # share of the supply for clock crossings
 KICK = {"ph1p": 0.4, "ph1n": 0.05}
 START = 3e-9
 NO_OP_ITERATION = ".option noopiter"
+# A joined bank unit's instance is named by its bank, stage and first and last unit.
+JOINED_UNIT = re.compile(r"^x(coarse|fine)_(ph\d[pn])_(\d+)_(\d+) ", re.MULTILINE)
+JOINED_NODE = re.compile(r"^xdco\.x(coarse|fine)_(ph\d[pn])_(\d+)_(\d+)\.(\S+)$")
 
 
 class DcoError(RuntimeError):
@@ -133,17 +137,95 @@ def code_source(name, levels, times):
             f"Rsrc_{name} src_{name} {name} {SOURCE_RESISTANCE}"]
 
 
-def bench_lines(points, iring_line):
-    """Sources, loads and the dco instance for a laid-out schedule."""
+# JOINED BANK UNITS
+
+def code_words(points):
+    """Each bank unit's code at every point of a schedule, as lane.join_banks takes them."""
+    return {"coarse": [tuple(int(index < p.coarse) for p in points) for index in range(COARSE_UNITS)],
+            "fine": [tuple(int(index < p.fine) for p in points) for index in range(FINE_UNITS)]}
+
+
+def group_label(word, units):
+    return f"{units[0]}_{units[-1]}"
+
+
+def joined_dco(netlist, points):
+    """Scaled bank cells and the dco parent with the units that step together over the schedule
+    joined, from the leaf cells in netlist."""
+    return lane.join_banks(DCO_NETLIST.read_text(), Path(netlist).read_text(), code_words(points),
+                           group_label)
+
+
+def unit_stages():
+    """Stage node of each bank unit, (bank, index) -> outp, from the dco parent."""
+    stages = {}
+    for line in DCO_NETLIST.read_text().splitlines():
+        match = lane.BANK_UNIT.match(line)
+        if match:
+            stages[(match.group(1), int(match.group(2)))] = match.group(3)
+    return stages
+
+
+def group_units(stages, bank, outp, first, last):
+    units = [index for index in range(int(first), int(last) + 1) if stages.get((bank, index)) == outp]
+    if not units or units[0] != int(first) or units[-1] != int(last):
+        raise DcoError(f"no {bank} units {first} to {last} on {outp}")
+    return units
+
+
+def moved_state(state, network):
+    """Node voltages of a joined run with its bank unit nodes moved onto the joined units of
+    network, another deck's text.
+
+    Each unit takes its old group's voltages, and each new group the mean over its units,
+    which keeps the charge on the plates.
+    """
+    stages = unit_stages()
+    units = {}
+    moved = {}
+    for node, value in state.items():
+        match = JOINED_NODE.match(node)
+        if match:
+            bank, outp, first, last, inner = match.groups()
+            for index in group_units(stages, bank, outp, first, last):
+                units.setdefault((bank, index), {})[inner] = value
+        elif re.match(r"xdco\.x(coarse|fine)", node):
+            raise DcoError(f"bank unit node {node} is not of a joined unit")
+        else:
+            moved[node] = value
+    if not units:
+        return moved
+    for match in JOINED_UNIT.finditer(network):
+        bank, outp, first, last = match.groups()
+        members = group_units(stages, bank, outp, first, last)
+        missing = [index for index in members if (bank, index) not in units]
+        if missing:
+            raise DcoError(f"the state holds no {bank} unit {missing[0]}")
+        for inner in units[(bank, members[0])]:
+            values = [units[(bank, index)].get(inner) for index in members]
+            if None in values:
+                raise DcoError(f"the state lacks node {inner} of some {bank} units")
+            moved[f"xdco.x{bank}_{outp}_{first}_{last}.{inner}"] = float(np.mean(values))
+    return moved
+
+
+# DECK
+
+def bench_lines(points, netlist):
+    """Sources, loads and the dco for a laid-out schedule, its bank units joined where they
+    step together, from the leaf cells in netlist."""
     times = [point.start for point in points]
     times[0] = 0.0
-    lines = ["Vdda vdda 0 {vdd}", "Vload vload 0 {vdd}", iring_line]
+    lines = ["Vdda vdda 0 {vdd}", "Vload vload 0 {vdd}", iring_sink(netlist)]
     for index in range(COARSE_UNITS):
         lines += code_source(f"coarse{index}", [int(index < p.coarse) for p in points], times)
     for index in range(FINE_UNITS):
         lines += code_source(f"fine{index}", [int(index < p.fine) for p in points], times)
     for position, name in enumerate(LANE_PORTS):
         lines += code_source(name, [p.lanes[position] for p in points], times)
+    # Each unit's code source stays with its own edges and resistor, so a joined gate sees
+    # the same parallel source resistance as the separate gates did.
+    lines += joined_dco(netlist, points).splitlines()
 
     # The supply is named vdda because ngspice reads a node named like a parameter (vdd)
     # as that parameter beyond the hundredth word of an instance line.
@@ -175,8 +257,8 @@ def iring_sink(netlist):
 
 
 def deck_text(title, header, netlist, points, output, probes, stop):
-    lines = [title, f".include {header}", f".include {netlist}", f".include {DCO_NETLIST}"]
-    lines += bench_lines(points, iring_sink(netlist))
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += bench_lines(points, netlist)
     # Fifteen digits, because the steps after a code edge can be shorter than 1e-18 s
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
               f"tran {STEP} {stop:.6e} 0 {STEP}",

@@ -133,19 +133,26 @@ def scaled_unit(text, name, count):
     return "\n".join(lines)
 
 
-def static_banks(dco_text, cells_text, coarse, fine):
-    """The DCO parent with each stage's bank units that share a code state joined into one.
+def join_banks(dco_text, cells_text, words, label):
+    """The DCO parent with each stage's bank units that share a code word joined into one.
 
-    At static codes the units of one bank on one stage are either all on or all off and see
-    the same ring nodes, so each such group is one scaled unit. The gate takes the first
-    unit's code node, and the group's other code nodes join it, so that the gate sees all of
-    their source resistors as the separate gates did.
+    words maps each bank to one word a unit, its 0/1 code at every point of a run. Units of
+    one bank on one stage with the same word see the same ring nodes and the same code edges,
+    so each such group is one scaled unit. The gate takes the first unit's code node, and the
+    group's other code nodes join it, so that the gate sees all of their source resistors as
+    the separate gates did. label(word, units) names a group from its word and unit indices.
     """
-    codes = {"coarse": coarse, "fine": fine}
-    for name, code in codes.items():
-        if not isinstance(code, (int, np.integer)) or isinstance(code, bool) \
-                or not 0 <= code <= CODE_UNITS:
-            raise LaneError(f"{name} code must be 0..{CODE_UNITS}, got {code!r}")
+    lengths = set()
+    for bank in ("coarse", "fine"):
+        if len(words.get(bank, ())) != CODE_UNITS:
+            raise LaneError(f"{bank} needs {CODE_UNITS} code words")
+        for word in words[bank]:
+            if not word or any(bit not in (0, 1) for bit in word):
+                raise LaneError(f"{bank} code word must hold 0/1 values, got {word!r}")
+            lengths.add(len(word))
+    if len(lengths) != 1:
+        raise LaneError("the code words differ in length")
+
     groups = {}
     lines = []
     for line in dco_text.splitlines():
@@ -154,32 +161,44 @@ def static_banks(dco_text, cells_text, coarse, fine):
             lines.append(line)
             continue
         bank, index, outp, outn, gate, cell = match.groups()
-        if bank != cell or gate != f"{bank}{index}":
+        if bank != cell or gate != f"{bank}{index}" or int(index) >= CODE_UNITS:
             raise LaneError(f"unexpected bank unit: {line}")
-        state = "on" if int(index) < codes[bank] else "off"
-        key = (bank, outp, outn, state)
+        key = (bank, outp, outn, tuple(words[bank][int(index)]))
         if key not in groups:
-            groups[key] = [gate, 0]
+            groups[key] = [gate, []]
             lines.append(key)
         else:
             lines.append(f"Rjoin_{gate} {gate} {groups[key][0]} 1m")
-        groups[key][1] += 1
-    count = sum(item[1] for item in groups.values())
+        groups[key][1].append(int(index))
+    count = sum(len(units) for _, units in groups.values())
     if count != 2 * CODE_UNITS:
         raise LaneError(f"{count} bank units in the DCO, expected {2 * CODE_UNITS}")
 
-    units = sorted({(bank, number) for (bank, *_), (_, number) in groups.items()})
+    sizes = sorted({(bank, len(units)) for (bank, *_), (_, units) in groups.items()})
     text = []
     for line in lines:
         if isinstance(line, tuple):
-            bank, outp, outn, state = line
-            gate, number = groups[line]
-            text.append(f"x{bank}_{outp}_{state} {outp} {outn} {gate} vdd vss "
-                        f"dco_{bank}_x{number}")
+            bank, outp, outn, word = line
+            gate, units = groups[line]
+            text.append(f"x{bank}_{outp}_{label(word, units)} {outp} {outn} {gate} vdd vss "
+                        f"dco_{bank}_x{len(units)}")
         else:
             text.append(line)
-    cells = [scaled_unit(cells_text, f"dco_{bank}", number) for bank, number in units]
+    cells = [scaled_unit(cells_text, f"dco_{bank}", number) for bank, number in sizes]
     return "\n".join(cells) + "\n\n" + "\n".join(text) + "\n"
+
+
+def static_banks(dco_text, cells_text, coarse, fine):
+    """The DCO parent joined for fixed codes, each stage's units of a bank on or off together."""
+    codes = {"coarse": coarse, "fine": fine}
+    for name, code in codes.items():
+        if not isinstance(code, (int, np.integer)) or isinstance(code, bool) \
+                or not 0 <= code <= CODE_UNITS:
+            raise LaneError(f"{name} code must be 0..{CODE_UNITS}, got {code!r}")
+    words = {name: [(int(index < code),) for index in range(CODE_UNITS)]
+             for name, code in codes.items()}
+    return join_banks(dco_text, cells_text, words,
+                      lambda word, units: "on" if word[0] else "off")
 
 
 # DECK PIECES

@@ -712,7 +712,7 @@ def test_read_state_garbled(tmp_path, case):
 def test_state_kick_holds_the_ring_and_clocks_only():
     state = {"xdco.ph0p": 0.35, "xdco.xclkbuf_clk0.bias": 0.3377, "clk0": 0.7, "load_clk0": 0.0,
              "src_fine0": 0.7, "fine0": 0.7, "up_a": 0.0, "xbbpd.s_d0": 0.7}
-    kick = blocks.state_kick(state)
+    kick = blocks.state_kick(state, "")
     assert kick.startswith(".ic ")
     for node in ("xdco.ph0p", "xdco.xclkbuf_clk0.bias", "clk0", "load_clk0"):
         assert f"v({node})=" in kick
@@ -720,7 +720,7 @@ def test_state_kick_holds_the_ring_and_clocks_only():
         assert node not in kick
     assert "v(xdco.ph0p)=0.35" in kick
     with pytest.raises(BlocksError, match="ring"):
-        blocks.state_kick({"clk0": 0.7, "src_fine0": 0.7})
+        blocks.state_kick({"clk0": 0.7, "src_fine0": 0.7}, "")
 
 
 def test_quiet_windows():

@@ -287,7 +287,9 @@ def run_with_failures(monkeypatch, tmp_path, messages):
 
     monkeypatch.setattr(dco.spice, "run", fake_run)
     cells = tmp_path / "cells.sp"
-    cells.write_text(".subckt bias iref itail iring vdd vss\n.ends bias\n")
+    cells.write_text(".subckt bias iref itail iring vdd vss\n.ends bias\n"
+                     + "".join((dco.ROOT / "analog" / f"dco_{bank}.sp").read_text()
+                               for bank in ("coarse", "fine")))
     with pytest.raises(dco.spice.SimulationError):
         dco.run_points("probe", "header.sp", cells, tmp_path, [dco.Point(10, 32, periods=2)])
     return decks
