@@ -193,8 +193,6 @@ def moved_state(state, network):
             raise DcoError(f"bank unit node {node} is not of a joined unit")
         else:
             moved[node] = value
-    if not units:
-        return moved
     for match in JOINED_UNIT.finditer(network):
         bank, outp, first, last = match.groups()
         members = group_units(stages, bank, outp, first, last)

@@ -154,6 +154,9 @@ def test_state_that_lacks_units_or_is_not_joined_fails(cells):
     new = dco.joined_dco(cells, schedule([(5, 0)]))
     with pytest.raises(dco.DcoError, match="unit"):
         dco.moved_state({"xdco.xcoarse_ph0p_0_8.plate_p": 0.0}, new)
+    with pytest.raises(dco.DcoError, match="unit"):
+        dco.moved_state({"xdco.ph0p": 0.3}, new)
+    assert dco.moved_state({"xdco.ph0p": 0.3}, "") == {"xdco.ph0p": 0.3}
     with pytest.raises(dco.DcoError, match="not of a joined unit"):
         dco.moved_state({"xdco.xcoarse4.plate_p": 0.0}, new)
     with pytest.raises(dco.DcoError):
