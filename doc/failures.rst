@@ -745,3 +745,46 @@ LA offset at ff with R and C high
   beyond the loops' range at this crossing or the loops hold a second, saturated state was not
   found. That one sample sets the 19.3 mV sigma.
 - **Fix:** none yet. The row stays failing at this crossing, and the record holds the run.
+
+DCO bench cost, second look
+---------------------------
+
+- **Seen:** in the CI run on commit 87d4728 the ``dco`` bench took 369 to 406 CPU s at each of
+  its six corners (tt, ss and ff, each again at wire_scale 2), and the ring decks of the block
+  measurements (``blocks.measure_points``, ``blocks.measure_proportional`` and the model
+  bench's ring runs) cost some 120, 77 and 46 CPU s more at each corner of the lane, model and
+  fault runs.
+- **Cause:** as in the lane (``Lane bench CPU time, second look``), the cost follows the device
+  count. Every stepped ring deck kept the 126 bank units apart, each with its own switch,
+  although most units of one stage switch together over the whole schedule.
+- **Fix:** every ring deck that ``orx8/dco.py`` builds joins the units of one bank on one stage
+  whose code is the same at every point of the schedule into one scaled unit (devices ``m=k``,
+  capacitors times k, resistors over k), with ``lane.join_banks``, which the lane's
+  ``static_banks`` now calls with one point. Each unit keeps its own code source, with its
+  edges and its 1 kohm resistor, and the group's code nodes are joined by 1 mohm, so the gate
+  sees the same parallel source resistance. The ring state that the blocks bench carries into
+  the proportional deck is moved onto that deck's groups, each group taking the mean of its
+  units' plate voltages. Runs on commit c899bb2 (before) and on this change (after), each pair
+  at the same time, one thread a run (schematic):
+
+  ======================================  ==============  ==============
+  Run                                     CPU s before    CPU s after
+  ======================================  ==============  ==============
+  ``dco`` tt                              437.2           288.4
+  ``dco`` tt, wire_scale 2                437.6           293.5
+  ``dco`` ss, wire_scale 2                436.5           280.8
+  ``blocks`` tt, ring points              128.6           80.4
+  ``blocks`` tt, proportional steps       78.6            70.9
+  ``blocks`` tt, whole bench              260.0           199.1
+  ======================================  ==============  ==============
+
+  Every printed figure of the three ``dco`` runs is the same to its six digits. Read again
+  from the waveforms at full precision, the frequencies agree within 0.5 Hz and the fine and
+  proportional steps within 1.6 Hz, against a tolerance of 100 Hz (a thousandth of the fine
+  step's 0.1 MHz point noise). Both decks take the same time points, and the clock edges agree
+  within 0.08 fs from 1 ns on, while in the first nanosecond, where the ring starts from its
+  operating point and nothing is measured, they differ by up to 18 fs. The ``blocks`` ring
+  points agree within 3.2 Hz and the proportional steps within 19 Hz. Those are not exact,
+  because the proportional deck joins its units at its own codes and starts units with
+  different histories from their mean. The proportional deck gains less, because the phase
+  detector's 286 devices stay.
