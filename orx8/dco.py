@@ -188,7 +188,10 @@ def moved_state(state, network):
         if match:
             bank, outp, first, last, inner = match.groups()
             for index in group_units(stages, bank, outp, first, last):
-                units.setdefault((bank, index), {})[inner] = value
+                unit = units.setdefault((bank, index), {})
+                if inner in unit:
+                    raise DcoError(f"{bank} unit {index} lies in two joined units")
+                unit[inner] = value
         elif re.match(r"xdco\.x(coarse|fine)", node):
             raise DcoError(f"bank unit node {node} is not of a joined unit")
         else:

@@ -161,3 +161,6 @@ def test_state_that_lacks_units_or_is_not_joined_fails(cells):
         dco.moved_state({"xdco.xcoarse4.plate_p": 0.0}, new)
     with pytest.raises(dco.DcoError):
         dco.moved_state({"xdco.xcoarse_ph0p_1_8.plate_p": 0.0}, new)
+    with pytest.raises(dco.DcoError, match="two joined units"):
+        dco.moved_state({"xdco.xcoarse_ph0p_0_8.plate_p": 0.0,
+                         "xdco.xcoarse_ph0p_8_60.plate_p": 0.1}, new)
