@@ -761,7 +761,7 @@ DCO bench cost, second look
   whose code is the same at every point of the schedule into one scaled unit (devices ``m=k``,
   capacitors times k, resistors over k), with ``lane.join_banks``, which the lane's
   ``static_banks`` now calls with one point. Each unit keeps its own code source, with its
-  edges and its 1 kohm resistor, and the group's code nodes are joined by 1 mohm, so the gate
+  edges and its 1 kohm resistor, and the group's code nodes are joined by 1 milliohm, so the gate
   sees the same parallel source resistance. The ring state that the blocks bench carries into
   the proportional deck is moved onto that deck's groups, each group taking the mean of its
   units' plate voltages. Runs on commit c899bb2 (before) and on this change (after), each pair
@@ -773,18 +773,27 @@ DCO bench cost, second look
   ``dco`` tt                              437.2           288.4
   ``dco`` tt, wire_scale 2                437.6           293.5
   ``dco`` ss, wire_scale 2                436.5           280.8
+  ``dco`` ff                              505.3           234.7
+  ``dco`` ff, wire_scale 2                463.1           371.5
   ``blocks`` tt, ring points              128.6           80.4
   ``blocks`` tt, proportional steps       78.6            70.9
   ``blocks`` tt, whole bench              260.0           199.1
+  ``model`` tt, ring at the lock codes    56.0            30.1
+  ``model`` tt, whole bench               409.8           321.9
   ======================================  ==============  ==============
 
-  Every printed figure of the three ``dco`` runs is the same to its six digits. Read again
-  from the waveforms at full precision, the frequencies agree within 0.5 Hz and the fine and
-  proportional steps within 1.6 Hz, against a tolerance of 100 Hz (a thousandth of the fine
-  step's 0.1 MHz point noise). Both decks take the same time points, and the clock edges agree
-  within 0.08 fs from 1 ns on, while in the first nanosecond, where the ring starts from its
-  operating point and nothing is measured, they differ by up to 18 fs. The ``blocks`` ring
-  points agree within 3.2 Hz and the proportional steps within 19 Hz. Those are not exact,
-  because the proportional deck joins its units at its own codes and starts units with
-  different histories from their mean. The proportional deck gains less, because the phase
-  detector's 286 devices stay.
+  The two ff runs of each side ran in the other order, so only their sum compares (968 against
+  606 CPU s). Every printed figure of the five ``dco`` runs is the same to its six digits
+  except the fine step at tt with doubled wire loads (1.55631 and 1.55632 MHz, a rounding).
+  Read again from the waveforms at full precision, the frequencies agree within 1.5 Hz and the
+  fine and proportional steps within 2.3 Hz, against a tolerance of 100 Hz (a thousandth of
+  the fine step's 0.1 MHz point noise). The decks take the same time points, except at ff
+  where one step after a code edge at 30.76 ns lands 10 fs apart. The clock edges agree within
+  0.08 fs from 1 ns on (2.8 fs after that step at ff), while in the first nanosecond, where the
+  ring starts from its operating point and nothing is measured, they differ by up to 18 fs.
+  The ``blocks`` ring points agree within 3.2 Hz and the proportional steps within 19 Hz.
+  Those are not exact, because the proportional deck joins its units at its own codes and
+  starts units with different histories from their mean. The proportional deck gains less,
+  because the phase detector's 286 devices stay. The ``model`` bench gave the same figures to
+  their printed digits, except the sensitivity (34.3747 and 34.3750 uA pp), which its search
+  finds to about 0.008 uA pp.
