@@ -80,15 +80,20 @@ Rgatediff gate_p gate_n {27e3*res_scale} $ cuts the differential gain to 3, leav
 Cgate gate_p gate_n {1.8e-12*cap_scale} $ 5 MHz pole keeps the sense noise out of the band
 
 * INJECTION
-* Nsinkp and Nsinkn take half of the source current, so the common-mode sources can move
-* 92 uA either way and absorb the common-mode current error of the s2d sinks.
-Ninjp inp gate_p inject vss nmos_lvt nfin=64 l=20n $ 45 uA corrects 50 mV of input offset through the s2d loads
-Ninjn inn gate_n inject vss nmos_lvt nfin=64 l=20n $ matches Ninjp
-Ninject inject bias vss vss nmos_lvt nfin=160 l=20n $ 92 uA tail, twenty bias units
+* The injection tail and Nsinkp and Nsinkn together take the source current, so the
+* common-mode sources sit mid-range and can move 92 uA either way to absorb the common-mode
+* current error of the s2d sinks.
+* The tail sets the loop's range. It must cover the differential current error of the s2d
+* sinks and pair, which follows iref, while the tail follows Rbias and is smallest against
+* it with fast devices and R 15 % high. With a 160-fin tail one seed of la_offset there
+* needed the whole tail and the loop ran to its end.
+Ninjp inp gate_p inject vss nmos_lvt nfin=40 l=20n $ same gm on the larger tail as 64 fins on 92 uA, so the loop gain holds
+Ninjn inn gate_n inject vss nmos_lvt nfin=40 l=20n $ matches Ninjp
+Ninject inject bias vss vss nmos_lvt nfin=192 l=20n $ 108 uA tail, twenty-four bias units, corrects 52 uA a side at tt
 Npsrcp inp pgate vdd vdd pmos_lvt nfin=80 l=20n $ ten times Npgate, 92 uA at balance
 Npsrcn inn pgate vdd vdd pmos_lvt nfin=80 l=20n $ matches Npsrcp
-Nsinkp inp bias vss vss nmos_lvt nfin=80 l=20n $ 46 uA puts the sources mid-range
-Nsinkn inn bias vss vss nmos_lvt nfin=80 l=20n $ matches Nsinkp
+Nsinkp inp bias vss vss nmos_lvt nfin=64 l=20n $ 39 uA, with the tail puts the sources mid-range
+Nsinkn inn bias vss vss nmos_lvt nfin=64 l=20n $ matches Nsinkp
 
 * WIRE LOADS
 Cst1p st1p vss {wire_cap*wire_scale}

@@ -745,3 +745,82 @@ LA offset at ff with R and C high
   beyond the loops' range at this crossing or the loops hold a second, saturated state was not
   found. That one sample sets the 19.3 mV sigma.
 - **Fix:** none yet. The row stays failing at this crossing, and the record holds the run.
+
+LA offset at ff with R and C high: cause and fix
+------------------------------------------------
+
+- **Seen:** the entry above. The baseline was run again on commit c899bb2
+  (``signoff sim signoff/orx8.toml la_offset --corner ff --at res_scale=1.15 --at
+  cap_scale=1.15``) and gave the same 59.67 mV, sigma 19.27 mV, 1 unsettled, in 217 CPU s.
+- **Cause:** the offset loop runs out of injection current. It is a range limit, not a second
+  stable state. We ran sample 28 alone (seed 1028, schematic, 1 to 5 CPU s a run) in a
+  reduced copy of the bench's sample deck, at this crossing unless stated.
+
+  - The injection pair is fully steered in the stuck state (``Ninjp`` 0.19 uA, ``Ninjn``
+    72.9 uA). The tail carries 73.1 uA against 87.5 uA in a mismatch-free LA at the same
+    crossing, because the draws of ``Nbias`` (1.4 sigma) and ``Ninject`` (1.4 sigma) cut every
+    loop tail by 12 % and 7 %.
+  - The differential current that the injection must cancel is about 73 uA. The S2D sinks
+    carry 183.6 and 148.4 uA (a 2.6-sigma pair difference on their 24 fins, and the replica
+    tail ``Npreptail`` drawn 2.7 sigma high lifts both), the S2D pair 132.5 and 156.0 uA
+    (2.6 sigma), and the common-mode sources 95.8 and 106.4 uA (2.3 sigma on ``Npsrcp``).
+    The LA stages' own offset asks for only 5.6 mV at the LA input.
+  - These currents follow iref and the device corner, while the injection tail follows
+    ``Rbias`` and falls by 1.15 / 0.85 from plain ff. A mismatch-free LA holds an ideal
+    differential current at its inputs, with the residual under 10 mV, up to 44 uA a side here, against 59 uA at ff, 45 uA at
+    tt, 32 uA at ss, 34 uA at ss cold, 47 uA at ff hot low and 40 uA at ss low RC. An ideal
+    input voltage offset is held to the ends of a +-30 mV sweep, so the voltage range is not
+    the limit.
+  - With the mismatch scaled from 0 to 1 the residual grows smoothly (-1.06 mV at 0.5,
+    -4.13 at 0.9, -8.16 at 0.97, -11.1 at 0.98, -65.2 at 0.99, -191.4 at 1.0), and the same
+    sweep started from the stuck state gives the same points, so there is no hysteresis. The
+    sample started from the balanced filter state of sample 27 or of a mismatch-free LA, or
+    kicked by 0, +-20 mV or +-0.1 V, ends between -190 and -198 mV.
+  - Zeroing one device group un-sticks the sample when the group is the S2D pair, the S2D
+    sinks, the S2D bias and replica devices, LA stage 1, ``Nbias``, the injection devices or the
+    common-mode sources. Zeroing the sense pair, the second stage, the common-mode loop, LA
+    stages 2 to 4 or the LA sinks does not. No group alone needs more than 24 mV of the 166 mV
+    that the second stage can put across the injection gates, so the sample fails on a sum of
+    ordinary draws.
+  - The common-mode loop is not at its end. ``pgate`` sits at 0.457 V both in the stuck
+    state and once the sample balances, and the sources stay near 100 uA of their 0 to 180 uA.
+    The 0.36 V output common mode comes from the detector: with ``oc_p`` at 0.268 V,
+    ``Ncmp`` is off and the pair reads about the higher output. Once the sample balances (with
+    the fix below), its output common mode is 0.438 V, 34 mV under ``cmref``, because the loop
+    has little gain and must supply 17 uA more source current than a mismatch-free LA.
+  - Sample 28 is near the end at every corner with the old sizes: -4.75 mV at tt, -3.37 mV at
+    ff and -6.68 mV at ss cold, with the pair 87 % steered at ss cold.
+
+- **Fix:** a larger injection tail at the same loop gain, in ``analog/la.sp``. ``Ninject`` goes
+  from 160 to 192 fins, ``Nsinkp`` and ``Nsinkn`` from 80 to 64 fins so that the common-mode
+  sources keep their current, and ``Ninjp`` and ``Ninjn`` from 64 to 40 fins so that the pair's
+  gm at balance, and with it the loop gain, stays within 2 %. The range of the mismatch-free
+  LA grows to 52 uA a side here (69 at ff, 52 at tt, 36 at ss, 39 at ss cold, 52 at ff hot low,
+  43 at ss low RC). Sample 28 then balances at -4.19 mV with the pair 86 % steered. The fault
+  patch ``tests/faults/la_offset_loop_reversed.patch`` was regenerated for the new lines, and
+  with it samples 0 and 1 at tt ran away from the kick (5.7 and 5.0 mV still moving at
+  200 us). Runs after the fix (schematic):
+
+  ======================  ===========================  ===========================  =======
+  Run                     Before (record)              After                        CPU s
+  ======================  ===========================  ===========================  =======
+  la_offset ff high RC    59.67 mV, 1 unsettled        4.299 mV (1.429), 0          210
+  la_offset tt            4.503 mV (1.496), 0          4.461 mV (1.478), 0          190
+  la_offset ss            5.441 mV (1.805), 0          5.368 mV (1.776), 0          192
+  la_offset ff            4.206 mV (1.395), 0          4.189 mV (1.387), 0          196
+  la_offset ss cold       4.767 mV (1.588), 0          4.611 mV (1.531), 0          199
+  la_offset ff hot low    5.33 mV (1.768), 0           5.269 mV (1.744), 0          190
+  la_offset ss low RC     5.227 mV (1.729), 0          5.255 mV (1.734), 0          178
+  frontend tt             95.84 dBohm, 9.929 GHz       95.94 dBohm, 10.085 GHz      17
+  frontend ss             89.56 dBohm, 6.869 GHz       89.71 dBohm, 6.926 GHz       14
+  frontend ff             98.85 dBohm, 12.889 GHz      98.94 dBohm, 13.146 GHz      29
+  frontend ff high RC     109.37 dBohm, 9.562 GHz      109.46 dBohm, 9.736 GHz      33
+  ======================  ===========================  ===========================  =======
+
+  The ``la_offset`` figures are the residual at 3 sigma with its sigma and the count of
+  unsettled samples. The front end's other figures moved by at most 2.3 %: noise to 6 GHz
+  1.021 to 1.015 uA rms at tt (1.265 to 1.255 at ss, 1.024 to 1.017 at ff), the loop's low
+  corner 0.1391 to 0.1400 MHz at tt, 0.0501 to 0.0506 at ss, 0.3885 to 0.3882 at ff and
+  0.4118 to 0.4209 at ff high RC, LA power 0.793 to 0.791 mW at tt, and the decision noise
+  2.308 to 2.329 uA rms at tt. The bandwidth rose by up to 2.0 % (ff) because the smaller
+  injection and sink devices load the LA input less.
