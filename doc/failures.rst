@@ -823,4 +823,8 @@ LA offset at ff with R and C high: cause and fix
   corner 0.1391 to 0.1400 MHz at tt, 0.0501 to 0.0506 at ss, 0.3885 to 0.3882 at ff and
   0.4118 to 0.4209 at ff high RC, LA power 0.793 to 0.791 mW at tt, and the decision noise
   2.308 to 2.329 uA rms at tt. The bandwidth rose by up to 2.0 % (ff) because the smaller
-  injection and sink devices load the LA input less.
+  injection and sink devices load the LA input less. ``frontend_linear`` at tt gave 6.62 %
+  (6.62 % in its record, 181 CPU s), ``frontend_powerup`` at ff high RC settled in 17.98 us
+  as before (offset filter 11.07 us against 11.09, 19 CPU s), and ``model`` at tt kept its
+  lock time (20.23 us) and gave a sensitivity of 34.67 uA pp against 34.37 with an LA
+  residual of 4.97 mV over its 12 seeds against 4.91 (452 CPU s on a loaded machine).
