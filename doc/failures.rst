@@ -828,3 +828,7 @@ LA offset at ff with R and C high: cause and fix
   as before (offset filter 11.07 us against 11.09, 19 CPU s), and ``model`` at tt kept its
   lock time (20.23 us) and gave a sensitivity of 34.67 uA pp against 34.37 with an LA
   residual of 4.97 mV over its 12 seeds against 4.91 (452 CPU s on a loaded machine).
+  ``lane`` at tt gave 0 errors and 0 edge errors in 127 bits, an eye of 1150.9 mVppd and
+  0.992 UI, 0.3149 pJ/bit and 0.06 % against the model, as in its record (1470 CPU s). The
+  other corners of ``model``, ``lane`` and ``frontend_linear``, and the crossings of ``model``,
+  ``lane`` and ``frontend_linear``, were not run again.
