@@ -767,15 +767,16 @@ LA offset at ff with R and C high: cause and fix
     The LA stages' own offset asks for only 5.6 mV at the LA input.
   - These currents follow iref and the device corner, while the injection tail follows
     ``Rbias`` and falls by 1.15 / 0.85 from plain ff. A mismatch-free LA holds an ideal
-    differential current at its inputs, with the residual under 10 mV, up to 44 uA a side here, against 59 uA at ff, 45 uA at
-    tt, 32 uA at ss, 34 uA at ss cold, 47 uA at ff hot low and 40 uA at ss low RC. An ideal
-    input voltage offset is held to the ends of a +-30 mV sweep, so the voltage range is not
-    the limit.
+    differential current at its inputs, with the residual under 10 mV, up to 44 uA a side
+    here, against 59 uA at ff, 45 uA at tt, 32 uA at ss, 34 uA at ss cold, 47 uA at ff hot low
+    and 40 uA at ss low RC. An ideal input voltage offset is held to the ends of a +-30 mV
+    sweep, so the voltage range is not the limit.
   - With the mismatch scaled from 0 to 1 the residual grows smoothly (-1.06 mV at 0.5,
     -4.13 at 0.9, -8.16 at 0.97, -11.1 at 0.98, -65.2 at 0.99, -191.4 at 1.0), and the same
     sweep started from the stuck state gives the same points, so there is no hysteresis. The
-    sample started from the balanced filter state of sample 27 or of a mismatch-free LA, or
-    kicked by 0, +-20 mV or +-0.1 V, ends between -190 and -198 mV.
+    sample kicked from its own balance by +-20 mV, or started from the balanced filter state
+    of sample 27 or of a mismatch-free LA with kicks of 0 and +-0.1 V, ends between -190 and
+    -198 mV after 200 or 400 us (one run was still moving 6 mV towards that state).
   - Zeroing one device group un-sticks the sample when the group is the S2D pair, the S2D
     sinks, the S2D bias and replica devices, LA stage 1, ``Nbias``, the injection devices or the
     common-mode sources. Zeroing the sense pair, the second stage, the common-mode loop, LA
