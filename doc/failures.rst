@@ -830,6 +830,11 @@ LA offset at ff with R and C high: cause and fix
   lock time (20.23 us) and gave a sensitivity of 34.67 uA pp against 34.37 with an LA
   residual of 4.97 mV over its 12 seeds against 4.91 (452 CPU s on a loaded machine).
   ``lane`` at tt gave 0 errors and 0 edge errors in 127 bits, an eye of 1150.9 mVppd and
-  0.992 UI, 0.3149 pJ/bit and 0.06 % against the model, as in its record (1470 CPU s). The
-  other corners of ``model``, ``lane`` and ``frontend_linear``, and the crossings of ``model``,
-  ``lane`` and ``frontend_linear``, were not run again.
+  0.992 UI, 0.3149 pJ/bit and 0.06 % against the model, as in its record (1470 CPU s). At ff
+  high RC the lane gave 0 errors and 0 edge errors, 1293.1 mVppd and 0.995 UI, 0.4328 pJ/bit
+  and 0.15 % (record 1293.0 mVppd, 0.994 UI, 0.4330 pJ/bit, 0.14 %; 1427 CPU s).
+  ``frontend_linear`` gave 6.39 % at ss (6.38 % recorded, 108 CPU s), 7.04 % at ff (7.11 %,
+  121 CPU s) and 5.54 % at ff high RC (5.48 %, 150 CPU s), and ``model`` at ss 38.95 uA pp
+  against 38.85 with an LA residual of 6.03 mV against 5.94 (389 CPU s). ``model`` at ff and
+  at the crossings, ``lane`` at ss and ff and at the other crossings, and ``frontend_linear``
+  at the other crossings were not run again.
