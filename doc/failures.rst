@@ -744,7 +744,7 @@ LA offset at ff with R and C high
   0.4755 V) and still ends there. Whether the seed's offset is
   beyond the loops' range at this crossing or the loops hold a second, saturated state was not
   found. That one sample sets the 19.3 mV sigma.
-- **Fix:** none yet. The row stays failing at this crossing, and the record holds the run.
+- **Fix:** in the entry "LA offset at ff with R and C high: cause and fix" below.
 
 DCO bench cost, second look
 ---------------------------
@@ -797,6 +797,7 @@ DCO bench cost, second look
   because the phase detector's 286 devices stay. The ``model`` bench gave the same figures to
   their printed digits, except the sensitivity (34.3747 and 34.3750 uA pp), which its search
   finds to about 0.008 uA pp.
+
 LA offset at ff with R and C high: cause and fix
 ------------------------------------------------
 

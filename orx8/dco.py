@@ -268,24 +268,32 @@ def deck_text(title, header, netlist, points, output, probes, stop):
 
 
 def run_deck(deck, text, workdir, expect, cache=False):
-    """Write and run a ring deck, and run it again without noopiter if no operating point is found.
+    """Write and run a ring deck, and run it again on another way to its operating point if the
+    first finds none.
 
-    The first log is kept as NAME_gmin_stepping.log.
+    The logs of the tries that failed are kept as NAME_gmin_stepping.log and
+    NAME_plain_newton.log.
     """
     deck, workdir = Path(deck), Path(workdir)
-    deck.write_text(text)
-    try:
-        return spice.run(deck, workdir, expect=expect, cache=cache)
-    except spice.SimulationError as error:
-        # Gmin stepping from zero fails through the bias reference at some corners and codes
-        # (ff, 100 C, 0.665 V), where plain Newton from the nodeset finds the same single
-        # operating point that a supply ramp settles to. The other way round holds at tt, so
-        # the deck tries the one and then the other.
-        if "operating point" not in str(error).lower() or NO_OP_ITERATION + "\n" not in text:
-            raise
-    (workdir / f"{deck.stem}.log").replace(workdir / f"{deck.stem}_gmin_stepping.log")
-    deck.write_text(text.replace(NO_OP_ITERATION + "\n", ""))
-    return spice.run(deck, workdir, expect=expect, cache=cache)
+    # Gmin stepping from zero fails through the bias reference at some corners and codes
+    # (ff, 100 C, 0.665 V), where plain Newton from the nodeset finds the same single
+    # operating point that a supply ramp settles to. The other way round holds at tt. With the
+    # bank units joined, both fail at ss and 0 C, and gmin stepping meets singular matrices at
+    # ss with R and C low, where KLU's pivoting finds the operating point.
+    tries = [("gmin_stepping", text)]
+    if NO_OP_ITERATION + "\n" in text:
+        tries += [("plain_newton", text.replace(NO_OP_ITERATION + "\n", "")),
+                  ("klu", text.replace(NO_OP_ITERATION + "\n", NO_OP_ITERATION + " klu\n"))]
+    for index, (name, attempt) in enumerate(tries):
+        deck.write_text(attempt)
+        try:
+            return spice.run(deck, workdir, expect=expect, cache=cache)
+        except spice.SimulationError as error:
+            message = str(error).lower()
+            last = index == len(tries) - 1
+            if last or not ("operating point" in message or "singular matrix" in message):
+                raise
+        (workdir / f"{deck.stem}.log").replace(workdir / f"{deck.stem}_{name}.log")
 
 
 def run_points(name, header, netlist, workdir, points, scale=1.0, probes=("v(clk0)",)):

@@ -86,10 +86,31 @@ def test_run_deck_retries_without_noopiter_and_keeps_the_first_log(tmp_path, mon
     assert (tmp_path / "points.log").read_text() == "log 2"
 
 
-def test_run_deck_fails_when_the_retry_fails(tmp_path, monkeypatch):
-    fake_ngspice(monkeypatch, [OP_FAILURE, OP_FAILURE])
+def test_run_deck_tries_klu_third_and_keeps_both_logs(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, [OP_FAILURE, OP_FAILURE])
+    assert dco.run_deck(tmp_path / "points.sp", ring_text(), tmp_path, ["points.txt"]) == "done"
+    assert len(decks) == 3
+    assert decks[2] == ring_text().replace(dco.NO_OP_ITERATION + "\n",
+                                           dco.NO_OP_ITERATION + " klu\n")
+    assert "klu" not in decks[0] and "klu" not in decks[1]
+    assert (tmp_path / "points_gmin_stepping.log").read_text() == "log 1"
+    assert (tmp_path / "points_plain_newton.log").read_text() == "log 2"
+    assert (tmp_path / "points.log").read_text() == "log 3"
+
+
+def test_run_deck_retries_after_singular_matrices(tmp_path, monkeypatch):
+    singular = ("ngspice log of points.sp shows: Warning: singular matrix:  check node "
+                "xdco.xprop_b0.up_bar")
+    decks = fake_ngspice(monkeypatch, [singular])
+    assert dco.run_deck(tmp_path / "points.sp", ring_text(), tmp_path, ["points.txt"]) == "done"
+    assert len(decks) == 2
+
+
+def test_run_deck_fails_when_every_try_fails(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, [OP_FAILURE, OP_FAILURE, OP_FAILURE])
     with pytest.raises(spice.SimulationError):
         dco.run_deck(tmp_path / "points.sp", ring_text(), tmp_path, ["points.txt"])
+    assert len(decks) == 3
 
 
 @pytest.mark.parametrize("message", ["ngspice log of points.sp shows: timestep too small",
