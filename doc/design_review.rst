@@ -307,3 +307,28 @@ the run or test that covers its fix.
        where the model's eye is 18.1 % above the lane's.
      - runs in ``doc/failures.rst`` ("Lane start state against the state under data",
        ``benches/lane.py`` from a run's lock state); pending ``lane_start_state``
+   * - 34
+     - la_offset at ff devices, 0.735 V, 0 C and R and C 15 % high gave 59.67 mV against
+       10 mV, with one of 100 samples stuck at -191 mV. The offset loop had run out of
+       injection current: the S2D currents that it must balance follow iref, while its tail
+       follows Rbias and is smallest against them there.
+     - serious
+     - The injection tail grows from 160 to 192 fins at the same loop gain (injection pair 64
+       to 40 fins, sinks 80 to 64), which gives 52 uA a side of range at that crossing against
+       44. The reversed-loop fault patch was regenerated for the new lines.
+     - ``la_offset`` at tt, ss, ff and the four crossings (records ``doc/runs/la_offset_*.csv``
+       and ``doc/runs/crossed/la_offset_*.csv``); fault ``la_offset_loop_reversed``
+   * - 35
+     - The CI run took 239 CPU minutes, over the 200 that a 2-core machine can take. The
+       lane bench repeated at each corner the model bench's block measurements (about 300 CPU s
+       a corner), and the phase-detector fault repeated them at three corners.
+     - serious
+     - Block-measurement decks go through a cache in the build folder, keyed by the contents
+       of each deck and of what it reaches, so each is simulated once a run. The stepped ring
+       decks join the bank units that switch together over their schedule, as the lane does
+       at its fixed codes, which takes about a third off the ``dco`` bench with the same
+       figures. A joined deck that finds no operating point tries KLU after gmin stepping and
+       plain Newton.
+     - ``tests/test_simcache.py``, ``tests/test_dco_join.py``,
+       ``tests/test_crossing_decks.py``; the CI run's CPU time in the README; pending
+       ``ci_cost`` while it stays over 170

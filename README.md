@@ -51,21 +51,21 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | bits_compared | Bits compared with those sent in the lane run | tt | 127 bits | at least 127 bits | met | `lane_tt` | schematic |
 | bits_compared |  | ss | 127 bits | at least 127 bits | met | `lane_ss` | schematic |
 | bits_compared |  | ff | 127 bits | at least 127 bits | met | `lane_ff` | schematic |
-| eye_height | Inner eye height at the sampler input over the compared bits | ss | 885.0 mVppd | at least 130 mVppd | met | `lane_ss` | schematic |
-| eye_width | Eye width at the zero crossing of the sampler input over the compared bits | ss | 0.9715 UI | at least 0.55 UI | met | `lane_ss` | schematic |
-| energy | Every transistor block with DCO, divider and clock buffers, over the compared bits | tt | 0.3149 pJ/bit | at most 1.4 pJ/bit | met | `lane_tt` | schematic |
-| model_agreement | Eye height at the sampler input, same corner and stimulus | tt | 0.06640 % | at most 20 % | met | `lane_tt` | schematic and model |
-| model_agreement |  | ss | 5.611 % | at most 20 % | met | `lane_ss` | schematic and model |
-| model_agreement |  | ff | 0.1713 % | at most 20 % | met | `lane_ff` | schematic and model |
-| transimpedance | Small-signal differential transimpedance, photodiode current to limiting-amplifier output | ss | 89.56 dBohm | at least 75 dBohm | met | `frontend_ss` | schematic |
-| bandwidth | -3 dB bandwidth of the same transimpedance | ss | 6.869 GHz | at least 5 GHz | met | `frontend_ss` | schematic |
-| noise | Input-referred noise current integrated to 6 GHz | tt | 1.021 uA rms | at most 2.5 uA rms | met | `frontend_tt` | schematic |
+| eye_height | Inner eye height at the sampler input over the compared bits | ss | 889.3 mVppd | at least 130 mVppd | met | `lane_ss` | schematic |
+| eye_width | Eye width at the zero crossing of the sampler input over the compared bits | ss | 0.9723 UI | at least 0.55 UI | met | `lane_ss` | schematic |
+| energy | Every transistor block with DCO, divider and clock buffers, over the compared bits | tt | 0.3151 pJ/bit | at most 1.4 pJ/bit | met | `lane_tt` | schematic |
+| model_agreement | Eye height at the sampler input, same corner and stimulus | tt | 0.04713 % | at most 20 % | met | `lane_tt` | schematic and model |
+| model_agreement |  | ss | 5.606 % | at most 20 % | met | `lane_ss` | schematic and model |
+| model_agreement |  | ff | 0.1933 % | at most 20 % | met | `lane_ff` | schematic and model |
+| transimpedance | Small-signal differential transimpedance, photodiode current to limiting-amplifier output | ss | 89.71 dBohm | at least 75 dBohm | met | `frontend_ss` | schematic |
+| bandwidth | -3 dB bandwidth of the same transimpedance | ss | 6.926 GHz | at least 5 GHz | met | `frontend_ss` | schematic |
+| noise | Input-referred noise current integrated to 6 GHz | tt | 1.015 uA rms | at most 2.5 uA rms | met | `frontend_tt` | schematic |
 | sampler_offset | StrongARM sampler input offset, untrimmed | tt | 15.78 mV | at most 20 mV | met | `sampler_offset_tt` | schematic |
 | sampler_offset |  | ss | 17.13 mV | at most 20 mV | met | `sampler_offset_ss` | schematic |
 | sampler_offset |  | ff | 15.39 mV | at most 20 mV | met | `sampler_offset_ff` | schematic |
-| la_offset | Limiting-amplifier output offset after cancellation | tt | 4.503 mV | at most 10 mV | met | `la_offset_tt` | schematic |
-| la_offset |  | ss | 5.441 mV | at most 10 mV | met | `la_offset_ss` | schematic |
-| la_offset |  | ff | 4.206 mV | at most 10 mV | met | `la_offset_ff` | schematic |
+| la_offset | Limiting-amplifier output offset after cancellation | tt | 4.461 mV | at most 10 mV | met | `la_offset_tt` | schematic |
+| la_offset |  | ss | 5.368 mV | at most 10 mV | met | `la_offset_ss` | schematic |
+| la_offset |  | ff | 4.189 mV | at most 10 mV | met | `la_offset_ff` | schematic |
 | dco_low | Lowest frequency over all codes | tt | 2.439 GHz | at most 3.6 GHz | met | `dco_tt` | schematic |
 | dco_low |  | ss | 2.091 GHz | at most 3.6 GHz | met | `dco_ss` | schematic |
 | dco_low |  | ff | 2.731 GHz | at most 3.6 GHz | met | `dco_ff` | schematic |
@@ -84,9 +84,9 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | jitter_tolerance | Sinusoidal jitter at 4 MHz tolerated at 1e-12 on PRBS31 at 50 uA pp | tt | 2 UIpp | at least 0.3 UIpp | met | `model_tt` | model |
 | jitter_tolerance |  | ss | 2 UIpp | at least 0.3 UIpp | met | `model_ss` | model |
 | jitter_tolerance |  | ff | 2 UIpp | at least 0.3 UIpp | met | `model_ff` | model |
-| sensitivity | Input at 1e-12 with the measured noise and offsets | tt | 34.37 uA pp | at most 30 uA pp (stretch) | unmet | `model_tt` | model |
-| sensitivity |  | ss | 38.85 uA pp | at most 30 uA pp (stretch) | unmet | `model_ss` | model |
-| sensitivity |  | ff | 37.24 uA pp | at most 30 uA pp (stretch) | unmet | `model_ff` | model |
+| sensitivity | Input at 1e-12 with the measured noise and offsets | tt | 34.67 uA pp | at most 30 uA pp (stretch) | unmet | `model_tt` | model |
+| sensitivity |  | ss | 38.94 uA pp | at most 30 uA pp (stretch) | unmet | `model_ss` | model |
+| sensitivity |  | ff | 37.55 uA pp | at most 30 uA pp (stretch) | unmet | `model_ff` | model |
 | logic_bench | Self-checking bench closing the loops around the model | tt | 0 failures | at most 0 failures | met | `logic` | RTL |
 | logic_reset | Outputs that are unknown after reset | tt | 0 outputs | at most 0 outputs | met | `logic` | RTL |
 | route | Violations after detailed routing | tt | 0 violations | at most 0 violations | met | `flow` | routed logic |
@@ -94,9 +94,9 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | hold_slack_slow | Routed logic with a 5 % derate at the kit's slow corner | tt | 0.05025 ns | at least 0 ns | met | `flow` | routed logic |
 | setup_slack_fast | Routed logic with a 5 % derate at the kit's fast corner | tt | 0.1920 ns | at least 0 ns | met | `flow` | routed logic |
 | hold_slack_fast | Routed logic with a 5 % derate at the kit's fast corner | tt | 0.02125 ns | at least 0 ns | met | `flow` | routed logic |
-| offset_loop_low_corner | Closed-loop low corner of the offset loop and the S2D average | tt | 0.1391 MHz | at most 0.5 MHz (own row) | met | `frontend_tt` | schematic |
-| offset_loop_low_corner |  | ss | 0.05010 MHz | at most 0.5 MHz (own row) | met | `frontend_ss` | schematic |
-| offset_loop_low_corner |  | ff | 0.3885 MHz | at most 0.5 MHz (own row) | met | `frontend_ff` | schematic |
+| offset_loop_low_corner | Closed-loop low corner of the offset loop and the S2D average | tt | 0.1400 MHz | at most 0.5 MHz (own row) | met | `frontend_tt` | schematic |
+| offset_loop_low_corner |  | ss | 0.05059 MHz | at most 0.5 MHz (own row) | met | `frontend_ss` | schematic |
+| offset_loop_low_corner |  | ff | 0.3882 MHz | at most 0.5 MHz (own row) | met | `frontend_ff` | schematic |
 | edge_order | Edge samples taken where the data does not change must equal the data | tt | 0 errors | at most 0 errors (own row) | met | `lane_tt` | schematic |
 | edge_order |  | ss | 0 errors | at most 0 errors (own row) | met | `lane_ss` | schematic |
 | edge_order |  | ff | 0 errors | at most 0 errors (own row) | met | `lane_ff` | schematic |
@@ -124,15 +124,15 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | search_fmax_under_flow_clock | The highest DCO frequency that training visits | tt | 4.106 GHz | at most 4.285 GHz (own row) | met | `model_tt` | model |
 | search_fmax_under_flow_clock |  | ss | 4.156 GHz | at most 4.285 GHz (own row) | met | `model_ss` | model |
 | search_fmax_under_flow_clock |  | ff | 4.067 GHz | at most 4.285 GHz (own row) | met | `model_ff` | model |
-| model_agreement_linear | Eye height at the sampler input at 5 uA pp on the 42 uA mean, PRBS7, last 127 of 160 bits | tt | 6.618 % | at most 20 % (own row) | met | `frontend_linear_tt` | schematic and model |
-| model_agreement_linear |  | ss | 6.379 % | at most 20 % (own row) | met | `frontend_linear_ss` | schematic and model |
-| model_agreement_linear |  | ff | 7.109 % | at most 20 % (own row) | met | `frontend_linear_ff` | schematic and model |
-| transimpedance_wire_x2 | Small-signal differential transimpedance, photodiode current to limiting-amplifier output | ss, wire_scale=2 | 89.56 dBohm | at least 75 dBohm (own row) | met | `frontend_wire2_ss` | schematic |
-| bandwidth_wire_x2 | -3 dB bandwidth of the transimpedance | ss, wire_scale=2 | 6.896 GHz | at least 5 GHz (own row) | met | `frontend_wire2_ss` | schematic |
-| noise_wire_x2 | Input-referred noise current integrated to 6 GHz | tt, wire_scale=2 | 1.021 uA rms | at most 2.5 uA rms (own row) | met | `frontend_wire2_tt` | schematic |
-| offset_loop_low_corner_wire_x2 | Closed-loop low corner of the offset loop and the S2D average | tt, wire_scale=2 | 0.1391 MHz | at most 0.5 MHz (own row) | met | `frontend_wire2_tt` | schematic |
-| offset_loop_low_corner_wire_x2 |  | ss, wire_scale=2 | 0.05010 MHz | at most 0.5 MHz (own row) | met | `frontend_wire2_ss` | schematic |
-| offset_loop_low_corner_wire_x2 |  | ff, wire_scale=2 | 0.3885 MHz | at most 0.5 MHz (own row) | met | `frontend_wire2_ff` | schematic |
+| model_agreement_linear | Eye height at the sampler input at 5 uA pp on the 42 uA mean, PRBS7, last 127 of 160 bits | tt | 6.625 % | at most 20 % (own row) | met | `frontend_linear_tt` | schematic and model |
+| model_agreement_linear |  | ss | 6.387 % | at most 20 % (own row) | met | `frontend_linear_ss` | schematic and model |
+| model_agreement_linear |  | ff | 7.035 % | at most 20 % (own row) | met | `frontend_linear_ff` | schematic and model |
+| transimpedance_wire_x2 | Small-signal differential transimpedance, photodiode current to limiting-amplifier output | ss, wire_scale=2 | 89.71 dBohm | at least 75 dBohm (own row) | met | `frontend_wire2_ss` | schematic |
+| bandwidth_wire_x2 | -3 dB bandwidth of the transimpedance | ss, wire_scale=2 | 6.955 GHz | at least 5 GHz (own row) | met | `frontend_wire2_ss` | schematic |
+| noise_wire_x2 | Input-referred noise current integrated to 6 GHz | tt, wire_scale=2 | 1.015 uA rms | at most 2.5 uA rms (own row) | met | `frontend_wire2_tt` | schematic |
+| offset_loop_low_corner_wire_x2 | Closed-loop low corner of the offset loop and the S2D average | tt, wire_scale=2 | 0.1400 MHz | at most 0.5 MHz (own row) | met | `frontend_wire2_tt` | schematic |
+| offset_loop_low_corner_wire_x2 |  | ss, wire_scale=2 | 0.05059 MHz | at most 0.5 MHz (own row) | met | `frontend_wire2_ss` | schematic |
+| offset_loop_low_corner_wire_x2 |  | ff, wire_scale=2 | 0.3882 MHz | at most 0.5 MHz (own row) | met | `frontend_wire2_ff` | schematic |
 | dco_low_wire_x2 | Lowest frequency over all codes | tt, wire_scale=2 | 2.441 GHz | at most 3.6 GHz (own row) | met | `dco_wire2_tt` | schematic |
 | dco_low_wire_x2 |  | ss, wire_scale=2 | 2.087 GHz | at most 3.6 GHz (own row) | met | `dco_wire2_ss` | schematic |
 | dco_low_wire_x2 |  | ff, wire_scale=2 | 2.730 GHz | at most 3.6 GHz (own row) | met | `dco_wire2_ff` | schematic |
@@ -164,15 +164,15 @@ Runs `lane_tt`, `lane_ss`, `lane_ff` (schematic; the model's eye from the model)
 |---|---|---|---|---|
 | Bit errors, of 127 compared | 0 | 0 | 0 | 0 at every corner |
 | Edge-order errors | 0 | 0 | 0 | 0 (own row) |
-| Eye height at the sampler input (mVppd) | 1151 | 885 | 1238 | 130 at ss |
-| Eye width at the sampler input (UI) | 0.991 | 0.971 | 0.996 | 0.55 at ss |
-| Model's eye height on the same bits (mVppd), model | 1152 | 935 | 1236 |  |
-| Model against lane, eye height (%) | 0.07 | 5.61 | 0.17 | 20 |
-| Energy, transistor blocks with DCO, divider, clock buffers (pJ/bit) | 0.315 | 0.244 | 0.456 | 1.4 at tt |
+| Eye height at the sampler input (mVppd) | 1151 | 889 | 1239 | 130 at ss |
+| Eye width at the sampler input (UI) | 0.992 | 0.972 | 0.996 | 0.55 at ss |
+| Model's eye height on the same bits (mVppd), model | 1152 | 939 | 1236 |  |
+| Model against lane, eye height (%) | 0.05 | 5.61 | 0.19 | 20 |
+| Energy, transistor blocks with DCO, divider, clock buffers (pJ/bit) | 0.315 | 0.243 | 0.455 | 1.4 at tt |
 | Codes from the RTL on the model (coarse, fine) | 29, 24 | 17, 39 | 36, 36 | |
-| Model's sampling phase, lane's at the first bit (UI) | 0.000, 0.007 | -0.106, -0.108 | -0.001, 0.009 | within 0.05 |
-| CPU time of the model part (s) | 357 | 352 | 335 |  |
-| CPU time of the bench, model part included (s) | 1355 | 1326 | 1391 | 700 (budget, unmet) |
+| Model's sampling phase, lane's at the first bit (UI) | -0.002, 0.004 | -0.100, -0.102 | 0.005, 0.015 | within 0.05 |
+| CPU time of the model part, decks the model bench ran first left out (s) | 133 | 70 | 140 |  |
+| CPU time of the bench, model part included (s) | 1070 | 967 | 1164 | 700 (budget, unmet) |
 
 A 127-bit run shows function, not an error rate, and ngspice adds no device noise in
 transient. The eye is taken at the sampler input (la_p - la_n) over the compared bits, and
@@ -191,17 +191,17 @@ seeds and the LA residual of 12 seeds, each at abs(mean) + 3 sigma.
 |---|---|---|---|---|
 | Lock from cold at 200 ppm, power-up included (us) | 20.2 | 21.2 | 19.6 | 50 |
 | Jitter tolerance at 4 MHz (UIpp) | 2.0 | 2.0 | 2.0 | 0.3 |
-| Decision noise (uA rms) | 2.31 | 2.43 | 2.50 |  |
-| Sensitivity with the decision noise (uA pp) | 34.4 | 38.9 | 37.2 | 30 (stretch) |
-| Sensitivity with the noise to 6 GHz, for comparison (uA pp) | 15.7 | 21.3 | 15.7 |  |
-| LA residual offset, abs(mean) + 3 sigma of 12 seeds (mV) | 4.91 | 5.94 | 4.59 | 10 (la_offset row, 100 seeds) |
+| Decision noise (uA rms) | 2.33 | 2.44 | 2.52 |  |
+| Sensitivity with the decision noise (uA pp) | 34.7 | 38.9 | 37.6 | 30 (stretch) |
+| Sensitivity with the noise to 6 GHz, for comparison (uA pp) | 15.6 | 21.1 | 15.5 |  |
+| LA residual offset, abs(mean) + 3 sigma of 12 seeds (mV) | 4.97 | 6.03 | 4.63 | 10 (la_offset row, 100 seeds) |
 | Highest DCO frequency visited in training (GHz) | 4.106 | 4.156 | 4.067 | 4.285 (own row) |
 | DCO table error at the lock codes (MHz) | 0.08 | 2.17 | 0.16 | 2.5 (own row) |
-| CPU time (s) | 308 | 300 | 321 |  |
+| CPU time, decks that the lane bench ran first left out (s) | 123 | 181 | 127 |  |
 
 The sweep of jitter amplitude stops at 2.0 UIpp, so 2.0 is a lower bound at every corner. The
 fuller sweep behind `doc/jtol.png` (`make model-plots`, model on the committed parameter sets)
-finds 2.1 to 2.5 UIpp at 4 MHz and 0.45 to 0.50 UIpp at 128 MHz, and `doc/margin.png` gives the
+finds 2.1 to 2.4 UIpp at 4 MHz and 0.47 to 0.48 UIpp at 128 MHz, and `doc/margin.png` gives the
 bathtub at each corner with the decision noise. At ss the DCO table misses the lock codes'
 measured point by 2.17 MHz, close to the row's 2.5 MHz (it was 0.32 MHz before the
 proportional unit grew); the cause was not looked into.
@@ -215,7 +215,7 @@ current by the transimpedance at 100 MHz, added in power. The sampler's noise is
 drain noise of its input pair integrated over its integration time, which the `frontend` bench
 times in a transient of a fifth, unloading sampler at the corner (the method is in
 `doc/datasheet.rst`, section "Noise at the decision"). With the decision noise the sensitivity
-misses the 30 uA pp stretch row at every corner, because the front end passes 6.9 to 12.9 GHz
+misses the 30 uA pp stretch row at every corner, because the front end passes 6.9 to 13.1 GHz
 and the LA stages add noise far above that. It stays open in `signoff/pending`, and the
 band-limited front end is the fix.
 
@@ -228,19 +228,19 @@ kickback: at the data clocks' edges the transistors' opening is close to the mod
 
 | Figure | tt | ss | ff | Runs | Source |
 |---|---|---|---|---|---|
-| Input noise to 6 GHz (uA rms) | 1.021 | 1.265 | 1.024 | `frontend_C` | schematic |
-| LA output noise to 40 GHz over the mid-band Zt (uA rms) | 2.308 | 2.429 | 2.495 | `frontend_C` | schematic |
-| Sampler noise over the mid-band Zt (uA rms) | 0.012 | 0.031 | 0.008 | `frontend_C` | schematic |
-| Decision noise (uA rms) | 2.308 | 2.429 | 2.495 | `frontend_C` | schematic |
-| Sensitivity at 1e-12 with the noise to 6 GHz (uA pp) | 15.7 | 21.3 | 15.7 | `model_C` | model |
-| Sensitivity at 1e-12 with the decision noise (uA pp) | 34.4 | 38.9 | 37.2 | `model_C` | model |
-| LA residual in the model, abs(mean) + 3 sigma of 12 seeds (mV) | 4.91 | 5.94 | 4.59 | `model_C` | model |
-| Model against lane, eye height at 50 uA pp (%) | 0.07 | 5.61 | 0.17 | `lane_C` | schematic and model |
-| Model against transistors, eye height at 5 uA pp (%) | 6.62 | 6.38 | 7.11 | `frontend_linear_C` | schematic and model |
+| Input noise to 6 GHz (uA rms) | 1.015 | 1.255 | 1.017 | `frontend_C` | schematic |
+| LA output noise to 40 GHz over the mid-band Zt (uA rms) | 2.329 | 2.439 | 2.517 | `frontend_C` | schematic |
+| Sampler noise over the mid-band Zt (uA rms) | 0.012 | 0.030 | 0.008 | `frontend_C` | schematic |
+| Decision noise (uA rms) | 2.329 | 2.439 | 2.517 | `frontend_C` | schematic |
+| Sensitivity at 1e-12 with the noise to 6 GHz (uA pp) | 15.6 | 21.1 | 15.5 | `model_C` | model |
+| Sensitivity at 1e-12 with the decision noise (uA pp) | 34.7 | 38.9 | 37.6 | `model_C` | model |
+| LA residual in the model, abs(mean) + 3 sigma of 12 seeds (mV) | 4.97 | 6.03 | 4.63 | `model_C` | model |
+| Model against lane, eye height at 50 uA pp (%) | 0.05 | 5.61 | 0.19 | `lane_C` | schematic and model |
+| Model against transistors, eye height at 5 uA pp (%) | 6.62 | 6.39 | 7.04 | `frontend_linear_C` | schematic and model |
 | Eye width at 5 uA pp, transistors and model (UI) | 0.997, 0.998 | 0.991, 0.994 | 0.998, 0.998 | `frontend_linear_C` | schematic and model |
 
-At the four crossings of `doc/crossed_corners.rst` the decision noise is 1.72 to 3.77 uA rms
-(3.77 at ss devices with R and C 15 % low) and `model_agreement_linear` holds at 5.5 to 9.8 %
+At the four crossings of `doc/crossed_corners.rst` the decision noise is 1.74 to 3.77 uA rms
+(3.77 at ss devices with R and C 15 % low) and `model_agreement_linear` holds at 5.5 to 10.4 %
 (schematic and model, records `doc/runs/crossed/frontend_*` and `frontend_linear_*`).
 
 The lane starts its offset-filter nodes at their idle operating point, while under data the LA
@@ -263,7 +263,7 @@ whose DCO passes 4.285 GHz fails. Each parameter set carries a digest of the net
 measurement code that made it (`tb/params_digest.py`), and a set whose digest differs from the
 current files counts as a failure, so `make params` is due after any change to those files. It
 gave 0 failures in 51 records (48 cases and the three digests) and 0 unknown outputs after reset
-(Icarus), in 234 CPU s. `doc/training_trace.png` (`make training-plot`) shows the
+(Icarus), in 211 CPU s. `doc/training_trace.png` (`make training-plot`) shows the
 state, the codes and the frequency error from cold to LOCKED at each corner, from the same
 harness and parameter sets.
 
@@ -296,17 +296,44 @@ logic 2,298 against 1,696 alone. Part of the rise is ours: the `frontend_linear`
 377 CPU s, and the decision noise and the seeded LA residual add about 25 CPU s to every model
 part (six in the rows, three in the faults).
 
+Two changes since that run cut the CPU time without changing a figure. The block
+measurements behind the model (the front-end small-signal, limiting and power-up decks, the
+sampler timing, noise, offset and power decks, the seeded LA-offset decks, the DCO points and
+proportional runs, the front-end operating point and the ring runs at the lock codes) go through
+a cache in the project's build folder, `build/simcache`. The `model` and `lane` benches make the
+same block measurements at a corner, and the fault that swaps the phase detector's outputs
+reruns the model bench in a copy of the project and its build folder, so most of these decks
+are simulated once a run. A deck's key is a sha256 over its contents, never its paths: the deck
+text with each included file replaced by what it brings in (its global lines and the
+sub-circuits that the deck's instances reach, the kit's model file among them), the contents of
+any other file that the deck names, the `.spiceinit` with its OSDI model, the ngspice version
+and the expected outputs. An entry holds the log and every file that the run wrote, with sha256
+sums that are checked on each use, and a missing or damaged entry is simulated again. Only runs
+that pass the log and output checks are stored, and two benches that want one deck at once wait
+on a lock for it. Each bench that uses the cache prints how many decks it reused and how many it
+ran, so the CPU time of a block measurement is counted in whichever bench ran it first. The
+lane's own transients and the `dco`, `la_offset`, `sampler_offset` and `frontend_linear`
+transients are not cached, and `make clean` empties the cache.
+
+The ring decks of the `dco` bench and of the block measurements also join the bank units that
+switch together over their schedule into one scaled unit, as the lane does at its fixed codes
+(`doc/failures.rst`, "DCO bench cost, second look"). In paired trial runs the `dco` bench fell
+from 437 to 288 CPU s at tt and from 437 to 281 at ss with doubled wire loads, and every `dco`
+figure stayed the same to its printed digits. With the units joined, the ring's operating point
+at ss devices and 0 C is found by neither gmin stepping nor plain Newton, so a ring deck tries
+KLU third; the plain corners need neither retry.
+
 Block figures at every corner are in `doc/datasheet.rst`, generated from the run records. In
 short, from the schematic:
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
-| Transimpedance at ss (dBohm) | 89.56 | 75 | `frontend_ss` |
-| Bandwidth at ss (GHz) | 6.87 | 5 | `frontend_ss` |
-| Input noise to 6 GHz at tt (uA rms) | 1.02 | 2.5 | `frontend_tt` |
-| Offset-loop low corner, worst corner (MHz) | 0.389 (ff) | 0.5 (own row) | `frontend_ff` |
+| Transimpedance at ss (dBohm) | 89.71 | 75 | `frontend_ss` |
+| Bandwidth at ss (GHz) | 6.93 | 5 | `frontend_ss` |
+| Input noise to 6 GHz at tt (uA rms) | 1.01 | 2.5 | `frontend_tt` |
+| Offset-loop low corner, worst corner (MHz) | 0.388 (ff) | 0.5 (own row) | `frontend_ff` |
 | Sampler offset, worst corner (mV, 3 sigma) | 17.1 (ss) | 20 | `sampler_offset_ss`, 100 seeds |
-| LA residual offset, worst corner (mV, 3 sigma) | 5.4 (ss) | 10 | `la_offset_ss`, 100 seeds |
+| LA residual offset, worst corner (mV, 3 sigma) | 5.37 (ss) | 10 | `la_offset_ss`, 100 seeds |
 | DCO range, worst corner (GHz) | 2.73 to 5.55 | covers 3.6 to 4.4 | `dco_ff`, `dco_ss` |
 | DCO fine step, worst corner (MHz) | 2.73 (ss) | 4 | `dco_ss` |
 | DCO proportional step, all lanes and corners (MHz) | 12.64 to 13.80 | 8 to 16 | `dco_tt`, `dco_ff` |
@@ -317,14 +344,14 @@ wire_scale 2, at the corners of their twins. The lane's rows cost a lane a corne
 not CI rows there: `make wire-x2` runs the lane at tt, ss and ff from the codes that the logic
 found on the model measured with doubled wire loads (runs `lane_wire2_tt`, `lane_wire2_ss`,
 `lane_wire2_ff`, schematic, doubled wire loads). These three lanes were run on an earlier
-design, before the bank units of the lane were joined and the DCO table's climb was reversed,
-and were not run again. The LA's residual-offset row was not run with doubled wire loads.
+design, before the bank units of the lane were joined, the DCO table's climb was reversed and
+the LA's injection tail grew, and were not run again. The LA's residual-offset row was not run with doubled wire loads.
 
 | Figure | wire_scale 1 | wire_scale 2 | Limit | Runs |
 |---|---|---|---|---|
 | Bit errors at tt, ss, ff, of 127 each | 0, 0, 0 | 0, 0, 0 | 0 | `lane_C`, `lane_wire2_C` |
-| Eye height at ss (mVppd) | 885 | 879 | 130 | `lane_ss`, `lane_wire2_ss` |
-| Eye width at ss (UI) | 0.971 | 0.977 | 0.55 | `lane_ss`, `lane_wire2_ss` |
+| Eye height at ss (mVppd) | 889 | 879 | 130 | `lane_ss`, `lane_wire2_ss` |
+| Eye width at ss (UI) | 0.972 | 0.977 | 0.55 | `lane_ss`, `lane_wire2_ss` |
 | DCO range at tt (GHz) | 2.439 to 6.449 | 2.441 to 5.346 | covers 3.6 to 4.4 | `dco_tt`, `dco_wire2_tt` |
 | DCO range at ss (GHz) | 2.091 to 5.547 | 2.087 to 4.597 | covers 3.6 to 4.4 | `dco_ss`, `dco_wire2_ss` |
 | DCO range at ff (GHz) | 2.731 to 7.000 | 2.730 to 5.831 | covers 3.6 to 4.4 | `dco_ff`, `dco_wire2_ff` |
