@@ -387,19 +387,19 @@ the crossings are in the next section.
      - all five rows hold
    * - ``lane``
      - ss cold
-     - 0 errors in 127 bits, 0 edge errors, eye 1014.9 mVppd and 0.986 UI, 0.196 pJ/bit, model eye 1062.6 mVppd (4.71 % off), from codes (18, 25), 1443 CPU s
+     - 0 errors in 127 bits, 0 edge errors, eye 1017.5 mVppd and 0.990 UI, 0.196 pJ/bit, model eye 1063.0 mVppd (4.48 % off), from codes (18, 25), 1149 CPU s
      - all seven rows hold
    * - ``lane``
      - ff hot low
-     - 0 errors in 127, 0 edge errors, 966.4 mVppd and 0.988 UI, 0.368 pJ/bit, model 998.0 mVppd (3.27 %), (40, 27), 1502 s
+     - 0 errors in 127, 0 edge errors, 972.6 mVppd and 0.987 UI, 0.368 pJ/bit, model 1003.6 mVppd (3.19 %), (40, 27), 1049 s
      - all seven rows hold
    * - ``lane``
      - ss low RC
-     - 0 errors in 127, 0 edge errors, 382.8 mVppd and 0.983 UI, 0.252 pJ/bit, model 371.8 mVppd (2.87 %), (25, 30), 1363 s
+     - 0 errors in 127, 0 edge errors, 389.0 mVppd and 0.986 UI, 0.252 pJ/bit, model 377.0 mVppd (3.07 %), (25, 30), 1197 s
      - all seven rows hold
    * - ``lane``
      - ff high RC
-     - 0 errors in 127, 0 edge errors, 1293.0 mVppd and 0.994 UI, 0.433 pJ/bit, model 1291.2 mVppd (0.14 %), (29, 44), 1342 s
+     - 0 errors in 127, 0 edge errors, 1293.1 mVppd and 0.995 UI, 0.433 pJ/bit, model 1291.1 mVppd (0.15 %), (29, 44), 1047 s
      - all seven rows hold
 
 Every bench that a row uses now has a run at every crossing. One row fails, the stretch row
@@ -422,19 +422,19 @@ Every bench that a row uses now has a run at every crossing. One row fails, the 
   noise to 6 GHz the figures are 11.6 to 33.9 uA pp. The band-limited front end is the fix,
   and the row stays open in ``signoff/pending``.
 
-The lane's eye is smallest at ss low RC, 382.8 mVppd, 2.9 times the 130 mVppd of
-``eye_height``, and the model's eye is within 2.9 % of it. ``sampler_offset`` at the two RC
+The lane's eye is smallest at ss low RC, 389.0 mVppd, 3.0 times the 130 mVppd of
+``eye_height``, and the model's eye is within 3.1 % of it. ``sampler_offset`` at the two RC
 crossings repeats plain ss and ff to the digit (17.13 and 15.39 mV), as R and C do not enter
 the sampler. ``frontend_powerup`` follows the offset filter's R and C, from 10.14 us at ss low
 RC to 17.98 us at ff high RC (17.94 us at plain ss).
 
-The four lanes ran as the fixes went in. The ff hot low and ss low RC lanes ran with the
-table's plate wait and the 1.2-period windows (commit 6cf2054), and the ff high RC lane on the
-final code (commit 1ccd1e9). The ss cold lane ran first before both (commit 4a634f2) and
-again on the final code, which is the record: eye 1014.9 against 1014.6 mVppd, 0.986 against
-0.987 UI, the same energy and codes. The model runs in the table are all on the final code,
-and at each crossing they lock at the same codes, with the same model eye, as the lane's own
-model part did.
+The four lanes and models in the table were run again after the LA's injection tail grew and
+the ring decks' bank units were joined, on commit ec555d7 (ff hot low and ff high RC) and on
+commit c8ce538 (ss cold and ss low RC, which need the ring decks' third try), with each
+crossing's ``model`` and ``lane`` runs side by side, so that the block measurements were
+simulated once and shared through the cache (``README.md``). Each lane starts from the lock
+state that its own model part found, at the same codes as the ``model`` run. The CPU times
+count only the decks that each bench ran itself.
 
 Transimpedance with slow devices and low R
 ------------------------------------------
