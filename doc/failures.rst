@@ -887,6 +887,33 @@ LA offset at ff with R and C high: cause and fix
   and 0.15 % (record 1293.0 mVppd, 0.994 UI, 0.4330 pJ/bit, 0.14 %; 1427 CPU s).
   ``frontend_linear`` gave 6.39 % at ss (6.38 % recorded, 108 CPU s), 7.04 % at ff (7.11 %,
   121 CPU s) and 5.54 % at ff high RC (5.48 %, 150 CPU s), and ``model`` at ss 38.95 uA pp
-  against 38.85 with an LA residual of 6.03 mV against 5.94 (389 CPU s). ``model`` at ff and
-  at the crossings, ``lane`` at ss and ff and at the other crossings, and ``frontend_linear``
-  at the other crossings were not run again.
+  against 38.85 with an LA residual of 6.03 mV against 5.94 (389 CPU s). The records in
+  ``doc/runs`` and ``doc/runs/crossed`` were then made again on the merged design, with the
+  ring decks' bank join, for the front end, ``la_offset``, ``frontend_linear``, ``model`` and
+  ``lane`` at tt, ss, ff and the four crossings, and every row they carry holds there but the
+  stretch row ``sensitivity``.
+
+Whole CI run over its CPU limit
+-------------------------------
+
+- **Seen:** the CI run on commit 87d4728 took 14,349 CPU s (239 CPU minutes) against the 200
+  that a 2-core machine can take and the 170 aimed at.
+- **Cause:** at each corner the lane bench repeated the model bench's block measurements
+  (about 300 CPU s), and the phase-detector fault repeated them again at three corners. Every
+  stepped ring deck kept its 126 bank units apart.
+- **Attempts:**
+
+  1. The simulation cache of the block-measurement decks (``orx8/simcache.py``), which runs
+     each of them once a run and lets the fault's copy reuse every deck that does not reach the
+     patched cell.
+  2. The bank join of the stepped ring decks (entry "DCO bench cost, second look").
+  3. Ten in place of thirty extra global-routing iterations for the density fault, tried on a
+     copy of the flow with the fault's patch: the fault took 886 CPU s against 935 in the CI
+     run before, because 437 CPU s of its global routing go to pin access before the first
+     iteration. Not kept.
+
+- **Fix, in part:** attempts 1 and 2. The CI run on commit 65ee507 took 12,217 CPU s
+  (204 CPU minutes) and 40.9 minutes, with every figure as before. It stays over 200, and the
+  rest lies in the flow bench and its density fault (2,040 and 1,142 CPU s) and the lane's
+  transients (about 3,000 CPU s), whose attempts are in the entries on the flow and lane
+  benches.
