@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from orx8 import blocks, dco, lane, simcache, spice  # noqa: E402
+from orx8 import blocks, dco, lane, spice  # noqa: E402
 
 
 def setting(name):
@@ -156,7 +156,6 @@ def main():
     figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
-    print(simcache.summary("blocks"), flush=True)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from model.frontend import FrontEnd  # noqa: E402
-from orx8 import blocks, lane, measure, prbs, simcache, spice, stimulus, waves  # noqa: E402
+from orx8 import blocks, lane, measure, prbs, spice, stimulus, waves  # noqa: E402
 from orx8 import frontend_linear as linear  # noqa: E402
 from orx8.frontend_linear import FrontEndLinearError  # noqa: E402
 
@@ -186,7 +186,6 @@ def main():
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
-    print(simcache.summary("frontend_linear"), flush=True)
     for failure in failures:
         print(f"frontend_linear: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -285,11 +285,11 @@ def pivot_warnings_only(log):
     return bool(failures) and all(PIVOT_WARNING.match(line) for line in failures)
 
 
-def simulate(work, stem, text, cache=False):
+def simulate(work, stem, text):
     deck = work / f"{stem}.sp"
     deck.write_text(text)
     try:
-        return spice.run(deck, work, cache=cache)
+        return spice.run(deck, work)
     except spice.SimulationError as error:
         # During gmin stepping a pivot of these models can fall under pivtol. ngspice then
         # warns of a singular matrix, reorders and goes on, and the solution matches a run
@@ -302,13 +302,13 @@ def simulate(work, stem, text, cache=False):
         raise OffsetBenchError(str(error)) from error
 
 
-def nominal_point(work, header, netlist, link, inner, cache=False):
+def nominal_point(work, header, netlist, link, inner):
     names = sample_nets("", inner)
-    log = simulate(work, "la_offset_nominal", nominal_deck(header, netlist, link, names), cache)
+    log = simulate(work, "la_offset_nominal", nominal_deck(header, netlist, link, names))
     return read_voltages(log, names)
 
 
-def settle_sample(work, header, netlist, sample, cells, nominal, inner, cache=False):
+def settle_sample(work, header, netlist, sample, cells, nominal, inner):
     k = sample
     names = sample_nets(k, inner)
     input_v = nominal["in"]
@@ -319,7 +319,7 @@ def settle_sample(work, header, netlist, sample, cells, nominal, inner, cache=Fa
     guess = {name: nominal[base] for base, name in zip(sample_nets("", inner), names)}
     log = simulate(work, f"la_offset_{k}_balance",
                    sample_deck("la offset balance", header, netlist, k, cells, input_v,
-                               print_analysis(names, guess)), cache)
+                               print_analysis(names, guess)))
     voltages = read_voltages(log, names)
 
     # SETTLING FROM THE KICK
@@ -327,7 +327,7 @@ def settle_sample(work, header, netlist, sample, cells, nominal, inner, cache=Fa
     for stop in STOPS_S:
         log = simulate(work, f"la_offset_{k}_settle",
                        sample_deck("la offset settling", header, netlist, k, cells, input_v,
-                                   settling_analysis(k, initial, stop)), cache)
+                                   settling_analysis(k, initial, stop)))
         values = read_measures(log, ("kick", "final", "high", "low"))
         if values["high"] - values["low"] < SETTLE_LIMIT_V:
             break

@@ -20,7 +20,7 @@ from cocotb_tools.runner import get_results, get_runner  # noqa: E402
 from model import budget, params as model_params  # noqa: E402
 from model.dco import Table  # noqa: E402
 from model.frontend import FrontEnd  # noqa: E402
-from orx8 import blocks, dco, lane, prbs, simcache, spice  # noqa: E402
+from orx8 import blocks, dco, lane, prbs, spice  # noqa: E402
 
 MODES = ("model", "lane")
 PPM = (200, -200)
@@ -256,7 +256,7 @@ class Bench:
                                  "orx8 model: front-end operating point",
                                  [self.header, self.netlist, blocks.LINK],
                                  network + "\n\n" + control)
-        voltages = lane.operating_point(spice.run(deck, folder, cache=True))
+        voltages = lane.operating_point(spice.run(deck, folder))
         return {name: voltages[node] for name, node in lane.SETTLED_NODES.items()}
 
     def measure_points(self, codes, name):
@@ -472,8 +472,6 @@ def main(argv):
          "use; la_residual_model_mv is the LA residual's |mean| + 3 sigma")
     note("eye and power are model estimates, and every rate is an estimate, not a count of errors")
 
-    # The lane's own transients are not cached, so the line covers the model part.
-    print(simcache.summary(mode), flush=True)
     if mode == "lane":
         return run_lane(bench, state, figures)
 

@@ -148,12 +148,12 @@ def deck(header, netlist, copies, inputs):
     return "\n".join(lines) + "\n"
 
 
-def simulated_decide(work, header, netlist, copies, cache=False):
+def simulated_decide(work, header, netlist, copies):
     def decide(inputs, step):
         path = work / f"offset_step{step}.sp"
         path.write_text(deck(header, netlist, copies, inputs))
         try:
-            log = spice.run(path, work, cache=cache)
+            log = spice.run(path, work)
         except spice.SimulationError as error:
             raise OffsetBenchError(str(error)) from error
         return decisions(log, len(copies))

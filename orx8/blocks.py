@@ -238,7 +238,7 @@ def small_signal(header, netlist, workdir):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck = small_signal_deck(workdir / "small_signal.sp", header, netlist)
-    log = spice.run(deck, workdir, expect=["ac.txt"], cache=True)
+    log = spice.run(deck, workdir, expect=["ac.txt"])
     voltages = lane.operating_point(log)
     frequency, transfer = read_ac(workdir / "ac.txt")
     power = {block: spice.meas(log, f"{block}_w") for block in (*FRONT_BLOCKS, "samplers")}
@@ -364,7 +364,7 @@ def limiting(header, netlist, workdir, voltages):
     """LA static curve in the contract's form, the slope at the origin and the output offset."""
     workdir = Path(workdir)
     deck = limiting_deck(workdir / "limiting.sp", header, netlist, voltages)
-    spice.run(deck, workdir, expect=["limit_fine.txt", "limit_wide.txt"], cache=True)
+    spice.run(deck, workdir, expect=["limit_fine.txt", "limit_wide.txt"])
     fine_in, fine_out = read_sweep(workdir / "limit_fine.txt")
     wide_in, wide_out = read_sweep(workdir / "limit_wide.txt")
     slope, offset = origin_slope(fine_in, fine_out, SLOPE_SPAN / 2)
@@ -426,7 +426,7 @@ def powerup(header, netlist, workdir, voltages):
     """Settling of the offset filter difference and the S2D reference after a supply ramp."""
     workdir = Path(workdir)
     deck = powerup_deck(workdir / "powerup.sp", header, netlist)
-    spice.run(deck, workdir, expect=["powerup.txt"], cache=True)
+    spice.run(deck, workdir, expect=["powerup.txt"])
     probes = ["v(xla.oc_p)", "v(xla.oc_n)", "v(xs2d.ref)"]
     data = waves.read_wrdata(workdir / "powerup.txt", probes)
     filter_settled = voltages["xla.oc_p"] - voltages["xla.oc_n"]
@@ -451,7 +451,7 @@ def sampler_offsets(header, netlist, workdir, seeds=OFFSET_SEEDS):
               for k in range(seeds)]
     try:
         decide = offset_bench.simulated_decide(workdir, Path(header).resolve(),
-                                               Path(netlist).resolve(), copies, cache=True)
+                                               Path(netlist).resolve(), copies)
         offsets = offset_bench.search_offsets(decide, seeds)
         figures = offset_bench.figures(offsets * 1e3)
     except offset_bench.OffsetBenchError as error:
@@ -546,7 +546,7 @@ def sampler_noise(header, netlist, workdir, common_mode):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck = sampler_timing_deck(workdir / "timing.sp", header, netlist, common_mode)
-    log = spice.run(deck, workdir, expect=["timing.txt"], cache=True)
+    log = spice.run(deck, workdir, expect=["timing.txt"])
     supply = spice.meas(log, "supply_v")
     threshold = spice.meas(log, "threshold_v")
     data = waves.read_wrdata(workdir / "timing.txt", list(TIMING_PROBES))
@@ -560,7 +560,7 @@ def sampler_noise(header, netlist, workdir, common_mode):
     drain = float(np.interp(middle, t, (data["v(xsampler.drain_p)"]
                                         + data["v(xsampler.drain_n)"]) / 2))
     deck = pair_noise_deck(workdir / "pair_noise.sp", header, netlist, common_mode, source, drain)
-    log = spice.run(deck, workdir, cache=True)
+    log = spice.run(deck, workdir)
     density = spice.meas(log, "pair_density")
     return {"vrms": pair_noise(density, end - start), "integration_s": end - start,
             "density_v": density, "gm_s": spice.meas(log, "pair_gm"),
@@ -592,11 +592,10 @@ def la_offsets(header, netlist, workdir, seeds=LA_OFFSET_SEEDS):
     try:
         inner = {cell: offset_bench.inner_nets(offset_bench.subckt_lines(text, cell))
                  for cell in ("bias", "s2d", "la")}
-        nominal = offset_bench.nominal_point(workdir, header, netlist, LINK, inner, cache=True)
+        nominal = offset_bench.nominal_point(workdir, header, netlist, LINK, inner)
         samples = list(range(seeds))
         runs = [offset_bench.settle_sample(workdir, header, netlist, k,
-                                           offset_bench.sample_cells(text, k), nominal, inner,
-                                           cache=True)
+                                           offset_bench.sample_cells(text, k), nominal, inner)
                 for k in samples]
         dead, moving = offset_bench.failed_samples(runs, samples)
         if dead or moving:
@@ -664,7 +663,7 @@ def sampler_power(header, netlist, workdir, vdd):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck = sampler_power_deck(workdir / "sampler_power.sp", header, netlist, 1 / TARGET_HZ)
-    spice.run(deck, workdir, expect=["sampler_power.txt"], cache=True)
+    spice.run(deck, workdir, expect=["sampler_power.txt"])
     data = waves.read_wrdata(workdir / "sampler_power.txt", ["i(vsampler)", "v(q)"])
     if measure.crossings(data["time"], data["v(q)"], vdd / 2, "rise").size == 0:
         raise BlocksError("the sampler output never switched")
@@ -852,8 +851,7 @@ def measure_points(header, netlist, workdir, codes, scale=1.0, keep_state=False)
     deck = write_deck(workdir / "points.sp", "orx8 blocks: dco points",
                       [header, netlist], "\n".join([*lines, *control]))
     before = child_cpu()
-    dco.run_deck(deck, deck.read_text(), workdir, [output, *([STATE_FILE] if keep_state else [])],
-                 cache=True)
+    dco.run_deck(deck, deck.read_text(), workdir, [output, *([STATE_FILE] if keep_state else [])])
     seconds = child_cpu() - before
     data = waves.read_wrdata(workdir / output, probes)
     level = dco.THRESHOLD * dco.level_of(data["v(clk0)"])
@@ -962,7 +960,7 @@ def detector_start(header, netlist, workdir, network):
     listing = "\n".join([".control", "tran 1f 2f uic", "display", ".endc"])
     deck = write_deck(Path(workdir) / "dco_bbpd_nodes.sp", "orx8 blocks: bbpd nodes",
                       [header, netlist], network + "\n" + listing)
-    nodes = [node for node in lane.voltage_nodes(spice.run(deck, workdir, cache=True))
+    nodes = [node for node in lane.voltage_nodes(spice.run(deck, workdir))
              if node.startswith("xbbpd.")]
     if not nodes:
         raise BlocksError("the listing holds no bbpd node")
@@ -1026,7 +1024,7 @@ def measure_proportional(header, netlist, workdir, vdd, coarse, fine, scale=1.0,
     deck = write_deck(workdir / "proportional.sp",
                       "orx8 blocks: proportional steps through the bbpd into the DCO",
                       [header, netlist], "\n".join([network, start_ic, *control]))
-    dco.run_deck(deck, deck.read_text(), workdir, [output], cache=True)
+    dco.run_deck(deck, deck.read_text(), workdir, [output])
     seconds = child_cpu() - before
     data = waves.read_wrdata(workdir / output, list(probes))
     t = data["time"]

@@ -267,7 +267,7 @@ def deck_text(title, header, netlist, points, output, probes, stop):
     return "\n".join(lines)
 
 
-def run_deck(deck, text, workdir, expect, cache=False):
+def run_deck(deck, text, workdir, expect):
     """Write and run a ring deck, and run it again on another way to its operating point if the
     first finds none.
 
@@ -287,7 +287,7 @@ def run_deck(deck, text, workdir, expect, cache=False):
     for index, (name, attempt) in enumerate(tries):
         deck.write_text(attempt)
         try:
-            return spice.run(deck, workdir, expect=expect, cache=cache)
+            return spice.run(deck, workdir, expect=expect)
         except spice.SimulationError as error:
             message = str(error).lower()
             last = index == len(tries) - 1

@@ -4,8 +4,6 @@ import re
 import subprocess
 from pathlib import Path
 
-from orx8 import simcache
-
 OSDI_MODEL = Path("asap7") / "models" / "osdi" / "bsimcmg.osdi"
 INIT_LINES = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10")
 
@@ -39,12 +37,8 @@ def log_failures(log):
             if any(pattern.search(line) for pattern in FAILURE_PATTERNS)]
 
 
-def run(deck_path, workdir, expect=(), cache=False):
-    """Run ngspice in batch mode on a deck inside workdir and return its log.
-
-    With cache, a deck whose inputs match a run already stored in build/simcache is not run
-    again: its log and output files are copied back from there (orx8/simcache.py).
-    """
+def run(deck_path, workdir, expect=()):
+    """Run ngspice in batch mode on a deck inside workdir and return its log."""
     deck = Path(deck_path).resolve()
     if not deck.is_file():
         raise SimulationError(f"deck not found: {deck}")
@@ -59,9 +53,6 @@ def run(deck_path, workdir, expect=(), cache=False):
         if path.exists():
             path.unlink()
 
-    if cache:
-        return simcache.run(deck, workdir, spiceinit, list(expect),
-                            lambda: simulate(deck, workdir, expected))
     return simulate(deck, workdir, expected)
 
 

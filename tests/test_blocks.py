@@ -532,13 +532,13 @@ class FakeOffsetBench:
     def inner_nets(self, lines):
         return []
 
-    def nominal_point(self, work, header, netlist, link, inner, cache=False):
+    def nominal_point(self, work, header, netlist, link, inner):
         return {}
 
     def sample_cells(self, text, k):
         return []
 
-    def settle_sample(self, work, header, netlist, k, cells, nominal, inner, cache=False):
+    def settle_sample(self, work, header, netlist, k, cells, nominal, inner):
         self.settled.append(k)
         return {"final": self.residuals[k]}
 

@@ -55,7 +55,7 @@ def fake_ngspice(monkeypatch, failures):
     """spice.run that fails with the given messages in turn, writes a log and records the decks."""
     decks = []
 
-    def run(deck, workdir, expect=(), cache=False):
+    def run(deck, workdir, expect=()):
         decks.append(Path(deck).read_text())
         (Path(workdir) / (Path(deck).stem + ".log")).write_text(f"log {len(decks)}")
         if failures:

@@ -280,7 +280,7 @@ def run_with_failures(monkeypatch, tmp_path, messages):
     """run_points with spice.run raising each message in turn; returns the decks it was given."""
     decks = []
 
-    def fake_run(deck, workdir, expect=(), cache=False):
+    def fake_run(deck, workdir, expect=()):
         decks.append(Path(deck).read_text())
         (Path(workdir) / (Path(deck).stem + ".log")).write_text("log\n")
         raise dco.spice.SimulationError(messages[len(decks) - 1])

@@ -357,7 +357,7 @@ def test_pivot_warnings_only():
 
 
 def fake_run(log, message):
-    def run(deck, workdir, cache=False):
+    def run(deck, workdir):
         Path(workdir, Path(deck).stem + ".log").write_text(log)
         raise la_offset.spice.SimulationError(message)
     return run
