@@ -917,3 +917,19 @@ Whole CI run over its CPU limit
   rest lies in the flow bench and its density fault (2,040 and 1,142 CPU s) and the lane's
   transients (about 3,000 CPU s), whose attempts are in the entries on the flow and lane
   benches.
+
+Simulation cache shared between benches
+---------------------------------------
+
+- **Seen:** the block-measurement decks went through a cache in the build folder, so the
+  ``model`` bench reused the decks that the ``lane`` bench had simulated at the same corner,
+  and the swapped-phase-detector fault reused 40 of 43 decks from the clean run. The kit and
+  tool notes for the sign-off (section "signoff") say that benches share no results and write
+  no cache.
+- **Cause:** the cache was built to cut the CI run's CPU time, and the note was not read
+  against it. A bench that reads another bench's results is not judged on its own run, and a
+  fault whose copy reuses the clean run's results is no longer a run of the faulty design.
+- **Fix:** the cache is taken out (commit daab3ab). Every bench simulates its own block
+  measurements each time it runs. The ``model`` bench at tt took 253 CPU s alone on that
+  commit, against 86 to 130 CPU s in the last CI run with the cache. The CPU time that this
+  gives back is won elsewhere (entry "Whole CI run over its CPU limit, without the cache").
