@@ -19,7 +19,8 @@ def workdir():
 
 
 def unknown_words(cases):
-    counts = [case.get("unknown_outputs") for case in cases]
+    """Unknown output words of the cases that ran; a case not run is already a failure."""
+    counts = [case.get("unknown_outputs") for case in cases if not case.get("not_run")]
     if any(not isinstance(count, int) or count < 0 for count in counts):
         raise run_logic.LogicError("a case gave no count of unknown outputs")
     return sum(counts)

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 from model import cdr, params as model_params  # noqa: E402
 from model.dco import Table  # noqa: E402
 from orx8 import prbs  # noqa: E402
+from run_logic import NOT_RUN  # noqa: E402
 
 # CLOCKS AND LIMITS
 REF_HZ = 125e6
@@ -59,6 +60,47 @@ RESTART, PRBS31_SELECT, PRBS_CLEAR = 1, 2, 4
 COARSE, FINE, TRACK, LOCKED, CAL_FAIL = range(5)
 REASON_NONE, REASON_RANGE, REASON_RETRIES, REASON_REFERENCE = range(4)
 STATE_NAMES = ("COARSE", "FINE", "TRACK", "LOCKED", "CAL_FAIL", "5", "6", "7")
+
+
+# STOP AFTER FAILURES
+class NotRun(AssertionError):
+    pass
+
+
+class Stop:
+    """Failed cases of this simulator's group. Once limit of them have failed, every later case
+    is recorded as not run and fails without simulating (no limit: every case runs)."""
+
+    def __init__(self, limit=None):
+        if limit is not None and (not isinstance(limit, int) or limit < 1):
+            raise ValueError(f"stop after {limit!r} failures")
+        self.limit = limit
+        self.failed = 0
+
+    def reason(self):
+        if self.limit is not None and self.failed >= self.limit:
+            return NOT_RUN.format(self.limit)
+        return None
+
+    def count(self, passed):
+        self.failed += not passed
+
+
+def stop_from_environment():
+    # The runner sets LOGIC_STOP_AFTER; a value it cannot read stops the import, so the group
+    # gives no results and the run breaks.
+    value = os.environ.get("LOGIC_STOP_AFTER", "")
+    return Stop(int(value) if value else None)
+
+
+STOP = stop_from_environment()
+
+
+def write_record(figures):
+    path = os.environ.get("LOGIC_RESULTS")
+    if path:
+        with open(path, "a") as handle:
+            handle.write(json.dumps(figures) + "\n")
 
 
 def parameter_set(corner):
@@ -169,6 +211,11 @@ class Bench:
     """One case: the RTL in the harness, its loop closed around the model's lane."""
 
     def __init__(self, dut, name, corner="tt"):
+        reason = STOP.reason()
+        if reason:
+            write_record({"case": name, "corner": corner, "passed": False, "not_run": True,
+                          "failed_checks": [reason], "cpu_s": 0.0})
+            raise NotRun(reason)
         self.dut = dut
         self.name = name
         self.corner = corner
@@ -230,10 +277,8 @@ class Bench:
             await self.write_trace(error)
         if self.task is not None:
             self.task.cancel()
-        path = os.environ.get("LOGIC_RESULTS")
-        if path:
-            with open(path, "a") as handle:
-                handle.write(json.dumps(self.figures) + "\n")
+        write_record(self.figures)
+        STOP.count(self.figures["passed"])
         if self.failures and error is None:
             raise AssertionError("; ".join(self.failures))
         return False

@@ -16,6 +16,11 @@ TOP = "harness"
 MODULE = "logic_cases"
 PARAMS = ROOT / "tests" / "cases"
 CORNERS = ("tt", "ss", "ff")
+# A broken loop fails most cases, and a failed lock runs to its 50 us limit, several times the
+# CPU of a case that locks. Each group stops after two failures, which still shows whether more
+# than one case is hit, and counts every case it did not run as a failure.
+STOP_AFTER = 2
+NOT_RUN = "not run: the group stopped after {} failures"
 
 
 # The runner hands this process's sys.path to the simulator as PYTHONPATH.
@@ -88,7 +93,7 @@ def build(workdir):
     return built
 
 
-def run_group(built, workdir, params, index, names):
+def run_group(built, workdir, params, index, names, stop=STOP_AFTER):
     folder = workdir / f"group{index}"
     folder.mkdir(parents=True, exist_ok=True)
     results = folder / "results.xml"
@@ -99,6 +104,7 @@ def run_group(built, workdir, params, index, names):
         copy.deepcopy(built).test(test_module=MODULE, hdl_toplevel=TOP, build_dir=workdir / "sim_build",
                       test_dir=folder, results_xml=str(results), testcase=names,
                       extra_env={"LOGIC_PARAMS": str(params), "LOGIC_RESULTS": str(figures),
+                                 "LOGIC_STOP_AFTER": str(stop or ""),
                                  "COCOTB_RANDOM_SEED": "1",
                                  # rewriting every imported file costs seconds of scipy
                                  "COCOTB_REWRITE_ASSERTION_FILES": f"{MODULE}.py"},
@@ -149,6 +155,27 @@ def read_figures(path):
     return figures
 
 
+def check_stop(records, stop):
+    """Count of a group's cases not run, from its records in the order they ran. Once stop
+    cases have failed, every later case must be a failed record of a case not run, and none
+    before."""
+    reason = NOT_RUN.format(stop)
+    failed = not_run = 0
+    for record in records:
+        stopped = bool(stop) and failed >= stop
+        if record.get("not_run"):
+            if not stopped:
+                raise LogicError(f"{record['case']} not run before the group had {stop or 'any'} failures")
+            if record["passed"] is not False or record.get("failed_checks") != [reason]:
+                raise LogicError(f"{record['case']} not run, without the failure '{reason}'")
+            not_run += 1
+        elif stopped:
+            raise LogicError(f"{record['case']} ran after the group had stopped")
+        else:
+            failed += not record["passed"]
+    return not_run
+
+
 def merge(expected, outcome, figures):
     """One record a case. A case with no result or no figures means the run broke, and raises."""
     extra = sorted((set(outcome) | set(figures)) - set(expected))
@@ -179,8 +206,11 @@ def groups(names, jobs):
     return [bucket for bucket in buckets if bucket]
 
 
-def run(workdir, params=PARAMS, jobs=2, only=None):
-    """Build once and run the cases; returns (failed count, case records, CPU seconds)."""
+def run(workdir, params=PARAMS, jobs=2, only=None, stop=STOP_AFTER):
+    """Build once and run the cases, each group stopping after stop failed cases (None or 0:
+    never); returns (failed count, case records, CPU seconds)."""
+    if stop is not None and (not isinstance(stop, int) or stop < 0):
+        raise LogicError(f"stop after {stop!r} failures")
     workdir = Path(workdir).resolve()
     params = Path(params).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -196,11 +226,17 @@ def run(workdir, params=PARAMS, jobs=2, only=None):
     built = build(workdir)
     batches = groups(expected, max(1, jobs))
     with ThreadPoolExecutor(len(batches)) as pool:
-        files = list(pool.map(lambda item: run_group(built, workdir, params, *item), enumerate(batches)))
+        files = list(pool.map(lambda item: run_group(built, workdir, params, *item, stop=stop),
+                              enumerate(batches)))
     outcome, figures = {}, {}
-    for results, figure_file in files:
+    for index, (results, figure_file) in enumerate(files):
         outcome.update(read_results(results))
-        figures.update(read_figures(figure_file))
+        group = read_figures(figure_file)
+        not_run = check_stop(list(group.values()), stop)
+        if not_run:
+            print(f"logic: group {index} stopped after {stop} failures, {not_run} of its "
+                  f"{len(batches[index])} cases not run", file=sys.stderr)
+        figures.update(group)
     cases = digests + merge(expected, outcome, figures)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = time.process_time() - start + children.ru_utime + children.ru_stime
@@ -221,9 +257,11 @@ def main():
     parser.add_argument("--params", default=str(PARAMS))
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--only", nargs="*", help="run the cases whose names start so")
+    parser.add_argument("--stop", type=int, default=STOP_AFTER,
+                        help="failed cases after which a group stops (0: run every case)")
     args = parser.parse_args()
     try:
-        failed, cases, cpu = run(args.workdir, args.params, args.jobs, args.only)
+        failed, cases, cpu = run(args.workdir, args.params, args.jobs, args.only, args.stop)
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 255

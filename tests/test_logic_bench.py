@@ -367,7 +367,7 @@ def test_stale_set_is_a_failure_beside_the_cases(tree, tmp_path, monkeypatch):
     netlist = root / "analog" / "sampler.sp"
     netlist.write_text(netlist.read_text() + "*\n")
 
-    def run_group(built, workdir, params, index, names):
+    def run_group(built, workdir, params, index, names, stop):
         results = workdir / "results.xml"
         figures = workdir / "figures.jsonl"
         results.write_text(RESULTS)
@@ -401,3 +401,223 @@ def test_matching_sets_add_no_failure(tree, tmp_path):
     (tmp_path / "model_params_ss.json").write_text("{garbled")
     assert [record["passed"] for record in run_logic.digest_records(tmp_path, root)] == [True, False, True]
 
+
+
+# STOP AFTER FAILURES
+
+def play(folder, names, verdicts, stop):
+    """A group as the simulator runs it: each case fails or passes as verdicts say, or is not
+    run once stop of them have failed."""
+    import logic_cases
+    group = logic_cases.Stop(stop or None)  # the runner passes 0 as no stop
+    lines, cases = [], []
+    for name in names:
+        reason = group.reason()
+        if reason:
+            lines.append(json.dumps({"case": name, "passed": False, "not_run": True,
+                                     "failed_checks": [reason], "cpu_s": 0.0}))
+        else:
+            passed = verdicts[name]
+            lines.append(record(name, passed, unknown_outputs=0))
+            group.count(passed)
+        verdict = "" if json.loads(lines[-1])["passed"] else '<failure message="x" />'
+        cases.append(f'<testcase classname="logic_cases" name="{name}">{verdict}</testcase>')
+    results = folder / "results.xml"
+    figures = folder / "figures.jsonl"
+    results.write_text("<testsuites><testsuite>" + "".join(cases) + "</testsuite></testsuites>")
+    figures.write_text("\n".join(lines) + "\n")
+    return results, figures
+
+
+def run_cases(tmp_path, monkeypatch, verdicts, jobs, stop=run_logic.STOP_AFTER):
+    """run_logic.run on planned verdicts, with matching parameter sets; returns (failed, cases)."""
+    def run_group(built, workdir, params, index, names, stop):
+        folder = workdir / f"group{index}"
+        folder.mkdir(parents=True, exist_ok=True)
+        return play(folder, names, verdicts, stop)
+
+    monkeypatch.setattr(run_logic, "check_params", lambda folder: None)
+    monkeypatch.setattr(run_logic, "digest_records", lambda folder, root: [])
+    monkeypatch.setattr(run_logic, "expected_cases", lambda: list(verdicts))
+    monkeypatch.setattr(run_logic, "build", lambda workdir: None)
+    monkeypatch.setattr(run_logic, "run_group", run_group)
+    failed, cases, _ = run_logic.run(tmp_path / "work", tmp_path, jobs=jobs, stop=stop)
+    return failed, {case["case"]: case for case in cases}
+
+
+NOT_RUN_2 = "not run: the group stopped after 2 failures"
+
+
+def test_group_stops_and_counts_the_rest(tmp_path, monkeypatch, capsys):
+    verdicts = {"a": True, "b": False, "c": True, "d": False, "e": True, "f": True}
+    failed, cases = run_cases(tmp_path, monkeypatch, verdicts, jobs=1)
+    assert failed == 4
+    assert [cases[name]["passed"] for name in verdicts] == [True, False, True, False, False, False]
+    assert cases["e"]["failed_checks"] == cases["f"]["failed_checks"] == [NOT_RUN_2]
+    assert not cases["d"].get("not_run")
+    assert "group 0 stopped after 2 failures, 2 of its 6 cases not run" in capsys.readouterr().err
+    assert run_logic.summary(cases["f"]) == "f: cpu_s=0.0 FAIL " + NOT_RUN_2
+
+
+@pytest.mark.parametrize("verdicts, failed, not_run", [
+    ({"a": False, "b": False, "c": True, "d": True}, 4, ["c", "d"]),
+    ({"a": True, "b": True, "c": False, "d": False}, 2, []),
+    ({"a": False, "b": True, "c": True, "d": True}, 1, []),
+])
+def test_stop_in_either_order(tmp_path, monkeypatch, verdicts, failed, not_run):
+    count, cases = run_cases(tmp_path, monkeypatch, verdicts, jobs=1)
+    assert count == failed
+    assert [name for name, case in cases.items() if case.get("not_run")] == not_run
+
+
+def test_groups_stop_on_their_own(tmp_path, monkeypatch):
+    # Two groups of the same weight take alternate cases: a, c, e, g and b, d, f, h.
+    verdicts = {"a": False, "b": True, "c": False, "d": True, "e": True, "f": False, "g": True,
+                "h": True}
+    failed, cases = run_cases(tmp_path, monkeypatch, verdicts, jobs=2)
+    assert [name for name, case in cases.items() if case.get("not_run")] == ["e", "g"]
+    assert failed == 5
+
+
+def test_clean_run_runs_every_case(tmp_path, monkeypatch, capsys):
+    verdicts = {name: True for name in "abcdef"}
+    failed, cases = run_cases(tmp_path, monkeypatch, verdicts, jobs=2)
+    assert failed == 0
+    assert not any(case.get("not_run") for case in cases.values())
+    assert "stopped" not in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("stop", [0, None])
+def test_no_stop_runs_every_case(tmp_path, monkeypatch, stop):
+    verdicts = {"a": False, "b": False, "c": False, "d": True}
+    failed, cases = run_cases(tmp_path, monkeypatch, verdicts, jobs=1, stop=stop)
+    assert failed == 3
+    assert not any(case.get("not_run") for case in cases.values())
+
+
+def test_bad_stop_count(tmp_path):
+    with pytest.raises(LogicError, match="stop after -1"):
+        run_logic.run(tmp_path, stop=-1)
+
+
+def test_stopped_group_without_results_file(tmp_path, monkeypatch):
+    verdicts = {"a": False, "b": False, "c": True}
+
+    def run_group(built, workdir, params, index, names, stop):
+        results, figures = play(workdir, names, verdicts, stop)
+        results.unlink()
+        return results, figures
+
+    monkeypatch.setattr(run_logic, "check_params", lambda folder: None)
+    monkeypatch.setattr(run_logic, "digest_records", lambda folder, root: [])
+    monkeypatch.setattr(run_logic, "expected_cases", lambda: list(verdicts))
+    monkeypatch.setattr(run_logic, "build", lambda workdir: None)
+    monkeypatch.setattr(run_logic, "run_group", run_group)
+    with pytest.raises(LogicError, match="no results file"):
+        run_logic.run(tmp_path / "work", tmp_path, jobs=1)
+
+
+def test_case_not_run_and_not_recorded(tmp_path, monkeypatch):
+    # The simulator ended after the stop without a line for the last case
+    verdicts = {"a": False, "b": False, "c": True, "d": True}
+
+    def run_group(built, workdir, params, index, names, stop):
+        results, figures = play(workdir, names, verdicts, stop)
+        figures.write_text("\n".join(figures.read_text().splitlines()[:-1]) + "\n")
+        return results, figures
+
+    monkeypatch.setattr(run_logic, "check_params", lambda folder: None)
+    monkeypatch.setattr(run_logic, "digest_records", lambda folder, root: [])
+    monkeypatch.setattr(run_logic, "expected_cases", lambda: list(verdicts))
+    monkeypatch.setattr(run_logic, "build", lambda workdir: None)
+    monkeypatch.setattr(run_logic, "run_group", run_group)
+    with pytest.raises(LogicError, match="no result for d"):
+        run_logic.run(tmp_path / "work", tmp_path, jobs=1)
+
+
+def stop_record(name, passed=False, reason=NOT_RUN_2):
+    return {"case": name, "passed": passed, "not_run": True, "failed_checks": [reason], "cpu_s": 0.0}
+
+
+def ran(name, passed):
+    return {"case": name, "passed": passed, "failed_checks": [] if passed else ["x"], "cpu_s": 1.0}
+
+
+def test_check_stop_counts_cases_not_run():
+    records = [ran("a", False), ran("b", True), ran("c", False), stop_record("d"), stop_record("e")]
+    assert run_logic.check_stop(records, 2) == 2
+    assert run_logic.check_stop(records[:3], 2) == 0
+
+
+@pytest.mark.parametrize("records, stop, message", [
+    ([ran("a", False), stop_record("b")], 2, "b not run before the group had 2 failures"),
+    ([ran("a", False), ran("b", False), stop_record("c")], None, "c not run before the group had any"),
+    ([ran("a", False), ran("b", False), stop_record("c", passed=True)], 2, "without the failure"),
+    ([ran("a", False), ran("b", False), stop_record("c", reason="not run")], 2, "without the failure"),
+    ([ran("a", False), ran("b", False), stop_record("c", reason=NOT_RUN_2.replace("2", "3"))], 2,
+     "without the failure"),
+    ([ran("a", False), ran("b", False), ran("c", True)], 2, "c ran after the group had stopped"),
+])
+def test_check_stop_rejects(records, stop, message):
+    with pytest.raises(LogicError, match=message):
+        run_logic.check_stop(records, stop)
+
+
+def test_stop_counts_failures():
+    import logic_cases
+    group = logic_cases.Stop(2)
+    for passed in (True, False, True):
+        assert group.reason() is None
+        group.count(passed)
+    assert group.reason() is None
+    group.count(False)
+    assert group.reason() == NOT_RUN_2
+    endless = logic_cases.Stop()
+    for _ in range(5):
+        endless.count(False)
+    assert endless.reason() is None
+
+
+@pytest.mark.parametrize("limit", [0, -1, 1.5, "2"])
+def test_stop_bad_limit(limit):
+    import logic_cases
+    with pytest.raises(ValueError):
+        logic_cases.Stop(limit)
+
+
+@pytest.mark.parametrize("value, limit", [("", None), ("3", 3)])
+def test_stop_from_environment(monkeypatch, value, limit):
+    import logic_cases
+    monkeypatch.setenv("LOGIC_STOP_AFTER", value)
+    assert logic_cases.stop_from_environment().limit == limit
+
+
+@pytest.mark.parametrize("value", ["two", "0", "-2"])
+def test_stop_from_garbled_environment(monkeypatch, value):
+    import logic_cases
+    monkeypatch.setenv("LOGIC_STOP_AFTER", value)
+    with pytest.raises(ValueError):
+        logic_cases.stop_from_environment()
+
+
+def test_bench_after_the_stop_writes_its_record(monkeypatch, tmp_path):
+    import logic_cases
+    group = logic_cases.Stop(2)
+    group.count(False)
+    group.count(False)
+    path = tmp_path / "figures.jsonl"
+    monkeypatch.setattr(logic_cases, "STOP", group)
+    monkeypatch.setenv("LOGIC_RESULTS", str(path))
+    with pytest.raises(AssertionError, match=NOT_RUN_2):
+        logic_cases.Bench(None, "rate_step")
+    figures = read_figures(path)
+    assert figures["rate_step"]["passed"] is False
+    assert figures["rate_step"]["failed_checks"] == [NOT_RUN_2]
+    assert run_logic.check_stop([ran("a", False), ran("b", False), figures["rate_step"]], 2) == 1
+
+
+def test_unknown_words_leave_out_cases_not_run():
+    import logic
+    assert logic.unknown_words([{"unknown_outputs": 2}, stop_record("b")]) == 2
+    with pytest.raises(LogicError):
+        logic.unknown_words([{"not_run": False}, stop_record("b")])
