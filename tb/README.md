@@ -20,6 +20,14 @@ made it, listed once in `params_digest.py`. The bench checks every set against t
 files and counts a set that does not match, or has no digest, as a failed case
 (`parameter_digest/corner=tt`). The cases still run on it.
 
+Each group stops after two failed cases. A failed lock runs to its 50 us limit and costs about
+five times a case that locks, so a broken loop would otherwise cost more than a clean design.
+Every case after the stop is recorded as failed with the reason "not run: the group stopped
+after 2 failures" and counts in `failures`, and the runner checks that such records come only
+after the second failure of their group. A group runs its cases in the order of
+`logic_cases.py`, so the cold locks come first. `run_logic.py --stop 0` runs every case, which
+helps when a fault is traced.
+
 With `LOGIC_TRACE` set to a folder, each case also writes a CSV of the sequencer state, codes
 and frequency error at every change, which `doc/plot_training.py` draws (`make training-plot`).
 The trace adds no check and no figure, and the bench runs without it.
