@@ -924,16 +924,16 @@ Logic fault over its CPU limit
 - **Seen:** under the reversed integral sign (``tests/faults/loop_filter_integral_sign.patch``)
   the ``logic`` bench took 341 CPU s in the CI run on 65ee507, more than the 280 CPU s of the
   clean design. Run again under ``/usr/bin/time -v`` on a clone of daab3ab with the patch
-  applied (RTL on the model, a loaded machine), it took 427 CPU s and gave 32 failures, against
-  294 CPU s for the clean design in the same way.
-- **Cause:** 29 of the 48 cases fail under the fault, nearly all on "not LOCKED within 50 us".
-  A failed lock runs to its limit and took 10 to 16 CPU s, where a lock takes 2 to 3, and every
-  case ran.
+  applied (RTL on the model, a loaded machine), it took 427 CPU s and gave 32 failures (29 cases
+  and the 3 parameter sets that daab3ab left stale), against 294 CPU s for the clean design.
+- **Cause:** 29 of the 48 cases fail under the fault, each on a lock not reached within
+  50 us. A failed lock runs to its limit and took 10 to 16 CPU s, where a lock takes 2 to 3,
+  and every case ran.
 - **Fix:** each group of cases stops after two failures and records every later case as a
   failure, "not run: the group stopped after 2 failures" (``tb/run_logic.py``). The cases run
   in the order of ``tb/logic_cases.py``, so under this fault the cold locks at ss -200 ppm,
-  tt -200 ppm and ff +200 ppm and the locked missing-reference case are the four that fail,
-  and each group stops after its fourth case. On the fault's clone of the fix (h/logicstop
+  tt -200 ppm and ff +200 ppm and the locked missing-reference case are the four failures
+  that stop the groups, each after its fourth case. On the fault's clone of the fix (h/logicstop
   c20706a) the bench took 84 CPU s and gave 47 failures (3 stale parameter sets, 4 failed
-  cases and 40 not run), and the clean design ran every case with none failed, in 347 CPU s
-  on a machine loaded by other work (load average about 8 on 8 cores).
+  cases and 40 not run), and on the clean design every one of the 48 cases ran and passed, in
+  347 CPU s on a machine loaded by other work (load average about 8 on 8 cores).
