@@ -934,6 +934,8 @@ Logic fault over its CPU limit
   in the order of ``tb/logic_cases.py``, so under this fault the cold locks at ss -200 ppm,
   tt -200 ppm and ff +200 ppm and the locked missing-reference case are the four failures
   that stop the groups, each after its fourth case. On the fault's clone of the fix (h/logicstop
-  c20706a) the bench took 84 CPU s and gave 47 failures (3 stale parameter sets, 4 failed
-  cases and 40 not run), and on the clean design every one of the 48 cases ran and passed, in
-  347 CPU s on a machine loaded by other work (load average about 8 on 8 cores).
+  c20706a and 032b121) the bench took 84 and 55 CPU s in two runs and gave 47 failures
+  (3 stale parameter sets, 4 failed cases and 40 not run). On the clean design every one of
+  the 48 cases ran and passed, in 347 and 248 CPU s against 294 and 317 on daab3ab. The
+  machine was loaded by other work (load average 4 to 8 on 8 cores), which moves a run's CPU
+  time by a fifth or more.
