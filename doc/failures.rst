@@ -933,6 +933,7 @@ Simulation cache shared between benches
   measurements each time it runs. The ``model`` bench at tt took 253 CPU s alone on that
   commit, against 86 to 130 CPU s in the last CI run with the cache. The CPU time that this
   gives back is won elsewhere (entry "Whole CI run over its CPU limit, without the cache").
+
 Logic fault over its CPU limit
 ------------------------------
 
