@@ -176,18 +176,20 @@ def test_synthesis_period_is_the_clk2g_period():
     assert clk2g_ps - 1 <= int(period[0]) <= clk2g_ps
 
 
-def test_density_fault_raises_only_the_placement_density(tmp_path):
+def test_layer_fault_adds_only_the_top_routing_layer(tmp_path):
     (tmp_path / "flow").mkdir()
     (tmp_path / "flow" / "config.mk").write_text((ROOT / "flow" / "config.mk").read_text())
-    patch = ROOT / "tests" / "faults" / "placement_density.patch"
+    patch = ROOT / "tests" / "faults" / "routing_layers.patch"
     applied = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)],
                              capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     before = (ROOT / "flow" / "config.mk").read_text().splitlines()
     after = (tmp_path / "flow" / "config.mk").read_text().splitlines()
-    changed = [(old, new) for old, new in zip(before, after) if old != new]
-    assert len(before) == len(after)
-    assert changed == [("export PLACE_DENSITY = 0.60", "export PLACE_DENSITY = 0.99")]
+    added = [line for line in after if line not in before]
+    assert len(after) == len(before) + 1
+    assert [line for line in after if line in before] == before
+    assert added == ["export MAX_ROUTING_LAYER = M5"]
+    assert not any("MAX_ROUTING_LAYER" in line for line in before)
 
 
 CONGESTED = """\
