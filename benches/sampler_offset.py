@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from orx8 import spice  # noqa: E402
+from orx8 import spice, waves  # noqa: E402
 
 SAMPLES = 100
 SIGMA_ONE_FIN_V = 0.020
@@ -18,6 +18,22 @@ SEARCH_SPAN_V = 0.040
 SEARCH_STEPS = 7
 CLOCK_EDGE_PS = 30
 READ_TIME_PS = 120
+STOP_PS = READ_TIME_PS + 5
+RESOLVED_V = 0.3  # a settled split is the supply, 0.665 V or more
+
+# ESTIMATE
+# The early split holds a part from the latch mismatch that does not regenerate with the input,
+# so the zero of the split itself still moves by up to 3 mV until about 58 ps at tt. The growth
+# of the split over 2 ps cancels that part. It is read at the last point before any split passes
+# 0.15 V, where the growth is still close to linear over offsets of +-15 mV (51.5 ps at tt).
+# The estimate deck stops at 56 ps because ss with doubled wire loads passes 0.15 V near 53 ps.
+ESTIMATE_STOP_PS = 56
+ESTIMATE_LIMIT_V = 0.15
+REFINE_LIMIT_V = 0.1
+GROWTH_PS = 2
+GRID_PS = 0.5
+REFERENCE_V = 0.010
+NOMINAL = -1  # the sampler without mismatch, as the gain reference
 
 DEVICE_LINE = re.compile(r"^\s*N\S*\s.*\bnfin\s*=\s*(\d+)", re.IGNORECASE)
 
@@ -91,6 +107,140 @@ def search_offsets(decide, count, span=SEARCH_SPAN_V, steps=SEARCH_STEPS):
     return offsets
 
 
+def on_grid(times, splits, stop_ps):
+    grid = np.arange(CLOCK_EDGE_PS, stop_ps + 1e-9, GRID_PS) * 1e-12
+    if times[0] > grid[0] or times[-1] < grid[-1] - 1e-15:
+        raise OffsetBenchError(f"waveforms cover {times[0]:.3g} s to {times[-1]:.3g} s only")
+    return np.column_stack([np.interp(grid, times, column) for column in splits.T])
+
+
+def last_linear(splits, limit):
+    # last grid row before any of the given splits first passes the limit
+    passed = np.nonzero(np.any(np.abs(splits) > limit, axis=1))[0]
+    last = passed[0] - 1 if passed.size else splits.shape[0] - 1
+    return last, last - round(GROWTH_PS / GRID_PS)
+
+
+def estimate_offsets(splits, inputs, reference_low, reference_high):
+    """Zero crossings from one input a sample, with the gain of the nominal sampler."""
+    every = np.column_stack([splits, reference_low, reference_high])
+    late, early = last_linear(every, ESTIMATE_LIMIT_V)
+    if early < 0:
+        raise OffsetBenchError("a split passed the linear limit within 2 ps of the clock edge")
+    growth = splits[late] - splits[early]
+    gain = (reference_high[late] - reference_high[early]
+            - reference_low[late] + reference_low[early]) / (2 * REFERENCE_V)
+    if not np.isfinite(gain) or gain <= 0:
+        raise OffsetBenchError(f"the nominal sampler's split grows by {gain:.3g} V/V, "
+                               "not more than 0")
+    return inputs - growth / gain
+
+
+def refine_offsets(low_splits, high_splits, low_inputs, high_inputs):
+    """Zero crossings from two inputs a sample, each with its own gain, NaN where not linear."""
+    refined = np.full(low_inputs.size, np.nan)
+    for k in range(low_inputs.size):
+        pair = np.column_stack([low_splits[:, k], high_splits[:, k]])
+        late, early = last_linear(pair, REFINE_LIMIT_V)
+        if early < 0:
+            continue
+        low_growth, high_growth = pair[late] - pair[early]
+        gain = (high_growth - low_growth) / (high_inputs[k] - low_inputs[k])
+        if np.isfinite(gain) and gain > 0:
+            refined[k] = low_inputs[k] - low_growth / gain
+    return refined
+
+
+class DecisionRecord:
+    """Every full-length decision of each sample, and the bracket they make."""
+
+    def __init__(self, count):
+        self.inputs = [[] for _ in range(count)]
+        self.above = [[] for _ in range(count)]
+
+    def add(self, samples, inputs, above):
+        for k, value, decision in zip(samples, inputs, above):
+            self.inputs[k].append(float(value))
+            self.above[k].append(bool(decision))
+
+    def bracket(self, k):
+        inputs = np.array(self.inputs[k])
+        above = np.array(self.above[k], dtype=bool)
+        order = np.argsort(inputs, kind="stable")
+        if np.any(np.diff(above[order].astype(int)) < 0):
+            raise OffsetBenchError(f"sample {k} decided above at an input lower than one it "
+                                   "decided below")
+        low = inputs[~above].max() if np.any(~above) else -np.inf
+        high = inputs[above].min() if np.any(above) else np.inf
+        return low, high
+
+    def open(self, width):
+        return [k for k in range(len(self.inputs))
+                if np.diff(self.bracket(k))[0] > width * (1 + 1e-6)]
+
+
+def find_offsets(simulate, count, span=SEARCH_SPAN_V, steps=SEARCH_STEPS):
+    """Offsets from a short estimate deck, one full-length confirming deck and retries.
+
+    simulate(name, samples, inputs, full) runs one deck, sample NOMINAL being the sampler
+    without mismatch, and gives the grid of splits from the clock edge (rows by time) and,
+    when full, each instance's decision.
+    """
+    half = span / 2 ** steps
+    width = 2 * half
+    limit = span - width
+    record = DecisionRecord(count)
+    samples = np.arange(count)
+
+    # ESTIMATE
+    estimate_samples = np.r_[samples, NOMINAL, NOMINAL]
+    estimate_inputs = np.r_[np.zeros(count), -REFERENCE_V, REFERENCE_V]
+    splits, _ = simulate("offset_estimate", estimate_samples, estimate_inputs, False)
+    estimate = estimate_offsets(splits[:, :count], np.zeros(count), splits[:, count],
+                                splits[:, count + 1])
+    estimate = np.clip(estimate, -limit, limit)
+
+    # CONFIRM
+    low, high = estimate - half, estimate + half
+    splits, above = simulate("offset_confirm", np.r_[samples, samples], np.r_[low, high], True)
+    record.add(np.r_[samples, samples], np.r_[low, high], above)
+    refined = refine_offsets(splits[:, :count], splits[:, count:], low, high)
+
+    # RETRY
+    # A bracket is placed on the confirming grid around the refined estimate, so that one of
+    # its ends is often already decided and only one new input is needed.
+    retry_samples, retry_inputs = [], []
+    for k in record.open(width):
+        if not np.isfinite(refined[k]):
+            continue
+        start = low[k] + width * np.floor((refined[k] - low[k]) / width)
+        for value in (start, start + width):
+            if abs(value) <= span and not np.any(np.isclose(record.inputs[k], value,
+                                                            rtol=0, atol=1e-9)):
+                retry_samples.append(k)
+                retry_inputs.append(value)
+    if retry_samples:
+        _, above = simulate("offset_retry", np.array(retry_samples), np.array(retry_inputs), True)
+        record.add(retry_samples, retry_inputs, above)
+
+    # FALLBACK
+    left = record.open(width)
+    if left:
+        def decide(inputs, step):
+            _, above = simulate(f"offset_step{step}", np.array(left), inputs, True)
+            record.add(left, inputs, above)
+            return above
+        search_offsets(decide, len(left), span, steps)
+    if record.open(width):
+        raise OffsetBenchError("no bracket of the search resolution for samples "
+                               + ", ".join(str(k) for k in record.open(width)))
+
+    offsets = np.array([np.mean(record.bracket(k)) for k in range(count)])
+    if np.any(np.abs(offsets) > limit):
+        raise OffsetBenchError("an offset reached the end of the search span")
+    return offsets
+
+
 def figures(offsets_mv):
     values = np.asarray(offsets_mv, dtype=float)
     if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
@@ -111,21 +261,26 @@ def decisions(log, count):
         values = np.array([spice.meas(log, f"decision_{k}") for k in range(count)])
     except spice.SimulationError as error:
         raise OffsetBenchError(str(error)) from error
-    if np.any(values == 0.0):
+    if np.any(np.abs(values) < RESOLVED_V):
         raise OffsetBenchError("a sampler had not resolved at the read time")
     return values > 0
 
 
-def deck(header, netlist, copies, inputs):
+def subckt_name(copies, sample):
+    return "sampler" if sample == NOMINAL else copies[sample][0].split()[1]
+
+
+def deck(header, netlist, copies, samples, inputs, full, waves_file):
+    stop = STOP_PS if full else ESTIMATE_STOP_PS
     lines = ["sampler offset search", f".include {header}", f".include {netlist}", ""]
-    for copy in copies:
-        lines += copy
+    for sample in sorted(set(int(k) for k in samples) - {NOMINAL}):
+        lines += copies[sample]
     lines += [
         "",
         "Vdd vdd 0 {vdd}",
         f"Vclock clock_ideal 0 pulse(0 {{vdd}} {CLOCK_EDGE_PS}p 20p 20p 200p 500p)",
     ]
-    for k, value in enumerate(inputs):
+    for k, (sample, value) in enumerate(zip(samples, inputs)):
         lines += [
             f"Rclock{k} clock_ideal clk{k} 200",
             f"Cw_clk{k} clk{k} 0 {{clock_wire_cap*wire_scale}}",
@@ -133,30 +288,57 @@ def deck(header, netlist, copies, inputs):
             f"Vn{k} source_n{k} 0 {COMMON_MODE_V - value / 2:.9f}",
             f"Rp{k} source_p{k} inp{k} 1k",
             f"Rn{k} source_n{k} inn{k} 1k",
-            f"Xs{k} inp{k} inn{k} clk{k} q{k} qb{k} vdd 0 {copies[k][0].split()[1]}",
+            f"Xs{k} inp{k} inn{k} clk{k} q{k} qb{k} vdd 0 {subckt_name(copies, sample)}",
             f".ic v(xs{k}.sa_p)={{vdd}} v(xs{k}.sa_n)={{vdd}} v(xs{k}.drain_p)={{vdd}}",
             f".ic v(xs{k}.drain_n)={{vdd}} v(q{k})={{vdd}} v(qb{k})=0",
         ]
 
     # The transient starts from initial conditions because the operating point of a hundred
     # samplers needs gmin stepping and costs twice the transient.
-    lines += [f".tran 1p {READ_TIME_PS + 5}p uic", ".option maxstep=1p", ".control", "run"]
-    for k in range(len(inputs)):
-        lines += [f"let split_{k} = v(xs{k}.sa_p) - v(xs{k}.sa_n)",
-                  f"meas tran decision_{k} find split_{k} at={READ_TIME_PS}p"]
+    count = len(samples)
+    lines += [f".tran 1p {stop}p 0 1p uic", ".option maxstep=1p", ".control", "run",
+              "set wr_singlescale", "set wr_vecnames"]
+    lines += [f"let split_{k} = v(xs{k}.sa_p) - v(xs{k}.sa_n)" for k in range(count)]
+    lines += [f"wrdata {waves_file} " + " ".join(f"split_{k}" for k in range(count))]
+    if full:
+        lines += [f"meas tran decision_{k} find split_{k} at={READ_TIME_PS}p" for k in range(count)]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulated_decide(work, header, netlist, copies):
-    def decide(inputs, step):
-        path = work / f"offset_step{step}.sp"
-        path.write_text(deck(header, netlist, copies, inputs))
+def read_splits(path, count, stop_ps):
+    try:
+        data = waves.read_wrdata(path, [f"split_{k}" for k in range(count)])
+    except (OSError, ValueError) as error:
+        raise OffsetBenchError(str(error)) from error
+    splits = np.column_stack([data[f"split_{k}"] for k in range(count)])
+    return on_grid(data["time"], splits, stop_ps)
+
+
+def simulated(work, header, netlist, copies):
+    def simulate(name, samples, inputs, full):
+        samples = np.asarray(samples)
+        inputs = np.asarray(inputs, dtype=float)
+        if samples.shape != inputs.shape or samples.ndim != 1:
+            raise OffsetBenchError(f"{name}: {samples.shape} samples for {inputs.shape} inputs")
+        work.mkdir(parents=True, exist_ok=True)
+        path = work / f"{name}.sp"
+        path.write_text(deck(header, netlist, copies, samples, inputs, full, f"{name}.txt"))
         try:
-            log = spice.run(path, work)
+            log = spice.run(path, work, expect=[f"{name}.txt"])
         except spice.SimulationError as error:
             raise OffsetBenchError(str(error)) from error
-        return decisions(log, len(copies))
+        splits = read_splits(work / f"{name}.txt", samples.size,
+                             STOP_PS if full else ESTIMATE_STOP_PS)
+        return splits, decisions(log, samples.size) if full else None
+    return simulate
+
+
+def simulated_decide(work, header, netlist, copies):
+    simulate = simulated(work, header, netlist, copies)
+
+    def decide(inputs, step):
+        return simulate(f"offset_step{step}", np.arange(len(copies)), inputs, True)[1]
     return decide
 
 
@@ -178,7 +360,7 @@ def main():
               for k in range(SAMPLES)]
 
     # SEARCH
-    offsets = search_offsets(simulated_decide(work, header, netlist, copies), SAMPLES)
+    offsets = find_offsets(simulated(work, header, netlist, copies), SAMPLES)
 
     for name, value in figures(offsets * 1e3).items():
         print(f"{name} = {value:.4g}")

@@ -450,9 +450,9 @@ def sampler_offsets(header, netlist, workdir, seeds=OFFSET_SEEDS):
                                            np.random.default_rng(k + 1))
               for k in range(seeds)]
     try:
-        decide = offset_bench.simulated_decide(workdir, Path(header).resolve(),
-                                               Path(netlist).resolve(), copies)
-        offsets = offset_bench.search_offsets(decide, seeds)
+        simulate = offset_bench.simulated(workdir, Path(header).resolve(),
+                                          Path(netlist).resolve(), copies)
+        offsets = offset_bench.find_offsets(simulate, seeds)
         figures = offset_bench.figures(offsets * 1e3)
     except offset_bench.OffsetBenchError as error:
         raise BlocksError(f"sampler offset: {error}") from error
