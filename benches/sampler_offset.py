@@ -25,10 +25,10 @@ RESOLVED_V = 0.3  # a settled split is the supply, 0.665 V or more
 # The early split holds a part from the latch mismatch that does not regenerate with the input,
 # so the zero of the split itself still moves by up to 3 mV until about 58 ps at tt. The growth
 # of the split over 2 ps cancels that part. It is read at the last point before any split passes
-# 0.15 V, where the growth is still close to linear over offsets of +-15 mV (51.5 ps at tt).
-# The estimate deck stops at 56 ps because ss with doubled wire loads passes 0.15 V near 53 ps.
-ESTIMATE_STOP_PS = 56
-ESTIMATE_LIMIT_V = 0.15
+# 0.2 V, where the growth is still close to linear over offsets of +-15 mV (52 ps at tt, 50 ps
+# at ff, 56 ps at ss with doubled wire loads, so the estimate deck stops at 58 ps).
+ESTIMATE_STOP_PS = 58
+ESTIMATE_LIMIT_V = 0.2
 REFINE_LIMIT_V = 0.1
 GROWTH_PS = 2
 GRID_PS = 0.5
