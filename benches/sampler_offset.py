@@ -12,6 +12,7 @@ import numpy as np  # noqa: E402
 from orx8 import spice, waves  # noqa: E402
 
 SAMPLES = 100
+DECK_SAMPLERS = 100
 SIGMA_ONE_FIN_V = 0.020
 COMMON_MODE_V = 0.45
 SEARCH_SPAN_V = 0.040
@@ -316,12 +317,7 @@ def read_splits(path, count, stop_ps):
 
 
 def simulated(work, header, netlist, copies):
-    def simulate(name, samples, inputs, full):
-        samples = np.asarray(samples)
-        inputs = np.asarray(inputs, dtype=float)
-        if samples.shape != inputs.shape or samples.ndim != 1:
-            raise OffsetBenchError(f"{name}: {samples.shape} samples for {inputs.shape} inputs")
-        work.mkdir(parents=True, exist_ok=True)
+    def run(name, samples, inputs, full):
         path = work / f"{name}.sp"
         path.write_text(deck(header, netlist, copies, samples, inputs, full, f"{name}.txt"))
         try:
@@ -331,6 +327,22 @@ def simulated(work, header, netlist, copies):
         splits = read_splits(work / f"{name}.txt", samples.size,
                              STOP_PS if full else ESTIMATE_STOP_PS)
         return splits, decisions(log, samples.size) if full else None
+
+    # Decks hold at most a hundred samplers because ngspice's setup and matrix ordering grow
+    # faster than the sampler count: two hundred in one deck took 39 CPU s against 30 for two.
+    def simulate(name, samples, inputs, full):
+        samples = np.asarray(samples)
+        inputs = np.asarray(inputs, dtype=float)
+        if samples.shape != inputs.shape or samples.ndim != 1 or samples.size == 0:
+            raise OffsetBenchError(f"{name}: {samples.shape} samples for {inputs.shape} inputs")
+        work.mkdir(parents=True, exist_ok=True)
+        parts = np.array_split(np.arange(samples.size), -(-samples.size // DECK_SAMPLERS))
+        if len(parts) == 1:
+            return run(name, samples, inputs, full)
+        results = [run(f"{name}_{number}", samples[part], inputs[part], full)
+                   for number, part in enumerate(parts)]
+        splits = np.column_stack([result[0] for result in results])
+        return splits, np.concatenate([result[1] for result in results]) if full else None
     return simulate
 
 

@@ -288,7 +288,7 @@ def test_missing_environment_fails(monkeypatch):
 
 @pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
                     reason="needs ngspice and the ASAP7 models")
-def test_planted_input_pair_shift_sets_the_offset(tmp_path):
+def test_planted_input_pair_shift_sets_the_offset(tmp_path, monkeypatch):
     # A lower threshold on the inp device needs a negative input to balance it.
     root = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "ngspice"
     header = tmp_path / "header.spice"
@@ -315,3 +315,9 @@ def test_planted_input_pair_shift_sets_the_offset(tmp_path):
     found = sampler_offset.find_offsets(simulate, 2)
     assert found == pytest.approx([plain, shifted], abs=2 * HALF_STEP)
     assert (tmp_path / "estimate" / "offset_confirm.txt").is_file()
+
+    # the same instances cut into decks of three give the same decisions
+    monkeypatch.setattr(sampler_offset, "DECK_SAMPLERS", 3)
+    simulate = sampler_offset.simulated(tmp_path / "parts", header, netlist, copies)
+    assert sampler_offset.find_offsets(simulate, 2) == pytest.approx(found, abs=1e-6)
+    assert (tmp_path / "parts" / "offset_confirm_1.txt").is_file()
