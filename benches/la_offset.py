@@ -20,28 +20,43 @@ PHOTOCURRENT_A = 42e-6
 REFERENCE_A = 20e-6
 SOURCE_OHM = 50  # about the TIA output resistance
 
-# Each sample starts from its own operating point with the filter nodes pushed this far
-# apart, alternating in sign, so the LA output begins on one rail. A reversed loop then runs
-# away instead of resting on its balance point.
+# Each sample is kicked from its own balance by a charge pulse across the offset filter,
+# which moves the filter nodes this far apart, alternating in sign, so the LA output goes to
+# one rail. A reversed loop then runs away instead of resting on its balance point. The
+# charge is sized for Cflt in la.sp and scales with cap_scale, and the kick that each run
+# measures on the filter nodes must come within KICK_TOLERANCE of KICK_V.
 KICK_V = 0.020
+KICK_F = 14e-12
+KICK_RISE_S = 1e-9
+KICK_WIDTH_S = 20e-9
+KICK_END_S = 2 * KICK_RISE_S + KICK_WIDTH_S
+KICK_TOLERANCE = 0.05
 KICK_READ_S = 1e-6
 KICK_MIN_V = 0.1
 
-# A healthy loop slews back from the kick in about 40 us and settles in a few more. A sample
+# A healthy loop slews back from the kick in 30 to 150 us and settles in a few more. A sample
 # still moving at the end of the first run is run again, longer, because a weak loop can
-# take hundreds of microseconds. After the slew a 200 ns step follows the loop as closely as
-# a 5 ns one.
+# take hundreds of microseconds. Each stop has its own quiet window at its end.
 STOPS_S = (200e-6, 800e-6)
-STEP_S = 200e-9
-SETTLE_FRACTION = 0.1  # last part of the run that must be quiet
+WINDOWS_S = (20e-6, 80e-6)
+
+# Each sample's run is tried with the settings below in turn, and the first run that does
+# not end on "timestep too small" is kept. A run that fails in any other way, or at the
+# last setting, fails the bench. The last setting is the 200 ns step with pacing that every
+# run took before. Where the LA output leaves its rail, a long step can strand Newton at a
+# point from which no shorter step recovers. At ff about a quarter of the samples fail so
+# at 1 us, and half of those at 500 ns as well, while at tt and ss every sample ran through
+# at 1 us. The kick starts from the balance, so the first settings need no pacing. A
+# sample's residual agrees with the one from 200 ns steps within 10 uV.
+ATTEMPTS = ((1e-6, False), (500e-9, False), (500e-9, True), (200e-9, True))  # step, paced
+TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
 SETTLE_LIMIT_V = 0.1e-3
 
-# Within the first one or two microseconds the S2D outputs and the filter common mode
-# settle from the kick, and the LA output can drop by 0.15 V in 50 ns. A 200 ns step across
-# that fails to converge, and the run then ends on "timestep too small". ngspice has no
-# maximum step that changes during a run, so a damped sine on a capacitor of its own, tied
-# to nothing else, holds the step at 10 ns or less over the first microsecond and lets it
-# grow back to 200 ns by about 2.5 us.
+# With pacing, a damped sine on a capacitor of its own, tied to nothing else, holds the step
+# at 10 ns or less over the first microsecond and lets it grow back to the full step by
+# about 3 us, because ngspice has no maximum step that changes during a run. Over those
+# microseconds the S2D outputs and the filter common mode settle from the kick, and the LA
+# output can drop by 0.15 V in 50 ns, which a 200 ns step could fail to converge across.
 PACE_HZ = 10e6
 PACE_DECAY = 4e6  # 1/s
 PACE_F = 1e-12
@@ -56,6 +71,10 @@ NODE_FIELDS = {"N": 4, "R": 2, "C": 2}
 PIVOT_WARNING = re.compile(r"^warning: singular matrix:", re.IGNORECASE)
 PRINTED = re.compile(rf"^v\((\S+)\) = ({spice.NUMBER}|[-+]?nan|[-+]?inf)\s*$",
                      re.IGNORECASE | re.MULTILINE)
+
+
+class TimestepError(OffsetBenchError):
+    pass
 
 
 # MISMATCH
@@ -96,9 +115,8 @@ def sample_nets(sample, inner):
 
 # DECKS
 
-def print_analysis(names, guess=None):
-    lines = [f".nodeset v({name})={value:.9g}" for name, value in (guess or {}).items()]
-    return lines + [".control", "op"] + [f"print v({name})" for name in names] + [".endc"]
+def print_analysis(names):
+    return [".control", "op"] + [f"print v({name})" for name in names] + [".endc"]
 
 
 def nominal_deck(header, netlist, link, names):
@@ -140,8 +158,10 @@ def sample_deck(title, header, netlist, sample, cells, input_v, analysis):
     lines += [f"C{net}{k} {net}{k} 0 {{wire_cap*wire_scale}}" for net in TOP_NETS]
 
     # The default reltol lets a node stop 0.5 mV from its solution, a tenth of the residual
-    # being measured.
-    lines += [".option reltol=1e-4"]
+    # being measured. With steps of a microsecond the trapezoidal rule leaves the fast LA
+    # nodes ringing from point to point, which moved the settled output by up to 50 uV while
+    # the filter nodes agreed to the microvolt. Gear's method damps that ringing.
+    lines += [".option reltol=1e-4 method=gear"]
     return "\n".join(lines + analysis + [".end"]) + "\n"
 
 
@@ -158,40 +178,47 @@ def pacing_lines(sample, frequency=PACE_HZ, decay=PACE_DECAY, capacitance=PACE_F
             f"Cpace{k} pace{k} 0 {capacitance:.6g}"]
 
 
-def settling_analysis(sample, initial, stop):
-    k = sample
-    window = f"from={stop * (1 - SETTLE_FRACTION):g} to={stop:g}"
-    # Only the filter nodes are held, at their kicked values, in the operating point that
-    # starts the transient. Every other net starts its search from the sample's balance.
-    # Holding every net instead leaves the LA stages to flip in the first time step, which
-    # ngspice can fail to converge.
-    filters = (f"xla{k}.oc_p", f"xla{k}.oc_n")
-    lines = [f".{'ic' if name in filters else 'nodeset'} v({name})={value:.9g}"
-             for name, value in initial.items()]
-    lines += pacing_lines(k)
-    return lines + [f".save v(la_p{k}) v(la_n{k})",
-                    ".control",
-                    f"tran {STEP_S:g} {stop:g}",
-                    f"let difference = v(la_p{k}) - v(la_n{k})",
-                    f"meas tran kick find difference at={KICK_READ_S:g}",
-                    f"meas tran final find difference at={stop:g}",
-                    f"meas tran high max difference {window}",
-                    f"meas tran low min difference {window}",
-                    ".endc"]
-
-
 def kick_sign(sample):
     return 1 if sample % 2 == 0 else -1
 
 
-def kicked(voltages, sample, kick=KICK_V):
-    initial = dict(voltages)
-    for node, sign in (("oc_p", 1), ("oc_n", -1)):
-        name = f"xla{sample}.{node}"
-        if name not in initial:
-            raise OffsetBenchError(f"no operating point for {name}")
-        initial[name] += sign * kick_sign(sample) * kick / 2
-    return initial
+def kick_lines(sample, size=KICK_V, capacitance=KICK_F, rise=KICK_RISE_S, width=KICK_WIDTH_S):
+    try:
+        size, capacitance, rise, width = (float(value) for value in (size, capacitance, rise,
+                                                                      width))
+    except (TypeError, ValueError) as error:
+        raise OffsetBenchError(f"kick values are not numbers: {error}") from error
+    values = np.array([size, capacitance, rise, width])
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise OffsetBenchError("the kick needs a positive size, capacitance, rise and width")
+    k = sample
+    current = kick_sign(k) * size * capacitance / (rise + width)
+    level = f"{{{current:.6g}*cap_scale}}"
+    times = (0, rise, rise + width, 2 * rise + width)
+    points = " ".join(f"{time:.6g} {value}" for time, value in zip(times, ("0", level, level, "0")))
+    # The source reaches into the LA copy by its flattened node names.
+    return [f"Ikick{k} xla{k}.oc_n xla{k}.oc_p PWL({points})"]
+
+
+def settling_analysis(sample, guess, stop, window, step=ATTEMPTS[0][0], paced=False):
+    k = sample
+    span = f"from={stop - window:g} to={stop:g}"
+    filters = f"v(xla{k}.oc_p) v(xla{k}.oc_n)"
+    lines = [f".nodeset v({name})={value:.9g}" for name, value in guess.items()]
+    lines += (pacing_lines(k) if paced else []) + kick_lines(k)
+    return lines + [f".save v(la_p{k}) v(la_n{k}) {filters}",
+                    ".control",
+                    f"tran {step:g} {stop:g}",
+                    f"let difference = v(la_p{k}) - v(la_n{k})",
+                    f"let filter = v(xla{k}.oc_p) - v(xla{k}.oc_n)",
+                    "meas tran balance find difference at=0",
+                    "meas tran filter_start find filter at=0",
+                    f"meas tran filter_kicked find filter at={KICK_END_S:g}",
+                    f"meas tran kick find difference at={KICK_READ_S:g}",
+                    f"meas tran final find difference at={stop:g}",
+                    f"meas tran high max difference {span}",
+                    f"meas tran low min difference {span}",
+                    ".endc"]
 
 
 # LOG READING
@@ -221,6 +248,15 @@ def read_measures(log, names):
 
 # CHECKS AND FIGURES
 
+def check_kick(start, kicked, sample, size=KICK_V, tolerance=KICK_TOLERANCE):
+    moved = kicked - start
+    wanted = kick_sign(sample) * size
+    if not abs(moved - wanted) <= tolerance * size:
+        raise OffsetBenchError(f"sample {sample}: the filter nodes moved {moved * 1e3:.4g} mV "
+                               f"in the kick, not {wanted * 1e3:g} mV")
+    return moved
+
+
 def unresponsive(kick, balance, samples, minimum):
     kick = np.asarray(kick, dtype=float)
     balance = np.asarray(balance, dtype=float)
@@ -246,7 +282,7 @@ def problems(dead, moving):
                      f"{KICK_MIN_V * 1e3:g} mV), so their loop or common mode is saturated")
     if moving:
         found.append(f"samples {moving} had not settled (output moved {SETTLE_LIMIT_V * 1e3:g} "
-                     f"mV or more in the last {SETTLE_FRACTION * STOPS_S[-1] * 1e6:g} us "
+                     f"mV or more in the last {WINDOWS_S[-1] * 1e6:g} us "
                      f"of {STOPS_S[-1] * 1e6:g} us)")
     return found
 
@@ -299,7 +335,18 @@ def simulate(work, stem, text):
         if (str(error).startswith("ngspice log of") and log.is_file()
                 and pivot_warnings_only(log.read_text())):
             return log.read_text()
+        if log.is_file() and TOO_SMALL.search(log.read_text()):
+            raise TimestepError(str(error)) from error
         raise OffsetBenchError(str(error)) from error
+
+
+def attempted(run, attempts=ATTEMPTS):
+    for step, paced in attempts[:-1]:
+        try:
+            return run(step, paced)
+        except TimestepError:
+            pass
+    return run(*attempts[-1])
 
 
 def nominal_point(work, header, netlist, link, inner):
@@ -311,27 +358,21 @@ def nominal_point(work, header, netlist, link, inner):
 def settle_sample(work, header, netlist, sample, cells, nominal, inner):
     k = sample
     names = sample_nets(k, inner)
-    input_v = nominal["in"]
 
-    # OWN BALANCE
-    # Starting from the nominal solution spares the gmin stepping that a mismatched copy
-    # otherwise needs, which costs twenty times the operating point itself.
+    # Each run's operating point is the sample's balance. Starting it from the nominal
+    # solution spares the gmin stepping that a mismatched copy otherwise needs, which costs
+    # twenty times the operating point itself.
     guess = {name: nominal[base] for base, name in zip(sample_nets("", inner), names)}
-    log = simulate(work, f"la_offset_{k}_balance",
-                   sample_deck("la offset balance", header, netlist, k, cells, input_v,
-                               print_analysis(names, guess)))
-    voltages = read_voltages(log, names)
-
-    # SETTLING FROM THE KICK
-    initial = kicked(voltages, k)
-    for stop in STOPS_S:
-        log = simulate(work, f"la_offset_{k}_settle",
-                       sample_deck("la offset settling", header, netlist, k, cells, input_v,
-                                   settling_analysis(k, initial, stop)))
-        values = read_measures(log, ("kick", "final", "high", "low"))
+    for stop, window in zip(STOPS_S, WINDOWS_S):
+        log = attempted(lambda step, paced: simulate(
+            work, f"la_offset_{k}_settle",
+            sample_deck("la offset settling", header, netlist, k, cells, nominal["in"],
+                        settling_analysis(k, guess, stop, window, step, paced))))
+        values = read_measures(log, ("balance", "filter_start", "filter_kicked", "kick", "final",
+                                     "high", "low"))
+        check_kick(values["filter_start"], values["filter_kicked"], k)
         if values["high"] - values["low"] < SETTLE_LIMIT_V:
             break
-    values["balance"] = voltages[f"la_p{k}"] - voltages[f"la_n{k}"]
     return values
 
 

@@ -114,7 +114,7 @@ def test_problems():
 
 def sample_run(final=1e-3, kick=0.5, spread=0.01e-3):
     return {"kick": kick, "balance": 0.0, "final": final, "high": final + spread / 2,
-            "low": final - spread / 2}
+            "low": final - spread / 2, "filter_start": 0.0, "filter_kicked": 0.02}
 
 
 def test_failed_samples_sorts_dead_from_moving():
@@ -200,21 +200,44 @@ def test_main_fails_on_a_simulation_error(tmp_path, monkeypatch):
 
 # KICK
 
-def test_kick_alternates_and_keeps_the_common_mode():
-    voltages = {"xla4.oc_p": 0.45, "xla4.oc_n": 0.44, "la_p4": 0.5,
-                "xla5.oc_p": 0.45, "xla5.oc_n": 0.44}
-    even = la_offset.kicked(voltages, 4, kick=0.02)
-    odd = la_offset.kicked(voltages, 5, kick=0.02)
-    assert even["xla4.oc_p"] - even["xla4.oc_n"] == pytest.approx(0.03)
-    assert odd["xla5.oc_p"] - odd["xla5.oc_n"] == pytest.approx(-0.01)
-    assert even["xla4.oc_p"] + even["xla4.oc_n"] == pytest.approx(0.89)
-    assert even["la_p4"] == 0.5 and even["xla5.oc_p"] == 0.45
-    assert voltages["xla4.oc_p"] == 0.45
+def test_kick_lines_known_answer():
+    # 20 mV on 14 pF is 0.28 pC, carried by 14 uA over the 20 ns top and the two 1 ns edges.
+    even = la_offset.kick_lines(4, 0.02, 14e-12, 1e-9, 19e-9)
+    odd = la_offset.kick_lines(5, 0.02, 14e-12, 1e-9, 19e-9)
+    assert even == ["Ikick4 xla4.oc_n xla4.oc_p PWL(0 0 1e-09 {1.4e-05*cap_scale} "
+                    "2e-08 {1.4e-05*cap_scale} 2.1e-08 0)"]
+    assert odd == ["Ikick5 xla5.oc_n xla5.oc_p PWL(0 0 1e-09 {-1.4e-05*cap_scale} "
+                   "2e-08 {-1.4e-05*cap_scale} 2.1e-08 0)"]
 
 
-def test_kick_needs_the_filter_nodes():
+def test_kick_ends_before_it_is_read():
+    assert la_offset.KICK_END_S == pytest.approx(22e-9)
+    assert la_offset.KICK_END_S < la_offset.KICK_READ_S
+
+
+@pytest.mark.parametrize("size, capacitance, rise, width", [
+    (0, 14e-12, 1e-9, 20e-9), (0.02, -14e-12, 1e-9, 20e-9), (0.02, 14e-12, float("nan"), 20e-9),
+    ("large", 14e-12, 1e-9, 20e-9), (0.02, None, 1e-9, 20e-9), (0.02, 14e-12, 1e-9, 0)])
+def test_kick_lines_reject_garbled_values(size, capacitance, rise, width):
     with pytest.raises(OffsetBenchError):
-        la_offset.kicked({"xla1.oc_p": 0.45}, 1)
+        la_offset.kick_lines(1, size, capacitance, rise, width)
+
+
+def test_check_kick_known_answer():
+    assert la_offset.check_kick(0.0100, 0.0298, 2) == pytest.approx(0.0198)
+    assert la_offset.check_kick(0.0100, -0.0101, 3) == pytest.approx(-0.0201)
+
+
+@pytest.mark.parametrize("start, kicked, sample", [
+    (0.010, -0.010, 2),    # wrong sign
+    (0.010, 0.030, 3),     # wrong sign
+    (0.010, 0.020, 2),     # half the kick
+    (0.010, 0.050, 2),     # twice the kick
+    (0.010, 0.010, 2),     # no kick
+    (0.010, float("nan"), 2)])
+def test_check_kick_rejects_a_wrong_kick(start, kicked, sample):
+    with pytest.raises(OffsetBenchError):
+        la_offset.check_kick(start, kicked, sample)
 
 
 # MISMATCH
@@ -309,21 +332,42 @@ def test_read_measures_rejects_missing_garbled_or_failed(log):
 
 # DECKS
 
-def test_settling_analysis_holds_only_the_filter_nodes():
-    lines = la_offset.settling_analysis(2, {"in2": 0.31, "xla2.oc_p": 0.46, "xla2.oc_n": 0.44,
-                                            "xla12.oc_p": 0.45}, 200e-6)
-    assert lines[:4] == [".nodeset v(in2)=0.31", ".ic v(xla2.oc_p)=0.46",
-                         ".ic v(xla2.oc_n)=0.44", ".nodeset v(xla12.oc_p)=0.45"]
-    assert "tran 2e-07 0.0002" in lines
-    assert "meas tran final find difference at=0.0002" in lines
-    assert "meas tran high max difference from=0.00018 to=0.0002" in lines
+def test_settling_analysis_starts_from_the_guess_and_reads_its_window():
+    lines = la_offset.settling_analysis(2, {"in2": 0.31, "xla2.oc_p": 0.46}, 100e-6, 20e-6)
+    assert lines[:2] == [".nodeset v(in2)=0.31", ".nodeset v(xla2.oc_p)=0.46"]
+    assert not any(line.startswith(".ic") for line in lines)
+    assert "tran 1e-06 0.0001" in lines
+    assert "meas tran balance find difference at=0" in lines
+    assert "meas tran final find difference at=0.0001" in lines
+    assert "meas tran high max difference from=8e-05 to=0.0001" in lines
+    assert "meas tran low min difference from=8e-05 to=0.0001" in lines
+    assert "meas tran filter_kicked find filter at=2.2e-08" in lines
 
 
-def test_settling_analysis_paces_the_first_microseconds():
-    lines = la_offset.settling_analysis(2, {"xla2.oc_p": 0.46, "xla2.oc_n": 0.44}, 200e-6)
-    pacing = la_offset.pacing_lines(2)
-    assert lines[2:4] == pacing
-    assert lines.index(".control") > lines.index(pacing[-1])
+def test_settling_analysis_paces_only_when_asked():
+    guess = {"xla2.oc_p": 0.46, "xla2.oc_n": 0.44}
+    paced = la_offset.settling_analysis(2, guess, 200e-6, 20e-6, 200e-9, True)
+    added = la_offset.pacing_lines(2) + la_offset.kick_lines(2)
+    assert paced[2:5] == added
+    assert paced.index(".control") > paced.index(added[-1])
+    assert "tran 2e-07 0.0002" in paced
+    plain = la_offset.settling_analysis(2, guess, 200e-6, 20e-6, 1e-6, False)
+    assert plain[2:3] == la_offset.kick_lines(2)
+    assert not any(line.startswith(("Vpace", "Cpace")) for line in plain)
+    assert "tran 1e-06 0.0002" in plain
+
+
+def test_sample_deck_damps_its_integration():
+    deck = la_offset.sample_deck("title", "h.spice", "n.spice", 3, ["* cells"], 0.31, [])
+    assert ".option reltol=1e-4 method=gear" in deck.splitlines()
+    assert "Vinput input 0 0.31" in deck.splitlines()
+
+
+def test_every_stop_keeps_at_least_a_20_us_window():
+    assert len(la_offset.WINDOWS_S) == len(la_offset.STOPS_S)
+    assert all(20e-6 <= window < stop for window, stop in zip(la_offset.WINDOWS_S,
+                                                              la_offset.STOPS_S))
+    assert la_offset.STOPS_S[-1] == 800e-6 and la_offset.WINDOWS_S[-1] == 80e-6
 
 
 def test_pacing_lines_known_answer():
@@ -380,6 +424,72 @@ def test_simulate_fails_on_anything_more(tmp_path, monkeypatch, log, message):
     monkeypatch.setattr(la_offset.spice, "run", fake_run(log, message))
     with pytest.raises(OffsetBenchError):
         la_offset.simulate(tmp_path, "deck", "title\n.end\n")
+
+
+def test_simulate_marks_a_run_that_ended_on_its_time_step(tmp_path, monkeypatch):
+    log = "doAnalyses: TRAN:  Timestep too small; time = 4.05e-05, timestep = 1.25e-18\n"
+    monkeypatch.setattr(la_offset.spice, "run",
+                        fake_run(log, "ngspice exited with 1 on deck.sp: Timestep too small"))
+    with pytest.raises(la_offset.TimestepError):
+        la_offset.simulate(tmp_path, "deck", "title\n.end\n")
+
+
+def test_simulate_does_not_mark_other_failures(tmp_path, monkeypatch):
+    monkeypatch.setattr(la_offset.spice, "run",
+                        fake_run("tran simulation(s) aborted\n", "ngspice exited with 1"))
+    with pytest.raises(OffsetBenchError) as caught:
+        la_offset.simulate(tmp_path, "deck", "title\n.end\n")
+    assert not isinstance(caught.value, la_offset.TimestepError)
+
+
+# ATTEMPTS
+
+ATTEMPTS = ((1e-6, False), (500e-9, True), (200e-9, True))
+
+
+def test_attempted_keeps_the_first_setting_that_runs_through():
+    tried = []
+    assert la_offset.attempted(lambda step, paced: tried.append((step, paced)) or "log",
+                               ATTEMPTS) == "log"
+    assert tried == [(1e-6, False)]
+
+
+def test_attempted_goes_on_after_a_time_step_failure():
+    tried = []
+
+    def run(step, paced):
+        tried.append((step, paced))
+        if step > 300e-9:
+            raise la_offset.TimestepError("Timestep too small")
+        return f"log {step:g}"
+    assert la_offset.attempted(run, ATTEMPTS) == "log 2e-07"
+    assert tried == list(ATTEMPTS)
+
+
+def test_attempted_passes_on_a_failure_at_the_last_setting():
+    tried = []
+
+    def run(step, paced):
+        tried.append((step, paced))
+        raise la_offset.TimestepError("Timestep too small")
+    with pytest.raises(la_offset.TimestepError):
+        la_offset.attempted(run, ATTEMPTS)
+    assert tried == list(ATTEMPTS)
+
+
+def test_attempted_passes_on_any_other_failure_at_once():
+    tried = []
+
+    def run(step, paced):
+        tried.append((step, paced))
+        raise OffsetBenchError("measurement final failed")
+    with pytest.raises(OffsetBenchError):
+        la_offset.attempted(run, ATTEMPTS)
+    assert tried == [(1e-6, False)]
+
+
+def test_the_last_setting_is_the_paced_200_ns_step():
+    assert la_offset.ATTEMPTS[-1] == (200e-9, True)
 
 
 def test_missing_environment_fails(monkeypatch):
