@@ -44,10 +44,10 @@ WINDOWS_S = (20e-6, 80e-6)
 # not end on "timestep too small" is kept. A run that fails in any other way, or at the
 # last setting, fails the bench. The last setting is the 200 ns step with pacing that every
 # run took before. Where the LA output leaves its rail, a long step can strand Newton at a
-# point from which no shorter step recovers. At ff about a quarter of the samples fail so
-# at 1 us, and half of those at 500 ns as well, while at tt and ss every sample ran through
-# at 1 us. The kick starts from the balance, so the first settings need no pacing. A
-# sample's residual agrees with the one from 200 ns steps within 10 uV.
+# point from which no shorter step recovers. At ff a quarter to a half of the samples fail
+# so at 1 us, and a third to a half of those at 500 ns as well, while at tt and ss every
+# sample ran through at 1 us. The kick starts from the balance, so the first settings need
+# no pacing. A sample's residual agrees with the one from 200 ns steps within 10 uV.
 ATTEMPTS = ((1e-6, False), (500e-9, False), (500e-9, True), (200e-9, True))  # step, paced
 TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
 SETTLE_LIMIT_V = 0.1e-3
