@@ -409,9 +409,16 @@ from 3,579 uW, because the flow maps the unreset registers to the kit's x4 flip-
 shrunk logic in trial runs beside other benches, so the shrink cut about 9 %. It stays over its
 budget of 20 CPU minutes and the aim of 18, and `doc/failures.rst` gives the eleven attempts to
 cut it. Its time-out is 40 minutes, after a CI run failed on the route row, most likely because
-the bench ran past the 20 minutes it had at first. The fourth planted fault raises the placement density from 0.60 to 0.99, and
-global routing then stops with congestion (GRT-0116). The bench then gives the global
-router's total overflow (98 tracks in a trial run) as the route figure, and `route` fails.
+the bench ran past the 20 minutes it had at first.
+
+The fourth planted fault sets the top routing layer to M5 in place of the kit's M7, as a
+designer might when the upper layers are thought to be kept for the top level. Global routing
+then stops with congestion (GRT-0116), the bench gives the global router's total overflow as
+the route figure (10 tracks in a trial run of the flow bench with the patch on commit
+daab3ab, whose logic and flow are those of this design), and `route` fails. It replaces a placement density raised from 0.60 to 0.99, which
+was caught the same way but cost 1,142 CPU s in the CI run on 65ee507 (1,263 in a trial run on 840ff94),
+because pin access and global routing on the packed cells took twice as long. The new fault's
+trial run took 673 CPU s.
 
 ## Release check
 
@@ -493,7 +500,7 @@ the benches behind the datasheet and keeps each run's figures in `doc/runs/`, an
   phase detector's output (it fails `bbpd_function`, and `lock_time` through the model's
   measured proportional sign), the offset loop reversed (it fails our row
   `la_offset_settled`), the loop filter's integral sign reversed (it fails `logic_bench`), and
-  the flow's placement density raised to 0.99 (it fails `route`).
+  the flow's top routing layer set to M5 (it fails `route`).
 - `doc/datasheet.rst` holds the block figures at every corner, `doc/design_review.rst` the
   review table, `doc/failures.rst` the failures met so far, and `doc/crossed_corners.rst` the
   blocks at crossings of the specification's ranges.
