@@ -93,17 +93,15 @@ def main():
     scale = blocks.period_scale(corner, wire_scale)
     points, points_cpu = blocks.measure_points(header, netlist, workdir / "points",
                                                blocks.training_codes(scale), scale,
-                                               keep_state=True)
+                                               keep_state=blocks.restart_code(scale))
     if max(row[2] for row in points if row[1] == 32) <= blocks.CLIMB_TOP_HZ:
         raise blocks.BlocksError("no climb code above "
                                  f"{blocks.CLIMB_TOP_HZ / 1e9:g} GHz was measured")
     base_coarse = blocks.coarse_for(points, blocks.TARGET_HZ)
 
-    # The proportional deck restarts the ring from the end of the points run, and the state
-    # file goes once read, because it holds every vector of that run.
-    state_path = workdir / "points" / blocks.STATE_FILE
-    state = blocks.read_state(state_path)
-    state_path.unlink()
+    # The proportional deck, and the model bench's ring runs, restart the ring from the state
+    # that the points run kept at the codes nearest the target.
+    state = blocks.load_state(workdir / "points" / blocks.STATE_KEPT)
     ring = blocks.measure_proportional(header, netlist, workdir / "proportional", vdd,
                                        base_coarse, 32, scale, state=state)
     figures.update({

@@ -260,8 +260,10 @@ class Bench:
         return {name: voltages[node] for name, node in lane.SETTLED_NODES.items()}
 
     def measure_points(self, codes, name):
+        """The ring at codes, restarted from the state that the blocks' points run kept."""
+        state = blocks.load_state(self.workdir / "points" / blocks.STATE_KEPT)
         points, seconds = blocks.measure_points(self.header, self.netlist, self.workdir / name,
-                                                codes, self.scale)
+                                                codes, self.scale, state=state)
         note(f"{len(points)} ring points measured at {codes} in {seconds:.1f} CPU s")
         return points
 
@@ -368,8 +370,8 @@ def main(argv):
     final_codes = sorted({tuple(run["codes"]) for run in final})
     measured_codes = {(point[0], point[1]) for point in points}
     missing = [pair for pair in final_codes if pair not in measured_codes]
-    # Each ring run spends most of its time starting the ring, so a second one takes only the
-    # codes it lacks and leans on the first run's points as neighbours.
+    # A second ring run takes only the codes it lacks and leans on the first run's points as
+    # neighbours.
     if missing:
         more = bench.measure_points(missing, "ring_2")
         points += more

@@ -88,6 +88,7 @@ JUMP_UNITS = 4  # coarse units, or twice as many fine ones, that make a jump
 # after 8 units went off, so such a jump settles for three time constants.
 PLATE_SETTLE = 2e-9
 STATE_FILE = "ring_state.raw"
+STATE_KEPT = "ring_state.json"
 LAYOUT_MARGIN = 1.05  # layout period over the expected one
 
 
@@ -710,17 +711,23 @@ def training_codes(scale):
     """(coarse, fine) pairs for the table: the climb at fine 32, both fine ends at the coarse
     code nearest the target, and the two codes nearest the target at fine 32.
 
-    The climb runs from its fastest code down in frequency, so that each of its jumps switches
-    units on and only the jump to the nearest codes waits for PLATE_SETTLE. The run ends at fine
-    32 on the nearest code, close to where the proportional deck restarts the ring, so that
-    deck starts with few bank units to settle.
+    The run goes from the fastest climb code down in frequency and takes the codes near the
+    target on its way, so that only a few fine units and at most one coarse unit ever switch
+    off and no point waits for PLATE_SETTLE. The codes near the target end on restart_code,
+    where the ring's state is kept for the decks that restart it.
     """
-    nearest = nearest_codes(TARGET_HZ, scale, count=1)[0]
-    pairs = [(coarse, 32) for coarse in reversed(climb_codes(scale))]
-    pairs += [(nearest, fine) for fine in (0, dco.FINE_UNITS)]
+    nearest, fine = restart_code(scale)
     near = sorted(nearest_codes(TARGET_HZ, scale), key=lambda coarse: coarse == nearest)
-    pairs = [pair for pair in pairs if pair not in [(coarse, 32) for coarse in near]]
-    return pairs + [(coarse, 32) for coarse in near]
+    group = [(nearest, 0), (nearest, dco.FINE_UNITS)] + [(coarse, fine) for coarse in near]
+    climb = [(coarse, fine) for coarse in reversed(climb_codes(scale)) if coarse not in near]
+    return ([pair for pair in climb if pair[0] < min(near)] + group
+            + [pair for pair in climb if pair[0] > max(near)])
+
+
+def restart_code(scale):
+    """Codes at which the table run keeps the ring's state: fine mid range on the coarse code
+    nearest the target, close to the proportional deck's codes."""
+    return nearest_codes(TARGET_HZ, scale, count=1)[0], 32
 
 
 def coarse_for(points, target_hz, fine=32):
@@ -751,25 +758,35 @@ def clock_frequency(t, clocks, level, t_from, t_to):
     return 1.0 / float(np.mean(periods))
 
 
-def code_schedule(codes, scale, start):
+def code_settle(previous, code, period):
+    """Time for the ring to settle after a change from previous to code (coarse, fine pairs)."""
+    settle = POINT_SETTLE * period
+    if previous is None:
+        return settle
+    if abs(code[0] - previous[0]) > JUMP_UNITS or abs(code[1] - previous[1]) > 2 * JUMP_UNITS:
+        settle = JUMP_SETTLE * period
+    if previous[0] - code[0] > JUMP_UNITS:
+        settle = max(settle, PLATE_SETTLE)
+    return settle
+
+
+def code_schedule(codes, scale, start, previous=None):
     """One dco.Point a code pair from start, each held for its settling and its window.
 
+    previous holds the codes of a kept ring state that the run restarts from. The first point
+    then settles for at least JUMP_SETTLE periods, because the restart itself disturbs the ring.
     Returns the points and each one's measured window.
     """
     points, windows = [], []
     time = start
-    previous = None
-    for coarse, fine in codes:
+    for index, (coarse, fine) in enumerate(codes):
         point = dco.Point(coarse, fine, label="code")
-        settle = POINT_SETTLE
-        if previous and (abs(coarse - previous[0]) > JUMP_UNITS
-                         or abs(fine - previous[1]) > 2 * JUMP_UNITS):
-            settle = JUMP_SETTLE
         period = dco.expected_period(coarse, fine, scale)
+        settle = code_settle(previous, (coarse, fine), period)
+        if index == 0 and previous is not None:
+            settle = max(settle, JUMP_SETTLE * period)
         point.start = time
-        opens = time + settle * period
-        if previous and previous[0] - coarse > JUMP_UNITS:
-            opens = max(opens, time + PLATE_SETTLE)
+        opens = time + settle
         windows.append((opens, opens + WINDOW * period))
         time = windows[-1][1]
         points.append(point)
@@ -777,8 +794,9 @@ def code_schedule(codes, scale, start):
     return points, windows
 
 
-def read_state(path):
-    """Node voltages at the last time point of an ngspice binary raw file, by node name.
+def read_state(path, time=None):
+    """Node voltages at the last time point of an ngspice binary raw file, by node name, or at
+    the last point at or before time.
 
     Branch currents and the devices' internal nodes are left out.
     """
@@ -802,14 +820,38 @@ def read_state(path):
     body = data[marker + len(b"Binary:\n"):]
     if len(body) != rows * count * 8:
         raise BlocksError(f"{path}: {len(body)} bytes of data, expected {rows * count * 8}")
-    last = np.frombuffer(body[-count * 8:], dtype="<f8")
+    table = np.frombuffer(body, dtype="<f8").reshape(rows, count)
+    row = rows - 1
+    if time is not None:
+        if variables[0][1] != "time":
+            raise BlocksError(f"{path}: the first vector is not time")
+        row = int(np.searchsorted(table[:, 0], time, side="right")) - 1
+        if row < 0 or time > table[-1, 0]:
+            raise BlocksError(f"{path}: no point at {time:.4e} s")
     state = {}
-    for (_, name, kind), value in zip(variables, last):
+    for (_, name, kind), value in zip(variables, table[row]):
         if kind == "voltage" and name.startswith("v(") and "#" not in name:
             state[name[2:-1]] = float(value)
     if not state or not all(math.isfinite(value) for value in state.values()):
-        raise BlocksError(f"{path}: no finite node voltage at the last point")
+        raise BlocksError(f"{path}: no finite node voltage at the chosen point")
     return state
+
+
+def save_state(path, codes, nodes):
+    Path(path).write_text(json.dumps({"codes": [int(code) for code in codes], "nodes": nodes}))
+
+
+def load_state(path):
+    """A kept ring state: {"codes": (coarse, fine), "nodes": {node: voltage}}."""
+    try:
+        kept = json.loads(Path(path).read_text())
+        codes = tuple(int(code) for code in kept["codes"])
+        nodes = {str(node): float(value) for node, value in kept["nodes"].items()}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise BlocksError(f"{path}: no kept ring state ({error})") from None
+    if len(codes) != 2 or not nodes or not all(math.isfinite(value) for value in nodes.values()):
+        raise BlocksError(f"{path}: a kept ring state needs two codes and finite node voltages")
+    return {"codes": codes, "nodes": nodes}
 
 
 def state_kick(state, network):
@@ -825,19 +867,28 @@ def state_kick(state, network):
     return lane.wrap([".ic", *(f"v({node})={value:.9g}" for node, value in sorted(held.items()))])
 
 
-def measure_points(header, netlist, workdir, codes, scale=1.0, keep_state=False):
+def measure_points(header, netlist, workdir, codes, scale=1.0, keep_state=None, state=None):
     """Transistor ring frequency at each (coarse, fine) pair, from one code-stepped transient.
 
-    Returns [[coarse, fine, f_hz], ...] in the order given and the CPU seconds. With
-    keep_state, the run also writes every vector to STATE_FILE in workdir for read_state.
+    Returns [[coarse, fine, f_hz], ...] in the order given and the CPU seconds. keep_state, one
+    of the pairs, has the run save the ring's state at the close of that pair's window to
+    STATE_KEPT in workdir for load_state. state, a kept state, restarts the ring where that run
+    left it instead of from its kick, so that only the code change settles.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     codes = [(int(coarse), int(fine)) for coarse, fine in codes]
     if not codes:
         raise BlocksError("no DCO codes to measure")
+    if keep_state is not None:
+        keep_state = tuple(int(code) for code in keep_state)
+        if keep_state not in codes:
+            raise BlocksError(f"the state codes {keep_state} are not measured")
     scale = scale * LAYOUT_MARGIN
-    points, windows = code_schedule(codes, scale, dco.START)
+    if state:
+        points, windows = code_schedule(codes, scale, 0.0, previous=state["codes"])
+    else:
+        points, windows = code_schedule(codes, scale, dco.START)
     stop = windows[-1][1]
     output = "points.txt"
     probes = [f"v({tap})" for tap in TAPS]
@@ -847,9 +898,12 @@ def measure_points(header, netlist, workdir, codes, scale=1.0, keep_state=False)
     if keep_state:
         control.append(f"write {STATE_FILE}")
     control.append(".endc")
-    lines = dco.bench_lines(points, netlist)
+    network = "\n".join(dco.bench_lines(points, netlist))
+    if state:
+        network = "\n".join(line for line in network.splitlines() if not line.startswith(".ic"))
+        network += "\n" + state_kick(state["nodes"], network)
     deck = write_deck(workdir / "points.sp", "orx8 blocks: dco points",
-                      [header, netlist], "\n".join([*lines, *control]))
+                      [header, netlist], "\n".join([network, *control]))
     before = child_cpu()
     dco.run_deck(deck, deck.read_text(), workdir, [output, *([STATE_FILE] if keep_state else [])])
     seconds = child_cpu() - before
@@ -858,6 +912,11 @@ def measure_points(header, netlist, workdir, codes, scale=1.0, keep_state=False)
     clocks = [data[probe] for probe in probes]
     found = [clock_frequency(data["time"], clocks, level, opens, closes)
              for opens, closes in windows]
+    if keep_state:
+        # The raw file holds every vector at every step, so it goes once the state is out.
+        kept = windows[codes.index(keep_state)][1]
+        save_state(workdir / STATE_KEPT, keep_state, read_state(workdir / STATE_FILE, kept))
+        (workdir / STATE_FILE).unlink()
     return [[p.coarse, p.fine, float(f)] for p, f in zip(points, found)], seconds
 
 
@@ -1000,14 +1059,16 @@ def measure_proportional(header, netlist, workdir, vdd, coarse, fine, scale=1.0,
     """Signed proportional steps through the bbpd into the ring at (coarse, fine), the delay
     from the edge sample to the load in DCO cycles, and the ring's power at the base.
 
-    state holds node voltages from read_state. The ring then restarts where that run left it
+    state is a kept ring state from load_state. The ring then restarts where that run left it
     and needs only to settle after the code change, instead of starting from its kick.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     settings = proportional_settings()
     period = dco.expected_period(coarse, fine, scale) * LAYOUT_MARGIN
-    start = JUMP_SETTLE * period if state else dco.START
+    start = dco.START
+    if state:
+        start = max(JUMP_SETTLE * period, code_settle(state["codes"], (coarse, fine), period))
     slots = proportional_layout(settings, period, start)
     output = "proportional.txt"
     probes = (*(f"v({tap})" for tap in TAPS), "v(clk180)",
@@ -1016,7 +1077,7 @@ def measure_proportional(header, netlist, workdir, vdd, coarse, fine, scale=1.0,
     network = proportional_network(netlist, coarse, fine, settings, [slot[0] for slot in slots])
     if state:
         network = "\n".join(line for line in network.splitlines() if not line.startswith(".ic"))
-        network += "\n" + state_kick(state, network)
+        network += "\n" + state_kick(state["nodes"], network)
     start_ic = detector_start(header, netlist, workdir, network)
     control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
                f"tran {dco.STEP} {slots[-1][2]:.6e} 0 {dco.STEP}",

@@ -371,25 +371,32 @@ def test_climb_codes_end_on_code_zero_when_the_top_is_out_of_reach():
     assert blocks.climb_codes(1.6, step=9)[-1] == 0 and blocks.climb_codes(1.6, step=9)[-2] == 9
 
 
-def test_training_codes_hold_the_fine_ends_near_the_target():
-    codes = blocks.training_codes(1.0)
+@pytest.mark.parametrize("scale", [1.0, 1.12, 1.2, 1.6, 0.895])
+def test_training_codes_hold_the_fine_ends_near_the_target(scale):
+    codes = blocks.training_codes(scale)
     assert len(codes) == len(set(codes))
-    near = blocks.nearest_codes(4e9, 1.0)
+    near = blocks.nearest_codes(4e9, scale)
     assert len(near) == 2 and near[1] == near[0] + 1
     assert all((coarse, 32) in codes for coarse in near)
-    nearest = blocks.nearest_codes(4e9, 1.0, count=1)[0]
+    nearest = blocks.nearest_codes(4e9, scale, count=1)[0]
     assert nearest in near
     assert (nearest, 0) in codes and (nearest, 63) in codes
-    # the run ends at fine mid range on the nearest code
-    assert codes[-1] == (nearest, 32) and codes[-2][1] == 32 and codes[-2][0] in near
     assert [fine for coarse, fine in codes].count(32) == len(codes) - 2
-    climb = blocks.climb_codes(1.0)
-    assert [coarse for coarse, fine in codes if fine == 32 and coarse in climb] \
+    # the climb runs down in frequency with the codes near the target in its place
+    climb = blocks.climb_codes(scale)
+    assert [coarse for coarse, fine in codes if fine == 32 and coarse in climb and coarse not in near] \
         == [coarse for coarse in reversed(climb) if coarse not in near]
-    # the climb switches units on, so only the step to the nearest codes switches many off
-    falls = [before[0] - after[0] for before, after in zip(codes, codes[1:])
-             if before[0] - after[0] > blocks.JUMP_UNITS]
-    assert len(falls) == 1
+    kept = codes.index(blocks.restart_code(scale))
+    assert blocks.restart_code(scale) == (nearest, 32)
+    assert codes[kept - 1][1] == 32 and codes[kept - 1][0] in near
+    assert all(coarse > max(near) and fine == 32 for coarse, fine in codes[kept + 1:])
+    assert all(coarse < min(near) and fine == 32 for coarse, fine in codes[:kept - 3])
+    # no step switches off more than one coarse unit, so none waits for the plates
+    assert all(before[0] - after[0] <= 1 for before, after in zip(codes, codes[1:]))
+    points, windows = blocks.code_schedule(codes, scale * blocks.LAYOUT_MARGIN, 3e-9)
+    for point, (opens, _) in zip(points, windows):
+        period = blocks.dco.expected_period(point.coarse, point.fine, scale * blocks.LAYOUT_MARGIN)
+        assert opens - point.start <= blocks.JUMP_SETTLE * period * (1 + 1e-9)
 
 
 def test_code_schedule_settles_longer_after_a_jump():
@@ -421,6 +428,39 @@ def test_code_schedule_switching_units_on_never_waits_for_the_plates():
         assert wait == pytest.approx(blocks.JUMP_SETTLE
                                      * blocks.dco.expected_period(point.coarse, point.fine, scale))
     assert waits[4] == pytest.approx(blocks.PLATE_SETTLE)
+
+
+def test_code_schedule_restart_settles_from_the_kept_codes():
+    scale = 1.05
+    period = blocks.dco.expected_period(29, 22, scale)
+    # the same codes, or a small change, still wait a whole period for the restart
+    for previous in [(29, 22), (29, 23)]:
+        points, windows = blocks.code_schedule([(29, 22), (29, 23)], scale, 0.0, previous=previous)
+        assert points[0].start == 0.0
+        assert windows[0][0] == pytest.approx(blocks.JUMP_SETTLE * period)
+        assert windows[1][0] - points[1].start == pytest.approx(
+            blocks.POINT_SETTLE * blocks.dco.expected_period(29, 23, scale))
+    # many coarse units off wait for the plates, in either order of the settling rules
+    points, windows = blocks.code_schedule([(20, 32)], scale, 0.0, previous=(29, 32))
+    assert windows[0][0] == pytest.approx(blocks.PLATE_SETTLE)
+    points, windows = blocks.code_schedule([(38, 32)], scale, 0.0, previous=(29, 32))
+    assert windows[0][0] == pytest.approx(blocks.JUMP_SETTLE * blocks.dco.expected_period(38, 32, scale))
+
+
+def test_code_settle():
+    period = 250e-12
+    assert blocks.code_settle(None, (29, 32), period) == pytest.approx(blocks.POINT_SETTLE * period)
+    assert blocks.code_settle((29, 32), (30, 32), period) == pytest.approx(blocks.POINT_SETTLE * period)
+    assert blocks.code_settle((29, 32), (29, 20), period) == pytest.approx(blocks.JUMP_SETTLE * period)
+    assert blocks.code_settle((29, 32), (29, 44), period) == pytest.approx(blocks.JUMP_SETTLE * period)
+    assert blocks.code_settle((23, 32), (31, 32), period) == pytest.approx(blocks.JUMP_SETTLE * period)
+    assert blocks.code_settle((31, 32), (23, 32), period) == pytest.approx(blocks.PLATE_SETTLE)
+
+
+def test_measure_points_keeps_only_a_measured_state(tmp_path):
+    with pytest.raises(BlocksError, match="not measured"):
+        blocks.measure_points(tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, [(29, 32)],
+                              keep_state=(28, 32))
 
 
 def test_coarse_for_interpolates_between_measured_codes():
@@ -687,6 +727,38 @@ def test_read_state_takes_the_last_point(tmp_path):
     rows = [[0.0, 0.1, 0.0, -1e-4, 0.2, 0.0], [1e-9, 0.35, 0.7, -2e-4, 0.3, 0.7]]
     state = blocks.read_state(write_raw(tmp_path / "state.raw", RAW_NAMES, RAW_KINDS, rows))
     assert state == {"xdco.ph0p": 0.35, "clk0": 0.7, "src_fine0": 0.7}
+
+
+def test_read_state_at_a_time(tmp_path):
+    rows = [[0.0, 0.1, 0.0, -1e-4, 0.2, 0.0], [1e-9, 0.35, 0.7, -2e-4, 0.3, 0.7],
+            [2e-9, 0.45, 0.1, -2e-4, 0.3, 0.0]]
+    path = write_raw(tmp_path / "state.raw", RAW_NAMES, RAW_KINDS, rows)
+    assert blocks.read_state(path, 1e-9) == {"xdco.ph0p": 0.35, "clk0": 0.7, "src_fine0": 0.7}
+    assert blocks.read_state(path, 1.5e-9)["xdco.ph0p"] == 0.35
+    assert blocks.read_state(path, 0.99e-9)["xdco.ph0p"] == 0.1
+    assert blocks.read_state(path, 2e-9)["xdco.ph0p"] == 0.45
+    for time in (-1e-12, 2.1e-9):
+        with pytest.raises(BlocksError, match="no point"):
+            blocks.read_state(path, time)
+
+
+def test_kept_state_round_trip(tmp_path):
+    blocks.save_state(tmp_path / "state.json", (29, 32), {"xdco.ph0p": 0.35, "clk0": 0.7})
+    assert blocks.load_state(tmp_path / "state.json") == {
+        "codes": (29, 32), "nodes": {"xdco.ph0p": 0.35, "clk0": 0.7}}
+
+
+@pytest.mark.parametrize("text", [
+    None, "", "[]", '{"codes": [29, 32]}', '{"codes": [29], "nodes": {"clk0": 0.7}}',
+    '{"codes": [29, 32], "nodes": {}}', '{"codes": [29, 32], "nodes": {"clk0": NaN}}',
+    '{"codes": [29, 32], "nodes": {"clk0": "high"}}',
+])
+def test_kept_state_garbled(tmp_path, text):
+    path = tmp_path / "state.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(BlocksError):
+        blocks.load_state(path)
 
 
 @pytest.mark.parametrize("case", ["marker", "short", "count", "nan", "complex"])
