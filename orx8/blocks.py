@@ -52,6 +52,7 @@ TARGET_HZ = 4e9
 CLIMB_STEP = 8  # every other code of the training climb
 CLIMB_TOP_HZ = 4.4e9  # top of the band, above the climb step past 4 GHz that the search visits
 CLIMB_ROOM = 1.1  # the period law runs fast at the top codes when the wire loads double
+SLOW_STEP = 16  # table codes below the target, every other code of the climb
 SAMPLE_PORTS = ("d0", "e90", "d180", "e270")
 LANE_DECISIONS = ("up_a", "dn_a", "up_b", "dn_b")
 # Sample levels (d0, e90, d180, e270) for each proportional state. The four states and the base
@@ -719,9 +720,16 @@ def training_codes(scale):
     nearest, fine = restart_code(scale)
     near = sorted(nearest_codes(TARGET_HZ, scale), key=lambda coarse: coarse == nearest)
     group = [(nearest, 0), (nearest, dco.FINE_UNITS)] + [(coarse, fine) for coarse in near]
-    climb = [(coarse, fine) for coarse in reversed(climb_codes(scale)) if coarse not in near]
-    return ([pair for pair in climb if pair[0] < min(near)] + group
-            + [pair for pair in climb if pair[0] > max(near)])
+    climb = [coarse for coarse in reversed(climb_codes(scale)) if coarse not in near]
+    faster = [coarse for coarse in climb if coarse < min(near)]
+    slower = [coarse for coarse in climb if coarse > max(near)]
+    # Below the target the search only compares the ring with the target, so the table
+    # takes the slow codes every SLOW_STEP from the top code. The first climb code past the
+    # near codes stays, since it bounds the search's last climb step.
+    slower = [coarse for index, coarse in enumerate(slower)
+              if index == 0 or (dco.COARSE_UNITS - coarse) % SLOW_STEP == 0]
+    return ([(coarse, fine) for coarse in faster] + group
+            + [(coarse, fine) for coarse in slower])
 
 
 def restart_code(scale):

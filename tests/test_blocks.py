@@ -383,9 +383,14 @@ def test_training_codes_hold_the_fine_ends_near_the_target(scale):
     assert (nearest, 0) in codes and (nearest, 63) in codes
     assert [fine for coarse, fine in codes].count(32) == len(codes) - 2
     # the climb runs down in frequency with the codes near the target in its place
-    climb = blocks.climb_codes(scale)
-    assert [coarse for coarse, fine in codes if fine == 32 and coarse in climb and coarse not in near] \
-        == [coarse for coarse in reversed(climb) if coarse not in near]
+    # the climb runs down in frequency with the codes near the target in its place, and
+    # below the target it keeps the first code past them and every 16th from the top
+    climb = [coarse for coarse in reversed(blocks.climb_codes(scale)) if coarse not in near]
+    faster = [coarse for coarse in climb if coarse < min(near)]
+    slower = [coarse for coarse in climb if coarse > max(near)]
+    assert [coarse for coarse, fine in codes if fine == 32 and coarse not in near] \
+        == faster + slower[:1] + [coarse for coarse in slower[1:] if coarse in (15, 31, 47, 63)]
+    assert (63, 32) in codes or 63 in near
     kept = codes.index(blocks.restart_code(scale))
     assert blocks.restart_code(scale) == (nearest, 32)
     assert codes[kept - 1][1] == 32 and codes[kept - 1][0] in near
