@@ -103,8 +103,7 @@ def main():
     # that the points run kept at the codes nearest the target.
     state = blocks.load_state(workdir / "points" / blocks.STATE_KEPT)
     ring = blocks.measure_proportional(header, netlist, workdir / "proportional", vdd,
-                                       base_coarse, 32, scale, state=state,
-                                       period=blocks.measured_period(points, base_coarse))
+                                       base_coarse, 32, scale, state=state)
     figures.update({
         "dco_points": len(points),
         "dco_lowest_ghz": min(row[2] for row in points) / 1e9,

@@ -738,34 +738,17 @@ def restart_code(scale):
     return nearest_codes(TARGET_HZ, scale, count=1)[0], 32
 
 
-def fine_rows(points, fine):
-    """(coarse, f_hz) of the measured [coarse, fine, f] rows at fine, in coarse order."""
-    rows = sorted((int(row[0]), float(row[2])) for row in points if row[1] == fine)
-    if any(not (math.isfinite(f) and f > 0) for _, f in rows):
-        raise BlocksError("measured frequencies must be finite and positive")
-    return rows
-
-
 def coarse_for(points, target_hz, fine=32):
     """Coarse code whose frequency at fine is nearest target_hz, from measured [coarse, fine, f]
     rows, with 1/f taken as straight between the two codes around the target."""
-    rows = fine_rows(points, fine)
+    rows = sorted((int(row[0]), float(row[2])) for row in points if row[1] == fine)
+    if any(not (math.isfinite(f) and f > 0) for _, f in rows):
+        raise BlocksError("measured frequencies must be finite and positive")
     for (low_code, low_hz), (high_code, high_hz) in zip(rows, rows[1:]):
         if low_hz >= target_hz >= high_hz and low_hz > high_hz:
             share = (1 / target_hz - 1 / low_hz) / (1 / high_hz - 1 / low_hz)
             return int(round(low_code + share * (high_code - low_code)))
     raise BlocksError(f"no two measured codes at fine {fine} lie around {target_hz / 1e9:g} GHz")
-
-
-def measured_period(points, coarse, fine=32):
-    """Ring period at (coarse, fine) from measured [coarse, fine, f] rows, with 1/f taken as
-    straight between the two measured codes around coarse."""
-    rows = fine_rows(points, fine)
-    for (low_code, low_hz), (high_code, high_hz) in zip(rows, rows[1:]):
-        if low_code <= coarse <= high_code and low_code < high_code:
-            share = (coarse - low_code) / (high_code - low_code)
-            return (1 - share) / low_hz + share / high_hz
-    raise BlocksError(f"no two measured codes at fine {fine} lie around coarse {coarse}")
 
 
 def clock_frequency(t, clocks, level, t_from, t_to):
@@ -1080,23 +1063,17 @@ def quiet_windows(t, outputs, level, slots):
                 raise BlocksError(f"{name} changes inside the window {opens:.4e} .. {closes:.4e} s")
 
 
-def measure_proportional(header, netlist, workdir, vdd, coarse, fine, scale=1.0, state=None,
-                         period=None):
+def measure_proportional(header, netlist, workdir, vdd, coarse, fine, scale=1.0, state=None):
     """Signed proportional steps through the bbpd into the ring at (coarse, fine), the delay
     from the edge sample to the load in DCO cycles, and the ring's power at the base.
 
     state is a kept ring state from load_state. The ring then restarts where that run left it
-    and needs only to settle after the code change, instead of starting from its kick. period,
-    the ring's measured period at the codes, lays out the windows in place of the period law
-    with its margin.
+    and needs only to settle after the code change, instead of starting from its kick.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     settings = proportional_settings()
-    if period is None:
-        period = dco.expected_period(coarse, fine, scale) * LAYOUT_MARGIN
-    elif not (math.isfinite(period) and period > 0):
-        raise BlocksError(f"the ring period must be finite and positive, got {period!r}")
+    period = dco.expected_period(coarse, fine, scale) * LAYOUT_MARGIN
     start = dco.START
     if state:
         start = max(JUMP_SETTLE * period, code_settle(state["codes"], (coarse, fine), period))

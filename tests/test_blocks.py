@@ -435,20 +435,6 @@ def test_code_schedule_switching_units_on_never_waits_for_the_plates():
     assert waits[4] == pytest.approx(blocks.PLATE_SETTLE)
 
 
-def test_measured_period_between_measured_codes():
-    points = [[40, 32, 3.9e9], [36, 32, 4.1e9], [36, 0, 4.2e9], [44, 32, 3.7e9]]
-    assert blocks.measured_period(points, 36) == pytest.approx(1 / 4.1e9)
-    assert blocks.measured_period(points, 44) == pytest.approx(1 / 3.7e9)
-    assert blocks.measured_period(list(reversed(points)), 38) \
-        == pytest.approx(0.5 / 4.1e9 + 0.5 / 3.9e9)
-    assert blocks.measured_period(points, 41) == pytest.approx(0.75 / 3.9e9 + 0.25 / 3.7e9)
-    for coarse, fine in ((35, 32), (45, 32), (36, 0)):
-        with pytest.raises(BlocksError):
-            blocks.measured_period(points, coarse, fine)
-    with pytest.raises(BlocksError):
-        blocks.measured_period([[36, 32, 4.1e9], [40, 32, math.nan]], 38)
-
-
 def test_code_schedule_restart_settles_from_the_kept_codes():
     scale = 1.05
     period = blocks.dco.expected_period(29, 22, scale)
