@@ -713,13 +713,15 @@ def training_codes(scale):
     code nearest the target, and the two codes nearest the target at fine 32.
 
     The run goes from the fastest climb code down in frequency and takes the codes near the
-    target on its way, so that only a few fine units and at most one coarse unit ever switch
-    off and no point waits for PLATE_SETTLE. The codes near the target end on restart_code,
-    where the ring's state is kept for the decks that restart it.
+    target on its way, so that no step switches more than one coarse unit off and no point
+    waits for PLATE_SETTLE. Every step up to restart_code, where the ring's state is kept for
+    the decks that restart it, switches units on, so that the kept plates are settled.
     """
     nearest, fine = restart_code(scale)
-    near = sorted(nearest_codes(TARGET_HZ, scale), key=lambda coarse: coarse == nearest)
-    group = [(nearest, 0), (nearest, dco.FINE_UNITS)] + [(coarse, fine) for coarse in near]
+    near = nearest_codes(TARGET_HZ, scale)
+    group = ([(coarse, fine) for coarse in near if coarse <= nearest]
+             + [(nearest, 0), (nearest, dco.FINE_UNITS)]
+             + [(coarse, fine) for coarse in near if coarse > nearest])
     climb = [coarse for coarse in reversed(climb_codes(scale)) if coarse not in near]
     faster = [coarse for coarse in climb if coarse < min(near)]
     slower = [coarse for coarse in climb if coarse > max(near)]

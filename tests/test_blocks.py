@@ -393,9 +393,11 @@ def test_training_codes_hold_the_fine_ends_near_the_target(scale):
     assert (63, 32) in codes or 63 in near
     kept = codes.index(blocks.restart_code(scale))
     assert blocks.restart_code(scale) == (nearest, 32)
-    assert codes[kept - 1][1] == 32 and codes[kept - 1][0] in near
-    assert all(coarse > max(near) and fine == 32 for coarse, fine in codes[kept + 1:])
-    assert all(coarse < min(near) and fine == 32 for coarse, fine in codes[:kept - 3])
+    # every step up to the kept state switches coarse units on and leaves fine at 32
+    assert all(fine == 32 for coarse, fine in codes[:kept + 1])
+    assert all(later[0] > earlier[0] for earlier, later in zip(codes[:kept], codes[1:kept + 1]))
+    assert codes[kept + 1:kept + 3] == [(nearest, 0), (nearest, 63)]
+    assert all(coarse > nearest and fine == 32 for coarse, fine in codes[kept + 3:])
     # no step switches off more than one coarse unit, so none waits for the plates
     assert all(before[0] - after[0] <= 1 for before, after in zip(codes, codes[1:]))
     points, windows = blocks.code_schedule(codes, scale * blocks.LAYOUT_MARGIN, 3e-9)
