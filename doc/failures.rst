@@ -917,3 +917,61 @@ Whole CI run over its CPU limit
   rest lies in the flow bench and its density fault (2,040 and 1,142 CPU s) and the lane's
   transients (about 3,000 CPU s), whose attempts are in the entries on the flow and lane
   benches.
+
+Model bench DCO decks' CPU time
+-------------------------------
+
+- **Seen:** in ``signoff sim signoff/orx8.toml model --corner tt`` on commit daab3ab the
+  table's ring run (``points``) took 65 CPU s, the proportional deck 65 s and the ring run at
+  the lock codes (``ring_1``) 18 s, of 253. The model bench runs these decks again as the lane
+  bench's model part and in the phase-detector fault, nine times in a CI run.
+- **Cause:** with the 1 ps step pinned, the CPU time follows the simulated time, about 5 CPU s
+  a nanosecond for the ring alone and 16 to 19 with the phase detector's 286 devices. The table
+  run spent 3 ns starting the ring and 2 ns waiting for the plates after the jump from code 63
+  down to the codes near 4 GHz (``PLATE_SETTLE``), and ``ring_1`` started the ring from its
+  kick again, so 3 ns of its 4.8 ns measured nothing. Below 4 GHz the table took every eighth
+  code, although the search only compares those codes with the target.
+- **Attempts:**
+
+  1. The table run takes the codes near 4 GHz on its way down in frequency. The near codes at
+     fine 32 come first and then the fine ends, so every step up to the kept state switches
+     units on, and no step switches more than one coarse unit off. The ring's state is kept
+     at the close of the nearest code's window (``restart_code``, ``STATE_KEPT``), and the
+     proportional deck and the model's ring runs restart from it with one period of settling.
+     Kept.
+  2. Below the near codes the table keeps the first climb code past them and every sixteenth
+     code from 63 (``SLOW_STEP``), which drops (39, 32) and (55, 32) at tt and ss and (55, 32)
+     at ff. Kept.
+  3. The proportional deck laid out on the ring period measured by the table run, without the
+     law's 5 % margin (4.6 % shorter at tt). A step moved 5.5 % at tt, because the windows then
+     opened inside the ring's response to the last load change, which lags the decision
+     output by about 0.1 ns. Reverted.
+  4. Read on the waveforms of the runs before the change, not simulated: a table start of
+     2.5 ns leaves the first code at ss 0.13 % slow (0.37 % at 2 ns), half a period of settling
+     after a climb jump moves the codes by 0.1 to 0.4 %, and windows of 1.3 periods by 0.1 to
+     0.24 %. Proportional windows of 1.3 periods, or a start a quarter period earlier, move
+     the steps by 1 to 2.5 % at tt and ss. Not kept.
+
+- **Fix:** attempts 1 and 2 (commit 7325c05). The table run at tt is 9.0 ns against 12.4 and
+  ``ring_1`` 2.0 ns against 4.8. The proportional deck keeps its 4.1 ns. Each deck of the tt
+  runs before and after, run again in pairs at the same time on a loaded machine (schematic):
+
+  ==========================  ==============  ==============
+  Deck (model, tt)            CPU s before    CPU s after
+  ==========================  ==============  ==============
+  ``points``                  88.7            62.0
+  ``proportional``            71.9            70.9
+  ``ring_1``                  32.4            14.2
+  ==========================  ==============  ==============
+
+  The three decks fell from 193 to 147 CPU s (24 %), short of the 40 % aimed at. The lock
+  codes stay at tt (29, 24) and ff (36, 36). At ss they moved from (17, 39) to (17, 42): the
+  ring run at the lock codes no longer starts from the kick, which at ss left it 0.15 % slow
+  after 3 ns, and the table's (18, 0) is no longer read while the plates return. Held 9 ns at
+  one code from its kick (ss), the ring settles at 4.0334 GHz at (18, 0), against 4.0261 in the
+  table before and 4.0340 after. The table error at the lock codes fell at ss from 2.17 to
+  0.70 MHz. The table's points that remain agree within 0.07 % at tt and ff and at ss but for
+  (18, 0) (+0.19 %) and (18, 63) (+0.09 %). The proportional steps moved by up to 1.3 % at tt,
+  2.3 % at ss and 2.7 % at ff, which is the deck's own spread: the restart lands the decision
+  changes at another phase of the ring, and windows moved on the earlier waveforms give 1 to
+  2.5 %. The delay in DCO cycles agrees within 0.0003.

@@ -52,7 +52,7 @@ TARGET_HZ = 4e9
 CLIMB_STEP = 8  # every other code of the training climb
 CLIMB_TOP_HZ = 4.4e9  # top of the band, above the climb step past 4 GHz that the search visits
 CLIMB_ROOM = 1.1  # the period law runs fast at the top codes when the wire loads double
-SLOW_STEP = 16  # table codes below the target, every other code of the climb
+SLOW_STEP = 16  # table codes below the target, every fourth code of the training climb
 SAMPLE_PORTS = ("d0", "e90", "d180", "e270")
 LANE_DECISIONS = ("up_a", "dn_a", "up_b", "dn_b")
 # Sample levels (d0, e90, d180, e270) for each proportional state. The four states and the base
