@@ -921,10 +921,11 @@ Whole CI run over its CPU limit
 Model bench DCO decks' CPU time
 -------------------------------
 
-- **Seen:** in ``signoff sim signoff/orx8.toml model --corner tt`` on commit daab3ab the
-  table's ring run (``points``) took 65 CPU s, the proportional deck 65 s and the ring run at
-  the lock codes (``ring_1``) 18 s, of 253. The model bench runs these decks again as the lane
-  bench's model part and in the phase-detector fault, nine times in a CI run.
+- **Seen:** in ``signoff sim signoff/orx8.toml model --corner tt`` on commit daab3ab, on a
+  loaded machine, the table's ring run (``points``) took 80.0 CPU s, the proportional deck
+  76.1 s and the ring run at the lock codes (``ring_1``) 30.9 s, of 310. The model bench runs
+  these decks again as the lane bench's model part and in the phase-detector fault, nine times
+  in a CI run.
 - **Cause:** with the 1 ps step pinned, the CPU time follows the simulated time, about 5 CPU s
   a nanosecond for the ring alone and 16 to 19 with the phase detector's 286 devices. The table
   run spent 3 ns starting the ring and 2 ns waiting for the plates after the jump from code 63
@@ -964,14 +965,31 @@ Model bench DCO decks' CPU time
   ``ring_1``                  32.4            14.2
   ==========================  ==============  ==============
 
-  The three decks fell from 193 to 147 CPU s (24 %), short of the 40 % aimed at. The lock
-  codes stay at tt (29, 24) and ff (36, 36). At ss they moved from (17, 39) to (17, 42): the
-  ring run at the lock codes no longer starts from the kick, which at ss left it 0.15 % slow
-  after 3 ns, and the table's (18, 0) is no longer read while the plates return. Held 9 ns at
-  one code from its kick (ss), the ring settles at 4.0334 GHz at (18, 0), against 4.0261 in the
-  table before and 4.0340 after. The table error at the lock codes fell at ss from 2.17 to
-  0.70 MHz. The table's points that remain agree within 0.07 % at tt and ff and at ss but for
+  The three decks fell from 193 to 147 CPU s (24 %), short of the 40 % aimed at. The same
+  pairs at ss gave 99.4 and 70.1 s for ``points``, 67.9 and 64.7 for ``proportional`` and 25.6
+  and 10.1 for ``ring_1`` (the run after also needed a one-code ``ring_2``, 3.0 s), and at ff
+  61.4 and 58.4, 78.1 and 63.4, and 26.2 and 8.4, so two runs at the same time still differ
+  by up to 20 %. Counted by ngspice (``rusage all``), the table run's Newton iterations fell
+  from 40,407 to 29,265 at tt, from 45,964 to 33,436 at ss and from 37,810 to 29,237 at ff,
+  with 31 to 35 joined bank units against 35 to 43.
+
+  The ``model`` runs at tt, ss and ff on daab3ab (before) and 7325c05 (after) print the same
+  eye, noise and LA residual, and the same jitter tolerance. The lock time moved by at most
+  0.04 %, the highest search frequency by 0.03 %, the sensitivity by 0.009 uA pp and the energy
+  by 0.13 %. The lock codes stay at tt (29, 24) and ff (36, 36). At ss they moved from (17, 39)
+  to (17, 42): the ring run at the lock codes no longer starts from the kick, which at ss left
+  it 0.15 % slow after 3 ns, and the table's (18, 0) is no longer read while the plates return.
+  Held 9 ns at one code from its kick (ss), the ring settles at 4.0334 GHz at (18, 0), against
+  4.0261 in the table before and 4.0339 after. The table error at the lock codes fell at ss from
+  2.17 to 0.70 MHz, and rose at tt from 0.08 to 0.15 MHz and at ff from 0.16 to 0.24 MHz
+  (limit 2.5). The table's points that remain agree within 0.07 % at tt and ff and at ss but for
   (18, 0) (+0.19 %) and (18, 63) (+0.09 %). The proportional steps moved by up to 1.3 % at tt,
   2.3 % at ss and 2.7 % at ff, which is the deck's own spread: the restart lands the decision
   changes at another phase of the ring, and windows moved on the earlier waveforms give 1 to
-  2.5 %. The delay in DCO cycles agrees within 0.0003.
+  2.5 %. The delay in DCO cycles agrees within 0.0003. The crossing at ss and 0 C
+  (``--corner ss --at temp=0``, 7325c05) ran through, with its table run on the KLU retry as
+  before, and locked at (18, 25) as in its record.
+
+  Left as it was: at ss the ring still runs slow for some nanoseconds after its start, and the
+  table reads (17, 32) at 4.0197 GHz before and after, 0.08 % below the 4.0228 GHz it settles
+  at when held. A shorter start would make this worse.
