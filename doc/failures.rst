@@ -955,6 +955,7 @@ Logic fault over its CPU limit
   the 48 cases ran and passed, in 347 and 248 CPU s against 294 and 317 on daab3ab. The
   machine was loaded by other work (load average 4 to 8 on 8 cores), which moves a run's CPU
   time by a fifth or more.
+
 Model bench DCO decks' CPU time
 -------------------------------
 
