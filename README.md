@@ -289,31 +289,44 @@ new run:
 | faults: logic under the reversed integral sign | 341 | | | |
 | faults: flow at a placement density of 0.99 | 1,142 | | | |
 
-In this run the lane bench simulated the block measurements at each corner and the model bench
-reused them, so the model's figure is its training and searches alone. Against the run on
-87d4728, the lane and model benches took 4,152 CPU s together against 5,181, the `dco` bench
-1,586 against 2,332 and the model fault 402 against 832. The flow bench and its density fault
-took 3,182 CPU s, a quarter of the run, and the lane's own transients about 3,000. The deck
-benches, `sampler_offset` and `la_offset` print no CPU time.
+That run read the block measurements through a simulation cache shared between benches, so the
+lane bench simulated them at each corner and the model bench and the phase-detector fault
+reused them. Benches share no results, so the cache is taken out (`doc/failures.rst`,
+"Simulation cache shared between benches"), and every bench simulates its own blocks again,
+which gives back some 900 CPU s. Five changes since then cut the CPU time at the same figures
+or within the tolerances given here, each tried with one bench at a time beside other work:
 
-Two changes cut the CPU time without changing a figure. The block
-measurements behind the model (the front-end small-signal, limiting and power-up decks, the
-sampler timing, noise, offset and power decks, the seeded LA-offset decks, the DCO points and
-proportional runs, the front-end operating point and the ring runs at the lock codes) go through
-a cache in the project's build folder, `build/simcache`. The `model` and `lane` benches make the
-same block measurements at a corner, and the fault that swaps the phase detector's outputs
-reruns the model bench in a copy of the project and its build folder, so most of these decks
-are simulated once a run. A deck's key is a sha256 over its contents, never its paths: the deck
-text with each included file replaced by what it brings in (its global lines and the
-sub-circuits that the deck's instances reach, the kit's model file among them), the contents of
-any other file that the deck names, the `.spiceinit` with its OSDI model, the ngspice version
-and the expected outputs. An entry holds the log and every file that the run wrote, with sha256
-sums that are checked on each use, and a missing or damaged entry is simulated again. Only runs
-that pass the log and output checks are stored, and two benches that want one deck at once wait
-on a lock for it. Each bench that uses the cache prints how many decks it reused and how many it
-ran, so the CPU time of a block measurement is counted in whichever bench ran it first. The
-lane's own transients and the `dco`, `la_offset`, `sampler_offset` and `frontend_linear`
-transients are not cached, and `make clean` empties the cache.
+- The `sampler_offset` bench no longer bisects. A deck stopped at 58 ps estimates each
+  sampler's offset from the growth of its split over 2 ps, read just before any split passes
+  0.2 V, against the gain of a sampler without mismatch at +-10 mV. One full-length deck then
+  decides each sample at the estimate minus and plus 0.3125 mV, and the two decisions must
+  differ. A sample that is not bracketed gets a second estimate and a retry, and the seven-step
+  bisection runs on any sample still open. Every offset is the middle of a bracket of
+  full-length decisions at most 0.625 mV wide, as before, and at tt every offset lies within
+  0.49 mV of the bisection's. A run took 42.7 CPU s at tt on commit 64bf94b against 98.1 on daab3ab (means of four
+  runs).
+- The `la_offset` bench runs each sample once. The transient starts from the sample's balance,
+  a 22 ns charge pulse across the offset filter kicks it by 20 mV, and the run takes steps of
+  up to 1 us with Gear integration. A run that ends on "timestep too small" is made again with
+  500 ns steps, then with pacing, then with the paced 200 ns step that every run used before.
+  The bench took 39, 42 and 77 CPU s at tt, ss and ff on commit 1901be7 against 171, 184 and
+  192 on daab3ab, and each
+  sample's residual moved by at most 7.4 uV. Gear integration damps a ringing only a few steps
+  long, so a loop that rang near its own corner would look better damped than with the old
+  step. The reversed-loop fault still stops after three unsettled samples.
+- The model's DCO table run passes through the codes near 4 GHz on its way down in frequency,
+  so no point waits for the bank plates, and below 4 GHz it takes every sixteenth code. The
+  proportional deck and the ring runs at the lock codes restart from the ring state that the
+  table run saved in the same bench run. The three decks took 147 CPU s at tt on commit 7325c05 against 193 on daab3ab, and
+  the lock codes at ss moved from (17, 39) to (17, 42), because the ring runs no longer read
+  the ring while it settles (`doc/failures.rst`, "Model bench DCO decks' CPU time").
+- Each group of logic cases stops after two failed cases and counts every later case as a
+  failure ("not run: the group stopped after 2 failures"), because a failed lock runs to its
+  50 us limit. Under the reversed integral sign the bench took 84 and 55 CPU s on commits c20706a
+  and 032b121 against 427 on daab3ab,
+  and the clean design still runs every case.
+- The layout fault is the top routing layer set to M5 (below), caught in global routing for
+  673 CPU s in a trial run against 1,263 for the density fault.
 
 The ring decks of the `dco` bench and of the block measurements also join the bank units that
 switch together over their schedule into one scaled unit, as the lane does at its fixed codes
