@@ -917,6 +917,8 @@ Whole CI run over its CPU limit
   rest lies in the flow bench and its density fault (2,040 and 1,142 CPU s) and the lane's
   transients (about 3,000 CPU s), whose attempts are in the entries on the flow and lane
   benches.
+- **Later:** attempt 1 was taken out again, because benches share no results (entry
+  "Simulation cache shared between benches").
 
 Simulation cache shared between benches
 ---------------------------------------
