@@ -323,12 +323,18 @@ the run or test that covers its fix.
        lane bench repeated at each corner the model bench's block measurements (about 300 CPU s
        a corner), and the phase-detector fault repeated them at three corners.
      - serious
-     - Block-measurement decks go through a cache in the build folder, keyed by the contents
-       of each deck and of what it reaches, so each is simulated once a run. The stepped ring
-       decks join the bank units that switch together over their schedule, as the lane does
-       at its fixed codes, which takes about a third off the ``dco`` bench with the same
-       figures. A joined deck that finds no operating point tries KLU after gmin stepping and
-       plain Newton.
-     - ``tests/test_simcache.py``, ``tests/test_dco_join.py``,
-       ``tests/test_crossing_decks.py``; the CI run's CPU time in the README; pending
+     - A cache of the block-measurement decks was tried and taken out again, because benches
+       share no results. The stepped ring decks join the bank units that switch together
+       over their schedule, as the lane does at its fixed codes, which takes about a third
+       off the ``dco`` bench with the same figures; a joined deck that finds no operating
+       point tries KLU after gmin stepping and plain Newton. The sampler offset search
+       brackets each offset from an early estimate in place of a seven-step bisection, the
+       LA offset bench runs each sample once on longer Gear steps, the model's DCO table
+       run climbs through the codes near 4 GHz and hands its ring state to the proportional
+       deck and the ring runs, a logic group stops after two failed cases, and the layout
+       fault is a routing-layer slip that global routing finds sooner.
+     - ``tests/test_dco_join.py``, ``tests/test_crossing_decks.py``,
+       ``tests/test_sampler_offset.py``, ``tests/test_la_offset.py``,
+       ``tests/test_blocks.py``, ``tests/test_logic_bench.py``; the CI run's CPU time in the
+       README; pending
        ``ci_cost`` while it stays over 170
