@@ -15,18 +15,21 @@ from orx8 import dco  # noqa: E402
 # the second land where intended at any corner, crossing or wire load. The second holds 8
 # neighbouring fine codes (20 to 27) at the coarse code nearest 4.4 GHz, where the fine step is
 # largest because it grows as f squared, the four proportional loads switched one at a time at
-# the code nearest 4 GHz between base points, and both fine ends of the coarse codes from the
-# last segment wholly above 4.4 GHz to the first wholly below 3.6 GHz, with 2 % of room for the
-# estimate (the gap check). Coarse codes outside that band are run only at their extremes, and
-# the other fine codes are not run.
+# the code nearest 4 GHz between two base points, and both fine ends of the coarse codes from
+# the last segment wholly above 4.4 GHz to the first wholly below 3.6 GHz, with 0.8 % of room
+# for the estimate (the gap check). Coarse codes outside that band are run only at their
+# extremes, and the other fine codes are not run. Every point is read on the eight ring taps.
 #
 # The fine bank is a thermometer of equal units, so its steps are regular. A 24-code sweep
 # (20 to 43) at tt gave steps of 2.24 MHz mean with a 0.11 MHz spread and a lag-one
 # correlation of -0.5, which is the noise of each point and not an irregular unit. Eight codes
-# hold the top of that sweep for a third of its time.
+# hold the top of that sweep for a third of its time. The ring's frequency wanders by about
+# 0.1 MHz over a few periods on every tap alike, so the sweep keeps its three periods and its
+# place right after the start, and shorter or later sweeps read the largest step 5 to 8 %
+# away.
 BAND = (3.6e9, 4.4e9)
 BASE_HZ = 4e9
-GAP_MARGIN = 0.02  # error of the anchored estimate, within 1.1 % at ff 100 C with doubled wire loads
+GAP_MARGIN = 0.008  # error of the anchored estimate, within 1.1 % at ff 100 C with doubled wire loads
 SWEEP_FINE = range(20, 28)
 PROPORTIONAL = (("up_a", (1, 0, 0, 0), 1), ("dn_a", (0, 1, 0, 0), -1),
                 ("up_b", (0, 0, 1, 0), 1), ("dn_b", (0, 0, 0, 1), -1))
@@ -34,8 +37,11 @@ ANCHOR_CODES = ((0, 0), (32, 32), (dco.COARSE_UNITS, dco.FINE_UNITS))
 # The corner's name only lays out the anchors' transient. The model's blocks bench reads it too.
 CORNER_PERIOD = {"tt": 1.0, "ss": 1.19, "ff": 0.895}  # period against tt, from the corner runs
 WINDOW_MARGIN = 1.08  # room in each anchor slot for a period longer than the corner's law
+ANCHOR_ROOM = 0.3  # read on the eight taps, with room for a period 12 % longer than the corner's law
+ANCHOR_START = 2.5e-9  # code 0/0 is within 0.03 % of its settled frequency by then
 ANCHORED_MARGIN = 1.04  # room in each later slot for the anchored estimate's error
 LEVEL = 0.5
+GAP_JUMP_SETTLE = 1.5  # periods, after the jump from the proportional base
 
 
 def setting(name):
@@ -68,11 +74,13 @@ def gap_codes(period, margin=GAP_MARGIN):
 
 
 def segment_points(codes, settle=0.2):
-    """Both fine ends of each coarse code. A point after a jump of more than one code settles longer."""
+    """Both fine ends of each coarse code, one period each on the four clocks. A point after a
+    jump of more than one code settles longer."""
     points = []
     for index, coarse in enumerate(codes):
-        first = 3 if index == 0 or coarse != codes[index - 1] + 1 else settle
-        points += [dco.Point(coarse, 0, settle=first), dco.Point(coarse, dco.FINE_UNITS, settle=settle)]
+        first = GAP_JUMP_SETTLE if index == 0 or coarse != codes[index - 1] + 1 else settle
+        points += [dco.Point(coarse, 0, settle=first, room=dco.TAP_ROOM),
+                   dco.Point(coarse, dco.FINE_UNITS, settle=settle, room=dco.TAP_ROOM)]
     return points
 
 
@@ -89,7 +97,7 @@ def extend_gaps(gaps, pairs, count=2):
 
 def anchor_points():
     # Jumps across many codes move the bank plates, so the points after them settle longer.
-    return [dco.Point(coarse, fine, periods=2, settle=5 if index == 0 else 3)
+    return [dco.Point(coarse, fine, settle=2 if index == 0 else 3, room=ANCHOR_ROOM)
             for index, (coarse, fine) in enumerate(ANCHOR_CODES)]
 
 
@@ -101,11 +109,28 @@ def schedule(period, margin=GAP_MARGIN):
     gaps = segment_points(gap_codes(period, margin))
     base_coarse = nearest_coarse(BASE_HZ, period)
     base_fine = nearest_fine(BASE_HZ, period, base_coarse)
-    proportional = [dco.Point(base_coarse, base_fine, periods=2, settle=6, label="base")]
-    for name, lanes, _ in PROPORTIONAL:
-        proportional += [dco.Point(base_coarse, base_fine, lanes, periods=2, label=name),
-                         dco.Point(base_coarse, base_fine, periods=2, label="base")]
+    room = dco.TAP_ROOM
+    proportional = [dco.Point(base_coarse, base_fine, periods=2, settle=6, label="base", room=room)]
+    proportional += [dco.Point(base_coarse, base_fine, lanes, periods=2, label=name, room=room)
+                     for name, lanes, _ in PROPORTIONAL]
+    proportional.append(dco.Point(base_coarse, base_fine, periods=2, label="base", room=room))
     return gaps, sweep, proportional
+
+
+def proportional_steps(proportional, frequency):
+    """Signed step of each lane's load from the straight line through the bases before and after
+    the loads, taken at the middle of each window. frequency maps id(point) to Hz."""
+    if len(proportional) != len(PROPORTIONAL) + 2:
+        raise ValueError("the schedule must hold a base, each lane's load and a base")
+    values = [frequency[id(point)] for point in proportional]
+    if not all(np.isfinite(value) and value > 0 for value in values):
+        raise ValueError("frequencies must be finite and positive")
+    middles = [(point.measured + point.stop) / 2 for point in proportional]
+    if not all(later > earlier for earlier, later in zip(middles, middles[1:])):
+        raise ValueError("the windows must follow each other")
+    bases = np.interp(middles[1:-1], [middles[0], middles[-1]], [values[0], values[-1]])
+    return {name: float(direction * (value - base))
+            for (name, _, direction), value, base in zip(PROPORTIONAL, values[1:-1], bases)}
 
 
 def main():
@@ -121,7 +146,7 @@ def main():
     # ANCHORS
     anchors = anchor_points()
     anchor_found, _, cpu = dco.run_points("dco_anchors", header, netlist, workdir, anchors,
-                                          scale * WINDOW_MARGIN)
+                                          scale * WINDOW_MARGIN, dco.TAPS, ANCHOR_START, True)
     period = dco.anchored_law([(point.coarse, point.fine, value)
                                for point, value in zip(anchors, anchor_found)])
 
@@ -130,8 +155,9 @@ def main():
 
     gaps, sweep, proportional = schedule(period)
     points = sweep + proportional + gaps
-    probes = ("v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)", "i(vdda)")
-    found, data, main_cpu = dco.run_points("dco", header, netlist, workdir, points, window, probes)
+    probes = (*dco.TAPS, "i(vdda)")
+    found, data, main_cpu = dco.run_points("dco", header, netlist, workdir, points, window, probes,
+                                           shared_sources=True)
     cpu += main_cpu
     frequency = dict(zip(map(id, points + anchors), list(found) + list(anchor_found)))
     mid = anchors[1]
@@ -148,7 +174,7 @@ def main():
             break
         more = segment_points(extra)
         more_found, _, more_cpu = dco.run_points(f"dco_gaps{attempt}", header, netlist, workdir,
-                                                 more, window)
+                                                 more, window, dco.TAPS, shared_sources=True)
         cpu += more_cpu
         frequency.update(zip(map(id, more), more_found))
         gaps = sorted(gaps + more, key=lambda point: (point.coarse, point.fine))
@@ -172,11 +198,7 @@ def main():
     }
 
     # PROPORTIONAL STEPS
-    steps = {}
-    for index, (name, _, direction) in enumerate(PROPORTIONAL):
-        before, stepped, after = proportional[2 * index: 2 * index + 3]
-        steps[name] = dco.signed_step(frequency[id(before)], frequency[id(stepped)],
-                                      frequency[id(after)], direction)
+    steps = proportional_steps(proportional, frequency)
     figures["prop_step_mhz"] = min(steps.values()) / 1e6
     figures["prop_step_max_mhz"] = max(steps.values()) / 1e6
     for name, value in steps.items():

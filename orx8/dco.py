@@ -16,6 +16,10 @@ CODE_EDGE = 10e-12
 LOAD_FINS = 15  # each side of the load inverter, 30 fins of gate a clock
 STEP = "1p"
 THRESHOLD = 0.5  # share of the supply for clock crossings
+# Ring taps at every 45 degrees: the four clocks and the dummy buffers between them
+TAPS = ("v(clk0)", "v(xdco.dummy_ph1p)", "v(clk90)", "v(xdco.dummy_ph3p)",
+        "v(clk180)", "v(xdco.dummy_ph1n)", "v(clk270)", "v(xdco.dummy_ph3n)")
+TAP_ROOM = 0.2  # an eighth of a period between tap edges, and the skew of the lighter dummies
 
 # Kick of the balanced ring. It goes on stage 1, whose taps feed only dummy buffers, so the
 # coupling capacitors of the four clock buffers start equal. The bank plates and the buffer
@@ -26,6 +30,8 @@ NO_OP_ITERATION = ".option noopiter"
 # A joined bank unit's instance is named by its bank, stage and first and last unit.
 JOINED_UNIT = re.compile(r"^x(coarse|fine)_(ph\d[pn])_(\d+)_(\d+) ", re.MULTILINE)
 JOINED_NODE = re.compile(r"^xdco\.x(coarse|fine)_(ph\d[pn])_(\d+)_(\d+)\.(\S+)$")
+# A joined unit's code node tied to its group's first one
+JOINED_GATE = re.compile(r"^Rjoin_(\S+) (\S+) (\S+) 1m$", re.MULTILINE)
 
 
 class DcoError(RuntimeError):
@@ -36,14 +42,23 @@ class DcoError(RuntimeError):
 
 def window_frequency(t, v, level, t_from, t_to):
     """Frequency in Hz from every whole period, rise to rise and fall to fall, inside the window."""
+    return clocks_frequency(t, [v], level, t_from, t_to)
+
+
+def clocks_frequency(t, clocks, level, t_from, t_to):
+    """Frequency in Hz from every whole period of each clock in clocks, rise to rise and fall to
+    fall, inside the window."""
     t_from, t_to = float(t_from), float(t_to)
     if not t_to > t_from:
         raise ValueError(f"empty window {t_from!r} .. {t_to!r}")
+    if len(clocks) == 0:
+        raise ValueError("no clock waveform")
     periods = []
-    for edge in ("rise", "fall"):
-        times = measure.crossings(t, v, level, edge)
-        times = times[(times >= t_from) & (times <= t_to)]
-        periods.extend(np.diff(times))
+    for v in clocks:
+        for edge in ("rise", "fall"):
+            times = measure.crossings(t, v, level, edge)
+            times = times[(times >= t_from) & (times <= t_to)]
+            periods.extend(np.diff(times))
     if not periods:
         raise ValueError(f"no whole period of the clock between {t_from:.4e} and {t_to:.4e} s")
     return 1.0 / float(np.mean(periods))
@@ -54,15 +69,19 @@ def window_frequency(t, v, level, t_from, t_to):
 class Point:
     """One code setting of a stepped run: the codes, how long they hold and the measured window."""
 
-    def __init__(self, coarse, fine, lanes=(0, 0, 0, 0), periods=1.0, settle=0.3, label=""):
+    def __init__(self, coarse, fine, lanes=(0, 0, 0, 0), periods=1.0, settle=0.3, label="",
+                 room=0.6):
         if not 0 <= coarse <= COARSE_UNITS or not 0 <= fine <= FINE_UNITS:
             raise ValueError(f"code out of range: coarse {coarse}, fine {fine}")
         if len(lanes) != len(LANE_PORTS) or any(bit not in (0, 1) for bit in lanes):
             raise ValueError(f"lane bits must be four 0/1 values, got {lanes!r}")
         if periods < 1:
             raise ValueError("a point must hold at least one whole period")
+        if not 0 < room < 1:
+            raise ValueError(f"the room beyond the whole periods must lie between 0 and 1, got {room!r}")
         self.coarse, self.fine, self.lanes = int(coarse), int(fine), tuple(lanes)
         self.periods, self.settle, self.label = float(periods), float(settle), label
+        self.room = float(room)
         self.start = self.measured = self.stop = None
 
 
@@ -109,24 +128,26 @@ def period_function(scale):
     return lambda coarse, fine: expected_period(coarse, fine, scale)
 
 
-def lay_out(points, scale):
+def lay_out(points, scale, start=START):
     """Give each point its slot: a settling time, then room for its whole periods.
 
     scale is a factor on the typical law or a period function of coarse and fine code. A window
-    of n + 0.6 periods holds at least n whole periods, rise to rise or fall to fall.
+    of n + 0.6 periods holds at least n whole periods of one clock, rise to rise or fall to fall.
+    Read on all eight TAPS, whose edges come every eighth of a period, n + TAP_ROOM periods are
+    enough.
     """
     estimate = period_function(scale)
-    time = START
+    time = start
     for point in points:
         period = estimate(point.coarse, point.fine)
         point.start = time
         point.measured = time + point.settle * period
-        point.stop = point.measured + (point.periods + 0.6) * period
+        point.stop = point.measured + (point.periods + point.room) * period
         time = point.stop
     return time
 
 
-def code_source(name, levels, times):
+def code_source(name, levels, times, resistance=SOURCE_RESISTANCE):
     """A PWL supply-level source for one code bit, with real edges, through the source resistance."""
     pairs = [(0.0, levels[0])]
     for time, before, after in zip(times[1:], levels, levels[1:]):
@@ -134,7 +155,7 @@ def code_source(name, levels, times):
             pairs += [(time, before), (time + CODE_EDGE, after)]
     text = " ".join(f"{time:.6e} {{{'vdd' if level else 0}}}" for time, level in pairs)
     return [f"Vsrc_{name} src_{name} 0 pwl({text})",
-            f"Rsrc_{name} src_{name} {name} {SOURCE_RESISTANCE}"]
+            f"Rsrc_{name} src_{name} {name} {resistance}"]
 
 
 # JOINED BANK UNITS
@@ -212,21 +233,34 @@ def moved_state(state, network):
 
 # DECK
 
-def bench_lines(points, netlist):
+def bench_lines(points, netlist, shared_sources=False):
     """Sources, loads and the dco for a laid-out schedule, its bank units joined where they
-    step together, from the leaf cells in netlist."""
+    step together, from the leaf cells in netlist.
+
+    With shared_sources, a joined group's code comes from one source through its units' source
+    resistors in parallel, in place of one source and resistor a unit.
+    """
     times = [point.start for point in points]
     times[0] = 0.0
+    network = joined_dco(netlist, points)
+    heads = {}
+    if shared_sources:
+        heads = {match.group(2): match.group(3) for match in JOINED_GATE.finditer(network)}
     lines = ["Vdda vdda 0 {vdd}", "Vload vload 0 {vdd}", iring_sink(netlist)]
-    for index in range(COARSE_UNITS):
-        lines += code_source(f"coarse{index}", [int(index < p.coarse) for p in points], times)
-    for index in range(FINE_UNITS):
-        lines += code_source(f"fine{index}", [int(index < p.fine) for p in points], times)
+    for bank, units in (("coarse", COARSE_UNITS), ("fine", FINE_UNITS)):
+        for index in range(units):
+            name = f"{bank}{index}"
+            if name in heads:
+                continue
+            members = 1 + list(heads.values()).count(name)
+            resistance = SOURCE_RESISTANCE if members == 1 else f"{1e3 / members:.12g}"
+            levels = [int(index < getattr(p, bank)) for p in points]
+            lines += code_source(name, levels, times, resistance)
     for position, name in enumerate(LANE_PORTS):
         lines += code_source(name, [p.lanes[position] for p in points], times)
-    # Each unit's code source stays with its own edges and resistor, so a joined gate sees
-    # the same parallel source resistance as the separate gates did.
-    lines += joined_dco(netlist, points).splitlines()
+    # Otherwise each unit's code source stays with its own edges and resistor, so a joined gate
+    # sees the same parallel source resistance as the separate gates did.
+    lines += network.splitlines()
 
     # The supply is named vdda because ngspice reads a node named like a parameter (vdd)
     # as that parameter beyond the hundredth word of an instance line.
@@ -257,9 +291,9 @@ def iring_sink(netlist):
     return "Iring iring 0 40u"
 
 
-def deck_text(title, header, netlist, points, output, probes, stop):
+def deck_text(title, header, netlist, points, output, probes, stop, shared_sources=False):
     lines = [title, f".include {header}", f".include {netlist}"]
-    lines += bench_lines(points, netlist)
+    lines += bench_lines(points, netlist, shared_sources)
     # Fifteen digits, because the steps after a code edge can be shorter than 1e-18 s
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
               f"tran {STEP} {stop:.6e} 0 {STEP}",
@@ -296,21 +330,35 @@ def run_deck(deck, text, workdir, expect):
         (workdir / f"{deck.stem}.log").replace(workdir / f"{deck.stem}_{name}.log")
 
 
-def run_points(name, header, netlist, workdir, points, scale=1.0, probes=("v(clk0)",)):
-    """Simulate a schedule and return the frequency of each point, the waves and the CPU seconds."""
+def run_points(name, header, netlist, workdir, points, scale=1.0, probes=("v(clk0)",),
+               start=START, shared_sources=False):
+    """Simulate a schedule from start and return the frequency of each point, the waves and the
+    CPU seconds.
+
+    Each point is read on every ring tap among the probes. A point with less than 0.6 of a
+    period beyond its whole ones needs all eight TAPS, and less than TAP_ROOM is refused.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    stop = lay_out(points, scale)
+    taps = [probe for probe in probes if probe in TAPS]
+    if "v(clk0)" not in taps:
+        raise ValueError("the probes must hold v(clk0)")
+    for point in points:
+        if point.room < TAP_ROOM or (point.room < 0.6 and len(set(taps)) < len(TAPS)):
+            raise ValueError(f"{point.room} of a period beyond the whole ones is too short"
+                             f" for {len(set(taps))} taps")
+    stop = lay_out(points, scale, start)
     output = f"{name}.txt"
     deck = workdir / f"{name}.sp"
-    text = deck_text(f"dco {name}", header, netlist, points, output, probes, stop)
+    text = deck_text(f"dco {name}", header, netlist, points, output, probes, stop, shared_sources)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     run_deck(deck, text, workdir, [output])
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     data = waves.read_wrdata(workdir / output, list(probes))
     supply = level_of(data["v(clk0)"])
-    frequencies = [window_frequency(data["time"], data["v(clk0)"], THRESHOLD * supply,
-                                    p.measured, p.stop) for p in points]
+    waveforms = [data[tap] for tap in taps]
+    frequencies = [clocks_frequency(data["time"], waveforms, THRESHOLD * supply, p.measured, p.stop)
+                   for p in points]
     return np.array(frequencies), data, seconds
 
 

@@ -132,6 +132,36 @@ def test_every_unit_keeps_its_code_source(cells):
          *(f"fine{i}" for i in range(63)), *dco.LANE_PORTS, "iring", "vdda", "0"]) + " dco") == 1
 
 
+def test_shared_sources_give_each_group_its_parallel_resistance(cells):
+    points = schedule([(10, 5), (20, 5), (12, 40)])
+    for index, point in enumerate(points):
+        point.start = index * 1e-9
+    lines = dco.bench_lines(points, cells, shared_sources=True)
+    joined = members(dco.joined_dco(cells, points))
+    sources = [line for line in lines if line.startswith("Vsrc_")]
+    assert len(sources) == len(joined) + len(dco.LANE_PORTS)
+    for gate, nodes in joined.items():
+        resistor = next(line for line in lines if line.startswith(f"Rsrc_{gate} "))
+        value = resistor.split()[-1]
+        ohms = 1e3 if value == "1k" else float(value)
+        # the gate sees its units' 1 kohm resistors in parallel, as with one source a unit
+        assert ohms == pytest.approx(1e3 / len(nodes), rel=1e-9)
+        for node in nodes[1:]:
+            assert not any(line.startswith((f"Vsrc_{node} ", f"Rsrc_{node} ")) for line in lines)
+        own = next(line for line in lines if line.startswith(f"Vsrc_{gate} "))
+        separate = next(line for line in dco.bench_lines(points, cells) if line.startswith(f"Vsrc_{gate} "))
+        assert own == separate
+    # some groups hold several units
+    assert any(len(nodes) > 1 for nodes in joined.values())
+
+
+def test_shared_sources_leave_the_default_deck_alone(cells):
+    points = schedule([(10, 5), (20, 5)])
+    points[0].start, points[1].start = 0.0, 1e-9
+    assert dco.bench_lines(points, cells) == dco.bench_lines(points, cells, shared_sources=False)
+    assert sum(line.startswith("Vsrc_") for line in dco.bench_lines(points, cells)) == 130
+
+
 # STATE FROM ONE JOINED RUN INTO ANOTHER
 
 def test_state_moves_onto_other_groups(cells):

@@ -201,10 +201,13 @@ def bench():
 
 
 def test_segment_points_settle_after_a_jump():
-    points = bench().segment_points([25, 26, 40])
+    module = bench()
+    points = module.segment_points([25, 26, 40])
     assert [(point.coarse, point.fine) for point in points] == [(25, 0), (25, 63), (26, 0), (26, 63),
                                                                 (40, 0), (40, 63)]
-    assert [point.settle for point in points] == [3, 0.2, 0.2, 0.2, 3, 0.2]
+    jump = module.GAP_JUMP_SETTLE
+    assert [point.settle for point in points] == [jump, 0.2, 0.2, 0.2, jump, 0.2]
+    assert all(point.periods == 1 and point.room == dco.TAP_ROOM for point in points)
 
 
 @pytest.mark.parametrize("scale", [1.0, 1.185, 0.895, 1.12, 1.185 * 1.12])
@@ -399,7 +402,8 @@ def test_schedule_puts_the_base_and_the_sweep_on_target(anchors):
     base = proportional[0]
     assert 1 / law(base.coarse, base.fine) == pytest.approx(module.BASE_HZ, rel=1e-3)
     assert all((point.coarse, point.fine) == (base.coarse, base.fine) for point in proportional)
-    assert [point.lanes for point in proportional[1::2]] == [lanes for _, lanes, _ in module.PROPORTIONAL]
+    assert [point.lanes for point in proportional[1:-1]] == [lanes for _, lanes, _ in module.PROPORTIONAL]
+    assert proportional[0].lanes == proportional[-1].lanes == (0, 0, 0, 0)
     # the sweep's coarse code is the one nearest 4.4 GHz at fine mid
     costs = [abs(law(coarse, 32) - 1 / module.BAND[1]) for coarse in range(64)]
     assert sweep[0].coarse == int(np.argmin(costs))
@@ -417,3 +421,126 @@ def test_nearest_fine_between_codes():
     # beyond the bank the end code is taken
     assert module.nearest_fine(1 / law(29, 0) * 1.01, law, 29) == 0
     assert module.nearest_fine(1 / law(29, 63) * 0.99, law, 29) == 63
+
+
+# READING ON THE EIGHT TAPS
+
+def taps(frequency, stop, skew=0.0):
+    """Eight ring taps 45 degrees apart, the odd ones (dummies) early by skew seconds."""
+    t, _ = square(frequency, stop)
+    waves = []
+    for index in range(8):
+        delay = index / 8 / frequency - (skew if index % 2 else 0.0)
+        waves.append(square(frequency, stop, delay=delay)[1])
+    return t, waves
+
+
+def test_clocks_frequency_known_taps():
+    t, waves = taps(4.0e9, 3e-9, skew=6e-12)
+    assert dco.clocks_frequency(t, waves, 0.35, 0.2e-9, 2.9e-9) == pytest.approx(4.0e9, rel=1e-6)
+
+
+def test_clocks_frequency_of_one_clock_is_the_window_frequency():
+    t, v = square(4.4e9, 3e-9, duty=0.45)
+    assert (dco.clocks_frequency(t, [v], 0.35, 0.3e-9, 2.7e-9)
+            == dco.window_frequency(t, v, 0.35, 0.3e-9, 2.7e-9))
+
+
+@pytest.mark.parametrize("start", [0.5e-9 + offset * 0.25e-9 / 16 for offset in range(16)])
+def test_tap_room_holds_a_whole_period_anywhere(start):
+    # one period and TAP_ROOM of another, wherever the window opens against the edges
+    period = 1 / 4.0e9
+    t, waves = taps(4.0e9, 2e-9, skew=6e-12)
+    stop = start + (1 + dco.TAP_ROOM) * period
+    assert dco.clocks_frequency(t, waves, 0.35, start, stop) == pytest.approx(4.0e9, rel=1e-6)
+    # clk0 alone needs more room
+    with pytest.raises(ValueError):
+        for offset in range(16):
+            opens = start + offset * period / 16
+            dco.window_frequency(t, waves[0], 0.35, opens, opens + (1 + dco.TAP_ROOM) * period)
+
+
+def test_clocks_frequency_needs_a_clock():
+    t, _ = square(4.0e9, 1e-9)
+    with pytest.raises(ValueError):
+        dco.clocks_frequency(t, [], 0.35, 0.1e-9, 0.9e-9)
+
+
+def test_point_room_must_lie_inside_a_period():
+    assert dco.Point(10, 10).room == 0.6
+    for room in (0, -0.1, 1.0):
+        with pytest.raises(ValueError):
+            dco.Point(10, 10, room=room)
+
+
+def test_lay_out_takes_the_room_and_the_start():
+    points = [dco.Point(10, 32, periods=2, settle=0.5, room=0.2), dco.Point(12, 32, periods=1)]
+    stop = dco.lay_out(points, 1.0, start=1e-9)
+    first = dco.expected_period(10, 32)
+    assert points[0].start == 1e-9
+    assert points[0].measured == pytest.approx(1e-9 + 0.5 * first)
+    assert points[0].stop == pytest.approx(1e-9 + 2.7 * first)
+    assert stop == pytest.approx(points[0].stop + 1.9 * dco.expected_period(12, 32))
+    assert dco.lay_out([dco.Point(10, 32)], 1.0) > dco.START
+
+
+@pytest.mark.parametrize("probes", [("v(clk0)",), dco.TAPS[:4]])
+def test_run_points_refuses_short_room_without_every_tap(tmp_path, probes):
+    with pytest.raises(ValueError):
+        dco.run_points("short", "header.sp", tmp_path / "cells.sp", tmp_path,
+                       [dco.Point(10, 32, room=dco.TAP_ROOM)], probes=probes)
+    with pytest.raises(ValueError):
+        dco.run_points("shorter", "header.sp", tmp_path / "cells.sp", tmp_path,
+                       [dco.Point(10, 32, room=0.1)], probes=dco.TAPS)
+
+
+# PROPORTIONAL STEPS FROM THE BASE LINE
+
+def laid_out_proportional(frequencies):
+    module = bench()
+    _, _, proportional = module.schedule(dco.anchored_law(anchors_from(dco.period_function(1.0))))
+    dco.lay_out(proportional, 1.0)
+    return module, proportional, {id(point): value for point, value in zip(proportional, frequencies)}
+
+
+def test_proportional_steps_known_loads():
+    module, points, frequency = laid_out_proportional([4.000e9, 4.013e9, 3.988e9, 4.012e9, 3.989e9, 4.000e9])
+    steps = module.proportional_steps(points, frequency)
+    assert steps == pytest.approx({"up_a": 13e6, "dn_a": 12e6, "up_b": 12e6, "dn_b": 11e6}, abs=1)
+
+
+def test_proportional_steps_follow_a_drifting_base():
+    # the base drifts by 10 MHz across the loads; each load sits 12 MHz from the line
+    module, points, frequency = laid_out_proportional([0] * 6)
+    middles = [(point.measured + point.stop) / 2 for point in points]
+    drift = lambda time: 4.0e9 + 10e6 * (time - middles[0]) / (middles[-1] - middles[0])
+    for point, middle, (_, _, direction) in zip(points[1:-1], middles[1:-1], module.PROPORTIONAL):
+        frequency[id(point)] = drift(middle) + direction * 12e6
+    frequency[id(points[0])], frequency[id(points[-1])] = drift(middles[0]), drift(middles[-1])
+    assert module.proportional_steps(points, frequency) == pytest.approx(
+        {"up_a": 12e6, "dn_a": 12e6, "up_b": 12e6, "dn_b": 12e6}, abs=1)
+    # with the bases swapped the drift reads as steps several MHz off
+    swapped = dict(frequency)
+    swapped[id(points[0])], swapped[id(points[-1])] = drift(middles[-1]), drift(middles[0])
+    steps = module.proportional_steps(points, swapped)
+    assert steps["up_a"] < 8e6 and steps["dn_b"] < 8e6
+
+
+def test_proportional_steps_sign_catches_a_swapped_load():
+    module, points, frequency = laid_out_proportional([4.000e9, 3.987e9, 4.012e9, 4.012e9, 3.989e9, 4.000e9])
+    steps = module.proportional_steps(points, frequency)
+    assert steps["up_a"] == pytest.approx(-13e6, abs=1) and steps["dn_a"] == pytest.approx(-12e6, abs=1)
+
+
+def test_proportional_steps_garbled_raise():
+    module, points, frequency = laid_out_proportional([4.000e9, 4.013e9, 3.988e9, 4.012e9, 3.989e9, 4.000e9])
+    with pytest.raises(ValueError):
+        module.proportional_steps(points[:-1], frequency)
+    bad = dict(frequency)
+    bad[id(points[2])] = float("nan")
+    with pytest.raises(ValueError):
+        module.proportional_steps(points, bad)
+    with pytest.raises(ValueError):
+        module.proportional_steps(points[::-1], frequency)
+    with pytest.raises(KeyError):
+        module.proportional_steps(points, {})
