@@ -18,15 +18,16 @@ from orx8 import dco  # noqa: E402
 # the code nearest 4 GHz between two base points, and both fine ends of the coarse codes from
 # the last segment wholly above 4.4 GHz to the first wholly below 3.6 GHz, with 0.8 % of room
 # for the estimate (the gap check). Coarse codes outside that band are run only at their
-# extremes, and the other fine codes are not run. Every point is read on the eight ring taps.
+# extremes, and the other fine codes are not run. The proportional loads and the gap check are
+# read on the eight ring taps, whose edges come every eighth of a period, so one period and a
+# fifth holds a whole period of some tap.
 #
 # The fine bank is a thermometer of equal units, so its steps are regular. A 24-code sweep
 # (20 to 43) at tt gave steps of 2.24 MHz mean with a 0.11 MHz spread and a lag-one
 # correlation of -0.5, which is the noise of each point and not an irregular unit. Eight codes
-# hold the top of that sweep for a third of its time. The ring's frequency wanders by about
-# 0.1 MHz over a few periods on every tap alike, so the sweep keeps its three periods and its
-# place right after the start, and shorter or later sweeps read the largest step 5 to 8 %
-# away.
+# hold the top of that sweep for a third of its time. That noise is the same on every tap and
+# changes with any shift of the code edges, so the anchors and the sweep keep their timing:
+# a sweep moved by a few picoseconds reads its largest step up to 5 % away.
 BAND = (3.6e9, 4.4e9)
 BASE_HZ = 4e9
 GAP_MARGIN = 0.008  # error of the anchored estimate, within 1.1 % at ff 100 C with doubled wire loads
@@ -37,8 +38,6 @@ ANCHOR_CODES = ((0, 0), (32, 32), (dco.COARSE_UNITS, dco.FINE_UNITS))
 # The corner's name only lays out the anchors' transient. The model's blocks bench reads it too.
 CORNER_PERIOD = {"tt": 1.0, "ss": 1.19, "ff": 0.895}  # period against tt, from the corner runs
 WINDOW_MARGIN = 1.08  # room in each anchor slot for a period longer than the corner's law
-ANCHOR_ROOM = 0.3  # read on the eight taps, with room for a period 12 % longer than the corner's law
-ANCHOR_START = 2.5e-9  # code 0/0 is within 0.03 % of its settled frequency by then
 ANCHORED_MARGIN = 1.04  # room in each later slot for the anchored estimate's error
 LEVEL = 0.5
 GAP_JUMP_SETTLE = 1.5  # periods, after the jump from the proportional base
@@ -97,7 +96,7 @@ def extend_gaps(gaps, pairs, count=2):
 
 def anchor_points():
     # Jumps across many codes move the bank plates, so the points after them settle longer.
-    return [dco.Point(coarse, fine, settle=2 if index == 0 else 3, room=ANCHOR_ROOM)
+    return [dco.Point(coarse, fine, periods=2, settle=5 if index == 0 else 3)
             for index, (coarse, fine) in enumerate(ANCHOR_CODES)]
 
 
@@ -146,7 +145,7 @@ def main():
     # ANCHORS
     anchors = anchor_points()
     anchor_found, _, cpu = dco.run_points("dco_anchors", header, netlist, workdir, anchors,
-                                          scale * WINDOW_MARGIN, dco.TAPS, ANCHOR_START, True)
+                                          scale * WINDOW_MARGIN, shared_sources=True)
     period = dco.anchored_law([(point.coarse, point.fine, value)
                                for point, value in zip(anchors, anchor_found)])
 
@@ -161,6 +160,13 @@ def main():
     cpu += main_cpu
     frequency = dict(zip(map(id, points + anchors), list(found) + list(anchor_found)))
     mid = anchors[1]
+
+    # The sweep is read on clk0 alone. Its largest step is a maximum over steps that carry
+    # about 0.1 MHz of noise each, and a reading on more taps draws another maximum.
+    level = dco.THRESHOLD * dco.level_of(data["v(clk0)"])
+    for point in sweep:
+        frequency[id(point)] = dco.window_frequency(data["time"], data["v(clk0)"], level,
+                                                    point.measured, point.stop)
 
     # RANGE AND FINE STEP
     # When the measured segments stop short of a band edge, the next codes run in a further
