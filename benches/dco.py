@@ -19,8 +19,8 @@ from orx8 import dco  # noqa: E402
 # the last segment wholly above 4.4 GHz to the first wholly below 3.6 GHz, with 0.8 % of room
 # for the estimate (the gap check). Coarse codes outside that band are run only at their
 # extremes, and the other fine codes are not run. The proportional loads and the gap check are
-# read on the eight ring taps, whose edges come every eighth of a period, so one period and a
-# fifth holds a whole period of some tap.
+# read on the eight ring taps, whose edges come about every eighth of a period, so one period
+# and a fifth holds a whole period of some tap.
 #
 # The fine bank is a thermometer of equal units, so its steps are regular. A 24-code sweep
 # (20 to 43) at tt gave steps of 2.24 MHz mean with a 0.11 MHz spread and a lag-one
@@ -30,7 +30,10 @@ from orx8 import dco  # noqa: E402
 # a sweep moved by a few picoseconds reads its largest step up to 5 % away.
 BAND = (3.6e9, 4.4e9)
 BASE_HZ = 4e9
-GAP_MARGIN = 0.008  # error of the anchored estimate, within 1.1 % at ff 100 C with doubled wire loads
+# Room for the anchored estimate's error at the band edges, which was up to 0.84 % (ss) at tt,
+# ss, ff and two crossings, each with both wire loads. A larger error leaves a band edge short,
+# and further codes then run in another transient.
+GAP_MARGIN = 0.008
 SWEEP_FINE = range(20, 28)
 PROPORTIONAL = (("up_a", (1, 0, 0, 0), 1), ("dn_a", (0, 1, 0, 0), -1),
                 ("up_b", (0, 0, 1, 0), 1), ("dn_b", (0, 0, 0, 1), -1))
@@ -73,7 +76,7 @@ def gap_codes(period, margin=GAP_MARGIN):
 
 
 def segment_points(codes, settle=0.2):
-    """Both fine ends of each coarse code, one period each on the four clocks. A point after a
+    """Both fine ends of each coarse code, one period each on the eight taps. A point after a
     jump of more than one code settles longer."""
     points = []
     for index, coarse in enumerate(codes):

@@ -19,7 +19,7 @@ THRESHOLD = 0.5  # share of the supply for clock crossings
 # Ring taps at every 45 degrees: the four clocks and the dummy buffers between them
 TAPS = ("v(clk0)", "v(xdco.dummy_ph1p)", "v(clk90)", "v(xdco.dummy_ph3p)",
         "v(clk180)", "v(xdco.dummy_ph1n)", "v(clk270)", "v(xdco.dummy_ph3n)")
-TAP_ROOM = 0.2  # an eighth of a period between tap edges, and the skew of the lighter dummies
+TAP_ROOM = 0.2  # tap edges come at most 0.18 of a period apart, the lighter dummies early
 
 # Kick of the balanced ring. It goes on stage 1, whose taps feed only dummy buffers, so the
 # coupling capacitors of the four clock buffers start equal. The bank plates and the buffer
@@ -128,16 +128,15 @@ def period_function(scale):
     return lambda coarse, fine: expected_period(coarse, fine, scale)
 
 
-def lay_out(points, scale, start=START):
+def lay_out(points, scale):
     """Give each point its slot: a settling time, then room for its whole periods.
 
     scale is a factor on the typical law or a period function of coarse and fine code. A window
     of n + 0.6 periods holds at least n whole periods of one clock, rise to rise or fall to fall.
-    Read on all eight TAPS, whose edges come every eighth of a period, n + TAP_ROOM periods are
-    enough.
+    Read on all eight TAPS, n + TAP_ROOM periods are enough.
     """
     estimate = period_function(scale)
-    time = start
+    time = START
     for point in points:
         period = estimate(point.coarse, point.fine)
         point.start = time
@@ -331,9 +330,8 @@ def run_deck(deck, text, workdir, expect):
 
 
 def run_points(name, header, netlist, workdir, points, scale=1.0, probes=("v(clk0)",),
-               start=START, shared_sources=False):
-    """Simulate a schedule from start and return the frequency of each point, the waves and the
-    CPU seconds.
+               shared_sources=False):
+    """Simulate a schedule and return the frequency of each point, the waves and the CPU seconds.
 
     Each point is read on every ring tap among the probes. A point with less than 0.6 of a
     period beyond its whole ones needs all eight TAPS, and less than TAP_ROOM is refused.
@@ -347,7 +345,7 @@ def run_points(name, header, netlist, workdir, points, scale=1.0, probes=("v(clk
         if point.room < TAP_ROOM or (point.room < 0.6 and len(set(taps)) < len(TAPS)):
             raise ValueError(f"{point.room} of a period beyond the whole ones is too short"
                              f" for {len(set(taps))} taps")
-    stop = lay_out(points, scale, start)
+    stop = lay_out(points, scale)
     output = f"{name}.txt"
     deck = workdir / f"{name}.sp"
     text = deck_text(f"dco {name}", header, netlist, points, output, probes, stop, shared_sources)

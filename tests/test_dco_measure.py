@@ -473,15 +473,14 @@ def test_point_room_must_lie_inside_a_period():
             dco.Point(10, 10, room=room)
 
 
-def test_lay_out_takes_the_room_and_the_start():
+def test_lay_out_takes_the_room():
     points = [dco.Point(10, 32, periods=2, settle=0.5, room=0.2), dco.Point(12, 32, periods=1)]
-    stop = dco.lay_out(points, 1.0, start=1e-9)
+    stop = dco.lay_out(points, 1.0)
     first = dco.expected_period(10, 32)
-    assert points[0].start == 1e-9
-    assert points[0].measured == pytest.approx(1e-9 + 0.5 * first)
-    assert points[0].stop == pytest.approx(1e-9 + 2.7 * first)
+    assert points[0].start == dco.START
+    assert points[0].measured == pytest.approx(dco.START + 0.5 * first)
+    assert points[0].stop == pytest.approx(dco.START + 2.7 * first)
     assert stop == pytest.approx(points[0].stop + 1.9 * dco.expected_period(12, 32))
-    assert dco.lay_out([dco.Point(10, 32)], 1.0) > dco.START
 
 
 @pytest.mark.parametrize("probes", [("v(clk0)",), dco.TAPS[:4]])
