@@ -917,3 +917,85 @@ Whole CI run over its CPU limit
   rest lies in the flow bench and its density fault (2,040 and 1,142 CPU s) and the lane's
   transients (about 3,000 CPU s), whose attempts are in the entries on the flow and lane
   benches.
+
+DCO bench cost, third look
+--------------------------
+
+- **Seen:** the ``dco`` bench took 223 to 298 CPU s at each of its six corners in the CI run on
+  commit 65ee507 (1,586 CPU s together) for 42 to 47 ns of simulated time a corner.
+- **Cause:** every deck holds its 1 ps step throughout, with 3.3 Newton iterations a time point,
+  87 % of the CPU time in the device models. At tt the anchors' deck ran 8.3 ns (3 ns of it the
+  ring's start), and the main deck 34.5 ns: the start 3, the fine sweep 7.4, the proportional
+  loads 8.3 (nine points, a base between each two loads) and the gap check 15.8 (16 coarse codes,
+  each fine end read over 1.6 periods on clk0, with 2 % of room for the period law).
+- **Attempts** (schematic, ``dco`` at tt and at tt with wire_scale 2 unless named):
+
+  1. Every point read on the four clocks, the anchors and the sweep over one and two periods
+     in place of two and three, the later points with 0.3 of a period of room in place of 0.6:
+     31.3 ns, but the fine step moved by +4.5 % (2.520 against 2.411 MHz) and by +8.2 % with
+     doubled wire loads, and code 63/63 read 0.08 % low after two periods of settling.
+  2. Every point read on the eight ring taps, the anchors from 2.5 ns in place of 3, the sweep
+     over three periods with 0.2 of a period of room and slots 2 % over the law: 31.4 ns, fine
+     step 2.288 MHz at tt (-5.1 %).
+  3. The same with the sweep on its former slots: 32.6 ns, within 1.3 % at tt and tt with
+     doubled wire loads, but at ss code 0/0 read 0.15 % low from 2.5 ns, and the fine step at ss
+     with doubled wire loads was 1.620 against 1.701 MHz (-4.8 %).
+  4. The former schedule with every slot of the main deck 0.5 % longer: the fine step moved by
+     +1.0 % and the proportional steps by +1.2 and -0.9 %.
+
+  The ring's frequency wanders by about 0.1 MHz over a few periods, alike on every tap, and any
+  shift of the code edges by a few picoseconds draws the wander again. The fine step is the
+  largest of seven steps of about 2.2 MHz that each carry it, and at ss the sweep also carries
+  the tail of the start (steps of +0.5 to -2.7 MHz along the sweep at ss). A sweep moved in time
+  therefore reads its largest step up to 5 % away, and the anchors must keep their timing too,
+  because the sweep's slots follow the law that they set.
+- **Fix:** the anchors and the sweep keep their former timing, and the sweep is still read on
+  clk0. After the sweep:
+
+  - The four proportional loads follow each other between two bases, and each step is taken
+    from the straight line through the bases at the middle of its window, as the ``blocks``
+    bench does (six points in place of nine).
+  - The proportional points and the gap check are read on the eight ring taps (the clocks and
+    the dummy buffers), whose edges come about every eighth of a period. The largest gap
+    between tap edges measured 0.157 to 0.180 of a period (tt, tt and ss with doubled wire
+    loads), so a window of 1.2 periods holds a whole period of some tap, and each gap point
+    holds one period in place of 1.6.
+  - The gap check takes 0.8 % of room for the law in place of 2 %. At the band edges the law
+    was off by at most 0.84 % (ss, top edge) in the runs below and the two crossings, and in
+    each of them the codes reached past both band edges in the main deck. A band edge that is
+    missed still brings more codes in a further transient.
+  - Every ring deck of the bench drives a joined group of bank units from one code source
+    through its units' 1 kohm resistors in parallel (``dco.bench_lines`` with
+    ``shared_sources``; the blocks bench keeps one source a unit), which takes 90 of the 130
+    sources out of the main deck.
+
+  Runs of this change (commit 8792f81, and 6a724ad again at tt with the same figures) and of
+  the former bench (commit daab3ab, run from a copy of it) with ``signoff sim``, schematic, one
+  after the other on a shared machine whose load moved the CPU time of one deck by up to 30 %
+  from run to run. CPU s is the bench's own ``cpu_seconds`` figure:
+
+  ==========================  =========  ========  ===========  =============
+  Run                         ns before  ns after  CPU before   CPU after
+  ==========================  =========  ========  ===========  =============
+  tt                          42.82      34.74     297.0        218.0, 198.2
+  tt, wire_scale 2            47.11      38.23     321.7        237.7, 256.6
+  ss                          41.82      34.82     280.8        215.2
+  ss, wire_scale 2            47.25      38.56     349.5        209.1
+  ff                          42.13      34.90     303.2        197.0
+  ff, wire_scale 2            46.55      37.64     313.1        209.5
+  ==========================  =========  ========  ===========  =============
+
+  The simulated time falls by 17 to 19 %. The CPU time of the six runs fell from 1,865 to
+  1,286 s (31 %), but an earlier pair at tt gave 281.4 and 316.2 CPU s before, so a good part
+  of the spread is the machine's load. The first 1.5 ns of the main deck at tt, from the
+  former bench and from this one in turn, four times each, took 0 to 8 % less CPU in this one,
+  which has one code source a group.
+
+  The range and the fine step are the same to the printed digits at every corner except the
+  fine step at tt (2.4046 against 2.4110 MHz, -0.27 %). The proportional steps moved by -0.3 to
+  +1.9 % (smallest) and -1.1 to +0.3 % (largest), the most at tt (12.887 against 12.641 MHz).
+  The eight-tap reading narrows the spread of the four lanes' steps, which pulls the smallest
+  up and the largest down. The crossings ss at 0 C and ff at 100 C and 0.665 V ran with both
+  wire loads, with no further transient for the gap check. The 30 % that was aimed at is not
+  reached in simulated time: with the anchors and the sweep fixed, the two starts, the anchors
+  and the sweep take 18.7 of the 34.7 ns at tt.
