@@ -411,20 +411,6 @@ def largest_step(frequencies):
     return float(np.max(np.abs(np.diff(frequencies))))
 
 
-def signed_step(base_before, stepped, base_after, direction):
-    """Step in Hz from the mean of the bases around it, positive when it goes the intended way.
-
-    direction is +1 for a load that should raise the frequency (up) and -1 for one that should
-    lower it (dn).
-    """
-    if direction not in (1, -1):
-        raise ValueError(f"direction must be +1 or -1, got {direction!r}")
-    values = np.array([base_before, stepped, base_after], float)
-    if not np.all(np.isfinite(values)) or np.any(values <= 0):
-        raise ValueError("frequencies must be finite and positive")
-    return direction * (stepped - 0.5 * (base_before + base_after))
-
-
 def quadrature_error(t, clocks, level, t_from, t_to):
     """Largest offset in s of each later phase's rising edge from its place k/4 of a period after clk0.
 

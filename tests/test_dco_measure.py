@@ -132,22 +132,6 @@ def test_largest_step_garbled_raises():
         dco.largest_step([4.4e9, np.inf])
 
 
-def test_signed_step_directions():
-    assert dco.signed_step(4.000e9, 4.011e9, 4.000e9, 1) == pytest.approx(11e6)
-    assert dco.signed_step(4.000e9, 3.989e9, 4.002e9, -1) == pytest.approx(12e6)
-    # a load that moves the wrong way gives a negative step
-    assert dco.signed_step(4.000e9, 3.989e9, 4.000e9, 1) == pytest.approx(-11e6)
-
-
-def test_signed_step_garbled_raises():
-    with pytest.raises(ValueError):
-        dco.signed_step(4e9, 4.01e9, 4e9, 0)
-    with pytest.raises(ValueError):
-        dco.signed_step(4e9, np.nan, 4e9, 1)
-
-
-# CLOCK PHASES AND EDGES
-
 def test_quadrature_error_known_offset():
     frequency = 4e9
     period = 1 / frequency
