@@ -132,6 +132,8 @@ def test_largest_step_garbled_raises():
         dco.largest_step([4.4e9, np.inf])
 
 
+# CLOCK PHASES AND EDGES
+
 def test_quadrature_error_known_offset():
     frequency = 4e9
     period = 1 / frequency
