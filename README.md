@@ -336,6 +336,16 @@ figure stayed the same to its printed digits. With the units joined, the ring's 
 at ss devices and 0 C is found by neither gmin stepping nor plain Newton, so a ring deck tries
 KLU third; the plain corners need neither retry.
 
+The `dco` bench's proportional loads now run between two bases only, its proportional points
+and gap check are read on the eight ring taps, one period a gap point, with 0.8 % of room for
+the period law, and each joined group of bank units takes its code from one source. The
+anchors and the fine sweep keep their timing, because the sweep's largest step moves by up to
+5 % with any shift of the code edges. The bench's simulated time fell by 17 to 19 % at every
+corner, and in runs one after the other on a shared machine its six runs took 1,286 CPU s on
+commit 8792f81 against 1,865 on daab3ab. The range and the fine step are the same to their
+printed digits but the fine step at tt (2.4046 against 2.4110 MHz), and the proportional steps
+moved by at most 1.9 % (`doc/failures.rst`, "DCO bench cost, third look").
+
 Block figures at every corner are in `doc/datasheet.rst`, generated from the run records. In
 short, from the schematic:
 
