@@ -19,6 +19,15 @@ time on a shared machine.
 ``frontend_powerup`` at the two RC crossings ran in the configuration below and was recorded
 the same way by hand.
 
+The records here were made before the cost changes that followed commit 65ee507 (the sampler
+offset search by brackets, the LA offset bench's single run, the model's shorter DCO decks and
+the ``dco`` bench's shorter schedule), and were not made again. Trial runs of those changes
+at crossings, not recorded here, gave: ``la_offset`` at all four crossings within 0.002 mV of
+the records, ``dco`` at ss cold and ff hot low with both wire loads with the same range and
+fine step and the proportional steps within 0.9 %, and ``model`` at ss cold locked at the
+recorded codes (18, 25) (``doc/failures.rst``, entries on the ``dco`` bench and the model's
+DCO decks).
+
 Crossings
 ---------
 

@@ -51,41 +51,41 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | bits_compared | Bits compared with those sent in the lane run | tt | 127 bits | at least 127 bits | met | `lane_tt` | schematic |
 | bits_compared |  | ss | 127 bits | at least 127 bits | met | `lane_ss` | schematic |
 | bits_compared |  | ff | 127 bits | at least 127 bits | met | `lane_ff` | schematic |
-| eye_height | Inner eye height at the sampler input over the compared bits | ss | 889.3 mVppd | at least 130 mVppd | met | `lane_ss` | schematic |
-| eye_width | Eye width at the zero crossing of the sampler input over the compared bits | ss | 0.9723 UI | at least 0.55 UI | met | `lane_ss` | schematic |
-| energy | Every transistor block with DCO, divider and clock buffers, over the compared bits | tt | 0.3151 pJ/bit | at most 1.4 pJ/bit | met | `lane_tt` | schematic |
-| model_agreement | Eye height at the sampler input, same corner and stimulus | tt | 0.04713 % | at most 20 % | met | `lane_tt` | schematic and model |
-| model_agreement |  | ss | 5.606 % | at most 20 % | met | `lane_ss` | schematic and model |
-| model_agreement |  | ff | 0.1933 % | at most 20 % | met | `lane_ff` | schematic and model |
+| eye_height | Inner eye height at the sampler input over the compared bits | ss | 887.8 mVppd | at least 130 mVppd | met | `lane_ss` | schematic |
+| eye_width | Eye width at the zero crossing of the sampler input over the compared bits | ss | 0.9819 UI | at least 0.55 UI | met | `lane_ss` | schematic |
+| energy | Every transistor block with DCO, divider and clock buffers, over the compared bits | tt | 0.3150 pJ/bit | at most 1.4 pJ/bit | met | `lane_tt` | schematic |
+| model_agreement | Eye height at the sampler input, same corner and stimulus | tt | 0.04893 % | at most 20 % | met | `lane_tt` | schematic and model |
+| model_agreement |  | ss | 5.781 % | at most 20 % | met | `lane_ss` | schematic and model |
+| model_agreement |  | ff | 0.1924 % | at most 20 % | met | `lane_ff` | schematic and model |
 | transimpedance | Small-signal differential transimpedance, photodiode current to limiting-amplifier output | ss | 89.71 dBohm | at least 75 dBohm | met | `frontend_ss` | schematic |
 | bandwidth | -3 dB bandwidth of the same transimpedance | ss | 6.926 GHz | at least 5 GHz | met | `frontend_ss` | schematic |
 | noise | Input-referred noise current integrated to 6 GHz | tt | 1.015 uA rms | at most 2.5 uA rms | met | `frontend_tt` | schematic |
-| sampler_offset | StrongARM sampler input offset, untrimmed | tt | 15.78 mV | at most 20 mV | met | `sampler_offset_tt` | schematic |
-| sampler_offset |  | ss | 17.13 mV | at most 20 mV | met | `sampler_offset_ss` | schematic |
+| sampler_offset | StrongARM sampler input offset, untrimmed | tt | 15.86 mV | at most 20 mV | met | `sampler_offset_tt` | schematic |
+| sampler_offset |  | ss | 17.19 mV | at most 20 mV | met | `sampler_offset_ss` | schematic |
 | sampler_offset |  | ff | 15.39 mV | at most 20 mV | met | `sampler_offset_ff` | schematic |
-| la_offset | Limiting-amplifier output offset after cancellation | tt | 4.461 mV | at most 10 mV | met | `la_offset_tt` | schematic |
+| la_offset | Limiting-amplifier output offset after cancellation | tt | 4.462 mV | at most 10 mV | met | `la_offset_tt` | schematic |
 | la_offset |  | ss | 5.368 mV | at most 10 mV | met | `la_offset_ss` | schematic |
-| la_offset |  | ff | 4.189 mV | at most 10 mV | met | `la_offset_ff` | schematic |
+| la_offset |  | ff | 4.190 mV | at most 10 mV | met | `la_offset_ff` | schematic |
 | dco_low | Lowest frequency over all codes | tt | 2.439 GHz | at most 3.6 GHz | met | `dco_tt` | schematic |
 | dco_low |  | ss | 2.091 GHz | at most 3.6 GHz | met | `dco_ss` | schematic |
 | dco_low |  | ff | 2.731 GHz | at most 3.6 GHz | met | `dco_ff` | schematic |
 | dco_high | Highest frequency over all codes | tt | 6.449 GHz | at least 4.4 GHz | met | `dco_tt` | schematic |
 | dco_high |  | ss | 5.547 GHz | at least 4.4 GHz | met | `dco_ss` | schematic |
 | dco_high |  | ff | 7.000 GHz | at least 4.4 GHz | met | `dco_ff` | schematic |
-| dco_fine_step | Largest step between neighbouring codes from 3.6 to 4.4 GHz | tt | 2.411 MHz | at most 4 MHz | met | `dco_tt` | schematic |
+| dco_fine_step | Largest step between neighbouring codes from 3.6 to 4.4 GHz | tt | 2.405 MHz | at most 4 MHz | met | `dco_tt` | schematic |
 | dco_fine_step |  | ss | 2.728 MHz | at most 4 MHz | met | `dco_ss` | schematic |
 | dco_fine_step |  | ff | 2.404 MHz | at most 4 MHz | met | `dco_ff` | schematic |
-| dco_proportional_step | Proportional step of each phase-detector lane, up and down, near 4 GHz | tt | 12.64 MHz | 8 to 16 MHz | met | `dco_tt` | schematic |
-| dco_proportional_step |  | ss | 13.11 MHz | 8 to 16 MHz | met | `dco_ss` | schematic |
+| dco_proportional_step | Proportional step of each phase-detector lane, up and down, near 4 GHz | tt | 12.89 MHz | 8 to 16 MHz | met | `dco_tt` | schematic |
+| dco_proportional_step |  | ss | 13.07 MHz | 8 to 16 MHz | met | `dco_ss` | schematic |
 | dco_proportional_step |  | ff | 13.33 MHz | 8 to 16 MHz | met | `dco_ff` | schematic |
-| lock_time | Lock from cold at a 200 ppm offset | tt | 20.23 us | at most 50 us | met | `model_tt` | model |
-| lock_time |  | ss | 21.18 us | at most 50 us | met | `model_ss` | model |
+| lock_time | Lock from cold at a 200 ppm offset | tt | 20.24 us | at most 50 us | met | `model_tt` | model |
+| lock_time |  | ss | 21.19 us | at most 50 us | met | `model_ss` | model |
 | lock_time |  | ff | 19.63 us | at most 50 us | met | `model_ff` | model |
 | jitter_tolerance | Sinusoidal jitter at 4 MHz tolerated at 1e-12 on PRBS31 at 50 uA pp | tt | 2 UIpp | at least 0.3 UIpp | met | `model_tt` | model |
 | jitter_tolerance |  | ss | 2 UIpp | at least 0.3 UIpp | met | `model_ss` | model |
 | jitter_tolerance |  | ff | 2 UIpp | at least 0.3 UIpp | met | `model_ff` | model |
 | sensitivity | Input at 1e-12 with the measured noise and offsets | tt | 34.67 uA pp | at most 30 uA pp (stretch) | unmet | `model_tt` | model |
-| sensitivity |  | ss | 38.94 uA pp | at most 30 uA pp (stretch) | unmet | `model_ss` | model |
+| sensitivity |  | ss | 38.96 uA pp | at most 30 uA pp (stretch) | unmet | `model_ss` | model |
 | sensitivity |  | ff | 37.55 uA pp | at most 30 uA pp (stretch) | unmet | `model_ff` | model |
 | logic_bench | Self-checking bench closing the loops around the model | tt | 0 failures | at most 0 failures | met | `logic` | RTL |
 | logic_reset | Outputs that are unknown after reset | tt | 0 outputs | at most 0 outputs | met | `logic` | RTL |
@@ -115,15 +115,15 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | la_offset_settled | Samples of the limiting amplifier whose offset loop did not settle from a kick of either sign | tt | 0 samples | at most 0 samples (own row) | met | `la_offset_tt` | schematic |
 | la_offset_settled |  | ss | 0 samples | at most 0 samples (own row) | met | `la_offset_ss` | schematic |
 | la_offset_settled |  | ff | 0 samples | at most 0 samples (own row) | met | `la_offset_ff` | schematic |
-| model_dco_error | The DCO table's error at the lock codes | tt | 0.07639 MHz | at most 2.5 MHz (own row) | met | `model_tt` | model and schematic |
-| model_dco_error |  | ss | 2.169 MHz | at most 2.5 MHz (own row) | met | `model_ss` | model and schematic |
-| model_dco_error |  | ff | 0.1638 MHz | at most 2.5 MHz (own row) | met | `model_ff` | model and schematic |
-| dco_proportional_step_largest | The largest of the four signed proportional steps near 4 GHz | tt | 13.05 MHz | at most 16 MHz (own row) | met | `dco_tt` | schematic |
-| dco_proportional_step_largest |  | ss | 13.25 MHz | at most 16 MHz (own row) | met | `dco_ss` | schematic |
-| dco_proportional_step_largest |  | ff | 13.80 MHz | at most 16 MHz (own row) | met | `dco_ff` | schematic |
+| model_dco_error | The DCO table's error at the lock codes | tt | 0.1483 MHz | at most 2.5 MHz (own row) | met | `model_tt` | model and schematic |
+| model_dco_error |  | ss | 0.6951 MHz | at most 2.5 MHz (own row) | met | `model_ss` | model and schematic |
+| model_dco_error |  | ff | 0.2410 MHz | at most 2.5 MHz (own row) | met | `model_ff` | model and schematic |
+| dco_proportional_step_largest | The largest of the four signed proportional steps near 4 GHz | tt | 12.98 MHz | at most 16 MHz (own row) | met | `dco_tt` | schematic |
+| dco_proportional_step_largest |  | ss | 13.28 MHz | at most 16 MHz (own row) | met | `dco_ss` | schematic |
+| dco_proportional_step_largest |  | ff | 13.66 MHz | at most 16 MHz (own row) | met | `dco_ff` | schematic |
 | search_fmax_under_flow_clock | The highest DCO frequency that training visits | tt | 4.106 GHz | at most 4.285 GHz (own row) | met | `model_tt` | model |
 | search_fmax_under_flow_clock |  | ss | 4.156 GHz | at most 4.285 GHz (own row) | met | `model_ss` | model |
-| search_fmax_under_flow_clock |  | ff | 4.067 GHz | at most 4.285 GHz (own row) | met | `model_ff` | model |
+| search_fmax_under_flow_clock |  | ff | 4.066 GHz | at most 4.285 GHz (own row) | met | `model_ff` | model |
 | model_agreement_linear | Eye height at the sampler input at 5 uA pp on the 42 uA mean, PRBS7, last 127 of 160 bits | tt | 6.625 % | at most 20 % (own row) | met | `frontend_linear_tt` | schematic and model |
 | model_agreement_linear |  | ss | 6.387 % | at most 20 % (own row) | met | `frontend_linear_ss` | schematic and model |
 | model_agreement_linear |  | ff | 7.035 % | at most 20 % (own row) | met | `frontend_linear_ff` | schematic and model |
@@ -142,15 +142,15 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | dco_fine_step_wire_x2 | Largest step between neighbouring codes from 3.6 to 4.4 GHz | tt, wire_scale=2 | 1.556 MHz | at most 4 MHz (own row) | met | `dco_wire2_tt` | schematic |
 | dco_fine_step_wire_x2 |  | ss, wire_scale=2 | 1.701 MHz | at most 4 MHz (own row) | met | `dco_wire2_ss` | schematic |
 | dco_fine_step_wire_x2 |  | ff, wire_scale=2 | 1.514 MHz | at most 4 MHz (own row) | met | `dco_wire2_ff` | schematic |
-| dco_proportional_step_wire_x2 | Proportional step of each phase-detector lane near 4 GHz | tt, wire_scale=2 | 10.94 MHz | 8 to 16 MHz (own row) | met | `dco_wire2_tt` | schematic |
-| dco_proportional_step_wire_x2 |  | ss, wire_scale=2 | 11.47 MHz | 8 to 16 MHz (own row) | met | `dco_wire2_ss` | schematic |
-| dco_proportional_step_wire_x2 |  | ff, wire_scale=2 | 11.24 MHz | 8 to 16 MHz (own row) | met | `dco_wire2_ff` | schematic |
-| dco_proportional_step_largest_wire_x2 | The largest of the four signed proportional steps near 4 GHz | tt, wire_scale=2 | 11.21 MHz | at most 16 MHz (own row) | met | `dco_wire2_tt` | schematic |
-| dco_proportional_step_largest_wire_x2 |  | ss, wire_scale=2 | 11.55 MHz | at most 16 MHz (own row) | met | `dco_wire2_ss` | schematic |
-| dco_proportional_step_largest_wire_x2 |  | ff, wire_scale=2 | 11.65 MHz | at most 16 MHz (own row) | met | `dco_wire2_ff` | schematic |
-| sampler_offset_wire_x2 | StrongARM sampler input offset, untrimmed | tt, wire_scale=2 | 15.34 mV | at most 20 mV (own row) | met | `sampler_offset_wire2_tt` | schematic |
+| dco_proportional_step_wire_x2 | Proportional step of each phase-detector lane near 4 GHz | tt, wire_scale=2 | 11.02 MHz | 8 to 16 MHz (own row) | met | `dco_wire2_tt` | schematic |
+| dco_proportional_step_wire_x2 |  | ss, wire_scale=2 | 11.46 MHz | 8 to 16 MHz (own row) | met | `dco_wire2_ss` | schematic |
+| dco_proportional_step_wire_x2 |  | ff, wire_scale=2 | 11.41 MHz | 8 to 16 MHz (own row) | met | `dco_wire2_ff` | schematic |
+| dco_proportional_step_largest_wire_x2 | The largest of the four signed proportional steps near 4 GHz | tt, wire_scale=2 | 11.17 MHz | at most 16 MHz (own row) | met | `dco_wire2_tt` | schematic |
+| dco_proportional_step_largest_wire_x2 |  | ss, wire_scale=2 | 11.58 MHz | at most 16 MHz (own row) | met | `dco_wire2_ss` | schematic |
+| dco_proportional_step_largest_wire_x2 |  | ff, wire_scale=2 | 11.52 MHz | at most 16 MHz (own row) | met | `dco_wire2_ff` | schematic |
+| sampler_offset_wire_x2 | StrongARM sampler input offset, untrimmed | tt, wire_scale=2 | 15.29 mV | at most 20 mV (own row) | met | `sampler_offset_wire2_tt` | schematic |
 | sampler_offset_wire_x2 |  | ss, wire_scale=2 | 16.40 mV | at most 20 mV (own row) | met | `sampler_offset_wire2_ss` | schematic |
-| sampler_offset_wire_x2 |  | ff, wire_scale=2 | 15 mV | at most 20 mV (own row) | met | `sampler_offset_wire2_ff` | schematic |
+| sampler_offset_wire_x2 |  | ff, wire_scale=2 | 15.08 mV | at most 20 mV (own row) | met | `sampler_offset_wire2_ff` | schematic |
 <!-- rows end -->
 
 The `lane` bench measures the blocks, trains the RTL on the model and then runs the whole
@@ -158,21 +158,22 @@ transistor receive slice from the photodiode current through the bench's bump, t
 the demux outputs, loaded by kit flip-flops. It starts from the codes, offset-loop and S2D
 reference voltages and sampling phase found on the model, sends 160 bits of PRBS7 at 8 Gb/s and
 50 uA pp with the proportional path live, and compares the last 127 at the demux outputs.
-Runs `lane_tt`, `lane_ss`, `lane_ff` (schematic; the model's eye from the model):
+Runs `lane_tt`, `lane_ss`, `lane_ff` (schematic; the model's eye from the model; the three lanes and the
+three model runs were made at once on the 8-core machine, which raises their CPU time):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Bit errors, of 127 compared | 0 | 0 | 0 | 0 at every corner |
 | Edge-order errors | 0 | 0 | 0 | 0 (own row) |
-| Eye height at the sampler input (mVppd) | 1151 | 889 | 1239 | 130 at ss |
-| Eye width at the sampler input (UI) | 0.992 | 0.972 | 0.996 | 0.55 at ss |
+| Eye height at the sampler input (mVppd) | 1151 | 888 | 1239 | 130 at ss |
+| Eye width at the sampler input (UI) | 0.992 | 0.982 | 0.996 | 0.55 at ss |
 | Model's eye height on the same bits (mVppd), model | 1152 | 939 | 1236 |  |
-| Model against lane, eye height (%) | 0.05 | 5.61 | 0.19 | 20 |
+| Model against lane, eye height (%) | 0.05 | 5.78 | 0.19 | 20 |
 | Energy, transistor blocks with DCO, divider, clock buffers (pJ/bit) | 0.315 | 0.243 | 0.455 | 1.4 at tt |
-| Codes from the RTL on the model (coarse, fine) | 29, 24 | 17, 39 | 36, 36 | |
-| Model's sampling phase, lane's at the first bit (UI) | -0.002, 0.004 | -0.100, -0.102 | 0.005, 0.015 | within 0.05 |
-| CPU time of the model part, decks the model bench ran first left out (s) | 133 | 70 | 140 |  |
-| CPU time of the bench, model part included (s) | 1070 | 967 | 1164 | 700 (budget, unmet) |
+| Codes from the RTL on the model (coarse, fine) | 29, 24 | 17, 42 | 36, 36 | |
+| Model's sampling phase, lane's at the first bit (UI) | -0.002, 0.005 | -0.100, -0.100 | 0.005, 0.015 | within 0.05 |
+| CPU time of the model part (s) | 262 | 260 | 267 |  |
+| CPU time of the bench, model part included (s) | 1491 | 1452 | 1554 | 700 (budget, unmet) |
 
 A 127-bit run shows function, not an error rate, and ngspice adds no device noise in
 transient. The eye is taken at the sampler input (la_p - la_n) over the compared bits, and
@@ -195,16 +196,17 @@ seeds and the LA residual of 12 seeds, each at abs(mean) + 3 sigma.
 | Sensitivity with the decision noise (uA pp) | 34.7 | 38.9 | 37.6 | 30 (stretch) |
 | Sensitivity with the noise to 6 GHz, for comparison (uA pp) | 15.6 | 21.1 | 15.5 |  |
 | LA residual offset, abs(mean) + 3 sigma of 12 seeds (mV) | 4.97 | 6.03 | 4.63 | 10 (la_offset row, 100 seeds) |
-| Highest DCO frequency visited in training (GHz) | 4.106 | 4.156 | 4.067 | 4.285 (own row) |
-| DCO table error at the lock codes (MHz) | 0.08 | 2.17 | 0.16 | 2.5 (own row) |
-| CPU time, decks that the lane bench ran first left out (s) | 123 | 181 | 127 |  |
+| Highest DCO frequency visited in training (GHz) | 4.106 | 4.157 | 4.066 | 4.285 (own row) |
+| DCO table error at the lock codes (MHz) | 0.15 | 0.70 | 0.24 | 2.5 (own row) |
+| CPU time (s) | 292 | 293 | 292 |  |
 
 The sweep of jitter amplitude stops at 2.0 UIpp, so 2.0 is a lower bound at every corner. The
 fuller sweep behind `doc/jtol.png` (`make model-plots`, model on the committed parameter sets)
 finds 2.1 to 2.4 UIpp at 4 MHz and 0.47 to 0.48 UIpp at 128 MHz, and `doc/margin.png` gives the
-bathtub at each corner with the decision noise. At ss the DCO table misses the lock codes'
-measured point by 2.17 MHz, close to the row's 2.5 MHz (it was 0.32 MHz before the
-proportional unit grew); the cause was not looked into.
+bathtub at each corner with the decision noise. At ss the DCO table missed the lock codes'
+measured point by 2.17 MHz before the table run passed through the codes near 4 GHz, because
+the ring runs read the ring while it still settled from its start; it now misses by 0.70 MHz
+(`doc/failures.rst`, "Model bench DCO decks' CPU time").
 
 ### Noise at the decision and the model where the LA is linear
 
@@ -235,7 +237,7 @@ kickback: at the data clocks' edges the transistors' opening is close to the mod
 | Sensitivity at 1e-12 with the noise to 6 GHz (uA pp) | 15.6 | 21.1 | 15.5 | `model_C` | model |
 | Sensitivity at 1e-12 with the decision noise (uA pp) | 34.7 | 38.9 | 37.6 | `model_C` | model |
 | LA residual in the model, abs(mean) + 3 sigma of 12 seeds (mV) | 4.97 | 6.03 | 4.63 | `model_C` | model |
-| Model against lane, eye height at 50 uA pp (%) | 0.05 | 5.61 | 0.19 | `lane_C` | schematic and model |
+| Model against lane, eye height at 50 uA pp (%) | 0.05 | 5.78 | 0.19 | `lane_C` | schematic and model |
 | Model against transistors, eye height at 5 uA pp (%) | 6.62 | 6.39 | 7.04 | `frontend_linear_C` | schematic and model |
 | Eye width at 5 uA pp, transistors and model (UI) | 0.997, 0.998 | 0.991, 0.994 | 0.998, 0.998 | `frontend_linear_C` | schematic and model |
 
@@ -367,19 +369,19 @@ wire_scale 2, at the corners of their twins. The lane's rows cost a lane a corne
 not CI rows there: `make wire-x2` runs the lane at tt, ss and ff from the codes that the logic
 found on the model measured with doubled wire loads (runs `lane_wire2_tt`, `lane_wire2_ss`,
 `lane_wire2_ff`, schematic, doubled wire loads). These three lanes were run on an earlier
-design, before the bank units of the lane were joined, the DCO table's climb was reversed and
-the LA's injection tail grew, and were not run again. The LA's residual-offset row was not run with doubled wire loads.
+design, before the bank units of the lane were joined, the DCO table's climb was reversed, the
+LA's injection tail grew and the model's DCO decks were shortened, and were not run again. The LA's residual-offset row was not run with doubled wire loads.
 
 | Figure | wire_scale 1 | wire_scale 2 | Limit | Runs |
 |---|---|---|---|---|
 | Bit errors at tt, ss, ff, of 127 each | 0, 0, 0 | 0, 0, 0 | 0 | `lane_C`, `lane_wire2_C` |
-| Eye height at ss (mVppd) | 889 | 879 | 130 | `lane_ss`, `lane_wire2_ss` |
-| Eye width at ss (UI) | 0.972 | 0.977 | 0.55 | `lane_ss`, `lane_wire2_ss` |
+| Eye height at ss (mVppd) | 888 | 879 | 130 | `lane_ss`, `lane_wire2_ss` |
+| Eye width at ss (UI) | 0.982 | 0.977 | 0.55 | `lane_ss`, `lane_wire2_ss` |
 | DCO range at tt (GHz) | 2.439 to 6.449 | 2.441 to 5.346 | covers 3.6 to 4.4 | `dco_tt`, `dco_wire2_tt` |
 | DCO range at ss (GHz) | 2.091 to 5.547 | 2.087 to 4.597 | covers 3.6 to 4.4 | `dco_ss`, `dco_wire2_ss` |
 | DCO range at ff (GHz) | 2.731 to 7.000 | 2.730 to 5.831 | covers 3.6 to 4.4 | `dco_ff`, `dco_wire2_ff` |
 | DCO fine step, worst corner (MHz) | 2.73 (ss) | 1.70 (ss) | 4 | `dco_C`, `dco_wire2_C` |
-| DCO proportional step, smallest (MHz) | 12.64 (tt) | 10.94 (tt) | 8 to 16 | `dco_tt`, `dco_wire2_tt` |
+| DCO proportional step, smallest (MHz) | 12.89 (tt) | 11.02 (tt) | 8 to 16 | `dco_tt`, `dco_wire2_tt` |
 
 The DCO's fastest code loses 17 % with doubled wire loads, because every switched-off bank
 unit still loads the ring through its plate wire. The front end and the eye barely move. The
