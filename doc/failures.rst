@@ -1115,3 +1115,48 @@ DCO bench cost, third look
   wire loads, with no further transient for the gap check. The 30 % that was aimed at is not
   reached in simulated time: with the anchors and the sweep fixed, the two starts, the anchors
   and the sweep take 18.7 of the 34.7 ns at tt.
+
+Whole CI run over its CPU limit, without the cache
+--------------------------------------------------
+
+- **Seen:** with the simulation cache taken out (entry "Simulation cache shared between
+  benches"), the model bench and the swapped-phase-detector fault simulate their own blocks
+  again, about 900 CPU s more a run than on commit 65ee507 (204 CPU minutes). The CI run on
+  commit d518046 took 13,509 CPU s (225 CPU minutes) and 45.2 minutes, against 200.
+- **Cause:** the work that repeats at every corner or in every fault is the lane transient
+  (about 1,000 to 1,340 CPU s a corner), the flow bench (2,040 to 2,734 CPU s) and the block
+  measurements that the model, the lane and the model fault each make (about 260 to 290 CPU s
+  a corner). The CPU time of the same work also moves with the machine: the lane's transient
+  at tt, the same deck at the same codes, took about 1,340 CPU s in the run on d518046 against
+  1,004 in the one on 65ee507, and the ``dco`` bench took 1,622 against 1,586 CPU s for
+  17 to 19 % less simulated time.
+- **Attempts:**
+
+  1. The sampler offset search brackets each offset from an estimate deck stopped at 58 ps
+     and one full-length deck, in place of seven bisection decks: 42.7 against 98.1 CPU s a
+     run at tt (commits 64bf94b and daab3ab, means of four runs), six runs a CI run. Kept.
+  2. The LA offset bench runs each sample once, from its balance with a charge kick, on 1 us
+     Gear steps with fallbacks to shorter steps: 39, 42 and 77 CPU s at tt, ss and ff against
+     171, 184 and 192 (commits 1901be7 and daab3ab). Kept.
+  3. The model's DCO table run climbs through the codes near 4 GHz and hands its ring state
+     to the proportional deck and the ring runs: 147 against 193 CPU s for the three decks
+     at tt (entry "Model bench DCO decks' CPU time"). Kept.
+  4. The ``dco`` bench's shorter schedule: 17 to 19 % less simulated time (entry "DCO bench
+     cost, third look"). Kept.
+  5. Each group of logic cases stops after two failures: the logic fault took 67 CPU s in the
+     CI run against 341 (entry "Logic fault over its CPU limit"). Kept.
+  6. The layout fault sets the top routing layer to M5 in place of raising the placement
+     density to 0.99: 600 CPU s in the CI run against 1,142, because pin access on the packed
+     cells took 458 CPU s against about 205 and the congested global routing most of the rest
+     (trial flow runs on commits 840ff94 and daab3ab). Kept.
+  7. The flow bench without the GDS merge that the ORFS ``finish`` target makes: the merge
+     took 10 CPU s of the run, so it was not changed.
+  8. The flow with one thread (``FLOW_CORES=1``) in place of two: pin access in detailed
+     routing took 253 CPU s against 205 with two threads in a run beside other work, so one
+     thread does not save CPU time; the run was stopped in its first routing iteration and
+     not kept.
+
+- **Fix, in part:** attempts 1 to 6. The CI run on d518046 stays over 200 CPU minutes, and
+  ``ci_cost`` stays open in ``signoff/pending`` with its figures. The lane bench (4,826 CPU s
+  in that run) and the flow bench (2,734) are what is left to cut, with their attempts in the
+  entries on each.

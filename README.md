@@ -265,31 +265,36 @@ whose DCO passes 4.285 GHz fails. Each parameter set carries a digest of the net
 measurement code that made it (`tb/params_digest.py`), and a set whose digest differs from the
 current files counts as a failure, so `make params` is due after any change to those files. It
 gave 0 failures in 51 records (48 cases and the three digests) and 0 unknown outputs after reset
-(Icarus), in 211 CPU s. `doc/training_trace.png` (`make training-plot`) shows the
+(Icarus), in 309 CPU s (run `logic`). `doc/training_trace.png` (`make training-plot`) shows the
 state, the codes and the frequency error from cold to LOCKED at each corner, from the same
 harness and parameter sets.
 
 The whole sign-off run with its five faults was run once on this design, by `.ci/run` on a
-clean clone of commit 65ee507 with an empty HOME, alone on the 8-core machine, under
-`/usr/bin/time -v`. It gave 892 passed tests and SIGNOFF PASS, with 2 of 2 lock items, 46 of 46
-spec items in 1,654 s of wall time and 5 of 5 faults in 734 s. It took 12,217 CPU s
-(204 CPU minutes, user and system time of the run and its children) and 40.9 minutes. That is
-still over the 200 CPU minutes that a 2-core machine can take and the 170 that the margins work
-aims at, and it stays open in `signoff/pending` (`ci_cost`). The run before, on commit 87d4728,
-took 14,349 CPU s (239 CPU minutes) and 47.4 minutes. The CPU time that each bench printed in the
-new run:
+clean clone of commit d518046 with an empty HOME, alone on the 8-core machine, under
+`/usr/bin/time -v`. It gave 985 passed tests and SIGNOFF PASS, with 2 of 2 lock items, 46 of 46
+spec items in 2,035 s of wall time and 5 of 5 faults in 569 s. It took 13,509 CPU s
+(225 CPU minutes, user and system time of the run and its children) and 45.2 minutes. That is
+over the 200 CPU minutes that a 2-core machine can take and the 170 that the margins work aims
+at, and it stays open in `signoff/pending` (`ci_cost`). The run before, on commit 65ee507,
+took 12,217 CPU s (204 CPU minutes) and 40.9 minutes, with the simulation cache that has since
+been taken out. The same work cost more CPU time in the new run: the lane's transient at tt,
+unchanged in deck and codes, took about 1,340 CPU s against 1,004, and the `dco` bench took
+1,622 CPU s against 1,586 for 17 to 19 % less simulated time. The CPU time that each bench
+printed in the new run:
 
 | Bench | tt | ss | ff | Doubled wire loads, tt, ss, ff |
 |---|---|---|---|---|
-| lane (model part) | 1,268 (264) | 1,225 (285) | 1,356 (302) | |
-| model | 130 | 86 | 86 | |
-| dco | 293 | 280 | 298 | 251, 223, 241 |
-| frontend_linear | 128 | 131 | 129 | |
-| logic | 280 | | | |
-| flow | 2,040 | | | |
-| faults: model under the swapped phase detector | 122 | 131 | 149 | |
-| faults: logic under the reversed integral sign | 341 | | | |
-| faults: flow at a placement density of 0.99 | 1,142 | | | |
+| lane | 1,602 | 1,544 | 1,679 | |
+| model | 295 | 286 | 273 | |
+| dco | 253 | 251 | 277 | 271, 281, 289 |
+| frontend_linear | 140 | 141 | 161 | |
+| logic | 335 | | | |
+| flow | 2,734 | | | |
+| faults: model under the swapped phase detector | 189 | 232 | 141 | |
+| faults: logic under the reversed integral sign | 67 | | | |
+| faults: flow with the top routing layer at M5 | 600 | | | |
+
+The deck benches, `sampler_offset` and `la_offset` print no CPU time.
 
 That run read the block measurements through a simulation cache shared between benches, so the
 lane bench simulated them at each corner and the model bench and the phase-detector fault
