@@ -19,7 +19,8 @@ time on a shared machine.
 ``frontend_powerup`` at the two RC crossings ran in the configuration below and was recorded
 the same way by hand.
 
-The records here were made before the cost changes that followed commit 65ee507 (the sampler
+Apart from ``model`` and ``lane``, which were run again on the code of commit d518046, the
+records here were made before the cost changes that followed commit 65ee507 (the sampler
 offset search by brackets, the LA offset bench's single run, the model's shorter DCO decks and
 the ``dco`` bench's shorter schedule), and were not made again. Trial runs of those changes
 at crossings, not recorded here, gave: ``la_offset`` at all four crossings within 0.002 mV of
@@ -380,35 +381,35 @@ the crossings are in the next section.
      - ``la_offset`` and ``la_offset_settled`` hold
    * - ``model``
      - ss cold
-     - lock 21.20 us, jitter tolerance 2.00 UIpp, sensitivity 30.75 uA pp (15.22), table error 0.259 MHz, highest search frequency 4.196 GHz, lock codes (18, 25), 101 CPU s
+     - lock 21.20 us, jitter tolerance 2.00 UIpp, sensitivity 30.77 uA pp (15.23), table error 0.366 MHz, highest search frequency 4.196 GHz, lock codes (18, 25), 213 CPU s
      - ``sensitivity`` (stretch) fails, the other rows hold
    * - ``model``
      - ff hot low
-     - 19.31 us, 1.95 UIpp, 47.51 uA pp (22.11), 0.240 MHz, 4.039 GHz, (40, 27), 175 s
+     - 19.31 us, 2.00 UIpp, 47.51 uA pp (22.11), 0.083 MHz, 4.039 GHz, (40, 26), 209 s
      - ``sensitivity`` (stretch) fails, the other rows hold
    * - ``model``
      - ss low RC
-     - 20.52 us, 2.00 UIpp, 63.37 uA pp (33.85), 1.551 MHz, 4.104 GHz, (25, 30), 181 s
+     - 20.54 us, 1.95 UIpp, 63.47 uA pp (33.95), 0.318 MHz, 4.106 GHz, (25, 31), 219 s
      - ``sensitivity`` (stretch) fails, the other rows hold
    * - ``model``
      - ff high RC
-     - 20.26 us, 2.00 UIpp, 26.08 uA pp (11.64), 0.348 MHz, 4.164 GHz, (29, 44), 232 s
+     - 20.26 us, 2.00 UIpp, 26.08 uA pp (11.64), 0.729 MHz, 4.165 GHz, (29, 44), 257 s
      - all five rows hold
    * - ``lane``
      - ss cold
-     - 0 errors in 127 bits, 0 edge errors, eye 1017.5 mVppd and 0.990 UI, 0.196 pJ/bit, model eye 1063.0 mVppd (4.48 % off), from codes (18, 25), 1149 CPU s
+     - 0 errors in 127 bits, 0 edge errors, eye 1017.4 mVppd and 0.990 UI, 0.196 pJ/bit, model eye 1063.0 mVppd (4.48 % off), from codes (18, 25), 1267 CPU s
      - all seven rows hold
    * - ``lane``
      - ff hot low
-     - 0 errors in 127, 0 edge errors, 972.6 mVppd and 0.987 UI, 0.368 pJ/bit, model 1003.6 mVppd (3.19 %), (40, 27), 1049 s
+     - 0 errors in 127, 0 edge errors, 973.0 mVppd and 0.987 UI, 0.368 pJ/bit, model 1003.6 mVppd (3.15 %), (40, 26), 1267 s
      - all seven rows hold
    * - ``lane``
      - ss low RC
-     - 0 errors in 127, 0 edge errors, 389.0 mVppd and 0.986 UI, 0.252 pJ/bit, model 377.0 mVppd (3.07 %), (25, 30), 1197 s
+     - 0 errors in 127, 0 edge errors, 388.9 mVppd and 0.988 UI, 0.252 pJ/bit, model 377.0 mVppd (3.05 %), (25, 31), 1242 s
      - all seven rows hold
    * - ``lane``
      - ff high RC
-     - 0 errors in 127, 0 edge errors, 1293.1 mVppd and 0.995 UI, 0.433 pJ/bit, model 1291.1 mVppd (0.15 %), (29, 44), 1047 s
+     - 0 errors in 127, 0 edge errors, 1293.1 mVppd and 0.995 UI, 0.433 pJ/bit, model 1291.1 mVppd (0.15 %), (29, 44), 1364 s
      - all seven rows hold
 
 Every bench that a row uses now has a run at every crossing. One row fails, the stretch row
@@ -424,26 +425,24 @@ Every bench that a row uses now has a run at every crossing. One row fails, the 
   mismatch, and no start state or kick finds a second state. The tail was raised from 160 to
   192 fins at the same loop gain (``doc/failures.rst``, "LA offset at ff with R and C high:
   cause and fix"), and the crossing now gives 4.30 mV with no unsettled sample.
-- **sensitivity with the decision noise:** 30.75 uA pp at ss cold, 47.51 at ff hot low and
-  63.37 at ss low RC against the 30 uA pp of the stretch row, and 26.08 at ff high RC. At ss
+- **sensitivity with the decision noise:** 30.77 uA pp at ss cold, 47.51 at ff hot low and
+  63.47 at ss low RC against the 30 uA pp of the stretch row, and 26.08 at ff high RC. At ss
   low RC the front end has the least gain (78.3 dBohm) and the decision noise is 3.77 uA rms,
   and at ff hot low 3.15 uA rms; the resistor spread described below sets both. With the
-  noise to 6 GHz the figures are 11.6 to 33.9 uA pp. The band-limited front end is the fix,
+  noise to 6 GHz the figures are 11.6 to 34.0 uA pp. The band-limited front end is the fix,
   and the row stays open in ``signoff/pending``.
 
-The lane's eye is smallest at ss low RC, 389.0 mVppd, 3.0 times the 130 mVppd of
+The lane's eye is smallest at ss low RC, 388.9 mVppd, 3.0 times the 130 mVppd of
 ``eye_height``, and the model's eye is within 3.1 % of it. ``sampler_offset`` at the two RC
 crossings repeats plain ss and ff to the digit (17.13 and 15.39 mV), as R and C do not enter
 the sampler. ``frontend_powerup`` follows the offset filter's R and C, from 10.14 us at ss low
 RC to 17.98 us at ff high RC (17.94 us at plain ss).
 
-The four lanes and models in the table were run again after the LA's injection tail grew and
-the ring decks' bank units were joined, on commit ec555d7 (ff hot low and ff high RC) and on
-commit c8ce538 (ss cold and ss low RC, which need the ring decks' third try), with each
-crossing's ``model`` and ``lane`` runs side by side, so that the block measurements were
-simulated once and shared through the cache (``README.md``). Each lane starts from the lock
-state that its own model part found, at the same codes as the ``model`` run. The CPU times
-count only the decks that each bench ran itself.
+The four lanes and models in the table were run again on the code of commit d518046, after
+the cost changes and with the simulation cache taken out (``make -j8 lane-crossings`` with the
+four ``model`` records beside it, eight runs at once on the 8-core machine, which raises their
+CPU time). Each bench simulated its own blocks. Each lane starts from the lock state that its
+own model part found, at the same codes as the ``model`` run.
 
 Transimpedance with slow devices and low R
 ------------------------------------------
