@@ -429,6 +429,15 @@ def play(folder, names, verdicts, stop):
     return results, figures
 
 
+def fake_runner(monkeypatch, verdicts, run_group):
+    """run_logic with matching parameter sets, no build, and run_group in place of the simulator."""
+    monkeypatch.setattr(run_logic, "check_params", lambda folder: None)
+    monkeypatch.setattr(run_logic, "digest_records", lambda folder, root: [])
+    monkeypatch.setattr(run_logic, "expected_cases", lambda: list(verdicts))
+    monkeypatch.setattr(run_logic, "build", lambda workdir: None)
+    monkeypatch.setattr(run_logic, "run_group", run_group)
+
+
 def run_cases(tmp_path, monkeypatch, verdicts, jobs, stop=run_logic.STOP_AFTER):
     """run_logic.run on planned verdicts, with matching parameter sets; returns (failed, cases)."""
     def run_group(built, workdir, params, index, names, stop):
@@ -436,11 +445,7 @@ def run_cases(tmp_path, monkeypatch, verdicts, jobs, stop=run_logic.STOP_AFTER):
         folder.mkdir(parents=True, exist_ok=True)
         return play(folder, names, verdicts, stop)
 
-    monkeypatch.setattr(run_logic, "check_params", lambda folder: None)
-    monkeypatch.setattr(run_logic, "digest_records", lambda folder, root: [])
-    monkeypatch.setattr(run_logic, "expected_cases", lambda: list(verdicts))
-    monkeypatch.setattr(run_logic, "build", lambda workdir: None)
-    monkeypatch.setattr(run_logic, "run_group", run_group)
+    fake_runner(monkeypatch, verdicts, run_group)
     failed, cases, _ = run_logic.run(tmp_path / "work", tmp_path, jobs=jobs, stop=stop)
     return failed, {case["case"]: case for case in cases}
 
@@ -508,11 +513,7 @@ def test_stopped_group_without_results_file(tmp_path, monkeypatch):
         results.unlink()
         return results, figures
 
-    monkeypatch.setattr(run_logic, "check_params", lambda folder: None)
-    monkeypatch.setattr(run_logic, "digest_records", lambda folder, root: [])
-    monkeypatch.setattr(run_logic, "expected_cases", lambda: list(verdicts))
-    monkeypatch.setattr(run_logic, "build", lambda workdir: None)
-    monkeypatch.setattr(run_logic, "run_group", run_group)
+    fake_runner(monkeypatch, verdicts, run_group)
     with pytest.raises(LogicError, match="no results file"):
         run_logic.run(tmp_path / "work", tmp_path, jobs=1)
 
@@ -526,11 +527,7 @@ def test_case_not_run_and_not_recorded(tmp_path, monkeypatch):
         figures.write_text("\n".join(figures.read_text().splitlines()[:-1]) + "\n")
         return results, figures
 
-    monkeypatch.setattr(run_logic, "check_params", lambda folder: None)
-    monkeypatch.setattr(run_logic, "digest_records", lambda folder, root: [])
-    monkeypatch.setattr(run_logic, "expected_cases", lambda: list(verdicts))
-    monkeypatch.setattr(run_logic, "build", lambda workdir: None)
-    monkeypatch.setattr(run_logic, "run_group", run_group)
+    fake_runner(monkeypatch, verdicts, run_group)
     with pytest.raises(LogicError, match="no result for d"):
         run_logic.run(tmp_path / "work", tmp_path, jobs=1)
 
