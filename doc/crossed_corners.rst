@@ -19,15 +19,15 @@ time on a shared machine.
 ``frontend_powerup`` at the two RC crossings ran in the configuration below and was recorded
 the same way by hand.
 
-Apart from ``model`` and ``lane``, which were run again on the code of commit d518046, the
-records here were made before the cost changes that followed commit 65ee507 (the sampler
-offset search by brackets, the LA offset bench's single run, the model's shorter DCO decks and
-the ``dco`` bench's shorter schedule), and were not made again. Trial runs of those changes
-at crossings, not recorded here, gave: ``la_offset`` at all four crossings within 0.002 mV of
-the records, ``dco`` at ss cold and ff hot low with both wire loads with the same range and
-fine step and the proportional steps within 0.9 %, and ``model`` at ss cold locked at the
-recorded codes (18, 25) (``doc/failures.rst``, entries on the ``dco`` bench and the model's
-DCO decks).
+Apart from ``model``, ``lane`` and ``sampler_offset``, which were run again on the code of
+commit d518046 (``sampler_offset`` by its bracketing search), the records here were made before
+the cost changes that followed commit 65ee507 (the sampler offset search by brackets, the LA
+offset bench's single run, the model's shorter DCO decks and the ``dco`` bench's shorter
+schedule), and were not made again. Trial runs of those changes at crossings, not recorded
+here, gave: ``la_offset`` at all four crossings within 0.002 mV of the records, ``dco`` at ss
+cold and ff hot low with both wire loads with the same range and fine step and the proportional
+steps within 0.9 %, and ``model`` at ss cold locked at the recorded codes (18, 25)
+(``doc/failures.rst``, entries on the ``dco`` bench and the model's DCO decks).
 
 Crossings
 ---------
@@ -348,19 +348,19 @@ the crossings are in the next section.
      - no row
    * - ``sampler_offset``
      - ss cold
-     - mean plus 3 sigma 15.96 mV over 100 seeds (sigma 5.10 mV, worst 14.06 mV)
+     - mean plus 3 sigma 16.07 mV over 100 seeds (sigma 5.12 mV, worst 13.90 mV)
      - ``sampler_offset`` holds
    * - ``sampler_offset``
      - ff hot low
-     - 17.33 mV (5.53, 15.94 mV)
+     - 17.45 mV (5.56, 16.03 mV)
      - ``sampler_offset`` holds
    * - ``sampler_offset``
      - ss low RC
-     - 17.13 mV (5.46, 15.31 mV)
+     - 17.19 mV (5.48, 15.25 mV)
      - ``sampler_offset`` holds
    * - ``sampler_offset``
      - ff high RC
-     - 15.39 mV (4.92, 13.44 mV)
+     - 15.39 mV (4.92, 13.97 mV)
      - ``sampler_offset`` holds
    * - ``la_offset``
      - ss cold
@@ -434,7 +434,7 @@ Every bench that a row uses now has a run at every crossing. One row fails, the 
 
 The lane's eye is smallest at ss low RC, 388.9 mVppd, 3.0 times the 130 mVppd of
 ``eye_height``, and the model's eye is within 3.1 % of it. ``sampler_offset`` at the two RC
-crossings repeats plain ss and ff to the digit (17.13 and 15.39 mV), as R and C do not enter
+crossings repeats plain ss and ff to the digit (17.19 and 15.39 mV), as R and C do not enter
 the sampler. ``frontend_powerup`` follows the offset filter's R and C, from 10.14 us at ss low
 RC to 17.98 us at ff high RC (17.94 us at plain ss).
 
