@@ -19,15 +19,11 @@ time on a shared machine.
 ``frontend_powerup`` at the two RC crossings ran in the configuration below and was recorded
 the same way by hand.
 
-Apart from ``model``, ``lane`` and ``sampler_offset``, which were run again on the code of
-commit d518046 (``sampler_offset`` by its bracketing search), the records here were made before
-the cost changes that followed commit 65ee507 (the sampler offset search by brackets, the LA
-offset bench's single run, the model's shorter DCO decks and the ``dco`` bench's shorter
-schedule), and were not made again. Trial runs of those changes at crossings, not recorded
-here, gave: ``la_offset`` at all four crossings within 0.002 mV of the records, ``dco`` at ss
-cold and ff hot low with both wire loads with the same range and fine step and the proportional
-steps within 0.9 %, and ``model`` at ss cold locked at the recorded codes (18, 25)
-(``doc/failures.rst``, entries on the ``dco`` bench and the model's DCO decks).
+The ``model``, ``lane``, ``sampler_offset``, ``la_offset`` and ``dco`` records at the four
+crossings were made again on the code of commit d518046, after the cost changes that followed
+commit 65ee507 (the sampler offset search by brackets, the LA offset bench's single run, the
+model's shorter DCO decks and the ``dco`` bench's shorter schedule). The other records here
+are older and were not made again, as those changes do not reach their benches.
 
 Crossings
 ---------
@@ -235,19 +231,19 @@ every crossing, because the crossings are inside the specification's ranges.
    * - ``dco``
      - ss cold
      - range 1.923 to 5.691 GHz, fine step 3.01 MHz (swept at 4.36 to 4.38 GHz),
-       proportional 14.16 to 14.44 MHz (at 4.00 GHz)
+       proportional 14.29 to 14.43 MHz (at 4.00 GHz)
      - all four rows hold
    * - ``dco``
      - ff hot low
-     - 3.079 to 6.809 GHz, 1.97 MHz (at 4.41 to 4.42 GHz), 10.53 to 10.76 MHz (at 3.98 GHz)
+     - 3.079 to 6.809 GHz, 1.97 MHz (at 4.41 to 4.42 GHz), 10.55 to 10.72 MHz (at 3.98 GHz)
      - all four rows hold (before the fix below: ``dco_low`` 3.652 GHz)
    * - ``dco``
      - ss low RC
-     - 2.530 to 5.786 GHz, 1.95 MHz (at 4.40 to 4.42 GHz), 11.26 to 11.45 MHz (at 3.98 GHz)
+     - 2.530 to 5.786 GHz, 1.95 MHz (at 4.40 to 4.42 GHz), 11.33 to 11.46 MHz (at 3.98 GHz)
      - all four rows hold
    * - ``dco``
      - ff high RC
-     - 2.316 to 6.839 GHz, 2.86 MHz (at 4.40 to 4.42 GHz), 14.26 to 14.64 MHz (at 4.01 GHz)
+     - 2.316 to 6.839 GHz, 2.86 MHz (at 4.40 to 4.42 GHz), 13.91 to 14.50 MHz (at 4.01 GHz)
      - all four rows hold
    * - ``dco``
      - ff hot
@@ -259,7 +255,10 @@ capacitor 0.6 fF, proportional unit 0.195 fF, the bench's seeded operating point
 anchored codes), in ``build/h7/a1_ss_cold``, ``build/h7/a1_ff_hot_low``,
 ``build/h7/a1_ss_rc_low``, ``build/h7/a1_ff_rc_high`` and ``build/h7/a1_ff_hot``. The bench
 now sets its fine sweep and proportional base from a first transient at the run's own
-condition, so every sweep sits at 4.36 to 4.43 GHz and every base at 3.96 to 4.01 GHz.
+condition, so every sweep sits at 4.36 to 4.43 GHz and every base at 3.96 to 4.01 GHz. The
+four crossings' proportional steps in the table are from the runs of the shorter ``dco``
+schedule on the code of commit d518046 (records ``doc/runs/crossed/dco_*.csv``), whose range
+and fine step match those runs to the digits shown.
 
 Each run also held the rows of ours with doubled wire loads (``wire_scale = 2``), which are
 not rows at a crossing and are judged here against the same limits:
