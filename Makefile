@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/orx8.toml
 CORNER ?= tt
 
-.PHONY: all deps lane dco frontend test signoff ci pending plots model-plots training-plot record-runs record-logic record-flow lane-crossings layout-plot wire-x2 eye-wire-x2 datasheet readme-table clean
+.PHONY: all deps lane dco frontend test signoff ci pending step-pairs plots model-plots training-plot record-runs record-logic record-flow lane-crossings layout-plot wire-x2 eye-wire-x2 datasheet readme-table clean
 
 all: test
 
@@ -62,10 +62,17 @@ RUNS := $(foreach corner,$(CORNERS3),frontend_$(corner) frontend_powerup_$(corne
 
 run_corner = $(lastword $(subst _, ,$1))
 run_stem = $(patsubst %_$(call run_corner,$1),%,$1)
-run_bench = $(patsubst %_wire2,%,$(call run_stem,$1))
-run_at = $(if $(filter %_wire2,$(call run_stem,$1)),--at wire_scale=2)
+run_bench = $(patsubst %_step1p,%,$(patsubst %_wire2,%,$(call run_stem,$1)))
+run_at = $(if $(filter %_wire2,$(call run_stem,$1)),--at wire_scale=2)$(if \
+	$(filter %_step1p,$(call run_stem,$1)),--at max_step=1e-12)
 
 record-runs: $(RUNS:%=record-%)
+
+# A bench whose transients run above 1 ps, run again with every transient at 1 ps (record
+# BENCH_step1p_CORNER), for the paired figures in the datasheet's methods section
+# (make -j4 step-pairs).
+STEP_BENCHES ?=
+step-pairs: deps $(foreach bench,$(STEP_BENCHES),$(CORNERS3:%=record-$(bench)_step1p_%))
 
 # The lane with doubled wire loads at three corners, each started from the codes that the logic
 # found on the model measured with doubled wire loads. A lane costs about 27 CPU minutes, so this
