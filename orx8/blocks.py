@@ -903,7 +903,7 @@ def measure_points(header, netlist, workdir, codes, scale=1.0, keep_state=None, 
     output = "points.txt"
     probes = [f"v({tap})" for tap in TAPS]
     control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-               f"tran {dco.STEP} {stop:.6e} 0 {dco.STEP}",
+               dco.tran_line(stop),
                f"wrdata {output} " + " ".join(probes)]
     if keep_state:
         control.append(f"write {STATE_FILE}")
@@ -1090,7 +1090,7 @@ def measure_proportional(header, netlist, workdir, vdd, coarse, fine, scale=1.0,
         network += "\n" + state_kick(state["nodes"], network)
     start_ic = detector_start(header, netlist, workdir, network)
     control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-               f"tran {dco.STEP} {slots[-1][2]:.6e} 0 {dco.STEP}",
+               dco.tran_line(slots[-1][2]),
                f"wrdata {output} " + " ".join(probes), ".endc"]
     deck = write_deck(workdir / "proportional.sp",
                       "orx8 blocks: proportional steps through the bbpd into the DCO",

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from orx8 import lane, measure, spice, waves
+from orx8 import step as stepping
 
 ROOT = Path(__file__).resolve().parents[1]
 DCO_NETLIST = ROOT / "analog" / "dco.sp"
@@ -14,7 +15,7 @@ LANE_PORTS = ("up_a", "dn_a", "up_b", "dn_b")
 SOURCE_RESISTANCE = "1k"
 CODE_EDGE = 10e-12
 LOAD_FINS = 15  # each side of the load inverter, 30 fins of gate a clock
-STEP = "1p"
+STEP = 1e-12  # the ring decks' maximum step unless a caller passes its own
 THRESHOLD = 0.5  # share of the supply for clock crossings
 # Ring taps at every 45 degrees: the four clocks and the dummy buffers between them
 TAPS = ("v(clk0)", "v(xdco.dummy_ph1p)", "v(clk90)", "v(xdco.dummy_ph3p)",
@@ -290,12 +291,17 @@ def iring_sink(netlist):
     return "Iring iring 0 40u"
 
 
-def deck_text(title, header, netlist, points, output, probes, stop, shared_sources=False):
+def tran_line(stop, step=STEP):
+    return f"tran {min(step, STEP):g} {stop:.6e} 0 {step:g}"
+
+
+def deck_text(title, header, netlist, points, output, probes, stop, shared_sources=False,
+              step=STEP):
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += bench_lines(points, netlist, shared_sources)
     # Fifteen digits, because the steps after a code edge can be shorter than 1e-18 s
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-              f"tran {STEP} {stop:.6e} 0 {STEP}",
+              tran_line(stop, step),
               f"wrdata {output} " + " ".join(probes), ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -329,8 +335,14 @@ def run_deck(deck, text, workdir, expect):
         (workdir / f"{deck.stem}.log").replace(workdir / f"{deck.stem}_{name}.log")
 
 
+def run_stepped(deck, text_at, step, workdir, expect):
+    """run_deck on text_at(step), and on text_at(1 ps) if that fails at a larger step."""
+    return stepping.fallback(lambda value: run_deck(deck, text_at(value), workdir, expect),
+                             step, Path(deck).stem)
+
+
 def run_points(name, header, netlist, workdir, points, scale=1.0, probes=("v(clk0)",),
-               shared_sources=False):
+               shared_sources=False, step=STEP):
     """Simulate a schedule and return the frequency of each point, the waves and the CPU seconds.
 
     Each point is read on every ring tap among the probes. A point with less than 0.6 of a
@@ -348,9 +360,12 @@ def run_points(name, header, netlist, workdir, points, scale=1.0, probes=("v(clk
     stop = lay_out(points, scale)
     output = f"{name}.txt"
     deck = workdir / f"{name}.sp"
-    text = deck_text(f"dco {name}", header, netlist, points, output, probes, stop, shared_sources)
+    def text_at(value):
+        return deck_text(f"dco {name}", header, netlist, points, output, probes, stop,
+                         shared_sources, value)
+
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run_deck(deck, text, workdir, [output])
+    run_stepped(deck, text_at, step, workdir, [output])
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     data = waves.read_wrdata(workdir / output, list(probes))
     supply = level_of(data["v(clk0)"])

@@ -26,23 +26,27 @@ def _parse(text):
         raise spice.SimulationError(f"{VARIABLE} is not a number: {text!r}") from None
 
 
-def run(write_deck, step, workdir, expect=(), label=None):
-    """Run the deck that write_deck(step) writes, and at 1 ps again if it fails at a larger step.
-
-    Returns the log and the step that ran. A run at 1 ps that fails raises as before.
-    """
-    deck = write_deck(step)
+def fallback(attempt, step, label):
+    """attempt(step), and attempt(1 ps) if that fails at a larger step; returns the result and
+    the step that ran. A failure at 1 ps raises as before."""
     try:
-        return spice.run(deck, workdir, expect=expect), step
+        return attempt(step), step
     except spice.SimulationError as error:
         if step <= REFERENCE:
             raise
-        name = label or os.path.basename(str(deck))
-        FALLBACKS.append(name)
-        print(f"{name}: stopped at a {step * 1e12:g} ps maximum step ({error}), "
+        FALLBACKS.append(label)
+        print(f"{label}: stopped at a {step * 1e12:g} ps maximum step ({error}), "
               "running again at 1 ps", file=sys.stderr, flush=True)
-        deck = write_deck(REFERENCE)
-        return spice.run(deck, workdir, expect=expect), REFERENCE
+        return attempt(REFERENCE), REFERENCE
+
+
+def run(write_deck, step, workdir, expect=(), label=None):
+    """Run the deck that write_deck(step) writes, with the fallback to 1 ps."""
+    def attempt(value):
+        deck = write_deck(value)
+        return spice.run(deck, workdir, expect=expect)
+
+    return fallback(attempt, step, label or "deck")
 
 
 def report(step, stream=None):

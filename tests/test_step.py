@@ -94,3 +94,12 @@ def test_report_prints_step_and_fallbacks(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines == ["fell back to 1 ps: preamble", "fell back to 1 ps: main_run",
                      "max_step_ps = 2", "step_fallbacks = 2"]
+
+
+def test_fallback_passes_other_errors_through():
+    def attempt(value):
+        raise KeyError("not a simulation")
+
+    with pytest.raises(KeyError):
+        step.fallback(attempt, 2e-12, "any")
+    assert step.FALLBACKS == []
