@@ -665,6 +665,94 @@ def wire_prose(runs):
     return textwrap.wrap(" ".join(text), 92)
 
 
+# METHODS: TIME STEP
+# Tolerances of a figure at a bench's own step against the same bench with every transient at
+# 1 ps: ("equal",), ("percent", limit) or ("absolute", limit, unit of the figure's own scale).
+SAME = ("equal",)
+WITHIN_1_PERCENT = ("percent", 1.0)
+WITHIN_2_PERCENT = ("percent", 2.0)
+HALF_MHZ_IN_GHZ = ("absolute", 0.5e-3, "0.5 MHz")
+HALF_MHZ = ("absolute", 0.5, "0.5 MHz")
+HALF_MV = ("absolute", 0.5, "0.5 mV")
+SHOWN = ("shown",)
+STEP_FIGURES = {
+    "lane": [("lane.errors", SAME), ("lane.edge_errors", SAME), ("lane.eye_mv", WITHIN_1_PERCENT),
+             ("lane.eye_ui", WITHIN_1_PERCENT), ("lane.pj_per_bit", WITHIN_1_PERCENT),
+             ("lane.dco_ghz", HALF_MHZ_IN_GHZ), ("lane.coarse_code", SAME),
+             ("lane.fine_code", SAME), ("lane.model_eye_error_pct", SHOWN),
+             ("lane.cpu_s", SHOWN)],
+}
+
+
+def tolerance_text(tolerance):
+    kind = tolerance[0]
+    if kind == "equal":
+        return "equal"
+    if kind == "percent":
+        return f"{number(tolerance[1])} %"
+    if kind == "absolute":
+        return tolerance[2]
+    return "shown"
+
+
+def within(tolerance, value, reference):
+    """True, False, or None for a figure that is only shown."""
+    kind = tolerance[0]
+    if kind == "equal":
+        return value == reference
+    if kind == "percent":
+        if reference == 0:
+            return value == 0
+        return abs(value - reference) <= tolerance[1] / 100 * abs(reference)
+    if kind == "absolute":
+        return abs(value - reference) <= tolerance[1]
+    return None
+
+
+def step_rows(runs, stem, figures):
+    """One line a figure: the figure at the bench's step and at 1 ps at each corner."""
+    rows, used = [], []
+    for name, tolerance in figures:
+        cells, verdicts = [name.split(".", 1)[1], tolerance_text(tolerance)], []
+        for corner in CORNERS:
+            own, reference = runs.get(f"{stem}_{corner}"), runs.get(f"{stem}_step1p_{corner}")
+            if own is None or reference is None or name not in own.values \
+                    or name not in reference.values:
+                cells.append(NOT_RECORDED)
+                verdicts.append(NOT_RECORDED)
+                continue
+            used += [own, reference]
+            value, base = own.get(name), reference.get(name)
+            cells.append(f"{number(value, 4)}, {number(base, 4)}")
+            verdicts.append(within(tolerance, value, base))
+        if NOT_RECORDED in verdicts:
+            cells.append(NOT_RECORDED)
+        elif all(verdict is None for verdict in verdicts):
+            cells.append("")
+        else:
+            cells.append("holds" if all(verdicts) else "misses")
+        rows.append(cells)
+    return rows, list(dict.fromkeys(used))
+
+
+def methods_section(runs):
+    lines = ["Every transient ran at a 1 ps maximum step before. A bench moved off 1 ps runs at",
+             "the step its own record prints as ``max_step_ps``, and a deck that stops at that",
+             "step runs again at 1 ps, which the bench prints (``step_fallbacks``). Each such",
+             "bench was run again with every transient at 1 ps (``--at max_step=1e-12``, records",
+             "``BENCH_step1p_CORNER``) on the same code. Each cell below gives the figure at the",
+             "bench's own step and then at 1 ps, and the last column says whether every corner",
+             "holds the tolerance.", ""]
+    for bench, figures in STEP_FIGURES.items():
+        rows, used = step_rows(runs, bench, figures)
+        lines += [f"``{bench}``", ""]
+        lines += table(["Figure", "Tolerance", *CORNERS, "Verdict"], rows)
+        if used:
+            lines += ["", *source_line(used)]
+        lines.append("")
+    return section("Methods: time step", lines)
+
+
 # DATASHEET
 
 def datasheet(runs):
@@ -689,6 +777,7 @@ def datasheet(runs):
                   flow_section):
         lines += build(runs)
     lines += wire_section(runs, wire_prose)
+    lines += methods_section(runs)
     lines += plots_section(Path(__file__).resolve().parent)
     return "\n".join(lines).rstrip() + "\n"
 

@@ -288,3 +288,34 @@ def test_the_readme_table_is_current(tmp_path, monkeypatch):
     readme.write_text((root / "README.md").read_text())
     gen.readme("signoff/orx8.toml", "doc/runs", "signoff/pending", readme)
     assert readme.read_text() == (root / "README.md").read_text(), "run make readme-table"
+
+
+# TIME STEP PAIRS
+
+def test_tolerances_catch_a_factor_of_two_either_way():
+    assert gen.within(gen.WITHIN_1_PERCENT, 100.9, 100.0)
+    assert not gen.within(gen.WITHIN_1_PERCENT, 101.1, 100.0)
+    assert not gen.within(gen.WITHIN_1_PERCENT, 98.9, 100.0)
+    assert gen.within(gen.HALF_MHZ_IN_GHZ, 4.0004, 4.0)
+    assert not gen.within(gen.HALF_MHZ_IN_GHZ, 4.0, 4.0006)
+    assert not gen.within(gen.SAME, 1, 0) and gen.within(gen.SAME, 0, 0)
+    assert gen.within(gen.SHOWN, 2, 1) is None
+
+
+def test_step_rows_pair_each_corner_and_judge_the_worst(tmp_path):
+    for corner, own, base in (("tt", 100.5, 100.0), ("ss", 90.0, 92.0), ("ff", 80.0, 80.0)):
+        write_run(tmp_path, f"lane_{corner}", {"lane.eye_mv": own})
+        write_run(tmp_path, f"lane_step1p_{corner}", {"lane.eye_mv": base})
+    runs = gen.load_runs(tmp_path)
+    rows, used = gen.step_rows(runs, "lane", [("lane.eye_mv", gen.WITHIN_1_PERCENT)])
+    assert rows == [["eye_mv", "1 %", "100.5, 100", "90, 92", "80, 80", "misses"]]
+    assert len(used) == 6
+    write_run(tmp_path, "lane_ss", {"lane.eye_mv": 92.5})
+    rows, _ = gen.step_rows(gen.load_runs(tmp_path), "lane", [("lane.eye_mv", gen.WITHIN_1_PERCENT)])
+    assert rows[0][-1] == "holds"
+
+
+def test_step_rows_without_a_reference_say_so(tmp_path):
+    write_run(tmp_path, "lane_tt", {"lane.eye_mv": 100.0})
+    rows, _ = gen.step_rows(gen.load_runs(tmp_path), "lane", [("lane.eye_mv", gen.SAME)])
+    assert rows[0][2] == gen.NOT_RECORDED and rows[0][-1] == gen.NOT_RECORDED
