@@ -153,13 +153,14 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | sampler_offset_wire_x2 |  | ff, wire_scale=2 | 15.08 mV | at most 20 mV (own row) | met | `sampler_offset_wire2_ff` | schematic |
 <!-- rows end -->
 
+### Lane
+
 The `lane` bench measures the blocks, trains the RTL on the model and then runs the whole
-transistor receive slice from the photodiode current through the bench's bump, trace and pad to
-the demux outputs, loaded by kit flip-flops. It starts from the codes, offset-loop and S2D
-reference voltages and sampling phase found on the model, sends 160 bits of PRBS7 at 8 Gb/s and
-50 uA pp with the proportional path live, and compares the last 127 at the demux outputs.
-Runs `lane_tt`, `lane_ss`, `lane_ff` (schematic; the model's eye from the model; the three lanes and the
-three model runs were made at once on the 8-core machine, which raises their CPU time):
+transistor slice from the photodiode current through the bench's bump, trace and pad to the
+demux outputs. It starts from the codes, offset-loop and S2D reference voltages and sampling
+phase found on the model, sends 160 bits of PRBS7 at 8 Gb/s and 50 uA pp with the proportional
+path live, and compares the last 127 at the demux outputs. Runs `lane_tt`, `lane_ss`, `lane_ff`
+(schematic; the model's eye from the model):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -171,116 +172,103 @@ three model runs were made at once on the 8-core machine, which raises their CPU
 | Model against lane, eye height (%) | 0.05 | 5.78 | 0.19 | 20 |
 | Energy, transistor blocks with DCO, divider, clock buffers (pJ/bit) | 0.315 | 0.243 | 0.455 | 1.4 at tt |
 | Codes from the RTL on the model (coarse, fine) | 29, 24 | 17, 42 | 36, 36 | |
-| Model's sampling phase, lane's at the first bit (UI) | -0.002, 0.005 | -0.100, -0.100 | 0.005, 0.015 | within 0.05 |
-| CPU time of the model part (s) | 262 | 260 | 267 |  |
-| CPU time of the bench, model part included (s) | 1491 | 1452 | 1554 | 700 (budget, unmet) |
 
 A 127-bit run shows function, not an error rate, and ngspice adds no device noise in
-transient. The eye is taken at the sampler input (la_p - la_n) over the compared bits, and
-`doc/eye_tt.png`, `doc/eye_ss.png` and `doc/eye_ff.png` show it (`doc/plot_eye.py`, from the
-runs above).
+transient. `doc/eye_tt.png`, `doc/eye_ss.png` and `doc/eye_ff.png` show the eye at the sampler
+input over the compared bits. The lane starts its offset-filter nodes at their idle operating
+point, while under data the LA output common mode sits lower, so its eye and model agreement
+are figures from a state that the slice does not keep under data (`lane_start_state` in
+`signoff/pending`, and `doc/failures.rst`, "Lane start state against the state under data").
+
+### Model
 
 The `model` bench (runs `model_tt`, `model_ss`, `model_ff`, model) measures its own blocks at
 the corner, trains the RTL on the model from power-up at +200 and -200 ppm, measures the ring at
-the lock codes and trains again. The rates are estimates at 1e-12 from the statistical eye at
-each bit's phase error. Jitter tolerance assumes 2.5 uA rms noise, 0.01 UI rms random jitter
-and offsets at their limits (20 mV sampler, 10 mV LA) on PRBS31 at 50 uA pp, as the
-specification states. Sensitivity uses the decision noise (below), the sampler offset of 8
-seeds and the LA residual of 12 seeds, each at abs(mean) + 3 sigma.
+the lock codes and trains again. Rates are estimates at 1e-12 from the statistical eye at each
+bit's phase error. Jitter tolerance assumes 2.5 uA rms noise, 0.01 UI rms random jitter and
+offsets at their limits (20 mV sampler, 10 mV LA) on PRBS31 at 50 uA pp. Sensitivity uses the
+decision noise (below), the sampler offset of 8 seeds and the LA residual of 12 seeds, each at
+abs(mean) + 3 sigma.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Lock from cold at 200 ppm, power-up included (us) | 20.2 | 21.2 | 19.6 | 50 |
 | Jitter tolerance at 4 MHz (UIpp) | 2.0 | 2.0 | 2.0 | 0.3 |
-| Decision noise (uA rms) | 2.33 | 2.44 | 2.52 |  |
 | Sensitivity with the decision noise (uA pp) | 34.7 | 38.9 | 37.6 | 30 (stretch) |
-| Sensitivity with the noise to 6 GHz, for comparison (uA pp) | 15.6 | 21.1 | 15.5 |  |
-| LA residual offset, abs(mean) + 3 sigma of 12 seeds (mV) | 4.97 | 6.03 | 4.63 | 10 (la_offset row, 100 seeds) |
 | Highest DCO frequency visited in training (GHz) | 4.106 | 4.157 | 4.066 | 4.285 (own row) |
 | DCO table error at the lock codes (MHz) | 0.15 | 0.70 | 0.24 | 2.5 (own row) |
-| CPU time (s) | 292 | 293 | 292 |  |
 
-The sweep of jitter amplitude stops at 2.0 UIpp, so 2.0 is a lower bound at every corner. The
-fuller sweep behind `doc/jtol.png` (`make model-plots`, model on the committed parameter sets)
-finds 2.1 to 2.4 UIpp at 4 MHz and 0.47 to 0.48 UIpp at 128 MHz, and `doc/margin.png` gives the
-bathtub at each corner with the decision noise. At ss the DCO table missed the lock codes'
-measured point by 2.17 MHz before the table run passed through the codes near 4 GHz, because
-the ring runs read the ring while it still settled from its start; it now misses by 0.70 MHz
-(`doc/failures.rst`, "Model bench DCO decks' CPU time").
+The jitter sweep stops at 2.0 UIpp, so 2.0 is a lower bound. `doc/jtol.png` and
+`doc/margin.png` (`make model-plots`, model on the committed parameter sets) give the fuller
+jitter sweep and the bathtub at each corner.
 
-### Noise at the decision and the model where the LA is linear
+### Front end
 
 The noise row integrates the input-referred noise to 6 GHz, as the specification defines it.
 The samplers see the whole LA band, so the sensitivity takes the decision noise: the LA output
-noise integrated to 40 GHz and the sampler's own noise, each referred to the photodiode
-current by the transimpedance at 100 MHz, added in power. The sampler's noise is the white
-drain noise of its input pair integrated over its integration time, which the `frontend` bench
-times in a transient of a fifth, unloading sampler at the corner (the method is in
-`doc/datasheet.rst`, section "Noise at the decision"). With the decision noise the sensitivity
-misses the 30 uA pp stretch row at every corner, because the front end passes 6.9 to 13.1 GHz
-and the LA stages add noise far above that. It stays open in `signoff/pending`, and the
-band-limited front end is the fix.
-
-The row `model_agreement` compares eye heights at 50 uA pp, where both the lane's and the
-model's LA clip, so it checks mostly the LA's swing and limiting curve. Our row
-`model_agreement_linear` compares them at 5 uA pp on the 42 uA mean, where the LA is linear,
-on a transistor front-end run with the four samplers clocked at 4 GHz through inverter drivers
-(bench `frontend_linear`). The model is 6 to 7 % low there, because it has no sampler
-kickback: at the data clocks' edges the transistors' opening is close to the model's eye.
+noise to 40 GHz and the sampler's own, each referred to the photodiode current by the
+transimpedance at 100 MHz. With it the sensitivity misses the 30 uA pp stretch row at every
+corner, and the band-limited front end is the fix (`signoff/pending`). Our row
+`model_agreement_linear` compares eye heights at 5 uA pp on the 42 uA mean, where the LA is
+linear (bench `frontend_linear`).
 
 | Figure | tt | ss | ff | Runs | Source |
 |---|---|---|---|---|---|
 | Input noise to 6 GHz (uA rms) | 1.015 | 1.255 | 1.017 | `frontend_C` | schematic |
-| LA output noise to 40 GHz over the mid-band Zt (uA rms) | 2.329 | 2.439 | 2.517 | `frontend_C` | schematic |
-| Sampler noise over the mid-band Zt (uA rms) | 0.012 | 0.030 | 0.008 | `frontend_C` | schematic |
 | Decision noise (uA rms) | 2.329 | 2.439 | 2.517 | `frontend_C` | schematic |
-| Sensitivity at 1e-12 with the noise to 6 GHz (uA pp) | 15.6 | 21.1 | 15.5 | `model_C` | model |
-| Sensitivity at 1e-12 with the decision noise (uA pp) | 34.7 | 38.9 | 37.6 | `model_C` | model |
-| LA residual in the model, abs(mean) + 3 sigma of 12 seeds (mV) | 4.97 | 6.03 | 4.63 | `model_C` | model |
-| Model against lane, eye height at 50 uA pp (%) | 0.05 | 5.78 | 0.19 | `lane_C` | schematic and model |
 | Model against transistors, eye height at 5 uA pp (%) | 6.62 | 6.39 | 7.04 | `frontend_linear_C` | schematic and model |
-| Eye width at 5 uA pp, transistors and model (UI) | 0.997, 0.998 | 0.991, 0.994 | 0.998, 0.998 | `frontend_linear_C` | schematic and model |
 
-At the four crossings of `doc/crossed_corners.rst` the decision noise is 1.74 to 3.77 uA rms
-(3.77 at ss devices with R and C 15 % low) and `model_agreement_linear` holds at 5.5 to 10.4 %
-(schematic and model, records `doc/runs/crossed/frontend_*` and `frontend_linear_*`).
+The block figures at every corner, the doubled wire loads (`wire_scale = 2`, the stand-in for
+layout on this kit) and the methods behind each figure are in `doc/datasheet.rst`, and the
+crossed corners of process, supply, temperature and passives are in `doc/crossed_corners.rst`.
 
-The lane starts its offset-filter nodes at their idle operating point, while under data the LA
-output common mode sits 67.5 mV lower. Runs of the tt lane from its lock state with the filter
-nodes moved by -0.6, -2.6, -3.2 and -5.5 mV gave 0 errors and 0 edge errors of 127 bits each,
-with the eye at 1,144, 1,041, 975 and 584 mVppd against 1,151 from the idle start
-(schematic; `doc/failures.rst`, "Lane start state against the state under data"). The state
-under data lies near -3.2 mV, where the model's eye is 18.1 % above the lane's, inside the
-20 % of `model_agreement` with little room. The lane rows are figures from the idle start,
-and the item stays open in `signoff/pending` (`lane_start_state`).
+### Logic
 
-The `logic` bench (run `logic`, RTL on the model) runs 48 cocotb cases on the parameter sets
+The `logic` bench (run `logic`, RTL on the model) runs the cocotb cases on the parameter sets
 that `tb/write_params.py` wrote from block runs at tt, ss and ff (`make params`): cold lock at
-+200 and -200 ppm, calibration that can't succeed (one with a DCO whose top is 3.9 GHz), a
-target written above the ceiling, missing reference, payload that is not PRBS, a 3000 ppm step,
-the coarse-step sweep, temperature drift through two hitless re-centrings, four losses of lock,
-PRBS7 and PRBS31 with planted errors, and the reference stepped by sixteenths of a clk2g period
-across a DCO/32 period. A target written above 4096 (4 GHz) is stored as 4096, and every case
-whose DCO passes 4.285 GHz fails. Each parameter set carries a digest of the netlists and
-measurement code that made it (`tb/params_digest.py`), and a set whose digest differs from the
-current files counts as a failure, so `make params` is due after any change to those files. It
-gave 0 failures in 51 records (48 cases and the three digests) and 0 unknown outputs after reset
-(Icarus), in 309 CPU s (run `logic`). `doc/training_trace.png` (`make training-plot`) shows the
-state, the codes and the frequency error from cold to LOCKED at each corner, from the same
-harness and parameter sets.
++200 and -200 ppm, calibration that can't succeed, payload that is not PRBS, frequency steps and
+drift, losses of lock, PRBS7 and PRBS31 with planted errors, and the reference stepped across a
+DCO/32 period. Each parameter set carries a digest of the netlists and measurement code that
+made it, and a stale set counts as a failure. The Icarus reset test reads every output and
+register after reset. `doc/training_trace.png` (`make training-plot`) shows training from cold
+at each corner.
 
-The whole sign-off run with its five faults was run once on this design, by `.ci/run` on a
-clean clone of commit d518046 with an empty HOME, alone on the 8-core machine, under
-`/usr/bin/time -v`. It gave 985 passed tests and SIGNOFF PASS, with 2 of 2 lock items, 46 of 46
-spec items in 2,035 s of wall time and 5 of 5 faults in 569 s. It took 13,509 CPU s
-(225 CPU minutes, user and system time of the run and its children) and 45.2 minutes. That is
-over the 200 CPU minutes that a 2-core machine can take and the 170 that the margins work aims
-at, and it stays open in `signoff/pending` (`ci_cost`). The run before, on commit 65ee507,
-took 12,217 CPU s (204 CPU minutes) and 40.9 minutes, with the simulation cache that has since
-been taken out. The same work cost more CPU time in the new run: the lane's transient at tt,
-unchanged in deck and codes, took about 1,340 CPU s against 1,004, and the `dco` bench took
-1,622 CPU s against 1,586 for 17 to 19 % less simulated time. The CPU time that each bench
-printed in the new run:
+`flow/run.sh` takes rx_digital through the kit's stock OpenROAD flow (ORFS, asap7) and times
+the routed design with its extracted parasitics at the kit's slow and fast libraries with a
+5 % derate. The clocks are set for a DCO at 4.5 GHz, and our row `search_fmax_under_flow_clock`
+holds the highest frequency that training visits under 4.5 / 1.05 GHz. Run `flow` (routed
+logic):
+
+| Figure | Result | Limit |
+|---|---|---|
+| Violations after detailed routing | 0 | 0 |
+| Setup slack, slow libraries (ns) | 0.053 | 0 |
+| Hold slack, slow libraries (ns) | 0.050 | 0 |
+| Setup slack, fast libraries (ns) | 0.192 | 0 |
+| Hold slack, fast libraries (ns) | 0.021 | 0 |
+| Power at 500 MHz, typical libraries, vectorless (uW) | 4083 | |
+
+The logic's power is not in the transistor blocks' energy per bit. `doc/layout_rx_digital.png`
+(`make layout-plot`) shows the routed layers.
+
+### Faults
+
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy:
+
+| Fault | Slip | Row that fails |
+|---|---|---|
+| `bbpd_up_dn_swapped` | up and dn swapped at the phase detector's output | `bbpd_function` |
+| `bbpd_up_dn_swapped_model` | the same slip, through the model's measured proportional sign | `lock_time` |
+| `la_offset_loop_reversed` | the offset-cancellation feedback reversed | `la_offset_settled` |
+| `loop_filter_integral_sign` | the loop filter's integral sign reversed | `logic_bench` |
+| `routing_layers` | the top routing layer set to M5 | `route` |
+
+## CI cost
+
+`.ci/run` installs what it uses, runs the pytest tests and then `signoff run` on
+`signoff/orx8.toml`, every bench at tt, ss and ff and every fault. The whole run on a clean
+clone of commit d518046, with an empty HOME, alone on 8 cores under `/usr/bin/time -v`, took
+13,509 CPU s (225 CPU minutes) and 45.2 minutes. The CPU time that each bench printed:
 
 | Bench | tt | ss | ff | Doubled wire loads, tt, ss, ff |
 |---|---|---|---|---|
@@ -294,213 +282,40 @@ printed in the new run:
 | faults: logic under the reversed integral sign | 67 | | | |
 | faults: flow with the top routing layer at M5 | 600 | | | |
 
-The deck benches, `sampler_offset` and `la_offset` print no CPU time.
-
-That run read the block measurements through a simulation cache shared between benches, so the
-lane bench simulated them at each corner and the model bench and the phase-detector fault
-reused them. Benches share no results, so the cache is taken out (`doc/failures.rst`,
-"Simulation cache shared between benches"), and every bench simulates its own blocks again,
-which gives back some 900 CPU s. Five changes since then cut the CPU time at the same figures
-or within the tolerances given here, each tried with one bench at a time beside other work:
-
-- The `sampler_offset` bench no longer bisects. A deck stopped at 58 ps estimates each
-  sampler's offset from the growth of its split over 2 ps, read just before any split passes
-  0.2 V, against the gain of a sampler without mismatch at +-10 mV. One full-length deck then
-  decides each sample at the estimate minus and plus 0.3125 mV, and the two decisions must
-  differ. A sample that is not bracketed gets a second estimate and a retry, and the seven-step
-  bisection runs on any sample still open. Every offset is the middle of a bracket of
-  full-length decisions at most 0.625 mV wide, as before, and at tt every offset lies within
-  0.49 mV of the bisection's. A run took 42.7 CPU s at tt on commit 64bf94b against 98.1 on daab3ab (means of four
-  runs).
-- The `la_offset` bench runs each sample once. The transient starts from the sample's balance,
-  a 22 ns charge pulse across the offset filter kicks it by 20 mV, and the run takes steps of
-  up to 1 us with Gear integration. A run that ends on "timestep too small" is made again with
-  500 ns steps, then with pacing, then with the paced 200 ns step that every run used before.
-  The bench took 39, 42 and 77 CPU s at tt, ss and ff on commit 1901be7 against 171, 184 and
-  192 on daab3ab, and each
-  sample's residual moved by at most 7.4 uV. Gear integration damps a ringing only a few steps
-  long, so a loop that rang near its own corner would look better damped than with the old
-  step. The reversed-loop fault still stops after three unsettled samples.
-- The model's DCO table run passes through the codes near 4 GHz on its way down in frequency,
-  so no point waits for the bank plates, and below 4 GHz it takes every sixteenth code. The
-  proportional deck and the ring runs at the lock codes restart from the ring state that the
-  table run saved in the same bench run. The three decks took 147 CPU s at tt on commit 7325c05 against 193 on daab3ab, and
-  the lock codes at ss moved from (17, 39) to (17, 42), because the ring runs no longer read
-  the ring while it settles (`doc/failures.rst`, "Model bench DCO decks' CPU time").
-- Each group of logic cases stops after two failed cases and counts every later case as a
-  failure ("not run: the group stopped after 2 failures"), because a failed lock runs to its
-  50 us limit. Under the reversed integral sign the bench took 84 and 55 CPU s on commits c20706a
-  and 032b121 against 427 on daab3ab,
-  and the clean design still runs every case.
-- The layout fault is the top routing layer set to M5 (below), caught in global routing for
-  673 CPU s in a trial run against 1,263 for the density fault.
-
-The ring decks of the `dco` bench and of the block measurements also join the bank units that
-switch together over their schedule into one scaled unit, as the lane does at its fixed codes
-(`doc/failures.rst`, "DCO bench cost, second look"). In paired trial runs the `dco` bench fell
-from 437 to 288 CPU s at tt and from 437 to 281 at ss with doubled wire loads, and every `dco`
-figure stayed the same to its printed digits. With the units joined, the ring's operating point
-at ss devices and 0 C is found by neither gmin stepping nor plain Newton, so a ring deck tries
-KLU third; the plain corners need neither retry.
-
-The `dco` bench's proportional loads now run between two bases only, its proportional points
-and gap check are read on the eight ring taps, one period a gap point, with 0.8 % of room for
-the period law, and each joined group of bank units takes its code from one source. The
-anchors and the fine sweep keep their timing, because the sweep's largest step moves by up to
-5 % with any shift of the code edges. The bench's simulated time fell by 17 to 19 % at every
-corner, and in runs one after the other on a shared machine its six runs took 1,286 CPU s on
-commit 8792f81 against 1,865 on daab3ab. The range and the fine step are the same to their
-printed digits but the fine step at tt (2.4046 against 2.4110 MHz), and the proportional steps
-moved by at most 1.9 % (`doc/failures.rst`, "DCO bench cost, third look").
-
-Block figures at every corner are in `doc/datasheet.rst`, generated from the run records. In
-short, from the schematic:
-
-| Figure | Result | Limit | Run |
-|---|---|---|---|
-| Transimpedance at ss (dBohm) | 89.71 | 75 | `frontend_ss` |
-| Bandwidth at ss (GHz) | 6.93 | 5 | `frontend_ss` |
-| Input noise to 6 GHz at tt (uA rms) | 1.01 | 2.5 | `frontend_tt` |
-| Offset-loop low corner, worst corner (MHz) | 0.388 (ff) | 0.5 (own row) | `frontend_ff` |
-| Sampler offset, worst corner (mV, 3 sigma) | 17.1 (ss) | 20 | `sampler_offset_ss`, 100 seeds |
-| LA residual offset, worst corner (mV, 3 sigma) | 5.37 (ss) | 10 | `la_offset_ss`, 100 seeds |
-| DCO range, worst corner (GHz) | 2.73 to 5.55 | covers 3.6 to 4.4 | `dco_ff`, `dco_ss` |
-| DCO fine step, worst corner (MHz) | 2.73 (ss) | 4 | `dco_ss` |
-| DCO proportional step, all lanes and corners (MHz) | 12.64 to 13.80 | 8 to 16 | `dco_tt`, `dco_ff` |
-
-Nothing analog is drawn on this kit, so the layout step is to double every estimated wire
-load (`wire_scale = 2`). Rows of ours hold the front-end, DCO and sampler-offset rows again at
-wire_scale 2, at the corners of their twins. The lane's rows cost a lane a corner, so they are
-not CI rows there: `make wire-x2` runs the lane at tt, ss and ff from the codes that the logic
-found on the model measured with doubled wire loads (runs `lane_wire2_tt`, `lane_wire2_ss`,
-`lane_wire2_ff`, schematic, doubled wire loads). These three lanes were run on an earlier
-design, before the bank units of the lane were joined, the DCO table's climb was reversed, the
-LA's injection tail grew and the model's DCO decks were shortened, and were not run again. The LA's residual-offset row was not run with doubled wire loads.
-
-| Figure | wire_scale 1 | wire_scale 2 | Limit | Runs |
-|---|---|---|---|---|
-| Bit errors at tt, ss, ff, of 127 each | 0, 0, 0 | 0, 0, 0 | 0 | `lane_C`, `lane_wire2_C` |
-| Eye height at ss (mVppd) | 888 | 879 | 130 | `lane_ss`, `lane_wire2_ss` |
-| Eye width at ss (UI) | 0.982 | 0.977 | 0.55 | `lane_ss`, `lane_wire2_ss` |
-| DCO range at tt (GHz) | 2.439 to 6.449 | 2.441 to 5.346 | covers 3.6 to 4.4 | `dco_tt`, `dco_wire2_tt` |
-| DCO range at ss (GHz) | 2.091 to 5.547 | 2.087 to 4.597 | covers 3.6 to 4.4 | `dco_ss`, `dco_wire2_ss` |
-| DCO range at ff (GHz) | 2.731 to 7.000 | 2.730 to 5.831 | covers 3.6 to 4.4 | `dco_ff`, `dco_wire2_ff` |
-| DCO fine step, worst corner (MHz) | 2.73 (ss) | 1.70 (ss) | 4 | `dco_C`, `dco_wire2_C` |
-| DCO proportional step, smallest (MHz) | 12.89 (tt) | 11.02 (tt) | 8 to 16 | `dco_tt`, `dco_wire2_tt` |
-
-The DCO's fastest code loses 17 % with doubled wire loads, because every switched-off bank
-unit still loads the ring through its plate wire. The front end and the eye barely move. The
-full side-by-side table, every figure at each corner, and the reasons are in the section
-"Doubled wire loads" of `doc/datasheet.rst`, and `doc/eye_ss_wire_x2.png` shows the ss eye at
-wire_scale 1 and 2 on the same axes.
-
-The crossed corners of process, supply, temperature and passives are in
-`doc/crossed_corners.rst`.
-
-### Logic layout
-
-`flow/run.sh` takes rx_digital through the kit's stock OpenROAD flow (ORFS, asap7) with our
-`flow/config.mk`, `flow/constraint.sdc` and `flow/fastroute.tcl`, then times the routed design
-with its extracted parasitics one library corner at a time (`flow/sta.tcl`) and estimates its
-power (`flow/power.tcl`). The `flow` bench runs it and prints the figures.
-
-- The clocks are set for a DCO at 4.5 GHz: clk2g at 444 ps and clk500 at 1778 ps, above the
-  4.136 GHz that training visits at most (ss) with 5 % margin. Our row
-  `search_fmax_under_flow_clock` holds `model.search_fmax_ghz` under 4.5 / 1.05 = 4.285 GHz.
-  The reference is asynchronous to both. DCO/32 does not enter the logic, because the
-  frequency counter counts clk2g cycles between synchronised reference edges.
-- clk500's latency against clk2g is the divider bench's delay at the corner (77.4 ps at ss for
-  the slow libraries, 45.2 ps at ff for the fast ones), and the demux bits arrive after the
-  demux bench's clock-to-output delays. The flow repairs against the whole window.
-- Every check runs with a 5 % derate (0.95 early, 1.05 late).
-
-Run `flow` (routed logic), made beside the lane and model records on a loaded machine:
-
-| Figure | Result | Limit |
-|---|---|---|
-| Violations after detailed routing | 0 | 0 |
-| Setup slack, slow libraries (ns) | 0.053 | 0 |
-| Hold slack, slow libraries (ns) | 0.050 | 0 |
-| Setup slack, fast libraries (ns) | 0.192 | 0 |
-| Hold slack, fast libraries (ns) | 0.021 | 0 |
-| Synthesised area (um2), cells | 718, 5227 | |
-| Power at 500 MHz, typical libraries, vectorless (uW) | 4083 | |
-| CPU time of the bench (s) | 2125 | 1200 (budget, unmet) |
-
-The power is the logic's own and is not in the transistor blocks' energy per bit. At 8 Gb/s it
-is 0.51 pJ/bit. It is a vectorless estimate, with the demux bits toggling on half the clk2g
-cycles and every other input at the tool's default activity, so it is a rough figure, and
-likely high for a locked lane whose register bus is still. The logic was shrunk from 5,760 to
-5,227 cells by sharing the sequencer's and the loop filter's arithmetic, one timer for two
-states, and no reset on registers that are written before they are read. The estimate rose
-from 3,579 uW, because the flow maps the unreset registers to the kit's x4 flip-flop.
-`doc/layout_rx_digital.png` (`make layout-plot`) shows the routed layers. The bench took
-1,696 CPU s alone on the earlier logic, and 2,298 against 2,088 CPU s for the earlier and the
-shrunk logic in trial runs beside other benches, so the shrink cut about 9 %. It stays over its
-budget of 20 CPU minutes and the aim of 18, and `doc/failures.rst` gives the eleven attempts to
-cut it. Its time-out is 40 minutes, after a CI run failed on the route row, most likely because
-the bench ran past the 20 minutes it had at first.
-
-The fourth planted fault sets the top routing layer to M5 in place of the kit's M7, as a
-designer might when the upper layers are thought to be kept for the top level. Global routing
-then stops with congestion (GRT-0116), the bench gives the global router's total overflow as
-the route figure (10 tracks in a trial run of the flow bench with the patch on commit
-daab3ab, whose logic and flow are those of this design), and `route` fails. It replaces a placement density raised from 0.60 to 0.99, which
-was caught the same way but cost 1,142 CPU s in the CI run on 65ee507 (1,263 in a trial run on 840ff94),
-because pin access and global routing on the packed cells took twice as long. The new fault's
-trial run took 673 CPU s.
-
-## Release check
-
-`signoff run signoff/orx8.toml --release` holds the release bars, under which nothing may stand
-open. It was run once to the end on commit 58fb458, in a clean clone with the locked limits
-beside it, on 8 cores, and its last line was `SIGNOFF PASS`:
-
-- lock: 2 of 2 items passed;
-- spec: 45 of 45 items passed, in 1,390 s of wall time;
-- faults: 5 of 5 caught, in 539 s;
-- logic, liberty, arcs and reference: not applicable, as the slice has no Liberty view and is
-  judged by its specification rows; rebuilt: not applicable, as no rebuilt view is listed;
-  goals: not applicable, as no goal has a bound.
-
-It took 10,237 CPU s (171 CPU minutes) and 32.2 minutes, of which the flow bench took
-1,693 CPU s and 17.4 minutes. Two earlier starts on this design were stopped before the end:
-one had read an older pending list, and the other was stopped to mend the density fault's
-figure.
-
-That run was made on an earlier design, before the decision noise, the linear agreement, the
-repairs to the logic and the lane at the crossings, and the release check was not run again on
-this one. The items that now stand in `signoff/pending` are under the project's own keys.
+The deck benches, `sampler_offset` and `la_offset` print no CPU time. The attempts on the
+run's cost are in `doc/failures.rst`.
 
 ## Set-up and use
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT/asap7`, Icarus Verilog
 13, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts with its asap7 platform under
 `$FLOW_HOME`, Python 3.11 with pip (the layout plot also needs the klayout module), and
-`signoff`, the project's sign-off tool. The Python packages in
-`requirements.txt` (cocotb among them) are installed by `make deps`, which `make lane` and
-`make test` run first, so the set-up is the two commands:
+`signoff`, the project's sign-off tool. The Python packages in `requirements.txt` (cocotb
+among them) are installed by `make deps`, which `make lane` and `make test` run first, so the
+set-up is the two commands:
 
 ```
 make lane        # the typical lane: prints errors, bits, eye, energy and CPU time
 make test        # the pytest tests
 ```
 
-`make lane CORNER=ss` runs another corner, and `make dco` and `make frontend` run those
+`make lane` takes about 20 CPU minutes, and prints each stage as it starts and ends on standard
+error. `make lane CORNER=ss` runs another corner, and `make dco` and `make frontend` run those
 benches. The results land in `build/signoff/`. `make ci` runs the tests and the whole sign-off
-run (what .ci/run calls). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off,
-and `SIGNOFF OPEN` means that every failing item is on the pending list, which `make pending`
-prints.
+run (what `.ci/run` calls). Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+off, and `SIGNOFF OPEN` means that every failing item is on the pending list, which
+`make pending` prints.
 
 `make params` writes the logic bench's parameter sets again from block runs at tt, ss and ff,
 and is due after any change to the files that `tb/params_digest.py` lists. `make -j2
-lane-crossings` runs the lane at the four crossings of `doc/crossed_corners.rst` and keeps their
-records in `doc/runs/crossed`. `make record-flow` runs the logic's flow bench and keeps its
-record, and `make layout-plot` then draws the routed layers. `make model-plots` and `make training-plot` remake the model's
-bathtub and jitter tolerance and the training trace, and `make plots` the channel's loss.
-`make -j3 wire-x2` runs the lane with doubled wire loads at tt, ss and ff, and
-`make eye-wire-x2` then draws the ss eye at wire_scale 1 and 2. `make -j2 record-runs` reruns
-the benches behind the datasheet and keeps each run's figures in `doc/runs/`, and `make datasheet` writes `doc/datasheet.rst` from them.
+record-runs` reruns the benches behind the datasheet and keeps each run's figures in
+`doc/runs/`, `make step-pairs STEP_BENCHES="..."` runs the same benches with every transient at
+1 ps for the datasheet's methods section, and `make datasheet` writes `doc/datasheet.rst` from
+the records. `make -j2 lane-crossings` runs the lane at the four crossings of
+`doc/crossed_corners.rst`, and `make -j3 wire-x2` runs it with doubled wire loads at tt, ss and
+ff. `make record-flow` keeps the flow bench's record and `make layout-plot` then draws the
+routed layers. `make model-plots`, `make training-plot` and `make plots` remake the model's
+bathtub and jitter tolerance, the training trace and the channel's loss.
 
 ## Layout of the repository
 
@@ -509,7 +324,7 @@ the benches behind the datasheet and keeps each run's figures in `doc/runs/`, an
 | `analog/` | one leaf block a file; `dco.sp` and `rx_lane.sp` are generated by `gen_dco.py` and `gen_lane.py`; `behavioural/` holds fast views that never enter a sign-off row |
 | `channel/` | the bench's photodiode, bump, trace and pad network, and its generator |
 | `benches/` | ngspice decks and command benches (`blocks`, `model` and `lane` share `benches/model.py`) |
-| `orx8/` | measurement and bench code (PRBS, stimulus, waveform reading, eye, alignment, energy, kit cell loads, DCO runs, block measurements for the model, the lane, the cache of ngspice results) |
+| `orx8/` | measurement and bench code (PRBS, stimulus, waveform reading, eye, alignment, energy, kit cell loads, DCO runs, block measurements for the model, the lane, the time step and its fallback) |
 | `model/` | the Python model: parameter sets, channel, front end, samplers, DCO table, the analog side of the loop, budgets |
 | `rtl/` | rx_digital and its modules (SystemVerilog); ports and registers in `doc/registers.rst` |
 | `tb/` | the cocotb harness and cases, the training run of the model bench, the Icarus reset test, unit benches, and the writer of the logic bench's parameter sets |
@@ -526,11 +341,5 @@ the benches behind the datasheet and keeps each run's figures in `doc/runs/`, an
   lane shows function, eye and energy, not a bit error rate. Every rate from the model is an
   estimate with the noise and jitter it states.
 - The bench channel is our own model. No compliance with a standard is claimed.
-- Five fault entries from four patches are listed for sign-off: up and dn swapped at the
-  phase detector's output (it fails `bbpd_function`, and `lock_time` through the model's
-  measured proportional sign), the offset loop reversed (it fails our row
-  `la_offset_settled`), the loop filter's integral sign reversed (it fails `logic_bench`), and
-  the flow's top routing layer set to M5 (it fails `route`).
-- `doc/datasheet.rst` holds the block figures at every corner, `doc/design_review.rst` the
-  review table, `doc/failures.rst` the failures met so far, and `doc/crossed_corners.rst` the
-  blocks at crossings of the specification's ranges.
+- `signoff run signoff/orx8.toml --release` holds the release bars, under which nothing may
+  stand open. It has not been run on this design.
