@@ -95,6 +95,10 @@ record-%:
 	@if [ -z "$(call run_at,$*)" ] && grep -q "^$(call run_bench,$*) [a-z]* wire_scale=2" build/runs/$*.out; then \
 		$(PYTHON) doc/gen_datasheet.py record build/runs/$*.out build/runs/$*/spec/values.csv \
 			doc/runs/$(call run_bench,$*)_wire2_$(call run_corner,$*).csv; fi
+	@if [ "$(call run_stem,$*)" = "$(call run_bench,$*)_step1p" ] && \
+		grep -q "^$(call run_bench,$*) [a-z]* .*wire_scale=2" build/runs/$*.out; then \
+		$(PYTHON) doc/gen_datasheet.py record build/runs/$*.out build/runs/$*/spec/values.csv \
+			doc/runs/$(call run_bench,$*)_wire2_step1p_$(call run_corner,$*).csv; fi
 
 # CROSSED CORNERS
 # The lane at the four crossings of doc/crossed_corners.rst. A lane costs about 17 to 20 CPU

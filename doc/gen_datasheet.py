@@ -13,10 +13,12 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 PRINTED_LINE = re.compile(r"^(\w+)(?: ([^:]+))?: (\w+=.*)$")
 VECTOR = re.compile(r"^\S+\.\.\S+$")  # signoff shows a vector as its first and last values
 NETLIST_LINE = re.compile(r"^Not a sign-off\. (\w+)(?: of | netlists;)")
-RECORD_NAME = re.compile(r"^(?P<bench>[a-z0-9_]+?)(?P<wire>_wire2)?(?:_(?P<corner>tt|ss|ff))?$")
+RECORD_NAME = re.compile(r"^(?P<bench>[a-z0-9_]+?)(?P<wire>_wire2)?(?P<step>_step1p)?"
+                         r"(?:_(?P<corner>tt|ss|ff))?$")
 CORNERS = ("tt", "ss", "ff")
 NOT_RECORDED = "not recorded yet"
 DOUBLED = re.compile(r"\bwire_scale=2(?:\.0*)?(?![\d.])")
+REFERENCE_STEP = re.compile(r"\bmax_step=1e-12(?![\d.])")
 
 
 class RecordError(Exception):
@@ -30,10 +32,17 @@ def doubled(where):
     return bool(DOUBLED.search(where))
 
 
-def printed_figures(text, bench, wire=False):
+def at_reference_step(where):
+    """True for a run condition with every transient at 1 ps (--at max_step=1e-12)."""
+    return bool(REFERENCE_STEP.search(where))
+
+
+def printed_figures(text, bench, wire=False, reference=False):
     for line in text.splitlines():
         match = PRINTED_LINE.match(line.strip())
-        if not match or match.group(1) != bench or doubled(match.group(2) or "") != wire:
+        where = match.group(2) or "" if match else ""
+        if (not match or match.group(1) != bench or doubled(where) != wire
+                or at_reference_step(where) != reference):
             continue
         figures = {}
         for item in match.group(3).split(", "):
@@ -78,11 +87,13 @@ def record(output_path, values_path, record_path):
     if not match:
         raise RecordError(f"{record_path} is not named BENCH_CORNER")
     bench, wire = match.group("bench"), bool(match.group("wire"))
+    reference = bool(match.group("step"))
     text = Path(output_path).read_text()
     # A run also holds the rows of ours at doubled wire loads, so each record takes the rows
     # of its own condition.
-    rows = [row for row in read_values(values_path) if doubled(row["where"]) == wire]
-    where, figures = printed_figures(text, bench, wire)
+    rows = [row for row in read_values(values_path)
+            if doubled(row["where"]) == wire and at_reference_step(row["where"]) == reference]
+    where, figures = printed_figures(text, bench, wire, reference)
     if any(row["where"].replace("wire_scale=2.0", "wire_scale=2")
            != where.replace("wire_scale=2.0", "wire_scale=2") for row in rows):
         raise RecordError(f"{values_path} and {output_path} are from different runs")

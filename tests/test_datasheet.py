@@ -84,6 +84,37 @@ def test_a_record_keeps_the_rows_of_its_own_wire_load(tmp_path):
                                            "dco.f_max_ghz": 5.38}
 
 
+STEP_OUTPUT = """dco tt max_step=1e-12: f_min_ghz=2.44, f_max_ghz=6.45
+dco tt max_step=1e-12 wire_scale=2: f_min_ghz=2.47, f_max_ghz=5.35
+Not a sign-off. Schematic of dco_stage, dco_coarse; runs in build/runs/dco_step1p_tt/spec
+"""
+STEP_VALUES = """row,where,value,unit,netlist
+dco_low,tt max_step=1e-12,2.44,GHz,schematic
+dco_low_wire_x2,tt max_step=1e-12 wire_scale=2,2.47,GHz,schematic
+"""
+
+
+def test_a_reference_step_record_keeps_its_own_rows(tmp_path):
+    records = tmp_path / "records"
+    records.mkdir()
+    (tmp_path / "run.out").write_text(STEP_OUTPUT)
+    (tmp_path / "values.csv").write_text(STEP_VALUES)
+    gen.record(tmp_path / "run.out", tmp_path / "values.csv", records / "dco_step1p_tt.csv")
+    gen.record(tmp_path / "run.out", tmp_path / "values.csv", records / "dco_wire2_step1p_tt.csv")
+    runs = gen.load_runs(records)
+    assert runs["dco_step1p_tt"].values == {"dco_low": 2.44, "dco.f_min_ghz": 2.44,
+                                            "dco.f_max_ghz": 6.45}
+    assert runs["dco_wire2_step1p_tt"].values == {"dco_low_wire_x2": 2.47, "dco.f_min_ghz": 2.47,
+                                                  "dco.f_max_ghz": 5.35}
+
+
+def test_a_plain_record_from_a_reference_step_run_fails(tmp_path):
+    (tmp_path / "run.out").write_text(STEP_OUTPUT)
+    (tmp_path / "values.csv").write_text(STEP_VALUES)
+    with pytest.raises(gen.RecordError):
+        gen.record(tmp_path / "run.out", tmp_path / "values.csv", tmp_path / "dco_tt.csv")
+
+
 def test_a_record_from_another_run_fails(tmp_path):
     (tmp_path / "run.out").write_text(RUN_OUTPUT.replace("dco tt:", "dco ss:"))
     (tmp_path / "values.csv").write_text(RUN_VALUES)
