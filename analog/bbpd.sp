@@ -1,45 +1,36 @@
 .subckt bbpd d0 e90 d180 e270 clk0 clk90 clk180 clk270 prop_en up_a dn_a up_b dn_b vdd vss
 
 .subckt bbpd_flop d clkp clkn q qn vdd vss
+* The clock never stops, so m and s are held only by their own capacitance for half a
+* period (125 ps at 4 GHz) and need no keeper.
 
 * MASTER
-Nin_p d_n d vdd vdd pmos_lvt nfin=1 l=20n $ isolates the driver from the storage node
-Nin_n d_n d vss vss nmos_lvt nfin=1 l=20n $ isolates the driver from the storage node
-Nmaster_gn d_n clkn master vss nmos_lvt nfin=1 l=20n $ minimum pass gate, one fin node
-Nmaster_gp d_n clkp master vdd pmos_lvt nfin=1 l=20n $ minimum pass gate, one fin node
-Nmaster_ip master_b master vdd vdd pmos_lvt nfin=1 l=20n $ drives the slave pass gate
-Nmaster_in master_b master vss vss nmos_lvt nfin=1 l=20n $ drives the slave pass gate
-Nmaster_fp1 master_fp master_b vdd vdd pmos_lvt nfin=1 l=20n $ weak keeper, off while writing
-Nmaster_fp2 master clkn master_fp vdd pmos_lvt nfin=1 l=20n $ weak keeper, off while writing
-Nmaster_fn1 master clkp master_fn vss nmos_lvt nfin=1 l=20n $ weak keeper, off while writing
-Nmaster_fn2 master_fn master_b vss vss nmos_lvt nfin=1 l=20n $ weak keeper, off while writing
+* Clocked inverter, open while the clock is low
+Nm_p1 m_p d vdd vdd pmos_lvt nfin=1 l=20n $ minimum, drives one storage node
+Nm_p2 m clkp m_p vdd pmos_lvt nfin=1 l=20n $ minimum, drives one storage node
+Nm_n2 m clkn m_n vss nmos_lvt nfin=1 l=20n $ minimum, drives one storage node
+Nm_n1 m_n d vss vss nmos_lvt nfin=1 l=20n $ minimum, drives one storage node
 
 * SLAVE
-Nslave_gn master_b clkp slave vss nmos_lvt nfin=1 l=20n $ minimum pass gate, one fin node
-Nslave_gp master_b clkn slave vdd pmos_lvt nfin=1 l=20n $ minimum pass gate, one fin node
-Nslave_ip slave_b slave vdd vdd pmos_lvt nfin=1 l=20n $ drives keeper and q inverter
-Nslave_in slave_b slave vss vss nmos_lvt nfin=1 l=20n $ drives keeper and q inverter
-Nslave_fp1 slave_fp slave_b vdd vdd pmos_lvt nfin=1 l=20n $ weak keeper, off while writing
-Nslave_fp2 slave clkp slave_fp vdd pmos_lvt nfin=1 l=20n $ weak keeper, off while writing
-Nslave_fn1 slave clkn slave_fn vss nmos_lvt nfin=1 l=20n $ weak keeper, off while writing
-Nslave_fn2 slave_fn slave_b vss vss nmos_lvt nfin=1 l=20n $ weak keeper, off while writing
+* Clocked inverter, open while the clock is high
+Ns_p1 s_p m vdd vdd pmos_lvt nfin=1 l=20n $ one fin, light load on m
+Ns_p2 s clkn s_p vdd pmos_lvt nfin=1 l=20n $ one fin, light load on m
+Ns_n2 s clkp s_n vss nmos_lvt nfin=1 l=20n $ one fin, light load on m
+Ns_n1 s_n m vss vss nmos_lvt nfin=1 l=20n $ one fin, light load on m
 
 * OUTPUTS
-Nq_p q slave_b vdd vdd pmos_lvt nfin=2 l=20n $ drives two gate inputs and wire
-Nq_n q slave_b vss vss nmos_lvt nfin=2 l=20n $ drives two gate inputs and wire
-Nqn_p qn slave vdd vdd pmos_lvt nfin=2 l=20n $ drives two gate inputs and wire
-Nqn_n qn slave vss vss nmos_lvt nfin=2 l=20n $ drives two gate inputs and wire
+Nqn_p qn s vdd vdd pmos_lvt nfin=2 l=20n $ drives two gate inputs, q and wire
+Nqn_n qn s vss vss nmos_lvt nfin=2 l=20n $ drives two gate inputs, q and wire
+Nq_p q qn vdd vdd pmos_lvt nfin=2 l=20n $ drives two gate inputs and wire
+Nq_n q qn vss vss nmos_lvt nfin=2 l=20n $ drives two gate inputs and wire
 
 * WIRE LOADS
-Cw_d_n d_n vss {wire_cap*wire_scale}
-Cw_master master vss {wire_cap*wire_scale}
-Cw_master_b master_b vss {wire_cap*wire_scale}
-Cw_master_fp master_fp vss {wire_cap*wire_scale}
-Cw_master_fn master_fn vss {wire_cap*wire_scale}
-Cw_slave slave vss {wire_cap*wire_scale}
-Cw_slave_b slave_b vss {wire_cap*wire_scale}
-Cw_slave_fp slave_fp vss {wire_cap*wire_scale}
-Cw_slave_fn slave_fn vss {wire_cap*wire_scale}
+Cw_m_p m_p vss {wire_cap*wire_scale}
+Cw_m_n m_n vss {wire_cap*wire_scale}
+Cw_m m vss {wire_cap*wire_scale}
+Cw_s_p s_p vss {wire_cap*wire_scale}
+Cw_s_n s_n vss {wire_cap*wire_scale}
+Cw_s s vss {wire_cap*wire_scale}
 .ends bbpd_flop
 
 .subckt bbpd_clock clk clkp clkn vdd vss

@@ -59,6 +59,22 @@ Vprop_en prop_en 0 pwl(0 {vdd} 3650p {vdd} 3670p 0 4600p 0 4620p {vdd})
 * DEVICE UNDER TEST
 Xdut d0 e90 d180 e270 clk0 clk90 clk180 clk270 prop_en up_a dn_a up_b dn_b vdd_dut 0 bbpd
 
+* START STATE
+* The clocks start low, so every slave node floats in the operating point and Newton fails
+* on them at ff. They are held at 0 V through the operating point and written on the first
+* rising edge, a cycle before the first decision is read.
+.ic
++ v(xdut.xs_d0.s)=0 v(xdut.xs_d0.s_p)=0 v(xdut.xs_d0.s_n)=0
++ v(xdut.xs_e90.s)=0 v(xdut.xs_e90.s_p)=0 v(xdut.xs_e90.s_n)=0
++ v(xdut.xs_d180.s)=0 v(xdut.xs_d180.s_p)=0 v(xdut.xs_d180.s_n)=0
++ v(xdut.xs_e270.s)=0 v(xdut.xs_e270.s_p)=0 v(xdut.xs_e270.s_n)=0
++ v(xdut.xa_d0.s)=0 v(xdut.xa_d0.s_p)=0 v(xdut.xa_d0.s_n)=0
++ v(xdut.xa_e90.s)=0 v(xdut.xa_e90.s_p)=0 v(xdut.xa_e90.s_n)=0
++ v(xdut.xa_d180.s)=0 v(xdut.xa_d180.s_p)=0 v(xdut.xa_d180.s_n)=0
++ v(xdut.xb_d180.s)=0 v(xdut.xb_d180.s_p)=0 v(xdut.xb_d180.s_n)=0
++ v(xdut.xb_e270.s)=0 v(xdut.xb_e270.s_p)=0 v(xdut.xb_e270.s_n)=0
++ v(xdut.xb_d0.s)=0 v(xdut.xb_d0.s_p)=0 v(xdut.xb_d0.s_n)=0
+
 * LOAD
 * Each output switches about 4 fins of gate in the proportional units of the DCO.
 Nload_up_a 0 up_a 0 0 nmos_lvt nfin=4 l=20n $ proportional switch gates
