@@ -1160,3 +1160,18 @@ Whole CI run over its CPU limit, without the cache
   ``ci_cost`` stays open in ``signoff/pending`` with its figures. The lane bench (4,826 CPU s
   in that run) and the flow bench (2,734) are what is left to cut, with their attempts in the
   entries on each.
+
+Dynamic detector flops in the operating point
+---------------------------------------------
+
+- **Seen:** with the C2MOS retiming flops in ``analog/bbpd.sp``, the ``bbpd_decisions`` bench
+  met ``bbpd_function`` at tt and ss but gave no value at ff, because gmin stepping, source
+  stepping and the transient operating point all failed (schematic, first runs of the new
+  flop at each corner).
+- **Cause:** the bench's clocks start low, so every slave stage is closed in the operating
+  point and its storage node and stack nodes are held only by leakage. Newton found no
+  solution on ten such nodes at ff and 0 C. A 1 Tohm shunt on every node did not help.
+- **Fix:** the bench holds each slave's storage and stack nodes at 0 V by ``.ic`` through
+  the operating point. The first rising edge writes them a cycle before the first decision
+  is read. The lane and the model's proportional deck already hold every detector node
+  through their operating points.
