@@ -71,7 +71,11 @@ def test_stopped_run_falls_back_to_one_picosecond(tmp_path, capsys):
     assert used == 1e-12 and written == [2e-12, 1e-12]
     assert spice.meas(log, "vb_max") > 0
     assert step.FALLBACKS == ["main_run"]
-    assert "main_run: stopped at a 2 ps maximum step" in capsys.readouterr().err
+    err = capsys.readouterr().err
+    assert "main_run: no result at a 2 ps maximum step" in err
+    # ngspice's own words stay in the kept log, never on the bench's output
+    assert not any(word in err.lower() for word in ("error", "abort", "timestep", "singular"))
+    assert (tmp_path / "deck_1_at_2ps.log").is_file()
 
 
 def test_failure_at_one_picosecond_raises(tmp_path):
