@@ -40,6 +40,12 @@ KICK_MIN_V = 0.1
 STOPS_S = (200e-6, 800e-6)
 WINDOWS_S = (20e-6, 80e-6)
 
+# The window is judged on a segment of its own with trapezoidal integration, started from the
+# node voltages that the Gear run reached. Gear's method at 1 us steps leaves 0.39 of an
+# undamped ringing at ff's 0.39 MHz loop corner after one period, so a ringing loop would
+# look settled, while the trapezoidal rule keeps its amplitude.
+SEGMENT_STEP_S = 100e-9
+
 # Each sample's run is tried with the settings below in turn, and the first run that does
 # not end on "timestep too small" is kept. A run that fails in any other way, or at the
 # last setting, fails the bench. The last setting is the 200 ns step with pacing that every
@@ -140,7 +146,7 @@ def nominal_deck(header, netlist, link, names):
     return "\n".join(lines + [".end"]) + "\n"
 
 
-def sample_deck(title, header, netlist, sample, cells, input_v, analysis):
+def sample_deck(title, header, netlist, sample, cells, input_v, analysis, method="gear"):
     k = sample
     lines = [title, f".include {header}", f".include {netlist}", ""] + cells + [""]
 
@@ -160,8 +166,11 @@ def sample_deck(title, header, netlist, sample, cells, input_v, analysis):
     # The default reltol lets a node stop 0.5 mV from its solution, a tenth of the residual
     # being measured. With steps of a microsecond the trapezoidal rule leaves the fast LA
     # nodes ringing from point to point, which moved the settled output by up to 50 uV while
-    # the filter nodes agreed to the microvolt. Gear's method damps that ringing.
-    lines += [".option reltol=1e-4 method=gear"]
+    # the filter nodes agreed to the microvolt. Gear's method damps that ringing, and the
+    # window's segment takes steps short enough for the trapezoidal rule.
+    if method not in ("gear", "trap"):
+        raise OffsetBenchError(f"unknown integration method {method!r}")
+    lines += [f".option reltol=1e-4 method={method}"]
     return "\n".join(lines + analysis + [".end"]) + "\n"
 
 
@@ -200,24 +209,51 @@ def kick_lines(sample, size=KICK_V, capacitance=KICK_F, rise=KICK_RISE_S, width=
     return [f"Ikick{k} xla{k}.oc_n xla{k}.oc_p PWL({points})"]
 
 
-def settling_analysis(sample, guess, stop, window, step=ATTEMPTS[0][0], paced=False):
+def settling_analysis(sample, guess, stop, window, step=ATTEMPTS[0][0], paced=False,
+                      state=()):
+    """The Gear run from the kick to the start of the window, which reads the state nodes
+    there as end_0, end_1 and so on."""
     k = sample
-    span = f"from={stop - window:g} to={stop:g}"
+    handover = stop - window
+    if not 0 < window < stop or handover <= KICK_READ_S:
+        raise OffsetBenchError(f"a window of {window:g} s does not fit a stop of {stop:g} s")
     filters = f"v(xla{k}.oc_p) v(xla{k}.oc_n)"
     lines = [f".nodeset v({name})={value:.9g}" for name, value in guess.items()]
     lines += (pacing_lines(k) if paced else []) + kick_lines(k)
-    return lines + [f".save v(la_p{k}) v(la_n{k}) {filters}",
+    saved = " ".join(f"v({name})" for name in state)
+    return lines + [f".save v(la_p{k}) v(la_n{k}) {filters} {saved}".rstrip(),
                     ".control",
-                    f"tran {step:g} {stop:g}",
+                    f"tran {step:g} {handover:g}",
                     f"let difference = v(la_p{k}) - v(la_n{k})",
                     f"let filter = v(xla{k}.oc_p) - v(xla{k}.oc_n)",
                     "meas tran balance find difference at=0",
                     "meas tran filter_start find filter at=0",
                     f"meas tran filter_kicked find filter at={KICK_END_S:g}",
                     f"meas tran kick find difference at={KICK_READ_S:g}",
-                    f"meas tran final find difference at={stop:g}",
-                    f"meas tran high max difference {span}",
-                    f"meas tran low min difference {span}",
+                    # The state is printed to ten digits, because the seven of a measure
+                    # moved the LA output by 5 uV at the segment's start.
+                    *(f"let end_{index} = v({name})[length(time) - 1]"
+                      for index, name in enumerate(state)),
+                    *(f"print end_{index}" for index in range(len(state))),
+                    ".endc"]
+
+
+def segment_analysis(sample, state, window, step=SEGMENT_STEP_S):
+    """The window from the given node voltages, read as final, high and low."""
+    k = sample
+    values = np.array(list(state.values()), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise OffsetBenchError("the window's segment needs finite start voltages")
+    if not 0 < step <= SEGMENT_STEP_S or not window >= 10 * step:
+        raise OffsetBenchError(f"a segment of {window:g} s at {step:g} s steps")
+    lines = [f".ic v({name})={value:.12g}" for name, value in state.items()]
+    return lines + [f".save v(la_p{k}) v(la_n{k})",
+                    ".control",
+                    f"tran {step:g} {window:g} 0 {step:g}",
+                    f"let difference = v(la_p{k}) - v(la_n{k})",
+                    f"meas tran final find difference at={window:g}",
+                    f"meas tran high max difference from=0 to={window:g}",
+                    f"meas tran low min difference from=0 to={window:g}",
                     ".endc"]
 
 
@@ -367,10 +403,15 @@ def settle_sample(work, header, netlist, sample, cells, nominal, inner):
         log = attempted(lambda step, paced: simulate(
             work, f"la_offset_{k}_settle",
             sample_deck("la offset settling", header, netlist, k, cells, nominal["in"],
-                        settling_analysis(k, guess, stop, window, step, paced))))
-        values = read_measures(log, ("balance", "filter_start", "filter_kicked", "kick", "final",
-                                     "high", "low"))
+                        settling_analysis(k, guess, stop, window, step, paced, names))))
+        values = read_measures(log, ("balance", "filter_start", "filter_kicked", "kick"))
         check_kick(values["filter_start"], values["filter_kicked"], k)
+        ends = read_measures(log, [f"end_{index}" for index in range(len(names))])
+        state = {name: ends[f"end_{index}"] for index, name in enumerate(names)}
+        log = simulate(work, f"la_offset_{k}_window",
+                       sample_deck("la offset settling window", header, netlist, k, cells,
+                                   nominal["in"], segment_analysis(k, state, window), "trap"))
+        values.update(read_measures(log, ("final", "high", "low")))
         if values["high"] - values["low"] < SETTLE_LIMIT_V:
             break
     return values

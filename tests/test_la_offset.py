@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 SPEC = importlib.util.spec_from_file_location("la_offset", ROOT / "benches" / "la_offset.py")
 la_offset = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(la_offset)
@@ -332,16 +333,28 @@ def test_read_measures_rejects_missing_garbled_or_failed(log):
 
 # DECKS
 
-def test_settling_analysis_starts_from_the_guess_and_reads_its_window():
+def test_settling_analysis_starts_from_the_guess_and_stops_at_the_window():
     lines = la_offset.settling_analysis(2, {"in2": 0.31, "xla2.oc_p": 0.46}, 100e-6, 20e-6)
     assert lines[:2] == [".nodeset v(in2)=0.31", ".nodeset v(xla2.oc_p)=0.46"]
     assert not any(line.startswith(".ic") for line in lines)
-    assert "tran 1e-06 0.0001" in lines
+    assert "tran 1e-06 8e-05" in lines
     assert "meas tran balance find difference at=0" in lines
-    assert "meas tran final find difference at=0.0001" in lines
-    assert "meas tran high max difference from=8e-05 to=0.0001" in lines
-    assert "meas tran low min difference from=8e-05 to=0.0001" in lines
     assert "meas tran filter_kicked find filter at=2.2e-08" in lines
+    assert not any(" final " in line or " high " in line for line in lines)
+
+
+def test_settling_analysis_prints_the_state_at_the_window():
+    lines = la_offset.settling_analysis(2, {}, 200e-6, 20e-6, state=["in2", "xla2.oc_p"])
+    assert lines[1] == ".save v(la_p2) v(la_n2) v(xla2.oc_p) v(xla2.oc_n) v(in2) v(xla2.oc_p)"
+    assert "let end_0 = v(in2)[length(time) - 1]" in lines
+    assert "let end_1 = v(xla2.oc_p)[length(time) - 1]" in lines
+    assert lines.index("print end_1") < lines.index(".endc")
+
+
+@pytest.mark.parametrize("stop, window", [(100e-6, 0), (100e-6, 100e-6), (20e-6, 19.5e-6)])
+def test_settling_analysis_rejects_a_window_that_does_not_fit(stop, window):
+    with pytest.raises(OffsetBenchError):
+        la_offset.settling_analysis(2, {}, stop, window)
 
 
 def test_settling_analysis_paces_only_when_asked():
@@ -350,11 +363,58 @@ def test_settling_analysis_paces_only_when_asked():
     added = la_offset.pacing_lines(2) + la_offset.kick_lines(2)
     assert paced[2:5] == added
     assert paced.index(".control") > paced.index(added[-1])
-    assert "tran 2e-07 0.0002" in paced
+    assert "tran 2e-07 0.00018" in paced
     plain = la_offset.settling_analysis(2, guess, 200e-6, 20e-6, 1e-6, False)
     assert plain[2:3] == la_offset.kick_lines(2)
     assert not any(line.startswith(("Vpace", "Cpace")) for line in plain)
-    assert "tran 1e-06 0.0002" in plain
+    assert "tran 1e-06 0.00018" in plain
+
+
+def test_segment_analysis_starts_from_the_state_and_reads_its_window():
+    lines = la_offset.segment_analysis(2, {"in2": 0.31, "xla2.oc_p": 0.4612345678912}, 20e-6)
+    assert lines[:2] == [".ic v(in2)=0.31", ".ic v(xla2.oc_p)=0.461234567891"]
+    assert "tran 1e-07 2e-05 0 1e-07" in lines
+    assert "meas tran final find difference at=2e-05" in lines
+    assert "meas tran high max difference from=0 to=2e-05" in lines
+    assert "meas tran low min difference from=0 to=2e-05" in lines
+
+
+@pytest.mark.parametrize("state, window, step", [
+    ({}, 20e-6, 100e-9),
+    ({"in2": float("nan")}, 20e-6, 100e-9),
+    ({"in2": 0.3}, 20e-6, 200e-9),
+    ({"in2": 0.3}, 0.5e-6, 100e-9),
+])
+def test_segment_analysis_rejects_garbled_input(state, window, step):
+    with pytest.raises(OffsetBenchError):
+        la_offset.segment_analysis(2, state, window, step)
+
+
+def test_sample_deck_takes_only_known_methods():
+    deck = la_offset.sample_deck("title", "h.spice", "n.spice", 3, ["* cells"], 0.31, [], "trap")
+    assert ".option reltol=1e-4 method=trap" in deck.splitlines()
+    with pytest.raises(OffsetBenchError):
+        la_offset.sample_deck("title", "h.spice", "n.spice", 3, [], 0.31, [], "euler")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
+                    reason="needs ngspice")
+@pytest.mark.parametrize("damping, start, high, low, settled", [
+    # undamped, so the trapezoidal rule keeps the full swing
+    (1e12, 1e-3, 1e-3, -1e-3, False),
+    # Q of 0.61, one undershoot of 17.5 % at 0.87 us
+    (250, 80e-6, 80e-6, -14.04e-6, True),
+])
+def test_segment_rings_on_a_known_loop(tmp_path, damping, start, high, low, settled):
+    circuit = (CASES / "la_offset_ringing.sp").read_text().splitlines()
+    analysis = la_offset.segment_analysis(0, {"la_p0": start, "b0": 0.0, "la_n0": 0.0}, 20e-6)
+    deck = ["ringing loop", f".param damping={damping:g}", *circuit, *analysis, ".end"]
+    log = la_offset.simulate(tmp_path, "ringing", "\n".join(deck) + "\n")
+    values = la_offset.read_measures(log, ("final", "high", "low"))
+    assert values["high"] == pytest.approx(high, rel=0.02)
+    assert values["low"] == pytest.approx(low, rel=0.03)
+    found = la_offset.unsettled([values["high"]], [values["low"]], [0], la_offset.SETTLE_LIMIT_V)
+    assert found == ([] if settled else [0])
 
 
 def test_sample_deck_damps_its_integration():
