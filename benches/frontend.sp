@@ -1,4 +1,4 @@
-orx8 front end: transimpedance, bandwidth, noise and low corner
+orx8 front end: transimpedance, bandwidth, noise, low corner and its peaking
 .include channel/link.sp
 
 * SUPPLIES
@@ -97,6 +97,13 @@ meas ac corner_low when zt=zt_down rise=1
 let bw_ghz = corner_high/1e9
 let low_corner_mhz = corner_low/1e6
 print bw_ghz low_corner_mhz
+
+* OFFSET LOOP PEAKING
+* The highest transimpedance from 1 kHz to the mid band, in dB above the mid band. The offset
+* loop and the S2D average close near the low corner, where a ringing loop would peak.
+meas ac zt_low_max max zt from=1e3 to=100e6
+let offset_loop_peaking_db = zt_low_max-zt_dbohm
+print offset_loop_peaking_db
 
 * NOISE
 noise v(la_p,la_n) ipd dec 20 1e6 6e9
