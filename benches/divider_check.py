@@ -6,7 +6,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from orx8 import kitcells, spice  # noqa: E402
+from orx8 import kitcells, spice, step  # noqa: E402
+
+# At 3 ps edge times and the demux power moved by more than 1 % at ff.
+MAX_STEP = {"divider": 2e-12, "demux": 2e-12}
 
 FIGURES = {
     "divider": (
@@ -40,6 +43,19 @@ def compose(template, includes):
     return "\n".join(lines)
 
 
+def stepped(text, value):
+    """The bench with its maximum step, on the .tran line and in the maxstep option."""
+    lines = text.split("\n")
+    trans = [k for k, line in enumerate(lines) if line.split()[:1] == [".tran"]]
+    options = [k for k, line in enumerate(lines) if line.strip().lower() == ".option maxstep=1p"]
+    if len(trans) != 1 or len(options) != 1 or len(lines[trans[0]].split()) != 3:
+        raise spice.SimulationError("bench template needs one '.tran TSTEP TSTOP' line and one "
+                                    "'.option maxstep=1p' line")
+    lines[trans[0]] += f" 0 {value:.6g}"
+    lines[options[0]] = f".option maxstep={value:.6g}"
+    return "\n".join(lines)
+
+
 def main(arguments):
     if len(arguments) != 1 or arguments[0] not in FIGURES:
         raise spice.SimulationError("usage: divider_check.py divider|demux")
@@ -51,12 +67,18 @@ def main(arguments):
 
     kit = kitcells.write(workdir)
     template = (ROOT / "benches" / f"{bench}_tb.sp").read_text()
-    deck = workdir / f"{bench}.sp"
-    deck.write_text(compose(template, [header, netlist, kit]))
+    text = compose(template, [header, netlist, kit])
+    largest = step.maximum(MAX_STEP[bench])
 
-    log = spice.run(deck, workdir)
+    def write(value):
+        deck = workdir / f"{bench}.sp"
+        deck.write_text(stepped(text, value))
+        return deck
+
+    log, used = step.run(write, largest, workdir, label=bench)
     for name in FIGURES[bench]:
         print(f"{name} = {spice.meas(log, name):.6g}", flush=True)
+    step.report(largest)
 
 
 if __name__ == "__main__":

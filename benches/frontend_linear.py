@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from model.frontend import FrontEnd  # noqa: E402
-from orx8 import blocks, lane, measure, prbs, spice, stimulus, waves  # noqa: E402
+from orx8 import blocks, lane, measure, prbs, spice, step, stimulus, waves  # noqa: E402
 from orx8 import frontend_linear as linear  # noqa: E402
 from orx8.frontend_linear import FrontEndLinearError  # noqa: E402
 
@@ -21,7 +21,8 @@ LATENCY_SEARCH = np.arange(-120e-12, 300e-12, 1e-12)
 CLOCK_DELAY = 0.1e-9  # first clk0 pulse of the source
 CLOCK_PERIODS = 5
 DATA_FROM = 0.5e-9  # two clock cycles before the data
-TRAN = "0.5p {stop:.6e} 0 1p"
+TRAN = "0.5p {stop:.6e} 0 {step:.6g}"
+MAX_STEP = 2e-12  # at 4 ps every deck stopped on its time step at tt
 
 PROBES = {
     "la_p": "v(la_p)", "la_n": "v(la_n)",
@@ -54,26 +55,30 @@ class Bench:
                 raise FrontEndLinearError(f"missing file {path}")
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.period = 1 / linear.DCO_HZ
+        self.step = step.maximum(MAX_STEP)
 
     def transient(self, name, network, stop, probes):
         output = f"{name}.txt"
-        control = "\n".join([
-            # gmin stepping from the start, as the pmos diodes make the first Newton step
-            # singular. Sparse, not KLU, because KLU reports singular pivots while it steps.
-            ".option noopiter",
-            ".control",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "tran " + TRAN.format(stop=stop),
-            "wrdata " + output + " " + " ".join(probes),
-            ".endc",
-        ])
-        deck = blocks.write_deck(self.workdir / f"{name}.sp",
-                                 f"orx8 front end at {linear.I_PP * 1e6:g} uA pp, {name}, "
-                                 f"{self.corner}",
-                                 [self.header, self.netlist, blocks.LINK],
-                                 network + "\n\n" + control)
-        spice.run(deck, self.workdir, expect=[output])
+
+        def write(value):
+            control = "\n".join([
+                # gmin stepping from the start, as the pmos diodes make the first Newton step
+                # singular. Sparse, not KLU, because KLU reports singular pivots while it steps.
+                ".option noopiter",
+                ".control",
+                "set wr_singlescale",
+                "set wr_vecnames",
+                "tran " + TRAN.format(stop=stop, step=value),
+                "wrdata " + output + " " + " ".join(probes),
+                ".endc",
+            ])
+            return blocks.write_deck(self.workdir / f"{name}.sp",
+                                     f"orx8 front end at {linear.I_PP * 1e6:g} uA pp, {name}, "
+                                     f"{self.corner}",
+                                     [self.header, self.netlist, blocks.LINK],
+                                     network + "\n\n" + control)
+
+        step.run(write, self.step, self.workdir, expect=[output], label=name)
         return waves.read_wrdata(self.workdir / output, list(probes))
 
     def photocurrent(self, name, bits, t_start):
@@ -186,6 +191,7 @@ def main():
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
+    step.report(bench.step)
     for failure in failures:
         print(f"frontend_linear: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from orx8 import spice, waves  # noqa: E402
+from orx8 import spice, step, waves  # noqa: E402
 
 SAMPLES = 100
 DECK_SAMPLERS = 100
@@ -21,6 +21,9 @@ CLOCK_EDGE_PS = 30
 READ_TIME_PS = 120
 STOP_PS = READ_TIME_PS + 5
 RESOLVED_V = 0.3  # a settled split is the supply, 0.665 V or more
+# At 1.5 and 2 ps the worst offset of one corner moved by more than 0.5 mV, so the decks
+# keep 1 ps.
+MAX_STEP = 1e-12
 
 # ESTIMATE
 # The early split holds a part from the latch mismatch that does not regenerate with the input,
@@ -271,7 +274,7 @@ def subckt_name(copies, sample):
     return "sampler" if sample == NOMINAL else copies[sample][0].split()[1]
 
 
-def deck(header, netlist, copies, samples, inputs, full, waves_file):
+def deck(header, netlist, copies, samples, inputs, full, waves_file, max_step=MAX_STEP):
     stop = STOP_PS if full else ESTIMATE_STOP_PS
     lines = ["sampler offset search", f".include {header}", f".include {netlist}", ""]
     for sample in sorted(set(int(k) for k in samples) - {NOMINAL}):
@@ -297,7 +300,8 @@ def deck(header, netlist, copies, samples, inputs, full, waves_file):
     # The transient starts from initial conditions because the operating point of a hundred
     # samplers needs gmin stepping and costs twice the transient.
     count = len(samples)
-    lines += [f".tran 1p {stop}p 0 1p uic", ".option maxstep=1p", ".control", "run",
+    lines += [f".tran 1p {stop}p 0 {max_step:.6g} uic", f".option maxstep={max_step:.6g}",
+              ".control", "run",
               "set wr_singlescale", "set wr_vecnames"]
     lines += [f"let split_{k} = v(xs{k}.sa_p) - v(xs{k}.sa_n)" for k in range(count)]
     lines += [f"wrdata {waves_file} " + " ".join(f"split_{k}" for k in range(count))]
@@ -316,12 +320,17 @@ def read_splits(path, count, stop_ps):
     return on_grid(data["time"], splits, stop_ps)
 
 
-def simulated(work, header, netlist, copies):
+def simulated(work, header, netlist, copies, largest=MAX_STEP):
     def run(name, samples, inputs, full):
         path = work / f"{name}.sp"
-        path.write_text(deck(header, netlist, copies, samples, inputs, full, f"{name}.txt"))
+
+        def write(value):
+            path.write_text(deck(header, netlist, copies, samples, inputs, full, f"{name}.txt",
+                                 value))
+            return path
+
         try:
-            log = spice.run(path, work, expect=[f"{name}.txt"])
+            log, _ = step.run(write, largest, work, expect=[f"{name}.txt"], label=name)
         except spice.SimulationError as error:
             raise OffsetBenchError(str(error)) from error
         splits = read_splits(work / f"{name}.txt", samples.size,
@@ -372,15 +381,17 @@ def main():
               for k in range(SAMPLES)]
 
     # SEARCH
-    offsets = find_offsets(simulated(work, header, netlist, copies), SAMPLES)
+    largest = step.maximum(MAX_STEP)
+    offsets = find_offsets(simulated(work, header, netlist, copies, largest), SAMPLES)
 
     for name, value in figures(offsets * 1e3).items():
         print(f"{name} = {value:.4g}")
+    step.report(largest)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except OffsetBenchError as error:
+    except (OffsetBenchError, spice.SimulationError) as error:
         print(f"ERROR: {error}", file=sys.stderr)
         sys.exit(1)

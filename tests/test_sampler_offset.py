@@ -321,3 +321,19 @@ def test_planted_input_pair_shift_sets_the_offset(tmp_path, monkeypatch):
     simulate = sampler_offset.simulated(tmp_path / "parts", header, netlist, copies)
     assert sampler_offset.find_offsets(simulate, 2) == pytest.approx(found, abs=1e-6)
     assert (tmp_path / "parts" / "offset_confirm_1.txt").is_file()
+
+
+# TIME STEP
+
+def test_deck_takes_its_maximum_step():
+    copies = [sampler_offset.mismatched_copy(
+        ["  .subckt sampler a b", "N1 a b 0 0 nmos_lvt nfin=2 l=20n", ".ends"], "sampler_seed0",
+        np.random.default_rng(1))]
+    lines = sampler_offset.deck("h.spice", "n.spice", copies, np.array([0]), np.array([0.0]),
+                                True, "w.txt", 2e-12).splitlines()
+    assert f".tran 1p {sampler_offset.STOP_PS}p 0 2e-12 uic" in lines
+    assert ".option maxstep=2e-12" in lines
+    default = sampler_offset.deck("h.spice", "n.spice", copies, np.array([0]), np.array([0.0]),
+                                  False, "w.txt").splitlines()
+    assert f".tran 1p {sampler_offset.ESTIMATE_STOP_PS}p 0 {sampler_offset.MAX_STEP:g} uic" \
+        in default
