@@ -9,7 +9,10 @@ sys.path.insert(0, str(ROOT))
 from orx8 import kitcells, spice, step  # noqa: E402
 
 # At 3 ps edge times and the demux power moved by more than 1 % at ff.
-MAX_STEP = {"divider": 2e-12, "demux": 2e-12}
+MAX_STEP = {"divider": 2e-12, "demux": 2e-12, "retimer_alignment": 3e-12}
+TEMPLATES = {"divider": "divider_tb.sp", "demux": "demux_tb.sp",
+             "retimer_alignment": "retimer_alignment.sp"}
+KIT_CELLS = {"divider", "demux"}
 
 FIGURES = {
     "divider": (
@@ -23,6 +26,10 @@ FIGURES = {
         "demux_errors", "flop_errors", "demux_bits",
         "demux_clk_to_q_max_ps", "demux_clk_to_q_min_ps", "data_lead_ps",
         "demux_power_uw",
+    ),
+    "retimer_alignment": (
+        "errors", "t_clk", "t_e90", "iavg",
+        "clk90_to_q_max_ps", "clk90_to_q_skew_ps", "e90_after_clk90_ps", "power_uw",
     ),
 }
 
@@ -58,16 +65,16 @@ def stepped(text, value):
 
 def main(arguments):
     if len(arguments) != 1 or arguments[0] not in FIGURES:
-        raise spice.SimulationError("usage: divider_check.py divider|demux")
+        raise spice.SimulationError("usage: divider_check.py " + "|".join(FIGURES))
     bench = arguments[0]
     workdir = Path(setting("SIGNOFF_DIR")).resolve()
     header = Path(setting("SIGNOFF_HEADER")).resolve()
     netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
 
-    kit = kitcells.write(workdir)
-    template = (ROOT / "benches" / f"{bench}_tb.sp").read_text()
-    text = compose(template, [header, netlist, kit])
+    includes = [header, netlist] + ([kitcells.write(workdir)] if bench in KIT_CELLS else [])
+    template = (ROOT / "benches" / TEMPLATES[bench]).read_text()
+    text = compose(template, includes)
     largest = step.maximum(MAX_STEP[bench])
 
     def write(value):

@@ -21,9 +21,9 @@ def test_stepped_sets_the_step_on_both_lines():
     assert lines[:2] == ["bench title", "V1 a 0 1"]
 
 
-@pytest.mark.parametrize("bench", ["divider", "demux"])
-def test_both_templates_take_a_step(bench):
-    text = (ROOT / "benches" / f"{bench}_tb.sp").read_text()
+@pytest.mark.parametrize("bench", ["divider", "demux", "retimer_alignment"])
+def test_every_template_takes_a_step(bench):
+    text = (ROOT / "benches" / divider_check.TEMPLATES[bench]).read_text()
     stepped = divider_check.stepped(text, 3e-12)
     assert stepped.count(" 0 3e-12") == 1
     assert ".option maxstep=3e-12" in stepped.splitlines()
@@ -41,5 +41,6 @@ def test_stepped_rejects_a_template_without_one_plain_tran(template):
 
 
 def test_every_bench_has_a_step_within_the_range():
-    assert set(divider_check.MAX_STEP) == set(divider_check.FIGURES)
+    assert set(divider_check.MAX_STEP) == set(divider_check.FIGURES) == \
+        set(divider_check.TEMPLATES)
     assert all(1e-12 <= value <= 10e-12 for value in divider_check.MAX_STEP.values())
