@@ -1160,3 +1160,84 @@ Whole CI run over its CPU limit, without the cache
   ``ci_cost`` stays open in ``signoff/pending`` with its figures. The lane bench (4,826 CPU s
   in that run) and the flow bench (2,734) are what is left to cut, with their attempts in the
   entries on each.
+
+LA offset window started from seven-digit node voltages
+-------------------------------------------------------
+
+- **Seen:** with the settle window judged on its own trapezoidal segment, started by ``.ic``
+  from the node voltages that the Gear run reached, the LA output of a settled sample jumped
+  by 7 uV in the segment's first nanosecond and drifted back over about 20 us. The spread of
+  the window was 9 uV for seed 0 at tt and 46 uV for one of the planted 5 mV sense-pair shifts
+  of ``tests/test_la_offset.py``, against under 10 uV in the Gear run alone (schematic, tt
+  models, runs of that test and of seed 0 alone).
+- **Cause:** the voltages were read with ``meas``, which prints seven digits. The rounding of
+  up to 0.05 uV on the S2D outputs and the LA's inner stages, times the LA gain, moved the
+  output by about 5 uV, and the offset loop then pulled it back.
+- **Fix:** the Gear run prints each state voltage with ``let`` and ``print`` to ten digits.
+  The window's spread for seed 0 at tt fell to 0.24 uV, the planted test passes again, and
+  the records ``la_offset_tt``, ``la_offset_ss`` and ``la_offset_ff`` give the figures of the
+  Gear-only bench to their printed digits except the tt mean, 0.02768 against 0.02767 mV.
+  The segments cost CPU time: the bench took 44.7 CPU s at tt against 28.7 for the Gear-only
+  bench (one ``signoff sim`` run of each under ``/usr/bin/time``, beside other work).
+
+Step fallback void under signoff
+--------------------------------
+
+- **Seen:** ``frontend_linear`` at tt with ``--at max_step=4e-12``: all three decks stopped
+  on "Timestep too small" and ran again at 1 ps, and the bench printed the 1 ps figures with
+  three fallbacks, but signoff gave the row no value (schematic, signoff sim run).
+- **Cause:** signoff reads every line that a command prints for ngspice's error words. The
+  fallback's message on standard error quotes the ngspice error, so any fallback voids the
+  bench's run.
+- **Fix:** none in the benches. Every step chosen below ran at tt, ss and ff without a
+  fallback. The message in ``orx8/step.py`` needs wording that signoff does not read as an
+  error before a fallback can keep a run.
+
+Maximum steps of the small transient benches
+--------------------------------------------
+
+- **Seen:** paired runs at tt, ss and ff, each bench with ``--at max_step`` against itself at
+  1 ps on the same code (schematic, signoff sim runs). The steps that missed:
+
+  ================  ======  ======  =================================  ============  =========
+  Bench             Step    Corner  Figure                             At 1 ps       At step
+  ================  ======  ======  =================================  ============  =========
+  frontend_linear   4 ps    tt      every deck fell back to 1 ps       (see above)
+  divider           3 ps    ff      clk2g_start_ps                     31.669        32.086
+  divider           3 ps    ff      clk270_edge_ps                     9.7159        9.8988
+  demux             3 ps    ff      demux_clk_to_q_max_ps              33.763        34.132
+  demux             3 ps    ff      demux_power_uw                     31.83         32.243
+  sampler_offset    2 ps    tt      offset_worst_mv, doubled wires     13.16         13.67
+  sampler_offset    1.5 ps  ff      offset_worst_mv, doubled wires     12.90         13.49
+  ================  ======  ======  =================================  ============  =========
+
+- **Cause:** the divider's and the demux's edges move by more than 1 % at 3 ps at ff, where
+  they are fastest. The sampler offsets are middles of brackets 0.625 mV wide, so a small
+  change of the decks moves a single sample's offset by a bracket, and the worst of 100 can
+  move by more than 0.5 mV.
+- **Fix:** ``frontend_linear``, ``divider`` and ``demux`` run at 2 ps and
+  ``retimer_alignment`` at 3 ps, and ``sampler_offset`` keeps 1 ps. The retimer deck now runs
+  through ``benches/divider_check.py`` with the fallback. At the chosen steps every time held
+  within 1 %, every eye and energy within 1 % and every error count stayed 0 (records
+  ``BENCH_CORNER`` against ``BENCH_step1p_CORNER``), with three figures near zero judged by
+  their size against what they are built from:
+
+  - the retimer's skew, the spread of four clk90-to-q delays of 29 to 48 ps, moved by 2 to
+    5 fs (0.042 to 0.038 ps at tt)
+  - the sampling phase of ``frontend_linear`` moved by at most 0.0004 UI (0.05 ps at ff)
+  - its clock phase error stayed under 3e-8 of a period
+
+Flow constraints and README table behind the new records
+--------------------------------------------------------
+
+- **Seen:** after the divider and demux records at 2 ps and the new ``offset_loop_peaking``
+  row, ``tests/test_flow.py::test_constraints_take_bench_figures`` fails at ss and ff and
+  ``tests/test_datasheet.py::test_the_readme_table_is_current`` fails (whole test run on this
+  branch).
+- **Cause:** ``flow/constraint.sdc`` takes the clk500 latency and the demux clk-to-q delays
+  from the records ``divider_ss``, ``divider_ff``, ``demux_ss`` and ``demux_ff``, which moved
+  by up to 0.43 %, and the README's table is generated from the records and the rows.
+- **Fix, open:** the constraint tables take the new figures (clk500 latency 77.477 and
+  45.387 ps, demux delay max 59.188 and 33.907 ps, min 38.595 and 22.271 ps, slow and fast),
+  the flow bench runs again on them, and ``make readme-table`` regenerates the README. Neither
+  file is changed on this branch.
