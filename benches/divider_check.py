@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT))
 
 from orx8 import kitcells, spice, step  # noqa: E402
 
-# At 3 ps edge times and the demux power moved by more than 1 % at ff.
+# At 3 ps the divider's edge times and the demux power moved by more than 1 % at ff.
 MAX_STEP = {"divider": 2e-12, "demux": 2e-12, "retimer_alignment": 3e-12}
 TEMPLATES = {"divider": "divider_tb.sp", "demux": "demux_tb.sp",
              "retimer_alignment": "retimer_alignment.sp"}
@@ -42,7 +42,7 @@ def setting(name):
 
 
 def compose(template, includes):
-    """The bench with the corner header, the cells and the kit cells included after its title."""
+    """The bench with the corner header, the cells and any kit cells included after its title."""
     title, _, body = template.partition("\n")
     if not title.strip() or not body.strip():
         raise spice.SimulationError("bench template has no title or no body")
@@ -82,7 +82,7 @@ def main(arguments):
         deck.write_text(stepped(text, value))
         return deck
 
-    log, used = step.run(write, largest, workdir, label=bench)
+    log, _ = step.run(write, largest, workdir, label=bench)
     for name in FIGURES[bench]:
         print(f"{name} = {spice.meas(log, name):.6g}", flush=True)
     step.report(largest)
