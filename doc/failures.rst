@@ -1241,18 +1241,3 @@ Maximum steps of the small transient benches
     5 fs (0.042 to 0.038 ps at tt)
   - the sampling phase of ``frontend_linear`` moved by at most 0.0004 UI (0.05 ps at ff)
   - its clock phase error stayed under 3e-8 of a period
-
-Flow constraints and README table behind the new records
---------------------------------------------------------
-
-- **Seen:** after the divider and demux records at 2 ps and the new ``offset_loop_peaking``
-  row, ``tests/test_flow.py::test_constraints_take_bench_figures`` fails at ss and ff and
-  ``tests/test_datasheet.py::test_the_readme_table_is_current`` fails (whole test run on this
-  branch).
-- **Cause:** ``flow/constraint.sdc`` takes the clk500 latency and the demux clk-to-q delays
-  from the records ``divider_ss``, ``divider_ff``, ``demux_ss`` and ``demux_ff``, which moved
-  by up to 0.43 %, and the README's table is generated from the records and the rows.
-- **Fix, open:** the constraint tables take the new figures (clk500 latency 77.477 and
-  45.387 ps, demux delay max 59.188 and 33.907 ps, min 38.595 and 22.271 ps, slow and fast),
-  the flow bench runs again on them, and ``make readme-table`` regenerates the README. Neither
-  file is changed on this branch.

@@ -9,9 +9,9 @@ set clk500_period [expr {4 * $clk2g_period}]
 
 # Divider and demux bench figures (schematic): clk2g_to_clk500_ps, demux_clk_to_q_min_ps and
 # demux_clk_to_q_max_ps of the runs divider_ss, divider_ff, demux_ss and demux_ff.
-set clk500_latency {slow 77.411 fast 45.235}
-set demux_delay_max {slow 59.093 fast 33.763}
-set demux_delay_min {slow 38.534 fast 22.209}
+set clk500_latency {slow 77.477 fast 45.387}
+set demux_delay_max {slow 59.188 fast 33.907}
+set demux_delay_min {slow 38.595 fast 22.271}
 
 # Timing one corner alone takes its own figures; the flow, which repairs both corners in one
 # session, takes the whole window.

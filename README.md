@@ -97,6 +97,9 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | offset_loop_low_corner | Closed-loop low corner of the offset loop and the S2D average | tt | 0.1400 MHz | at most 0.5 MHz (own row) | met | `frontend_tt` | schematic |
 | offset_loop_low_corner |  | ss | 0.05059 MHz | at most 0.5 MHz (own row) | met | `frontend_ss` | schematic |
 | offset_loop_low_corner |  | ff | 0.3882 MHz | at most 0.5 MHz (own row) | met | `frontend_ff` | schematic |
+| offset_loop_peaking | Peaking of the transimpedance from 1 kHz to 100 MHz above its 100 MHz value | tt | 0.1582 dB | at most 1 dB (own row) | met | `frontend_tt` | schematic |
+| offset_loop_peaking |  | ss | 0.04156 dB | at most 1 dB (own row) | met | `frontend_ss` | schematic |
+| offset_loop_peaking |  | ff | 0.3337 dB | at most 1 dB (own row) | met | `frontend_ff` | schematic |
 | edge_order | Edge samples taken where the data does not change must equal the data | tt | 0 errors | at most 0 errors (own row) | met | `lane_tt` | schematic |
 | edge_order |  | ss | 0 errors | at most 0 errors (own row) | met | `lane_ss` | schematic |
 | edge_order |  | ff | 0 errors | at most 0 errors (own row) | met | `lane_ff` | schematic |
@@ -124,9 +127,9 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | search_fmax_under_flow_clock | The highest DCO frequency that training visits | tt | 4.106 GHz | at most 4.285 GHz (own row) | met | `model_tt` | model |
 | search_fmax_under_flow_clock |  | ss | 4.156 GHz | at most 4.285 GHz (own row) | met | `model_ss` | model |
 | search_fmax_under_flow_clock |  | ff | 4.066 GHz | at most 4.285 GHz (own row) | met | `model_ff` | model |
-| model_agreement_linear | Eye height at the sampler input at 5 uA pp on the 42 uA mean, PRBS7, last 127 of 160 bits | tt | 6.625 % | at most 20 % (own row) | met | `frontend_linear_tt` | schematic and model |
-| model_agreement_linear |  | ss | 6.387 % | at most 20 % (own row) | met | `frontend_linear_ss` | schematic and model |
-| model_agreement_linear |  | ff | 7.035 % | at most 20 % (own row) | met | `frontend_linear_ff` | schematic and model |
+| model_agreement_linear | Eye height at the sampler input at 5 uA pp on the 42 uA mean, PRBS7, last 127 of 160 bits | tt | 6.570 % | at most 20 % (own row) | met | `frontend_linear_tt` | schematic and model |
+| model_agreement_linear |  | ss | 6.322 % | at most 20 % (own row) | met | `frontend_linear_ss` | schematic and model |
+| model_agreement_linear |  | ff | 7.115 % | at most 20 % (own row) | met | `frontend_linear_ff` | schematic and model |
 | transimpedance_wire_x2 | Small-signal differential transimpedance, photodiode current to limiting-amplifier output | ss, wire_scale=2 | 89.71 dBohm | at least 75 dBohm (own row) | met | `frontend_wire2_ss` | schematic |
 | bandwidth_wire_x2 | -3 dB bandwidth of the transimpedance | ss, wire_scale=2 | 6.955 GHz | at least 5 GHz (own row) | met | `frontend_wire2_ss` | schematic |
 | noise_wire_x2 | Input-referred noise current integrated to 6 GHz | tt, wire_scale=2 | 1.015 uA rms | at most 2.5 uA rms (own row) | met | `frontend_wire2_tt` | schematic |
