@@ -153,7 +153,7 @@ def test_reset_leaves_no_unknown_output(tmp_path):
 
 def test_reset_check_finds_an_output_left_unreset(tmp_path):
     # The fine code holds itself until training loads it, so without a reset value every
-    # fine bank bit stays unknown.
+    # fine bank bit stays unknown, and so do the six bits of FINE_CODE.
     rtl = tmp_path / "rtl"
     shutil.copytree(RTL, rtl)
     source = (rtl / "loop_filter.sv").read_text()
@@ -161,8 +161,23 @@ def test_reset_check_finds_an_output_left_unreset(tmp_path):
     assert unreset != source
     (rtl / "loop_filter.sv").write_text(unreset)
     count, names = reset_check.run(tmp_path / "work", rtl=rtl)
-    assert count == 63
-    assert names == [f"fine[{index}]" for index in range(63)]
+    assert count == 69
+    assert names == ([f"fine[{index}]" for index in range(63)]
+                     + [f"reg_rdata@0x03[{index}]" for index in range(6)])
+
+
+def test_reset_check_reads_every_register_address(tmp_path):
+    # An unknown read value at one address other than STATUS shows up on that address alone
+    rtl = tmp_path / "rtl"
+    shutil.copytree(RTL, rtl)
+    source = (rtl / "registers.sv").read_text()
+    unknown = source.replace("ADDR_RATIO:          read_value = ratio;",
+                             "ADDR_RATIO:          read_value = 16'bx;")
+    assert unknown != source
+    (rtl / "registers.sv").write_text(unknown)
+    count, names = reset_check.run(tmp_path / "work", rtl=rtl)
+    assert count == 16
+    assert names == [f"reg_rdata@0x07[{index}]" for index in range(16)]
 
 
 def test_reset_check_raises_when_the_rtl_does_not_compile(tmp_path):
