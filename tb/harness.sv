@@ -160,6 +160,15 @@ module harness;
     end
   end
 
+  // ACTIVITY DUMP
+  // The flow's power estimate reads the logic's activity from this file. Dumping starts when
+  // Python raises dump_on and runs to the end of the simulation.
+  reg dump_on = 1'b0;
+  always @(posedge dump_on) begin
+    $dumpfile("activity.vcd");
+    $dumpvars(0, dut);
+  end
+
   // OBSERVED OUTPUTS
   // One vector, so that Python reads the outputs with one access a word.
   wire [176:0] observe = {rx_edge, rx_data, reg_rdata, rx_valid, locked, prop_en, fine, coarse};

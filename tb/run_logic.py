@@ -21,6 +21,9 @@ CORNERS = ("tt", "ss", "ff")
 # than one case is hit, and counts every case it did not run as a failure.
 STOP_AFTER = 2
 NOT_RUN = "not run: the group stopped after {} failures"
+ACTIVITY_MODULE = "activity_case"
+ACTIVITY_CASE = "locked_activity"
+ACTIVITY_S = 2e-6  # LOCKED dumped for the flow's power estimate
 
 
 # The runner hands this process's sys.path to the simulator as PYTHONPATH.
@@ -93,21 +96,35 @@ def build(workdir):
     return built
 
 
-def run_group(built, workdir, params, index, names, stop=STOP_AFTER):
-    folder = workdir / f"group{index}"
+def with_vcd(built):
+    """A copy of the runner whose simulator writes VCD. The runner passes vvp -none when it
+    takes no waves, and its own waves option would dump the whole harness from time 0 as FST."""
+    class VcdRunner(type(built)):
+        def _test_command(self):
+            return [["-vcd" if word == "-none" else word for word in line]
+                    for line in super()._test_command()]
+
+    runner = copy.deepcopy(built)
+    runner.__class__ = VcdRunner
+    return runner
+
+
+def run_group(built, workdir, params, index, names, stop=STOP_AFTER, module=MODULE, folder=None,
+              extra=None):
+    folder = folder or workdir / f"group{index}"
     folder.mkdir(parents=True, exist_ok=True)
     results = folder / "results.xml"
     figures = folder / "figures.jsonl"
     for path in (results, figures):
         path.unlink(missing_ok=True)
     try:
-        copy.deepcopy(built).test(test_module=MODULE, hdl_toplevel=TOP, build_dir=workdir / "sim_build",
+        copy.deepcopy(built).test(test_module=module, hdl_toplevel=TOP, build_dir=workdir / "sim_build",
                       test_dir=folder, results_xml=str(results), testcase=names,
                       extra_env={"LOGIC_PARAMS": str(params), "LOGIC_RESULTS": str(figures),
                                  "LOGIC_STOP_AFTER": str(stop or ""),
                                  "COCOTB_RANDOM_SEED": "1",
                                  # rewriting every imported file costs seconds of scipy
-                                 "COCOTB_REWRITE_ASSERTION_FILES": f"{MODULE}.py"},
+                                 "COCOTB_REWRITE_ASSERTION_FILES": f"{module}.py"} | (extra or {}),
                       log_file=folder / "sim.log")
     except (SystemExit, Exception) as error:
         print(f"group {index}: the simulator stopped: {error}", file=sys.stderr)
@@ -241,6 +258,26 @@ def run(workdir, params=PARAMS, jobs=2, only=None, stop=STOP_AFTER):
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = time.process_time() - start + children.ru_utime + children.ru_stime
     return sum(not case["passed"] for case in cases), cases, cpu
+
+
+def activity(workdir, params=PARAMS):
+    """The cold lock at tt with the logic's activity dumped over LOCKED; returns the VCD and the
+    case's record. A case that fails or writes no dump raises."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    folder = workdir / "activity"
+    vcd = folder / "activity.vcd"
+    vcd.unlink(missing_ok=True)
+    built = build(workdir)
+    results, figure_file = run_group(with_vcd(built), workdir, Path(params).resolve(), 0, [ACTIVITY_CASE],
+                                     stop=None, module=ACTIVITY_MODULE, folder=folder,
+                                     extra={"ACTIVITY_DUMP_S": repr(ACTIVITY_S)})
+    case = merge([ACTIVITY_CASE], read_results(results), read_figures(figure_file))[0]
+    if not case["passed"]:
+        raise LogicError(f"{ACTIVITY_CASE}: {'; '.join(case['failed_checks'])}")
+    if not vcd.is_file() or vcd.stat().st_size == 0:
+        raise LogicError(f"{ACTIVITY_CASE} wrote no {vcd}")
+    return vcd, case
 
 
 def summary(case):

@@ -176,20 +176,26 @@ def test_synthesis_period_is_the_clk2g_period():
     assert clk2g_ps - 1 <= int(period[0]) <= clk2g_ps
 
 
-def test_layer_fault_adds_only_the_top_routing_layer(tmp_path):
+def test_die_fault_changes_only_the_floorplan_size(tmp_path):
     (tmp_path / "flow").mkdir()
     (tmp_path / "flow" / "config.mk").write_text((ROOT / "flow" / "config.mk").read_text())
-    patch = ROOT / "tests" / "faults" / "routing_layers.patch"
+    patch = ROOT / "tests" / "faults" / "die_too_small.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
     applied = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)],
                              capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     before = (ROOT / "flow" / "config.mk").read_text().splitlines()
     after = (tmp_path / "flow" / "config.mk").read_text().splitlines()
-    added = [line for line in after if line not in before]
-    assert len(after) == len(before) + 1
-    assert [line for line in after if line in before] == before
-    assert added == ["export MAX_ROUTING_LAYER = M5"]
-    assert not any("MAX_ROUTING_LAYER" in line for line in before)
+    assert sorted(set(before) - set(after)) == ["export CORE_ASPECT_RATIO = 1", "export CORE_MARGIN = 1",
+                                                "export CORE_UTILIZATION = 45"]
+    assert sorted(set(after) - set(before)) == ["export CORE_AREA = 1 1 24 24",
+                                                "export DIE_AREA = 0 0 25 25"]
+
+    # the core holds less than the cells of the recorded flow run
+    with open(ROOT / "doc" / "runs" / "flow.csv") as handle:
+        area = [float(row["value"]) for row in csv.DictReader(handle) if row["row"] == "flow.synth_area_um2"]
+    assert len(area) == 1
+    assert (24 - 1) * (24 - 1) < area[0]
 
 
 CONGESTED = """\
@@ -200,6 +206,33 @@ Total            93839         36857           39.28%             6 /  3 / 98
 
 [ERROR GRT-0116] Global routing finished with congestion.
 """
+
+
+STOPPED = """\
+[INFO GPL-0019] Utilization:                   158.465 %
+[ERROR GPL-0301] Utilization 158.465 % exceeds 100%.
+Error: global_place_skip_io.tcl, 15 GPL-0301
+make[1]: *** [Makefile:453: do-3_1_place_gp_skip_io] Error 1
+make: *** [Makefile:453: /work/orfs/results/asap7/orx8/base/3_1_place_gp_skip_io.odb] Error 2
+"""
+
+
+def test_stopped_flow_read(tmp_path):
+    assert flow.stopped_flow(write(tmp_path, "flow.log", STOPPED)) == (
+        "3_1_place_gp_skip_io", "[ERROR GPL-0301] Utilization 158.465 % exceeds 100%.")
+
+
+@pytest.mark.parametrize("old,new", [("[ERROR GPL-0301]", "[WARNING GPL-0301]"),
+                                     ("make[1]: *** [Makefile:453: do-3_1_place_gp_skip_io] Error 1\n", ""),
+                                     ("Error 1\n", "Error 1\n" + STOPPED.splitlines()[3] + "\n")])
+def test_stopped_flow_garbled(tmp_path, old, new):
+    with pytest.raises(FlowError):
+        flow.stopped_flow(write(tmp_path, "flow.log", STOPPED.replace(old, new)))
+
+
+def test_stopped_flow_missing(tmp_path):
+    with pytest.raises(FlowError):
+        flow.stopped_flow(tmp_path / "flow.log")
 
 
 def test_global_overflow_read(tmp_path):
@@ -218,3 +251,162 @@ def test_global_overflow_garbled(tmp_path, old, new):
 def test_global_overflow_missing(tmp_path):
     with pytest.raises(FlowError):
         flow.global_overflow(tmp_path / "flow.log")
+
+
+# ACTIVITY
+POWER_ACTIVITY_LOG = """\
+orx8 activity_inputs = 30 32
+orx8 activity_registers = 700 800
+input         730
+unannotated 9270
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Total                  2.000000e-03   5.000000e-04   1.000000e-06   2.501000e-03 100.0%
+"""
+
+
+def test_power_activity_read(tmp_path):
+    figures = flow.power_activity(write(tmp_path, "p.log", POWER_ACTIVITY_LOG))
+    assert figures == {"power_activity_uw": pytest.approx(2501.0),
+                       "power_activity_leakage_uw": pytest.approx(1.0),
+                       "activity_inputs_pct": pytest.approx(93.75),
+                       "activity_registers_pct": pytest.approx(87.5),
+                       "activity_pins_pct": pytest.approx(7.3)}
+
+
+@pytest.mark.parametrize("old,new", [("2.501000e-03 100.0%", "5.002000e-03 100.0%"),
+                                     ("Total ", "Sum "),
+                                     ("orx8 activity_inputs = 30 32\n", ""),
+                                     ("= 700 800", "= 900 800"),
+                                     ("= 700 800", "= 700 0"),
+                                     ("= 700 800", "= 700"),
+                                     ("unannotated 9270\n", ""),
+                                     ("input         730\n", ""),
+                                     ("input         730\n", "input 730\ninput 730\n"),
+                                     ("orx8 activity_registers = 700 800\n",
+                                      "orx8 activity_registers = 700 800\norx8 activity_registers = 1 2\n")])
+def test_power_activity_garbled(tmp_path, old, new):
+    assert old in POWER_ACTIVITY_LOG
+    with pytest.raises(FlowError):
+        flow.power_activity(write(tmp_path, "p.log", POWER_ACTIVITY_LOG.replace(old, new)))
+
+
+def test_power_activity_missing(tmp_path):
+    with pytest.raises(FlowError):
+        flow.power_activity(tmp_path / "p.log")
+
+
+# Over 10 ns: clk toggles every 1 ns, u_a.count[1:0] counts 0, 1, 2, 3 a step of 2.5 ns, and
+# u_a.flag is unknown for its first 5 ns and then high.
+VCD = """\
+$date today $end
+$timescale 1ps $end
+$scope module harness $end
+$var reg 1 ! other $end
+$scope module dut $end
+$var wire 1 " clk $end
+$var parameter 4 # WIDTH $end
+$scope module u_a $end
+$var reg 2 $a count [1:0] $end
+$var reg 1 % flag $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+$comment dumped from 0 $end
+b100 #
+#0
+$dumpvars
+0"
+b00 $a
+x%
+0!
+$end
+#1000
+1"
+#2000
+0"
+#2500
+b1 $a
+#3000
+1"
+#4000
+0"
+#5000
+1"
+b10 $a
+1%
+#6000
+0"
+#7000
+1"
+#7500
+b11 $a
+#8000
+0"
+#9000
+1"
+#10000
+0"
+1!
+"""
+
+
+def test_vcd_activity_read(tmp_path):
+    activity, span = flow.vcd_activity(write(tmp_path, "a.vcd", VCD))
+    assert span == pytest.approx(10e-9)
+    assert set(activity) == {"clk", "u_a.count[0]", "u_a.count[1]", "u_a.flag"}
+    assert activity["clk"] == (pytest.approx(10 / 10e-9), pytest.approx(0.5))
+    # bit 0 toggles three times and is high 0 for 2.5 to 5 and 7.5 to 10 ns
+    assert activity["u_a.count[0]"] == (pytest.approx(3 / 10e-9), pytest.approx(0.5))
+    assert activity["u_a.count[1]"] == (pytest.approx(1 / 10e-9), pytest.approx(0.5))
+    # leaving x is no toggle, and the unknown time counts as low
+    assert activity["u_a.flag"] == (pytest.approx(0.0), pytest.approx(0.5))
+
+
+def test_vcd_activity_ascending_range(tmp_path):
+    text = VCD.replace("count [1:0]", "count [0:1]")
+    activity, _ = flow.vcd_activity(write(tmp_path, "a.vcd", text))
+    assert activity["u_a.count[1]"][0] == pytest.approx(3 / 10e-9)
+    assert activity["u_a.count[0]"][0] == pytest.approx(1 / 10e-9)
+
+
+def test_vcd_activity_time_unit(tmp_path):
+    _, span = flow.vcd_activity(write(tmp_path, "a.vcd", VCD.replace("1ps", "10 fs")))
+    assert span == pytest.approx(100e-12)
+
+
+@pytest.mark.parametrize("old,new", [("$timescale 1ps $end", ""),
+                                     ("1ps", "3ps"),
+                                     ("$enddefinitions $end", ""),
+                                     ("$upscope $end\n$upscope $end\n$upscope $end", "$upscope $end"),
+                                     ("count [1:0]", "count [2:0]"),
+                                     ("count [1:0]", "count"),
+                                     ("#2500", "#1500"),
+                                     ("#2500", "#late"),
+                                     ("b1 $a", "b2 $a"),
+                                     ("b1 $a", "b1"),
+                                     ("module dut", "module core"),
+                                     ("#0\n", "")])
+def test_vcd_activity_garbled(tmp_path, old, new):
+    assert old in VCD
+    with pytest.raises(FlowError):
+        flow.vcd_activity(write(tmp_path, "a.vcd", VCD.replace(old, new)))
+
+
+def test_vcd_activity_no_span(tmp_path):
+    text = VCD.split("#1000")[0]
+    with pytest.raises(FlowError):
+        flow.vcd_activity(write(tmp_path, "a.vcd", text))
+
+
+def test_vcd_activity_missing(tmp_path):
+    with pytest.raises(FlowError):
+        flow.vcd_activity(tmp_path / "a.vcd")
+
+
+def test_activity_file(tmp_path):
+    path = tmp_path / "activity.txt"
+    flow.write_activity({"u_a.count[1]": (2.5e8, 0.25), "clk": (4e9, 0.5)}, path)
+    assert path.read_text() == "clk 4e+09 0.5\nu_a.count[1] 2.5e+08 0.25\n"

@@ -31,3 +31,9 @@ helps when a fault is traced.
 With `LOGIC_TRACE` set to a folder, each case also writes a CSV of the sequencer state, codes
 and frequency error at every change, which `doc/plot_training.py` draws (`make training-plot`).
 The trace adds no check and no figure, and the bench runs without it.
+
+The flow bench runs one more case, `activity_case.py`, for its power estimate. It is the cold
+lock at tt and +200 ppm, and once LOCKED is reached the harness dumps every signal of
+`rx_digital` to a VCD for 2 us more of LOCKED. The runner hands vvp `-vcd` in place of the
+cocotb runner's `-none`, so that only this case writes a dump, and it starts at LOCKED rather
+than at time 0. The logic bench does not run this case.
