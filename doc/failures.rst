@@ -1160,3 +1160,81 @@ Whole CI run over its CPU limit, without the cache
   ``ci_cost`` stays open in ``signoff/pending`` with its figures. The lane bench (4,826 CPU s
   in that run) and the flow bench (2,734) are what is left to cut, with their attempts in the
   entries on each.
+
+Logic power from the tool's default activity
+--------------------------------------------
+
+- **Seen:** the flow bench gave 4,083 uW for the routed logic at the typical libraries
+  (0.51 pJ/bit at 8 Gb/s), more than every transistor block together.
+- **Cause:** the estimate was vectorless. The demux bits toggled on half the clk2g cycles, and
+  every other input and every register kept the tool's default activity, while in LOCKED most
+  registers hold (the codes, the bus, the training timers).
+- **Fix:** the flow bench runs the logic bench's cold lock at tt and +200 ppm on the committed
+  parameter set in Icarus (``tb/activity_case.py``), dumps 2 us of LOCKED to a VCD, and gives
+  OpenROAD the toggle density and duty of every input and every flip-flop output on the
+  routed design (``flow/power.tcl``). Every other pin takes the activity that the tool
+  propagates from these through the cells' functions, and the clocks keep their periods. The
+  bench prints both figures.
+- **Also seen:** ``read_vcd`` on the routed design annotated only the 212 port pins. The flow
+  flattens the logic and names each flip-flop after its RTL signal
+  (``u_loop_filter.accumulator[3]$_DFF_PN0_``), so the VCD's hierarchical names match no pin.
+  The bench reads the VCD in Python and sets each flip-flop's output by that name, with the
+  duty inverted on a QN output. The four flip-flops left are state bits that synthesis added
+  when it encoded three state machines again (``u_freq_counter.count_state[4:3]`` and
+  ``request_state[2]``, ``u_train_sequencer.step[2]``). The other bits of those three
+  registers take the RTL bits of the same name, which may follow another encoding, so their
+  activity is approximate.
+
+  ===============================  ============  ==============
+  Figure (routed logic, typical)   Vectorless    Locked state
+  ===============================  ============  ==============
+  Total power (uW)                 4,083         2,721
+  Energy at 8 Gb/s (pJ/bit)        0.51          0.34
+  Inputs annotated                 none          32 of 32
+  Flip-flops annotated             none          715 of 719
+  Pins annotated (%)               none          3.7
+  ===============================  ============  ==============
+
+  The figures come from the record run of the flow bench (``doc/runs/flow.csv``).
+
+Flow bench past its time-out on two cores
+-----------------------------------------
+
+- **Seen:** in a CI run pinned to two cores, the flow bench started 54 minutes in, shared both
+  cores with other benches and hit its 40-minute time-out in detailed routing. The layout
+  fault then caught nothing.
+- **Cause:** the sign-off tool counts a bench as one core, while the flow runs two routing
+  threads, and its CPU time moves with the machine and its load (1,391 CPU s in the run
+  beside one job below, 2,734 in the slowest CI run). The time-out had been set from the CPU
+  budget rather than from the bench's time on a two-core machine.
+- **Fix:** ``flow/run.sh`` runs two routing threads on any machine (it no longer reads
+  ``FLOW_CORES``), and the time-out is 60 minutes. Both runs below were pinned to the same two
+  cores of the 8-core machine with ``taskset``.
+
+  =========================================  ==========  ======
+  Run                                        Wall time   CPU s
+  =========================================  ==========  ======
+  Record run alone (``make record-flow``)    14:59       1,401
+  Beside ``yes`` on the same two cores       20:07       1,391
+  =========================================  ==========  ======
+
+  The run beside ``yes`` took 19:31 and 1,355 CPU s up to the end of the ORFS flow, and its
+  timing and power scripts (36 s and 36 CPU s) were run again apart from it, so its line is
+  the sum. The slowest CI run's 2,734 CPU s, at two thirds
+  of two cores in routing and one core elsewhere, come to about 38 minutes.
+
+Layout fault through global routing
+-----------------------------------
+
+- **Seen:** the layout fault (top routing layer at M5) ran the flow through placement, clock
+  tree synthesis and a congested global routing to fail the route row, 600 to 703 CPU s.
+- **Cause:** a slip that the layers can't carry shows only once the nets are routed.
+- **Fix:** the layout fault sets the die to 25 by 25 um in place of sizing the core from 45 %
+  utilization (``tests/faults/die_too_small.patch``). The cells need 158 % of that core, so
+  the first global placement stops with GPL-0301, the bench prints where the flow stopped,
+  and the route and slack rows get no value. On a patched copy, ``signoff sim
+  signoff/orx8.toml flow`` took 78 CPU s and 1:21 of wall time. The bench still reads the
+  global router's overflow when a placement stops in global routing.
+- **Also seen:** a placement density under the core utilization (0.40 against 45 %) does not
+  stop the flow. Global placement warns (GPL-0302), raises the density to 0.52 and goes on,
+  and the trial reached global routing before it was stopped, so that slip is no short fault.
