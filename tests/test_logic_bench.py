@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import run_logic  # noqa: E402
 from run_logic import LogicError, merge, read_figures, read_results  # noqa: E402
+from orx8 import flow  # noqa: E402
 
 RESULTS = """<?xml version='1.0' encoding='utf-8'?>
 <testsuites name="cocotb tests"><testsuite name="logic_cases" tests="2">
@@ -618,3 +619,25 @@ def test_unknown_words_leave_out_cases_not_run():
     assert logic.unknown_words([{"unknown_outputs": 2}, stop_record("b")]) == 2
     with pytest.raises(LogicError):
         logic.unknown_words([{"not_run": False}, stop_record("b")])
+
+
+# ACTIVITY CASE FOR THE FLOW'S POWER
+
+def test_activity_case_dumps_the_locked_state(tmp_path):
+    vcd, case = run_logic.activity(tmp_path)
+    assert case["passed"]
+    assert case["lock_us"] <= case["dump_start_us"] < case["lock_us"] + 0.01
+    assert case["dump_us"] >= run_logic.ACTIVITY_S * 1e6
+    activity, span = flow.vcd_activity(vcd)
+    assert span >= run_logic.ACTIVITY_S
+    # clk2g runs at half the DCO's 4 GHz and toggles twice a cycle
+    assert activity["clk2g"][0] == pytest.approx(4e9, rel=0.005)
+    assert activity["locked"] == (0.0, pytest.approx(1.0))
+
+
+def test_activity_case_fails_on_a_broken_parameter_set(tmp_path):
+    params = tmp_path / "params"
+    params.mkdir()
+    (params / "model_params_tt.json").write_text("{")
+    with pytest.raises(LogicError):
+        run_logic.activity(tmp_path / "work", params=params)
