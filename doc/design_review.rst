@@ -338,3 +338,106 @@ the run or test that covers its fix.
        ``tests/test_blocks.py``, ``tests/test_logic_bench.py``; the CI run's CPU time in the
        README; pending
        ``ci_cost`` while it stays over 170
+
+Fourth reading: margins and cost
+--------------------------------
+
+A reading of the built design against its margins and the CI run's cost, with runs made
+beside it, found the cases below. Cases 36, 37 and 42 to 46 belong to the common mode under
+data, the front end's band and range, and loss of signal, which are not built yet, and stand
+in ``signoff/pending`` under those names. Case 40 was withdrawn when checked against the
+records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - Under data the LA output's average is set by the rails, so the offset filter settles a
+       few millivolts from idle and the eye shrinks. The lane starts from the idle state.
+     - serious
+     - Not built yet: a common-mode target that limiting does not move, and the lane started
+       from the state under data.
+     - pending ``lane_start_state``
+   * - 37
+     - At 5 uA pp sampler kickback inflates the best-phase eye, so a model with 25 % too much
+       gain would pass ``model_agreement_linear``.
+     - serious
+     - Not built yet: the row taken at the data clock edges.
+     - pending ``lane_start_state``
+   * - 38
+     - The CI run took 214 CPU minutes on 8 cores, and a run pinned to two cores missed its
+       120 minutes. Every transient ran at a 1 ps maximum step.
+     - serious
+     - Each transient bench runs at the largest step that holds its figures within stated
+       tolerances of its own 1 ps figures at tt, ss and ff, and a deck that stops at that
+       step runs again at 1 ps, which the bench prints. The lane's and the phase detector's
+       kit and static flops gave way to pin capacitances and dynamic flops, and the faults
+       aim at shorter runs.
+     - ``tests/test_step.py``; datasheet section "Methods: time step" (records
+       ``BENCH_CORNER`` against ``BENCH_step1p_CORNER``); the CI cost table in the README
+   * - 39
+     - The la_offset bench's Gear steps of up to 1 us would damp a ringing loop, and no row
+       read the offset loop's stability.
+     - moderate
+     - The settle window is judged on a final segment with trapezoidal steps of 100 ns from
+       the Gear run's node voltages, and our row ``offset_loop_peaking`` holds the
+       transimpedance's peaking at the low end within 1 dB of mid band.
+     - ``la_offset`` and ``frontend`` at tt, ss and ff (records ``la_offset_C``,
+       ``frontend_C``); ``tests/test_la_offset.py``, ``tests/test_frontend_peaking.py``
+   * - 40
+     - The fine sweep was read as one coarse code near 4 GHz.
+     - none
+     - Withdrawn: the sweep sits at the coarse code nearest 4.4 GHz, where the step is
+       largest, and gap pairs span the band.
+     - ``dco_fine_step`` as it stands
+   * - 41
+     - The dco gap check's first point settled 0.34 ns after a jump that switches 5 to 8 coarse
+       units off, against 2 ns for the plates. The reset test read the register bus at one
+       address.
+     - minor
+     - The first gap point waits the plate time. The reset test reads every address from
+       0x00 to 0x3F and names each unknown bit.
+     - ``dco`` bench (records ``dco_C``); ``tests/test_dco_measure.py``; ``logic_reset``,
+       ``tests/test_rtl.py``
+   * - 42
+     - At 420 uA mean the TIA output falls out of the S2D's range, and the current sources on
+       the LA input node carry 30 % of the decision noise at ss.
+     - serious
+     - Not built yet: DC cancellation with an overload mode, and quieter sources.
+     - pending ``dc_cancellation``, ``band_limited_front_end``
+   * - 43
+     - Sensing the LA input for the common-mode loop would leave the output common mode open
+       loop at 47 V/V.
+     - serious
+     - Not built yet: the loop stays closed around the four stages.
+     - pending ``lane_start_state``
+   * - 44
+     - A fixed point averaged over a window that PRBS7 does not balance would set the
+       differential offset about 43 mV off.
+     - serious
+     - Not built yet: averages over whole PRBS7 periods.
+     - pending ``lane_start_state``
+   * - 45
+     - A band window of 5.5 to 7.5 GHz does not hold with one pole over the corners.
+     - serious
+     - Not built yet: a bandwidth floor with the noise rows.
+     - pending ``band_limited_front_end``
+   * - 46
+     - When the light goes its mean goes too, and the S2D output's DC step would hold a
+       rectifying detector in signal for 6.5 to 12 us.
+     - serious
+     - Not built yet: a detector that rejects a DC step.
+     - pending ``loss_of_signal``
+   * - 47
+     - The CPU budgets did not chain, and the flow bench on two cores, started late and
+       sharing both cores, ran past its 40-minute time-out.
+     - serious
+     - The flow runs two threads on any machine with a 60-minute time-out, and its layout
+       fault stops in placement. Each later item's budget is set on 8 cores and on two.
+     - the two-core CI run in the README
