@@ -515,7 +515,13 @@ FLOW_FIGURES = [("Violations after detailed routing", "route", 1),
                 ("DCO frequency that the clocks are set for (GHz)", "flow.dco_ghz", 3),
                 ("Synthesised area (um2)", "flow.synth_area_um2", 4),
                 ("Synthesised cells", "flow.synth_cells", 1),
-                ("Power at 500 MHz, typical libraries (uW)", "flow.power_uw", 3),
+                ("Power at 500 MHz, typical libraries, vectorless (uW)", "flow.power_uw", 3),
+                ("Power at 500 MHz, typical libraries, locked-state activity (uW)",
+                 "flow.power_activity_uw", 3),
+                ("Flip-flops given the locked state's activity (%)",
+                 "flow.activity_registers_pct", 3),
+                ("Lock time of the activity run (us)", "flow.activity_lock_us", 3),
+                ("Span of the activity run after LOCKED (us)", "flow.activity_span_us", 3),
                 ("CPU time of the flow bench (s)", "flow.cpu_s", 3)]
 
 
@@ -524,14 +530,21 @@ def flow_section(runs):
              "DCO above the highest frequency that training visits, with 5 % margin. The routed",
              "design is timed one library corner at a time with its extracted parasitics, the 5 %",
              "derate and that corner's clk500 latency and demux delays from the divider and demux",
-             "benches. Power is a vectorless estimate at 500 MHz (DCO at 4 GHz) with the typical",
-             "libraries, the demux bits toggling on half the clk2g cycles. It is the logic's own",
-             "and is not in the transistor blocks' energy per bit.", ""]
+             "benches. Power is estimated at 500 MHz (DCO at 4 GHz) with the typical libraries in",
+             "two ways. The vectorless figure has the demux bits toggling on half the clk2g",
+             "cycles and every other input and register at the tool's default activity. The",
+             "locked-state figure takes the activity of every input and flip-flop from an Icarus",
+             "run of the logic bench's cold lock at tt over 2 us of LOCKED, and the tool",
+             "propagates it through the gates. The power is the logic's own and is not in the",
+             "transistor blocks' energy per bit.", ""]
     run = runs.get("flow")
     rows = [[label, number(run.get(row), digits) if run else NOT_RECORDED]
             for label, row, digits in FLOW_FIGURES]
     if run:
-        rows.append(["Logic energy at 8 Gb/s (pJ/bit)", number(run.get("flow.power_uw") / 8e3, 3)])
+        rows.append(["Logic energy at 8 Gb/s, vectorless (pJ/bit)",
+                     number(run.get("flow.power_uw") / 8e3, 3)])
+        rows.append(["Logic energy at 8 Gb/s, locked-state activity (pJ/bit)",
+                     number(run.get("flow.power_activity_uw") / 8e3, 3)])
     lines += table(["Figure", "Result"], rows)
     if run:
         lines += ["", *source_line([run], "routed logic")]

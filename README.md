@@ -250,8 +250,13 @@ logic):
 | Setup slack, fast libraries (ns) | 0.192 | 0 |
 | Hold slack, fast libraries (ns) | 0.021 | 0 |
 | Power at 500 MHz, typical libraries, vectorless (uW) | 4083 | |
+| Power at 500 MHz, typical libraries, locked-state activity (uW) | 2721 | |
 
-The logic's power is not in the transistor blocks' energy per bit. `doc/layout_rx_digital.png`
+The vectorless figure has the demux bits toggling on half the clk2g cycles and every other
+input and register at the tool's default activity. The locked-state figure takes the activity
+of every input and of 715 of the 719 flip-flops from an Icarus run of the logic bench's cold
+lock at tt over 2 us of LOCKED, and the tool propagates it through the gates (0.34 pJ/bit at
+8 Gb/s). The logic's power is not in the transistor blocks' energy per bit. `doc/layout_rx_digital.png`
 (`make layout-plot`) shows the routed layers.
 
 ### Faults
@@ -264,7 +269,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy:
 | `bbpd_up_dn_swapped_model` | the same slip, through the model's measured proportional sign | `lock_time` |
 | `la_offset_loop_reversed` | the offset-cancellation feedback reversed | `la_offset_settled` |
 | `loop_filter_integral_sign` | the loop filter's integral sign reversed | `logic_bench` |
-| `routing_layers` | the top routing layer set to M5 | `route` |
+| `die_too_small` | a die of 25 by 25 um in place of the utilization target, which stops global placement | `route` and the slack rows |
 
 ## CI cost
 
