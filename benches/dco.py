@@ -9,6 +9,8 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from orx8 import dco  # noqa: E402
+from orx8 import step as stepping  # noqa: E402
+from orx8.blocks import JUMP_UNITS, PLATE_SETTLE  # noqa: E402
 
 # Reduction: two code-stepped transients. The first runs the two extreme codes for the range
 # and code 32/32, and the period law is bent through these three (the anchors), so the codes of
@@ -43,7 +45,12 @@ CORNER_PERIOD = {"tt": 1.0, "ss": 1.19, "ff": 0.895}  # period against tt, from 
 WINDOW_MARGIN = 1.08  # room in each anchor slot for a period longer than the corner's law
 ANCHORED_MARGIN = 1.04  # room in each later slot for the anchored estimate's error
 LEVEL = 0.5
-GAP_JUMP_SETTLE = 1.5  # periods, after the jump from the proportional base
+GAP_JUMP_SETTLE = 1.5  # periods, after a jump across coarse codes
+# Every part's figures moved at a 2 ps step, and those of the anchors, the sweep and the
+# proportional loads at 1.5 ps too: code 0/0 up to 3.7 MHz low, the fine step up to 19 % high,
+# the proportional steps up to 6 % and the quadrature error up to 23 % off, and the gap check's
+# segment ends up to 3.4 MHz and their overlaps up to 7 %. So every deck keeps 1 ps.
+MAXIMUM_STEP = 1e-12
 
 
 def setting(name):
@@ -75,14 +82,25 @@ def gap_codes(period, margin=GAP_MARGIN):
     return list(range(first, last + 1))
 
 
-def segment_points(codes, settle=0.2):
+def segment_points(codes, layout=None, previous=None, settle=0.2):
     """Both fine ends of each coarse code, one period each on the eight taps. A point after a
-    jump of more than one code settles longer."""
+    jump of more than one code settles longer, and one after a jump that switches more than
+    JUMP_UNITS coarse units off waits PLATE_SETTLE for the plates of those units.
+
+    layout is the period function the points are laid out with, and previous the coarse code
+    that runs before the first point.
+    """
     points = []
-    for index, coarse in enumerate(codes):
-        first = GAP_JUMP_SETTLE if index == 0 or coarse != codes[index - 1] + 1 else settle
+    before = previous
+    for coarse in codes:
+        first = settle if before is not None and coarse == before + 1 else GAP_JUMP_SETTLE
+        if before is not None and before - coarse > JUMP_UNITS:
+            if layout is None:
+                raise ValueError("a jump that switches coarse units off needs the layout's period")
+            first = max(first, PLATE_SETTLE / layout(coarse, 0))
         points += [dco.Point(coarse, 0, settle=first, room=dco.TAP_ROOM),
                    dco.Point(coarse, dco.FINE_UNITS, settle=settle, room=dco.TAP_ROOM)]
+        before = coarse
     return points
 
 
@@ -104,11 +122,16 @@ def anchor_points():
 
 
 def schedule(period, margin=GAP_MARGIN):
+    """The gap check, the sweep and the proportional loads, to be laid out at ANCHORED_MARGIN
+    of the period estimate."""
+    def layout(coarse, fine):
+        return ANCHORED_MARGIN * period(coarse, fine)
+
     # The sweep runs first and settles over the start, because its steps are the smallest
-    # figure. The proportional loads follow it, then the gap check.
+    # figure. The proportional loads follow it, then the gap check, whose first code lies 5 to
+    # 8 coarse units below the proportional base.
     sweep_coarse = nearest_coarse(BAND[1], period)
     sweep = [dco.Point(sweep_coarse, fine, periods=3) for fine in SWEEP_FINE]
-    gaps = segment_points(gap_codes(period, margin))
     base_coarse = nearest_coarse(BASE_HZ, period)
     base_fine = nearest_fine(BASE_HZ, period, base_coarse)
     room = dco.TAP_ROOM
@@ -116,6 +139,7 @@ def schedule(period, margin=GAP_MARGIN):
     proportional += [dco.Point(base_coarse, base_fine, lanes, periods=2, label=name, room=room)
                      for name, lanes, _ in PROPORTIONAL]
     proportional.append(dco.Point(base_coarse, base_fine, periods=2, label="base", room=room))
+    gaps = segment_points(gap_codes(period, margin), layout, base_coarse)
     return gaps, sweep, proportional
 
 
@@ -144,11 +168,12 @@ def main():
     setting("SIGNOFF_TEMP")
     wire_scale = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
     scale = CORNER_PERIOD.get(corner, 1.2) * (1 + 0.12 * (wire_scale - 1))
+    step = stepping.maximum(MAXIMUM_STEP)
 
     # ANCHORS
     anchors = anchor_points()
     anchor_found, _, cpu = dco.run_points("dco_anchors", header, netlist, workdir, anchors,
-                                          scale * WINDOW_MARGIN, shared_sources=True)
+                                          scale * WINDOW_MARGIN, shared_sources=True, step=step)
     period = dco.anchored_law([(point.coarse, point.fine, value)
                                for point, value in zip(anchors, anchor_found)])
 
@@ -159,7 +184,7 @@ def main():
     points = sweep + proportional + gaps
     probes = (*dco.TAPS, "i(vdda)")
     found, data, main_cpu = dco.run_points("dco", header, netlist, workdir, points, window, probes,
-                                           shared_sources=True)
+                                           shared_sources=True, step=step)
     cpu += main_cpu
     frequency = dict(zip(map(id, points + anchors), list(found) + list(anchor_found)))
     mid = anchors[1]
@@ -181,9 +206,10 @@ def main():
         extra = extend_gaps(gaps, pairs, 2 << attempt)
         if not extra:
             break
-        more = segment_points(extra)
+        more = segment_points(extra, window)
         more_found, _, more_cpu = dco.run_points(f"dco_gaps{attempt}", header, netlist, workdir,
-                                                 more, window, dco.TAPS, shared_sources=True)
+                                                 more, window, dco.TAPS, shared_sources=True,
+                                                 step=step)
         cpu += more_cpu
         frequency.update(zip(map(id, more), more_found))
         gaps = sorted(gaps + more, key=lambda point: (point.coarse, point.fine))
@@ -236,6 +262,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    stepping.report(step)
 
 
 if __name__ == "__main__":

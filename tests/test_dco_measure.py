@@ -196,6 +196,40 @@ def test_segment_points_settle_after_a_jump():
     assert all(point.periods == 1 and point.room == dco.TAP_ROOM for point in points)
 
 
+def test_segment_points_wait_for_the_plates_after_units_go_off():
+    module = bench()
+    law = dco.period_function(1.0)
+    # from the base at 29, 6 coarse units go off
+    points = module.segment_points([23, 24], law, 29)
+    assert points[0].settle * law(23, 0) == pytest.approx(module.PLATE_SETTLE)
+    assert points[0].settle > 4 * module.GAP_JUMP_SETTLE
+    assert [point.settle for point in points[1:]] == [0.2, 0.2, 0.2]
+    # 5 units off is a jump, 4 is not
+    assert module.segment_points([24], law, 29)[0].settle * law(24, 0) == pytest.approx(2e-9)
+    assert module.segment_points([25], law, 29)[0].settle == module.GAP_JUMP_SETTLE
+    # units switched on, and the next code up, need no plate time
+    assert module.segment_points([36], law, 29)[0].settle == module.GAP_JUMP_SETTLE
+    assert module.segment_points([30], law, 29)[0].settle == 0.2
+
+
+def test_segment_points_refuse_a_plate_jump_without_a_period():
+    with pytest.raises(ValueError):
+        bench().segment_points([23, 24], previous=29)
+
+
+def test_schedule_waits_for_the_plates_after_the_base():
+    module = bench()
+    law = dco.period_function(1.0)
+    gaps, sweep, proportional = module.schedule(law)
+    assert proportional[-1].coarse - gaps[0].coarse > module.JUMP_UNITS
+    points = sweep + proportional + gaps
+    dco.lay_out(points, lambda coarse, fine: module.ANCHORED_MARGIN * law(coarse, fine))
+    first = gaps[0]
+    assert first.start == proportional[-1].stop
+    assert first.measured - first.start == pytest.approx(2e-9)
+    assert [point.settle for point in gaps[1:]] == [0.2] * (len(gaps) - 1)
+
+
 @pytest.mark.parametrize("scale", [1.0, 1.185, 0.895, 1.12, 1.185 * 1.12])
 def test_gap_codes_reach_past_the_band(scale):
     module = bench()
