@@ -1160,3 +1160,86 @@ Whole CI run over its CPU limit, without the cache
   ``ci_cost`` stays open in ``signoff/pending`` with its figures. The lane bench (4,826 CPU s
   in that run) and the flow bench (2,734) are what is left to cut, with their attempts in the
   entries on each.
+
+DCO bench at a longer time step
+-------------------------------
+
+- **Seen:** with every transient of the ``dco`` bench at a 2 ps maximum step in place of
+  1 ps, the fine step read 5.8 % high at tt (2.551 against 2.411 MHz) and 11.5 % high with
+  doubled wire loads. Code 0/0 (f_max) read 1.1 to 3.7 MHz low, the largest proportional
+  step moved by up to 3.1 % and the quadrature error by up to 23 %.
+- **Cause:** the fine step is the largest of seven differences of about 2.4 MHz at 4.4 GHz,
+  a period change of about 0.12 ps a code. A longer step moves each point's crossing times by
+  an error of its own, which is drawn again at every code, and the largest difference picks it
+  up. The error is not a steady offset: at 1.5 ps the fine step read further off than at 2 ps
+  (9.2 and 18.8 % high at tt with both wire loads). The proportional steps and the quadrature
+  error are small differences of the same crossing times, and code 0/0 has the shortest period
+  (155 ps at tt), of which a 2 ps step is the largest share.
+- **Attempts:** ``signoff sim`` runs, schematic, of working copies of commit 17811e0 that
+  were not kept, each against the same copy with ``--at max_step=1e-12``:
+
+  1. The sweep in a transient of its own, and every transient at 2 ps (table below), or at
+     1.5 ps at tt. At 1.5 ps code 0/0 read 1.1 and 1.2 MHz low, the proportional steps moved by
+     up to 4.9 % (with the base one fine code lower) and the quadrature error by 4.9 and
+     5.0 %.
+  2. The gap check in a transient of its own at 2 ps, the rest at 1 ps, at tt, ss and ff.
+     Its printed figures held (no gap, the same codes), but its segment ends moved by up to
+     3.4 MHz and the overlaps between neighbouring segments by up to 2.7 MHz or 7.3 %. The gap
+     reads zero only because every overlap is 15 MHz or more, and a real gap would not be read
+     within 2 %. The bench took 125 and 130 CPU s at tt against 122 and 120 at 1 ps, and 114
+     to 167 against 131 to 199 at ss and ff.
+  3. The gap check alone at 4 ps. Its transient stopped at tt (timestep too small at node
+     iref, at 4.46 ns) and ran again at 1 ps. The fallback's message carries the ngspice error
+     text, which signoff reads as an error of the bench, so the tt rows gave no value.
+
+  Attempt 1 at 2 ps against 1 ps, with the CPU time of the 1 ps run in parentheses:
+
+  ================  ===========  =========  =========================  ================  =========
+  Run               f_max (MHz)  Fine step  Largest proportional step  Quadrature error  CPU s
+  ================  ===========  =========  =========================  ================  =========
+  tt                -3.7         +5.8 %     +0.4 %                     +5.0 %            76 (124)
+  tt, wire_scale 2  -1.1         +11.5 %    +1.4 %                     +3.2 %            85 (131)
+  ss                -3.7         +5.6 %     +2.9 %                     -0.2 %            70 (136)
+  ss, wire_scale 2  -1.1         +0.2 %     +3.1 %                     -1.2 %            67 (141)
+  ff                -3.0         +8.5 %     +2.5 %                     +19.3 %           116 (250)
+  ff, wire_scale 2  -1.7         +19.2 %    -0.1 %                     +23.0 %           74 (172)
+  ================  ===========  =========  =========================  ================  =========
+
+  At ss the anchors at 2 ps put the proportional base one fine code lower, so the
+  proportional steps there are not on the same code.
+- **Fix:** no part holds its figures at a longer step, so every deck keeps 1 ps
+  (``MAXIMUM_STEP`` in the bench, commit 5ba7ac9). Every deck runs through the 1 ps fallback
+  and takes the run's ``max_step``, and the bench prints ``max_step_ps`` and
+  ``step_fallbacks``. The records ``dco_CORNER`` and ``dco_step1p_CORNER`` (and their
+  ``wire2`` records) at tt, ss and ff hold the same figures, and only the CPU time differs
+  (99 to 169 CPU s a run on a shared machine).
+
+Gap check's first point after the proportional base
+---------------------------------------------------
+
+- **Seen:** the gap check's first point follows the proportional base in the same transient
+  and settled for 1.5 periods (about 0.35 ns). The jump there switches 5 to 8 coarse units off.
+- **Cause:** a coarse unit switched off leaves its plates some 60 mV below ground, and they
+  return with a time constant near 0.7 ns (the ``blocks`` bench waits 2 ns after such a jump).
+- **Fix:** a point after a jump that switches more than 4 coarse units off now settles for
+  2 ns (``segment_points`` in the bench, commit 5ba7ac9), which adds 1.65 ns to each run. The
+  table gives the first point read over the window that the former bench used and over the
+  new one, from the same run of each record ``dco_CORNER`` (schematic, 1 ps).
+
+  ================  =============  =======================  ================  ================
+  Run               Jump (coarse)  After 1.5 periods (GHz)  After 2 ns (GHz)  Difference (MHz)
+  ================  =============  =======================  ================  ================
+  tt                29 to 23       4.43563                  4.43735           -1.71
+  tt, wire_scale 2  22 to 14       4.46460                  4.46255           +2.06
+  ss                18 to 12       4.45796                  4.46072           -2.75
+  ss, wire_scale 2  10 to 2        4.46503                  4.46545           -0.42
+  ff                36 to 30       4.45400                  4.45284           +1.16
+  ff, wire_scale 2  31 to 23       4.43797                  4.43516           +2.81
+  ================  =============  =======================  ================  ================
+
+  Against the former records, no coarse gap appeared and the gap check kept its codes. The
+  fine step at tt moved from 2.4046 to 2.4075 MHz (1.5563 to 1.5512 MHz with doubled wire
+  loads), and the other measured figures by less than 0.02 %. The former and the new transient
+  at tt take the same time points up to 16.4 ns, past the end of the sweep, but the sweep's
+  crossing level is half the highest clk0 value of the whole transient. That value falls in
+  the gap check in both and moved by 0.22 mV.
