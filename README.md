@@ -72,7 +72,7 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | dco_high | Highest frequency over all codes | tt | 6.449 GHz | at least 4.4 GHz | met | `dco_tt` | schematic |
 | dco_high |  | ss | 5.547 GHz | at least 4.4 GHz | met | `dco_ss` | schematic |
 | dco_high |  | ff | 7.000 GHz | at least 4.4 GHz | met | `dco_ff` | schematic |
-| dco_fine_step | Largest step between neighbouring codes from 3.6 to 4.4 GHz | tt | 2.405 MHz | at most 4 MHz | met | `dco_tt` | schematic |
+| dco_fine_step | Largest step between neighbouring codes from 3.6 to 4.4 GHz | tt | 2.407 MHz | at most 4 MHz | met | `dco_tt` | schematic |
 | dco_fine_step |  | ss | 2.728 MHz | at most 4 MHz | met | `dco_ss` | schematic |
 | dco_fine_step |  | ff | 2.404 MHz | at most 4 MHz | met | `dco_ff` | schematic |
 | dco_proportional_step | Proportional step of each phase-detector lane, up and down, near 4 GHz | tt | 12.89 MHz | 8 to 16 MHz | met | `dco_tt` | schematic |
@@ -142,7 +142,7 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | dco_high_wire_x2 | Highest frequency over all codes | tt, wire_scale=2 | 5.346 GHz | at least 4.4 GHz (own row) | met | `dco_wire2_tt` | schematic |
 | dco_high_wire_x2 |  | ss, wire_scale=2 | 4.597 GHz | at least 4.4 GHz (own row) | met | `dco_wire2_ss` | schematic |
 | dco_high_wire_x2 |  | ff, wire_scale=2 | 5.831 GHz | at least 4.4 GHz (own row) | met | `dco_wire2_ff` | schematic |
-| dco_fine_step_wire_x2 | Largest step between neighbouring codes from 3.6 to 4.4 GHz | tt, wire_scale=2 | 1.556 MHz | at most 4 MHz (own row) | met | `dco_wire2_tt` | schematic |
+| dco_fine_step_wire_x2 | Largest step between neighbouring codes from 3.6 to 4.4 GHz | tt, wire_scale=2 | 1.551 MHz | at most 4 MHz (own row) | met | `dco_wire2_tt` | schematic |
 | dco_fine_step_wire_x2 |  | ss, wire_scale=2 | 1.701 MHz | at most 4 MHz (own row) | met | `dco_wire2_ss` | schematic |
 | dco_fine_step_wire_x2 |  | ff, wire_scale=2 | 1.514 MHz | at most 4 MHz (own row) | met | `dco_wire2_ff` | schematic |
 | dco_proportional_step_wire_x2 | Proportional step of each phase-detector lane near 4 GHz | tt, wire_scale=2 | 11.02 MHz | 8 to 16 MHz (own row) | met | `dco_wire2_tt` | schematic |
