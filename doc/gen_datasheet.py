@@ -18,6 +18,8 @@ RECORD_NAME = re.compile(r"^(?P<bench>[a-z0-9_]+?)(?P<wire>_wire2)?(?P<step>_ste
 CORNERS = ("tt", "ss", "ff")
 NOT_RECORDED = "not recorded yet"
 DOUBLED = re.compile(r"\bwire_scale=2(?:\.0*)?(?![\d.])")
+CUT_ITEM = re.compile(r"^(\w+=\S+) and (\d+) more$")
+LOGGED_FIGURE = re.compile(r"^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 REFERENCE_STEP = re.compile(r"\bmax_step=1e-12(?![\d.])")
 
 
@@ -45,7 +47,12 @@ def printed_figures(text, bench, wire=False, reference=False):
                 or at_reference_step(where) != reference):
             continue
         figures = {}
-        for item in match.group(3).split(", "):
+        items = match.group(3).split(", ")
+        # signoff shows thirty figures of a run and ends the line with "... and N more"
+        cut = CUT_ITEM.match(items[-1])
+        if cut:
+            items[-1] = cut.group(1)
+        for item in items:
             name, _, value = item.partition("=")
             if VECTOR.match(value):
                 continue
@@ -53,8 +60,22 @@ def printed_figures(text, bench, wire=False, reference=False):
                 figures[name] = float(value)
             except ValueError:
                 raise RecordError(f"{bench} printed {name} as {value!r}") from None
-        return match.group(2) or "", figures
+        return where, figures, int(cut.group(2)) if cut else 0
     raise RecordError(f"no figures printed by {bench}")
+
+
+def logged_figures(values_path, bench, where):
+    """Every 'name = number' line of the bench's own log for one run condition."""
+    folder = Path(values_path).parent / bench / where.replace(" ", "_").replace("=", "_")
+    path = folder / "command.log"
+    if not path.is_file():
+        raise RecordError(f"no bench log at {path}")
+    figures = {}
+    for line in path.read_text().splitlines():
+        found = LOGGED_FIGURE.match(line.strip())
+        if found:
+            figures[found.group(1)] = float(found.group(2))
+    return figures
 
 
 def netlist_kind(text):
@@ -93,7 +114,17 @@ def record(output_path, values_path, record_path):
     # of its own condition.
     rows = [row for row in read_values(values_path)
             if doubled(row["where"]) == wire and at_reference_step(row["where"]) == reference]
-    where, figures = printed_figures(text, bench, wire, reference)
+    where, figures, more = printed_figures(text, bench, wire, reference)
+    if more:
+        logged = logged_figures(values_path, bench, where)
+        if any(logged.get(name) is None or not math.isclose(logged[name], value, rel_tol=1e-4,
+                                                              abs_tol=1e-12)
+               for name, value in figures.items()):
+            raise RecordError(f"the bench log of {bench} at {where} is not the printed run")
+        if len(logged) != len(figures) + more:
+            raise RecordError(f"{bench} printed {len(figures) + more} figures at {where}, "
+                              f"its log holds {len(logged)}")
+        figures = logged
     if any(row["where"].replace("wire_scale=2.0", "wire_scale=2")
            != where.replace("wire_scale=2.0", "wire_scale=2") for row in rows):
         raise RecordError(f"{values_path} and {output_path} are from different runs")

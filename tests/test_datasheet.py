@@ -319,3 +319,45 @@ def test_step_rows_without_a_reference_say_so(tmp_path):
     write_run(tmp_path, "lane_tt", {"lane.eye_mv": 100.0})
     rows, _ = gen.step_rows(gen.load_runs(tmp_path), "lane", [("lane.eye_mv", gen.SAME)])
     assert rows[0][2] == gen.NOT_RECORDED and rows[0][-1] == gen.NOT_RECORDED
+
+
+# LONG FIGURE LISTS
+
+CUT_OUTPUT = """lane tt: errors=0, eye_mv=1150.6 and 2 more
+Not a sign-off. Schematic of tia, s2d; runs in build/runs/lane_tt/spec
+"""
+CUT_VALUES = """row,where,value,unit,netlist
+prbs7,tt,0.0,errors,schematic
+"""
+
+
+def write_cut_run(tmp_path, log):
+    (tmp_path / "run.out").write_text(CUT_OUTPUT)
+    (tmp_path / "values.csv").write_text(CUT_VALUES)
+    folder = tmp_path / "lane" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(log)
+
+
+def test_a_cut_figure_line_takes_the_bench_log(tmp_path):
+    write_cut_run(tmp_path, "lane: main run done\nerrors = 0\neye_mv = 1150.62\n"
+                            "cpu_s = 510.052\nmax_step_ps = 1.5\n")
+    gen.record(tmp_path / "run.out", tmp_path / "values.csv", tmp_path / "lane_tt.csv")
+    values = gen.load_runs(tmp_path)["lane_tt"].values
+    assert values["lane.eye_mv"] == 1150.62 and values["lane.max_step_ps"] == 1.5
+    assert values["lane.cpu_s"] == 510.052 and values["prbs7"] == 0
+
+
+def test_a_cut_line_with_another_runs_log_fails(tmp_path):
+    write_cut_run(tmp_path, "errors = 0\neye_mv = 987.5\ncpu_s = 1\nmax_step_ps = 1\n")
+    with pytest.raises(gen.RecordError, match="not the printed run"):
+        gen.record(tmp_path / "run.out", tmp_path / "values.csv", tmp_path / "lane_tt.csv")
+
+
+def test_a_cut_line_with_a_short_log_fails(tmp_path):
+    write_cut_run(tmp_path, "errors = 0\neye_mv = 1150.62\ncpu_s = 1\n")
+    with pytest.raises(gen.RecordError, match="its log holds 3"):
+        gen.record(tmp_path / "run.out", tmp_path / "values.csv", tmp_path / "lane_tt.csv")
+    (tmp_path / "lane" / "tt" / "command.log").unlink()
+    with pytest.raises(gen.RecordError, match="no bench log"):
+        gen.record(tmp_path / "run.out", tmp_path / "values.csv", tmp_path / "lane_tt.csv")

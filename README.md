@@ -90,10 +90,10 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | logic_bench | Self-checking bench closing the loops around the model | tt | 0 failures | at most 0 failures | met | `logic` | RTL |
 | logic_reset | Outputs that are unknown after reset | tt | 0 outputs | at most 0 outputs | met | `logic` | RTL |
 | route | Violations after detailed routing | tt | 0 violations | at most 0 violations | met | `flow` | routed logic |
-| setup_slack_slow | Routed logic with a 5 % derate at the kit's slow corner | tt | 0.05256 ns | at least 0 ns | met | `flow` | routed logic |
-| hold_slack_slow | Routed logic with a 5 % derate at the kit's slow corner | tt | 0.05025 ns | at least 0 ns | met | `flow` | routed logic |
-| setup_slack_fast | Routed logic with a 5 % derate at the kit's fast corner | tt | 0.1920 ns | at least 0 ns | met | `flow` | routed logic |
-| hold_slack_fast | Routed logic with a 5 % derate at the kit's fast corner | tt | 0.02125 ns | at least 0 ns | met | `flow` | routed logic |
+| setup_slack_slow | Routed logic with a 5 % derate at the kit's slow corner | tt | 0.05048 ns | at least 0 ns | met | `flow` | routed logic |
+| hold_slack_slow | Routed logic with a 5 % derate at the kit's slow corner | tt | 0.05069 ns | at least 0 ns | met | `flow` | routed logic |
+| setup_slack_fast | Routed logic with a 5 % derate at the kit's fast corner | tt | 0.1912 ns | at least 0 ns | met | `flow` | routed logic |
+| hold_slack_fast | Routed logic with a 5 % derate at the kit's fast corner | tt | 0.02158 ns | at least 0 ns | met | `flow` | routed logic |
 | offset_loop_low_corner | Closed-loop low corner of the offset loop and the S2D average | tt | 0.1400 MHz | at most 0.5 MHz (own row) | met | `frontend_tt` | schematic |
 | offset_loop_low_corner |  | ss | 0.05059 MHz | at most 0.5 MHz (own row) | met | `frontend_ss` | schematic |
 | offset_loop_low_corner |  | ff | 0.3882 MHz | at most 0.5 MHz (own row) | met | `frontend_ff` | schematic |
@@ -245,12 +245,12 @@ logic):
 | Figure | Result | Limit |
 |---|---|---|
 | Violations after detailed routing | 0 | 0 |
-| Setup slack, slow libraries (ns) | 0.053 | 0 |
-| Hold slack, slow libraries (ns) | 0.050 | 0 |
-| Setup slack, fast libraries (ns) | 0.192 | 0 |
-| Hold slack, fast libraries (ns) | 0.021 | 0 |
-| Power at 500 MHz, typical libraries, vectorless (uW) | 4083 | |
-| Power at 500 MHz, typical libraries, locked-state activity (uW) | 2721 | |
+| Setup slack, slow libraries (ns) | 0.050 | 0 |
+| Hold slack, slow libraries (ns) | 0.051 | 0 |
+| Setup slack, fast libraries (ns) | 0.191 | 0 |
+| Hold slack, fast libraries (ns) | 0.022 | 0 |
+| Power at 500 MHz, typical libraries, vectorless (uW) | 4077 | |
+| Power at 500 MHz, typical libraries, locked-state activity (uW) | 2714 | |
 
 The vectorless figure has the demux bits toggling on half the clk2g cycles and every other
 input and register at the tool's default activity. The locked-state figure takes the activity
