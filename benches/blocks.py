@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from orx8 import blocks, dco, lane, spice  # noqa: E402
+from orx8 import blocks, dco, lane, spice, step  # noqa: E402
 
 
 def setting(name):
@@ -35,6 +35,29 @@ def main():
         if not path.is_file():
             raise blocks.BlocksError(f"missing file {path}")
     figures = {}
+    maximum = step.maximum(lane.TRANSIENT_STEP)
+
+    # DCO AND PROPORTIONAL PATH
+    # These run first, because a phase detector that moves the ring the wrong way makes every
+    # later figure worthless to the model, and the proportional check stops the bench on it.
+    step.stage("blocks", "DCO table run started")
+    scale = blocks.period_scale(corner, wire_scale)
+    points, points_cpu = blocks.measure_points(header, netlist, workdir / "points",
+                                               blocks.training_codes(scale), scale,
+                                               keep_state=blocks.restart_code(scale), step=maximum)
+    if max(row[2] for row in points if row[1] == 32) <= blocks.CLIMB_TOP_HZ:
+        raise blocks.BlocksError("no climb code above "
+                                 f"{blocks.CLIMB_TOP_HZ / 1e9:g} GHz was measured")
+    base_coarse = blocks.coarse_for(points, blocks.TARGET_HZ)
+
+    # The proportional deck, and the model bench's ring runs, restart the ring from the state
+    # that the points run kept at the codes nearest the target.
+    step.stage("blocks", f"DCO table done in {points_cpu:.0f} CPU s; proportional run started")
+    state = blocks.load_state(workdir / "points" / blocks.STATE_KEPT)
+    ring = blocks.measure_proportional(header, netlist, workdir / "proportional", vdd,
+                                       base_coarse, 32, scale, state=state, step=maximum)
+    blocks.check_proportional(ring["prop"])
+    step.stage("blocks", f"proportional run done in {ring['cpu_s']:.0f} CPU s; front end started")
 
     # FRONT END
     front = blocks.small_signal(header, netlist, workdir / "frontend")
@@ -81,7 +104,8 @@ def main():
 
     # SAMPLER
     offsets = blocks.sampler_offsets(header, netlist, workdir / "sampler_offset")
-    sampler_power = blocks.sampler_power(header, netlist, workdir / "sampler_power", vdd)
+    sampler_power = blocks.sampler_power(header, netlist, workdir / "sampler_power", vdd,
+                                         step=maximum)
     figures.update({
         "sampler_offset_sigma_mv": offsets["offset_sigma_v"] * 1e3,
         "sampler_offset_mean_mv": offsets["offset_mean_v"] * 1e3,
@@ -89,21 +113,7 @@ def main():
         "sampler_power_uw": sampler_power * 1e6,
     })
 
-    # DCO AND PROPORTIONAL PATH
-    scale = blocks.period_scale(corner, wire_scale)
-    points, points_cpu = blocks.measure_points(header, netlist, workdir / "points",
-                                               blocks.training_codes(scale), scale,
-                                               keep_state=blocks.restart_code(scale))
-    if max(row[2] for row in points if row[1] == 32) <= blocks.CLIMB_TOP_HZ:
-        raise blocks.BlocksError("no climb code above "
-                                 f"{blocks.CLIMB_TOP_HZ / 1e9:g} GHz was measured")
-    base_coarse = blocks.coarse_for(points, blocks.TARGET_HZ)
-
-    # The proportional deck, and the model bench's ring runs, restart the ring from the state
-    # that the points run kept at the codes nearest the target.
-    state = blocks.load_state(workdir / "points" / blocks.STATE_KEPT)
-    ring = blocks.measure_proportional(header, netlist, workdir / "proportional", vdd,
-                                       base_coarse, 32, scale, state=state)
+    # DCO AND PROPORTIONAL FIGURES
     figures.update({
         "dco_points": len(points),
         "dco_lowest_ghz": min(row[2] for row in points) / 1e9,
@@ -154,6 +164,8 @@ def main():
     figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
+    step.report(maximum)
+    step.stage("blocks", "block measurements done")
 
 
 if __name__ == "__main__":

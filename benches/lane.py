@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from orx8 import kitcells, lane, measure, prbs, spice, stimulus, waves  # noqa: E402
+from orx8 import lane, measure, prbs, spice, step, stimulus, waves  # noqa: E402
 
 PREAMBLE = 1.25e-9  # mean photocurrent while the ring, clock buffers and divider start
 LATENCY_BITS = 24
@@ -19,7 +19,7 @@ LATENCY_START = 0.3e-9
 LATENCY_SKIPPED = 2  # bits that leave the mean level, left out of the fit
 LATENCY_SEARCH = np.arange(-120e-12, 300e-12, 1e-12)  # the top of the wide ff eye reaches below zero
 FLUSH = 0.9e-9  # retimer, demux and the read at the falling edge of clk2g
-TRAN = "0.5p {stop:.6e} 0 1p"
+TRAN = "0.5p {stop:.6e} 0 {step:g}"
 TARGET_HZ = 4e9
 VIEWS_VARIABLE = "ORX8_LANE_BEHAVIOURAL"
 
@@ -31,7 +31,7 @@ PROBES = {
     "up_a": "v(xlane.up_a)", "dn_a": "v(xlane.dn_a)",
     "up_b": "v(xlane.up_b)", "dn_b": "v(xlane.dn_b)",
     "oc_p": "v(xlane.xla.oc_p)", "oc_n": "v(xlane.xla.oc_n)", "ref": "v(xlane.xs2d.ref)",
-    "vdda": "i(vdda)", "vddl": "i(vddl)",
+    "vdda": "i(vdda)",
 }
 
 
@@ -60,10 +60,7 @@ class Bench:
             self.netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
             self.dco = ROOT / "analog" / "dco.sp"
             self.prefix = ""
-        extracted = kitcells.write(self.workdir / "kit", (lane.KIT_DFF, lane.KIT_INV))
-        self.kit = self.workdir / "kitloads.sp"
-        self.kit.write_text(lane.capacitance_only(extracted.read_text(),
-                                                  (lane.KIT_DFF, lane.KIT_INV)))
+        self.step = step.maximum(lane.TRANSIENT_STEP)
 
     def report(self, name, value):
         print(f"{self.prefix}{name} = {value:.6g}", flush=True)
@@ -72,7 +69,7 @@ class Bench:
 
     def deck(self, name, body):
         includes = [self.header, self.netlist, self.dco, ROOT / "analog" / "rx_lane.sp",
-                    ROOT / "channel" / "link.sp", self.kit]
+                    ROOT / "channel" / "link.sp"]
         text = "\n".join([f"* orx8 lane, {name}, {self.corner}",
                           *(f".include {path}" for path in includes), "", body, ".end", ""])
         path = self.workdir / f"{name}.sp"
@@ -83,7 +80,6 @@ class Bench:
         return "\n".join([
             "* SUPPLIES",
             "Vdda vdda 0 {vdd}",
-            "Vddl vddl 0 {vdd}",
             "Vcode_high code_high 0 {vdd}",
             "Vcode_low code_low 0 0",
             "Venable enable_high 0 {vdd}",
@@ -99,7 +95,7 @@ class Bench:
             lane.code_lines(*codes),
             "",
             "* LOGIC LOADS",
-            lane.logic_loads(),
+            lane.logic_loads(self.corner),
         ])
 
     def front_network(self, photocurrent, samplers):
@@ -135,18 +131,20 @@ class Bench:
         # KLU takes 8 % less CPU time than Sparse on the lane, with the same waveforms. It
         # cannot hold a node by .ic that only XSPICE bridges reach, so behavioural runs keep Sparse.
         # Only the probes are kept: every node of the lane over the run fills some 600 MB.
-        control = "\n".join([
-            "" if self.views else ".option klu",
-            lane.wrap([".save", *probes]),
-            ".control",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "tran " + TRAN.format(stop=stop),
-            "wrdata " + output + " " + " ".join(probes),
-            ".endc",
-        ])
-        deck = self.deck(name, "\n".join([network, initial, control]))
-        spice.run(deck, self.workdir, expect=[output])
+        def write(value):
+            control = "\n".join([
+                "" if self.views else ".option klu",
+                lane.wrap([".save", *probes]),
+                ".control",
+                "set wr_singlescale",
+                "set wr_vecnames",
+                "tran " + TRAN.format(stop=stop, step=value),
+                "wrdata " + output + " " + " ".join(probes),
+                ".endc",
+            ])
+            return self.deck(name, "\n".join([network, initial, control]))
+
+        step.run(write, self.step, self.workdir, expect=[output], label=name)
         return waves.read_wrdata(self.workdir / output, list(probes))
 
     # STEPS
@@ -247,6 +245,7 @@ def main(lock=None):
         bench.static_banks(codes)
 
     # 2. Front end at the mean photocurrent, offset loop and S2D reference among it
+    step.stage("lane", "front end operating point and the lane's start state")
     voltages = bench.settled()
     if lock is not None:
         for name, node in lane.SETTLED_NODES.items():
@@ -255,8 +254,11 @@ def main(lock=None):
     initial = bench.lane_start(voltages, codes)
 
     # 3. Path latency to the samplers, ring phase at the end of the preamble, data start
+    step.stage("lane", "latency run started")
     latency = bench.latency(voltages)
+    step.stage("lane", f"latency run done, {latency * 1e12:.1f} ps; preamble started")
     last_edge, period = bench.preamble(codes, initial)
+    step.stage("lane", f"preamble done, ring at {1e-9 / period:.4f} GHz")
     # Data earlier by the model's phase puts the lane's clock where the model's sampled.
     start = lane.data_start(last_edge, period, latency,
                             PREAMBLE + lane.UNIT_INTERVAL) - phase * lane.UNIT_INTERVAL
@@ -270,7 +272,10 @@ def main(lock=None):
                              f"{1e6 * error:+.0f} ppm from the target")
 
     # 4. Whole lane, proportional path live
+    step.stage("lane", f"main run started, {lane.LANE_BITS} bits at a "
+                       f"{bench.step * 1e12:g} ps maximum step")
     sent, t, named, centres = bench.main_run(codes, initial, start, latency)
+    step.stage("lane", "main run done")
 
     # 5. Bits, eye, energy and start state over the compared bits
     figures, failures, eye_data = lane.evaluate(t, named, centres, sent, latency, settled,
@@ -289,6 +294,7 @@ def main(lock=None):
         bench.report(name, value)
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     bench.report("cpu_s", sum(item.ru_utime + item.ru_stime for item in usage))
+    step.report(bench.step)
 
     for failure in failures:
         print(f"lane: {failure}", file=sys.stderr)
@@ -322,7 +328,6 @@ if __name__ == "__main__":
         if len(sys.argv) == 4:
             sys.exit(from_run(sys.argv[1], float(sys.argv[2]), sys.argv[3]))
         sys.exit(main())
-    except (lane.LaneError, spice.SimulationError, kitcells.KitCellError, ValueError,
-            OSError) as error:
+    except (lane.LaneError, spice.SimulationError, ValueError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

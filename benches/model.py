@@ -20,7 +20,7 @@ from cocotb_tools.runner import get_results, get_runner  # noqa: E402
 from model import budget, params as model_params  # noqa: E402
 from model.dco import Table  # noqa: E402
 from model.frontend import FrontEnd  # noqa: E402
-from orx8 import blocks, dco, lane, prbs, spice  # noqa: E402
+from orx8 import blocks, dco, lane, prbs, spice, step  # noqa: E402
 
 MODES = ("model", "lane")
 PPM = (200, -200)
@@ -223,7 +223,8 @@ def note(text):
 
 
 class Bench:
-    def __init__(self):
+    def __init__(self, name):
+        self.bench = name
         self.corner = setting("SIGNOFF_CORNER")
         self.header = Path(setting("SIGNOFF_HEADER")).resolve()
         self.netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
@@ -234,6 +235,8 @@ class Bench:
                 raise ModelBenchError(f"missing file {path}")
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.scale = blocks.period_scale(self.corner, self.wire_scale)
+        # the step of the blocks' DCO table, so that the ring runs agree with it
+        self.step = step.maximum(lane.TRANSIENT_STEP)
         self.runner = None
         self.passes = 0
 
@@ -241,9 +244,11 @@ class Bench:
 
     def measure_blocks(self):
         """The parameter set from the blocks bench's own measurements, its figures kept in a log."""
+        step.stage(self.bench, "block measurements started")
         measurement = blocks.bench_module("blocks")
         with open(self.workdir / "blocks.log", "w") as log, contextlib.redirect_stdout(log):
             measurement.main()
+        step.stage(self.bench, f"block measurements done at {cpu_seconds():.0f} CPU s")
         return json.loads((self.workdir / "params.json").read_text())
 
     def operating_point(self):
@@ -262,8 +267,9 @@ class Bench:
     def measure_points(self, codes, name):
         """The ring at codes, restarted from the state that the blocks' points run kept."""
         state = blocks.load_state(self.workdir / "points" / blocks.STATE_KEPT)
+        step.stage(self.bench, f"ring run {name} started at {len(codes)} codes")
         points, seconds = blocks.measure_points(self.header, self.netlist, self.workdir / name,
-                                                codes, self.scale, state=state)
+                                                codes, self.scale, state=state, step=self.step)
         note(f"{len(points)} ring points measured at {codes} in {seconds:.1f} CPU s")
         return points
 
@@ -272,6 +278,8 @@ class Bench:
     def train(self, parameter_set, sweep):
         """One pass: the RTL trains on the model at each ppm; sweep asks for the jitter sweep."""
         self.passes += 1
+        step.stage(self.bench, f"training pass {self.passes} on the model started"
+                   + (" with the jitter sweep" if sweep else ""))
         folder = self.workdir / f"training_{self.passes}"
         folder.mkdir(exist_ok=True)
         params_path = folder / "params.json"
@@ -312,6 +320,7 @@ class Bench:
         if tests != 1 or failed:
             raise ModelBenchError(f"the training simulation failed; see {folder / 'cocotb.log'}")
         runs = read_runs(output, len(PPM))
+        step.stage(self.bench, f"training pass {self.passes} done at {cpu_seconds():.0f} CPU s")
         for run in runs:
             if run["locked"]:
                 note(f"pass {self.passes}, {run['ppm']:+d} ppm: LOCKED at "
@@ -342,7 +351,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in MODES:
         raise ModelBenchError(f"usage: model.py {'|'.join(MODES)}")
     mode = argv[1]
-    bench = Bench()
+    bench = Bench(mode)
     figures = {}
 
     # 1. BLOCKS AND THE PARAMETER SET
@@ -480,6 +489,7 @@ def main(argv):
     figures["cpu_s"] = cpu_seconds()
     for name in FIGURES:
         print(f"{name} = {figures[name]:.6g}", flush=True)
+    step.report(bench.step)
     return 0
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from orx8 import dco, lane, measure, spice, waves
+from orx8 import dco, lane, measure, spice, step as stepping, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 LINK = ROOT / "channel" / "link.sp"
@@ -611,7 +611,7 @@ def la_offsets(header, netlist, workdir, seeds=LA_OFFSET_SEEDS):
             "seeds": [offset_bench.SEED_OFFSET + k for k in samples]}
 
 
-def sampler_power_deck(path, header, netlist, period):
+def sampler_power_deck(path, header, netlist, period, step=dco.STEP):
     times, levels = [], []
     for cycle in range(SAMPLER_CYCLES):
         bit = SAMPLER_PATTERN[cycle % len(SAMPLER_PATTERN)]
@@ -640,7 +640,7 @@ def sampler_power_deck(path, header, netlist, period):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 1p {SAMPLER_CYCLES * period:.6e} 0 1p",
+        f"tran 1p {SAMPLER_CYCLES * period:.6e} 0 {step:g}",
         "wrdata sampler_power.txt i(vsampler) v(q)",
         ".endc",
     ]
@@ -660,12 +660,16 @@ def average_power(t, current, vdd, t_from, t_to):
     return float(power)
 
 
-def sampler_power(header, netlist, workdir, vdd):
+def sampler_power(header, netlist, workdir, vdd, step=dco.STEP):
     """Supply power of one sampler clocked near 4 GHz with data that toggles every other cycle."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    deck = sampler_power_deck(workdir / "sampler_power.sp", header, netlist, 1 / TARGET_HZ)
-    spice.run(deck, workdir, expect=["sampler_power.txt"])
+
+    def write(value):
+        return sampler_power_deck(workdir / "sampler_power.sp", header, netlist, 1 / TARGET_HZ,
+                                  value)
+
+    stepping.run(write, step, workdir, expect=["sampler_power.txt"], label="sampler_power")
     data = waves.read_wrdata(workdir / "sampler_power.txt", ["i(vsampler)", "v(q)"])
     if measure.crossings(data["time"], data["v(q)"], vdd / 2, "rise").size == 0:
         raise BlocksError("the sampler output never switched")
@@ -877,13 +881,15 @@ def state_kick(state, network):
     return lane.wrap([".ic", *(f"v({node})={value:.9g}" for node, value in sorted(held.items()))])
 
 
-def measure_points(header, netlist, workdir, codes, scale=1.0, keep_state=None, state=None):
+def measure_points(header, netlist, workdir, codes, scale=1.0, keep_state=None, state=None,
+                   step=dco.STEP):
     """Transistor ring frequency at each (coarse, fine) pair, from one code-stepped transient.
 
     Returns [[coarse, fine, f_hz], ...] in the order given and the CPU seconds. keep_state, one
     of the pairs, has the run save the ring's state at the close of that pair's window to
     STATE_KEPT in workdir for load_state. state, a kept state, restarts the ring where that run
-    left it instead of from its kick, so that only the code change settles.
+    left it instead of from its kick, so that only the code change settles. step is the
+    transient's maximum step, with the fallback to 1 ps.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -902,20 +908,25 @@ def measure_points(header, netlist, workdir, codes, scale=1.0, keep_state=None, 
     stop = windows[-1][1]
     output = "points.txt"
     probes = [f"v({tap})" for tap in TAPS]
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-               dco.tran_line(stop),
-               f"wrdata {output} " + " ".join(probes)]
-    if keep_state:
-        control.append(f"write {STATE_FILE}")
-    control.append(".endc")
     network = "\n".join(dco.bench_lines(points, netlist))
     if state:
         network = "\n".join(line for line in network.splitlines() if not line.startswith(".ic"))
         network += "\n" + state_kick(state["nodes"], network)
-    deck = write_deck(workdir / "points.sp", "orx8 blocks: dco points",
-                      [header, netlist], "\n".join([network, *control]))
+
+    def text_at(value):
+        control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+                   dco.tran_line(stop, value),
+                   f"wrdata {output} " + " ".join(probes)]
+        if keep_state:
+            control.append(f"write {STATE_FILE}")
+        control.append(".endc")
+        return write_deck(workdir / "points.sp", "orx8 blocks: dco points", [header, netlist],
+                          "\n".join([network, *control])).read_text()
+
+    deck = workdir / "points.sp"
     before = child_cpu()
-    dco.run_deck(deck, deck.read_text(), workdir, [output, *([STATE_FILE] if keep_state else [])])
+    dco.run_stepped(deck, text_at, step, workdir,
+                    [output, *([STATE_FILE] if keep_state else [])])
     seconds = child_cpu() - before
     data = waves.read_wrdata(workdir / output, probes)
     level = dco.THRESHOLD * dco.level_of(data["v(clk0)"])
@@ -962,6 +973,28 @@ def lane_steps(rows, deltas):
     steps = {f"{name}_hz": float(signs[name] * value)
              for name, value in zip(LANE_DECISIONS, solved)}
     return steps, residual
+
+
+def check_proportional(steps):
+    """Raise when a phase-detector decision moves the ring against the way it asks.
+
+    steps are the signed steps of lane_steps in Hz. A step that is not positive turns that
+    decision's proportional kick into positive feedback, so the model bench stops on it before
+    its long runs.
+    """
+    names = [f"{name}_hz" for name in LANE_DECISIONS]
+    missing = [name for name in names if name not in steps]
+    if missing:
+        raise BlocksError("no proportional step for " + ", ".join(missing))
+    values = {name: steps[name] for name in names}
+    if not all(isinstance(value, (int, float)) and math.isfinite(value)
+               for value in values.values()):
+        raise BlocksError(f"a proportional step is not a finite number: {values!r}")
+    wrong = [name for name in names if not values[name] > 0]
+    if wrong:
+        listed = ", ".join(f"{name[:-3]} {values[name] / 1e6:+.3g} MHz" for name in wrong)
+        raise BlocksError(f"the phase detector moves the ring against its decisions ({listed}), "
+                          "which works against lock, so no model is trained on it")
 
 
 def change_kind(before, after):
@@ -1065,7 +1098,8 @@ def quiet_windows(t, outputs, level, slots):
                 raise BlocksError(f"{name} changes inside the window {opens:.4e} .. {closes:.4e} s")
 
 
-def measure_proportional(header, netlist, workdir, vdd, coarse, fine, scale=1.0, state=None):
+def measure_proportional(header, netlist, workdir, vdd, coarse, fine, scale=1.0, state=None,
+                         step=dco.STEP):
     """Signed proportional steps through the bbpd into the ring at (coarse, fine), the delay
     from the edge sample to the load in DCO cycles, and the ring's power at the base.
 
@@ -1089,13 +1123,17 @@ def measure_proportional(header, netlist, workdir, vdd, coarse, fine, scale=1.0,
         network = "\n".join(line for line in network.splitlines() if not line.startswith(".ic"))
         network += "\n" + state_kick(state["nodes"], network)
     start_ic = detector_start(header, netlist, workdir, network)
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-               dco.tran_line(slots[-1][2]),
-               f"wrdata {output} " + " ".join(probes), ".endc"]
-    deck = write_deck(workdir / "proportional.sp",
-                      "orx8 blocks: proportional steps through the bbpd into the DCO",
-                      [header, netlist], "\n".join([network, start_ic, *control]))
-    dco.run_deck(deck, deck.read_text(), workdir, [output])
+
+    def text_at(value):
+        control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+                   dco.tran_line(slots[-1][2], value),
+                   f"wrdata {output} " + " ".join(probes), ".endc"]
+        return write_deck(workdir / "proportional.sp",
+                          "orx8 blocks: proportional steps through the bbpd into the DCO",
+                          [header, netlist], "\n".join([network, start_ic, *control])).read_text()
+
+    deck = workdir / "proportional.sp"
+    dco.run_stepped(deck, text_at, step, workdir, [output])
     seconds = child_cpu() - before
     data = waves.read_wrdata(workdir / output, list(probes))
     t = data["time"]

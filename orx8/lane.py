@@ -44,11 +44,25 @@ FRONT_END = (
 
 FRONT_END_NETS = ("tia_out", "s2d_p", "s2d_n", "la_p", "la_n", "itail")
 BENCH_NETS = ("pad", "ipd", "iref")
-SOURCE_NETS = ("vdda", "vddl", "code_high", "code_low", "enable_high")
+SOURCE_NETS = ("vdda", "code_high", "code_low", "enable_high")
 SETTLED_NODES = {"oc_p": "xla.oc_p", "oc_n": "xla.oc_n", "ref": "xs2d.ref"}
 
-KIT_DFF = "DFFHQNx1_ASAP7_75t_R"  # VSS VDD CLK D QN
-KIT_INV = "INVx1_ASAP7_75t_R"  # VSS VDD A Y
+# Maximum transient step of the lane and of the model's ring decks. Both run at one step, so
+# that the lane's ring runs where the table that chose the lock codes says. At 2 ps the lane's
+# main deck ran with no rejected point and its ring 74 ppm slower than at 1 ps, and at 4 ps Newton
+# stopped 0.25 ns into it.
+TRANSIENT_STEP = 2e-12
+
+# Input pin capacitance in fF of the kit cells that stand for the logic's first gates, from the
+# ASAP7 7.5-track RVT Liberty of each corner: INVx1_ASAP7_75t_R pin A from the INVBUF libraries
+# (asap7sc7p5t_INVBUF_RVT_TT_nldm_211120, _SS_ and _FF_), DFFHQNx1_ASAP7_75t_R pins D and CLK from
+# the sequential libraries (asap7sc7p5t_SEQ_RVT_TT_nldm_220123, _SS_ and _FF_), each pin's
+# capacitance attribute.
+PIN_CAPACITANCE = {
+    "tt": {"inverter_a": 0.619928, "flop_d": 0.558822, "flop_clk": 0.474736},
+    "ss": {"inverter_a": 0.578766, "flop_d": 0.524726, "flop_clk": 0.446638},
+    "ff": {"inverter_a": 0.683716, "flop_d": 0.62135, "flop_clk": 0.52201},
+}
 
 
 class LaneError(RuntimeError):
@@ -244,179 +258,20 @@ def lane_instance(supply):
                  "clk2g", "clk500", "clk125", *DEMUX_OUTPUTS, supply, "0", "rx_lane"])
 
 
-def logic_loads():
-    """Kit flip-flops for the logic's first flops, on their own supply vddl."""
-    lines = [f"xlogic_clock 0 vddl clk2g clk2g_logic {KIT_INV}"]
-    for output in DEMUX_OUTPUTS:
-        lines.append(f"xlogic_{output} 0 vddl clk2g_logic {output} {output}_qn {KIT_DFF}")
-    # The word and reference clock flops toggle, as the logic's counters will.
-    for clock in ("clk500", "clk125"):
-        lines.append(f"xlogic_{clock} 0 vddl {clock} {clock}_qn {clock}_qn {KIT_DFF}")
-    return "\n".join(lines)
+def logic_loads(corner):
+    """The logic's first gates as their input pins: a clock inverter on clk2g, a flop's D on
+    each demux output and a toggling flop's clock on clk500 and clk125.
 
-
-# KIT LOADS
-
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise LaneError("continuation line with nothing before it")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def _subcircuits(text):
-    subcircuits = {}
-    current = None
-    for line in _logical_lines(text):
-        fields = line.split()
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            if current is not None or len(fields) < 2:
-                raise LaneError(f"misplaced or empty .subckt: {line}")
-            current = {"name": fields[1], "ports": fields[2:], "body": []}
-        elif keyword == ".ends":
-            if current is None:
-                raise LaneError(".ends without .subckt")
-            subcircuits[current["name"].lower()] = current
-            current = None
-        elif current is None:
-            raise LaneError(f"line outside a sub-circuit: {line}")
-        else:
-            current["body"].append(fields)
-    if current is not None:
-        raise LaneError(f"{current['name']} has no .ends")
-    return subcircuits
-
-
-class _Nodes:
-    """Union of node names, which keeps a port as the name of its group."""
-
-    def __init__(self, ports):
-        self.parent = {}
-        self.ports = {port.lower() for port in ports}
-
-    def find(self, node):
-        node = node.lower()
-        self.parent.setdefault(node, node)
-        while self.parent[node] != node:
-            self.parent[node] = self.parent[self.parent[node]]
-            node = self.parent[node]
-        return node
-
-    def join(self, first, second):
-        first, second = self.find(first), self.find(second)
-        if first == second:
-            return
-        if first in self.ports and second in self.ports:
-            raise LaneError(f"resistors short the ports {first} and {second}")
-        if first in self.ports:
-            first, second = second, first
-        self.parent[first] = second
-
-
-def _capacitance(field):
-    units = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
-    text = field.lower()
-    try:
-        if text[-1] in units:
-            return float(text[:-1]) * units[text[-1]]
-        return float(text)
-    except ValueError:
-        raise LaneError(f"not a capacitance: {field}") from None
-
-
-def capacitance_only(text, cells):
-    """Flatten kit cells and their parasitic nets, shorting resistors and keeping capacitors.
-
-    Each parasitic net of the kit's layout netlist is an R network of a few ohms, which
-    changes no delay at 4 GHz but triples the cell's CPU time in ngspice.
+    The nets' wire loads are in rx_lane itself.
     """
-    subcircuits = _subcircuits(text)
-    blocks = []
-    for cell in cells:
-        if cell.lower() not in subcircuits:
-            raise LaneError(f"cell {cell} not in the kit netlist")
-        top = subcircuits[cell.lower()]
-        nodes = _Nodes(top["ports"])
-        devices = []
-        capacitors = []
-        for fields in top["body"]:
-            kind = fields[0][0].lower()
-            if kind == "n":
-                devices.append(fields)
-            elif kind == "c":
-                if len(fields) < 4:
-                    raise LaneError(f"capacitor with too few fields: {' '.join(fields)}")
-                capacitors.append((fields[1], fields[2], _capacitance(fields[3])))
-            elif kind == "x":
-                _flatten_net(subcircuits, fields, nodes, capacitors)
-            else:
-                raise LaneError(f"unexpected element in {cell}: {' '.join(fields)}")
-
-        merged = {}
-        for first, second, value in capacitors:
-            pair = tuple(sorted((nodes.find(first), nodes.find(second))))
-            if pair[0] != pair[1]:
-                merged[pair] = merged.get(pair, 0.0) + value
-        lines = [f".subckt {top['name']} {' '.join(top['ports'])}"]
-        for fields in devices:
-            names = [field for field in fields[1:] if "=" not in field]
-            if len(names) < 5:
-                raise LaneError(f"device with too few nodes: {' '.join(fields)}")
-            mapped = [nodes.find(node) for node in names[:4]]
-            lines.append(" ".join([fields[0], *mapped, *fields[5:]]))
-        for index, ((first, second), value) in enumerate(sorted(merged.items())):
-            lines.append(f"C{index} {first} {second} {value:.6e}")
-        lines.append(f".ends {top['name']}")
-        blocks.append("\n".join(lines))
-    return "\n\n".join(blocks) + "\n"
-
-
-def _flatten_net(subcircuits, fields, nodes, capacitors):
-    """Join the parent nodes that one parasitic net connects and move its capacitors up."""
-    name = fields[-1].lower()
-    if name not in subcircuits:
-        raise LaneError(f"sub-circuit {fields[-1]} not in the kit netlist")
-    net = subcircuits[name]
-    actual = fields[1:-1]
-    if len(actual) != len(net["ports"]):
-        raise LaneError(f"{fields[0]} has {len(actual)} nodes for {len(net['ports'])} ports")
-    inner = _Nodes([])
-    for element in net["body"]:
-        kind = element[0][0].lower()
-        if kind == "r" and len(element) >= 4:
-            inner.join(element[1], element[2])
-        elif kind != "c":
-            raise LaneError(f"unexpected element in {net['name']}: {' '.join(element)}")
-
-    # each group of the inner network is named by the first parent node that reaches it
-    outside = {}
-    for port, node in zip(net["ports"], actual):
-        group = inner.find(port)
-        if group in outside:
-            nodes.join(outside[group], node)
-        else:
-            outside[group] = node
-    for element in net["body"]:
-        if element[0][0].lower() != "c":
-            continue
-        if len(element) < 4:
-            raise LaneError(f"capacitor with too few fields: {' '.join(element)}")
-        ends = []
-        for end in element[1:3]:
-            group = inner.find(end)
-            if group not in outside:
-                raise LaneError(f"{net['name']}: node {end} reaches no port")
-            ends.append(outside[group])
-        capacitors.append((ends[0], ends[1], _capacitance(element[3])))
+    if corner not in PIN_CAPACITANCE:
+        raise LaneError(f"no Liberty pin capacitance for corner {corner!r}; corners: "
+                        + ", ".join(PIN_CAPACITANCE))
+    pins = PIN_CAPACITANCE[corner]
+    loads = [("clk2g", pins["inverter_a"])]
+    loads += [(output, pins["flop_d"]) for output in DEMUX_OUTPUTS]
+    loads += [(clock, pins["flop_clk"]) for clock in ("clk500", "clk125")]
+    return "\n".join(f"Clogic_{net} {net} 0 {value:g}f" for net, value in loads)
 
 
 # START STATE
@@ -608,7 +463,6 @@ def evaluate(t, named, centres, sent, latency, settled, vdd, phase=0.0):
     t_from = at_sampler[0] - unit / 2
     t_to = at_sampler[-1] + unit / 2
     energy = measure.energy_pj_per_bit(t, named["vdda"], vdd, t_from, t_to, BIT_RATE)
-    logic = measure.energy_pj_per_bit(t, named["vddl"], vdd, t_from, t_to, BIT_RATE)
     sampling = np.sort(np.concatenate([measure.crossings(t, named[clock], vdd / 2, "rise")
                                        for clock in ("clk0", "clk180")]))
     start_phase = sampling_phase(sampling, first_centre, 0)
@@ -624,7 +478,6 @@ def evaluate(t, named, centres, sent, latency, settled, vdd, phase=0.0):
         "eye_ui": opening["width"],
         "pj_per_bit": energy,
         "edge_errors": result["edge_errors"],
-        "logic_pj_per_bit": logic,
         "align_runner_up": result["runner_up"],
         "latency_ps": latency * 1e12,
         "start_phase_ui": start_phase,

@@ -275,6 +275,39 @@ def test_lane_steps_swapped_lane_is_negative():
     assert steps["up_b_hz"] > 0 and steps["dn_b_hz"] > 0
 
 
+def test_check_proportional_passes_every_step_the_intended_way():
+    rows, deltas = ring_changes([11e6, -12e6, 10e6, -9e6])
+    steps, _ = blocks.lane_steps(rows, deltas)
+    blocks.check_proportional(steps)
+
+
+def test_check_proportional_stops_on_a_swapped_lane():
+    rows, deltas = ring_changes([-11e6, 11e6, 11e6, -11e6])
+    steps, _ = blocks.lane_steps(rows, deltas)
+    with pytest.raises(BlocksError, match=r"up_a -11 MHz, dn_a -11 MHz\)"):
+        blocks.check_proportional(steps)
+
+
+@pytest.mark.parametrize("name", ["up_a_hz", "dn_b_hz"])
+def test_check_proportional_stops_on_one_step_of_either_lane(name):
+    steps = {"up_a_hz": 11e6, "dn_a_hz": 12e6, "up_b_hz": 10e6, "dn_b_hz": 9e6, name: -0.5e6}
+    with pytest.raises(BlocksError, match=name[:-3]):
+        blocks.check_proportional(steps)
+    steps[name] = 0.0
+    with pytest.raises(BlocksError):
+        blocks.check_proportional(steps)
+
+
+@pytest.mark.parametrize("steps", [
+    {"up_a_hz": 11e6, "dn_a_hz": 12e6, "up_b_hz": 10e6},
+    {"up_a_hz": 11e6, "dn_a_hz": math.nan, "up_b_hz": 10e6, "dn_b_hz": 9e6},
+    {"up_a_hz": 11e6, "dn_a_hz": "12e6", "up_b_hz": 10e6, "dn_b_hz": 9e6},
+])
+def test_check_proportional_garbled(steps):
+    with pytest.raises(BlocksError):
+        blocks.check_proportional(steps)
+
+
 def test_lane_steps_reports_a_residual():
     rows, deltas = ring_changes([11e6, -11e6, 11e6, -11e6])
     rows.append(blocks.decisions(0, 0, 1, 0))
@@ -813,3 +846,36 @@ def test_quiet_windows():
     with pytest.raises(BlocksError, match="up_b"):
         blocks.quiet_windows(t, {"dn_a": np.zeros_like(t), "up_b": falling}, 0.35,
                              [(0.0, 0.9e-9, 1.1e-9)])
+
+
+# MAXIMUM STEP
+
+class Stop(Exception):
+    pass
+
+
+def test_ring_decks_run_at_the_step_and_fall_back_to_1ps(tmp_path, monkeypatch):
+    from orx8 import lane, spice, step
+
+    monkeypatch.setattr(step, "FALLBACKS", [])
+    netlist, _ = lane.compose_netlist(blocks.ROOT, frozenset(), tmp_path / "cells.sp")
+    tran = []
+
+    def run_deck(deck, text, workdir, expect):
+        tran.append(next(line for line in text.splitlines() if line.startswith("tran ")))
+        if len(tran) == 1:
+            raise spice.SimulationError("timestep too small")
+        raise Stop
+
+    monkeypatch.setattr(blocks.dco, "run_deck", run_deck)
+    with pytest.raises(Stop):
+        blocks.measure_points(tmp_path / "header.sp", netlist, tmp_path, [(29, 32), (29, 33)],
+                              step=2e-12)
+    assert [line.split()[1::3] for line in tran] == [["1e-12", "2e-12"], ["1e-12", "1e-12"]]
+    assert step.FALLBACKS == ["points"]
+
+
+def test_sampler_power_deck_takes_the_step(tmp_path):
+    text = blocks.sampler_power_deck(tmp_path / "power.sp", "h.sp", "n.sp", 250e-12,
+                                     2e-12).read_text()
+    assert "tran 1p 2.000000e-09 0 2e-12" in text.splitlines()

@@ -89,7 +89,6 @@ def synthetic_lane(sent, clock_shift=0.0, swap_halves=False, swap_edges=False, f
     for name, offset in (("up_a", 0.1), ("dn_a", 0.3), ("up_b", 0.5), ("dn_b", 0.7)):
         named[name] = square(t, edges[::8] + offset * PERIOD, PERIOD)
     named["vdda"] = np.full_like(t, -1e-3)
-    named["vddl"] = np.full_like(t, -10e-6)
     for name, value in SETTLED.items():
         named[name] = np.full_like(t, value)
     centres = FIRST_CENTRE - LATENCY + np.arange(count) * UI
@@ -123,7 +122,7 @@ def test_clean_lane_has_no_error(clean, sent):
     assert figures["eye_ui"] == pytest.approx(1.0, abs=0.02)
     assert figures["latency_ps"] == pytest.approx(LATENCY * 1e12, abs=2)
     assert figures["pj_per_bit"] == pytest.approx(0.7e-3 / 8e9 * 1e12, rel=1e-3)
-    assert figures["logic_pj_per_bit"] == pytest.approx(0.7 * 10e-6 / 8e9 * 1e12, rel=1e-3)
+    assert "logic_pj_per_bit" not in figures
     assert figures["start_phase_ui"] == pytest.approx(0, abs=0.01)
     assert all(figures[f"{name}_pulses"] > 0 for name in ("up_a", "dn_a", "up_b", "dn_b"))
     assert len(eye["bit_times"]) == len(eye["bits"]) == 127
