@@ -35,7 +35,8 @@ def main():
         if not path.is_file():
             raise blocks.BlocksError(f"missing file {path}")
     figures = {}
-    maximum = step.maximum(lane.TRANSIENT_STEP)
+    ring_step = step.maximum(lane.RING_STEP)
+    front_step = step.maximum(lane.FRONT_STEP)
 
     # DCO AND PROPORTIONAL PATH
     # These run first, because a phase detector that moves the ring the wrong way makes every
@@ -44,7 +45,7 @@ def main():
     scale = blocks.period_scale(corner, wire_scale)
     points, points_cpu = blocks.measure_points(header, netlist, workdir / "points",
                                                blocks.training_codes(scale), scale,
-                                               keep_state=blocks.restart_code(scale), step=maximum)
+                                               keep_state=blocks.restart_code(scale), step=ring_step)
     if max(row[2] for row in points if row[1] == 32) <= blocks.CLIMB_TOP_HZ:
         raise blocks.BlocksError("no climb code above "
                                  f"{blocks.CLIMB_TOP_HZ / 1e9:g} GHz was measured")
@@ -55,7 +56,7 @@ def main():
     step.stage("blocks", f"DCO table done in {points_cpu:.0f} CPU s; proportional run started")
     state = blocks.load_state(workdir / "points" / blocks.STATE_KEPT)
     ring = blocks.measure_proportional(header, netlist, workdir / "proportional", vdd,
-                                       base_coarse, 32, scale, state=state, step=maximum)
+                                       base_coarse, 32, scale, state=state, step=ring_step)
     blocks.check_proportional(ring["prop"])
     step.stage("blocks", f"proportional run done in {ring['cpu_s']:.0f} CPU s; front end started")
 
@@ -105,7 +106,7 @@ def main():
     # SAMPLER
     offsets = blocks.sampler_offsets(header, netlist, workdir / "sampler_offset")
     sampler_power = blocks.sampler_power(header, netlist, workdir / "sampler_power", vdd,
-                                         step=maximum)
+                                         step=front_step)
     figures.update({
         "sampler_offset_sigma_mv": offsets["offset_sigma_v"] * 1e3,
         "sampler_offset_mean_mv": offsets["offset_mean_v"] * 1e3,
@@ -164,7 +165,7 @@ def main():
     figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
-    step.report(maximum)
+    step.report(max(ring_step, front_step))
     step.stage("blocks", "block measurements done")
 
 

@@ -60,7 +60,8 @@ class Bench:
             self.netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
             self.dco = ROOT / "analog" / "dco.sp"
             self.prefix = ""
-        self.step = step.maximum(lane.TRANSIENT_STEP)
+        self.ring_step = step.maximum(lane.RING_STEP)
+        self.front_step = step.maximum(lane.FRONT_STEP)
 
     def report(self, name, value):
         print(f"{self.prefix}{name} = {value:.6g}", flush=True)
@@ -126,7 +127,7 @@ class Bench:
         deck = self.deck(f"{name}_nodes", network + "\n" + listing)
         return lane.voltage_nodes(spice.run(deck, self.workdir))
 
-    def transient(self, name, network, initial, stop, probes):
+    def transient(self, name, network, initial, stop, probes, maximum):
         output = f"{name}.txt"
         # KLU takes 8 % less CPU time than Sparse on the lane, with the same waveforms. It
         # cannot hold a node by .ic that only XSPICE bridges reach, so behavioural runs keep Sparse.
@@ -144,7 +145,7 @@ class Bench:
             ])
             return self.deck(name, "\n".join([network, initial, control]))
 
-        step.run(write, self.step, self.workdir, expect=[output], label=name)
+        step.run(write, maximum, self.workdir, expect=[output], label=name)
         return waves.read_wrdata(self.workdir / output, list(probes))
 
     # STEPS
@@ -180,7 +181,8 @@ class Bench:
         initial = lane.initial_conditions(self.nodes("latency", network), voltages, {},
                                           inside_lane=False)
         stop = centres[-1] + LATENCY_SEARCH[-1] + lane.UNIT_INTERVAL
-        data = self.transient("latency", network, initial, stop, ("v(la_p)", "v(la_n)"))
+        data = self.transient("latency", network, initial, stop, ("v(la_p)", "v(la_n)"),
+                              self.front_step)
         fitted = slice(LATENCY_SKIPPED, None)
         return measure.latency(data["time"], data["v(la_p)"] - data["v(la_n)"],
                                centres[fitted], np.array(bits)[fitted], lane.UNIT_INTERVAL,
@@ -206,7 +208,8 @@ class Bench:
     def preamble(self, codes, initial):
         """Ring phase and period at the end of the preamble, at the mean photocurrent."""
         network = self.lane_network(f"Ipd 0 ipd {lane.I_MEAN:g}", codes)
-        data = self.transient("preamble", network, initial, PREAMBLE, (PROBES["clk0"],))
+        data = self.transient("preamble", network, initial, PREAMBLE, (PROBES["clk0"],),
+                              self.ring_step)
         # Up to three periods before the end count, never the first after the start.
         return lane.clock_phase(data["time"], data[PROBES["clk0"]], self.vdd, PREAMBLE, count=3)
 
@@ -215,7 +218,7 @@ class Bench:
         photocurrent, centres = self.photocurrent("main_run", sent, start)
         stop = centres[-1] + lane.UNIT_INTERVAL / 2 + latency + FLUSH
         data = self.transient("main_run", self.lane_network(photocurrent, codes), initial, stop,
-                              tuple(PROBES.values()))
+                              tuple(PROBES.values()), self.ring_step)
         named = {name: data[probe] for name, probe in PROBES.items()}
         return sent, data["time"], named, centres
 
@@ -254,9 +257,10 @@ def main(lock=None):
     initial = bench.lane_start(voltages, codes)
 
     # 3. Path latency to the samplers, ring phase at the end of the preamble, data start
-    step.stage("lane", "latency run started")
+    step.stage("lane", f"latency run started at a {bench.front_step * 1e12:g} ps maximum step")
     latency = bench.latency(voltages)
-    step.stage("lane", f"latency run done, {latency * 1e12:.1f} ps; preamble started")
+    step.stage("lane", f"latency run done, {latency * 1e12:.1f} ps")
+    step.stage("lane", f"preamble started at a {bench.ring_step * 1e12:g} ps maximum step")
     last_edge, period = bench.preamble(codes, initial)
     step.stage("lane", f"preamble done, ring at {1e-9 / period:.4f} GHz")
     # Data earlier by the model's phase puts the lane's clock where the model's sampled.
@@ -273,7 +277,7 @@ def main(lock=None):
 
     # 4. Whole lane, proportional path live
     step.stage("lane", f"main run started, {lane.LANE_BITS} bits at a "
-                       f"{bench.step * 1e12:g} ps maximum step")
+                       f"{bench.ring_step * 1e12:g} ps maximum step")
     sent, t, named, centres = bench.main_run(codes, initial, start, latency)
     step.stage("lane", "main run done")
 
@@ -294,7 +298,8 @@ def main(lock=None):
         bench.report(name, value)
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     bench.report("cpu_s", sum(item.ru_utime + item.ru_stime for item in usage))
-    step.report(bench.step)
+    # the largest maximum step of the bench's transients
+    step.report(max(bench.ring_step, bench.front_step))
 
     for failure in failures:
         print(f"lane: {failure}", file=sys.stderr)

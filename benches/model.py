@@ -236,7 +236,7 @@ class Bench:
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.scale = blocks.period_scale(self.corner, self.wire_scale)
         # the step of the blocks' DCO table, so that the ring runs agree with it
-        self.step = step.maximum(lane.TRANSIENT_STEP)
+        self.step = step.maximum(lane.RING_STEP)
         self.runner = None
         self.passes = 0
 
@@ -489,7 +489,8 @@ def main(argv):
     figures["cpu_s"] = cpu_seconds()
     for name in FIGURES:
         print(f"{name} = {figures[name]:.6g}", flush=True)
-    step.report(bench.step)
+    # the sampler's power deck in the blocks takes the largest step
+    step.report(max(bench.step, step.maximum(lane.FRONT_STEP)))
     return 0
 
 

@@ -47,11 +47,13 @@ BENCH_NETS = ("pad", "ipd", "iref")
 SOURCE_NETS = ("vdda", "code_high", "code_low", "enable_high")
 SETTLED_NODES = {"oc_p": "xla.oc_p", "oc_n": "xla.oc_n", "ref": "xs2d.ref"}
 
-# Maximum transient step of the lane and of the model's ring decks. Both run at one step, so
-# that the lane's ring runs where the table that chose the lock codes says. At 2 ps the lane's
-# main deck ran with no rejected point and its ring 74 ppm slower than at 1 ps, and at 4 ps Newton
-# stopped 0.25 ns into it.
-TRANSIENT_STEP = 2e-12
+# Maximum transient steps. Every deck that holds the ring runs at RING_STEP, the model's DCO
+# table, ring runs and proportional deck as well as the lane's preamble and main run, so that
+# the lane's ring runs where the table that chose the lock codes says. The table moved by up to
+# 3.9 MHz at 2 ps and 1.8 MHz at 1.5 ps against its 1 ps figures, so the ring decks stay at
+# 1 ps. Decks without the ring (the lane's latency run and the sampler's power) take FRONT_STEP.
+RING_STEP = 1e-12
+FRONT_STEP = 2e-12
 
 # Input pin capacitance in fF of the kit cells that stand for the logic's first gates, from the
 # ASAP7 7.5-track RVT Liberty of each corner: INVx1_ASAP7_75t_R pin A from the INVBUF libraries
