@@ -1160,3 +1160,33 @@ Whole CI run over its CPU limit, without the cache
   ``ci_cost`` stays open in ``signoff/pending`` with its figures. The lane bench (4,826 CPU s
   in that run) and the flow bench (2,734) are what is left to cut, with their attempts in the
   entries on each.
+
+Ring decks off 1 ps
+-------------------
+
+- **Seen:** with the model's ring decks (the DCO table, the ring runs at the lock codes and
+  the proportional deck) at a 2 ps maximum step, the table moved by up to 3.9 MHz from its
+  1 ps figures and the proportional steps by up to 8.4 %, against 0.5 MHz and 2 % allowed. At
+  ss the fine lock code moved from 42 to 41 and search_fmax by 0.9 MHz. At 1.5 ps the table
+  still moved by 0.9 MHz at tt and 1.8 MHz at ss. No deck stopped. The figures below are from
+  the schematic, the model bench at 1 ps on commit 17811e0 and at 2 ps on commit 108fdd8, and
+  the blocks bench with ``--at max_step=1.5e-12`` on 108fdd8.
+
+  ======  ==================================  ===============  ===============
+  Corner  Figure                              2 ps against 1   1.5 ps against 1
+  ======  ==================================  ===============  ===============
+  tt      largest table move (MHz)            1.68             0.88
+  tt      largest proportional step move (%)  8.4              3.1
+  ss      largest table move (MHz)            3.94             1.77
+  ss      largest proportional step move (%)  2.7              2.6
+  ff      largest table move (MHz)            1.13             not run
+  ff      largest proportional step move (%)  2.4              not run
+  ======  ==================================  ===============  ===============
+
+- **Cause:** not isolated. The moves change sign from code to code, while the free-running
+  ring of the lane's main deck moved only 74 ppm (0.3 MHz) at 2 ps. Each table point is read
+  over 1.5 periods shortly after a code change.
+- **Fix:** every deck that holds the ring keeps 1 ps. Because the lane's ring must run at the
+  table's step for the model's lock codes to hold, the lane's preamble and main run keep 1 ps
+  too. Only the decks without the ring moved to 2 ps: the lane's latency run and the
+  sampler's power deck (0.1 to 0.16 % on the sampler's power at tt, ss and ff).
