@@ -6,7 +6,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from orx8 import kitcells, spice  # noqa: E402
+from orx8 import kitcells, spice, step  # noqa: E402
+
+# At 3 ps the divider's edge times and the demux power moved by more than 1 % at ff.
+MAX_STEP = {"divider": 2e-12, "demux": 2e-12, "retimer_alignment": 3e-12}
+TEMPLATES = {"divider": "divider_tb.sp", "demux": "demux_tb.sp",
+             "retimer_alignment": "retimer_alignment.sp"}
+KIT_CELLS = {"divider", "demux"}
 
 FIGURES = {
     "divider": (
@@ -21,6 +27,10 @@ FIGURES = {
         "demux_clk_to_q_max_ps", "demux_clk_to_q_min_ps", "data_lead_ps",
         "demux_power_uw",
     ),
+    "retimer_alignment": (
+        "errors", "t_clk", "t_e90", "iavg",
+        "clk90_to_q_max_ps", "clk90_to_q_skew_ps", "e90_after_clk90_ps", "power_uw",
+    ),
 }
 
 
@@ -32,7 +42,7 @@ def setting(name):
 
 
 def compose(template, includes):
-    """The bench with the corner header, the cells and the kit cells included after its title."""
+    """The bench with the corner header, the cells and any kit cells included after its title."""
     title, _, body = template.partition("\n")
     if not title.strip() or not body.strip():
         raise spice.SimulationError("bench template has no title or no body")
@@ -40,23 +50,42 @@ def compose(template, includes):
     return "\n".join(lines)
 
 
+def stepped(text, value):
+    """The bench with its maximum step, on the .tran line and in the maxstep option."""
+    lines = text.split("\n")
+    trans = [k for k, line in enumerate(lines) if line.split()[:1] == [".tran"]]
+    options = [k for k, line in enumerate(lines) if line.strip().lower() == ".option maxstep=1p"]
+    if len(trans) != 1 or len(options) != 1 or len(lines[trans[0]].split()) != 3:
+        raise spice.SimulationError("bench template needs one '.tran TSTEP TSTOP' line and one "
+                                    "'.option maxstep=1p' line")
+    lines[trans[0]] += f" 0 {value:.6g}"
+    lines[options[0]] = f".option maxstep={value:.6g}"
+    return "\n".join(lines)
+
+
 def main(arguments):
     if len(arguments) != 1 or arguments[0] not in FIGURES:
-        raise spice.SimulationError("usage: divider_check.py divider|demux")
+        raise spice.SimulationError("usage: divider_check.py " + "|".join(FIGURES))
     bench = arguments[0]
     workdir = Path(setting("SIGNOFF_DIR")).resolve()
     header = Path(setting("SIGNOFF_HEADER")).resolve()
     netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
 
-    kit = kitcells.write(workdir)
-    template = (ROOT / "benches" / f"{bench}_tb.sp").read_text()
-    deck = workdir / f"{bench}.sp"
-    deck.write_text(compose(template, [header, netlist, kit]))
+    includes = [header, netlist] + ([kitcells.write(workdir)] if bench in KIT_CELLS else [])
+    template = (ROOT / "benches" / TEMPLATES[bench]).read_text()
+    text = compose(template, includes)
+    largest = step.maximum(MAX_STEP[bench])
 
-    log = spice.run(deck, workdir)
+    def write(value):
+        deck = workdir / f"{bench}.sp"
+        deck.write_text(stepped(text, value))
+        return deck
+
+    log, _ = step.run(write, largest, workdir, label=bench)
     for name in FIGURES[bench]:
         print(f"{name} = {spice.meas(log, name):.6g}", flush=True)
+    step.report(largest)
 
 
 if __name__ == "__main__":
