@@ -267,7 +267,8 @@ def main(lock=None):
     start = lane.data_start(last_edge, period, latency,
                             PREAMBLE + lane.UNIT_INTERVAL) - phase * lane.UNIT_INTERVAL
     bench.report("dco_ghz", 1e-9 / period)
-    bench.report("data_start_ns", start * 1e9)
+    # The summary line of a run shows 30 figures, so the data start goes with the progress.
+    step.stage("lane", f"data starts at {start * 1e9:.4f} ns")
     # A ring far beyond the pull of the proportional path would only lose bits, so the main
     # run is not worth its CPU time.
     error = 1 / (period * TARGET_HZ) - 1
