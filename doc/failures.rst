@@ -1352,3 +1352,15 @@ Ring decks off 1 ps
   table's step for the model's lock codes to hold, the lane's preamble and main run keep 1 ps
   too. Only the decks without the ring moved to 2 ps: the lane's latency run and the
   sampler's power deck (0.1 to 0.16 % on the sampler's power at tt, ss and ff).
+
+Lane records on a truncated summary line
+----------------------------------------
+
+- **Seen:** ``make record-lane_tt`` and ``record-lane_ff`` stopped with "lane printed
+  max_step_ps as '2 and 1 more'" once the lane printed its step figures (run on commit
+  077f933, schematic). The simulations themselves had finished without a fault.
+- **Cause:** the summary line of a ``signoff sim`` run shows 30 figures and folds the rest
+  into "and N more", and the record is read from that line. The step report took the lane
+  to 31 figures.
+- **Fix:** the lane prints the data start with its progress on standard error, not as a
+  figure, so it prints 30 figures again.
