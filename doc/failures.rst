@@ -1364,3 +1364,30 @@ Lane records on a truncated summary line
   to 31 figures.
 - **Fix:** the lane prints the data start with its progress on standard error, not as a
   figure, so it prints 30 figures again.
+
+Kit flip-flop loads, second look
+--------------------------------
+
+- **Seen:** the lane's 242 kit flip-flop devices stood only for the load that the logic's
+  first gates put on the lane's outputs, at 17 % of the lane's device count (see "Lane CPU
+  time" above, attempt 5, where pin capacitors crashed the 3 ns deck).
+- **Fix:** each logic input is now its input pin capacitance from the kit's Liberty at the
+  run's corner (``orx8.lane.PIN_CAPACITANCE``), beside the wire load that rx_lane already
+  holds on the net. The demux bench still captures with kit flip-flops. No lane run crashed
+  or stalled at tt, ss or ff. At tt, on the same code otherwise and the same machine
+  (schematic, ``signoff sim ... lane --corner tt`` on commits 17811e0 and 03abd9e):
+
+  ===================  ==============  ================
+  Figure               Kit flip-flops  Pin capacitances
+  ===================  ==============  ================
+  Errors, edge errors  0, 0            0, 0
+  Eye (mVppd)          1,151.1         1,151.1
+  Eye (UI)             0.99248         0.99248
+  Energy (pJ/bit)      0.31496         0.31497
+  CPU s, lane part     857.9           734.3
+  CPU s, model part    154.9           131.7
+  ===================  ==============  ================
+
+  The energy counts the lane's own supply only. The flip-flops sat on a supply of their own
+  (0.00392 pJ/bit at tt), which is gone, and the charge of their input pins came from the
+  lane's drivers before as now. The run on 03abd9e took its latency run at 2 ps.
