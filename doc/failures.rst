@@ -1323,7 +1323,8 @@ Layout fault through global routing
 - **Also seen:** a placement density under the core utilization (0.40 against 45 %) does not
   stop the flow. Global placement warns (GPL-0302), raises the density to 0.52 and goes on,
   and the trial reached global routing before it was stopped, so that slip is no short fault.
-=======
+
+
 DCO bench at a longer time step
 -------------------------------
 
@@ -1406,3 +1407,73 @@ Gap check's first point after the proportional base
   at tt take the same time points up to 16.4 ns, past the end of the sweep, but the sweep's
   crossing level is half the highest clk0 value of the whole transient. That value falls in
   the gap check in both and moved by 0.22 mV.
+=======
+
+Ring decks off 1 ps
+-------------------
+
+- **Seen:** with the model's ring decks (the DCO table, the ring runs at the lock codes and
+  the proportional deck) at a 2 ps maximum step, the table moved by up to 3.9 MHz from its
+  1 ps figures and the proportional steps by up to 8.4 %, against 0.5 MHz and 2 % allowed. At
+  ss the fine lock code moved from 42 to 41 and search_fmax by 0.9 MHz. At 1.5 ps the table
+  still moved by 0.9 MHz at tt and 1.8 MHz at ss. No deck stopped. The figures below are from
+  the schematic, the model bench at 1 ps on commit 17811e0 and at 2 ps on commit 108fdd8, and
+  the blocks bench with ``--at max_step=1.5e-12`` on 108fdd8.
+
+  ======  ==================================  ===============  ===============
+  Corner  Figure                              2 ps against 1   1.5 ps against 1
+  ======  ==================================  ===============  ===============
+  tt      largest table move (MHz)            1.68             0.88
+  tt      largest proportional step move (%)  8.4              3.1
+  ss      largest table move (MHz)            3.94             1.77
+  ss      largest proportional step move (%)  2.7              2.6
+  ff      largest table move (MHz)            1.13             not run
+  ff      largest proportional step move (%)  2.4              not run
+  ======  ==================================  ===============  ===============
+
+- **Cause:** not isolated. The moves change sign from code to code, while the free-running
+  ring of the lane's main deck moved only 74 ppm (0.3 MHz) at 2 ps. Each table point is read
+  over 1.5 periods shortly after a code change.
+- **Fix:** every deck that holds the ring keeps 1 ps. Because the lane's ring must run at the
+  table's step for the model's lock codes to hold, the lane's preamble and main run keep 1 ps
+  too. Only the decks without the ring moved to 2 ps: the lane's latency run and the
+  sampler's power deck (0.1 to 0.16 % on the sampler's power at tt, ss and ff).
+
+Lane records on a truncated summary line
+----------------------------------------
+
+- **Seen:** ``make record-lane_tt`` and ``record-lane_ff`` stopped with "lane printed
+  max_step_ps as '2 and 1 more'" once the lane printed its step figures (run on commit
+  077f933, schematic). The simulations themselves had finished without a fault.
+- **Cause:** the summary line of a ``signoff sim`` run shows 30 figures and folds the rest
+  into "and N more", and the record is read from that line. The step report took the lane
+  to 31 figures.
+- **Fix:** the lane prints the data start with its progress on standard error, not as a
+  figure, so it prints 30 figures again.
+
+Kit flip-flop loads, second look
+--------------------------------
+
+- **Seen:** the lane's 242 kit flip-flop devices stood only for the load that the logic's
+  first gates put on the lane's outputs, at 17 % of the lane's device count (see "Lane CPU
+  time" above, attempt 5, where pin capacitors crashed the 3 ns deck).
+- **Fix:** each logic input is now its input pin capacitance from the kit's Liberty at the
+  run's corner (``orx8.lane.PIN_CAPACITANCE``), beside the wire load that rx_lane already
+  holds on the net. The demux bench still captures with kit flip-flops. No lane run crashed
+  or stalled at tt, ss or ff. At tt, on the same code otherwise and the same machine
+  (schematic, ``signoff sim ... lane --corner tt`` on commits 17811e0 and 03abd9e):
+
+  ===================  ==============  ================
+  Figure               Kit flip-flops  Pin capacitances
+  ===================  ==============  ================
+  Errors, edge errors  0, 0            0, 0
+  Eye (mVppd)          1,151.1         1,151.1
+  Eye (UI)             0.99248         0.99248
+  Energy (pJ/bit)      0.31496         0.31497
+  CPU s, lane part     857.9           734.3
+  CPU s, model part    154.9           131.7
+  ===================  ==============  ================
+
+  The energy counts the lane's own supply only. The flip-flops sat on a supply of their own
+  (0.00392 pJ/bit at tt), which is gone, and the charge of their input pins came from the
+  lane's drivers before as now. The run on 03abd9e took its latency run at 2 ps.
