@@ -60,7 +60,7 @@ class Bench:
             self.netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
             self.dco = ROOT / "analog" / "dco.sp"
             self.prefix = ""
-        self.ring_step = step.maximum(lane.RING_STEP)
+        self.ring_step = step.maximum(lane.LANE_RING_STEP)
         self.front_step = step.maximum(lane.FRONT_STEP)
 
     def report(self, name, value):

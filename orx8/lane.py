@@ -47,12 +47,15 @@ BENCH_NETS = ("pad", "ipd", "iref")
 SOURCE_NETS = ("vdda", "code_high", "code_low", "enable_high")
 SETTLED_NODES = {"oc_p": "xla.oc_p", "oc_n": "xla.oc_n", "ref": "xs2d.ref"}
 
-# Maximum transient steps. Every deck that holds the ring runs at RING_STEP, the model's DCO
-# table, ring runs and proportional deck as well as the lane's preamble and main run, so that
-# the lane's ring runs where the table that chose the lock codes says. The table moved by up to
-# 3.9 MHz at 2 ps and 1.8 MHz at 1.5 ps against its 1 ps figures, so the ring decks stay at
-# 1 ps. Decks without the ring (the lane's latency run and the sampler's power) take FRONT_STEP.
+# Maximum transient steps. The model's DCO table, ring runs and proportional deck read the ring
+# over a period or two after each code change, and moved by up to 3.9 MHz at 2 ps and 1.8 MHz
+# at 1.5 ps against their 1 ps figures, so they stay at RING_STEP. The lane's free-running ring
+# at its fixed codes reads 0.33 MHz slower at 1.5 ps than at 1 ps at ss (0.81 MHz at 2 ps),
+# far under the fine step that the lock codes resolve, so the lane's preamble and main run take
+# LANE_RING_STEP. Decks without the ring (the lane's latency run and the sampler's power) take
+# FRONT_STEP.
 RING_STEP = 1e-12
+LANE_RING_STEP = 1.5e-12
 FRONT_STEP = 2e-12
 
 # Input pin capacitance in fF of the kit cells that stand for the logic's first gates, from the
