@@ -60,8 +60,7 @@ class Bench:
             self.netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
             self.dco = ROOT / "analog" / "dco.sp"
             self.prefix = ""
-        self.ring_step = step.maximum(lane.RING_STEP)
-        self.front_step = step.maximum(lane.FRONT_STEP)
+        self.step = step.maximum(lane.RING_STEP)
 
     def report(self, name, value):
         print(f"{self.prefix}{name} = {value:.6g}", flush=True)
@@ -182,7 +181,7 @@ class Bench:
                                           inside_lane=False)
         stop = centres[-1] + LATENCY_SEARCH[-1] + lane.UNIT_INTERVAL
         data = self.transient("latency", network, initial, stop, ("v(la_p)", "v(la_n)"),
-                              self.front_step)
+                              self.step)
         fitted = slice(LATENCY_SKIPPED, None)
         return measure.latency(data["time"], data["v(la_p)"] - data["v(la_n)"],
                                centres[fitted], np.array(bits)[fitted], lane.UNIT_INTERVAL,
@@ -209,7 +208,7 @@ class Bench:
         """Ring phase and period at the end of the preamble, at the mean photocurrent."""
         network = self.lane_network(f"Ipd 0 ipd {lane.I_MEAN:g}", codes)
         data = self.transient("preamble", network, initial, PREAMBLE, (PROBES["clk0"],),
-                              self.ring_step)
+                              self.step)
         # Up to three periods before the end count, never the first after the start.
         return lane.clock_phase(data["time"], data[PROBES["clk0"]], self.vdd, PREAMBLE, count=3)
 
@@ -218,7 +217,7 @@ class Bench:
         photocurrent, centres = self.photocurrent("main_run", sent, start)
         stop = centres[-1] + lane.UNIT_INTERVAL / 2 + latency + FLUSH
         data = self.transient("main_run", self.lane_network(photocurrent, codes), initial, stop,
-                              tuple(PROBES.values()), self.ring_step)
+                              tuple(PROBES.values()), self.step)
         named = {name: data[probe] for name, probe in PROBES.items()}
         return sent, data["time"], named, centres
 
@@ -257,10 +256,10 @@ def main(lock=None):
     initial = bench.lane_start(voltages, codes)
 
     # 3. Path latency to the samplers, ring phase at the end of the preamble, data start
-    step.stage("lane", f"latency run started at a {bench.front_step * 1e12:g} ps maximum step")
+    step.stage("lane", f"latency run started at a {bench.step * 1e12:g} ps maximum step")
     latency = bench.latency(voltages)
     step.stage("lane", f"latency run done, {latency * 1e12:.1f} ps")
-    step.stage("lane", f"preamble started at a {bench.ring_step * 1e12:g} ps maximum step")
+    step.stage("lane", f"preamble started at a {bench.step * 1e12:g} ps maximum step")
     last_edge, period = bench.preamble(codes, initial)
     step.stage("lane", f"preamble done, ring at {1e-9 / period:.4f} GHz")
     # Data earlier by the model's phase puts the lane's clock where the model's sampled.
@@ -278,7 +277,7 @@ def main(lock=None):
 
     # 4. Whole lane, proportional path live
     step.stage("lane", f"main run started, {lane.LANE_BITS} bits at a "
-                       f"{bench.ring_step * 1e12:g} ps maximum step")
+                       f"{bench.step * 1e12:g} ps maximum step")
     sent, t, named, centres = bench.main_run(codes, initial, start, latency)
     step.stage("lane", "main run done")
 
@@ -299,8 +298,7 @@ def main(lock=None):
         bench.report(name, value)
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     bench.report("cpu_s", sum(item.ru_utime + item.ru_stime for item in usage))
-    # the largest maximum step of the bench's transients
-    step.report(max(bench.ring_step, bench.front_step))
+    step.report(bench.step)
 
     for failure in failures:
         print(f"lane: {failure}", file=sys.stderr)

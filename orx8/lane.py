@@ -51,7 +51,8 @@ SETTLED_NODES = {"oc_p": "xla.oc_p", "oc_n": "xla.oc_n", "ref": "xs2d.ref"}
 # table, ring runs and proportional deck as well as the lane's preamble and main run, so that
 # the lane's ring runs where the table that chose the lock codes says. The table moved by up to
 # 3.9 MHz at 2 ps and 1.8 MHz at 1.5 ps against its 1 ps figures, so the ring decks stay at
-# 1 ps. Decks without the ring (the lane's latency run and the sampler's power) take FRONT_STEP.
+# 1 ps. The lane's latency run stays there too, because at 2 ps its latency moved by 0.5 ps
+# (1.4 %) at ff. Only the sampler's power deck takes FRONT_STEP.
 RING_STEP = 1e-12
 FRONT_STEP = 2e-12
 
