@@ -1350,8 +1350,10 @@ Ring decks off 1 ps
   over 1.5 periods shortly after a code change.
 - **Fix:** every deck that holds the ring keeps 1 ps. Because the lane's ring must run at the
   table's step for the model's lock codes to hold, the lane's preamble and main run keep 1 ps
-  too. Only the decks without the ring moved to 2 ps: the lane's latency run and the
-  sampler's power deck (0.1 to 0.16 % on the sampler's power at tt, ss and ff).
+  too. The lane's latency run, which holds no ring, moved its latency by 0.5 ps (1.4 %) at ff
+  at 2 ps (records ``lane_ff`` and ``lane_step1p_ff`` on commit 11655e1), so it keeps 1 ps
+  as well. Only the sampler's power deck moved to 2 ps (0.1 to 0.16 % on the sampler's power
+  at tt, ss and ff).
 
 Lane records on a truncated summary line
 ----------------------------------------
