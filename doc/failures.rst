@@ -1351,8 +1351,8 @@ Ring decks off 1 ps
 - **Fix:** every deck that holds the ring keeps 1 ps. Because the lane's ring must run at the
   table's step for the model's lock codes to hold, the lane's preamble and main run keep 1 ps
   too. The lane's latency run, which holds no ring, moved its latency by 0.5 ps (1.4 %) at ff
-  at 2 ps (records ``lane_ff`` and ``lane_step1p_ff`` on commit 11655e1), so it keeps 1 ps
-  as well. Only the sampler's power deck moved to 2 ps (0.1 to 0.16 % on the sampler's power
+  at 2 ps (34.5 against 35.0 ps, the lane at ff on commit e5e27fa against the record
+  ``lane_step1p_ff`` on the same code), so it keeps 1 ps as well. Only the sampler's power deck moved to 2 ps (0.1 to 0.16 % on the sampler's power
   at tt, ss and ff).
 
 Lane records on a truncated summary line
