@@ -60,8 +60,8 @@ class Bench:
             self.netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
             self.dco = ROOT / "analog" / "dco.sp"
             self.prefix = ""
+        self.step = step.maximum(lane.RING_STEP)
         self.ring_step = step.maximum(lane.LANE_RING_STEP)
-        self.front_step = step.maximum(lane.FRONT_STEP)
 
     def report(self, name, value):
         print(f"{self.prefix}{name} = {value:.6g}", flush=True)
@@ -182,7 +182,7 @@ class Bench:
                                           inside_lane=False)
         stop = centres[-1] + LATENCY_SEARCH[-1] + lane.UNIT_INTERVAL
         data = self.transient("latency", network, initial, stop, ("v(la_p)", "v(la_n)"),
-                              self.front_step)
+                              self.step)
         fitted = slice(LATENCY_SKIPPED, None)
         return measure.latency(data["time"], data["v(la_p)"] - data["v(la_n)"],
                                centres[fitted], np.array(bits)[fitted], lane.UNIT_INTERVAL,
@@ -257,7 +257,7 @@ def main(lock=None):
     initial = bench.lane_start(voltages, codes)
 
     # 3. Path latency to the samplers, ring phase at the end of the preamble, data start
-    step.stage("lane", f"latency run started at a {bench.front_step * 1e12:g} ps maximum step")
+    step.stage("lane", f"latency run started at a {bench.step * 1e12:g} ps maximum step")
     latency = bench.latency(voltages)
     step.stage("lane", f"latency run done, {latency * 1e12:.1f} ps")
     step.stage("lane", f"preamble started at a {bench.ring_step * 1e12:g} ps maximum step")
@@ -299,8 +299,7 @@ def main(lock=None):
         bench.report(name, value)
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     bench.report("cpu_s", sum(item.ru_utime + item.ru_stime for item in usage))
-    # the largest maximum step of the bench's transients
-    step.report(max(bench.ring_step, bench.front_step))
+    step.report(max(bench.step, bench.ring_step))
 
     for failure in failures:
         print(f"lane: {failure}", file=sys.stderr)

@@ -52,8 +52,8 @@ SETTLED_NODES = {"oc_p": "xla.oc_p", "oc_n": "xla.oc_n", "ref": "xs2d.ref"}
 # at 1.5 ps against their 1 ps figures, so they stay at RING_STEP. The lane's free-running ring
 # at its fixed codes reads 0.33 MHz slower at 1.5 ps than at 1 ps at ss (0.81 MHz at 2 ps),
 # far under the fine step that the lock codes resolve, so the lane's preamble and main run take
-# LANE_RING_STEP. Decks without the ring (the lane's latency run and the sampler's power) take
-# FRONT_STEP.
+# LANE_RING_STEP. The lane's latency run keeps RING_STEP, because at 2 ps its latency moved by
+# 0.5 ps (1.4 %) at ff. Only the sampler's power deck takes FRONT_STEP.
 RING_STEP = 1e-12
 LANE_RING_STEP = 1.5e-12
 FRONT_STEP = 2e-12
