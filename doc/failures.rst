@@ -1434,12 +1434,16 @@ Ring decks off 1 ps
 - **Cause:** not isolated. The moves change sign from code to code, while the free-running
   ring of the lane's main deck moved only 74 ppm (0.3 MHz) at 2 ps. Each table point is read
   over 1.5 periods shortly after a code change.
-- **Fix:** every deck that holds the ring keeps 1 ps. Because the lane's ring must run at the
-  table's step for the model's lock codes to hold, the lane's preamble and main run keep 1 ps
-  too. The lane's latency run, which holds no ring, moved its latency by 0.5 ps (1.4 %) at ff
-  at 2 ps (34.5 against 35.0 ps, the lane at ff on commit e5e27fa against the record
-  ``lane_step1p_ff`` on the same code), so it keeps 1 ps as well. Only the sampler's power deck moved to 2 ps (0.1 to 0.16 % on the sampler's power
-  at tt, ss and ff).
+- **Fix:** the model's ring decks keep 1 ps. The lane's ring runs free at its fixed codes,
+  so its preamble and main run were tried apart from the table on the lane at ss (commit
+  22c611f with the lane's ring step changed, schematic, lane bench runs): the ring read
+  4.02256 GHz at 2 ps, 4.02304 at 1.5 ps and 4.02337 at 1 ps, 0.81 and 0.33 MHz slow against
+  the 0.5 MHz allowed, with 0 errors each and the eye within 0.2 %. The lane's preamble and
+  main run take 1.5 ps, and the table that chose the lock codes stays at 1 ps. The lane then
+  meets the lock codes' frequency within 0.4 MHz of its own run at 1 ps at every corner, a
+  sixth of a fine step (datasheet section "Methods: time step"). The decks without the
+  ring's code changes moved to 2 ps where their figures held: the sampler's power deck (0.1
+  to 0.16 % on the sampler's power at tt, ss and ff).
 
 Lane records on a truncated summary line
 ----------------------------------------
