@@ -10,8 +10,14 @@ deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # ONE BENCH AT ONE CORNER
+# signoff keeps a command's standard error in its log, so the lane's progress is read from there.
+LANE_LOG = build/signoff/lane_$(CORNER)/spec/lane/$(CORNER)/command.log
+
 lane: deps
-	signoff sim $(CONFIG) lane --corner $(CORNER)
+	@rm -f $(LANE_LOG)
+	@signoff sim $(CONFIG) lane --corner $(CORNER) --out build/signoff/lane_$(CORNER) & run=$$!; \
+		tail --pid=$$run -F -n +1 $(LANE_LOG) 2>/dev/null | \
+		grep --line-buffered -E '^(lane|blocks|model): ' >&2; wait $$run
 
 dco:
 	signoff sim $(CONFIG) dco --corner $(CORNER)

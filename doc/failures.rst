@@ -1216,11 +1216,9 @@ Maximum steps of the small transient benches
 - **Seen:** paired runs at tt, ss and ff, each bench with ``--at max_step`` against itself at
   1 ps on the same code (schematic, signoff sim runs). The steps that missed:
 
-  ================  ======  ======  =================================  ============  ==
-
+  ================  ======  ======  =================================  ============  =========
   Bench             Step    Corner  Figure                             At 1 ps       At step
-  ================  ======  ======  =================================  ============  ==
-
+  ================  ======  ======  =================================  ============  =========
   frontend_linear   4 ps    tt      every deck fell back to 1 ps       (see above)
   divider           3 ps    ff      clk2g_start_ps                     31.669        32.086
   divider           3 ps    ff      clk270_edge_ps                     9.7159        9.8988
@@ -1245,7 +1243,7 @@ Maximum steps of the small transient benches
     5 fs (0.042 to 0.038 ps at tt)
   - the sampling phase of ``frontend_linear`` moved by at most 0.0004 UI (0.05 ps at ff)
   - its clock phase error stayed under 3e-8 of a period
-=======
+
 Logic power from the tool's default activity
 --------------------------------------------
 
@@ -1407,7 +1405,6 @@ Gap check's first point after the proportional base
   at tt take the same time points up to 16.4 ns, past the end of the sweep, but the sweep's
   crossing level is half the highest clk0 value of the whole transient. That value falls in
   the gap check in both and moved by 0.22 mV.
-=======
 
 Ring decks off 1 ps
 -------------------

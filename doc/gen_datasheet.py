@@ -209,7 +209,8 @@ def lane_section(runs):
     names = [f"lane_{corner}" for corner in CORNERS]
     present = [runs[name] for name in names if name in runs]
     prose = ["The lane runs the whole transistor receive slice from the photodiode current through",
-             "the bench's bump, trace and pad to the demux outputs, loaded by kit flip-flops. It",
+             "the bench's bump, trace and pad to the demux outputs, loaded by the input pin",
+             "capacitances of the kit flip-flops that stand for the logic. It",
              "sends 160 bits of PRBS7 at 8 Gb/s and 50 uA pp and compares the last 127 at the",
              "demux outputs. A 127-bit run shows function, not an error rate. The bench first",
              "measures the blocks, trains the RTL on the model and starts the lane from the lock",
@@ -223,7 +224,6 @@ def lane_section(runs):
                ("Eye height at the sampler input (mVppd)", "lane.eye_mv"),
                ("Eye width at the sampler input (UI)", "lane.eye_ui"),
                ("Energy, transistor blocks (pJ/bit)", "lane.pj_per_bit"),
-               ("Kit flip-flop loads, apart (pJ/bit)", "lane.logic_pj_per_bit"),
                ("Coarse code, from the RTL on the model", "lane.coarse_code"),
                ("Fine code, from the RTL on the model", "lane.fine_code"),
                ("Ring frequency at the end of the preamble (GHz)", "lane.dco_ghz"),
@@ -502,7 +502,7 @@ MODEL_FIGURES = [("Lock time from cold, 200 ppm offset (us)", "lock_time"),
                  ("Decision noise (uA rms)", "model.decision_noise_model_uarms"),
                  ("Sensitivity with the noise to 6 GHz, comparison only (uA pp)",
                   "model.sensitivity_6ghz_uapp"),
-                 ("LA residual offset, |mean| + 3 sigma of 12 seeds (mV)", "model.la_residual_model_mv"),
+                 ("LA residual offset, abs(mean) + 3 sigma of 12 seeds (mV)", "model.la_residual_model_mv"),
                  ("CPU time of the model bench (s)", "model.cpu_s")]
 
 
@@ -514,7 +514,7 @@ def model_section(runs):
              "statistical eye at each bit's phase error. Jitter tolerance assumes 2.5 uA rms noise,",
              "0.01 UI rms random jitter and offsets at their limits (20 mV sampler, 10 mV LA).",
              "Sensitivity uses the decision noise, the sampler offset of 8 seeds and the LA",
-             "residual of 12 seeds, each at |mean| + 3 sigma. Jitter tolerance is swept up to",
+             "residual of 12 seeds, each at abs(mean) + 3 sigma. Jitter tolerance is swept up to",
              "2.0 UIpp, so 2.0 is a lower bound.", ""]
     return corner_table(runs, "model", MODEL_FIGURES, lines, "Model", "model")
 

@@ -51,12 +51,12 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | bits_compared | Bits compared with those sent in the lane run | tt | 127 bits | at least 127 bits | met | `lane_tt` | schematic |
 | bits_compared |  | ss | 127 bits | at least 127 bits | met | `lane_ss` | schematic |
 | bits_compared |  | ff | 127 bits | at least 127 bits | met | `lane_ff` | schematic |
-| eye_height | Inner eye height at the sampler input over the compared bits | ss | 887.8 mVppd | at least 130 mVppd | met | `lane_ss` | schematic |
-| eye_width | Eye width at the zero crossing of the sampler input over the compared bits | ss | 0.9819 UI | at least 0.55 UI | met | `lane_ss` | schematic |
-| energy | Every transistor block with DCO, divider and clock buffers, over the compared bits | tt | 0.3150 pJ/bit | at most 1.4 pJ/bit | met | `lane_tt` | schematic |
-| model_agreement | Eye height at the sampler input, same corner and stimulus | tt | 0.04893 % | at most 20 % | met | `lane_tt` | schematic and model |
-| model_agreement |  | ss | 5.781 % | at most 20 % | met | `lane_ss` | schematic and model |
-| model_agreement |  | ff | 0.1924 % | at most 20 % | met | `lane_ff` | schematic and model |
+| eye_height | Inner eye height at the sampler input over the compared bits | ss | 886.7 mVppd | at least 130 mVppd | met | `lane_ss` | schematic |
+| eye_width | Eye width at the zero crossing of the sampler input over the compared bits | ss | 0.9786 UI | at least 0.55 UI | met | `lane_ss` | schematic |
+| energy | Every transistor block with DCO, divider and clock buffers, over the compared bits | tt | 0.3136 pJ/bit | at most 1.4 pJ/bit | met | `lane_tt` | schematic |
+| model_agreement | Eye height at the sampler input, same corner and stimulus | tt | 0.08989 % | at most 20 % | met | `lane_tt` | schematic and model |
+| model_agreement |  | ss | 5.918 % | at most 20 % | met | `lane_ss` | schematic and model |
+| model_agreement |  | ff | 0.2115 % | at most 20 % | met | `lane_ff` | schematic and model |
 | transimpedance | Small-signal differential transimpedance, photodiode current to limiting-amplifier output | ss | 89.71 dBohm | at least 75 dBohm | met | `frontend_ss` | schematic |
 | bandwidth | -3 dB bandwidth of the same transimpedance | ss | 6.926 GHz | at least 5 GHz | met | `frontend_ss` | schematic |
 | noise | Input-referred noise current integrated to 6 GHz | tt | 1.015 uA rms | at most 2.5 uA rms | met | `frontend_tt` | schematic |
@@ -119,7 +119,7 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | la_offset_settled |  | ss | 0 samples | at most 0 samples (own row) | met | `la_offset_ss` | schematic |
 | la_offset_settled |  | ff | 0 samples | at most 0 samples (own row) | met | `la_offset_ff` | schematic |
 | model_dco_error | The DCO table's error at the lock codes | tt | 0.1483 MHz | at most 2.5 MHz (own row) | met | `model_tt` | model and schematic |
-| model_dco_error |  | ss | 0.6951 MHz | at most 2.5 MHz (own row) | met | `model_ss` | model and schematic |
+| model_dco_error |  | ss | 0.6470 MHz | at most 2.5 MHz (own row) | met | `model_ss` | model and schematic |
 | model_dco_error |  | ff | 0.2410 MHz | at most 2.5 MHz (own row) | met | `model_ff` | model and schematic |
 | dco_proportional_step_largest | The largest of the four signed proportional steps near 4 GHz | tt | 12.98 MHz | at most 16 MHz (own row) | met | `dco_tt` | schematic |
 | dco_proportional_step_largest |  | ss | 13.28 MHz | at most 16 MHz (own row) | met | `dco_ss` | schematic |
@@ -169,11 +169,11 @@ path live, and compares the last 127 at the demux outputs. Runs `lane_tt`, `lane
 |---|---|---|---|---|
 | Bit errors, of 127 compared | 0 | 0 | 0 | 0 at every corner |
 | Edge-order errors | 0 | 0 | 0 | 0 (own row) |
-| Eye height at the sampler input (mVppd) | 1151 | 888 | 1239 | 130 at ss |
-| Eye width at the sampler input (UI) | 0.992 | 0.982 | 0.996 | 0.55 at ss |
+| Eye height at the sampler input (mVppd) | 1151 | 887 | 1239 | 130 at ss |
+| Eye width at the sampler input (UI) | 0.990 | 0.979 | 0.996 | 0.55 at ss |
 | Model's eye height on the same bits (mVppd), model | 1152 | 939 | 1236 |  |
-| Model against lane, eye height (%) | 0.05 | 5.78 | 0.19 | 20 |
-| Energy, transistor blocks with DCO, divider, clock buffers (pJ/bit) | 0.315 | 0.243 | 0.455 | 1.4 at tt |
+| Model against lane, eye height (%) | 0.09 | 5.92 | 0.21 | 20 |
+| Energy, transistor blocks with DCO, divider, clock buffers (pJ/bit) | 0.314 | 0.242 | 0.454 | 1.4 at tt |
 | Codes from the RTL on the model (coarse, fine) | 29, 24 | 17, 42 | 36, 36 | |
 
 A 127-bit run shows function, not an error rate, and ngspice adds no device noise in
@@ -199,7 +199,7 @@ abs(mean) + 3 sigma.
 | Jitter tolerance at 4 MHz (UIpp) | 2.0 | 2.0 | 2.0 | 0.3 |
 | Sensitivity with the decision noise (uA pp) | 34.7 | 38.9 | 37.6 | 30 (stretch) |
 | Highest DCO frequency visited in training (GHz) | 4.106 | 4.157 | 4.066 | 4.285 (own row) |
-| DCO table error at the lock codes (MHz) | 0.15 | 0.70 | 0.24 | 2.5 (own row) |
+| DCO table error at the lock codes (MHz) | 0.15 | 0.65 | 0.24 | 2.5 (own row) |
 
 The jitter sweep stops at 2.0 UIpp, so 2.0 is a lower bound. `doc/jtol.png` and
 `doc/margin.png` (`make model-plots`, model on the committed parameter sets) give the fuller
@@ -307,8 +307,8 @@ make lane        # the typical lane: prints errors, bits, eye, energy and CPU ti
 make test        # the pytest tests
 ```
 
-`make lane` takes about 20 CPU minutes, and prints each stage as it starts and ends on standard
-error. `make lane CORNER=ss` runs another corner, and `make dco` and `make frontend` run those
+`make lane` takes about 11 CPU minutes, and prints each stage of the bench as it starts and
+ends on standard error. `make lane CORNER=ss` runs another corner, and `make dco` and `make frontend` run those
 benches. The results land in `build/signoff/`. `make ci` runs the tests and the whole sign-off
 run (what `.ci/run` calls). Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off, and `SIGNOFF OPEN` means that every failing item is on the pending list, which
