@@ -21,7 +21,6 @@ LATENCY_SEARCH = np.arange(-120e-12, 300e-12, 1e-12)
 CLOCK_DELAY = 0.1e-9  # first clk0 pulse of the source
 CLOCK_PERIODS = 5
 DATA_FROM = 0.5e-9  # two clock cycles before the data
-TRAN = "0.5p {stop:.6e} 0 {step:.6g}"
 MAX_STEP = 2e-12  # at 4 ps every deck stopped on its time step at tt
 
 PROBES = {
@@ -65,12 +64,7 @@ class Bench:
                 # gmin stepping from the start, as the pmos diodes make the first Newton step
                 # singular. Sparse, not KLU, because KLU reports singular pivots while it steps.
                 ".option noopiter",
-                ".control",
-                "set wr_singlescale",
-                "set wr_vecnames",
-                "tran " + TRAN.format(stop=stop, step=value),
-                "wrdata " + output + " " + " ".join(probes),
-                ".endc",
+                *step.tran_control(stop, value, output, probes),
             ])
             return blocks.write_deck(self.workdir / f"{name}.sp",
                                      f"orx8 front end at {linear.I_PP * 1e6:g} uA pp, {name}, "

@@ -19,7 +19,6 @@ LATENCY_START = 0.3e-9
 LATENCY_SKIPPED = 2  # bits that leave the mean level, left out of the fit
 LATENCY_SEARCH = np.arange(-120e-12, 300e-12, 1e-12)  # the top of the wide ff eye reaches below zero
 FLUSH = 0.9e-9  # retimer, demux and the read at the falling edge of clk2g
-TRAN = "0.5p {stop:.6e} 0 {step:g}"
 TARGET_HZ = 4e9
 VIEWS_VARIABLE = "ORX8_LANE_BEHAVIOURAL"
 
@@ -136,12 +135,7 @@ class Bench:
             control = "\n".join([
                 "" if self.views else ".option klu",
                 lane.wrap([".save", *probes]),
-                ".control",
-                "set wr_singlescale",
-                "set wr_vecnames",
-                "tran " + TRAN.format(stop=stop, step=value),
-                "wrdata " + output + " " + " ".join(probes),
-                ".endc",
+                *step.tran_control(stop, value, output, probes),
             ])
             return self.deck(name, "\n".join([network, initial, control]))
 

@@ -67,6 +67,13 @@ def report(step, stream=None):
     print(f"step_fallbacks = {len(FALLBACKS)}", file=stream, flush=True)
 
 
+def tran_control(stop, step, output, probes):
+    """A control block that runs the transient to stop and writes the probes to output."""
+    return [".control", "set wr_singlescale", "set wr_vecnames",
+            f"tran 0.5p {stop:.6e} 0 {step:g}",
+            f"wrdata {output} " + " ".join(probes), ".endc"]
+
+
 def stage(bench, text):
     """A long bench's progress, on standard error so that its figures stay as they are."""
     print(f"{bench}: {text}", file=sys.stderr, flush=True)
