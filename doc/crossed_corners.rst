@@ -166,11 +166,11 @@ every crossing, because the crossings are inside the specification's ranges.
      - no row
    * - ``bbpd_decisions``
      - ss cold
-     - 0 errors, clk180 to up_a 56.4 ps, lane setup and hold slack 77.2 and 47.7 ps, 33.8 uW
+     - 0 errors, clk180 to up_a 60.3 ps, lane setup and hold slack 81.8 and 43.2 ps, 28.7 uW
      - ``bbpd_function`` holds
    * - ``bbpd_decisions``
      - ff hot low
-     - 0 errors, 43.3 ps, 88.2 and 36.7 ps, 39.4 uW
+     - 0 errors, 46.2 ps, 92.5 and 32.5 ps, 32.8 uW
      - holds
    * - ``bbpd_decisions``
      - ss low RC
@@ -396,19 +396,19 @@ the crossings are in the next section.
      - all five rows hold
    * - ``lane``
      - ss cold
-     - 0 errors in 127 bits, 0 edge errors, eye 1017.4 mVppd and 0.990 UI, 0.196 pJ/bit, model eye 1063.0 mVppd (4.48 % off), from codes (18, 25), 1267 CPU s
+     - 0 errors in 127 bits, 0 edge errors, eye 1016.5 mVppd and 0.988 UI, 0.195 pJ/bit, model eye 1063.0 mVppd (4.57 % off), from codes (18, 25), 639 CPU s
      - all seven rows hold
    * - ``lane``
      - ff hot low
-     - 0 errors in 127, 0 edge errors, 973.0 mVppd and 0.987 UI, 0.368 pJ/bit, model 1003.6 mVppd (3.15 %), (40, 26), 1267 s
+     - 0 errors in 127, 0 edge errors, 973.0 mVppd and 0.987 UI, 0.367 pJ/bit, model 1003.6 mVppd (3.15 %), (40, 26), 633 s
      - all seven rows hold
    * - ``lane``
      - ss low RC
-     - 0 errors in 127, 0 edge errors, 388.9 mVppd and 0.988 UI, 0.252 pJ/bit, model 377.0 mVppd (3.05 %), (25, 31), 1242 s
+     - 0 errors in 127, 0 edge errors, 388.0 mVppd and 0.988 UI, 0.251 pJ/bit, model 377.0 mVppd (2.82 %), (25, 31), 612 s
      - all seven rows hold
    * - ``lane``
      - ff high RC
-     - 0 errors in 127, 0 edge errors, 1293.1 mVppd and 0.995 UI, 0.433 pJ/bit, model 1291.1 mVppd (0.15 %), (29, 44), 1364 s
+     - 0 errors in 127, 0 edge errors, 1293.1 mVppd and 0.995 UI, 0.431 pJ/bit, model 1291.1 mVppd (0.15 %), (29, 44), 673 s
      - all seven rows hold
 
 Every bench that a row uses now has a run at every crossing. One row fails, the stretch row
@@ -431,17 +431,21 @@ Every bench that a row uses now has a run at every crossing. One row fails, the 
   noise to 6 GHz the figures are 11.6 to 34.0 uA pp. The band-limited front end is the fix,
   and the row stays open in ``signoff/pending``.
 
-The lane's eye is smallest at ss low RC, 388.9 mVppd, 3.0 times the 130 mVppd of
-``eye_height``, and the model's eye is within 3.1 % of it. ``sampler_offset`` at the two RC
+The lane's eye is smallest at ss low RC, 388.0 mVppd, 3.0 times the 130 mVppd of
+``eye_height``, and the model's eye is within 2.9 % of it. ``sampler_offset`` at the two RC
 crossings repeats plain ss and ff to the digit (17.19 and 15.39 mV), as R and C do not enter
 the sampler. ``frontend_powerup`` follows the offset filter's R and C, from 10.14 us at ss low
 RC to 17.98 us at ff high RC (17.94 us at plain ss).
 
-The four lanes and models in the table were run again on the code of commit d518046, after
-the cost changes and with the simulation cache taken out (``make -j8 lane-crossings`` with the
-four ``model`` records beside it, eight runs at once on the 8-core machine, which raises their
-CPU time). Each bench simulated its own blocks. Each lane starts from the lock state that its
-own model part found, at the same codes as the ``model`` run.
+The four lanes in the table were run again on the code of commit 4ae8c1c, with the dynamic
+flops of the phase detector, the logic's pin capacitances in place of kit flip-flops and the
+lane's preamble and main run at 1.5 ps (``make -j4 lane-crossings``, four at once beside a CI
+run on the 8-core machine). Each bench simulated its own blocks. Each lane starts from the
+lock state that its own model part found, at the same codes as the ``model`` run, which was
+made on commit d518046 and not again. ``bbpd_decisions`` at ss cold and ff hot low was run
+again on the dynamic flops (``make record-crossed-bbpd_decisions_CROSSING``). The detector
+has no R or C, so signoff refuses its runs at the two RC crossings, and those rows give the
+static flops of the earlier design.
 
 Transimpedance with slow devices and low R
 ------------------------------------------
@@ -688,6 +692,7 @@ Not covered
 
 Doubled wire loads at a crossing are covered only by the DCO runs, which hold the rows of
 ours at wire_scale 2 as well. The lanes with doubled wire loads were not run again on this
-design. ``sampler_offset``, ``sampler_delay``, ``bbpd_decisions``, ``retimer_alignment``,
-``divider`` and ``demux`` at the crossings are from the design before the injection tail
-changed, whose circuits they do not include.
+design. ``sampler_offset``, ``sampler_delay``, ``retimer_alignment``, ``divider`` and
+``demux`` at the crossings are from the design before the injection tail changed, whose
+circuits they do not include, and before their steps moved off 1 ps. ``bbpd_decisions`` at
+the two RC crossings is from the static flops.
