@@ -510,10 +510,21 @@ def run_lane(bench, state, figures):
     return lane_bench.main(lock)
 
 
-if __name__ == "__main__":
+def run(argv):
+    """main, with the bench's exit code."""
     try:
-        sys.exit(main(sys.argv))
+        return main(argv)
+    except blocks.ProportionalSignError as measured:
+        # The run measured a loop that cannot lock. Its rows get no figure and fail, and the
+        # bench ends as a finished measurement, not as a crash.
+        print(f"model not trained: {measured}", flush=True)
+        print(f"cpu_s = {cpu_seconds():.6g}", flush=True)
+        return 0
     except (ModelBenchError, blocks.BlocksError, spice.SimulationError, dco.DcoError,
             lane.LaneError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(run(sys.argv))

@@ -975,6 +975,10 @@ def lane_steps(rows, deltas):
     return steps, residual
 
 
+class ProportionalSignError(BlocksError):
+    pass
+
+
 def check_proportional(steps):
     """Raise when a phase-detector decision moves the ring against the way it asks.
 
@@ -993,8 +997,9 @@ def check_proportional(steps):
     wrong = [name for name in names if not values[name] > 0]
     if wrong:
         listed = ", ".join(f"{name[:-3]} {values[name] / 1e6:+.3g} MHz" for name in wrong)
-        raise BlocksError(f"the phase detector moves the ring against its decisions ({listed}), "
-                          "which works against lock, so no model is trained on it")
+        raise ProportionalSignError(f"the phase detector moves the ring against its decisions "
+                                    f"({listed}), which works against lock, so no model is "
+                                    "trained on it")
 
 
 def change_kind(before, after):

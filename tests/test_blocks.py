@@ -284,7 +284,7 @@ def test_check_proportional_passes_every_step_the_intended_way():
 def test_check_proportional_stops_on_a_swapped_lane():
     rows, deltas = ring_changes([-11e6, 11e6, 11e6, -11e6])
     steps, _ = blocks.lane_steps(rows, deltas)
-    with pytest.raises(BlocksError, match=r"up_a -11 MHz, dn_a -11 MHz\)"):
+    with pytest.raises(blocks.ProportionalSignError, match=r"up_a -11 MHz, dn_a -11 MHz\)"):
         blocks.check_proportional(steps)
 
 

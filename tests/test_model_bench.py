@@ -246,3 +246,27 @@ def test_both_noise_figures_are_printed():
     for name in ("noise_model_uarms", "decision_noise_model_uarms", "sensitivity_uapp",
                  "sensitivity_6ghz_uapp", "la_residual_model_mv"):
         assert name in model_bench.FIGURES
+
+
+# EXIT OF THE BENCH
+
+def test_a_reversed_proportional_sign_ends_the_run_without_figures(monkeypatch, capsys):
+    def reversed_sign(argv):
+        raise model_bench.blocks.ProportionalSignError("the phase detector moves the ring "
+                                                       "against its decisions (up_a -12.8 MHz)")
+
+    monkeypatch.setattr(model_bench, "main", reversed_sign)
+    assert model_bench.run(["model.py", "model"]) == 0
+    out = capsys.readouterr().out
+    assert out.startswith("model not trained: the phase detector moves the ring")
+    figures = [line.split(" = ")[0] for line in out.splitlines() if " = " in line]
+    assert figures == ["cpu_s"]
+
+
+def test_any_other_failure_of_the_run_exits_non_zero(monkeypatch, capsys):
+    def missing_step(argv):
+        raise model_bench.blocks.BlocksError("no proportional step for up_a_hz")
+
+    monkeypatch.setattr(model_bench, "main", missing_step)
+    assert model_bench.run(["model.py", "model"]) == 1
+    assert "no proportional step" in capsys.readouterr().err
