@@ -1480,3 +1480,48 @@ Kit flip-flop loads, second look
   The energy counts the lane's own supply only. The flip-flops sat on a supply of their own
   (0.00392 pJ/bit at tt), which is gone, and the charge of their input pins came from the
   lane's drivers before as now. The run on 03abd9e took its latency run at 2 ps.
+
+Model fault counted as a crash
+------------------------------
+
+- **Seen:** the CI run on commit 4ae8c1c, pinned to two cores, ended in SIGNOFF FAIL with
+  faults 4 of 5. Under the swapped phase detector the model bench stopped on the measured
+  proportional sign and exited with 1 at each corner, and signoff counts a bench that exits
+  non-zero as a crash, which catches nothing.
+- **Cause:** the sign check raised the same error as a failed simulation.
+- **Fix:** a sign that works against lock has its own exception, and the bench then ends
+  with exit 0 having printed only its CPU time, so every model row is "not measured" and
+  fails. On a copy of commit 796dd10 with the fault's patch, ``signoff sim ... model
+  --corner tt`` gave no value for lock_time and the four other model rows in 64 CPU s.
+
+Whole CI run on two cores
+-------------------------
+
+- **Seen:** the CI run on commit d518046 took 225 CPU minutes and 45.2 minutes on 8 cores.
+  A machine here may have two cores, and a run past 120 minutes does not land.
+- **Cause:** every transient ran at a 1 ps maximum step, the lane's and the phase
+  detector's flip-flops were most of its devices, two faults reran long benches at three
+  corners or through global routing, and the flow's time-out did not leave room for a flow
+  that shares two cores.
+- **Attempts:** each with its runs (schematic unless named).
+
+  ==========================================  ===================  ===================
+  Change                                      Before               After
+  ==========================================  ===================  ===================
+  Lane preamble and main run at 1.5 ps        692 CPU s at ss      362 CPU s at ss
+  Kit flip-flop loads as pin capacitances     1,013 CPU s at tt    866 CPU s at tt
+  Dynamic flops in the phase detector         1,028 CPU s at tt    819 CPU s at tt
+  frontend_linear at 2 ps                     77 to 89 CPU s       54 to 58 CPU s
+  divider and demux at 2 ps                   32 to 52 CPU s       17 to 28 CPU s
+  retimer_alignment at 3 ps, as a command     17 to 20 CPU s       8.5 to 11 CPU s
+  Model fault stops on the measured sign      about 250 CPU s      64 CPU s
+  Layout fault stops in global placement      600 to 703 CPU s     59 to 78 CPU s
+  dco, sampler_offset, model's ring decks     unchanged            no larger step held
+  Flow: two fixed threads, 60-minute limit    40 minutes           60 minutes
+  ==========================================  ===================  ===================
+
+  Each pair was run on the same code beside other work, so the figures show the change, not
+  the cost in a CI run. The lane pairs are the lane part at ss on commit 22c611f, the bench at
+  tt on commits 17811e0 and 03abd9e, and the bench at tt with the old and the new detector on
+  one commit. The model fault's before is the CI run on d518046 (745 CPU s over three
+  corners).

@@ -826,10 +826,14 @@ def methods_section(runs):
              "a difference of eyes, or a figure near zero that is judged against what it is",
              "built from (``doc/failures.rst``, \"Maximum steps of the small transient benches\").",
              "",
-             "The lane's latency run and the model's ring decks keep 1 ps, and so do the ``dco``,",
-             "``sampler_offset`` and ``la_offset`` benches and the plain deck benches, because no",
-             "larger step held their figures (``doc/failures.rst``, \"Ring decks off 1 ps\" and",
-             "\"DCO bench at a longer time step\"). The lane's preamble and main run take 1.5 ps",
+             "The lane's latency run, the model's ring decks and the ``dco`` and ``sampler_offset``",
+             "benches keep 1 ps, because no larger step held their figures (``doc/failures.rst``,",
+             "\"Ring decks off 1 ps\", \"DCO bench at a longer time step\" and \"Maximum steps of",
+             "the small transient benches\"). ``la_offset`` runs no transient at 1 ps. The plain",
+             "deck benches (``bbpd_decisions``, ``frontend``) keep 1 ps and were not tried at a",
+             "larger step, because a deck run by signoff cannot fall back and they take 18 and",
+             "12 CPU s a corner at tt, too little to be worth a command. The lane's preamble and",
+             "main run take 1.5 ps",
              "while the table that chose its lock codes stays at 1 ps, so its ring frequency is",
              "held within 0.5 MHz of its own run at 1 ps.", ""]
     for bench, figures in STEP_FIGURES.items():
