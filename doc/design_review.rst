@@ -336,8 +336,7 @@ the run or test that covers its fix.
      - ``tests/test_dco_join.py``, ``tests/test_crossing_decks.py``,
        ``tests/test_sampler_offset.py``, ``tests/test_la_offset.py``,
        ``tests/test_blocks.py``, ``tests/test_logic_bench.py``; the CI run's CPU time in the
-       README; pending
-       ``ci_cost`` while it stays over 170
+       README
 
 Fourth reading: margins and cost
 --------------------------------
@@ -380,7 +379,8 @@ records.
        kit and static flops gave way to pin capacitances and dynamic flops, and the faults
        aim at shorter runs.
      - ``tests/test_step.py``; datasheet section "Methods: time step" (records
-       ``BENCH_CORNER`` against ``BENCH_step1p_CORNER``); the CI cost table in the README
+       ``BENCH_CORNER`` against ``BENCH_step1p_CORNER``); the CI run on commit 796dd10
+       pinned to two cores, 92 CPU minutes and 47.2 minutes (README, CI cost)
    * - 39
      - The la_offset bench's Gear steps of up to 1 us would damp a ringing loop, and no row
        read the offset loop's stability.
@@ -440,4 +440,4 @@ records.
      - serious
      - The flow runs two threads on any machine with a 60-minute time-out, and its layout
        fault stops in placement. Each later item's budget is set on 8 cores and on two.
-     - the two-core CI run in the README
+     - the CI run on commit 796dd10 pinned to two cores, in the README

@@ -1525,3 +1525,8 @@ Whole CI run on two cores
   tt on commits 17811e0 and 03abd9e, and the bench at tt with the old and the new detector on
   one commit. The model fault's before is the CI run on d518046 (745 CPU s over three
   corners).
+
+- **Fix:** all of the above but the steps that did not hold. The CI run on a clean clone of
+  commit 796dd10, pinned to two cores, took 5,536 CPU s (92 CPU minutes) and 47.2 minutes
+  and ended in SIGNOFF PASS (README, CI cost). The flow bench is still over its own budget
+  (1,393 CPU s against 1,200).

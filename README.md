@@ -274,24 +274,40 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy:
 ## CI cost
 
 `.ci/run` installs what it uses, runs the pytest tests and then `signoff run` on
-`signoff/orx8.toml`, every bench at tt, ss and ff and every fault. The whole run on a clean
-clone of commit d518046, with an empty HOME, alone on 8 cores under `/usr/bin/time -v`, took
-13,509 CPU s (225 CPU minutes) and 45.2 minutes. The CPU time that each bench printed:
+`signoff/orx8.toml`, every bench at tt, ss and ff and every fault. The whole run was timed once
+on this design: a clean clone of commit 796dd10 with an empty HOME and the locked limits beside
+it, pinned to two cores (`taskset -c 0,1 bash .ci/run` under `/usr/bin/time -v`, so signoff ran
+two workers), while other work used the machine's other six cores. It gave 1,085 passed tests
+and SIGNOFF PASS, with lock 2 of 2, spec 47 of 47 in 2,548 s and faults 5 of 5 in 244 s. It was
+not run on 8 cores on this design. The run before these changes, on commit d518046 alone on 8
+cores, is given for comparison.
+
+| Run | CPU time (user and system) | Wall time |
+|---|---|---|
+| commit 796dd10, pinned to two cores | 5,536 CPU s (92 CPU minutes) | 47.2 minutes |
+| commit d518046, 8 cores | 13,509 CPU s (225 CPU minutes) | 45.2 minutes |
+
+The CPU time that each bench printed in the run on 796dd10 (s):
 
 | Bench | tt | ss | ff | Doubled wire loads, tt, ss, ff |
 |---|---|---|---|---|
-| lane | 1,602 | 1,544 | 1,679 | |
-| model | 295 | 286 | 273 | |
-| dco | 253 | 251 | 277 | 271, 281, 289 |
-| frontend_linear | 140 | 141 | 161 | |
-| logic | 335 | | | |
-| flow | 2,734 | | | |
-| faults: model under the swapped phase detector | 189 | 232 | 141 | |
-| faults: logic under the reversed integral sign | 67 | | | |
-| faults: flow with the top routing layer at M5 | 600 | | | |
+| lane | 567 | 481 | 564 | |
+| model | 124 | 145 | 150 | |
+| dco | 148 | 130 | 129 | 154, 128, 125 |
+| frontend_linear | 51 | 48 | 47 | |
+| logic | 159 | | | |
+| flow | 1,393 | | | |
+| fault `bbpd_up_dn_swapped_model` (model) | 75 | 80 | 61 | |
+| fault `loop_filter_integral_sign` (logic) | 39 | | | |
+| fault `die_too_small` (flow) | 73 | | | |
 
-The deck benches, `sampler_offset` and `la_offset` print no CPU time. The attempts on the
-run's cost are in `doc/failures.rst`.
+The deck benches, `sampler_offset`, `la_offset`, `divider`, `demux` and `retimer_alignment`
+print no CPU time, and neither do the faults `bbpd_up_dn_swapped` and
+`la_offset_loop_reversed`, which rerun the `bbpd_decisions` and `la_offset` benches. Each
+transient bench runs at its own maximum step (1 ps where no larger step held its figures), and
+the datasheet's section "Methods: time step" gives every moved bench's figures against the same
+bench at 1 ps. The flow runs two routing threads on any machine, with a time-out of 60 minutes.
+The attempts on the run's cost are in `doc/failures.rst`.
 
 ## Set-up and use
 
