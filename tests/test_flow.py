@@ -213,7 +213,7 @@ STOPPED = """\
 [ERROR GPL-0301] Utilization 158.465 % exceeds 100%.
 Error: global_place_skip_io.tcl, 15 GPL-0301
 make[1]: *** [Makefile:453: do-3_1_place_gp_skip_io] Error 1
-make: *** [Makefile:453: /work/orfs/results/asap7/orx8/base/3_1_place_gp_skip_io.odb] Error 2
+make: *** [Makefile:453: orfs/results/asap7/orx8/base/3_1_place_gp_skip_io.odb] Error 2
 """
 
 
