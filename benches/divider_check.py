@@ -9,9 +9,8 @@ sys.path.insert(0, str(ROOT))
 from orx8 import kitcells, spice, step  # noqa: E402
 
 # At 3 ps the divider's edge times and the demux power moved by more than 1 % at ff.
-MAX_STEP = {"divider": 2e-12, "demux": 2e-12, "retimer_alignment": 3e-12}
-TEMPLATES = {"divider": "divider_tb.sp", "demux": "demux_tb.sp",
-             "retimer_alignment": "retimer_alignment.sp"}
+MAX_STEP = {"divider": 2e-12, "demux": 2e-12}
+TEMPLATES = {"divider": "divider_tb.sp", "demux": "demux_tb.sp"}
 KIT_CELLS = {"divider", "demux"}
 
 FIGURES = {
@@ -26,10 +25,6 @@ FIGURES = {
         "demux_errors", "flop_errors", "demux_bits",
         "demux_clk_to_q_max_ps", "demux_clk_to_q_min_ps", "data_lead_ps",
         "demux_power_uw",
-    ),
-    "retimer_alignment": (
-        "errors", "t_clk", "t_e90", "iavg",
-        "clk90_to_q_max_ps", "clk90_to_q_skew_ps", "e90_after_clk90_ps", "power_uw",
     ),
 }
 

@@ -463,6 +463,8 @@ def main():
     residuals_mv = np.array([run["final"] for run in runs]) * 1e3
     for name, value in figures(residuals_mv, len(failed)).items():
         print(f"{name} = {value:.4g}")
+    # the maximum step of the trapezoidal segment that the window's figures are read from
+    print(f"window_step_ns = {SEGMENT_STEP_S * 1e9:.4g}")
 
 
 if __name__ == "__main__":

@@ -692,7 +692,11 @@ Not covered
 
 Doubled wire loads at a crossing are covered only by the DCO runs, which hold the rows of
 ours at wire_scale 2 as well. The lanes with doubled wire loads were not run again on this
-design. ``sampler_offset``, ``sampler_delay``, ``retimer_alignment``, ``divider`` and
-``demux`` at the crossings are from the design before the injection tail changed, whose
-circuits they do not include, and before their steps moved off 1 ps. ``bbpd_decisions`` at
-the two RC crossings is from the static flops.
+design. ``divider`` and ``demux`` at the four crossings, and ``frontend`` (with our row
+``offset_loop_peaking``, 0.09 dB at ss cold and 0.06 dB at ff hot low) and
+``retimer_alignment`` at ss cold and ff hot low, were run again on commit 3c24a59 with the
+steps of this design, and every row held. signoff refuses the plain decks of ``frontend`` and
+``retimer_alignment`` at the RC crossings, as they use no R or C of their own, so
+``offset_loop_peaking`` has no figure there. ``sampler_offset`` and ``sampler_delay`` at the
+crossings are from the design before the injection tail changed, whose circuits they do not
+include. ``bbpd_decisions`` at the two RC crossings is from the static flops.

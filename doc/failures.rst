@@ -1232,9 +1232,10 @@ Maximum steps of the small transient benches
   they are fastest. The sampler offsets are middles of brackets 0.625 mV wide, so a small
   change of the decks moves a single sample's offset by a bracket, and the worst of 100 can
   move by more than 0.5 mV.
-- **Fix:** ``frontend_linear``, ``divider`` and ``demux`` run at 2 ps and
-  ``retimer_alignment`` at 3 ps, and ``sampler_offset`` keeps 1 ps. The retimer deck now runs
-  through ``benches/divider_check.py`` with the fallback. At the chosen steps every time held
+- **Fix:** ``frontend_linear``, ``divider`` and ``demux`` run at 2 ps, and
+  ``sampler_offset`` keeps 1 ps. ``retimer_alignment`` ran at 3 ps through
+  ``benches/divider_check.py`` for a while and is a plain deck at 1 ps again (entry "Retimer
+  bench as a command at a crossing"). At the chosen steps every time held
   within 1 %, every eye and energy within 1 % and every error count stayed 0 (records
   ``BENCH_CORNER`` against ``BENCH_step1p_CORNER``), with three figures near zero judged by
   their size against what they are built from:
@@ -1513,7 +1514,7 @@ Whole CI run on two cores
   Dynamic flops in the phase detector         1,028 CPU s at tt    819 CPU s at tt
   frontend_linear at 2 ps                     77 to 89 CPU s       54 to 58 CPU s
   divider and demux at 2 ps                   32 to 52 CPU s       17 to 28 CPU s
-  retimer_alignment at 3 ps, as a command     17 to 20 CPU s       8.5 to 11 CPU s
+  retimer_alignment at 3 ps, as a command     17 to 20 CPU s       taken back
   Model fault stops on the measured sign      about 250 CPU s      64 CPU s
   Layout fault stops in global placement      600 to 703 CPU s     59 to 78 CPU s
   dco, sampler_offset, model's ring decks     unchanged            no larger step held
@@ -1530,3 +1531,17 @@ Whole CI run on two cores
   commit 796dd10, pinned to two cores, took 5,536 CPU s (92 CPU minutes) and 47.2 minutes
   and ended in SIGNOFF PASS (README, CI cost). The flow bench is still over its own budget
   (1,393 CPU s against 1,200).
+
+Retimer bench as a command at a crossing
+----------------------------------------
+
+- **Seen:** ``retimer_alignment`` run as a command at 3 ps gave no value at ff devices,
+  0.665 V and 100 C (``make record-crossed-retimer_alignment_ff_hot_low`` on commit 3c24a59),
+  though its decisions gave 0 errors. The run at 3 ps fell back to 1 ps and that run stopped
+  the same way.
+- **Cause:** ngspice warns of a singular matrix at a clock buffer's inner node while it finds
+  the operating point, and recovers. The project's log check counts that line as a failed run
+  at any step, while the plain deck that signoff runs itself had passed there.
+- **Fix:** the bench is the plain deck at 1 ps again, as it passed at every crossing before,
+  for 8 to 10 CPU s more a corner. The log check is not loosened.
+

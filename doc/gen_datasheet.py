@@ -754,13 +754,6 @@ STEP_FIGURES = {
               ("demux.demux_clk_to_q_min_ps", WITHIN_1_PERCENT),
               ("demux.data_lead_ps", WITHIN_1_PERCENT), ("demux.demux_power_uw", WITHIN_1_PERCENT),
               ("demux.max_step_ps", SHOWN), ("demux.step_fallbacks", SAME)],
-    "retimer_alignment": [("retimer_alignment.errors", SAME),
-                          ("retimer_alignment.clk90_to_q_max_ps", WITHIN_1_PERCENT),
-                          ("retimer_alignment.clk90_to_q_skew_ps", SHOWN),
-                          ("retimer_alignment.e90_after_clk90_ps", WITHIN_1_PERCENT),
-                          ("retimer_alignment.power_uw", WITHIN_1_PERCENT),
-                          ("retimer_alignment.max_step_ps", SHOWN),
-                          ("retimer_alignment.step_fallbacks", SAME)],
 }
 
 
@@ -832,7 +825,11 @@ def methods_section(runs):
              "the small transient benches\"). ``la_offset`` runs no transient at 1 ps. The plain",
              "deck benches (``bbpd_decisions``, ``frontend``) keep 1 ps and were not tried at a",
              "larger step, because a deck run by signoff cannot fall back and they take 18 and",
-             "12 CPU s a corner at tt, too little to be worth a command. The lane's preamble and",
+             "12 CPU s a corner at tt, too little to be worth a command. ``retimer_alignment``",
+             "ran at 3 ps as a command, but its log's recovered singular-matrix warning at ff hot",
+             "low voided that run at 1 ps too, so it is a plain deck at 1 ps again",
+             "(``doc/failures.rst``, \"Retimer bench as a command at a crossing\"). The lane's",
+             "preamble and",
              "main run take 1.5 ps",
              "while the table that chose its lock codes stays at 1 ps, so its ring frequency is",
              "held within 0.5 MHz of its own run at 1 ps.", ""]

@@ -21,7 +21,7 @@ def test_stepped_sets_the_step_on_both_lines():
     assert lines[:2] == ["bench title", "V1 a 0 1"]
 
 
-@pytest.mark.parametrize("bench", ["divider", "demux", "retimer_alignment"])
+@pytest.mark.parametrize("bench", ["divider", "demux"])
 def test_every_template_takes_a_step(bench):
     text = (ROOT / "benches" / divider_check.TEMPLATES[bench]).read_text()
     stepped = divider_check.stepped(text, 3e-12)
