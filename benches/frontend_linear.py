@@ -149,12 +149,13 @@ def main():
     opening = measure.eye(t, vdiff, at_sampler, bits, lane.UNIT_INTERVAL)
     inside = (t >= at_sampler[0] - lane.UNIT_INTERVAL / 2) & \
         (t <= at_sampler[-1] + lane.UNIT_INTERVAL / 2)
-    sampling = np.sort(np.concatenate([measure.crossings(t, named[name], bench.vdd / 2, "rise")
-                                       for name in ("clk0", "clk180")]))
+    sampling = linear.data_clock_edges(t, named, bench.vdd)
+    sampling = sampling[sampling <= t[-1]]
     first_centre = centres[0] + latency
     phase = lane.sampling_phase(sampling, first_centre, lane.FIRST_COMPARED)
-    decided = linear.opening_at_edges(t, vdiff, sampling[sampling <= t[-1]], first_centre, sent,
-                                      lane.FIRST_COMPARED)
+    compared, offsets = linear.edge_places(sampling, first_centre, len(sent), lane.FIRST_COMPARED)
+    at_edges = linear.opening_at_edges(t, vdiff, sampling, first_centre, sent,
+                                       lane.FIRST_COMPARED)
     if abs(phase) > lane.PHASE_LIMIT:
         failures.append(f"data clocks {phase:.3f} UI from the bit centre at the first compared bit")
     at_first = {name: float(measure.sample(t, named[name], [at_sampler[0]])[0])
@@ -164,6 +165,9 @@ def main():
     # 5. MODEL EYE ON THE SAME BITS
     model = frontend.eye(np.array(sent), linear.I_PP, first=lane.FIRST_COMPARED)
     unlimited = frontend.eye(np.array(sent), linear.I_PP, first=lane.FIRST_COMPARED, linear=True)
+    edges = first_centre + (compared + offsets) * lane.UNIT_INTERVAL
+    delays = edges - centres[compared]
+    at_edges_model = linear.model_opening(frontend, sent, compared, delays, linear.I_PP)
     figures.update({
         "eye_mv": opening["height"] * 1e3,
         "eye_ui": opening["width"],
@@ -171,7 +175,9 @@ def main():
         "eye_ui_model": model["width"],
         "eye_error_pct": lane.eye_error_pct(opening["height"] * 1e3, model["height"] * 1e3),
         "eye_mv_model_unlimited": unlimited["height"] * 1e3,
-        "opening_at_clock_mv": decided * 1e3,
+        "edge_eye_mv": at_edges * 1e3,
+        "edge_eye_mv_model": at_edges_model * 1e3,
+        "edge_eye_error_pct": lane.eye_error_pct(at_edges * 1e3, at_edges_model * 1e3),
         "peak_mv": float(np.max(np.abs(vdiff[inside]))) * 1e3,
         "la_swing_mv": float(np.max(np.abs(curve["v_out"]))) * 1e3,
         "latency_ps": latency * 1e12,

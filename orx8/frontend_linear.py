@@ -120,26 +120,81 @@ def clock_rise(t, clock, vdd, t_from):
 
 # OPENING WHERE THE SAMPLERS DECIDE
 
-def opening_at_edges(t, vdiff, edges, first_centre, sent, first, unit_interval=lane.UNIT_INTERVAL):
-    """Lowest 1 minus highest 0 of vdiff at the data clock edges that fall on bits first onwards.
+DATA_CLOCKS = tuple(clock for clock, stream in CLOCK_STREAMS.items() if stream.startswith("d"))
 
-    Each edge belongs to the bit whose centre (first_centre + k UI) lies nearest. An edge more
-    than a quarter UI from that centre fails, as a clock far from the bit centres does.
+
+def data_clock_edges(t, clocks, vdd):
+    """Mid-rise instants of the data samplers' clocks, in time order.
+
+    A StrongARM's tail turns on as its clock rises, so the rising edge is the sampling instant.
+    The edge samplers' clocks are not read.
+    """
+    missing = [name for name in DATA_CLOCKS if name not in clocks]
+    if missing:
+        raise FrontEndLinearError("no waveform for " + ", ".join(missing))
+    edges = [measure.crossings(t, clocks[name], vdd / 2, "rise") for name in DATA_CLOCKS]
+    return np.sort(np.concatenate(edges))
+
+
+def edge_places(edges, first_centre, bit_count, first, unit_interval=lane.UNIT_INTERVAL):
+    """Bit and phase (UI, signed, from the bit centre) of each edge on bits first onwards.
+
+    Bit k is centred at first_centre + k UI. An edge more than a quarter UI from its nearest
+    centre fails, as a clock far from the bit centres does, and so does a bit with two edges
+    or none.
     """
     edges = np.asarray(edges, float)
-    sent = np.asarray(sent)
     if edges.ndim != 1 or not np.all(np.isfinite(edges)):
         raise FrontEndLinearError("clock edges must be a list of finite times")
     index = np.round((edges - first_centre) / unit_interval).astype(int)
-    away = np.abs(edges - first_centre - index * unit_interval)
-    keep = (index >= first) & (index < sent.size)
-    if np.any(away[keep] > unit_interval / 4):
+    phase = (edges - first_centre) / unit_interval - index
+    keep = (index >= first) & (index < bit_count)
+    if np.any(np.abs(phase[keep]) > 0.25):
         raise FrontEndLinearError("a data clock edge lies more than a quarter UI from a bit centre")
-    bits = sent[index[keep]]
+    if not np.array_equal(np.sort(index[keep]), np.arange(first, bit_count)):
+        raise FrontEndLinearError(f"bits {first} to {bit_count - 1} need one data clock edge "
+                                  f"each, found {np.count_nonzero(keep)} edges")
+    return index[keep], phase[keep]
+
+
+def opening(values, bits):
+    """Lowest 1 minus highest 0."""
+    values = np.asarray(values, float)
+    bits = np.asarray(bits)
+    if values.shape != bits.shape or not np.all(np.isfinite(values)):
+        raise FrontEndLinearError("each bit needs one finite value")
     if not (np.any(bits == 1) and np.any(bits == 0)):
         raise FrontEndLinearError("the clock edges fall on too few bits to hold both values")
-    values = measure.sample(t, vdiff, edges[keep])
     return float(values[bits == 1].min() - values[bits == 0].max())
+
+
+def opening_at_edges(t, vdiff, edges, first_centre, sent, first, unit_interval=lane.UNIT_INTERVAL):
+    """Opening of vdiff at the data clock edges that fall on bits first onwards."""
+    sent = np.asarray(sent)
+    index, phase = edge_places(edges, first_centre, sent.size, first, unit_interval)
+    values = measure.sample(t, vdiff, first_centre + (index + phase) * unit_interval)
+    return opening(values, sent[index])
+
+
+def model_opening(frontend, sent, index, delays, i_pp):
+    """The model's opening on bits index of sent, each read delays after its photodiode centre.
+
+    The delays are the transistors' own, from each bit's photodiode centre to its data clock
+    edge, so the model is read at the same instants relative to the bits and its latency is
+    compared too.
+    """
+    sent = np.asarray(sent)
+    index = np.asarray(index)
+    delays = np.asarray(delays, float)
+    if index.ndim != 1 or index.shape != delays.shape or index.size == 0 \
+            or not np.issubdtype(index.dtype, np.integer):
+        raise FrontEndLinearError("each compared bit needs one delay")
+    if np.any(index < 0) or np.any(index >= sent.size):
+        raise FrontEndLinearError("a compared bit lies off the sequence")
+    if not np.all(np.isfinite(delays)):
+        raise FrontEndLinearError("the delays must be finite")
+    times = (index + 0.5) * frontend.unit_interval + delays
+    return opening(frontend.waveform(sent, times, i_pp), sent[index])
 
 
 # START STATE

@@ -7,7 +7,7 @@ import pytest
 
 from model import params as model_params
 from model.frontend import FrontEnd
-from orx8 import blocks
+from orx8 import blocks, measure
 from orx8 import frontend_linear as linear
 from orx8.frontend_linear import FrontEndLinearError
 from orx8.prbs import prbs7
@@ -18,12 +18,11 @@ PERIOD = 250e-12
 STEP = 0.25e-12
 
 
-def square(t, first_rise, period=PERIOD, ramp=20e-12, vdd=VDD):
-    """A clock with linear ramps of ramp (0-100 %), high for half a period from first_rise."""
+def square(t, first_rise, period=PERIOD, ramp=20e-12, vdd=VDD, duty=0.5):
+    """A clock with linear ramps of ramp (0-100 %), high for duty of a period from first_rise."""
     phase = np.mod(t - first_rise, period)
-    half = period / 2
     rising = np.clip(phase / ramp, 0, 1)
-    falling = np.clip((phase - half) / ramp, 0, 1)
+    falling = np.clip((phase - duty * period) / ramp, 0, 1)
     value = vdd * (rising - falling)
     return np.where(t < first_rise, 0.0, value)
 
@@ -253,3 +252,152 @@ def test_opening_at_edges_refuses_garbled_input(garble):
         v[100] = math.nan
     with pytest.raises((FrontEndLinearError, ValueError)):
         linear.opening_at_edges(t, v, edges, 0.5 * UI, bits, 0)
+
+
+# DATA CLOCK EDGES
+
+def short_clocks(first_rise, count=8):
+    """The four clocks high for a fifth of a period, so no falling edge lands near a rising one."""
+    t = np.arange(0, (count + 1) * PERIOD, STEP)
+    return t, {name: square(t, first_rise + share * PERIOD, duty=0.2)
+               for name, share in linear.CLOCKS.items()}
+
+
+def test_data_clock_edges_are_the_data_clocks_mid_rise():
+    t, waves = short_clocks(40e-12)
+    edges = linear.data_clock_edges(t, waves, VDD)
+    # 50 % of a 20 ps ramp is 10 ps after its start
+    expected = 40e-12 + 10e-12 + np.arange(18) * PERIOD / 2
+    assert edges == pytest.approx(expected, abs=0.05e-12)
+
+
+def test_data_clock_edges_do_not_read_the_edge_clocks():
+    t, waves = short_clocks(40e-12)
+    expected = linear.data_clock_edges(t, waves, VDD)
+    waves["clk90"] = np.full(t.size, math.nan)
+    del waves["clk270"]
+    assert linear.data_clock_edges(t, waves, VDD) == pytest.approx(expected)
+
+
+def test_data_clock_edges_need_both_data_clocks():
+    t, waves = short_clocks(40e-12)
+    del waves["clk180"]
+    with pytest.raises(FrontEndLinearError):
+        linear.data_clock_edges(t, waves, VDD)
+
+
+def sampled_bits(bits, first_centre, high=0.15, low=-0.1, boundary=0.0):
+    """Bits centred at first_centre + k UI, held at their level but for boundary in the
+    outer quarters, where the edge samplers decide."""
+    t = np.arange(0, first_centre + (len(bits) + 1) * UI, 0.5e-12)
+    position = (t - first_centre) / UI
+    index = np.clip(np.round(position).astype(int), 0, len(bits) - 1)
+    v = np.where(np.asarray(bits)[index] == 1, high, low)
+    return t, np.where(np.abs(position - np.round(position)) > 0.25, boundary, v)
+
+
+@pytest.mark.parametrize("first_rise", [40e-12, 40e-12 + 0.6 * UI])
+def test_opening_from_the_data_clocks_known_answer(first_rise):
+    bits = list(prbs7(16))
+    t, waves = short_clocks(first_rise)
+    edges = linear.data_clock_edges(t, waves, VDD)
+    first_centre = edges[0] - 0.1 * UI
+    v_t, v = sampled_bits(bits, first_centre)
+    assert linear.opening_at_edges(v_t, v, edges[edges <= v_t[-1]], first_centre, bits, 2) == \
+        pytest.approx(0.25)
+    index, phase = linear.edge_places(edges, first_centre, len(bits), 2)
+    assert list(index) == list(range(2, 16))
+    assert phase == pytest.approx(np.full(14, 0.1), abs=1e-3)
+
+
+@pytest.mark.parametrize("swap", [("clk0", "clk90"), ("clk180", "clk270"), ("clk0", "clk270")])
+def test_edge_samplers_instants_fail(swap):
+    bits = list(prbs7(16))
+    t, waves = short_clocks(40e-12)
+    first_centre = linear.data_clock_edges(t, waves, VDD)[0]
+    waves[swap[0]], waves[swap[1]] = waves[swap[1]], waves[swap[0]]
+    edges = linear.data_clock_edges(t, waves, VDD)
+    v_t, v = sampled_bits(bits, first_centre)
+    with pytest.raises(FrontEndLinearError, match="quarter UI"):
+        linear.opening_at_edges(v_t, v, edges[edges <= v_t[-1]], first_centre, bits, 2)
+
+
+def test_falling_edges_of_the_data_clocks_fail():
+    bits = list(prbs7(16))
+    t, waves = short_clocks(40e-12)
+    first_centre = linear.data_clock_edges(t, waves, VDD)[0]
+    falling = np.sort(np.concatenate([measure.crossings(t, waves[name], VDD / 2, "fall")
+                                      for name in linear.DATA_CLOCKS]))
+    with pytest.raises(FrontEndLinearError, match="quarter UI"):
+        linear.edge_places(falling, first_centre, len(bits), 2)
+
+
+def test_edge_places_need_an_edge_on_every_compared_bit():
+    edges = (np.arange(16) + 0.05) * UI
+    linear.edge_places(edges, 0.0, 16, 2)
+    with pytest.raises(FrontEndLinearError):
+        linear.edge_places(np.delete(edges, 7), 0.0, 16, 2)
+    with pytest.raises(FrontEndLinearError):
+        linear.edge_places(edges[:-1], 0.0, 16, 2)
+    with pytest.raises(FrontEndLinearError):
+        linear.edge_places(np.append(edges, 7.1 * UI), 0.0, 16, 2)
+
+
+# MODEL AT THE SAME PHASE
+
+def flat_front_end(ohm, low_corner_hz=1.0):
+    """A model front end of flat transimpedance, linear to 2 V."""
+    frequency = np.logspace(5, 12, 141)
+    small = {"frequency": frequency, "transfer": np.full(frequency.size, ohm, complex),
+             "noise_in_arms": 1e-6, "low_corner_hz": low_corner_hz,
+             "power_w": {block: 1e-4 for block in blocks.FRONT_BLOCKS}}
+    curve = {"v_linear": np.linspace(-2, 2, 41), "v_out": np.linspace(-2, 2, 41)}
+    return FrontEnd(linear.FrontEndOnly(linear.front_end_params(small, curve)))
+
+
+@pytest.mark.parametrize("ohm", [20e3, 40e3, -20e3])
+def test_model_opening_known_answer(ohm):
+    frontend = flat_front_end(ohm)
+    sent = np.array(prbs7(64))
+    index = np.arange(8, 64)
+    opening = linear.model_opening(frontend, sent, index, np.zeros(index.size), 5e-6)
+    # the input's 50 ps edges end 37 ps from the bit centre, so the centres see the full level
+    assert opening == pytest.approx(ohm * 5e-6, rel=2e-3)
+
+
+def test_model_opening_half_a_unit_interval_late_is_closed():
+    frontend = flat_front_end(20e3)
+    sent = np.array(prbs7(64))
+    index = np.arange(8, 64)
+    late = np.full(index.size, 0.5 * frontend.unit_interval)
+    assert linear.model_opening(frontend, sent, index, late, 5e-6) < 0.01 * 0.1
+
+
+def test_model_opening_reads_each_bit_at_its_own_delay():
+    frontend = flat_front_end(20e3)
+    sent = np.array(prbs7(64))
+    index = np.arange(8, 64)
+    # 0.45 UI late, the odd bits sit on the edge towards the next bit
+    delays = np.where(index % 2 == 0, 0.0, 0.45) * frontend.unit_interval
+    values = frontend.waveform(sent, (index + 0.5) * frontend.unit_interval + delays, 5e-6)
+    expected = values[sent[index] == 1].min() - values[sent[index] == 0].max()
+    assert expected < 0.9 * 0.1
+    assert linear.model_opening(frontend, sent, index, delays, 5e-6) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "off_end", "float_index"])
+def test_model_opening_refuses_garbled_delays(garble):
+    frontend = flat_front_end(20e3)
+    sent = np.array(prbs7(64))
+    index = np.arange(8, 64)
+    delays = np.zeros(index.size)
+    if garble == "nan":
+        delays[4] = math.nan
+    elif garble == "short":
+        delays = delays[:-1]
+    elif garble == "off_end":
+        index = index + 1
+    else:
+        index = index + 0.5
+    with pytest.raises(FrontEndLinearError):
+        linear.model_opening(frontend, sent, index, delays, 5e-6)
