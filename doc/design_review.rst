@@ -248,7 +248,7 @@ the run or test that covers its fix.
      - serious
      - A second comparison at 5 uA pp on the 42 uA mean, where the LA is linear, with the four
        samplers clocked through inverter drivers, on the same bits and eye definition.
-     - own row ``model_agreement_linear`` (``frontend_linear.eye_error_pct``) at tt, ss and ff
+     - own row ``model_agreement_linear`` (``frontend_linear.edge_eye_error_pct``) at tt, ss and ff
    * - 28
      - The model's LA residual offset was the operating point without mismatch (2.2 uV at tt),
        against 4.5 mV at 3 sigma from the la_offset bench.
@@ -342,7 +342,7 @@ Fourth reading: margins and cost
 --------------------------------
 
 A reading of the built design against its margins and the CI run's cost, with runs made
-beside it, found the cases below. Cases 36, 37 and 42 to 46 belong to the common mode under
+beside it, found the cases below. Cases 36 and 42 to 46 belong to the common mode under
 data, the front end's band and range, and loss of signal, which are not built yet, and stand
 in ``signoff/pending`` under those names. Case 40 was withdrawn when checked against the
 records.
@@ -367,8 +367,12 @@ records.
      - At 5 uA pp sampler kickback inflates the best-phase eye, so a model with 25 % too much
        gain would pass ``model_agreement_linear``.
      - serious
-     - Not built yet: the row taken at the data clock edges.
-     - pending ``lane_start_state``
+     - The row takes the opening at the data samplers' clock edges, against the model read
+       at the same instants after the photodiode bits, with our limit at 5 %. The best-phase
+       eyes are printed beside it.
+     - own row ``model_agreement_linear`` (``frontend_linear.edge_eye_error_pct``) at tt, ss
+       and ff; ``tests/test_frontend_linear.py`` (``test_a_wrong_transimpedance_fails_the_row``,
+       ``test_edge_samplers_instants_fail``)
    * - 38
      - The CI run took 214 CPU minutes on 8 cores, and a run pinned to two cores missed its
        120 minutes. Every transient ran at a 1 ps maximum step.

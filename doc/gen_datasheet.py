@@ -319,12 +319,18 @@ def noise_section(runs):
     return corner_table(runs, "frontend", NOISE_FIGURES, lines, "Noise at the decision")
 
 
-LINEAR_FIGURES = [("Eye height at the sampler input (mVppd)", "frontend_linear.eye_mv"),
-                  ("Model's eye height on the same bits (mVppd)", "frontend_linear.eye_mv_model"),
-                  ("Model against transistors, eye height (%)", "model_agreement_linear"),
+LINEAR_FIGURES = [("Opening at the data clocks' edges (mVppd)", "frontend_linear.edge_eye_mv"),
+                  ("Model's opening at the same instants (mVppd)",
+                   "frontend_linear.edge_eye_mv_model"),
+                  ("Model against transistors at the data clocks' edges (%)",
+                   "frontend_linear.edge_eye_error_pct"),
+                  ("Best-phase eye height at the sampler input (mVppd)", "frontend_linear.eye_mv"),
+                  ("Model's best-phase eye height on the same bits (mVppd)",
+                   "frontend_linear.eye_mv_model"),
+                  ("Model against transistors, best-phase eye height (%)",
+                   "frontend_linear.eye_error_pct"),
                   ("Eye width (UI)", "frontend_linear.eye_ui"),
                   ("Model's eye width (UI)", "frontend_linear.eye_ui_model"),
-                  ("Opening at the data clocks' edges (mVppd)", "frontend_linear.opening_at_clock_mv"),
                   ("Peak of the sampler input (mV)", "frontend_linear.peak_mv"),
                   ("CPU time of the bench (s)", "frontend_linear.cpu_s")]
 
@@ -341,8 +347,12 @@ def linear_section(runs):
              "S2D and LA with the four samplers clocked at 4 GHz through inverter drivers, and",
              "builds the model's front end from block runs at the same corner. The model has no",
              "sampler kickback, and the transistor eye overshoots by about 20 mV some 12 ps after",
-             "each clock edge, which the best-phase eye height picks up. At the data clocks' edges",
-             "the transistors' opening is close to the model's eye.", ""]
+             "each clock edge, which the best-phase eye height picks up, so a model with 25 % too",
+             "much gain would pass a 20 % limit on the best-phase eyes. The row therefore takes",
+             "the opening at the data samplers' clock edges (the mid-rise of clk0 and clk180),",
+             "lowest 1 minus highest 0 over the 127 compared bits, and reads the model at the same",
+             "instants after each bit's photodiode centre, so the model's latency is compared as",
+             "well. The best-phase eyes are shown beside it.", ""]
     return corner_table(runs, "frontend_linear", LINEAR_FIGURES, lines,
                         "Model where the LA is linear", "schematic and model")
 
@@ -733,7 +743,9 @@ STEP_FIGURES = {
               ("model.max_step_ps", SHOWN), ("model.step_fallbacks", SAME), ("model.cpu_s", SHOWN)],
     "frontend_linear": [("frontend_linear.eye_mv", WITHIN_1_PERCENT),
                         ("frontend_linear.eye_ui", WITHIN_1_PERCENT),
-                        ("frontend_linear.opening_at_clock_mv", WITHIN_1_PERCENT),
+                        ("frontend_linear.edge_eye_mv", WITHIN_1_PERCENT),
+                        ("frontend_linear.edge_eye_mv_model", WITHIN_1_PERCENT),
+                        ("frontend_linear.edge_eye_error_pct", SHOWN),
                         ("frontend_linear.eye_error_pct", SHOWN),
                         ("frontend_linear.latency_ps", WITHIN_1_PERCENT),
                         ("frontend_linear.clk_rise_ps", WITHIN_1_PERCENT),
@@ -886,6 +898,7 @@ README_END = "<!-- rows end -->"
 SOURCES = {"model": "model", "logic": "RTL", "flow": "routed logic"}
 FIGURE_SOURCES = {"lane.model_eye_error_pct": "schematic and model",
                   "frontend_linear.eye_error_pct": "schematic and model",
+                  "frontend_linear.edge_eye_error_pct": "schematic and model",
                   "model.dco_error_mhz": "model and schematic"}
 ABOUT_CUTS = ("; ", ", so ", ", with ")
 
@@ -1014,6 +1027,13 @@ def readme_rows(config_path, runs, pending):
                           "open" if reason else "not run", "", source or ""])
             continue
         run, value, netlist = found[row["name"], corner, settings]
+        # A record that holds its bench's figures but not the row's was made before the row
+        # took its present figure, so it does not judge the row.
+        bench = row["figure"].split(".")[0] + "."
+        if row["figure"] not in run.values and any(name.startswith(bench) for name in run.values):
+            lines.append([row["name"], what, where, f"not run (`{run.name}` predates "
+                          f"{row['figure']})", limit_text(row), "not run", "", source or ""])
+            continue
         met = row.get("min", -math.inf) <= value <= row.get("max", math.inf)
         verdict = "met" if met else "open" if reason else "unmet"
         figure = f"{number(value, 4)} {row.get('unit', '')}".rstrip()

@@ -361,3 +361,12 @@ def test_a_cut_line_with_a_short_log_fails(tmp_path):
     (tmp_path / "lane" / "tt" / "command.log").unlink()
     with pytest.raises(gen.RecordError, match="no bench log"):
         gen.record(tmp_path / "run.out", tmp_path / "values.csv", tmp_path / "lane_tt.csv")
+
+
+def test_a_record_without_the_rows_present_figure_does_not_judge_it(tmp_path):
+    rows = table_rows(tmp_path, {"amp_tt": [("offset", "tt", 1, "mV"),
+                                            ("amp.offset_mv", "tt", 1, "")],
+                                 "amp_ss": [("gain", "ss", 25, "dB"), ("amp.gain_v", "ss", 18, "")]})
+    assert rows["offset", "tt"][5] == "met"
+    assert rows["gain", "ss"][3:6] == ["not run (`amp_ss` predates amp.gain_db)",
+                                       "at least 20 dB", "not run"]

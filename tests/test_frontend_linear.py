@@ -1,5 +1,6 @@
 import json
 import math
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -7,7 +8,7 @@ import pytest
 
 from model import params as model_params
 from model.frontend import FrontEnd
-from orx8 import blocks, measure
+from orx8 import blocks, lane, measure
 from orx8 import frontend_linear as linear
 from orx8.frontend_linear import FrontEndLinearError
 from orx8.prbs import prbs7
@@ -401,3 +402,50 @@ def test_model_opening_refuses_garbled_delays(garble):
         index = index + 0.5
     with pytest.raises(FrontEndLinearError):
         linear.model_opening(frontend, sent, index, delays, 5e-6)
+
+
+# ROW AGAINST A WRONG GAIN
+
+EDGE_CASE = "frontend_linear_edges_tt.json"
+
+
+def agreement_row():
+    config = tomllib.loads((CASES.parents[1] / "signoff" / "orx8.toml").read_text())
+    row, = [row for row in config["spec"] if row["name"] == "model_agreement_linear"]
+    return row
+
+
+def edge_error_pct(scale):
+    """The row's figure on the case's transistor openings, the model's transimpedance scaled."""
+    case = json.loads((CASES / EDGE_CASE).read_text())
+    small, curve = measured_like(EDGE_CASE)
+    small["transfer"] = small["transfer"] * scale
+    frontend = FrontEnd(linear.FrontEndOnly(linear.front_end_params(small, curve)))
+    sent = np.array(prbs7(case["bits"]))
+    index = np.arange(case["first"], case["bits"])
+    model = linear.model_opening(frontend, sent, index, np.array(case["delay_ps"]) * 1e-12,
+                                 case["i_pp_a"])
+    return lane.eye_error_pct(case["edge_eye_mv"], model * 1e3), model * 1e3
+
+
+def test_the_case_holds_its_runs_openings():
+    case = json.loads((CASES / EDGE_CASE).read_text())
+    index = np.arange(case["first"], case["bits"])
+    bits = np.array(prbs7(case["bits"]))[index]
+    assert linear.opening(case["vdiff_mv"], bits) == pytest.approx(case["edge_eye_mv"], abs=0.01)
+    _, model = edge_error_pct(1.0)
+    assert model == pytest.approx(case["edge_eye_mv_model"], abs=0.01)
+
+
+def test_the_row_takes_the_edge_figure():
+    row = agreement_row()
+    assert row["figure"] == "frontend_linear.edge_eye_error_pct" and row["max"] == 5
+
+
+def test_the_measured_model_meets_the_row():
+    assert edge_error_pct(1.0)[0] < agreement_row()["max"]
+
+
+@pytest.mark.parametrize("scale", [1.25, 0.75])
+def test_a_wrong_transimpedance_fails_the_row(scale):
+    assert edge_error_pct(scale)[0] > agreement_row()["max"]

@@ -127,9 +127,9 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | search_fmax_under_flow_clock | The highest DCO frequency that training visits | tt | 4.106 GHz | at most 4.285 GHz (own row) | met | `model_tt` | model |
 | search_fmax_under_flow_clock |  | ss | 4.156 GHz | at most 4.285 GHz (own row) | met | `model_ss` | model |
 | search_fmax_under_flow_clock |  | ff | 4.066 GHz | at most 4.285 GHz (own row) | met | `model_ff` | model |
-| model_agreement_linear | Eye height at the sampler input at 5 uA pp on the 42 uA mean, PRBS7, last 127 of 160 bits | tt | 6.570 % | at most 20 % (own row) | met | `frontend_linear_tt` | schematic and model |
-| model_agreement_linear |  | ss | 6.322 % | at most 20 % (own row) | met | `frontend_linear_ss` | schematic and model |
-| model_agreement_linear |  | ff | 7.115 % | at most 20 % (own row) | met | `frontend_linear_ff` | schematic and model |
+| model_agreement_linear | Opening at the sampler input at the data clocks' mid-rise | tt | not run (`frontend_linear_tt` predates frontend_linear.edge_eye_error_pct) | at most 5 % (own row) | not run |  | schematic and model |
+| model_agreement_linear |  | ss | not run (`frontend_linear_ss` predates frontend_linear.edge_eye_error_pct) | at most 5 % (own row) | not run |  | schematic and model |
+| model_agreement_linear |  | ff | not run (`frontend_linear_ff` predates frontend_linear.edge_eye_error_pct) | at most 5 % (own row) | not run |  | schematic and model |
 | transimpedance_wire_x2 | Small-signal differential transimpedance, photodiode current to limiting-amplifier output | ss, wire_scale=2 | 89.71 dBohm | at least 75 dBohm (own row) | met | `frontend_wire2_ss` | schematic |
 | bandwidth_wire_x2 | -3 dB bandwidth of the transimpedance | ss, wire_scale=2 | 6.955 GHz | at least 5 GHz (own row) | met | `frontend_wire2_ss` | schematic |
 | noise_wire_x2 | Input-referred noise current integrated to 6 GHz | tt, wire_scale=2 | 1.015 uA rms | at most 2.5 uA rms (own row) | met | `frontend_wire2_tt` | schematic |
@@ -212,14 +212,16 @@ The samplers see the whole LA band, so the sensitivity takes the decision noise:
 noise to 40 GHz and the sampler's own, each referred to the photodiode current by the
 transimpedance at 100 MHz. With it the sensitivity misses the 30 uA pp stretch row at every
 corner, and the band-limited front end is the fix (`signoff/pending`). Our row
-`model_agreement_linear` compares eye heights at 5 uA pp on the 42 uA mean, where the LA is
-linear (bench `frontend_linear`).
+`model_agreement_linear` compares the opening at the data clocks' edges with the model's at the
+same instants, at 5 uA pp on the 42 uA mean, where the LA is linear (bench `frontend_linear`).
+The best-phase eye is not used there, because sampler kickback inflates the transistors' eye
+enough that a model with 25 % too much gain would pass.
 
 | Figure | tt | ss | ff | Runs | Source |
 |---|---|---|---|---|---|
 | Input noise to 6 GHz (uA rms) | 1.015 | 1.255 | 1.017 | `frontend_C` | schematic |
 | Decision noise (uA rms) | 2.329 | 2.439 | 2.517 | `frontend_C` | schematic |
-| Model against transistors, eye height at 5 uA pp (%) | 6.62 | 6.39 | 7.04 | `frontend_linear_C` | schematic and model |
+| Model against transistors, best-phase eye height at 5 uA pp (%) | 6.62 | 6.39 | 7.04 | `frontend_linear_C` | schematic and model |
 
 The block figures at every corner, the doubled wire loads (`wire_scale = 2`, the stand-in for
 layout on this kit) and the methods behind each figure are in `doc/datasheet.rst`, and the
