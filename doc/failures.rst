@@ -1545,3 +1545,37 @@ Retimer bench as a command at a crossing
 - **Fix:** the bench is the plain deck at 1 ps again, as it passed at every crossing before,
   for 8 to 10 CPU s more a corner. The log check is not loosened.
 
+Linear model agreement at the best-phase eye
+--------------------------------------------
+
+- **Seen:** at 5 uA pp ``model_agreement_linear`` compared best-phase eye heights, and the
+  transistors' best phase lies in the overshoot that sampler kickback leaves some 12 ps
+  after each clock edge. At tt their eye was 324.4 mVppd against an opening of 301.6 at the
+  data clocks' mid-rise. The model with its transimpedance 25 % high gives a best-phase eye
+  of 376.9 mVppd, 16.2 % from the transistors', inside the row's 20 %.
+- **Cause:** the model has no kickback, so the best-phase comparison set a limit wide enough
+  to pass a gain error of that size.
+- **Fix:** the row takes the opening at the data samplers' clock edges (the mid-rise of clk0
+  and clk180 in the bench's own clock waveforms), lowest 1 minus highest 0 over the 127
+  compared bits, against the model read at the same instants after each photodiode bit
+  centre, with our limit at 5 %. The best-phase eyes are still printed beside it. With the
+  run's openings at tt (``tests/cases/frontend_linear_edges_tt.json``) the model with its
+  transimpedance 25 % high reads 24.5 % and 25 % low reads 24.6 %, and both fail. Read
+  from the same runs' waveforms at instants moved off the mid-rise, the transistors' opening
+  falls by 15 to 17 % 5 ps after it as the clocked sampler's own kickback starts, while from
+  20 ps before the mid-rise up to it the model stays within 1.2 % of the transistors at tt,
+  ss and ff. The instant is therefore the mid-rise and not a later level of the clock.
+
+  =======  ================  ================  =======  ================  ================  =======
+  Corner   Best-phase eye,   Model's best-     Error    Opening at the    Model at the      Error
+           transistors       phase eye                  data clock edges  same instants
+  =======  ================  ================  =======  ================  ================  =======
+  tt       324.41            303.09            6.57 %   301.61            302.11            0.17 %
+  ss       151.94            142.34            6.32 %   141.12            142.30            0.83 %
+  ff       465.35            432.24            7.11 %   428.19            430.67            0.58 %
+  =======  ================  ================  =======  ================  ================  =======
+
+  Figures in mVppd, from ``signoff sim signoff/orx8.toml frontend_linear`` at each corner on
+  commit cdddae7 (schematic and model), at the bench's 2 ps step. The bench run again at 1 ps
+  (``--at max_step=1e-12``) gave openings of 301.61, 141.43 and 429.96 mVppd and errors of
+  0.17, 0.61 and 0.16 %.
