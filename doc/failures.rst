@@ -1579,3 +1579,35 @@ Linear model agreement at the best-phase eye
   commit cdddae7 (schematic and model), at the bench's 2 ps step. The bench run again at 1 ps
   (``--at max_step=1e-12``) gave openings of 301.61, 141.43 and 429.96 mVppd and errors of
   0.17, 0.61 and 0.16 %.
+
+Linear model agreement at ff high RC
+------------------------------------
+
+- **Seen:** with the row at the data clock edges, ``frontend_linear`` at ff devices with R
+  and C 15 % high (``signoff sim signoff/orx8.toml frontend_linear --corner ff --at
+  res_scale=1.15 --at cap_scale=1.15`` on commit cdddae7, schematic and model) read an
+  opening of 1,074.1 mVppd against the model's 1,133.1, 5.50 %, past our 5 %. The other
+  three crossings held.
+
+  ===================  ==================  ==================  =======
+  Crossing             Opening at the      Model at the        Error
+                       data clock edges    same instants
+  ===================  ==================  ==================  =======
+  ss cold              209.52              210.73              0.58 %
+  ff hot low           156.93              158.49              0.99 %
+  ss low RC            38.77               39.20               1.11 %
+  ff high RC           1,074.09            1,133.13            5.50 %
+  ===================  ==================  ==================  =======
+
+- **Cause:** there the LA limits even at 5 uA pp (the model's opening without its limiting
+  curve is 1,445 mVppd at the same instants, against a static swing of 1,298 mVpp), so the row checks the limiting, not the linear
+  transfer. Read from the run's waveforms at the data clock edges, the transistors' levels
+  are not symmetric: the ones average 527 mV and the zeros -586 mV, against the model's
+  572 and -572 from its symmetric static curve. la_n falls to 170 mV where la_p falls to
+  115 mV, while the offset filter nodes stay within 0.01 mV of each other. It looks like
+  the output that stops short of its low rail under data, which the common-mode work takes
+  up (design review, case 36), but it was not isolated here. The edge instants are not the
+  cause, as the same measurement puts tt, ss and ff within 0.83 %.
+- **Fix:** none here. The crossing is to be run again once the LA's common-mode target
+  under data is in. If the miss stays, the model's static limiting curve does not hold for
+  the LA under data at that crossing, and the model needs the levels under data.
