@@ -685,7 +685,7 @@ crossing under its 20 %. At ff high RC the transimpedance is high enough that th
 even at 5 uA pp (the model's eye without its limiting curve would be 1,454 mVppd), so there the
 row checks the limiting curve, as ``model_agreement`` does. Taken at the data clock edges with
 our 5 %, the row misses there at 5.50 % and holds at the other three crossings
-(``doc/failures.rst``, "Linear model agreement at ff high RC"). The
+(Design failures, "Linear model agreement at ff high RC"). The
 decision noise reaches 3.77 uA rms at ss low RC and 3.15 at ff hot low, well over the 1.5 uA rms
 that the band-limited front end is budgeted for, so the crossings are where that work must be
 judged. ``frontend_linear`` took 107 to 118 CPU s a crossing.

@@ -1606,7 +1606,7 @@ Linear model agreement at ff high RC
   572 and -572 from its symmetric static curve. la_n falls to 170 mV where la_p falls to
   115 mV, while the offset filter nodes stay within 0.01 mV of each other. It looks like
   the output that stops short of its low rail under data, which the common-mode work takes
-  up (design review, case 36), but it was not isolated here. The edge instants are not the
+  up (Design review, case 36), but it was not isolated here. The edge instants are not the
   cause, as the same measurement puts tt, ss and ff within 0.83 %.
 - **Fix:** none here. The crossing is to be run again once the LA's common-mode target
   under data is in. If the miss stays, the model's static limiting curve does not hold for
