@@ -39,29 +39,41 @@ Nbias bias bias vss vss nmos_lvt nfin=32 l=20n $ four 8-fin units, 3.5 mV sigma 
 * COMMON-MODE LOOP
 * Pseudo-differential stages amplify an input common-mode error as much as the signal,
 * so the output common mode is held at cmref by trimming the current fed into inp and inn.
-Rcmtop vdd cmref {250e3*res_scale} $ cmref at 0.643 of vdd, 0.45 V at tt
-Rcmbottom cmref vss {450e3*res_scale} $ cmref at 0.643 of vdd, 0.45 V at tt
-Ncmp cmsense oc_p cmtail vss nmos_lvt nfin=16 l=20n $ half of the sensed common mode, 5 mV sigma
-Ncmn cmsense oc_n cmtail vss nmos_lvt nfin=16 l=20n $ half of the sensed common mode
-Ncmref pgate cmref cmtail vss nmos_lvt nfin=32 l=20n $ equal to Ncmp and Ncmn together
-Ncmtail cmtail bias vss vss nmos_lvt nfin=32 l=20n $ 18 uA, sources span 0 to 180 uA a side
-Npcmsense cmsense cmsense vdd vdd pmos_lvt nfin=8 l=20n $ equal to Npgate, 7 mV sigma
+* cmref is the trip point of a self-biased copy of stage 4. A limited output that swings
+* between the rails averages close to that trip point, so the output common mode moves
+* little between idle and data, and the samplers are characterised there.
+* The steering pair alone left every current error at the LA input (S2D sinks, sources,
+* injection tail) and its own offset on the output common mode, 19.5 mV sigma over the 100
+* samples of la_offset at tt. The error amplifier ahead of it divides those by about 7.
+Nreplica cmref cmref vss vss nmos_lvt nfin=4 l=20n $ a third of N4p, 34 uA at tt, trip point 5.1 mV sigma with Npreplica
+Npreplica cmref cmref vdd vdd pmos_lvt nfin=12 l=20n $ three times Nreplica as in stage 4
+Ncmp cmerr oc_p cmtail vss nmos_lvt nfin=64 l=20n $ half of the sensed common mode
+Ncmn cmerr oc_n cmtail vss nmos_lvt nfin=64 l=20n $ half of the sensed common mode
+Ncmref cmerrref cmref cmtail vss nmos_lvt nfin=128 l=20n $ equal to Ncmp and Ncmn together, 2.5 mV pair sigma
+Ncmtail cmtail bias vss vss nmos_lvt nfin=32 l=20n $ 18 uA
+Rcmerr vdd cmerr {24e3*res_scale} $ gain about 7 with a 0.22 V drop
+Rcmerrref vdd cmerrref {24e3*res_scale} $ matches Rcmerr
+Nsteer cmsense cmerrref steertail vss nmos_lvt nfin=32 l=20n $ matches Nsteerref
+Nsteerref pgate cmerr steertail vss nmos_lvt nfin=32 l=20n $ less source current as the sensed common mode rises
+Nsteertail steertail bias vss vss nmos_lvt nfin=32 l=20n $ 18 uA, sources span 0 to 180 uA a side
+Npcmsense cmsense cmsense vdd vdd pmos_lvt nfin=8 l=20n $ equal to Npgate
 Npgate pgate pgate vdd vdd pmos_lvt nfin=8 l=20n $ diode that the input sources mirror
+* Without capacitance of their own on the filter nodes, the loop with its error amplifier
+* oscillated after a step of common-mode current at the LA input, and with 10 fF it still
+* rang at ff. At 30 fF the step settled with no overshoot at tt, ss and ff.
+Ccompp oc_p vss {50e-15*cap_scale} $ damps the common-mode loop
+Ccompn oc_n vss {50e-15*cap_scale} $ matches Ccompp
 
 * OFFSET FILTER
-* The main capacitor sits between the filter nodes, so their common mode follows the LA
-* output within a few microseconds and the sense pair is never off for long after power-up.
-* Cgroundp and Cgroundn slow that common mode on purpose: with data the output common
-* mode sits some 40 mV below its idle value, and the filter nodes must not follow it
-* within the few tens of nanoseconds of a lane run started from the idle state.
+* The capacitor sits between the filter nodes, so their common mode follows the LA output
+* and the common-mode loop senses the output through them, while their difference carries
+* the offset sense.
 * The loop gain follows the LA gain, which spreads by some 20 dB over process, supply,
 * temperature and R. Rflt sets the filter corner low enough that the closed-loop low corner
 * stays under 0.5 MHz with fast devices and R 15 % high.
 Rfltp outp oc_p {47e6*res_scale} $ 120 Hz differential corner with Cflt
 Rfltn outn oc_n {47e6*res_scale} $ matches Rfltp
 Cflt oc_p oc_n {14e-12*cap_scale} $ 120 Hz differential corner
-Cgroundp oc_p vss {100e-15*cap_scale} $ 5 us common-mode time constant with Rfltp
-Cgroundn oc_n vss {100e-15*cap_scale} $ matches Cgroundp
 
 * SENSE AMPLIFIER
 * Two resistor-loaded stages hold their gain as Rpre over Rbias. The band-limiting
@@ -107,6 +119,9 @@ Cpgate pgate vss {wire_cap*wire_scale}
 Ccmref cmref vss {wire_cap*wire_scale}
 Ccmsense cmsense vss {wire_cap*wire_scale}
 Ccmtail cmtail vss {wire_cap*wire_scale}
+Ccmerr cmerr vss {wire_cap*wire_scale}
+Ccmerrref cmerrref vss {wire_cap*wire_scale}
+Csteertail steertail vss {wire_cap*wire_scale}
 Coc_p oc_p vss {wire_cap*wire_scale}
 Coc_n oc_n vss {wire_cap*wire_scale}
 Csense sense vss {wire_cap*wire_scale}
