@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from orx8 import blocks, dco, lane, spice, step  # noqa: E402
+from orx8 import blocks, common_mode as la_common_mode, dco, lane, spice, step  # noqa: E402
 
 
 def setting(name):
@@ -78,9 +78,18 @@ def main():
         "reference_settle_us": settling["reference_s"] * 1e6,
     })
 
+    # SAMPLER COMMON MODE
+    # The samplers are measured at the trip point that the LA's common-mode loop holds its
+    # output at, the same value as the sampler benches use.
+    try:
+        common_mode = la_common_mode.sampler_common_mode(header, netlist,
+                                                         workdir / "common_mode")
+    except la_common_mode.CommonModeError as error:
+        raise blocks.BlocksError(f"sampler common mode: {error}") from error
+    figures["sampler_common_mode_v"] = common_mode
+
     # DECISION NOISE
     before = blocks.child_cpu()
-    common_mode = (voltages["la_p"] + voltages["la_n"]) / 2
     sampler_noise = blocks.sampler_noise(header, netlist, workdir / "sampler_noise", common_mode)
     noise = blocks.decision_noise(front["la_noise_out_vrms"], sampler_noise["vrms"], mid_band)
     noise["integration_s"] = sampler_noise["integration_s"]
@@ -104,9 +113,9 @@ def main():
     })
 
     # SAMPLER
-    offsets = blocks.sampler_offsets(header, netlist, workdir / "sampler_offset")
+    offsets = blocks.sampler_offsets(header, netlist, workdir / "sampler_offset", common_mode)
     sampler_power = blocks.sampler_power(header, netlist, workdir / "sampler_power", vdd,
-                                         step=front_step)
+                                         step=front_step, common_mode=common_mode)
     figures.update({
         "sampler_offset_sigma_mv": offsets["offset_sigma_v"] * 1e3,
         "sampler_offset_mean_mv": offsets["offset_mean_v"] * 1e3,

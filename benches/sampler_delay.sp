@@ -17,37 +17,44 @@ Nn2 out mid vss vss nmos_lvt nfin=6 l=20n $ about 18 ps edges into the sampler a
 Cw_mid mid vss {wire_cap*wire_scale}
 .ends bench_clock_buffer
 
+* COMMON MODE
+* The input common mode is the trip point of a copy of the LA's replica of its last stage,
+* which the LA's common-mode loop holds the LA output at. Ecm buffers it, so the sampler's
+* kickback does not reach the replica.
+Nreplica replica replica 0 0 nmos_lvt nfin=4 l=20n $ as Nreplica in the LA
+Npreplica replica replica vdd vdd pmos_lvt nfin=12 l=20n $ as Npreplica in the LA
+Ecm cm 0 replica 0 1
+
 * INPUT
 * Rising clock edge k falls near 250k+24 ps. Its input is set 100 ps before and held
 * 125 ps after. The sign alternates so q toggles on every edge, and the amplitude falls
 * from 100 mV to 3 uV differential.
-.param vcm=0.45
 .param mv=1e-3
 .param source_resistance=1k
-Vin_p source_p 0 pwl(0 {vcm-100*mv/2}
-+ 400p {vcm-100*mv/2} 420p {vcm+100*mv/2} 650p {vcm+100*mv/2} 670p {vcm-10*mv/2}
-+ 900p {vcm-10*mv/2} 920p {vcm+10*mv/2} 1150p {vcm+10*mv/2} 1170p {vcm-100*mv/2}
-+ 1400p {vcm-100*mv/2} 1420p {vcm+30*mv/2} 1650p {vcm+30*mv/2} 1670p {vcm-30*mv/2}
-+ 1900p {vcm-30*mv/2} 1920p {vcm+10*mv/2} 2150p {vcm+10*mv/2} 2170p {vcm-10*mv/2}
-+ 2400p {vcm-10*mv/2} 2420p {vcm+3*mv/2} 2650p {vcm+3*mv/2} 2670p {vcm-3*mv/2}
-+ 2900p {vcm-3*mv/2} 2920p {vcm+1*mv/2} 3150p {vcm+1*mv/2} 3170p {vcm-1*mv/2}
-+ 3400p {vcm-1*mv/2} 3420p {vcm+0.3*mv/2} 3650p {vcm+0.3*mv/2} 3670p {vcm-0.3*mv/2}
-+ 3900p {vcm-0.3*mv/2} 3920p {vcm+0.1*mv/2} 4150p {vcm+0.1*mv/2} 4170p {vcm-0.1*mv/2}
-+ 4400p {vcm-0.1*mv/2} 4420p {vcm+0.03*mv/2} 4650p {vcm+0.03*mv/2} 4670p {vcm-0.03*mv/2}
-+ 4900p {vcm-0.03*mv/2} 4920p {vcm+0.01*mv/2} 5150p {vcm+0.01*mv/2} 5170p {vcm-0.01*mv/2}
-+ 5400p {vcm-0.01*mv/2} 5420p {vcm+0.003*mv/2} 5650p {vcm+0.003*mv/2} 5670p {vcm-0.003*mv/2})
-Vin_n source_n 0 pwl(0 {vcm+100*mv/2}
-+ 400p {vcm+100*mv/2} 420p {vcm-100*mv/2} 650p {vcm-100*mv/2} 670p {vcm+10*mv/2}
-+ 900p {vcm+10*mv/2} 920p {vcm-10*mv/2} 1150p {vcm-10*mv/2} 1170p {vcm+100*mv/2}
-+ 1400p {vcm+100*mv/2} 1420p {vcm-30*mv/2} 1650p {vcm-30*mv/2} 1670p {vcm+30*mv/2}
-+ 1900p {vcm+30*mv/2} 1920p {vcm-10*mv/2} 2150p {vcm-10*mv/2} 2170p {vcm+10*mv/2}
-+ 2400p {vcm+10*mv/2} 2420p {vcm-3*mv/2} 2650p {vcm-3*mv/2} 2670p {vcm+3*mv/2}
-+ 2900p {vcm+3*mv/2} 2920p {vcm-1*mv/2} 3150p {vcm-1*mv/2} 3170p {vcm+1*mv/2}
-+ 3400p {vcm+1*mv/2} 3420p {vcm-0.3*mv/2} 3650p {vcm-0.3*mv/2} 3670p {vcm+0.3*mv/2}
-+ 3900p {vcm+0.3*mv/2} 3920p {vcm-0.1*mv/2} 4150p {vcm-0.1*mv/2} 4170p {vcm+0.1*mv/2}
-+ 4400p {vcm+0.1*mv/2} 4420p {vcm-0.03*mv/2} 4650p {vcm-0.03*mv/2} 4670p {vcm+0.03*mv/2}
-+ 4900p {vcm+0.03*mv/2} 4920p {vcm-0.01*mv/2} 5150p {vcm-0.01*mv/2} 5170p {vcm+0.01*mv/2}
-+ 5400p {vcm+0.01*mv/2} 5420p {vcm-0.003*mv/2} 5650p {vcm-0.003*mv/2} 5670p {vcm+0.003*mv/2})
+Vin_p source_p cm pwl(0 {-100*mv/2}
++ 400p {-100*mv/2} 420p {100*mv/2} 650p {100*mv/2} 670p {-10*mv/2}
++ 900p {-10*mv/2} 920p {10*mv/2} 1150p {10*mv/2} 1170p {-100*mv/2}
++ 1400p {-100*mv/2} 1420p {30*mv/2} 1650p {30*mv/2} 1670p {-30*mv/2}
++ 1900p {-30*mv/2} 1920p {10*mv/2} 2150p {10*mv/2} 2170p {-10*mv/2}
++ 2400p {-10*mv/2} 2420p {3*mv/2} 2650p {3*mv/2} 2670p {-3*mv/2}
++ 2900p {-3*mv/2} 2920p {1*mv/2} 3150p {1*mv/2} 3170p {-1*mv/2}
++ 3400p {-1*mv/2} 3420p {0.3*mv/2} 3650p {0.3*mv/2} 3670p {-0.3*mv/2}
++ 3900p {-0.3*mv/2} 3920p {0.1*mv/2} 4150p {0.1*mv/2} 4170p {-0.1*mv/2}
++ 4400p {-0.1*mv/2} 4420p {0.03*mv/2} 4650p {0.03*mv/2} 4670p {-0.03*mv/2}
++ 4900p {-0.03*mv/2} 4920p {0.01*mv/2} 5150p {0.01*mv/2} 5170p {-0.01*mv/2}
++ 5400p {-0.01*mv/2} 5420p {0.003*mv/2} 5650p {0.003*mv/2} 5670p {-0.003*mv/2})
+Vin_n source_n cm pwl(0 {100*mv/2}
++ 400p {100*mv/2} 420p {-100*mv/2} 650p {-100*mv/2} 670p {10*mv/2}
++ 900p {10*mv/2} 920p {-10*mv/2} 1150p {-10*mv/2} 1170p {100*mv/2}
++ 1400p {100*mv/2} 1420p {-30*mv/2} 1650p {-30*mv/2} 1670p {30*mv/2}
++ 1900p {30*mv/2} 1920p {-10*mv/2} 2150p {-10*mv/2} 2170p {10*mv/2}
++ 2400p {10*mv/2} 2420p {-3*mv/2} 2650p {-3*mv/2} 2670p {3*mv/2}
++ 2900p {3*mv/2} 2920p {-1*mv/2} 3150p {-1*mv/2} 3170p {1*mv/2}
++ 3400p {1*mv/2} 3420p {-0.3*mv/2} 3650p {-0.3*mv/2} 3670p {0.3*mv/2}
++ 3900p {0.3*mv/2} 3920p {-0.1*mv/2} 4150p {-0.1*mv/2} 4170p {0.1*mv/2}
++ 4400p {0.1*mv/2} 4420p {-0.03*mv/2} 4650p {-0.03*mv/2} 4670p {0.03*mv/2}
++ 4900p {0.03*mv/2} 4920p {-0.01*mv/2} 5150p {-0.01*mv/2} 5170p {0.01*mv/2}
++ 5400p {0.01*mv/2} 5420p {-0.003*mv/2} 5650p {-0.003*mv/2} 5670p {0.003*mv/2})
 Rsource_p source_p inp {source_resistance}
 Rsource_n source_n inn {source_resistance}
 Cw_inp inp 0 {wire_cap*wire_scale}
@@ -172,13 +179,14 @@ let clk_to_q_10uv_ps = larger(delay_ps[20], delay_ps[21])
 let power_uw = -iavg*v(vdd)[0]*1e6
 let kickback_cm_mv = (cm_max - cm_min)*1e3
 let kickback_diff_mv = larger(abs(diff_max), abs(diff_min))*1e3
+let common_mode_v = v(cm)[0]
 if resolve_40ps_mv lt 0
   echo NOTE: every tested input resolved within 40 ps, so the smallest one is printed as a bound
   let resolve_40ps_mv = amp_mv[edges-1]
 end
 print clk_to_q_rise_10mv_ps clk_to_q_fall_10mv_ps clk_to_q_10mv_ps
 print clk_to_q_100mv_ps clk_to_q_1mv_ps clk_to_q_10uv_ps
-print resolve_40ps_mv power_uw kickback_cm_mv kickback_diff_mv errors
+print resolve_40ps_mv power_uw kickback_cm_mv kickback_diff_mv errors common_mode_v
 if failed gt 0
   echo ERROR: sampler_delay has failed measurements
   quit 1

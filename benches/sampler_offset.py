@@ -9,12 +9,11 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from orx8 import spice, step, waves  # noqa: E402
+from orx8 import common_mode as la_common_mode, spice, step, waves  # noqa: E402
 
 SAMPLES = 100
 DECK_SAMPLERS = 100
 SIGMA_ONE_FIN_V = 0.020
-COMMON_MODE_V = 0.45
 SEARCH_SPAN_V = 0.040
 SEARCH_STEPS = 7
 CLOCK_EDGE_PS = 30
@@ -274,7 +273,10 @@ def subckt_name(copies, sample):
     return "sampler" if sample == NOMINAL else copies[sample][0].split()[1]
 
 
-def deck(header, netlist, copies, samples, inputs, full, waves_file, max_step=MAX_STEP):
+def deck(header, netlist, copies, samples, inputs, full, waves_file, max_step=MAX_STEP, *,
+         common_mode):
+    if not (np.isfinite(common_mode) and common_mode > 0):
+        raise OffsetBenchError(f"common mode {common_mode!r} V is not a positive voltage")
     stop = STOP_PS if full else ESTIMATE_STOP_PS
     lines = ["sampler offset search", f".include {header}", f".include {netlist}", ""]
     for sample in sorted(set(int(k) for k in samples) - {NOMINAL}):
@@ -288,8 +290,8 @@ def deck(header, netlist, copies, samples, inputs, full, waves_file, max_step=MA
         lines += [
             f"Rclock{k} clock_ideal clk{k} 200",
             f"Cw_clk{k} clk{k} 0 {{clock_wire_cap*wire_scale}}",
-            f"Vp{k} source_p{k} 0 {COMMON_MODE_V + value / 2:.9f}",
-            f"Vn{k} source_n{k} 0 {COMMON_MODE_V - value / 2:.9f}",
+            f"Vp{k} source_p{k} 0 {common_mode + value / 2:.9f}",
+            f"Vn{k} source_n{k} 0 {common_mode - value / 2:.9f}",
             f"Rp{k} source_p{k} inp{k} 1k",
             f"Rn{k} source_n{k} inn{k} 1k",
             f"Xs{k} inp{k} inn{k} clk{k} q{k} qb{k} vdd 0 {subckt_name(copies, sample)}",
@@ -320,13 +322,13 @@ def read_splits(path, count, stop_ps):
     return on_grid(data["time"], splits, stop_ps)
 
 
-def simulated(work, header, netlist, copies, largest=MAX_STEP):
+def simulated(work, header, netlist, copies, largest=MAX_STEP, *, common_mode):
     def run(name, samples, inputs, full):
         path = work / f"{name}.sp"
 
         def write(value):
             path.write_text(deck(header, netlist, copies, samples, inputs, full, f"{name}.txt",
-                                 value))
+                                 value, common_mode=common_mode))
             return path
 
         try:
@@ -355,8 +357,8 @@ def simulated(work, header, netlist, copies, largest=MAX_STEP):
     return simulate
 
 
-def simulated_decide(work, header, netlist, copies):
-    simulate = simulated(work, header, netlist, copies)
+def simulated_decide(work, header, netlist, copies, *, common_mode):
+    simulate = simulated(work, header, netlist, copies, common_mode=common_mode)
 
     def decide(inputs, step):
         return simulate(f"offset_step{step}", np.arange(len(copies)), inputs, True)[1]
@@ -380,12 +382,21 @@ def main():
     copies = [mismatched_copy(sampler, f"sampler_seed{k}", np.random.default_rng(k + 1))
               for k in range(SAMPLES)]
 
+    # COMMON MODE
+    # The inputs sit at the common mode that the LA output is held at, at this corner.
+    try:
+        common_mode = la_common_mode.sampler_common_mode(header, netlist, work / "common_mode")
+    except la_common_mode.CommonModeError as error:
+        raise OffsetBenchError(f"sampler common mode: {error}") from error
+
     # SEARCH
     largest = step.maximum(MAX_STEP)
-    offsets = find_offsets(simulated(work, header, netlist, copies, largest), SAMPLES)
+    offsets = find_offsets(simulated(work, header, netlist, copies, largest,
+                                     common_mode=common_mode), SAMPLES)
 
     for name, value in figures(offsets * 1e3).items():
         print(f"{name} = {value:.4g}")
+    print(f"{la_common_mode.FIGURE} = {common_mode:.4g}")
     step.report(largest)
 
 

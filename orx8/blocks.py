@@ -41,7 +41,6 @@ TIMING_STOP = 60e-12
 TIMING_PROBES = ("v(clk)", "v(xsampler.sa_p)", "v(xsampler.sa_n)", "v(xsampler.tail)",
                  "v(xsampler.drain_p)", "v(xsampler.drain_n)")
 PAIR_DENSITY_HZ = 1e9  # white region of the input device's drain noise
-SAMPLER_COMMON_MODE = 0.45
 SAMPLER_INPUT = 0.02  # V differential, a clear decision each cycle
 SAMPLER_PATTERN = (1, 1, 0, 0)  # one toggle every two cycles, as random data
 SAMPLER_CYCLES = 8
@@ -442,7 +441,7 @@ def powerup(header, netlist, workdir, voltages):
 
 # SAMPLER
 
-def sampler_offsets(header, netlist, workdir, seeds=OFFSET_SEEDS):
+def sampler_offsets(header, netlist, workdir, common_mode, seeds=OFFSET_SEEDS):
     """Input offset of seeded mismatched samplers, with the sampler offset bench's own search."""
     offset_bench = bench_module("sampler_offset")
     workdir = Path(workdir)
@@ -453,7 +452,8 @@ def sampler_offsets(header, netlist, workdir, seeds=OFFSET_SEEDS):
               for k in range(seeds)]
     try:
         simulate = offset_bench.simulated(workdir, Path(header).resolve(),
-                                          Path(netlist).resolve(), copies)
+                                          Path(netlist).resolve(), copies,
+                                          common_mode=common_mode)
         offsets = offset_bench.find_offsets(simulate, seeds)
         figures = offset_bench.figures(offsets * 1e3)
     except offset_bench.OffsetBenchError as error:
@@ -597,7 +597,8 @@ def la_offsets(header, netlist, workdir, seeds=LA_OFFSET_SEEDS):
         nominal = offset_bench.nominal_point(workdir, header, netlist, LINK, inner)
         samples = list(range(seeds))
         runs = [offset_bench.settle_sample(workdir, header, netlist, k,
-                                           offset_bench.sample_cells(text, k), nominal, inner)
+                                           offset_bench.sample_cells(text, k), nominal, inner,
+                                           limited=False)
                 for k in samples]
         dead, moving = offset_bench.failed_samples(runs, samples)
         if dead or moving:
@@ -611,7 +612,7 @@ def la_offsets(header, netlist, workdir, seeds=LA_OFFSET_SEEDS):
             "seeds": [offset_bench.SEED_OFFSET + k for k in samples]}
 
 
-def sampler_power_deck(path, header, netlist, period, step=dco.STEP):
+def sampler_power_deck(path, header, netlist, period, step=dco.STEP, *, common_mode):
     times, levels = [], []
     for cycle in range(SAMPLER_CYCLES):
         bit = SAMPLER_PATTERN[cycle % len(SAMPLER_PATTERN)]
@@ -625,8 +626,8 @@ def sampler_power_deck(path, header, netlist, period, step=dco.STEP):
         "Vsampler vdd_sampler 0 {vdd}",
         # input changes in the clock's low half, away from the decision
         f"Vhalf half 0 pwl({half})",
-        f"Binp source_p 0 v = {SAMPLER_COMMON_MODE} + v(half)",
-        f"Binn source_n 0 v = {SAMPLER_COMMON_MODE} - v(half)",
+        f"Binp source_p 0 v = {common_mode:.9g} + v(half)",
+        f"Binn source_n 0 v = {common_mode:.9g} - v(half)",
         "Rinp source_p inp 1k",
         "Rinn source_n inn 1k",
         f"Vclock clock_ideal 0 pulse(0 {{vdd}} {period / 2:.6e} 20p 20p {period / 2 - 20e-12:.6e} "
@@ -660,14 +661,14 @@ def average_power(t, current, vdd, t_from, t_to):
     return float(power)
 
 
-def sampler_power(header, netlist, workdir, vdd, step=dco.STEP):
+def sampler_power(header, netlist, workdir, vdd, step=dco.STEP, *, common_mode):
     """Supply power of one sampler clocked near 4 GHz with data that toggles every other cycle."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
 
     def write(value):
         return sampler_power_deck(workdir / "sampler_power.sp", header, netlist, 1 / TARGET_HZ,
-                                  value)
+                                  value, common_mode=common_mode)
 
     stepping.run(write, step, workdir, expect=["sampler_power.txt"], label="sampler_power")
     data = waves.read_wrdata(workdir / "sampler_power.txt", ["i(vsampler)", "v(q)"])

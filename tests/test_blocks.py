@@ -618,7 +618,9 @@ class FakeOffsetBench:
     def sample_cells(self, text, k):
         return []
 
-    def settle_sample(self, work, header, netlist, k, cells, nominal, inner):
+    def settle_sample(self, work, header, netlist, k, cells, nominal, inner, limited=True):
+        # the blocks need the residual alone, not the limited states
+        assert not limited
         self.settled.append(k)
         return {"final": self.residuals[k]}
 
@@ -877,5 +879,7 @@ def test_ring_decks_run_at_the_step_and_fall_back_to_1ps(tmp_path, monkeypatch):
 
 def test_sampler_power_deck_takes_the_step(tmp_path):
     text = blocks.sampler_power_deck(tmp_path / "power.sp", "h.sp", "n.sp", 250e-12,
-                                     2e-12).read_text()
+                                     2e-12, common_mode=0.381).read_text()
     assert "tran 1p 2.000000e-09 0 2e-12" in text.splitlines()
+    assert "Binp source_p 0 v = 0.381 + v(half)" in text.splitlines()
+    assert "Binn source_n 0 v = 0.381 - v(half)" in text.splitlines()

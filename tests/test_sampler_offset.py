@@ -305,20 +305,23 @@ def test_planted_input_pair_shift_sets_the_offset(tmp_path, monkeypatch):
         copy[-1] = f".ends sampler_{name}"
         copy = [f"{line} delvtrand={shift}" if line.startswith("Ninp ") else line for line in copy]
         copies.append(copy)
-    decide = sampler_offset.simulated_decide(tmp_path / "bisection", header, netlist, copies)
+    decide = sampler_offset.simulated_decide(tmp_path / "bisection", header, netlist, copies,
+                                              common_mode=0.38)
     plain, shifted = sampler_offset.search_offsets(decide, 2)
     assert abs(plain) < 0.001
     assert shifted - plain == pytest.approx(-0.010, abs=0.002)
 
     # the estimate and its confirmation land in the same bisection intervals
-    simulate = sampler_offset.simulated(tmp_path / "estimate", header, netlist, copies)
+    simulate = sampler_offset.simulated(tmp_path / "estimate", header, netlist, copies,
+                                        common_mode=0.38)
     found = sampler_offset.find_offsets(simulate, 2)
     assert found == pytest.approx([plain, shifted], abs=2 * HALF_STEP)
     assert (tmp_path / "estimate" / "offset_confirm.txt").is_file()
 
     # the same instances cut into decks of three give the same decisions
     monkeypatch.setattr(sampler_offset, "DECK_SAMPLERS", 3)
-    simulate = sampler_offset.simulated(tmp_path / "parts", header, netlist, copies)
+    simulate = sampler_offset.simulated(tmp_path / "parts", header, netlist, copies,
+                                        common_mode=0.38)
     assert sampler_offset.find_offsets(simulate, 2) == pytest.approx(found, abs=1e-6)
     assert (tmp_path / "parts" / "offset_confirm_1.txt").is_file()
 
@@ -330,10 +333,35 @@ def test_deck_takes_its_maximum_step():
         ["  .subckt sampler a b", "N1 a b 0 0 nmos_lvt nfin=2 l=20n", ".ends"], "sampler_seed0",
         np.random.default_rng(1))]
     lines = sampler_offset.deck("h.spice", "n.spice", copies, np.array([0]), np.array([0.0]),
-                                True, "w.txt", 2e-12).splitlines()
+                                True, "w.txt", 2e-12, common_mode=0.38).splitlines()
     assert f".tran 1p {sampler_offset.STOP_PS}p 0 2e-12 uic" in lines
     assert ".option maxstep=2e-12" in lines
     default = sampler_offset.deck("h.spice", "n.spice", copies, np.array([0]), np.array([0.0]),
-                                  False, "w.txt").splitlines()
+                                  False, "w.txt", common_mode=0.38).splitlines()
     assert f".tran 1p {sampler_offset.ESTIMATE_STOP_PS}p 0 {sampler_offset.MAX_STEP:g} uic" \
         in default
+
+
+# COMMON MODE
+
+def test_deck_sets_the_inputs_about_the_common_mode():
+    copies = [sampler_offset.mismatched_copy(
+        ["  .subckt sampler a b", "N1 a b 0 0 nmos_lvt nfin=2 l=20n", ".ends"], "sampler_seed0",
+        np.random.default_rng(1))]
+    lines = sampler_offset.deck("h.spice", "n.spice", copies, np.array([0]), np.array([0.004]),
+                                True, "w.txt", common_mode=0.381).splitlines()
+    assert "Vp0 source_p0 0 0.383000000" in lines
+    assert "Vn0 source_n0 0 0.379000000" in lines
+
+
+@pytest.mark.parametrize("common_mode", [float("nan"), 0.0, -0.38])
+def test_deck_rejects_a_garbled_common_mode(common_mode):
+    with pytest.raises(OffsetBenchError):
+        sampler_offset.deck("h.spice", "n.spice", [], np.array([sampler_offset.NOMINAL]),
+                            np.array([0.0]), True, "w.txt", common_mode=common_mode)
+
+
+def test_deck_needs_a_common_mode():
+    with pytest.raises(TypeError):
+        sampler_offset.deck("h.spice", "n.spice", [], np.array([sampler_offset.NOMINAL]),
+                            np.array([0.0]), True, "w.txt")
