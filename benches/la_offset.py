@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np  # noqa: E402
 
-from orx8 import spice  # noqa: E402
+from orx8 import common_mode as la_common_mode, spice  # noqa: E402
 from sampler_offset import (OffsetBenchError, join_continuations, mismatched_copy,  # noqa: E402
                             subckt_lines)
 
@@ -19,6 +19,12 @@ SEED_OFFSET = 1000  # sample k draws its mismatch from seed SEED_OFFSET + k
 PHOTOCURRENT_A = 42e-6
 REFERENCE_A = 20e-6
 SOURCE_OHM = 50  # about the TIA output resistance
+
+# The limited common mode is the mean of the two static states of 50 uA pp data about the
+# mean photocurrent, with the slow nodes held where the sample settled, which is what data
+# averages to. The TIA carries no mismatch, so its nominal output at each level drives them.
+DATA_SWING_A = 25e-6
+HELD_NETS = (("la", "oc_p"), ("la", "oc_n"), ("s2d", "ref"))
 
 # Each sample is kicked from its own balance by a charge pulse across the offset filter,
 # which moves the filter nodes this far apart, alternating in sign, so the LA output goes to
@@ -121,10 +127,6 @@ def sample_nets(sample, inner):
 
 # DECKS
 
-def print_analysis(names):
-    return [".control", "op"] + [f"print v({name})" for name in names] + [".endc"]
-
-
 def nominal_deck(header, netlist, link, names):
     lines = ["la offset nominal operating point",
              f".include {header}",
@@ -142,8 +144,12 @@ def nominal_deck(header, netlist, link, names):
              "Npring iring iring vdd vdd pmos_lvt nfin=8 l=20n",
              "Cpad pad 0 {wire_cap*wire_scale}"]
     lines += [f"C{net} {net} 0 {{wire_cap*wire_scale}}" for net in TOP_NETS]
-    lines += [".option reltol=1e-4"] + print_analysis(names)
-    return "\n".join(lines + [".end"]) + "\n"
+    lines += [".option reltol=1e-4", ".control", "op"] + [f"print v({name})" for name in names]
+    for level, current in (("low", PHOTOCURRENT_A - DATA_SWING_A),
+                           ("high", PHOTOCURRENT_A + DATA_SWING_A)):
+        lines += [f"alter ipd dc = {current:.6g}", "op", f"let input_{level} = v(in)",
+                  f"print input_{level}"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
 def sample_deck(title, header, netlist, sample, cells, input_v, analysis, method="gear"):
@@ -238,8 +244,9 @@ def settling_analysis(sample, guess, stop, window, step=ATTEMPTS[0][0], paced=Fa
                     ".endc"]
 
 
-def segment_analysis(sample, state, window, step=SEGMENT_STEP_S):
-    """The window from the given node voltages, read as final, high and low."""
+def segment_analysis(sample, state, window, step=SEGMENT_STEP_S, held=()):
+    """The window from the given node voltages, read as final, high and low, with the idle
+    common mode at its end and the held nodes there as held_0, held_1 and so on."""
     k = sample
     values = np.array(list(state.values()), dtype=float)
     if values.size == 0 or not np.all(np.isfinite(values)):
@@ -247,13 +254,44 @@ def segment_analysis(sample, state, window, step=SEGMENT_STEP_S):
     if not 0 < step <= SEGMENT_STEP_S or not window >= 10 * step:
         raise OffsetBenchError(f"a segment of {window:g} s at {step:g} s steps")
     lines = [f".ic v({name})={value:.12g}" for name, value in state.items()]
-    return lines + [f".save v(la_p{k}) v(la_n{k})",
+    saved = " ".join(f"v({name})" for name in held)
+    return lines + [f".save v(la_p{k}) v(la_n{k}) {saved}".rstrip(),
                     ".control",
                     f"tran {step:g} {window:g} 0 {step:g}",
                     f"let difference = v(la_p{k}) - v(la_n{k})",
+                    f"let common = (v(la_p{k}) + v(la_n{k})) / 2",
                     f"meas tran final find difference at={window:g}",
                     f"meas tran high max difference from=0 to={window:g}",
                     f"meas tran low min difference from=0 to={window:g}",
+                    f"meas tran idle_common find common at={window:g}",
+                    *(f"let held_{index} = v({name})[length(time) - 1]"
+                      for index, name in enumerate(held)),
+                    *(f"print held_{index}" for index in range(len(held))),
+                    ".endc"]
+
+
+def held_nets(sample):
+    return [f"x{cell}{sample}.{net}" for cell, net in HELD_NETS]
+
+
+def limited_analysis(sample, held, high_input):
+    """The two static states of data, low photocurrent first, with the slow nodes held."""
+    k = sample
+    values = np.array(list(held.values()) + [high_input], dtype=float)
+    if len(held) != len(HELD_NETS) or not np.all(np.isfinite(values)):
+        raise OffsetBenchError(f"the limited states need {len(HELD_NETS)} finite held "
+                               "voltages and a finite input")
+    lines = [f"Vheld{index}_{k} {name} 0 {value:.12g}"
+             for index, (name, value) in enumerate(held.items())]
+    common = f"(v(la_p{k}) + v(la_n{k})) / 2"
+    return lines + [".control",
+                    "op",
+                    f"let low_common = {common}",
+                    "print low_common",
+                    f"alter vinput dc = {high_input:.9g}",
+                    "op",
+                    f"let high_common = {common}",
+                    "print high_common",
                     ".endc"]
 
 
@@ -350,6 +388,31 @@ def figures(residuals_mv, unsettled_count=0):
     }
 
 
+def common_mode_figures(idle_v, limited_v, target_v, samples):
+    """The largest distance of the LA output common mode from the samplers' common mode,
+    idle or limited, over every sample, with the sample that set it."""
+    idle = np.asarray(idle_v, dtype=float)
+    limited = np.asarray(limited_v, dtype=float)
+    samples = list(samples)
+    if idle.ndim != 1 or idle.size == 0 or limited.shape != idle.shape \
+            or len(samples) != idle.size:
+        raise OffsetBenchError("idle and limited common modes do not pair up with the samples")
+    if not (np.all(np.isfinite(idle)) and np.all(np.isfinite(limited))
+            and np.isfinite(target_v) and target_v > 0):
+        raise OffsetBenchError("common modes must be finite and the target positive")
+    error = np.maximum(np.abs(idle - target_v), np.abs(limited - target_v))
+    worst = int(np.argmax(error))
+    return {
+        "cm_error_mv": error[worst] * 1e3,
+        "cm_worst_seed": SEED_OFFSET + samples[worst],
+        "cm_idle_min_v": idle.min(),
+        "cm_idle_max_v": idle.max(),
+        "cm_limited_min_v": limited.min(),
+        "cm_limited_max_v": limited.max(),
+        la_common_mode.FIGURE: target_v,
+    }
+
+
 # RUN
 
 def pivot_warnings_only(log):
@@ -388,12 +451,13 @@ def attempted(run, attempts=ATTEMPTS):
 def nominal_point(work, header, netlist, link, inner):
     names = sample_nets("", inner)
     log = simulate(work, "la_offset_nominal", nominal_deck(header, netlist, link, names))
-    return read_voltages(log, names)
+    return {**read_voltages(log, names), **read_measures(log, ("input_low", "input_high"))}
 
 
-def settle_sample(work, header, netlist, sample, cells, nominal, inner):
+def settle_sample(work, header, netlist, sample, cells, nominal, inner, limited=True):
     k = sample
     names = sample_nets(k, inner)
+    held = held_nets(k)
 
     # Each run's operating point is the sample's balance. Starting it from the nominal
     # solution spares the gmin stepping that a mismatched copy otherwise needs, which costs
@@ -410,10 +474,23 @@ def settle_sample(work, header, netlist, sample, cells, nominal, inner):
         state = {name: ends[f"end_{index}"] for index, name in enumerate(names)}
         log = simulate(work, f"la_offset_{k}_window",
                        sample_deck("la offset settling window", header, netlist, k, cells,
-                                   nominal["in"], segment_analysis(k, state, window), "trap"))
-        values.update(read_measures(log, ("final", "high", "low")))
+                                   nominal["in"],
+                                   segment_analysis(k, state, window, held=held), "trap"))
+        values.update(read_measures(log, ("final", "high", "low", "idle_common")))
         if values["high"] - values["low"] < SETTLE_LIMIT_V:
             break
+    if not limited:
+        return values
+
+    # LIMITED STATES
+    ends = read_measures(log, [f"held_{index}" for index in range(len(held))])
+    held_values = {name: ends[f"held_{index}"] for index, name in enumerate(held)}
+    log = simulate(work, f"la_offset_{k}_limited",
+                   sample_deck("la offset limited states", header, netlist, k, cells,
+                               nominal["input_low"],
+                               limited_analysis(k, held_values, nominal["input_high"])))
+    values.update(read_measures(log, ("low_common", "high_common")))
+    values["limited_common"] = (values["low_common"] + values["high_common"]) / 2
     return values
 
 
@@ -450,6 +527,10 @@ def main():
     text = netlist.read_text()
     inner = {cell: inner_nets(subckt_lines(text, cell)) for cell in ("bias", "s2d", "la")}
 
+    try:
+        target = la_common_mode.sampler_common_mode(header, netlist, work / "common_mode")
+    except la_common_mode.CommonModeError as error:
+        raise OffsetBenchError(f"sampler common mode: {error}") from error
     nominal = nominal_point(work, header, netlist, link, inner)
     runs, failed = run_samples(
         lambda k: settle_sample(work, header, netlist, k, sample_cells(text, k), nominal, inner))
@@ -462,6 +543,11 @@ def main():
 
     residuals_mv = np.array([run["final"] for run in runs]) * 1e3
     for name, value in figures(residuals_mv, len(failed)).items():
+        print(f"{name} = {value:.4g}")
+    common = common_mode_figures([run["idle_common"] for run in runs],
+                                 [run["limited_common"] for run in runs], target,
+                                 range(len(runs)))
+    for name, value in common.items():
         print(f"{name} = {value:.4g}")
     # the maximum step of the trapezoidal segment that the window's figures are read from
     print(f"window_step_ns = {SEGMENT_STEP_S * 1e9:.4g}")

@@ -113,9 +113,10 @@ def test_problems():
 
 # STOPPING ON UNSETTLED SAMPLES
 
-def sample_run(final=1e-3, kick=0.5, spread=0.01e-3):
+def sample_run(final=1e-3, kick=0.5, spread=0.01e-3, idle=0.380, limited=0.372):
     return {"kick": kick, "balance": 0.0, "final": final, "high": final + spread / 2,
-            "low": final - spread / 2, "filter_start": 0.0, "filter_kicked": 0.02}
+            "low": final - spread / 2, "filter_start": 0.0, "filter_kicked": 0.02,
+            "idle_common": idle, "limited_common": limited}
 
 
 def test_failed_samples_sorts_dead_from_moving():
@@ -156,7 +157,7 @@ def test_run_samples_passes_a_simulation_error_on():
         la_offset.run_samples(settle, count=10)
 
 
-def run_main(tmp_path, monkeypatch, settle):
+def run_main(tmp_path, monkeypatch, settle, target=lambda *arguments: 0.379):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         path = tmp_path / name
         path.write_text(analog_text() + (ROOT / "analog" / "bias.sp").read_text()
@@ -164,6 +165,7 @@ def run_main(tmp_path, monkeypatch, settle):
         monkeypatch.setenv(name, str(path))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
     monkeypatch.setattr(la_offset, "nominal_point", lambda *arguments: {})
+    monkeypatch.setattr(la_offset.la_common_mode, "sampler_common_mode", target)
     monkeypatch.setattr(la_offset, "settle_sample",
                         lambda work, header, netlist, k, *rest: settle(k))
     la_offset.main()
@@ -190,6 +192,23 @@ def test_main_prints_its_figures_when_it_stops_early(tmp_path, monkeypatch, caps
     figures = printed(capsys)
     assert figures["unsettled"] == 3 and figures["samples"] == 3
     assert figures["residual_3sigma_mv"] > 100
+
+
+def test_main_prints_the_common_mode_error(tmp_path, monkeypatch, capsys):
+    # Sample 6 sits 12 mV from the 0.379 V target when limited, every other one 7 mV.
+    run_main(tmp_path, monkeypatch,
+             lambda k: sample_run(idle=0.381, limited=0.367 if k == 6 else 0.372))
+    figures = printed(capsys)
+    assert figures["cm_error_mv"] == pytest.approx(12.0, abs=0.01)
+    assert figures["cm_worst_seed"] == la_offset.SEED_OFFSET + 6
+    assert figures["common_mode_v"] == pytest.approx(0.379)
+
+
+def test_main_fails_without_a_sampler_common_mode(tmp_path, monkeypatch):
+    def absent(*arguments):
+        raise la_offset.la_common_mode.CommonModeError("no replica")
+    with pytest.raises(OffsetBenchError):
+        run_main(tmp_path, monkeypatch, lambda k: sample_run(), absent)
 
 
 def test_main_fails_on_a_simulation_error(tmp_path, monkeypatch):
@@ -248,7 +267,7 @@ def test_every_device_of_both_cells_gets_a_shift():
     names = [line.split()[1] for line in lines if line.startswith(".subckt")]
     assert names == ["s2d_seed7", "la_seed7"]
     devices = [line for line in lines if line.startswith("N")]
-    assert len(devices) == 13 + 36
+    assert len(devices) == 13 + 41
     assert all("delvtrand=" in line for line in devices)
 
 
@@ -599,3 +618,94 @@ def test_planted_sense_pair_shift_sets_the_residual(tmp_path):
     assert runs[1]["kick"] > 0.1 and runs[2]["kick"] < -0.1
     for run in runs.values():
         assert run["high"] - run["low"] < 0.01e-3
+
+
+# COMMON MODE
+
+def test_common_mode_figures_known_answer():
+    found = la_offset.common_mode_figures([0.381, 0.375, 0.379], [0.372, 0.370, 0.401], 0.379,
+                                          [0, 1, 2])
+    assert found["cm_error_mv"] == pytest.approx(22.0)
+    assert found["cm_worst_seed"] == la_offset.SEED_OFFSET + 2
+    assert found["cm_idle_min_v"] == pytest.approx(0.375)
+    assert found["cm_idle_max_v"] == pytest.approx(0.381)
+    assert found["cm_limited_min_v"] == pytest.approx(0.370)
+    assert found["cm_limited_max_v"] == pytest.approx(0.401)
+    assert found["common_mode_v"] == pytest.approx(0.379)
+
+
+def test_common_mode_figures_pick_the_worst_in_both_orders():
+    idle = [0.379, 0.350]
+    limited = [0.365, 0.379]
+    found = la_offset.common_mode_figures(idle, limited, 0.379, [4, 7])
+    assert found["cm_error_mv"] == pytest.approx(29.0)
+    assert found["cm_worst_seed"] == la_offset.SEED_OFFSET + 7
+    found = la_offset.common_mode_figures(idle[::-1], limited[::-1], 0.379, [7, 4])
+    assert found["cm_error_mv"] == pytest.approx(29.0)
+    assert found["cm_worst_seed"] == la_offset.SEED_OFFSET + 7
+    # a limited error larger than any idle one, in both orders
+    found = la_offset.common_mode_figures([0.380, 0.378], [0.340, 0.379], 0.379, [1, 2])
+    assert found["cm_error_mv"] == pytest.approx(39.0)
+    assert found["cm_worst_seed"] == la_offset.SEED_OFFSET + 1
+    found = la_offset.common_mode_figures([0.378, 0.380], [0.379, 0.340], 0.379, [2, 1])
+    assert found["cm_worst_seed"] == la_offset.SEED_OFFSET + 1
+
+
+@pytest.mark.parametrize("idle, limited, target, samples", [
+    ([], [], 0.379, []),
+    ([0.38, 0.37], [0.37], 0.379, [0, 1]),
+    ([0.38], [0.37], 0.379, [0, 1]),
+    ([0.38, float("nan")], [0.37, 0.37], 0.379, [0, 1]),
+    ([0.38], [float("inf")], 0.379, [0]),
+    ([0.38], [0.37], float("nan"), [0]),
+    ([0.38], [0.37], 0.0, [0]),
+    ([[0.38]], [[0.37]], 0.379, [0]),
+])
+def test_common_mode_figures_reject_garbled_input(idle, limited, target, samples):
+    with pytest.raises(OffsetBenchError):
+        la_offset.common_mode_figures(idle, limited, target, samples)
+
+
+def test_held_nets_name_the_copy():
+    assert la_offset.held_nets(5) == ["xla5.oc_p", "xla5.oc_n", "xs2d5.ref"]
+
+
+def test_segment_analysis_reads_the_idle_common_mode_and_the_held_nodes():
+    lines = la_offset.segment_analysis(2, {"in2": 0.31}, 20e-6, held=["xla2.oc_p", "xs2d2.ref"])
+    assert lines[1] == ".save v(la_p2) v(la_n2) v(xla2.oc_p) v(xs2d2.ref)"
+    assert "let common = (v(la_p2) + v(la_n2)) / 2" in lines
+    assert "meas tran idle_common find common at=2e-05" in lines
+    assert "let held_1 = v(xs2d2.ref)[length(time) - 1]" in lines
+    assert lines.index("print held_1") < lines.index(".endc")
+
+
+def test_limited_analysis_holds_the_slow_nodes_and_steps_the_input():
+    held = {"xla3.oc_p": 0.3801234567891, "xla3.oc_n": 0.379, "xs2d3.ref": 0.314}
+    lines = la_offset.limited_analysis(3, held, 0.2875)
+    assert lines[:3] == ["Vheld0_3 xla3.oc_p 0 0.380123456789", "Vheld1_3 xla3.oc_n 0 0.379",
+                         "Vheld2_3 xs2d3.ref 0 0.314"]
+    control = lines[lines.index(".control"):]
+    assert control == [".control", "op", "let low_common = (v(la_p3) + v(la_n3)) / 2",
+                       "print low_common", "alter vinput dc = 0.2875", "op",
+                       "let high_common = (v(la_p3) + v(la_n3)) / 2", "print high_common",
+                       ".endc"]
+
+
+@pytest.mark.parametrize("held, high", [
+    ({"xla3.oc_p": 0.38, "xla3.oc_n": 0.38}, 0.28),
+    ({"xla3.oc_p": 0.38, "xla3.oc_n": float("nan"), "xs2d3.ref": 0.31}, 0.28),
+    ({"xla3.oc_p": 0.38, "xla3.oc_n": 0.38, "xs2d3.ref": 0.31}, float("nan")),
+])
+def test_limited_analysis_rejects_garbled_input(held, high):
+    with pytest.raises(OffsetBenchError):
+        la_offset.limited_analysis(3, held, high)
+
+
+def test_nominal_deck_reads_the_tia_output_at_both_data_levels():
+    lines = la_offset.nominal_deck("h.spice", "n.spice", "link.sp", ["in"]).splitlines()
+    control = lines[lines.index(".control"):]
+    assert control == [".control", "op", "print v(in)",
+                       "alter ipd dc = 1.7e-05", "op", "let input_low = v(in)",
+                       "print input_low",
+                       "alter ipd dc = 6.7e-05", "op", "let input_high = v(in)",
+                       "print input_high", ".endc", ".end"]
