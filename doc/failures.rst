@@ -1545,3 +1545,46 @@ Retimer bench as a command at a crossing
 - **Fix:** the bench is the plain deck at 1 ps again, as it passed at every crossing before,
   for 8 to 10 CPU s more a corner. The log check is not loosened.
 
+
+LA output common mode over mismatch
+-----------------------------------
+
+- **Seen:** with the common-mode target moved to the trip point of a replica of stage 4, and
+  no other change to the loop, the idle LA output common mode of the 100 ``la_offset``
+  samples spread from 0.306 to 0.418 V (19.5 mV sigma) against the 0.379 V target, so
+  la_common_mode gave 72.9 mV against its 30 mV (``la_offset``, schematic run at tt). The
+  limited common mode stayed within 0.371 to 0.373 V.
+- **Cause:** the steering pair runs in weak inversion, so its transconductance times the
+  10:1 source mirror is set by the 92 uA source current, about 1.4 mS. Every current error at
+  the LA input is left on the output common mode by that transconductance (0.7 mV a uA), and
+  the small mirror diode and tail of the loop add their own. From one operating point for each
+  device shifted by 10 mV at tt (runs by hand), the largest parts were Npgate (10.1 mV
+  sigma), the S2D's Nrepdiode (9.1 mV), Ncmtail (5.8 mV) and the S2D's Npreptail (5.0 mV).
+- **Fix:** an error amplifier with resistor loads and a gain of about 7 ahead of the
+  steering pair, which gets an 18 uA tail of its own. The amplifier's input devices are four
+  times as wide as the old sense pair, so the replica's trip point (5.1 mV sigma) is the
+  largest part left.
+
+  ==============================  ===============  ===============
+  ``la_offset``, schematic, tt    Replica only     With amplifier
+  ==============================  ===============  ===============
+  la_common_mode (mV)             72.9             15.3
+  Idle common mode, sigma (mV)    19.5             6.5
+  Idle common mode, range (V)     0.306 to 0.418   0.364 to 0.394
+  la_offset (mV)                  5.23             4.92
+  ==============================  ===============  ===============
+
+Common-mode loop oscillation
+----------------------------
+
+- **Seen:** with the error amplifier, ``frontend_powerup`` stopped on "timestep too small"
+  at 57 us (schematic run at tt). A step of 0.2 uA into both LA inputs (a deck by hand at tt)
+  started a growing oscillation of the output common mode, which reached -525 mV with 14
+  zero crossings.
+- **Cause:** the error amplifier's gain left the loop without phase margin while the
+  filter nodes had only their wire loads to ground.
+- **Fix:** 50 fF from each filter node to ground (Ccompp and Ccompn). With 10 fF the step
+  still rang at ff, and with 30 fF it settled with no overshoot at tt, ss and ff. With 50 fF
+  the same step settles to 0.1 mV with no overshoot in 17, 55 and 7 ns at tt, ss and ff
+  (decks by hand, also at tt and ff with doubled wire loads), and ``frontend_powerup`` gives
+  13.5, 17.9 and 10.2 us at tt, ss and ff (schematic runs).
