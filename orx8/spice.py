@@ -57,7 +57,10 @@ def run(deck_path, workdir, expect=()):
 
 
 def simulate(deck, workdir, expected):
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir,
+    # ngspice's notes go to stderr unbuffered while its printed values fill a block buffer,
+    # so a note could land inside a printed number ("samplers_w = 6.8Note: ..."). Line
+    # buffering keeps every printed line whole.
+    result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck)], cwd=workdir,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = result.stdout
     (workdir / (deck.stem + ".log")).write_text(log)

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -18,6 +19,15 @@ def test_clean_run_returns_log_and_measures(tmp_path):
     assert meas(log, "t_half") == pytest.approx(1e-9 + math.log(2) * 1e-9, abs=10e-12)
     assert (tmp_path / "rc_waves.txt").is_file()
     assert (tmp_path / "measure_rc.log").read_text() == log
+
+
+def test_printed_lines_stay_whole_between_notes(tmp_path):
+    # Each op with noopiter writes gmin stepping notes to stderr between the printed lines.
+    log = run(CASES / "spice_notes_between_prints.sp", tmp_path)
+    values = re.findall(r"^value_long_name_to_fill_the_buffer = (.*)$", log, re.MULTILINE)
+    assert [float(value) for value in values] == pytest.approx([0.123456789 + k
+                                                                for k in range(150)])
+    assert log.count("Starting dynamic gmin stepping") == 150
 
 
 def test_spiceinit_is_written(tmp_path):
