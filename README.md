@@ -118,6 +118,9 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | la_offset_settled | Samples of the limiting amplifier whose offset loop did not settle from a kick of either sign | tt | 0 samples | at most 0 samples (own row) | met | `la_offset_tt` | schematic |
 | la_offset_settled |  | ss | 0 samples | at most 0 samples (own row) | met | `la_offset_ss` | schematic |
 | la_offset_settled |  | ff | 0 samples | at most 0 samples (own row) | met | `la_offset_ff` | schematic |
+| la_common_mode | LA output common mode of every la_offset sample | tt | not run | at most 30 mV (own row) | not run |  |  |
+| la_common_mode |  | ss | not run | at most 30 mV (own row) | not run |  |  |
+| la_common_mode |  | ff | not run | at most 30 mV (own row) | not run |  |  |
 | model_dco_error | The DCO table's error at the lock codes | tt | 0.1483 MHz | at most 2.5 MHz (own row) | met | `model_tt` | model and schematic |
 | model_dco_error |  | ss | 0.6470 MHz | at most 2.5 MHz (own row) | met | `model_ss` | model and schematic |
 | model_dco_error |  | ff | 0.2410 MHz | at most 2.5 MHz (own row) | met | `model_ff` | model and schematic |
