@@ -61,7 +61,7 @@ Npgate pgate pgate vdd vdd pmos_lvt nfin=8 l=20n $ diode that the input sources 
 * Without capacitance of their own on the filter nodes, the loop with its error amplifier
 * oscillated after a step of common-mode current at the LA input, and with 10 fF it still
 * rang at ff. At 30 fF the step settled with no overshoot at tt, ss and ff, and 50 fF
-* leaves room for the wire loads doubled. These set the loop's dominant pole, and the lane
+* is taken for margin. These set the loop's dominant pole, and the lane
 * no longer leans on them, since it starts from the state under data.
 Ccompp oc_p vss {50e-15*cap_scale} $ dominant pole of the common-mode loop, 2.4 us with Rfltp
 Ccompn oc_n vss {50e-15*cap_scale} $ matches Ccompp
