@@ -52,15 +52,17 @@ let oc_n_settled = v(xla.oc_n)
 let ref_settled = v(xs2d.ref)
 
 * POWER-UP
-* The supplies ramp in 1 us with the mean photocurrent already flowing. Time steps are
-* large because nothing switches and the slowest node settles in tens of microseconds.
+* The supplies ramp in 1 us with the mean photocurrent already flowing, and the slowest node
+* settles in tens of microseconds. The LA output leaves its rail within a few nanoseconds
+* once the common-mode loop comes out of saturation, and at ff with R and C 15 % high a
+* 20 ns or 10 ns maximum step stopped there on a time step too small, so it is 5 ns.
 alter @vtia[pwl] = [ 0 0 1u $&op1.v(vdd_tia) ]
 alter @vs2d[pwl] = [ 0 0 1u $&op1.v(vdd_s2d) ]
 alter @vla[pwl] = [ 0 0 1u $&op1.v(vdd_la) ]
 alter @vbias[pwl] = [ 0 0 1u $&op1.v(vdd_bias) ]
 alter @vring[pwl] = [ 0 0 1u $&op1.v(vdd_ring) ]
 alter @vsampler[pwl] = [ 0 0 1u $&op1.v(vdd_sampler) ]
-tran 10n 80u 0 20n
+tran 10n 80u 0 5n
 let oc_error = abs(v(xla.oc_p)-v(xla.oc_n)-op1.oc_settled)
 let ref_error = abs(v(xs2d.ref)-op1.ref_settled)
 let oc_p_error = abs(v(xla.oc_p)-op1.oc_p_settled)

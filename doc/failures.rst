@@ -1608,9 +1608,11 @@ Linear model agreement at ff high RC
   the output that stops short of its low rail under data, which the common-mode work takes
   up (Design review, case 36), but it was not isolated here. The edge instants are not the
   cause, as the same measurement puts tt, ss and ff within 0.83 %.
-- **Fix:** none here. The crossing is to be run again once the LA's common-mode target
-  under data is in. If the miss stays, the model's static limiting curve does not hold for
-  the LA under data at that crossing, and the model needs the levels under data.
+- **Fix:** the LA's common-mode target at the trip point of a replica of stage 4 (section
+  "LA output common mode over mismatch" below). The same crossing on commit 493e687 read an
+  opening of 1,173.3 mVppd against the model's 1,190.6, 1.48 % (record
+  ``crossed/frontend_linear_ff_rc_high``, schematic and model), and the other three
+  crossings 0.40 to 1.19 %.
 
 
 LA output common mode over mismatch
