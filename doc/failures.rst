@@ -1657,3 +1657,18 @@ Common-mode loop oscillation
   the same step settles to 0.1 mV with no overshoot in 17, 55 and 7 ns at tt, ss and ff
   (decks by hand, also at tt and ff with doubled wire loads), and ``frontend_powerup`` gives
   13.5, 17.9 and 10.2 us at tt, ss and ff (schematic runs).
+
+Power-up run stopped at ff high RC
+----------------------------------
+
+- **Seen:** on the replica common-mode target, ``frontend_powerup`` at ff devices with R and
+  C 15 % high stopped on a time step too small at 3.25 us (schematic, commit 493e687).
+- **Cause:** during power-up the common-mode loop sits in saturation with both LA outputs at
+  the upper rail, until the filter nodes have charged to the target through Rfltp and
+  Rfltn. When it comes out, the outputs split within a few nanoseconds while the S2D
+  reference is still far from its settled value, and the deck's 20 ns maximum step could
+  not follow. A 10 ns step stopped at the same instant, and a 2 ns run showed the outputs
+  snapping to one limited state at 3.25 us, then settling.
+- **Fix:** the deck's maximum step is 5 ns at every corner. At ff high RC the run settled in
+  17.98 us (24.7 CPU s against about 11 before), and tt, ss and ff read 13.53, 17.94 and
+  10.17 us (records ``frontend_powerup_C``).
