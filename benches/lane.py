@@ -3,6 +3,7 @@ import json
 import os
 import re
 import resource
+import shutil
 import sys
 from pathlib import Path
 
@@ -11,7 +12,9 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from orx8 import lane, measure, prbs, spice, step, stimulus, waves  # noqa: E402
+from model import params as model_params  # noqa: E402
+from model.frontend import FrontEnd  # noqa: E402
+from orx8 import blocks, fixpoint, lane, measure, prbs, spice, step, stimulus, waves  # noqa: E402
 
 PREAMBLE = 1.25e-9  # mean photocurrent while the ring, clock buffers and divider start
 LATENCY_BITS = 24
@@ -19,6 +22,7 @@ LATENCY_START = 0.3e-9
 LATENCY_SKIPPED = 2  # bits that leave the mean level, left out of the fit
 LATENCY_SEARCH = np.arange(-120e-12, 300e-12, 1e-12)  # the top of the wide ff eye reaches below zero
 FLUSH = 0.9e-9  # retimer, demux and the read at the falling edge of clk2g
+FIXPOINT_START = 0.3e-9
 TARGET_HZ = 4e9
 VIEWS_VARIABLE = "ORX8_LANE_BEHAVIOURAL"
 
@@ -29,7 +33,7 @@ PROBES = {
     **{name: f"v({name})" for name in lane.DEMUX_OUTPUTS},
     "up_a": "v(xlane.up_a)", "dn_a": "v(xlane.dn_a)",
     "up_b": "v(xlane.up_b)", "dn_b": "v(xlane.dn_b)",
-    "oc_p": "v(xlane.xla.oc_p)", "oc_n": "v(xlane.xla.oc_n)", "ref": "v(xlane.xs2d.ref)",
+    **{name: f"v(xlane.{node})" for name, node in lane.SETTLED_NODES.items()},
     "vdda": "i(vdda)",
 }
 
@@ -61,6 +65,9 @@ class Bench:
             self.prefix = ""
         self.step = step.maximum(lane.RING_STEP)
         self.ring_step = step.maximum(lane.LANE_RING_STEP)
+        self.front_step = step.maximum(lane.FRONT_STEP)
+        self.held_nodes = None
+        self.runs = 0
 
     def report(self, name, value):
         print(f"{self.prefix}{name} = {value:.6g}", flush=True)
@@ -158,14 +165,88 @@ class Bench:
                                       self.workdir / "codes")[:2]
         return int(coarse), int(fine)
 
-    def settled(self):
-        """Front-end node voltages at the mean photocurrent."""
+    def settled(self, held=None, name="settled"):
+        """Front-end node voltages at the mean photocurrent, the slow nodes held if given."""
         network = self.front_network(f"Ipd 0 ipd {lane.I_MEAN:g}", samplers=False)
+        if held:
+            network += "\n" + lane.hold_lines(held)
         # The first plain Newton step is singular at the pmos diodes, so gmin stepping starts
         # at once.
         control = "\n".join([".option noopiter", ".control", "op", "print all", ".endc"])
-        deck = self.deck("settled", network + "\n" + control)
+        deck = self.deck(name, network + "\n" + control)
         return lane.operating_point(spice.run(deck, self.workdir))
+
+    def held_currents(self, held, window_bits):
+        """Mean current of each holding source under data, over window_bits after the preamble.
+
+        Every other node starts from the operating point with the same nodes held, so that the
+        sense amplifier's 30 ns filter starts settled too.
+        """
+        self.runs += 1
+        name = f"fixpoint_{self.runs}"
+        voltages = self.settled(held, f"{name}_op")
+        front = {node: value for node, value in voltages.items() if node not in held}
+        bits = prbs.prbs7(lane.FIXPOINT_PREAMBLE_BITS + window_bits + 1)
+        photocurrent, _ = self.photocurrent(name, bits, FIXPOINT_START)
+        network = self.front_network(photocurrent, samplers=True) + "\n" + lane.hold_lines(held)
+        if self.held_nodes is None:
+            self.held_nodes = [node for node in self.nodes("fixpoint", network)
+                               if node not in held]
+        initial = lane.initial_conditions(self.held_nodes, front, {}, inside_lane=False)
+        t_from = FIXPOINT_START + lane.FIXPOINT_PREAMBLE_BITS * lane.UNIT_INTERVAL
+        window = window_bits * lane.UNIT_INTERVAL
+        # The stop lies half a bit before the stimulus ends, off its last corner.
+        stop = t_from + window + lane.UNIT_INTERVAL / 2
+        probes = tuple(f"i({lane.hold_source(node).lower()})" for node in held)
+        data = self.transient(name, network, initial, stop, probes, self.front_step)
+        means = fixpoint.period_average(data["time"], {probe: data[probe] for probe in probes},
+                                        t_from, window)
+        return np.array([means[probe] for probe in probes])
+
+    def fixed_point(self, idle):
+        """The slow nodes' state under data, searched from their idle values."""
+        names = list(lane.SETTLED_NODES)
+        nodes = [lane.SETTLED_NODES[name] for name in names]
+
+        def currents(window_bits):
+            return lambda x: self.held_currents(dict(zip(nodes, map(float, x))), window_bits)
+
+        before = cpu_seconds()
+        try:
+            found = fixpoint.solve(currents(lane.FIXPOINT_PERIOD_BITS), [idle[name] for name in names],
+                                   np.full(len(names), lane.FIXPOINT_STEP),
+                                   lane.FIXPOINT_TOLERANCE, lane.FIXPOINT_ITERATIONS,
+                                   slope=currents(lane.FIXPOINT_SLOPE_BITS))
+        except fixpoint.FixpointError as error:
+            raise lane.LaneError(f"no state under data: {error}") from None
+        found["cpu_s"] = cpu_seconds() - before
+        found["state"] = dict(zip(names, map(float, found["x"])))
+        return found
+
+    def model_eye(self, idle, voltages):
+        """The model's eye on the lane's bits, its LA curve measured with the slow nodes held.
+
+        The parameter set is the model bench's, from this run folder. With the slow nodes at
+        the state under data, the LA's static centre sits off its steep part, so the curve
+        keeps the v_linear scale of the idle curve (the idle state's slope at the origin).
+        Returns the eye's height in mV and width in UI, and both curves' origin slopes.
+        """
+        path = self.workdir / "params.json"
+        if not path.is_file():
+            raise lane.LaneError(f"no model parameter set at {path}")
+        tree = json.loads(path.read_text())
+        folders = [self.workdir / name for name in ("limiting_idle", "limiting_under_data")]
+        for folder in folders:
+            folder.mkdir(exist_ok=True)
+        reference = blocks.limiting(self.header, self.netlist, folders[0], idle)
+        curve = blocks.limiting(self.header, self.netlist, folders[1], voltages,
+                                gain=reference["gain"])
+        tree["frontend"]["limit"] = {"v_linear": curve["v_linear"].tolist(),
+                                     "v_out": curve["v_out"].tolist()}
+        frontend = FrontEnd(model_params.load(tree))
+        eye = frontend.eye(np.array(prbs.prbs7(lane.LANE_BITS)), lane.I_PP,
+                           first=lane.FIRST_COMPARED)
+        return eye["height"] * 1e3, eye["width"], reference["gain"], curve["gain"]
 
     def latency(self, voltages):
         """Delay from a bit centre at the photodiode to the eye centre at the sampler input."""
@@ -217,6 +298,11 @@ class Bench:
         return sent, data["time"], named, centres
 
 
+def cpu_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage)
+
+
 def main(lock=None):
     """The lane run, from the lock state that the logic found on the model when one is given.
 
@@ -241,13 +327,21 @@ def main(lock=None):
     if "dco" not in bench.views:
         bench.static_banks(codes)
 
-    # 2. Front end at the mean photocurrent, offset loop and S2D reference among it
-    step.stage("lane", "front end operating point and the lane's start state")
-    voltages = bench.settled()
-    if lock is not None:
-        for name, node in lane.SETTLED_NODES.items():
-            voltages[node] = float(lock[name])
-    settled = {name: voltages[node] for name, node in lane.SETTLED_NODES.items()}
+    # 2. Slow nodes at their state under data, the front end at its operating point there
+    if lock is None:
+        idle_voltages = bench.settled()
+    else:
+        idle_voltages = bench.settled({node: float(lock[name])
+                                       for name, node in lane.SETTLED_NODES.items()}, "settled_idle")
+    idle = {name: idle_voltages[node] for name, node in lane.SETTLED_NODES.items()}
+    step.stage("lane", f"state under data searched at a {bench.front_step * 1e12:g} ps maximum "
+                       "step")
+    found = bench.fixed_point(idle)
+    settled = found["state"]
+    step.stage("lane", f"state under data found in {found['iterations']} steps, "
+                       f"{found['cpu_s']:.0f} CPU s")
+    voltages = bench.settled({lane.SETTLED_NODES[name]: value for name, value in settled.items()},
+                             "settled_under_data")
     initial = bench.lane_start(voltages, codes)
 
     # 3. Path latency to the samplers, ring phase at the end of the preamble, data start
@@ -280,9 +374,19 @@ def main(lock=None):
     figures, failures, eye_data = lane.evaluate(t, named, centres, sent, latency, settled,
                                                 bench.vdd, phase)
     if lock is not None:
-        figures["model_eye_mv"] = float(lock["model_eye_mv"])
+        step.stage("lane", "model eye at the state under data")
+        (figures["model_eye_mv"], figures["model_eye_ui"], figures["la_gain_idle"],
+         figures["la_gain_under_data"]) = bench.model_eye(idle_voltages, voltages)
+        figures["model_eye_idle_mv"] = float(lock["model_eye_mv"])
         figures["model_eye_error_pct"] = lane.eye_error_pct(figures["eye_mv"],
                                                             figures["model_eye_mv"])
+    for name, value in settled.items():
+        figures[f"{name}_idle_v"] = idle[name]
+        figures[f"{name}_shift_mv"] = 1e3 * (value - idle[name])
+    figures["fixpoint_iterations"] = found["iterations"]
+    figures["fixpoint_runs"] = found["evaluations"] + found["slope_evaluations"]
+    figures["fixpoint_next_step_uv"] = 1e6 * float(np.max(np.abs(found["next_step"])))
+    figures["fixpoint_cpu_s"] = found["cpu_s"]
     eye_data.update({"corner": bench.corner, "waveforms": "main_run.txt",
                      "wire_scale": float(os.environ.get("SIGNOFF_WIRE_SCALE", "1")),
                      "la_p": PROBES["la_p"], "la_n": PROBES["la_n"]})
@@ -291,9 +395,8 @@ def main(lock=None):
     # 6. Figures
     for name, value in figures.items():
         bench.report(name, value)
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    bench.report("cpu_s", sum(item.ru_utime + item.ru_stime for item in usage))
-    step.report(max(bench.step, bench.ring_step))
+    bench.report("cpu_s", cpu_seconds())
+    step.report(max(bench.step, bench.ring_step, bench.front_step))
 
     for failure in failures:
         print(f"lane: {failure}", file=sys.stderr)
@@ -316,6 +419,9 @@ def from_run(folder, shift, out):
                        "SIGNOFF_HEADER": str(folder / "header.spice"),
                        "SIGNOFF_NETLIST": str(folder / "cells.spice"),
                        "SIGNOFF_DIR": str(Path(out).resolve())})
+    # The model's eye at the state under data needs the run's parameter set.
+    Path(out).mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(folder / "params.json", Path(out) / "params.json")
     lock = {"coarse": state["coarse"], "fine": state["fine"], "ref": state["ref"],
             "oc_p": state["oc_p"] + shift, "oc_n": state["oc_n"] + shift,
             "phase_ui": state["sampling_phase_ui"], "model_eye_mv": state["eye"]["height_mv"]}

@@ -362,8 +362,13 @@ def limiting_curve(v_in, v_out, slope, offset, range_ratio=LIMIT_RANGE):
     return linear, output
 
 
-def limiting(header, netlist, workdir, voltages):
-    """LA static curve in the contract's form, the slope at the origin and the output offset."""
+def limiting(header, netlist, workdir, voltages, gain=None):
+    """LA static curve in the contract's form, the slope at the origin and the output offset.
+
+    gain, when given, scales v_linear in place of the slope at the origin. A curve measured
+    away from the idle state, whose centre need not be steep, then keeps the idle curve's
+    linear scale, which the model's transfer carries.
+    """
     workdir = Path(workdir)
     deck = limiting_deck(workdir / "limiting.sp", header, netlist, voltages)
     spice.run(deck, workdir, expect=["limit_fine.txt", "limit_wide.txt"])
@@ -373,7 +378,7 @@ def limiting(header, netlist, workdir, voltages):
     keep = np.abs(wide_in) > SLOPE_SPAN * (1 + 1e-9)
     v_in = np.concatenate([fine_in, wide_in[keep]])
     v_out = np.concatenate([fine_out, wide_out[keep]])
-    linear, output = limiting_curve(v_in, v_out, slope, offset)
+    linear, output = limiting_curve(v_in, v_out, slope if gain is None else gain, offset)
     return {"v_linear": linear, "v_out": output, "gain": slope, "offset_v": offset,
             "swing_v": float(np.max(np.abs(output)))}
 

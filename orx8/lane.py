@@ -15,7 +15,7 @@ EDGE_20_80 = 30e-12
 LANE_BITS = 160
 COMPARED_BITS = 127
 FIRST_COMPARED = LANE_BITS - COMPARED_BITS
-SETTLE_LIMIT = 2e-3  # V, offset loop and S2D reference at the first compared bit
+SETTLE_LIMIT = 0.2e-3  # V, held nodes at the first compared bit against the state under data
 PHASE_LIMIT = 0.05  # UI, sampling phase at the data start
 # Ring frequency at the end of the preamble, relative to 4 GHz. The ring still drifts some
 # 0.4 % there at ss, while the proportional path pulls about 0.6 % with both lanes.
@@ -45,7 +45,21 @@ FRONT_END = (
 FRONT_END_NETS = ("tia_out", "s2d_p", "s2d_n", "la_p", "la_n", "itail")
 BENCH_NETS = ("pad", "ipd", "iref")
 SOURCE_NETS = ("vdda", "code_high", "code_low", "enable_high")
+# Slow nodes of the front end, which the fixed point holds and the settled check compares. A
+# new loop's filter node joins here.
 SETTLED_NODES = {"oc_p": "xla.oc_p", "oc_n": "xla.oc_n", "ref": "xs2d.ref"}
+
+# STATE UNDER DATA
+# The held nodes' currents are averaged over one whole PRBS7 period after a preamble, since
+# the first 160 bits lie 12 ones short of balance. The Jacobian's runs average over a shorter
+# window, whose imbalance cancels in their differences. A step of 0.25 mV on an offset filter
+# node moves the LA's mean output difference by some 40 mV, well inside its swing.
+FIXPOINT_PREAMBLE_BITS = 16
+FIXPOINT_PERIOD_BITS = 127
+FIXPOINT_SLOPE_BITS = 32
+FIXPOINT_STEP = 0.25e-3  # V
+FIXPOINT_TOLERANCE = 50e-6  # V, largest next step on every node
+FIXPOINT_ITERATIONS = 8
 
 # Maximum transient steps. The model's DCO table, ring runs and proportional deck read the ring
 # over a period or two after each code change, and moved by up to 3.9 MHz at 2 ps and 1.8 MHz
@@ -293,6 +307,23 @@ def operating_point(log):
     return voltages
 
 
+def hold_lines(held):
+    """A voltage source on each slow node, named from the node."""
+    unknown = [node for node in held if node not in SETTLED_NODES.values()]
+    if unknown or len(held) != len(SETTLED_NODES):
+        raise LaneError("the held nodes must be exactly " + ", ".join(SETTLED_NODES.values()))
+    lines = []
+    for node, value in held.items():
+        if not math.isfinite(value):
+            raise LaneError(f"{node} is held at {value!r}")
+        lines.append(f"{hold_source(node)} {node} 0 {value:.9g}")
+    return "\n".join(lines)
+
+
+def hold_source(node):
+    return "Vhold_" + node.replace(".", "_")
+
+
 def lane_node(name):
     """The name in the lane deck of a front-end node, or None for a node the lane does not share."""
     if name in FRONT_END_NETS or name.startswith(("xtia.", "xs2d.", "xla.", "xbias.")):
@@ -493,6 +524,7 @@ def evaluate(t, named, centres, sent, latency, settled, vdd, phase=0.0):
     for name in settled:
         figures[f"{name}_v"] = at_first[name]
         figures[f"{name}_settled_v"] = settled[name]
+        figures[f"{name}_from_settled_mv"] = 1e3 * (at_first[name] - settled[name])
         if abs(at_first[name] - settled[name]) > SETTLE_LIMIT:
             failures.append(f"{name} is {1e3 * (at_first[name] - settled[name]):.2f} mV from "
                             "its settled value at the first compared bit")

@@ -187,16 +187,17 @@ def test_wrong_latency_shows_as_sampling_phase(clean, sent, error):
     assert any("sampling phase" in failure for failure in failures)
 
 
-@pytest.mark.parametrize("name, offset", [("oc_p", 3e-3), ("oc_n", -3e-3), ("ref", 2.5e-3)])
+@pytest.mark.parametrize("name, offset", [("oc_p", 0.3e-3), ("oc_n", -0.3e-3), ("ref", 0.25e-3)])
 def test_start_state_off_settled_fails(clean, sent, name, offset):
     settled = dict(SETTLED, **{name: SETTLED[name] + offset})
     figures, failures, _ = evaluate(*clean, sent, settled=settled)
     assert len(failures) == 1 and name in failures[0]
     assert figures[f"{name}_settled_v"] == pytest.approx(SETTLED[name] + offset)
+    assert figures[f"{name}_from_settled_mv"] == pytest.approx(-1e3 * offset, abs=0.01)
 
 
 def test_start_state_within_limit_passes(clean, sent):
-    settled = {name: value + 1.5e-3 for name, value in SETTLED.items()}
+    settled = {name: value + 0.15e-3 for name, value in SETTLED.items()}
     _, failures, _ = evaluate(*clean, sent, settled=settled)
     assert failures == []
 
