@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/orx8.toml
 CORNER ?= tt
 
-.PHONY: all deps lane dco frontend test signoff ci pending step-pairs plots model-plots training-plot record-runs record-logic record-flow lane-crossings layout-plot wire-x2 eye-wire-x2 datasheet readme-table clean
+.PHONY: all deps lane dco frontend test signoff ci pending step-pairs plots model-plots training-plot record-runs record-logic record-flow fixpoint-window lane-crossings layout-plot wire-x2 eye-wire-x2 datasheet readme-table clean
 
 all: test
 
@@ -105,6 +105,13 @@ record-%:
 		grep -q "^$(call run_bench,$*) [a-z]* .*wire_scale=2" build/runs/$*.out; then \
 		$(PYTHON) doc/gen_datasheet.py record build/runs/$*.out build/runs/$*/spec/values.csv \
 			doc/runs/$(call run_bench,$*)_wire2_step1p_$(call run_corner,$*).csv; fi
+
+# The lane's state under data at tt, searched twice from windows of whole PRBS7 periods that
+# start at different phases. The two must agree within the lane's settled check. Both searches
+# together cost some CPU_PLACEHOLDER CPU minutes, so this is a record, doc/runs/fixpoint_window_tt.csv, and not a test.
+fixpoint-window:
+	@mkdir -p build/runs doc/runs
+	$(PYTHON) benches/fixpoint_window.py build/runs/fixpoint_window doc/runs/fixpoint_window_tt.csv
 
 # CROSSED CORNERS
 # The lane at the four crossings of doc/crossed_corners.rst. A lane costs about 17 to 20 CPU

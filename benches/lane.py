@@ -176,8 +176,8 @@ class Bench:
         deck = self.deck(name, network + "\n" + control)
         return lane.operating_point(spice.run(deck, self.workdir))
 
-    def held_currents(self, held, window_bits):
-        """Mean current of each holding source under data, over window_bits after the preamble.
+    def held_currents(self, held, window_bits, preamble_bits=lane.FIXPOINT_PREAMBLE_BITS):
+        """Mean current of each holding source under data, over window_bits after preamble_bits.
 
         Every other node starts from the operating point with the same nodes held, so that the
         sense amplifier's 30 ns filter starts settled too.
@@ -186,14 +186,14 @@ class Bench:
         name = f"fixpoint_{self.runs}"
         voltages = self.settled(held, f"{name}_op")
         front = {node: value for node, value in voltages.items() if node not in held}
-        bits = prbs.prbs7(lane.FIXPOINT_PREAMBLE_BITS + window_bits + 1)
+        bits = prbs.prbs7(preamble_bits + window_bits + 1)
         photocurrent, _ = self.photocurrent(name, bits, FIXPOINT_START)
         network = self.front_network(photocurrent, samplers=True) + "\n" + lane.hold_lines(held)
         if self.held_nodes is None:
             self.held_nodes = [node for node in self.nodes("fixpoint", network)
                                if node not in held]
         initial = lane.initial_conditions(self.held_nodes, front, {}, inside_lane=False)
-        t_from = FIXPOINT_START + lane.FIXPOINT_PREAMBLE_BITS * lane.UNIT_INTERVAL
+        t_from = FIXPOINT_START + preamble_bits * lane.UNIT_INTERVAL
         window = window_bits * lane.UNIT_INTERVAL
         # The stop lies half a bit before the stimulus ends, off its last corner.
         stop = t_from + window + lane.UNIT_INTERVAL / 2
@@ -203,17 +203,19 @@ class Bench:
                                         t_from, window)
         return np.array([means[probe] for probe in probes])
 
-    def fixed_point(self, idle):
+    def fixed_point(self, idle, preamble_bits=lane.FIXPOINT_PREAMBLE_BITS):
         """The slow nodes' state under data, searched from their idle values."""
         names = list(lane.SETTLED_NODES)
         nodes = [lane.SETTLED_NODES[name] for name in names]
 
         def currents(window_bits):
-            return lambda x: self.held_currents(dict(zip(nodes, map(float, x))), window_bits)
+            return lambda x: self.held_currents(dict(zip(nodes, map(float, x))), window_bits,
+                                                preamble_bits)
 
         before = cpu_seconds()
         try:
-            found = fixpoint.solve(currents(lane.FIXPOINT_PERIOD_BITS), [idle[name] for name in names],
+            found = fixpoint.solve(currents(lane.FIXPOINT_PERIOD_BITS),
+                                   [idle[name] for name in names],
                                    np.full(len(names), lane.FIXPOINT_STEP),
                                    lane.FIXPOINT_TOLERANCE, lane.FIXPOINT_ITERATIONS,
                                    slope=currents(lane.FIXPOINT_SLOPE_BITS))
@@ -331,8 +333,8 @@ def main(lock=None):
     if lock is None:
         idle_voltages = bench.settled()
     else:
-        idle_voltages = bench.settled({node: float(lock[name])
-                                       for name, node in lane.SETTLED_NODES.items()}, "settled_idle")
+        held = {node: float(lock[name]) for name, node in lane.SETTLED_NODES.items()}
+        idle_voltages = bench.settled(held, "settled_idle")
     idle = {name: idle_voltages[node] for name, node in lane.SETTLED_NODES.items()}
     step.stage("lane", f"state under data searched at a {bench.front_step * 1e12:g} ps maximum "
                        "step")

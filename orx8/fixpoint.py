@@ -64,7 +64,7 @@ def _evaluate(function, x, size, label):
 
 
 def jacobian(function, x, steps):
-    """Finite-difference slopes of function at x, one forward step a coordinate, and its value there."""
+    """Forward-difference slopes of function at x, one step a coordinate, and its value at x."""
     x = np.asarray(x, float)
     base = _evaluate(function, x, x.size, "the slope's base point")
     columns = []

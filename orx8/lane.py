@@ -54,7 +54,7 @@ SETTLED_NODES = {"oc_p": "xla.oc_p", "oc_n": "xla.oc_n", "ref": "xs2d.ref"}
 # the first 160 bits lie 12 ones short of balance. The Jacobian's runs average over a shorter
 # window, whose imbalance cancels in their differences. A step of 0.25 mV on an offset filter
 # node moves the LA's mean output difference by some 40 mV, well inside its swing.
-FIXPOINT_PREAMBLE_BITS = 16
+FIXPOINT_PREAMBLE_BITS = 8
 FIXPOINT_PERIOD_BITS = 127
 FIXPOINT_SLOPE_BITS = 32
 FIXPOINT_STEP = 0.25e-3  # V
