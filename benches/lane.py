@@ -218,7 +218,8 @@ class Bench:
                                    [idle[name] for name in names],
                                    np.full(len(names), lane.FIXPOINT_STEP),
                                    lane.FIXPOINT_TOLERANCE, lane.FIXPOINT_ITERATIONS,
-                                   slope=currents(lane.FIXPOINT_SLOPE_BITS))
+                                   slope=currents(lane.FIXPOINT_SLOPE_BITS),
+                                   largest=lane.FIXPOINT_LARGEST_STEP)
         except fixpoint.FixpointError as error:
             raise lane.LaneError(f"no state under data: {error}") from None
         found["cpu_s"] = cpu_seconds() - before

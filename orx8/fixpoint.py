@@ -76,15 +76,17 @@ def jacobian(function, x, steps):
     return np.column_stack(columns), base
 
 
-def solve(residual, start, steps, tolerance, iterations, slope=None):
+def solve(residual, start, steps, tolerance, iterations, slope=None, largest=None):
     """The point where every residual vanishes, by the secant method in several dimensions.
 
     The search begins from a finite-difference Jacobian at start and takes Broyden's update
-    after each step. slope, when given, stands in for residual in the Jacobian's own runs, for
-    example a cheaper estimate whose bias cancels in the differences. The search ends at the
-    first evaluated point whose next step is within tolerance on every coordinate, and fails
-    when iterations steps do not reach one. The result holds that point, its residual, the
-    next step, the steps taken and the evaluations of residual and of slope.
+    after each step. A step is cut to largest on its largest coordinate when largest is given,
+    so that a slope taken where the map is shallow cannot throw the search far past a root
+    where it is steep. slope, when given, stands in for residual in the Jacobian's own runs,
+    for example a cheaper estimate whose bias cancels in the differences. The search ends at
+    the first evaluated point whose next step is within tolerance on every coordinate, and
+    fails when iterations steps do not reach one. The result holds that point, its residual,
+    the next step, the steps taken and the evaluations of residual and of slope.
     """
     x = np.asarray(start, float)
     steps = np.asarray(steps, float)
@@ -94,6 +96,9 @@ def solve(residual, start, steps, tolerance, iterations, slope=None):
         raise FixpointError("every coordinate needs a finite nonzero step")
     if not (isinstance(tolerance, (int, float)) and math.isfinite(tolerance) and tolerance > 0):
         raise FixpointError(f"the tolerance must be positive, got {tolerance!r}")
+    if largest is not None and not (isinstance(largest, (int, float)) and math.isfinite(largest)
+                                    and largest > tolerance):
+        raise FixpointError(f"the largest step must exceed the tolerance, got {largest!r}")
     if isinstance(iterations, bool) or not isinstance(iterations, int) or iterations < 1:
         raise FixpointError(f"the iteration count must be a whole number of at least 1, "
                             f"got {iterations!r}")
@@ -127,6 +132,8 @@ def solve(residual, start, steps, tolerance, iterations, slope=None):
             raise FixpointError(f"no fixed point within {iterations} steps: the next step is "
                                 f"still {np.max(np.abs(move)):.3g} against a tolerance of "
                                 f"{tolerance:.3g}")
+        if largest is not None and np.max(np.abs(move)) > largest:
+            move = move * (largest / np.max(np.abs(move)))
         moved = x + move
         found = _evaluate(run, moved, x.size, f"the residual after step {taken + 1}")
         # Broyden's good update

@@ -59,6 +59,9 @@ FIXPOINT_PERIOD_BITS = 127
 FIXPOINT_SLOPE_BITS = 32
 FIXPOINT_STEP = 0.25e-3  # V
 FIXPOINT_TOLERANCE = 50e-6  # V, largest next step on every node
+# The LA's common-mode slope under data is shallow at the idle state and steep near the state
+# under data, so a first full step from idle overshot by 6 mV at tt and spoiled the updates.
+FIXPOINT_LARGEST_STEP = 2e-3  # V
 FIXPOINT_ITERATIONS = 8
 
 # Maximum transient steps. The model's DCO table, ring runs and proportional deck read the ring

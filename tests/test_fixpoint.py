@@ -46,6 +46,22 @@ def test_linear_map_needs_one_step():
     np.testing.assert_allclose(found["x"], ROOT, atol=1e-9)
 
 
+def growing_slope(x):
+    """The common mode's slope grows fast toward one side, as the LA's does under data."""
+    error = np.asarray(x) - ROOT
+    common = (error[0] + error[1]) / 2
+    bend = 3e-3 * (np.exp(common / 3e-3) - 1) - common
+    return COUPLING @ error + np.array([-4.0, -4.0, 0.0]) * bend
+
+
+def test_step_limit_holds_a_shallow_start_short_of_overshoot():
+    start = ROOT - np.array([4.5e-3, 4.5e-3, 0.1e-3])
+    free = solve(growing_slope, start, STEPS, tolerance=20e-6, iterations=12)
+    held = solve(growing_slope, start, STEPS, tolerance=20e-6, iterations=12, largest=2e-3)
+    assert np.max(np.abs(held["x"] - ROOT)) < 40e-6
+    assert held["iterations"] < free["iterations"]
+
+
 def test_slope_runs_are_counted_apart_and_their_bias_cancels():
     def biased(x):
         return linear(x) + np.array([3e-3, -2e-3, 1e-3])
@@ -86,6 +102,7 @@ def test_garbled_residual_fails(garbled):
     {"tolerance": 0.0},
     {"iterations": 0},
     {"iterations": 2.5},
+    {"largest": 10e-6},
 ])
 def test_bad_settings_fail(arguments):
     settings = {"steps": STEPS, "tolerance": 20e-6, "iterations": 4, **arguments}
