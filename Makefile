@@ -106,9 +106,10 @@ record-%:
 		$(PYTHON) doc/gen_datasheet.py record build/runs/$*.out build/runs/$*/spec/values.csv \
 			doc/runs/$(call run_bench,$*)_wire2_step1p_$(call run_corner,$*).csv; fi
 
-# The lane's state under data at tt, searched twice from windows of whole PRBS7 periods that
-# start at different phases. The two must agree within the lane's settled check. Both searches
-# together cost some CPU_PLACEHOLDER CPU minutes, so this is a record, doc/runs/fixpoint_window_tt.csv, and not a test.
+# The lane's state under data at tt, searched twice from windows of whole PRBS7 periods after
+# preambles of 8 and 75 bits. The two must agree within the lane's settled check. Both
+# searches cost about 5 CPU minutes together, so this writes a record,
+# doc/runs/fixpoint_window_tt.csv, and is not a test.
 fixpoint-window:
 	@mkdir -p build/runs doc/runs
 	$(PYTHON) benches/fixpoint_window.py build/runs/fixpoint_window doc/runs/fixpoint_window_tt.csv
