@@ -409,8 +409,9 @@ def main(lock=None):
 def from_run(folder, shift, out):
     """The lane alone from a lane run's lock state, its filter nodes moved by shift volts.
 
-    This reruns a corner without the model part, to compare start states. It prints figures
-    that no row reads.
+    This reruns a corner without the model part. The shift moves the idle values that the
+    search for the state under data starts from, so two shifts should end at the same state.
+    It prints figures that no row reads.
     """
     folder = Path(folder).resolve()
     state = json.loads((folder / "lock.json").read_text())

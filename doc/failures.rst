@@ -1545,3 +1545,43 @@ Retimer bench as a command at a crossing
 - **Fix:** the bench is the plain deck at 1 ps again, as it passed at every crossing before,
   for 8 to 10 CPU s more a corner. The log check is not loosened.
 
+
+Lane eye from the state under data
+----------------------------------
+
+- **Seen:** the lane bench now finds the state under data of the slow nodes (``oc_p``,
+  ``oc_n``, ``ref``) as a fixed point and starts the lane there. The lane stays free of
+  errors and edge errors, but its eye falls by 16 % at tt and 12 % at ss against the idle
+  start, past the 5 % by which the design review (case 36) lets the eye from the state under
+  data fall below the idle one. Schematic runs of ``signoff sim ... lane``: the
+  idle start is the record ``lane_tt`` and ``lane_ss``, the state under data the bench at
+  commit 8ded5f4 at tt and at commit acadb61 at ss (whose search, with a 16-bit preamble and
+  no step limit, gave the tt fixed point within 0.03 mV of the later one).
+
+  ====== ================= ====== ===== ========= ======= ============= ========= =========
+  Corner Start             Errors Edge  Eye (mV)  Eye UI  Model (mV)    Model (%) LA slope
+  ====== ================= ====== ===== ========= ======= ============= ========= =========
+  tt     idle              0      0     1,150.6   0.990   1,151.7       0.09      47.9
+  tt     state under data  0      0     965.2     0.925   978.5         1.38      2.06
+  ss     idle              0      0     886.7     0.979   939.2         5.92      25.3
+  ss     state under data  0      0     777.8     0.895   799.8         2.82      18.3
+  ====== ================= ====== ===== ========= ======= ============= ========= =========
+
+  The fixed point lies 3.93, 3.71 and 0.15 mV below idle for ``oc_p``, ``oc_n`` and ``ref``
+  at tt, and 2.42, 1.94 and 0.16 mV below at ss. The LA slope is the static curve's slope at
+  the origin with the slow nodes held at the start state.
+- **Cause:** under data the limited LA output averages lower than its idle common mode, so
+  the common-mode loop raises the LA input common mode until that average meets the filter
+  nodes. With the nodes held at the tt fixed point and no data, the S2D outputs sit at
+  0.3495 and 0.3460 V against 0.3387 V idle, and both LA outputs near the top rail (0.659 and
+  0.656 V). The LA's static curve there has a flat centre (slope 2 to 3 at tt, against 47.9
+  idle), and the data's transitions cross it more slowly.
+- **Model's eye:** at that state the curve cannot take the contract's form, whose v_linear
+  scale is the slope at the origin and must reach three times the swing. The lane bench
+  therefore scales v_linear by the idle curve's slope at the origin, which the model's
+  transfer carries, and takes the rest of the curve from the state under data. The flat
+  centre makes that curve sensitive to the fixed point: fixed points 0.03 mV apart at tt gave
+  slopes of 2.06 and 3.06 and model eyes of 978.5 and 963.9 mVppd.
+- **Fix:** not in the lane bench. The common-mode loop's target becomes one that the limited
+  output also averages to, such as the trip point of a replica of the last stage (design
+  review, case 36), so that the LA input common mode stays near its trip point under data.
