@@ -180,7 +180,9 @@ class Bench:
         """Mean current of each holding source under data, over window_bits after preamble_bits.
 
         Every other node starts from the operating point with the same nodes held, so that the
-        sense amplifier's 30 ns filter starts settled too.
+        sense amplifier's 30 ns filter starts settled too. The channel's nodes are left to the
+        transient's own operating point: their capacitor-only nodes float at DC, and at ss one
+        such operating point put 0.6 mV across an inductor, which stopped the transient at 5 ps.
         """
         self.runs += 1
         name = f"fixpoint_{self.runs}"
@@ -191,7 +193,8 @@ class Bench:
         network = self.front_network(photocurrent, samplers=True) + "\n" + lane.hold_lines(held)
         if self.held_nodes is None:
             self.held_nodes = [node for node in self.nodes("fixpoint", network)
-                               if node not in held]
+                               if node not in held and not channel_node(node)]
+        front = {node: value for node, value in front.items() if not channel_node(node)}
         initial = lane.initial_conditions(self.held_nodes, front, {}, inside_lane=False)
         t_from = FIXPOINT_START + preamble_bits * lane.UNIT_INTERVAL
         window = window_bits * lane.UNIT_INTERVAL
@@ -299,6 +302,10 @@ class Bench:
                               tuple(PROBES.values()), self.ring_step)
         named = {name: data[probe] for name, probe in PROBES.items()}
         return sent, data["time"], named, centres
+
+
+def channel_node(name):
+    return name == "ipd" or name.startswith("xlink.")
 
 
 def cpu_seconds():
