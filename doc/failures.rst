@@ -1555,8 +1555,7 @@ Lane eye from the state under data
   start, past the 5 % by which the design review (case 36) lets the eye from the state under
   data fall below the idle one. Schematic runs of ``signoff sim ... lane``: the
   idle start is the record ``lane_tt`` and ``lane_ss``, the state under data the bench at
-  commit 8ded5f4 at tt and at commit acadb61 at ss (whose search, with a 16-bit preamble and
-  no step limit, gave the tt fixed point within 0.03 mV of the later one).
+  commit 1d852c4.
 
   ====== ================= ====== ===== ========= ======= ============= ========= =========
   Corner Start             Errors Edge  Eye (mV)  Eye UI  Model (mV)    Model (%) LA slope
@@ -1564,24 +1563,25 @@ Lane eye from the state under data
   tt     idle              0      0     1,150.6   0.990   1,151.7       0.09      47.9
   tt     state under data  0      0     965.2     0.925   978.5         1.38      2.06
   ss     idle              0      0     886.7     0.979   939.2         5.92      25.3
-  ss     state under data  0      0     777.8     0.895   799.8         2.82      18.3
+  ss     state under data  0      0     776.7     0.893   798.0         2.74      18.1
   ====== ================= ====== ===== ========= ======= ============= ========= =========
 
   The fixed point lies 3.93, 3.71 and 0.15 mV below idle for ``oc_p``, ``oc_n`` and ``ref``
-  at tt, and 2.42, 1.94 and 0.16 mV below at ss. The LA slope is the static curve's slope at
+  at tt, and 2.44, 1.95 and 0.16 mV below at ss. The LA slope is the static curve's slope at
   the origin with the slow nodes held at the start state.
 - **Cause:** under data the limited LA output averages lower than its idle common mode, so
   the common-mode loop raises the LA input common mode until that average meets the filter
   nodes. With the nodes held at the tt fixed point and no data, the S2D outputs sit at
-  0.3495 and 0.3460 V against 0.3387 V idle, and both LA outputs near the top rail (0.659 and
-  0.656 V). The LA's static curve there has a flat centre (slope 2 to 3 at tt, against 47.9
-  idle), and the data's transitions cross it more slowly.
+  0.3500 and 0.3455 V against 0.3387 V idle, and both LA outputs near the top rail (0.659 and
+  0.654 V against 0.453 V idle). The LA's static curve there has a flat centre (slope 2 to 3
+  at tt, against 47.9 idle), and the data's transitions cross it more slowly.
 - **Model's eye:** at that state the curve cannot take the contract's form, whose v_linear
   scale is the slope at the origin and must reach three times the swing. The lane bench
   therefore scales v_linear by the idle curve's slope at the origin, which the model's
   transfer carries, and takes the rest of the curve from the state under data. The flat
-  centre makes that curve sensitive to the fixed point: fixed points 0.03 mV apart at tt gave
-  slopes of 2.06 and 3.06 and model eyes of 978.5 and 963.9 mVppd.
+  centre makes that curve sensitive to the fixed point: at tt an earlier search (commit
+  acadb61, 16-bit preamble, no step limit) ended 0.03 mV from this one and gave a slope of
+  3.06 and a model eye of 963.9 mVppd, against 2.06 and 978.5.
 - **Fix:** not in the lane bench. The common-mode loop's target becomes one that the limited
   output also averages to, such as the trip point of a replica of the last stage (design
   review, case 36), so that the LA input common mode stays near its trip point under data.
