@@ -119,7 +119,7 @@ SETTLED = {"oc_p": 0.4516, "oc_n": 0.4515, "ref": 0.3142}
 
 
 def test_settle_failures_none_within_the_limit():
-    near = {name: value + 1.9e-3 for name, value in SETTLED.items()}
+    near = {name: value + 0.19e-3 for name, value in SETTLED.items()}
     assert linear.settle_failures(near, SETTLED) == []
 
 
@@ -127,10 +127,10 @@ def test_settle_failures_none_within_the_limit():
 @pytest.mark.parametrize("sign", [1, -1])
 def test_settle_failures_name_the_node_in_either_direction(name, sign):
     at_first = dict(SETTLED)
-    at_first[name] += sign * 2.5e-3
+    at_first[name] += sign * 0.25e-3
     failures = linear.settle_failures(at_first, SETTLED)
     assert len(failures) == 1 and failures[0].startswith(name)
-    assert f"{sign * 2.5:.2f} mV" in failures[0]
+    assert f"{sign * 0.25:.2f} mV" in failures[0]
 
 
 @pytest.mark.parametrize("garbled", [{"oc_p": 0.45, "oc_n": 0.45},
