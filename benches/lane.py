@@ -259,8 +259,8 @@ class Bench:
         bits = prbs.prbs7(LATENCY_BITS)
         photocurrent, centres = self.photocurrent("latency", bits, LATENCY_START)
         network = self.front_network(photocurrent, samplers=True)
-        initial = lane.initial_conditions(self.nodes("latency", network), voltages, {},
-                                          inside_lane=False)
+        initial = lane.initial_conditions(*off_channel(self.nodes("latency", network), voltages),
+                                          {}, inside_lane=False)
         stop = centres[-1] + LATENCY_SEARCH[-1] + lane.UNIT_INTERVAL
         data = self.transient("latency", network, initial, stop, ("v(la_p)", "v(la_n)"),
                               self.step)
@@ -284,7 +284,8 @@ class Bench:
         if "dco" not in self.views:
             from orx8 import dco
             fixed.update({f"xlane.xdco.xdco.{node}": value for node, value in dco.KICK.items()})
-        return lane.initial_conditions(self.nodes("lane", network), voltages, fixed)
+        nodes, front = off_channel(self.nodes("lane", network), voltages)
+        return lane.initial_conditions(nodes, front, fixed)
 
     def preamble(self, codes, initial):
         """Ring phase and period at the end of the preamble, at the mean photocurrent."""
@@ -306,6 +307,16 @@ class Bench:
 
 def channel_node(name):
     return name == "ipd" or name.startswith("xlink.")
+
+
+def off_channel(nodes, voltages):
+    """Nodes and voltages less the channel's, which the transient's own operating point sets.
+
+    An operating point with the slow nodes held left 0.6 mV across the channel's inductor at
+    ss, and an .ic that kept it stopped the transient within picoseconds.
+    """
+    return ([node for node in nodes if not channel_node(node)],
+            {node: value for node, value in voltages.items() if not channel_node(node)})
 
 
 def cpu_seconds():

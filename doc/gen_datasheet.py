@@ -213,9 +213,16 @@ def lane_section(runs):
              "capacitances of the kit flip-flops that stand for the logic. It",
              "sends 160 bits of PRBS7 at 8 Gb/s and 50 uA pp and compares the last 127 at the",
              "demux outputs. A 127-bit run shows function, not an error rate. The bench first",
-             "measures the blocks, trains the RTL on the model and starts the lane from the lock",
-             "state found there: the codes, the offset-loop and S2D reference voltages and the",
-             "model's sampling phase. The model's eye is from the model on the same bits.", ""]
+             "measures the blocks and trains the RTL on the model, and takes the codes and the",
+             "model's sampling phase from the lock state found there. It then finds the state",
+             "that the offset-loop filter nodes and the S2D reference keep under the lane's data",
+             "(50 uA pp PRBS7): with those nodes held by sources, short front-end transients give",
+             "the current each source supplies, averaged over one whole PRBS7 period, and a",
+             "secant search finds where every current vanishes. The lane starts there, and its",
+             "settled check holds those nodes within 0.2 mV of that state at the first compared",
+             "bit. The model's eye is from the model on the same bits, with the LA's static curve",
+             "measured at the same state. The lane's state is PRBS7's, while the model's jitter",
+             "tolerance and sensitivity are taken on PRBS31.", ""]
     if not present:
         return section("Lane", prose + [f"The lane runs are {NOT_RECORDED}."])
     figures = [("Bit errors", "lane.errors"),
@@ -231,6 +238,12 @@ def lane_section(runs):
                ("Lane's sampling phase at the first bit (UI)", "lane.start_phase_ui"),
                ("Model's eye height on the same bits (mVppd)", "lane.model_eye_mv"),
                ("Model against lane, eye height (%)", "lane.model_eye_error_pct"),
+               ("Model's eye height at the idle state (mVppd)", "lane.model_eye_idle_mv"),
+               ("Offset filter oc_p under data, from idle (mV)", "lane.oc_p_shift_mv"),
+               ("Offset filter oc_n under data, from idle (mV)", "lane.oc_n_shift_mv"),
+               ("S2D reference under data, from idle (mV)", "lane.ref_shift_mv"),
+               ("Secant steps to the state under data", "lane.fixpoint_iterations"),
+               ("CPU time of the search for that state (s)", "lane.fixpoint_cpu_s"),
                ("CPU time of the model part (s)", "lane.model_cpu_s"),
                ("CPU time of the lane bench, model part included (s)", "lane.cpu_s")]
     header = ["Figure"] + [run.name.split("_")[-1] for run in present]
@@ -433,6 +446,16 @@ BLOCK_FIGURES = [
      lambda run: number(run.get("la_offset"), 2)),
     ("LA offset loop, unsettled samples", "la_offset", "la_offset",
      lambda run: number(run.get("la_offset_settled"))),
+    ("Sampler common mode, LA replica trip point (V)", "sampler_offset", "sampler_offset",
+     lambda run: number(run.get("sampler_offset.common_mode_v"), 3)),
+    ("LA output common mode, idle, over the samples (V)", "la_offset", "la_offset",
+     lambda run: f"{number(run.get('la_offset.cm_idle_min_v'), 3)} to "
+                 f"{number(run.get('la_offset.cm_idle_max_v'), 3)}"),
+    ("LA output common mode, limited, over the samples (V)", "la_offset", "la_offset",
+     lambda run: f"{number(run.get('la_offset.cm_limited_min_v'), 3)} to "
+                 f"{number(run.get('la_offset.cm_limited_max_v'), 3)}"),
+    ("LA output common mode from the sampler's, worst (mV)", "la_offset", "la_offset",
+     lambda run: number(run.get("la_common_mode"), 3)),
     ("Sampler clock to q, 10 mV input (ps)", "sampler_delay", "sampler_delay",
      lambda run: number(run.get("sampler_delay.clk_to_q_10mv_ps"), 3)),
     ("Phase detector errors (all cases)", "bbpd_decisions", "bbpd_decisions",
@@ -465,7 +488,11 @@ def blocks_section(runs):
     lines = ["Offsets are over 100 seeded samples of threshold mismatch, each device drawn with",
              "sigma = 20 mV / sqrt(fins). The ``la_offset`` bench pushes the offset-loop filter",
              "nodes of each sample 20 mV apart, so that the LA output starts on one rail, and",
-             "counts the samples that do not settle. It stops after three of them.", ""]
+             "counts the samples that do not settle. It stops after three of them. For each",
+             "sample it also reads the LA output common mode idle, and limited as the mean of the",
+             "two operating points at 17 and 67 uA with the slow nodes held at the sample's",
+             "settled values, which is what 50 uA pp data averages to. The samplers are",
+             "characterised at the trip point of the LA's replica of its last stage.", ""]
     lines += table(["Figure", *CORNERS, "Bench"], rows) + ["", *source_line(used)]
     return section("Samplers, phase detector, retimer, divider, demux", lines)
 

@@ -390,6 +390,9 @@ def powerup_deck(path, header, netlist):
     # point. A 1 Tohm shunt on each node gives them a path and moves the filter nodes, behind
     # their 47 Mohm, by some 20 uV.
     network += "\n.option rshunt=1e12"
+    # At ss with R and C 15 % low the first plain Newton step at zero supply was singular at
+    # a sampler's inner node, so gmin stepping starts at once.
+    network += "\n.option noopiter"
     ramp = f"pwl(0 0 {POWERUP_RAMP:g} {{vdd}})"
     network = "\n".join(line.replace(" 0 {vdd}", f" 0 {ramp}") if line.startswith("V") else line
                         for line in network.splitlines())
@@ -397,8 +400,10 @@ def powerup_deck(path, header, netlist):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        # Large steps, because nothing switches and the slowest node settles in tens of us
-        f"tran 10n {POWERUP_STOP:g} 0 20n",
+        # The slowest node settles in tens of us, but the LA output leaves its rail within a
+        # few ns once the common-mode loop comes out of saturation, where a 20 ns step stopped
+        # at ff.
+        f"tran 10n {POWERUP_STOP:g} 0 5n",
         "wrdata powerup.txt v(xla.oc_p) v(xla.oc_n) v(xs2d.ref)",
         ".endc",
     ]
