@@ -342,9 +342,9 @@ Fourth reading: margins and cost
 --------------------------------
 
 A reading of the built design against its margins and the CI run's cost, with runs made
-beside it, found the cases below. Cases 36 and 42 to 46 belong to the common mode under
-data, the front end's band and range, and loss of signal, which are not built yet, and stand
-in ``signoff/pending`` under those names. Case 40 was withdrawn when checked against the
+beside it, found the cases below. Cases 42, 45 and 46 belong to the front end's band and
+range and to loss of signal, which are not built yet, and stand in ``signoff/pending`` under
+those names. Case 40 was withdrawn when checked against the
 records.
 
 .. list-table::
@@ -360,9 +360,15 @@ records.
      - Under data the LA output's average is set by the rails, so the offset filter settles a
        few millivolts from idle and the eye shrinks. The lane starts from the idle state.
      - serious
-     - Not built yet: a common-mode target that limiting does not move, and the lane started
-       from the state under data.
-     - pending ``lane_start_state``
+     - The common-mode loop targets the trip point of a replica of the LA's last stage, which
+       the limited output also averages to, and the filter nodes' ground capacitors that only
+       slowed the drift are gone. The lane bench finds the state under data as a fixed point
+       of the held slow nodes from short front-end transients averaged over a whole PRBS7
+       period, starts there, and holds its settled check at 0.2 mV. The model's eye takes
+       the LA's static curve at the same state.
+     - ``lane`` at tt, ss and ff and ``make lane-crossings`` (records ``lane_C``,
+       ``crossed/lane_X``: the eye rows and ``model_agreement`` from the state under data);
+       own row ``la_common_mode``; ``tests/test_fixpoint.py``
    * - 37
      - At 5 uA pp sampler kickback inflates the best-phase eye, so a model with 25 % too much
        gain would pass ``model_agreement_linear``.
@@ -419,14 +425,21 @@ records.
      - Sensing the LA input for the common-mode loop would leave the output common mode open
        loop at 47 V/V.
      - serious
-     - Not built yet: the loop stays closed around the four stages.
-     - pending ``lane_start_state``
+     - The loop stays closed around the four stages, with an error amplifier of gain 7 ahead
+       of its steering pair, which took the idle output common mode's spread over the
+       ``la_offset`` samples from 19.5 to 6.5 mV sigma at tt. The samplers are
+       characterised at the replica's trip point.
+     - own row ``la_common_mode`` (``la_offset.cm_error_mv``, at most 30 mV) at tt, ss and ff
+       and the crossings (records ``la_offset_C``, ``crossed/la_offset_X``);
+       ``tests/test_la_offset.py``, ``tests/test_common_mode.py``
    * - 44
      - A fixed point averaged over a window that PRBS7 does not balance would set the
        differential offset about 43 mV off.
      - serious
-     - Not built yet: averages over whole PRBS7 periods.
-     - pending ``lane_start_state``
+     - The fixed point averages each held source's current over one whole PRBS7 period
+       after an 8-bit preamble, and the search runs in the lane bench only.
+     - ``make fixpoint-window`` (record ``fixpoint_window_tt``: preambles of 8 and 75 bits,
+       fixed points 0.013 mV apart against 0.2 mV); ``tests/test_fixpoint.py``
    * - 45
      - A band window of 5.5 to 7.5 GHz does not hold with one pole over the corners.
      - serious

@@ -181,10 +181,12 @@ path live, and compares the last 127 at the demux outputs. Runs `lane_tt`, `lane
 
 A 127-bit run shows function, not an error rate, and ngspice adds no device noise in
 transient. `doc/eye_tt.png`, `doc/eye_ss.png` and `doc/eye_ff.png` show the eye at the sampler
-input over the compared bits. The lane starts its offset-filter nodes at their idle operating
-point, while under data the LA output common mode sits lower, so its eye and model agreement
-are figures from a state that the slice does not keep under data (`lane_start_state` in
-`signoff/pending`, and `doc/failures.rst`, "Lane start state against the state under data").
+input over the compared bits. The lane starts from the state that the offset-loop filter and
+the S2D reference keep under its 50 uA pp PRBS7 data, found as a fixed point of those nodes
+from short front-end transients, and its settled check holds them within 0.2 mV of that state
+at the first compared bit. The model's eye is taken with the LA's static curve at the same
+state. `make fixpoint-window` runs the search at tt from two windows of different imbalance
+and records how far apart they end (`doc/runs/fixpoint_window_tt.csv`).
 
 ### Model
 
