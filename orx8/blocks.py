@@ -285,7 +285,9 @@ def limiting_deck(path, header, netlist, voltages):
         # At ss and 0 C a gmin step from zero loses xla.st1n (singular matrix), so the sweep
         # starts from the front end's own operating point, which is this deck's at vdiff 0.
         ".nodeset " + " ".join(f"v({node})={voltages[node]:.9g}" for node in seeded),
-        ".option noopiter",
+        # A 1 Tohm shunt on every node kept gmin stepping off a singular matrix at the state
+        # under data at ff, and moved the wide sweep by 0.5 uV.
+        ".option noopiter rshunt=1e12",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -391,8 +393,11 @@ def powerup_deck(path, header, netlist):
     # their 47 Mohm, by some 20 uV.
     network += "\n.option rshunt=1e12"
     # At ss with R and C 15 % low the first plain Newton step at zero supply was singular at
-    # a sampler's inner node, so gmin stepping starts at once.
-    network += "\n.option noopiter"
+    # a sampler's inner node, so gmin stepping starts at once. At ff, 0.665 V and 100 C the
+    # trapezoidal rule stopped at the photodiode node during the ramp at 5 ns, while Gear's
+    # method ran through there, at ff and at ss with R and C 15 % low, and its reference
+    # settling times came within 0.01 us of the frontend_powerup bench's at all three.
+    network += "\n.option noopiter method=gear"
     ramp = f"pwl(0 0 {POWERUP_RAMP:g} {{vdd}})"
     network = "\n".join(line.replace(" 0 {vdd}", f" 0 {ramp}") if line.startswith("V") else line
                         for line in network.splitlines())
