@@ -265,7 +265,14 @@ def small_signal(header, netlist, workdir):
 
 # LIMITING CURVE
 
-def limiting_deck(path, header, netlist, voltages):
+# Solver options of the LA's static sweep, tried in turn until a run's log is clean. Gmin
+# stepping from the operating point's node values stalled once on a singular matrix at the ff
+# state under data, which a 1 Tohm shunt on every node cleared, while at ss and 0 C the shunt
+# itself gave one.
+LIMITING_OPTIONS = ("noopiter", "noopiter rshunt=1e12")
+
+
+def limiting_deck(path, header, netlist, voltages, options=LIMITING_OPTIONS[0]):
     held_nodes = ("xla.oc_p", "xla.oc_n")
     held = [f"Vhold_{node.replace('.', '_')} {node} 0 {voltages[node]:.9g}"
             for node in held_nodes]
@@ -285,9 +292,7 @@ def limiting_deck(path, header, netlist, voltages):
         # At ss and 0 C a gmin step from zero loses xla.st1n (singular matrix), so the sweep
         # starts from the front end's own operating point, which is this deck's at vdiff 0.
         ".nodeset " + " ".join(f"v({node})={voltages[node]:.9g}" for node in seeded),
-        # A 1 Tohm shunt on every node kept gmin stepping off a singular matrix at the state
-        # under data at ff, and moved the wide sweep by 0.5 uV.
-        ".option noopiter rshunt=1e12",
+        f".option {options}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -371,8 +376,14 @@ def limiting(header, netlist, workdir, voltages, gain=None):
     linear scale, which the model's transfer carries.
     """
     workdir = Path(workdir)
-    deck = limiting_deck(workdir / "limiting.sp", header, netlist, voltages)
-    spice.run(deck, workdir, expect=["limit_fine.txt", "limit_wide.txt"])
+    for attempt, options in enumerate(LIMITING_OPTIONS):
+        deck = limiting_deck(workdir / "limiting.sp", header, netlist, voltages, options)
+        try:
+            spice.run(deck, workdir, expect=["limit_fine.txt", "limit_wide.txt"])
+            break
+        except spice.SimulationError as error:
+            if "singular matrix" not in str(error) or attempt == len(LIMITING_OPTIONS) - 1:
+                raise
     fine_in, fine_out = read_sweep(workdir / "limit_fine.txt")
     wide_in, wide_out = read_sweep(workdir / "limit_wide.txt")
     slope, offset = origin_slope(fine_in, fine_out, SLOPE_SPAN / 2)

@@ -883,3 +883,58 @@ def test_sampler_power_deck_takes_the_step(tmp_path):
     assert "tran 1p 2.000000e-09 0 2e-12" in text.splitlines()
     assert "Binp source_p 0 v = 0.381 + v(half)" in text.splitlines()
     assert "Binn source_n 0 v = 0.381 - v(half)" in text.splitlines()
+
+
+# LIMITING SWEEP OPTIONS
+
+LIMITING_VOLTAGES = {"xla.oc_p": 0.38, "xla.oc_n": 0.38, "s2d_p": 0.35, "s2d_n": 0.35,
+                     "xla.st1p": 0.36, "la_p": 0.38, "la_n": 0.38}
+
+
+def fake_sweeps(outcomes, seen):
+    """spice.run that fails with each message in outcomes in turn, then writes tanh sweeps."""
+    def run(deck, workdir, expect=()):
+        text = open(deck).read()
+        seen.append(next(line for line in text.splitlines() if line.startswith(".option ")))
+        if outcomes:
+            raise blocks.spice.SimulationError(outcomes.pop(0))
+        for name, span, step in (("limit_fine.txt", blocks.SLOPE_SPAN, blocks.SLOPE_STEP),
+                                 ("limit_wide.txt", blocks.LIMIT_SPAN, blocks.LIMIT_STEP)):
+            v_in = np.arange(-span, span + step / 2, step)
+            rows = "\n".join(f"{v:.9g} {0.6 * np.tanh(50 * v):.9g}" for v in v_in)
+            (workdir / name).write_text("v-sweep vout\n" + rows + "\n")
+        return ""
+    return run
+
+
+def test_limiting_takes_the_first_clean_options(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(blocks.spice, "run", fake_sweeps([], seen))
+    curve = blocks.limiting(tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, LIMITING_VOLTAGES)
+    assert seen == [".option noopiter"]
+    assert curve["gain"] == pytest.approx(30, rel=0.01)
+
+
+def test_limiting_retries_a_singular_matrix_with_the_shunt(tmp_path, monkeypatch):
+    seen = []
+    message = "ngspice log of limiting.sp shows: Warning: singular matrix:  check node x"
+    monkeypatch.setattr(blocks.spice, "run", fake_sweeps([message], seen))
+    curve = blocks.limiting(tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, LIMITING_VOLTAGES)
+    assert seen == [".option noopiter", ".option noopiter rshunt=1e12"]
+    assert curve["swing_v"] == pytest.approx(0.6, rel=0.01)
+
+
+def test_limiting_fails_when_every_option_is_singular(tmp_path, monkeypatch):
+    message = "ngspice log of limiting.sp shows: Warning: singular matrix:  check node x"
+    monkeypatch.setattr(blocks.spice, "run", fake_sweeps([message, message], []))
+    with pytest.raises(blocks.spice.SimulationError, match="singular"):
+        blocks.limiting(tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, LIMITING_VOLTAGES)
+
+
+def test_limiting_does_not_retry_other_failures(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(blocks.spice, "run",
+                        fake_sweeps(["ngspice exited with 1 on limiting.sp: aborted"], seen))
+    with pytest.raises(blocks.spice.SimulationError, match="aborted"):
+        blocks.limiting(tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, LIMITING_VOLTAGES)
+    assert seen == [".option noopiter"]
