@@ -5,25 +5,33 @@ The three sign-off corners move devices, supply, temperature and passives togeth
 0.665 V, 100 C and R and C 15 % high, ff with 0.735 V, 0 C and R and C 15 % low. The
 specification allows any mix inside 0.7 V +-5 %, 0 to 100 C and R and C +-15 %, so we ran each
 block's shortest bench once at four crossings of those ranges before closing the corners, and
-later every other bench that a row uses, the model and the lane included. Every
-figure below is from the schematic (transistors with estimated wire loads, ideal R and C scaled
-by the crossing), simulated in ngspice on the ASAP7 models through ``signoff sim``. Each bench
-and crossing had its own run and output folder. The rows in ``spec/values.csv`` of each run are
-kept in ``doc/runs/crossed/BENCH_CROSSING.csv``. ``la_stage`` and ``sampler_delay`` carry no
-row, and the two runs that stopped gave no value, so those files hold only the header. The
-later runs (``frontend_powerup``, ``sampler_offset``, ``la_offset``, ``model``, ``lane``) were
-made with ``make record-crossed-BENCH_CROSSING``, whose records also hold the figures that the
-bench printed, as the records in ``doc/runs`` do. ``make -j2 lane-crossings`` runs the four
-lanes, which took 22 to 24 CPU minutes each here (27 for the first ss cold run), two at a
-time on a shared machine.
-``frontend_powerup`` at the two RC crossings ran in the configuration below and was recorded
-the same way by hand.
+later every other bench that a row uses, the model and the lane included. Every figure below is
+from the schematic (transistors with estimated wire loads, ideal R and C scaled by the
+crossing), simulated in ngspice on the ASAP7 models through ``signoff sim``. Each bench and
+crossing had its own run and output folder. The rows in ``spec/values.csv`` of each run are
+kept in ``doc/runs/crossed/BENCH_CROSSING.csv`` (named ``crossed/BENCH_CROSSING`` below), with
+the figures that the bench printed, as the records in ``doc/runs`` do. ``la_stage`` and
+``sampler_delay`` carry no row, so their records hold only those figures.
+``make record-crossed-BENCH_CROSSING`` runs a bench with ``--at`` as listed below and makes
+its record. The deck benches at the two RC crossings (``frontend``, ``frontend_powerup``,
+``sampler_delay``, ``la_stage``) ran in the configuration below instead, which that target does
+not use. ``make -j2 lane-crossings`` runs the four lanes. On commit 34e9b8b a lane took 399 to
+448 CPU s, against 22 to 24 CPU minutes two at a time on earlier designs.
 
-The ``model``, ``lane``, ``sampler_offset``, ``la_offset`` and ``dco`` records at the four
-crossings were made again on the code of commit d518046, after the cost changes that followed
-commit 65ee507 (the sampler offset search by brackets, the LA offset bench's single run, the
-model's shorter DCO decks and the ``dco`` bench's shorter schedule). The other records here
-are older and were not made again, as those changes do not reach their benches.
+The front-end benches (``frontend``, ``frontend_powerup``, ``frontend_linear``, ``la_stage``,
+``sampler_offset``, ``sampler_delay``, ``la_offset``) were run again at the four crossings on
+the code of commit 493e687, where the LA's common-mode loop targets the trip point of a replica
+of the LA's last stage through an error amplifier, and the samplers are measured at that trip
+point. ``frontend_powerup`` ran on the deck with a 5 ns maximum step, committed with the
+records in 1fe868c. ``frontend_linear`` was run again on commit 34e9b8b and gave the same
+figures to the digits given here. The plain ss and ff references of these benches are the
+datasheet's records ``frontend_ss``, ``la_stage_ss`` and so on, made on the same code
+(``la_stage`` has no plain ff record). The ``model`` and ``lane`` records are on commit 34e9b8b
+(see "Later runs"). The ``dco`` records at the four crossings were made on the code of commit
+d518046, after the cost changes that followed commit 65ee507 (the sampler offset search by
+brackets, the LA offset bench's single run, the model's shorter DCO decks and the ``dco``
+bench's shorter schedule). The other records here are older and were not made again, as those
+changes do not reach their benches.
 
 Crossings
 ---------
@@ -72,23 +80,21 @@ ff hot crossing was added because the ff hot low run showed that temperature, no
 lifts the bottom of the DCO range. Plain ss and ff runs of ``frontend`` and ``la_stage`` are
 given as references.
 
-One figure comes from a run by hand, and the table says so: ``sampler_delay`` at ss cold
-stopped on its own sentinel test (see below). Its log holds every measure, and the figures
-were computed from them with the deck's formulas. The deck is mended and gave the same figures
-when run again.
+``sampler_delay`` at ss cold once stopped on its own sentinel test (see below). The deck is
+mended, and its record at ss cold, like the others, is a whole run of the bench.
 
-The front end, ``la_stage`` and DCO rows were run again after the fixes below, and their
-records hold those runs. The other benches' circuits did not change.
+The DCO rows were run again after the fixes below, and their records hold those runs.
 
 Results
 -------
 
 Limits: ``transimpedance`` at least 75 dBohm, ``bandwidth`` at least 5 GHz, ``noise`` at most
-2.5 uA rms, ``offset_loop_low_corner`` at most 0.5 MHz, ``dco_low`` at most 3.6 GHz,
-``dco_high`` at least 4.4 GHz, ``dco_fine_step`` at most 4 MHz, ``dco_proportional_step`` 8 to
-16 MHz near 4 GHz, no errors in ``bbpd_function``, ``retimer_function``, ``divider_function``
-and ``demux_function``. The locked front-end rows name one corner each. They are judged here at
-every crossing, because the crossings are inside the specification's ranges.
+2.5 uA rms, ``offset_loop_low_corner`` at most 0.5 MHz, ``offset_loop_peaking`` (ours) at most
+1 dB, ``dco_low`` at most 3.6 GHz, ``dco_high`` at least 4.4 GHz, ``dco_fine_step`` at most
+4 MHz, ``dco_proportional_step`` 8 to 16 MHz near 4 GHz, no errors in ``bbpd_function``,
+``retimer_function``, ``divider_function`` and ``demux_function``. The locked front-end rows
+name one corner each. They are judged here at every crossing, because the crossings are inside
+the specification's ranges.
 
 .. list-table::
    :header-rows: 1
@@ -100,69 +106,82 @@ every crossing, because the crossings are inside the specification's ranges.
      - Verdict
    * - ``frontend``
      - ss
-     - Zt 89.71 dBohm, bandwidth 6.93 GHz, noise 1.26 uA rms, low corner 0.051 MHz
+     - Zt 89.64 dBohm, bandwidth 6.93 GHz, noise 1.25 uA rms, low corner 0.051 MHz, peaking
+       0.04 dB (``frontend_ss``)
      - reference
    * - ``frontend``
      - ss cold
-     - 92.90 dBohm, 8.35 GHz, 0.95 uA rms, 0.072 MHz
-     - all four rows hold
+     - 92.68 dBohm, 8.35 GHz, 0.95 uA rms, 0.070 MHz, 0.09 dB (``crossed/frontend_ss_cold``)
+     - all five rows hold
    * - ``frontend``
      - ff hot low
-     - 90.31 dBohm, 10.09 GHz, 1.39 uA rms, 0.110 MHz
-     - all four rows hold
+     - 90.32 dBohm, 10.11 GHz, 1.39 uA rms, 0.115 MHz, 0.07 dB
+       (``crossed/frontend_ff_hot_low``)
+     - all five rows hold
    * - ``frontend``
      - ss low RC
-     - 78.31 dBohm, 8.25 GHz, 1.77 uA rms, 0.078 MHz (before the fix below: 70.99 dBohm)
-     - all four rows hold, transimpedance 3.3 dB inside
+     - 78.16 dBohm, 8.26 GHz, 1.76 uA rms, 0.078 MHz, 0.01 dB (before the fix below:
+       70.99 dBohm) (``crossed/frontend_ss_rc_low``)
+     - all five rows hold, transimpedance 3.2 dB inside
    * - ``frontend``
      - ff high RC
-     - 109.46 dBohm, 9.74 GHz, 0.77 uA rms, 0.421 MHz
-     - all four rows hold, low corner 16 % inside
+     - 109.49 dBohm, 9.75 GHz, 0.77 uA rms, 0.416 MHz, 0.64 dB
+       (``crossed/frontend_ff_rc_high``)
+     - all five rows hold, low corner 17 % inside
    * - ``frontend``
      - ff
-     - 98.94 dBohm, 13.15 GHz, 1.02 uA rms, 0.388 MHz
+     - 98.95 dBohm, 13.17 GHz, 1.02 uA rms, 0.382 MHz, 0.33 dB (``frontend_ff``)
      - reference
    * - ``la_stage``
      - ss
-     - TIA 55.88 dBohm (7.26 GHz), S2D 5.61 dB (25.1 GHz), LA stages 1 and 2 14.08 dB
-       (44.8 GHz), stages 3 and 4 13.99 dB (36.8 GHz)
+     - TIA 55.88 dBohm (7.26 GHz), S2D 5.78 dB (26.3 GHz), LA stages 1 and 2 14.06 dB
+       (45.1 GHz), stages 3 and 4 13.91 dB (37.0 GHz) (``la_stage_ss``)
      - reference, no row
    * - ``la_stage``
      - ss cold
-     - 56.01 dBohm (8.78), 7.62 dB (25.3), 14.56 dB (46.1), 14.71 dB (39.1)
+     - 56.01 dBohm (8.78), 7.62 dB (25.3), 14.54 dB (46.3), 14.51 dB (38.5)
+       (``crossed/la_stage_ss_cold``)
      - no row
    * - ``la_stage``
      - ff hot low
-     - 53.30 dBohm (10.84), 5.39 dB (31.5), 15.90 dB (55.4), 15.72 dB (46.3)
+     - 53.30 dBohm (10.84), 5.40 dB (31.6), 15.90 dB (55.6), 15.72 dB (46.8)
+       (``crossed/la_stage_ff_hot_low``)
      - no row
    * - ``la_stage``
      - ss low RC
-     - 53.06 dBohm (8.63), 3.45 dB (34.1), 10.91 dB (53.8), 10.89 dB (43.3)
-     - no row, 11.4 dB below ss in all
+     - 53.06 dBohm (8.64), 3.46 dB (34.2), 10.89 dB (54.3), 10.75 dB (43.3)
+       (``crossed/la_stage_ss_rc_low``)
+     - no row, 11.5 dB below ss in all
    * - ``la_stage``
      - ff high RC
-     - 56.20 dBohm (10.89), 10.04 dB (24.5), 21.66 dB (49.8), 21.56 dB (44.6)
+     - 56.20 dBohm (10.89), 10.05 dB (24.5), 21.66 dB (49.9), 21.58 dB (44.7)
+       (``crossed/la_stage_ff_rc_high``)
      - no row
    * - ``la_stage``
      - ff
-     - 53.49 dBohm (14.66), 7.75 dB (29.7), 18.85 dB (61.2), 18.76 dB (53.9)
+     - 53.49 dBohm (14.66), 7.75 dB (29.7), 18.85 dB (61.2), 18.76 dB (53.9), from a run on
+       an earlier design (entered with commit 2dc5ef0), as ``la_stage`` has no plain ff record
      - reference, no row
    * - ``sampler_delay``
      - ss cold
-     - by hand from the run's log: clock to q 35.6 ps at 10 mV and 41.0 ps at 1 mV,
-       smallest input resolved in 40 ps 1.5 mV, 12.2 uW, 0 wrong decisions
-     - no row, bench stopped
+     - at 0.356 V common mode: clock to q 39.5 ps at 10 mV and 45.0 ps at 1 mV, smallest
+       input resolved in 40 ps 7.95 mV, 11.1 uW, 0 wrong decisions
+       (``crossed/sampler_delay_ss_cold``)
+     - no row
    * - ``sampler_delay``
      - ff hot low
-     - 28.8 ps, 33.0 ps, 0.027 mV, 17.2 uW, 0 errors
+     - 0.371 V, 30.0 ps, 34.4 ps, 0.061 mV, 16.0 uW, 0 errors
+       (``crossed/sampler_delay_ff_hot_low``)
      - no row
    * - ``sampler_delay``
      - ss low RC
-     - 38.4 ps, 44.0 ps, 5.1 mV, 13.8 uW, 0 errors
+     - 0.373 V, 39.9 ps, 45.7 ps, 9.43 mV, 12.9 uW, 0 errors
+       (``crossed/sampler_delay_ss_rc_low``)
      - no row
    * - ``sampler_delay``
      - ff high RC
-     - 24.2 ps, 27.5 ps, every input down to 3 uV within 40 ps, 19.0 uW, 0 errors
+     - 0.395 V, 25.6 ps, 29.0 ps, every input down to 3 uV within 40 ps, 18.0 uW, 0 errors
+       (``crossed/sampler_delay_ff_rc_high``)
      - no row
    * - ``bbpd_decisions``
      - ss cold
@@ -250,6 +269,11 @@ every crossing, because the crossings are inside the specification's ranges.
      - 3.272 to 7.161 GHz, 1.74 MHz (at 4.39 to 4.40 GHz), 10.01 to 10.34 MHz (at 3.97 GHz)
      - all four rows hold (before the fix below: ``dco_low`` 3.873 GHz)
 
+The samplers are now measured at the replica's trip point, from 0.356 V at ss cold to 0.395 V
+at ff high RC. At ss cold a 10 mV input takes 39.5 ps to q and the smallest input resolved in
+40 ps is 7.95 mV, against 35.6 ps and 1.55 mV in the run on the earlier design (see "Bench
+faults found at the crossings").
+
 The DCO rows above are from the runs after every fix below (coarse unit 0.66 fF, node
 capacitor 0.6 fF, proportional unit 0.195 fF, the bench's seeded operating point and its
 anchored codes), in ``build/h7/a1_ss_cold``, ``build/h7/a1_ff_hot_low``,
@@ -307,19 +331,23 @@ row reads the smallest of the four steps, and the largest (listed) is judged aga
 Later runs
 ----------
 
-Limits: ``sampler_offset`` at most 20 mV, ``la_offset`` at most 10 mV with no unsettled
-sample (``la_offset_settled``), ``lock_time`` at most 50 us, ``jitter_tolerance`` at least
-0.3 UIpp, ``sensitivity`` at most 30 uA pp (a stretch row), ``model_dco_error`` at most
-2.5 MHz, ``search_fmax_under_flow_clock`` at most 4.285 GHz, and for the lane no errors in
-``prbs7`` and ``edge_order``, ``bits_compared`` at least 127, ``eye_height`` at least
-130 mVppd, ``eye_width`` at least 0.55 UI, ``energy`` at most 1.4 pJ/bit and
-``model_agreement`` at most 20 %. ``frontend_powerup`` carries no row. As above, rows that
-name one corner are judged at every crossing. The front-end, ``la_offset``, ``model`` and
-``lane`` records at the crossings were made again after the LA's injection tail was enlarged
-and the ring decks' bank units were joined (see "Bench faults found at the crossings"), so
-the model's sensitivity takes the decision noise and the seeded LA residual, with the
-figure from the noise to 6 GHz in parentheses. The decision noise and ``frontend_linear`` at
-the crossings are in the next section.
+Limits: ``sampler_offset`` at most 20 mV, ``la_offset`` at most 10 mV with no unsettled sample
+(``la_offset_settled``), ``la_common_mode`` (ours) at most 30 mV, ``lock_time`` at most 50 us,
+``jitter_tolerance`` at least 0.3 UIpp, ``sensitivity`` at most 30 uA pp (a stretch row),
+``model_dco_error`` at most 2.5 MHz, ``search_fmax_under_flow_clock`` at most 4.285 GHz, and
+for the lane no errors in ``prbs7`` and ``edge_order``, ``bits_compared`` at least 127,
+``eye_height`` at least 130 mVppd, ``eye_width`` at least 0.55 UI, ``energy`` at most
+1.4 pJ/bit and ``model_agreement`` at most 20 %. ``la_common_mode`` is the largest distance of
+the LA output common mode of any ``la_offset`` seed, idle or limited, from the sampler common
+mode, which is the replica's trip point. ``frontend_powerup`` carries no row. It gives the time
+after which the S2D reference and each offset filter node stay within 2 mV of their operating
+point, and the filter difference stays inside that band from the start except at ff high RC. As
+above, rows that name one corner are judged at every crossing. The ``frontend_powerup``,
+``sampler_offset`` and ``la_offset`` records are on commit 493e687 (see above), and the
+``model`` and ``lane`` records on commit 34e9b8b (see below). The
+model's sensitivity takes the decision noise and the seeded LA residual, with the figure from
+the noise to 6 GHz in parentheses. The decision noise and ``frontend_linear`` at the crossings
+are in "Decision noise and the linear agreement at the crossings" below.
 
 .. list-table::
    :header-rows: 1
@@ -331,87 +359,105 @@ the crossings are in the next section.
      - Verdict
    * - ``frontend_powerup``
      - ss cold
-     - settled 16.40 us after power-up (reference 16.40 us, offset filter 10.32 us)
+     - settled 16.39 us after power-up (reference 16.39 us, offset filter nodes 5.38 us)
+       (``crossed/frontend_powerup_ss_cold``)
      - no row
    * - ``frontend_powerup``
      - ff hot low
-     - 10.42 us (10.42, 6.79)
+     - 10.42 us (10.42, 4.56) (``crossed/frontend_powerup_ff_hot_low``)
      - no row
    * - ``frontend_powerup``
      - ss low RC
-     - 10.14 us (10.14, 5.90)
+     - 10.13 us (10.13, 2.79) (``crossed/frontend_powerup_ss_rc_low``)
      - no row
    * - ``frontend_powerup``
      - ff high RC
-     - 17.98 us (17.98, 11.07)
+     - 17.98 us (17.98, 7.29), filter difference settled in 9.17 us
+       (``crossed/frontend_powerup_ff_rc_high``)
      - no row
    * - ``sampler_offset``
      - ss cold
-     - mean plus 3 sigma 16.07 mV over 100 seeds (sigma 5.12 mV, worst 13.90 mV)
+     - mean plus 3 sigma 14.25 mV over 100 seeds (sigma 4.57 mV, worst 12.41 mV) at the
+       sampler common mode of 0.3565 V (``crossed/sampler_offset_ss_cold``)
      - ``sampler_offset`` holds
    * - ``sampler_offset``
      - ff hot low
-     - 17.45 mV (5.56, 16.03 mV)
+     - 15.48 mV (4.95, 13.89 mV) at 0.3706 V (``crossed/sampler_offset_ff_hot_low``)
      - ``sampler_offset`` holds
    * - ``sampler_offset``
      - ss low RC
-     - 17.19 mV (5.48, 15.25 mV)
+     - 15.31 mV (4.89, 13.34 mV) at 0.3733 V (``crossed/sampler_offset_ss_rc_low``)
      - ``sampler_offset`` holds
    * - ``sampler_offset``
      - ff high RC
-     - 15.39 mV (4.92, 13.97 mV)
+     - 14.65 mV (4.69, 12.50 mV) at 0.3949 V (``crossed/sampler_offset_ff_rc_high``)
      - ``sampler_offset`` holds
    * - ``la_offset``
      - ss cold
-     - residual mean plus 3 sigma 4.61 mV over 100 seeds (sigma 1.53 mV), 0 unsettled
-     - ``la_offset`` and ``la_offset_settled`` hold
+     - residual mean plus 3 sigma 5.09 mV over 100 seeds (sigma 1.68 mV), 0 unsettled, LA
+       output common mode within 16.47 mV of the sampler common mode (idle 0.340 to
+       0.372 V, limited 0.353 to 0.360 V) (``crossed/la_offset_ss_cold``)
+     - ``la_offset``, ``la_offset_settled`` and ``la_common_mode`` hold
    * - ``la_offset``
      - ff hot low
-     - 5.27 mV (1.74 mV), 0 unsettled
-     - ``la_offset`` and ``la_offset_settled`` hold
+     - 5.54 mV (1.83 mV), 0 unsettled, 16.73 mV (0.355 to 0.387 V, 0.359 to 0.368 V)
+       (``crossed/la_offset_ff_hot_low``)
+     - ``la_offset``, ``la_offset_settled`` and ``la_common_mode`` hold
    * - ``la_offset``
      - ss low RC
-     - 5.26 mV (1.73 mV), 0 unsettled
-     - ``la_offset`` and ``la_offset_settled`` hold
+     - 5.69 mV (1.88 mV), 0 unsettled, 18.35 mV (0.358 to 0.389 V, 0.365 to 0.392 V)
+       (``crossed/la_offset_ss_rc_low``)
+     - ``la_offset``, ``la_offset_settled`` and ``la_common_mode`` hold
    * - ``la_offset``
      - ff high RC
-     - 4.30 mV (1.43 mV), 0 unsettled, after the injection tail was enlarged (59.67 mV and 1
-       unsettled before)
-     - ``la_offset`` and ``la_offset_settled`` hold
+     - 4.72 mV (1.56 mV), 0 unsettled, 23.81 mV (0.371 to 0.410 V, 0.384 to 0.385 V)
+       (``crossed/la_offset_ff_rc_high``), after the injection tail was enlarged (59.67 mV
+       and 1 unsettled before)
+     - ``la_offset``, ``la_offset_settled`` and ``la_common_mode`` hold
    * - ``model``
      - ss cold
-     - lock 21.20 us, jitter tolerance 2.00 UIpp, sensitivity 30.77 uA pp (15.23), table error 0.366 MHz, highest search frequency 4.196 GHz, lock codes (18, 25), 213 CPU s
+     - lock 21.20 us, jitter tolerance 2.00 UIpp, sensitivity 30.57 uA pp (15.10), table
+       error 0.366 MHz, highest search frequency 4.196 GHz, lock codes (18, 25), 121 CPU s
+       (``crossed/model_ss_cold``)
      - ``sensitivity`` (stretch) fails, the other rows hold
    * - ``model``
      - ff hot low
-     - 19.31 us, 2.00 UIpp, 47.51 uA pp (22.11), 0.083 MHz, 4.039 GHz, (40, 26), 209 s
+     - 19.31 us, 2.00 UIpp, 47.52 uA pp (21.92), 0.083 MHz, 4.039 GHz, (40, 26), 109 s
+       (``crossed/model_ff_hot_low``)
      - ``sensitivity`` (stretch) fails, the other rows hold
    * - ``model``
      - ss low RC
-     - 20.54 us, 1.95 UIpp, 63.47 uA pp (33.95), 0.318 MHz, 4.106 GHz, (25, 31), 219 s
+     - 20.54 us, 1.95 UIpp, 62.75 uA pp (33.15), 0.318 MHz, 4.106 GHz, (25, 31), 113 s
+       (``crossed/model_ss_rc_low``)
      - ``sensitivity`` (stretch) fails, the other rows hold
    * - ``model``
      - ff high RC
-     - 20.26 us, 2.00 UIpp, 26.08 uA pp (11.64), 0.729 MHz, 4.165 GHz, (29, 44), 257 s
+     - 20.26 us, 2.00 UIpp, 26.12 uA pp (11.62), 0.729 MHz, 4.165 GHz, (29, 44), 126 s
+       (``crossed/model_ff_rc_high``)
      - all five rows hold
    * - ``lane``
      - ss cold
-     - 0 errors in 127 bits, 0 edge errors, eye 1016.5 mVppd and 0.988 UI, 0.195 pJ/bit, model eye 1063.0 mVppd (4.57 % off), from codes (18, 25), 639 CPU s
+     - 0 errors in 127 bits, 0 edge errors, eye 1034.8 mVppd and 0.992 UI, 0.197 pJ/bit,
+       model eye 1067.4 mVppd (3.15 % off), from codes (18, 25), 417 CPU s
+       (``crossed/lane_ss_cold``)
      - all seven rows hold
    * - ``lane``
      - ff hot low
-     - 0 errors in 127, 0 edge errors, 973.0 mVppd and 0.987 UI, 0.367 pJ/bit, model 1003.6 mVppd (3.15 %), (40, 26), 633 s
+     - 0 errors in 127, 0 edge errors, 1004.2 mVppd and 0.969 UI, 0.371 pJ/bit, model
+       1017.8 mVppd (1.35 %), (40, 26), 412 s (``crossed/lane_ff_hot_low``)
      - all seven rows hold
    * - ``lane``
      - ss low RC
-     - 0 errors in 127, 0 edge errors, 388.0 mVppd and 0.988 UI, 0.251 pJ/bit, model 377.0 mVppd (2.82 %), (25, 31), 612 s
+     - 0 errors in 127, 0 edge errors, 392.4 mVppd and 0.981 UI, 0.253 pJ/bit, model
+       376.0 mVppd (4.17 %), (25, 31), 399 s (``crossed/lane_ss_rc_low``)
      - all seven rows hold
    * - ``lane``
      - ff high RC
-     - 0 errors in 127, 0 edge errors, 1293.1 mVppd and 0.995 UI, 0.431 pJ/bit, model 1291.1 mVppd (0.15 %), (29, 44), 673 s
+     - 0 errors in 127, 0 edge errors, 1293.1 mVppd and 0.985 UI, 0.437 pJ/bit, model
+       1291.2 mVppd (0.14 %), (29, 44), 448 s (``crossed/lane_ff_rc_high``)
      - all seven rows hold
 
-Every bench that a row uses now has a run at every crossing. One row fails, the stretch row
+Every bench that a row uses has a run at every crossing. One row fails, the stretch row
 ``sensitivity``, which gates nothing:
 
 - **la_offset at ff high RC (mended):** ``la_offset`` there first gave 59.67 mV against
@@ -422,30 +468,86 @@ Every bench that a row uses now has a run at every crossing. One row fails, the 
   gives 73 uA there (87.5 uA without mismatch). Those currents follow iref while the tail
   follows Rbias, so R 15 % high leaves the least range. The residual grows smoothly with the
   mismatch, and no start state or kick finds a second state. The tail was raised from 160 to
-  192 fins at the same loop gain (``doc/failures.rst``, "LA offset at ff with R and C high:
-  cause and fix"), and the crossing now gives 4.30 mV with no unsettled sample.
-- **sensitivity with the decision noise:** 30.77 uA pp at ss cold, 47.51 at ff hot low and
-  63.47 at ss low RC against the 30 uA pp of the stretch row, and 26.08 at ff high RC. At ss
-  low RC the front end has the least gain (78.3 dBohm) and the decision noise is 3.77 uA rms,
-  and at ff hot low 3.15 uA rms; the resistor spread described below sets both. With the
-  noise to 6 GHz the figures are 11.6 to 34.0 uA pp. The band-limited front end is the fix,
+  192 fins at the same loop gain (Design failures, "LA offset at ff with R and C high: cause
+  and fix"), and the crossing then gave 4.30 mV with no unsettled sample. On commit 493e687
+  it gives 4.72 mV, also with none (``crossed/la_offset_ff_rc_high``).
+- **sensitivity with the decision noise:** 30.57 uA pp at ss cold, 47.52 at ff hot low and
+  62.75 at ss low RC against the 30 uA pp of the stretch row, and 26.12 at ff high RC. At ss
+  low RC the front end has the least gain (78.2 dBohm) and the decision noise is 3.77 uA rms,
+  and at ff hot low it is 3.16 uA rms. The resistor spread described below sets both. With
+  the noise to 6 GHz the figures are 11.6 to 33.2 uA pp. The band-limited front end is the fix,
   and the row stays open in ``signoff/pending``.
 
-The lane's eye is smallest at ss low RC, 388.0 mVppd, 3.0 times the 130 mVppd of
-``eye_height``, and the model's eye is within 2.9 % of it. ``sampler_offset`` at the two RC
-crossings repeats plain ss and ff to the digit (17.19 and 15.39 mV), as R and C do not enter
-the sampler. ``frontend_powerup`` follows the offset filter's R and C, from 10.14 us at ss low
-RC to 17.98 us at ff high RC (17.94 us at plain ss).
+The lane's eye is smallest at ss low RC, 392.4 mVppd, 3.0 times the 130 mVppd of
+``eye_height``, and the model's eye is within 4.2 % of it. ``sampler_offset`` at the two RC
+crossings repeats plain ss and ff to the digit (15.31 and 14.65 mV, records
+``sampler_offset_ss`` and ``sampler_offset_ff``), as R and C do not enter the sampler, and so
+does ``sampler_delay``. ``frontend_powerup`` follows the offset filter's R and C, from
+10.13 us at ss low RC to 17.98 us at ff high RC (17.94 us at plain ss, ``frontend_powerup_ss``).
 
-The four lanes in the table were run again on the code of commit 4ae8c1c, with the dynamic
-flops of the phase detector, the logic's pin capacitances in place of kit flip-flops and the
-lane's preamble and main run at 1.5 ps (``make -j4 lane-crossings``, four at once beside a CI
-run on the 8-core machine). Each bench simulated its own blocks. Each lane starts from the
-lock state that its own model part found, at the same codes as the ``model`` run, which was
-made on commit d518046 and not again. ``bbpd_decisions`` at ss cold and ff hot low was run
-again on the dynamic flops (``make record-crossed-bbpd_decisions_CROSSING``). The detector
-has no R or C, so signoff refuses its runs at the two RC crossings, and those rows give the
-static flops of the earlier design.
+The four lanes, four at once on the shared 8-core machine, and then the four ``model`` runs
+were made again on the code of commit 34e9b8b. Each lane simulates its own blocks, locks its
+model part and then starts the transistor lane from the state under data, a fixed point of the
+held slow nodes (``oc_p``, ``oc_n``, ``ref``) found by short front-end transients at a 2 ps
+maximum step. The latency run is at 1 ps and the preamble and main run at 1.5 ps. Each lane
+locked at the same codes as the ``model`` run at its crossing. The fixed point was found in one
+step (six front-end runs) at each crossing and lies within 0.17 mV of the idle operating point.
+At the first compared bit the slow nodes are within 0.11 mV of it, inside the lane's settled
+check of 0.2 mV:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 14 14 14 14 12
+
+   * - Crossing
+     - Fixed point from idle, oc_p, oc_n, ref (mV)
+     - First compared bit from the fixed point, largest (mV)
+     - Model's eye at idle (mVppd)
+     - Model's eye under data (mVppd)
+     - LA slope at idle and under data
+     - Fixed point (CPU s)
+   * - ss cold
+     - +0.056, +0.011, -0.141
+     - 0.016
+     - 1067.1
+     - 1067.4
+     - 28.3, 28.0
+     - 42.5
+   * - ff hot low
+     - -0.105, -0.027, -0.097
+     - 0.020
+     - 1026.2
+     - 1017.8
+     - 38.1, 38.3
+     - 42.1
+   * - ss low RC
+     - +0.040, +0.006, -0.164
+     - 0.023
+     - 377.1
+     - 376.0
+     - 12.08, 12.04
+     - 36.9
+   * - ff high RC
+     - -0.137, -0.157, -0.167
+     - 0.102
+     - 1291.1
+     - 1291.2
+     - 145.0, 30.7
+     - 42.2
+
+The figures are from the lane records named in the table above (schematic, and the model for
+the model's eyes). The LA slope is the static curve's slope at the origin with the slow nodes
+held at idle or at the fixed point. On commit 4ff95f5 the ss cold lane ran through its main
+run and then stopped in the model's eye at the state under data, on a singular matrix in the
+limiting deck (node ``n.xla.np2p#di``). That commit runs the sweep with a 1 Tohm shunt on
+every node, and 34e9b8b runs it without the shunt first and adds it only after a singular
+matrix. On 34e9b8b the ss cold lane ran whole, and the other three lanes and the four
+``model`` runs gave the same figures on both commits, to the digits given here, apart from
+their CPU times.
+
+``bbpd_decisions`` at ss cold and ff hot low was run again on the dynamic flops (``make
+record-crossed-bbpd_decisions_CROSSING``). The detector has no R or C, so signoff refuses its
+runs at the two RC crossings, and those rows give the static flops of the earlier design.
 
 Transimpedance with slow devices and low R
 ------------------------------------------
@@ -460,12 +562,13 @@ Transimpedance with slow devices and low R
   transimpedance spreads from 71.0 dBohm (ss low RC) to 103.5 dBohm (ff high RC).
 - **Fix:** the LA's feedback resistors R2 and R4 went from 2.4k to 3.3k, which adds about
   3 dB to each LA pair, and the offset filter's resistors from 22M to 47M, which moves the
-  filter corner from 260 to 120 Hz and takes back the loop gain that the LA added. The front
-  end now gives 78.17 dBohm at ss low RC and the low corner 0.412 MHz at ff high RC (was
-  0.441). The figures in the table above are from the runs after the fix, and
-  ``doc/failures.rst`` lists the attempts. The resistor spread itself remains: the
-  transimpedance spans 78.2 to 109.4 dBohm over the crossings. Biasing the gain stages from a
-  reference whose transconductance tracks 1/R would narrow it and is not done.
+  filter corner from 260 to 120 Hz and takes back the loop gain that the LA added. After the
+  fix the front end gave 78.17 dBohm at ss low RC and the low corner 0.412 MHz at ff high RC
+  (was 0.441). The table above holds later runs of the fixed design, on commit 493e687 (78.16
+  dBohm and 0.416 MHz), and Design failures ("Transimpedance at ss devices with R and C low")
+  lists the attempts. The resistor spread itself remains: the transimpedance spans 78.2 to
+  109.5 dBohm over the crossings. Biasing the gain stages from a reference whose
+  transconductance tracks 1/R would narrow it and is not done.
 
 DCO range bottom when fast and hot
 ----------------------------------
@@ -533,9 +636,11 @@ Bench faults found at the crossings
 - **sampler_delay at ss cold:** after a low decision at 0 C, q settles 1.8 to 4.1 uV below
   ground. The deck marks an unset measure with -1 and tests ``qend lt 0``, so every odd edge
   reads as a failed measure and the bench stops, although every decision is right. The deck
-  now tests the sentinel against -0.5 V. Run again
-  (``signoff sim signoff/orx8.toml sampler_delay --corner ss --at temp=0``), it gives 35.6 ps
-  at 10 mV, 1.55 mV resolved in 40 ps, 12.2 uW and 0 errors, as computed by hand before.
+  now tests the sentinel against -0.5 V. Run again then
+  (``signoff sim signoff/orx8.toml sampler_delay --corner ss --at temp=0``), it gave 35.6 ps
+  at 10 mV, 1.55 mV resolved in 40 ps, 12.2 uW and 0 errors, as computed by hand from the
+  stopped run's log. The table above gives the record on commit 493e687
+  (``crossed/sampler_delay_ss_cold``).
 - **dco code choice:** the bench scaled its period law by the corner's name (``CORNER_PERIOD``
   in ``benches/dco.py``), so at a crossing the fine sweep and the proportional base landed away
   from 4.4 and 4 GHz (the sweep up to 4.83 GHz at ss low RC, the base up to 4.51 GHz at ff
@@ -552,7 +657,8 @@ The lane and the model at the crossings
 ---------------------------------------
 
 The ``lane`` bench first measures the blocks at the crossing, trains the RTL on the model
-built from them and then runs the transistor lane from the lock state that the RTL found.
+built from them and then runs the transistor lane from the lock state that the RTL found,
+now with the front end's slow nodes at the state under data (see "Later runs").
 Before the fixes below, it stopped in its model part at two crossings. Neither was a fault of
 the circuit: the LA's loop bias is a resistor into a diode, the ring's reference is a current
 source into a diode, and the LA inputs are held by the limiting deck, so no bias can rest at
@@ -625,81 +731,90 @@ at tt, 85 s of it in the table's ring run.
      - 29, 24
      - 29, 24
 
-The front-end benches do not use the limiting deck or the ring decks, so the ``frontend``,
-``la_stage``, ``sampler_delay``, ``bbpd_decisions``, ``retimer_alignment``, ``divider``,
-``demux`` and ``dco`` records above stand. The ``dco`` bench's own retry moved into
-``run_deck`` unchanged.
+The front-end benches do not use the limiting deck or the ring decks, so the table changes do
+not reach the ``frontend``, ``la_stage``, ``sampler_delay``, ``bbpd_decisions``,
+``retimer_alignment``, ``divider``, ``demux`` and ``dco`` records above. The ``dco`` bench's
+own retry moved into ``run_deck`` unchanged.
 
 Decision noise and the linear agreement at the crossings
 --------------------------------------------------------
 
 ``frontend`` (deck, the RC crossings through the added corners above) and ``frontend_linear``
-(``--at`` as listed) were run at each crossing on the design with the decision noise and the
-enlarged injection tail, one run a bench and crossing. The records are ``doc/runs/crossed/frontend_CROSSING.csv`` and
-``doc/runs/crossed/frontend_linear_CROSSING.csv``. The noise to 6 GHz is the noise row's band,
+(``--at`` as listed) were run at each crossing on commit 493e687 (``frontend_linear`` again on
+commit 34e9b8b), with records ``crossed/frontend_CROSSING`` and ``crossed/frontend_linear_CROSSING``
+(schematic, and the model for the model's eyes). The noise to 6 GHz is the noise row's band,
 and the decision noise is the LA output noise to 40 GHz with the sampler's own, both over the
-transimpedance at 100 MHz.
+transimpedance at 100 MHz. ``model_agreement_linear`` compares the opening at the sampler
+input at the data clock edges with the model's at the same instants, against our 5 %. The
+best-phase eyes, which the row compared before against 20 %, are given as well.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 10 10 10 10 10 10 12 12 16
 
    * - Crossing
      - Zt (dBohm)
      - Noise to 6 GHz (uA rms)
      - Decision noise (uA rms)
-     - Eye at 5 uA pp, transistors (mVppd)
-     - Model's eye (mVppd)
+     - Best-phase eye at 5 uA pp, transistors (mVppd)
+     - Model's best-phase eye (mVppd)
+     - Opening at the clock edges, transistors (mVppd)
+     - Model at the same instants (mVppd)
      - model_agreement_linear (%)
    * - ss cold
-     - 92.90
-     - 0.950
+     - 92.68
+     - 0.949
      - 2.01
-     - 228.3
-     - 211.2
-     - 7.49, met
+     - 216.7
+     - 206.2
+     - 204.9
+     - 205.7
+     - 0.40, met
    * - ff hot low
-     - 90.31
-     - 1.394
-     - 3.15
-     - 169.6
-     - 159.1
-     - 6.21, met
+     - 90.32
+     - 1.395
+     - 3.16
+     - 178.4
+     - 159.6
+     - 157.5
+     - 159.0
+     - 0.99, met
    * - ss low RC
-     - 78.31
-     - 1.768
+     - 78.16
+     - 1.765
      - 3.77
-     - 43.8
-     - 39.3
-     - 10.35, met
+     - 46.0
+     - 38.6
+     - 38.1
+     - 38.5
+     - 1.19, met
    * - ff high RC
-     - 109.46
-     - 0.770
+     - 109.49
+     - 0.769
      - 1.74
-     - 1076.5
-     - 1136.1
-     - 5.54, met
+     - 1176.9
+     - 1193.4
+     - 1173.3
+     - 1190.6
+     - 1.48, met
 
-The table's ``model_agreement_linear`` is the former best-phase figure, which held at every
-crossing under its 20 %. At ff high RC the transimpedance is high enough that the LA limits
-even at 5 uA pp (the model's eye without its limiting curve would be 1,454 mVppd), so there the
-row checks the limiting curve, as ``model_agreement`` does. Taken at the data clock edges with
-our 5 %, the row misses there at 5.50 % and holds at the other three crossings
-(Design failures, "Linear model agreement at ff high RC"). The
-decision noise reaches 3.77 uA rms at ss low RC and 3.15 at ff hot low, well over the 1.5 uA rms
-that the band-limited front end is budgeted for, so the crossings are where that work must be
-judged. ``frontend_linear`` took 107 to 118 CPU s a crossing.
+``model_agreement_linear`` holds at every crossing, with 1.48 % at ff high RC the largest. There
+the transimpedance is high enough that the LA limits even at 5 uA pp (the model's eye without
+its limiting curve would be 1,460 mVppd), so the row checks the limiting curve, as
+``model_agreement`` does. On the design before the replica common-mode target that crossing
+missed at 5.50 % (Design failures, "Linear model agreement at ff high RC"). The best-phase
+eyes differ by 1.40 % (ff high RC) to 15.99 % (ss low RC), under the former 20 % at every
+crossing. The decision noise reaches 3.77 uA rms at ss low RC and 3.16 at ff hot low, well
+over the 1.5 uA rms that the band-limited front end is budgeted for, so the crossings are
+where that work must be judged. ``frontend_linear`` took 33 to 36 CPU s a crossing on commit
+34e9b8b (46 to 60 CPU s on 493e687).
 
 Not covered
 -----------
 
 Doubled wire loads at a crossing are covered only by the DCO runs, which hold the rows of
 ours at wire_scale 2 as well. The lanes with doubled wire loads were not run again on this
-design. ``divider`` and ``demux`` at the four crossings, and ``frontend`` (with our row
-``offset_loop_peaking``, 0.09 dB at ss cold and 0.06 dB at ff hot low) and
-``retimer_alignment`` at ss cold and ff hot low, were run again on commit 3c24a59 with the
-steps of this design, and every row held. signoff refuses the plain decks of ``frontend`` and
-``retimer_alignment`` at the RC crossings, as they use no R or C of their own, so
-``offset_loop_peaking`` has no figure there. ``sampler_offset`` and ``sampler_delay`` at the
-crossings are from the design before the injection tail changed, whose circuits they do not
-include. ``bbpd_decisions`` at the two RC crossings is from the static flops.
+design. ``divider`` and ``demux`` at the four crossings, and ``retimer_alignment`` at ss cold
+and ff hot low, were run again on commit 3c24a59 with the steps of this design, and every row
+held. signoff refuses the plain deck of ``retimer_alignment`` at the RC crossings, as it uses
+no R or C of its own. ``bbpd_decisions`` at the two RC crossings is from the static flops.

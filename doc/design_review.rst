@@ -301,12 +301,12 @@ the run or test that covers its fix.
      - The lane started from the offset loop's idle state, while under data the filter nodes'
        common mode sits about 40 mV lower.
      - serious
-     - Not fixed: the lane still starts from the idle state. Runs of the tt lane from its lock
-       state with the filter nodes moved toward the state under data (-0.6 to -5.5 mV) gave no
-       errors, but the eye falls from 1,151 to 975 mVppd near the state under data (-3.2 mV),
-       where the model's eye is 18.1 % above the lane's.
-     - runs in ``doc/failures.rst`` ("Lane start state against the state under data",
-       ``benches/lane.py`` from a run's lock state); pending ``lane_start_state``
+     - Fixed with case 36: the common-mode target is the trip point of a replica of the LA's
+       last stage, and the lane starts from the state under data that its bench finds as a
+       fixed point. Earlier runs of the tt lane with the filter nodes moved toward that state
+       (-0.6 to -5.5 mV) on the former target are kept in ``doc/failures.rst``.
+     - ``lane`` at tt, ss and ff (records ``lane_C``); ``doc/failures.rst`` ("Lane start
+       state against the state under data", "Lane eye from the state under data")
    * - 34
      - la_offset at ff devices, 0.735 V, 0 C and R and C 15 % high gave 59.67 mV against
        10 mV, with one of 100 samples stuck at -191 mV. The offset loop had run out of

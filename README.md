@@ -51,21 +51,21 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | bits_compared | Bits compared with those sent in the lane run | tt | 127 bits | at least 127 bits | met | `lane_tt` | schematic |
 | bits_compared |  | ss | 127 bits | at least 127 bits | met | `lane_ss` | schematic |
 | bits_compared |  | ff | 127 bits | at least 127 bits | met | `lane_ff` | schematic |
-| eye_height | Inner eye height at the sampler input over the compared bits | ss | 886.7 mVppd | at least 130 mVppd | met | `lane_ss` | schematic |
-| eye_width | Eye width at the zero crossing of the sampler input over the compared bits | ss | 0.9786 UI | at least 0.55 UI | met | `lane_ss` | schematic |
-| energy | Every transistor block with DCO, divider and clock buffers, over the compared bits | tt | 0.3136 pJ/bit | at most 1.4 pJ/bit | met | `lane_tt` | schematic |
-| model_agreement | Eye height at the sampler input, same corner and stimulus | tt | 0.08989 % | at most 20 % | met | `lane_tt` | schematic and model |
-| model_agreement |  | ss | 5.918 % | at most 20 % | met | `lane_ss` | schematic and model |
-| model_agreement |  | ff | 0.2115 % | at most 20 % | met | `lane_ff` | schematic and model |
-| transimpedance | Small-signal differential transimpedance, photodiode current to limiting-amplifier output | ss | 89.71 dBohm | at least 75 dBohm | met | `frontend_ss` | schematic |
-| bandwidth | -3 dB bandwidth of the same transimpedance | ss | 6.926 GHz | at least 5 GHz | met | `frontend_ss` | schematic |
-| noise | Input-referred noise current integrated to 6 GHz | tt | 1.015 uA rms | at most 2.5 uA rms | met | `frontend_tt` | schematic |
-| sampler_offset | StrongARM sampler input offset, untrimmed | tt | 15.86 mV | at most 20 mV | met | `sampler_offset_tt` | schematic |
-| sampler_offset |  | ss | 17.19 mV | at most 20 mV | met | `sampler_offset_ss` | schematic |
-| sampler_offset |  | ff | 15.39 mV | at most 20 mV | met | `sampler_offset_ff` | schematic |
-| la_offset | Limiting-amplifier output offset after cancellation | tt | 4.462 mV | at most 10 mV | met | `la_offset_tt` | schematic |
-| la_offset |  | ss | 5.368 mV | at most 10 mV | met | `la_offset_ss` | schematic |
-| la_offset |  | ff | 4.190 mV | at most 10 mV | met | `la_offset_ff` | schematic |
+| eye_height | Inner eye height at the sampler input over the compared bits | ss | 916.5 mVppd | at least 130 mVppd | met | `lane_ss` | schematic |
+| eye_width | Eye width at the zero crossing of the sampler input over the compared bits | ss | 0.9566 UI | at least 0.55 UI | met | `lane_ss` | schematic |
+| energy | Every transistor block with DCO, divider and clock buffers, over the compared bits | tt | 0.3178 pJ/bit | at most 1.4 pJ/bit | met | `lane_tt` | schematic |
+| model_agreement | Eye height at the sampler input, same corner and stimulus | tt | 0.02613 % | at most 20 % | met | `lane_tt` | schematic and model |
+| model_agreement |  | ss | 4.980 % | at most 20 % | met | `lane_ss` | schematic and model |
+| model_agreement |  | ff | 0.1823 % | at most 20 % | met | `lane_ff` | schematic and model |
+| transimpedance | Small-signal differential transimpedance, photodiode current to limiting-amplifier output | ss | 89.64 dBohm | at least 75 dBohm | met | `frontend_ss` | schematic |
+| bandwidth | -3 dB bandwidth of the same transimpedance | ss | 6.935 GHz | at least 5 GHz | met | `frontend_ss` | schematic |
+| noise | Input-referred noise current integrated to 6 GHz | tt | 1.014 uA rms | at most 2.5 uA rms | met | `frontend_tt` | schematic |
+| sampler_offset | StrongARM sampler input offset, untrimmed | tt | 14.54 mV | at most 20 mV | met | `sampler_offset_tt` | schematic |
+| sampler_offset |  | ss | 15.31 mV | at most 20 mV | met | `sampler_offset_ss` | schematic |
+| sampler_offset |  | ff | 14.65 mV | at most 20 mV | met | `sampler_offset_ff` | schematic |
+| la_offset | Limiting-amplifier output offset after cancellation | tt | 4.921 mV | at most 10 mV | met | `la_offset_tt` | schematic |
+| la_offset |  | ss | 5.750 mV | at most 10 mV | met | `la_offset_ss` | schematic |
+| la_offset |  | ff | 4.644 mV | at most 10 mV | met | `la_offset_ff` | schematic |
 | dco_low | Lowest frequency over all codes | tt | 2.439 GHz | at most 3.6 GHz | met | `dco_tt` | schematic |
 | dco_low |  | ss | 2.091 GHz | at most 3.6 GHz | met | `dco_ss` | schematic |
 | dco_low |  | ff | 2.731 GHz | at most 3.6 GHz | met | `dco_ff` | schematic |
@@ -84,9 +84,9 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | jitter_tolerance | Sinusoidal jitter at 4 MHz tolerated at 1e-12 on PRBS31 at 50 uA pp | tt | 2 UIpp | at least 0.3 UIpp | met | `model_tt` | model |
 | jitter_tolerance |  | ss | 2 UIpp | at least 0.3 UIpp | met | `model_ss` | model |
 | jitter_tolerance |  | ff | 2 UIpp | at least 0.3 UIpp | met | `model_ff` | model |
-| sensitivity | Input at 1e-12 with the measured noise and offsets | tt | 34.67 uA pp | at most 30 uA pp (stretch) | unmet | `model_tt` | model |
-| sensitivity |  | ss | 38.96 uA pp | at most 30 uA pp (stretch) | unmet | `model_ss` | model |
-| sensitivity |  | ff | 37.55 uA pp | at most 30 uA pp (stretch) | unmet | `model_ff` | model |
+| sensitivity | Input at 1e-12 with the measured noise and offsets | tt | 34.63 uA pp | at most 30 uA pp (stretch) | unmet | `model_tt` | model |
+| sensitivity |  | ss | 38.86 uA pp | at most 30 uA pp (stretch) | unmet | `model_ss` | model |
+| sensitivity |  | ff | 37.54 uA pp | at most 30 uA pp (stretch) | unmet | `model_ff` | model |
 | logic_bench | Self-checking bench closing the loops around the model | tt | 0 failures | at most 0 failures | met | `logic` | RTL |
 | logic_reset | Outputs that are unknown after reset | tt | 0 outputs | at most 0 outputs | met | `logic` | RTL |
 | route | Violations after detailed routing | tt | 0 violations | at most 0 violations | met | `flow` | routed logic |
@@ -94,12 +94,12 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | hold_slack_slow | Routed logic with a 5 % derate at the kit's slow corner | tt | 0.05069 ns | at least 0 ns | met | `flow` | routed logic |
 | setup_slack_fast | Routed logic with a 5 % derate at the kit's fast corner | tt | 0.1912 ns | at least 0 ns | met | `flow` | routed logic |
 | hold_slack_fast | Routed logic with a 5 % derate at the kit's fast corner | tt | 0.02158 ns | at least 0 ns | met | `flow` | routed logic |
-| offset_loop_low_corner | Closed-loop low corner of the offset loop and the S2D average | tt | 0.1400 MHz | at most 0.5 MHz (own row) | met | `frontend_tt` | schematic |
-| offset_loop_low_corner |  | ss | 0.05059 MHz | at most 0.5 MHz (own row) | met | `frontend_ss` | schematic |
-| offset_loop_low_corner |  | ff | 0.3882 MHz | at most 0.5 MHz (own row) | met | `frontend_ff` | schematic |
-| offset_loop_peaking | Peaking of the transimpedance from 1 kHz to 100 MHz above its 100 MHz value | tt | 0.1582 dB | at most 1 dB (own row) | met | `frontend_tt` | schematic |
-| offset_loop_peaking |  | ss | 0.04156 dB | at most 1 dB (own row) | met | `frontend_ss` | schematic |
-| offset_loop_peaking |  | ff | 0.3337 dB | at most 1 dB (own row) | met | `frontend_ff` | schematic |
+| offset_loop_low_corner | Closed-loop low corner of the offset loop and the S2D average | tt | 0.1380 MHz | at most 0.5 MHz (own row) | met | `frontend_tt` | schematic |
+| offset_loop_low_corner |  | ss | 0.05082 MHz | at most 0.5 MHz (own row) | met | `frontend_ss` | schematic |
+| offset_loop_low_corner |  | ff | 0.3824 MHz | at most 0.5 MHz (own row) | met | `frontend_ff` | schematic |
+| offset_loop_peaking | Peaking of the transimpedance from 1 kHz to 100 MHz above its 100 MHz value | tt | 0.1546 dB | at most 1 dB (own row) | met | `frontend_tt` | schematic |
+| offset_loop_peaking |  | ss | 0.04136 dB | at most 1 dB (own row) | met | `frontend_ss` | schematic |
+| offset_loop_peaking |  | ff | 0.3282 dB | at most 1 dB (own row) | met | `frontend_ff` | schematic |
 | edge_order | Edge samples taken where the data does not change must equal the data | tt | 0 errors | at most 0 errors (own row) | met | `lane_tt` | schematic |
 | edge_order |  | ss | 0 errors | at most 0 errors (own row) | met | `lane_ss` | schematic |
 | edge_order |  | ff | 0 errors | at most 0 errors (own row) | met | `lane_ff` | schematic |
@@ -118,11 +118,11 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | la_offset_settled | Samples of the limiting amplifier whose offset loop did not settle from a kick of either sign | tt | 0 samples | at most 0 samples (own row) | met | `la_offset_tt` | schematic |
 | la_offset_settled |  | ss | 0 samples | at most 0 samples (own row) | met | `la_offset_ss` | schematic |
 | la_offset_settled |  | ff | 0 samples | at most 0 samples (own row) | met | `la_offset_ff` | schematic |
-| la_common_mode | LA output common mode of every la_offset sample | tt | not run | at most 30 mV (own row) | not run |  |  |
-| la_common_mode |  | ss | not run | at most 30 mV (own row) | not run |  |  |
-| la_common_mode |  | ff | not run | at most 30 mV (own row) | not run |  |  |
+| la_common_mode | LA output common mode of every la_offset sample | tt | 15.33 mV | at most 30 mV (own row) | met | `la_offset_tt` | schematic |
+| la_common_mode |  | ss | 17.22 mV | at most 30 mV (own row) | met | `la_offset_ss` | schematic |
+| la_common_mode |  | ff | 15.05 mV | at most 30 mV (own row) | met | `la_offset_ff` | schematic |
 | model_dco_error | The DCO table's error at the lock codes | tt | 0.1483 MHz | at most 2.5 MHz (own row) | met | `model_tt` | model and schematic |
-| model_dco_error |  | ss | 0.6470 MHz | at most 2.5 MHz (own row) | met | `model_ss` | model and schematic |
+| model_dco_error |  | ss | 0.6951 MHz | at most 2.5 MHz (own row) | met | `model_ss` | model and schematic |
 | model_dco_error |  | ff | 0.2410 MHz | at most 2.5 MHz (own row) | met | `model_ff` | model and schematic |
 | dco_proportional_step_largest | The largest of the four signed proportional steps near 4 GHz | tt | 12.98 MHz | at most 16 MHz (own row) | met | `dco_tt` | schematic |
 | dco_proportional_step_largest |  | ss | 13.28 MHz | at most 16 MHz (own row) | met | `dco_ss` | schematic |
@@ -130,15 +130,15 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | search_fmax_under_flow_clock | The highest DCO frequency that training visits | tt | 4.106 GHz | at most 4.285 GHz (own row) | met | `model_tt` | model |
 | search_fmax_under_flow_clock |  | ss | 4.156 GHz | at most 4.285 GHz (own row) | met | `model_ss` | model |
 | search_fmax_under_flow_clock |  | ff | 4.066 GHz | at most 4.285 GHz (own row) | met | `model_ff` | model |
-| model_agreement_linear | Opening at the sampler input at the data clocks' mid-rise | tt | not run (`frontend_linear_tt` predates frontend_linear.edge_eye_error_pct) | at most 5 % (own row) | not run |  | schematic and model |
-| model_agreement_linear |  | ss | not run (`frontend_linear_ss` predates frontend_linear.edge_eye_error_pct) | at most 5 % (own row) | not run |  | schematic and model |
-| model_agreement_linear |  | ff | not run (`frontend_linear_ff` predates frontend_linear.edge_eye_error_pct) | at most 5 % (own row) | not run |  | schematic and model |
-| transimpedance_wire_x2 | Small-signal differential transimpedance, photodiode current to limiting-amplifier output | ss, wire_scale=2 | 89.71 dBohm | at least 75 dBohm (own row) | met | `frontend_wire2_ss` | schematic |
-| bandwidth_wire_x2 | -3 dB bandwidth of the transimpedance | ss, wire_scale=2 | 6.955 GHz | at least 5 GHz (own row) | met | `frontend_wire2_ss` | schematic |
-| noise_wire_x2 | Input-referred noise current integrated to 6 GHz | tt, wire_scale=2 | 1.015 uA rms | at most 2.5 uA rms (own row) | met | `frontend_wire2_tt` | schematic |
-| offset_loop_low_corner_wire_x2 | Closed-loop low corner of the offset loop and the S2D average | tt, wire_scale=2 | 0.1400 MHz | at most 0.5 MHz (own row) | met | `frontend_wire2_tt` | schematic |
-| offset_loop_low_corner_wire_x2 |  | ss, wire_scale=2 | 0.05059 MHz | at most 0.5 MHz (own row) | met | `frontend_wire2_ss` | schematic |
-| offset_loop_low_corner_wire_x2 |  | ff, wire_scale=2 | 0.3882 MHz | at most 0.5 MHz (own row) | met | `frontend_wire2_ff` | schematic |
+| model_agreement_linear | Opening at the sampler input at the data clocks' mid-rise | tt | 0.1809 % | at most 5 % (own row) | met | `frontend_linear_tt` | schematic and model |
+| model_agreement_linear |  | ss | 0.7186 % | at most 5 % (own row) | met | `frontend_linear_ss` | schematic and model |
+| model_agreement_linear |  | ff | 0.5489 % | at most 5 % (own row) | met | `frontend_linear_ff` | schematic and model |
+| transimpedance_wire_x2 | Small-signal differential transimpedance, photodiode current to limiting-amplifier output | ss, wire_scale=2 | 89.64 dBohm | at least 75 dBohm (own row) | met | `frontend_wire2_ss` | schematic |
+| bandwidth_wire_x2 | -3 dB bandwidth of the transimpedance | ss, wire_scale=2 | 6.965 GHz | at least 5 GHz (own row) | met | `frontend_wire2_ss` | schematic |
+| noise_wire_x2 | Input-referred noise current integrated to 6 GHz | tt, wire_scale=2 | 1.014 uA rms | at most 2.5 uA rms (own row) | met | `frontend_wire2_tt` | schematic |
+| offset_loop_low_corner_wire_x2 | Closed-loop low corner of the offset loop and the S2D average | tt, wire_scale=2 | 0.1380 MHz | at most 0.5 MHz (own row) | met | `frontend_wire2_tt` | schematic |
+| offset_loop_low_corner_wire_x2 |  | ss, wire_scale=2 | 0.05082 MHz | at most 0.5 MHz (own row) | met | `frontend_wire2_ss` | schematic |
+| offset_loop_low_corner_wire_x2 |  | ff, wire_scale=2 | 0.3824 MHz | at most 0.5 MHz (own row) | met | `frontend_wire2_ff` | schematic |
 | dco_low_wire_x2 | Lowest frequency over all codes | tt, wire_scale=2 | 2.441 GHz | at most 3.6 GHz (own row) | met | `dco_wire2_tt` | schematic |
 | dco_low_wire_x2 |  | ss, wire_scale=2 | 2.087 GHz | at most 3.6 GHz (own row) | met | `dco_wire2_ss` | schematic |
 | dco_low_wire_x2 |  | ff, wire_scale=2 | 2.730 GHz | at most 3.6 GHz (own row) | met | `dco_wire2_ff` | schematic |
@@ -154,17 +154,17 @@ and a row that is unmet or not run but stands in `signoff/pending` is open.
 | dco_proportional_step_largest_wire_x2 | The largest of the four signed proportional steps near 4 GHz | tt, wire_scale=2 | 11.17 MHz | at most 16 MHz (own row) | met | `dco_wire2_tt` | schematic |
 | dco_proportional_step_largest_wire_x2 |  | ss, wire_scale=2 | 11.58 MHz | at most 16 MHz (own row) | met | `dco_wire2_ss` | schematic |
 | dco_proportional_step_largest_wire_x2 |  | ff, wire_scale=2 | 11.52 MHz | at most 16 MHz (own row) | met | `dco_wire2_ff` | schematic |
-| sampler_offset_wire_x2 | StrongARM sampler input offset, untrimmed | tt, wire_scale=2 | 15.29 mV | at most 20 mV (own row) | met | `sampler_offset_wire2_tt` | schematic |
-| sampler_offset_wire_x2 |  | ss, wire_scale=2 | 16.40 mV | at most 20 mV (own row) | met | `sampler_offset_wire2_ss` | schematic |
-| sampler_offset_wire_x2 |  | ff, wire_scale=2 | 15.08 mV | at most 20 mV (own row) | met | `sampler_offset_wire2_ff` | schematic |
+| sampler_offset_wire_x2 | StrongARM sampler input offset, untrimmed | tt, wire_scale=2 | 14.26 mV | at most 20 mV (own row) | met | `sampler_offset_wire2_tt` | schematic |
+| sampler_offset_wire_x2 |  | ss, wire_scale=2 | 14.91 mV | at most 20 mV (own row) | met | `sampler_offset_wire2_ss` | schematic |
+| sampler_offset_wire_x2 |  | ff, wire_scale=2 | 14.41 mV | at most 20 mV (own row) | met | `sampler_offset_wire2_ff` | schematic |
 <!-- rows end -->
 
 ### Lane
 
 The `lane` bench measures the blocks, trains the RTL on the model and then runs the whole
 transistor slice from the photodiode current through the bench's bump, trace and pad to the
-demux outputs. It starts from the codes, offset-loop and S2D reference voltages and sampling
-phase found on the model, sends 160 bits of PRBS7 at 8 Gb/s and 50 uA pp with the proportional
+demux outputs. It starts from the codes and sampling phase found on the model, with the
+offset-loop filter and the S2D reference at their state under data, sends 160 bits of PRBS7 at 8 Gb/s and 50 uA pp with the proportional
 path live, and compares the last 127 at the demux outputs. Runs `lane_tt`, `lane_ss`, `lane_ff`
 (schematic; the model's eye from the model):
 
@@ -172,11 +172,12 @@ path live, and compares the last 127 at the demux outputs. Runs `lane_tt`, `lane
 |---|---|---|---|---|
 | Bit errors, of 127 compared | 0 | 0 | 0 | 0 at every corner |
 | Edge-order errors | 0 | 0 | 0 | 0 (own row) |
-| Eye height at the sampler input (mVppd) | 1151 | 887 | 1239 | 130 at ss |
-| Eye width at the sampler input (UI) | 0.990 | 0.979 | 0.996 | 0.55 at ss |
-| Model's eye height on the same bits (mVppd), model | 1152 | 939 | 1236 |  |
-| Model against lane, eye height (%) | 0.09 | 5.92 | 0.21 | 20 |
-| Energy, transistor blocks with DCO, divider, clock buffers (pJ/bit) | 0.314 | 0.242 | 0.454 | 1.4 at tt |
+| Eye height at the sampler input (mVppd) | 1152 | 916 | 1238 | 130 at ss |
+| Eye width at the sampler input (UI) | 0.991 | 0.957 | 0.984 | 0.55 at ss |
+| Model's eye height on the same bits (mVppd), model | 1152 | 962 | 1236 |  |
+| Model against lane, eye height (%) | 0.03 | 4.98 | 0.18 | 20 |
+| Slow nodes under data, largest shift from idle (mV) | -0.135 | -0.149 | -0.104 | |
+| Energy, transistor blocks with DCO, divider, clock buffers (pJ/bit) | 0.318 | 0.245 | 0.460 | 1.4 at tt |
 | Codes from the RTL on the model (coarse, fine) | 29, 24 | 17, 42 | 36, 36 | |
 
 A 127-bit run shows function, not an error rate, and ngspice adds no device noise in
@@ -202,9 +203,9 @@ abs(mean) + 3 sigma.
 |---|---|---|---|---|
 | Lock from cold at 200 ppm, power-up included (us) | 20.2 | 21.2 | 19.6 | 50 |
 | Jitter tolerance at 4 MHz (UIpp) | 2.0 | 2.0 | 2.0 | 0.3 |
-| Sensitivity with the decision noise (uA pp) | 34.7 | 38.9 | 37.6 | 30 (stretch) |
+| Sensitivity with the decision noise (uA pp) | 34.6 | 38.9 | 37.5 | 30 (stretch) |
 | Highest DCO frequency visited in training (GHz) | 4.106 | 4.157 | 4.066 | 4.285 (own row) |
-| DCO table error at the lock codes (MHz) | 0.15 | 0.65 | 0.24 | 2.5 (own row) |
+| DCO table error at the lock codes (MHz) | 0.15 | 0.70 | 0.24 | 2.5 (own row) |
 
 The jitter sweep stops at 2.0 UIpp, so 2.0 is a lower bound. `doc/jtol.png` and
 `doc/margin.png` (`make model-plots`, model on the committed parameter sets) give the fuller
@@ -224,9 +225,10 @@ enough that a model with 25 % too much gain would pass.
 
 | Figure | tt | ss | ff | Runs | Source |
 |---|---|---|---|---|---|
-| Input noise to 6 GHz (uA rms) | 1.015 | 1.255 | 1.017 | `frontend_C` | schematic |
-| Decision noise (uA rms) | 2.329 | 2.439 | 2.517 | `frontend_C` | schematic |
-| Model against transistors, best-phase eye height at 5 uA pp (%) | 6.62 | 6.39 | 7.04 | `frontend_linear_C` | schematic and model |
+| Input noise to 6 GHz (uA rms) | 1.014 | 1.254 | 1.016 | `frontend_C` | schematic |
+| Decision noise (uA rms) | 2.332 | 2.447 | 2.521 | `frontend_C` | schematic |
+| Model against transistors, opening at the data clock edges at 5 uA pp (%) | 0.18 | 0.72 | 0.55 | `frontend_linear_C` | schematic and model |
+| Model against transistors, best-phase eye height at 5 uA pp (%) | 7.30 | 8.37 | 7.93 | `frontend_linear_C` | schematic and model |
 
 The block figures at every corner, the doubled wire loads (`wire_scale = 2`, the stand-in for
 layout on this kit) and the methods behind each figure are in `doc/datasheet.rst`, and the
