@@ -760,7 +760,9 @@ STEP_FIGURES = {
     "lane": [("lane.errors", SAME), ("lane.edge_errors", SAME), ("lane.eye_mv", WITHIN_1_PERCENT),
              ("lane.eye_ui", WITHIN_1_PERCENT), ("lane.pj_per_bit", WITHIN_1_PERCENT),
              ("lane.dco_ghz", HALF_MHZ_IN_GHZ), ("lane.coarse_code", SAME),
-             ("lane.fine_code", SAME), ("lane.model_eye_error_pct", SHOWN),
+             ("lane.fine_code", SAME), ("lane.oc_p_shift_mv", HALF_MV),
+             ("lane.oc_n_shift_mv", HALF_MV), ("lane.ref_shift_mv", HALF_MV),
+             ("lane.model_eye_error_pct", SHOWN),
              ("lane.max_step_ps", SHOWN), ("lane.step_fallbacks", SAME), ("lane.cpu_s", SHOWN)],
     "model": [("model.lock_us", WITHIN_1_PERCENT), ("model.search_fmax_ghz", HALF_MHZ_IN_GHZ),
               ("model.jtol_4mhz_uipp", WITHIN_1_PERCENT),
@@ -868,10 +870,10 @@ def methods_section(runs):
              "ran at 3 ps as a command, but its log's recovered singular-matrix warning at ff hot",
              "low voided that run at 1 ps too, so it is a plain deck at 1 ps again",
              "(``doc/failures.rst``, \"Retimer bench as a command at a crossing\"). The lane's",
-             "preamble and",
-             "main run take 1.5 ps",
-             "while the table that chose its lock codes stays at 1 ps, so its ring frequency is",
-             "held within 0.5 MHz of its own run at 1 ps.", ""]
+             "preamble and main run take 1.5 ps while the table that chose its lock codes stays",
+             "at 1 ps, so its ring frequency is held within 0.5 MHz of its own run at 1 ps. Its",
+             "search for the state under data runs its front-end transients at 2 ps, and the",
+             "shifts it finds from idle are held within 0.5 mV of the same search at 1 ps.", ""]
     for bench, figures in STEP_FIGURES.items():
         rows, used = step_rows(runs, bench, figures)
         lines += [f"``{bench}``", ""]

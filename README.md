@@ -284,31 +284,36 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy:
 
 `.ci/run` installs what it uses, runs the pytest tests and then `signoff run` on
 `signoff/orx8.toml`, every bench at tt, ss and ff and every fault. The whole run was timed once
-on this design: a clean clone of commit 796dd10 with an empty HOME and the locked limits beside
+on this design: a clean clone of commit ccc5be0 with an empty HOME and the locked limits beside
 it, pinned to two cores (`taskset -c 0,1 bash .ci/run` under `/usr/bin/time -v`, so signoff ran
-two workers), while other work used the machine's other six cores. It gave 1,085 passed tests
-and SIGNOFF PASS, with lock 2 of 2, spec 47 of 47 in 2,548 s and faults 5 of 5 in 244 s. It was
-not run on 8 cores on this design. The run before these changes, on commit d518046 alone on 8
-cores, is given for comparison.
+two workers). Other record runs used four to six of the machine's other cores for the first
+ten minutes, and the machine was otherwise idle. It gave 1,177 passed tests and SIGNOFF PASS,
+with lock 2 of 2, spec 48 of 48 in 1,936 s and faults 5 of 5 in 164 s. It was not run on
+8 cores on this design. The earlier runs are given for comparison. The run on 796dd10 shared
+the machine with other runs on its other six cores, and its `dco` bench, whose circuit has not
+changed since, printed 125 to 154 CPU s against 89 to 103 here, so the machine's load moves
+these figures by a third.
 
 | Run | CPU time (user and system) | Wall time |
 |---|---|---|
+| commit ccc5be0, pinned to two cores | 4,173 CPU s (70 CPU minutes) | 35.6 minutes |
 | commit 796dd10, pinned to two cores | 5,536 CPU s (92 CPU minutes) | 47.2 minutes |
 | commit d518046, 8 cores | 13,509 CPU s (225 CPU minutes) | 45.2 minutes |
 
-The CPU time that each bench printed in the run on 796dd10 (s):
+The CPU time that each bench printed in the run on ccc5be0 (s):
 
 | Bench | tt | ss | ff | Doubled wire loads, tt, ss, ff |
 |---|---|---|---|---|
-| lane | 567 | 481 | 564 | |
-| model | 124 | 145 | 150 | |
-| dco | 148 | 130 | 129 | 154, 128, 125 |
-| frontend_linear | 51 | 48 | 47 | |
-| logic | 159 | | | |
-| flow | 1,393 | | | |
-| fault `bbpd_up_dn_swapped_model` (model) | 75 | 80 | 61 | |
-| fault `loop_filter_integral_sign` (logic) | 39 | | | |
-| fault `die_too_small` (flow) | 73 | | | |
+| lane, with its model part and the search for the state under data | 400 | 385 | 410 | |
+| search for the state under data, in the lane | 42 | 40 | 41 | |
+| model | 101 | 101 | 112 | |
+| dco | 91 | 92 | 89 | 101, 103, 99 |
+| frontend_linear | 44 | 42 | 43 | |
+| logic | 120 | | | |
+| flow | 1,066 | | | |
+| fault `bbpd_up_dn_swapped_model` (model) | 50 | 49 | 41 | |
+| fault `loop_filter_integral_sign` (logic) | 27 | | | |
+| fault `die_too_small` (flow) | 49 | | | |
 
 The deck benches, `sampler_offset`, `la_offset`, `divider`, `demux` and `retimer_alignment`
 print no CPU time, and neither do the faults `bbpd_up_dn_swapped` and
