@@ -1,5 +1,14 @@
 .subckt la inp inn outp outn vdd vss
 
+* BAND LIMIT
+* Every sampler sees the whole band at the LA output. The capacitors across the feedback
+* resistors of stages 2 and 4 give two defined poles there, R times C of designed parts
+* with no trim. Without them the front end passed 7.1 GHz at ss and 12.3 GHz at ff and
+* the decision noise was 1.62 and 1.78 uA rms; with 1.4 fF they give 5.8 and 9.9 GHz and
+* 1.15 and 1.36 uA rms. The poles move with R and C, lowest at ss, so 1.4 fF is the
+* largest that keeps 5.5 GHz there with margin. Two poles cut more noise than one for the
+* same band at ss.
+
 * STAGE 1
 N1p st1p inp vss vss nmos_lvt nfin=20 l=20n $ gm 2.6 mS with the pmos, gain 6.9 into R2
 Np1p st1p inp vdd vdd pmos_lvt nfin=20 l=20n $ same ratio as the s2d replica
@@ -10,9 +19,11 @@ Np1n st1n inn vdd vdd pmos_lvt nfin=20 l=20n $ matches Np1p
 N2p st2p st1p vss vss nmos_lvt nfin=20 l=20n $ low input impedance for stage 1, 60 GHz for the pair
 Np2p st2p st1p vdd vdd pmos_lvt nfin=20 l=20n $ balanced trip point
 R2p st1p st2p {3.3e3*res_scale} $ gain 6.9 at tt, keeps 75 dBohm at ss devices with R 15 % low
+Cf2p st1p st2p {1.4e-15*cap_scale} $ band-limiting pole with R2p, see BAND LIMIT
 N2n st2n st1n vss vss nmos_lvt nfin=20 l=20n $ matches N2p
 Np2n st2n st1n vdd vdd pmos_lvt nfin=20 l=20n $ matches Np2p
 R2n st1n st2n {3.3e3*res_scale} $ matches R2p
+Cf2n st1n st2n {1.4e-15*cap_scale} $ matches Cf2p
 
 * STAGE 3
 N3p st3p st2p vss vss nmos_lvt nfin=20 l=20n $ same as stage 1, gain 6.9 into R4
@@ -24,9 +35,11 @@ Np3n st3n st2n vdd vdd pmos_lvt nfin=20 l=20n $ matches Np3p
 N4p outp st3p vss vss nmos_lvt nfin=12 l=20n $ 40 GHz into four sampler pairs
 Np4p outp st3p vdd vdd pmos_lvt nfin=36 l=20n $ three times the nmos for a 0.38 V trip, near the sampler common mode
 R4p st3p outp {3.3e3*res_scale} $ same as R2p
+Cf4p st3p outp {1.4e-15*cap_scale} $ band-limiting pole with R4p, see BAND LIMIT
 N4n outn st3n vss vss nmos_lvt nfin=12 l=20n $ matches N4p
 Np4n outn st3n vdd vdd pmos_lvt nfin=36 l=20n $ matches Np4p
 R4n st3n outn {3.3e3*res_scale} $ matches R4p
+Cf4n st3n outn {1.4e-15*cap_scale} $ matches Cf4p
 
 * LOOP BIAS
 * Every loop tail copies the gate voltage of one wide diode fed from vdd through Rbias, so the
@@ -56,8 +69,8 @@ Rcmerrref vdd cmerrref {24e3*res_scale} $ matches Rcmerr
 Nsteer cmsense cmerrref steertail vss nmos_lvt nfin=32 l=20n $ matches Nsteerref
 Nsteerref pgate cmerr steertail vss nmos_lvt nfin=32 l=20n $ less source current as the sensed common mode rises
 Nsteertail steertail bias vss vss nmos_lvt nfin=32 l=20n $ 18 uA, sources span 0 to 180 uA a side
-Npcmsense cmsense cmsense vdd vdd pmos_lvt nfin=8 l=20n $ equal to Npgate
-Npgate pgate pgate vdd vdd pmos_lvt nfin=8 l=20n $ diode that the input sources mirror
+Npcmsense cmsense cmsense vdd vdd pmos_lvt nfin=4 l=20n $ equal to Npgate
+Npgate pgate pgate vdd vdd pmos_lvt nfin=4 l=20n $ diode that the input sources mirror, at the sources' density
 * Without capacitance of their own on the filter nodes, the loop with its error amplifier
 * oscillated after a step of common-mode current at the LA input, and with 10 fF it still
 * rang at ff. At 30 fF the step settled with no overshoot at tt, ss and ff, and 50 fF
@@ -94,20 +107,23 @@ Rgatediff gate_p gate_n {27e3*res_scale} $ cuts the differential gain to 3, leav
 Cgate gate_p gate_n {1.8e-12*cap_scale} $ 5 MHz pole keeps the sense noise out of the band
 
 * INJECTION
-* The injection tail and Nsinkp and Nsinkn together take the source current, so the
+* The injection tail and Rsinkp and Rsinkn together take the source current, so the
 * common-mode sources sit mid-range and can move 92 uA either way to absorb the common-mode
 * current error of the s2d sinks.
+* Every source on this node carries noise into the band, referred to the photocurrent by
+* the S2D pair's gm times Rf. The sinks are resistors, and the sources and the injection
+* pair run at a higher current density, for less gm per microampere.
 * The tail sets the loop's range. It must cover the differential current error of the s2d
 * sinks and pair, which follows iref, while the tail follows Rbias and is smallest against
 * it with fast devices and R 15 % high. With a 160-fin tail one seed of la_offset there
 * needed the whole tail and the loop ran to its end.
-Ninjp inp gate_p inject vss nmos_lvt nfin=40 l=20n $ same gm on the larger tail as 64 fins on 92 uA, so the loop gain holds
-Ninjn inn gate_n inject vss nmos_lvt nfin=40 l=20n $ matches Ninjp
+Ninjp inp gate_p inject vss nmos_lvt nfin=16 l=20n $ 3.3 uA a fin, 0.88 mS against 1.28 mS at 40 fins; with the S2D gain now 4 the loop gain holds
+Ninjn inn gate_n inject vss nmos_lvt nfin=16 l=20n $ matches Ninjp
 Ninject inject bias vss vss nmos_lvt nfin=192 l=20n $ 108 uA tail, twenty-four bias units, corrects 52 uA a side at tt
-Npsrcp inp pgate vdd vdd pmos_lvt nfin=80 l=20n $ ten times Npgate, 92 uA at balance
-Npsrcn inn pgate vdd vdd pmos_lvt nfin=80 l=20n $ matches Npsrcp
-Nsinkp inp bias vss vss nmos_lvt nfin=64 l=20n $ 39 uA, with the tail puts the sources mid-range
-Nsinkn inn bias vss vss nmos_lvt nfin=64 l=20n $ matches Nsinkp
+Npsrcp inp pgate vdd vdd pmos_lvt nfin=40 l=20n $ ten times Npgate, 91 uA at balance, 2.3 uA a fin for less gm per uA than 80 fins
+Npsrcn inn pgate vdd vdd pmos_lvt nfin=40 l=20n $ matches Npsrcp
+Rsinkp inp vss {8.6e3*res_scale} $ 39 uA at tt, with the tail puts the sources mid-range, with far less noise than a mirror
+Rsinkn inn vss {8.6e3*res_scale} $ matches Rsinkp
 
 * WIRE LOADS
 Cst1p st1p vss {wire_cap*wire_scale}

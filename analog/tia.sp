@@ -1,5 +1,5 @@
 .subckt tia in out vdd vss
-Nn out in vss vss nmos_lvt nfin=280 l=20n $ with the pmos, 7 GHz at ss into the 0.4 pF of photodiode, line and pad
-Np out in vdd vdd pmos_lvt nfin=280 l=20n $ equal to the nmos so the trip point sits near vdd/2
-Rf in out {600*res_scale} $ 55 dBohm, the largest that keeps 7 GHz at ss
+Nn out in vss vss nmos_lvt nfin=360 l=20n $ with the pmos 51 mS at tt; wider than the 7 GHz at ss needs, to cut its own noise and leave band for the LA's poles
+Np out in vdd vdd pmos_lvt nfin=360 l=20n $ equal to the nmos so the trip point sits near vdd/2
+Rf in out {700*res_scale} $ 57 dBohm; less thermal noise than 600 ohm, and the wider inverter keeps 5.8 GHz at ss with the LA's poles
 .ends tia
