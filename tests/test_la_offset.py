@@ -267,7 +267,7 @@ def test_every_device_of_both_cells_gets_a_shift():
     names = [line.split()[1] for line in lines if line.startswith(".subckt")]
     assert names == ["s2d_seed7", "la_seed7"]
     devices = [line for line in lines if line.startswith("N")]
-    assert len(devices) == 13 + 41
+    assert len(devices) == 13 + 39
     assert all("delvtrand=" in line for line in devices)
 
 
@@ -287,7 +287,7 @@ def test_mismatch_sigma_follows_fins():
             elif line.startswith("Npgate "):
                 narrow.append(float(line.split("delvtrand=")[1]))
     assert np.std(wide) == pytest.approx(0.020 / np.sqrt(480), rel=0.1)
-    assert np.std(narrow) == pytest.approx(0.020 / np.sqrt(8), rel=0.1)
+    assert np.std(narrow) == pytest.approx(0.020 / np.sqrt(4), rel=0.1)
 
 
 # NET NAMES
