@@ -17,7 +17,7 @@ DCO_PORTS = ["clk0", "clk90", "clk180", "clk270", *COARSE, *FINE,
 # Sampler clocks in the order of the streams
 SAMPLER_CLOCKS = dict(zip(STREAMS, ("clk0", "clk90", "clk180", "clk270")))
 
-SIGNAL_NETS = ["tia_out", "s2d_p", "s2d_n", "la_p", "la_n", "itail", "iring",
+SIGNAL_NETS = ["tia_out", "s2d_p", "s2d_n", "la_p", "la_n", "itail", "iring", "idc",
                *STREAMS, *(f"{stream}_b" for stream in STREAMS),
                *(f"rt_{stream}" for stream in STREAMS), *DEMUX_OUTPUTS]
 # up and dn reach the proportional units on all four ring stages, so they carry a clock wire
@@ -45,6 +45,7 @@ def rx_lane():
         "",
         "* FRONT END",
         "xtia pad tia_out vdd vss tia",
+        "xdc pad tia_out idc vdd vss dccancel",
         "xs2d tia_out s2d_p s2d_n itail vdd vss s2d",
         "xla s2d_p s2d_n la_p la_n vdd vss la",
         "",
@@ -77,7 +78,7 @@ def rx_lane():
     body += [
         "",
         "* BIAS",
-        "xbias iref itail iring vdd vss bias",
+        "xbias iref itail iring idc vdd vss bias",
         "",
         "* WIRE LOADS",
     ]

@@ -64,20 +64,20 @@ Ncmp cmerr oc_p cmtail vss nmos_lvt nfin=64 l=20n $ half of the sensed common mo
 Ncmn cmerr oc_n cmtail vss nmos_lvt nfin=64 l=20n $ half of the sensed common mode
 Ncmref cmerrref cmref cmtail vss nmos_lvt nfin=128 l=20n $ equal to Ncmp and Ncmn together, 2.5 mV pair sigma
 Ncmtail cmtail bias vss vss nmos_lvt nfin=32 l=20n $ 18 uA
-Rcmerr vdd cmerr {24e3*res_scale} $ gain about 7 with a 0.22 V drop
+Rcmerr vdd cmerr {24e3*res_scale} $ gain about 7 with a 0.22 V drop; a 0.32 V drop starved the steering tail at ff, 0.665 V and 100 C
 Rcmerrref vdd cmerrref {24e3*res_scale} $ matches Rcmerr
 Nsteer cmsense cmerrref steertail vss nmos_lvt nfin=32 l=20n $ matches Nsteerref
 Nsteerref pgate cmerr steertail vss nmos_lvt nfin=32 l=20n $ less source current as the sensed common mode rises
-Nsteertail steertail bias vss vss nmos_lvt nfin=32 l=20n $ 18 uA, sources span 0 to 180 uA a side
-Npcmsense cmsense cmsense vdd vdd pmos_lvt nfin=4 l=20n $ equal to Npgate
-Npgate pgate pgate vdd vdd pmos_lvt nfin=4 l=20n $ diode that the input sources mirror, at the sources' density
+Nsteertail steertail bias vss vss nmos_lvt nfin=48 l=20n $ 27 uA, sources span 0 to 270 uA a side
+Npcmsense cmsense cmsense vdd vdd pmos_lvt nfin=8 l=20n $ equal to Npgate
+Npgate pgate pgate vdd vdd pmos_lvt nfin=8 l=20n $ diode that the input sources mirror; with 4 fins its mismatch left one la_offset seed at ss and 0 C short of source current
 * Without capacitance of their own on the filter nodes, the loop with its error amplifier
 * oscillated after a step of common-mode current at the LA input, and with 10 fF it still
 * rang at ff. At 30 fF the step settled with no overshoot at tt, ss and ff, and 50 fF
 * is taken for margin. These set the loop's dominant pole, and the lane
 * no longer leans on them, since it starts from the state under data.
-Ccompp oc_p vss {50e-15*cap_scale} $ dominant pole of the common-mode loop, 2.4 us with Rfltp
-Ccompn oc_n vss {50e-15*cap_scale} $ matches Ccompp
+Ccompp oc_p vss {75e-15*cap_scale} $ dominant pole of the common-mode loop, 3.5 us with Rfltp
+Ccompn oc_n vss {75e-15*cap_scale} $ matches Ccompp
 
 * OFFSET FILTER
 * The capacitor sits between the filter nodes, so their common mode follows the LA output
@@ -117,12 +117,12 @@ Cgate gate_p gate_n {1.8e-12*cap_scale} $ 5 MHz pole keeps the sense noise out o
 * sinks and pair, which follows iref, while the tail follows Rbias and is smallest against
 * it with fast devices and R 15 % high. With a 160-fin tail one seed of la_offset there
 * needed the whole tail and the loop ran to its end.
-Ninjp inp gate_p inject vss nmos_lvt nfin=16 l=20n $ 3.3 uA a fin, 0.88 mS against 1.28 mS at 40 fins; with the S2D gain now 4 the loop gain holds
-Ninjn inn gate_n inject vss nmos_lvt nfin=16 l=20n $ matches Ninjp
-Ninject inject bias vss vss nmos_lvt nfin=192 l=20n $ 108 uA tail, twenty-four bias units, corrects 52 uA a side at tt
-Npsrcp inp pgate vdd vdd pmos_lvt nfin=40 l=20n $ ten times Npgate, 91 uA at balance, 2.3 uA a fin for less gm per uA than 80 fins
-Npsrcn inn pgate vdd vdd pmos_lvt nfin=40 l=20n $ matches Npsrcp
-Rsinkp inp vss {8.6e3*res_scale} $ 39 uA at tt, with the tail puts the sources mid-range, with far less noise than a mirror
+Ninjp inp gate_p inject vss nmos_lvt nfin=40 l=20n $ with 16 fins two la_offset seeds at ff with R and C high ran out of gate swing
+Ninjn inn gate_n inject vss nmos_lvt nfin=40 l=20n $ matches Ninjp
+Ninject inject bias vss vss nmos_lvt nfin=256 l=20n $ 144 uA tail, thirty-two bias units, for the doubled S2D's larger current errors
+Npsrcp inp pgate vdd vdd pmos_lvt nfin=80 l=20n $ ten times Npgate, the injection and Rsinkp at balance
+Npsrcn inn pgate vdd vdd pmos_lvt nfin=80 l=20n $ matches Npsrcp
+Rsinkp inp vss {8.6e3*res_scale} $ 39 uA at tt, so the sources sit mid-range, with far less noise than a mirror
 Rsinkn inn vss {8.6e3*res_scale} $ matches Rsinkp
 
 * WIRE LOADS

@@ -21,11 +21,11 @@ Npref outn ref tail vdd pmos_lvt nfin=256 l=20n $ matches Npin
 
 * SINK BIAS
 * The tail runs with about 0.1 V across it, so its current misses the mirror ratio by a
-* corner-dependent amount. A one-eighth replica of the tail and one pair device, its gate
-* on ref, measures the current that the tail really delivers and the sinks copy it.
-Npreptail reptail pgate vdd vdd pmos_lvt nfin=16 l=20n $ one eighth of Nptail
-Npreppair repdrain ref reptail vdd pmos_lvt nfin=64 l=20n $ one eighth of the two pair devices
-Nrepdiode repdrain repdrain vss vss nmos_lvt nfin=12 l=20n $ 5 uA a fin, a quarter of each sink
+* corner-dependent amount. A quarter-size replica of the tail and the pair, its gate on
+* ref, measures the current that the tail really delivers and the sinks copy it.
+Npreptail reptail pgate vdd vdd pmos_lvt nfin=32 l=20n $ a quarter of Nptail, so the sinks' common-mode error is the LA loop's to absorb
+Npreppair repdrain ref reptail vdd pmos_lvt nfin=128 l=20n $ a quarter of the two pair devices
+Nrepdiode repdrain repdrain vss vss nmos_lvt nfin=24 l=20n $ 5 uA a fin, half of each sink
 
 * LOADS
 * The sinks take the pair current, so the load resistors carry only the signal and the

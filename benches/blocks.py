@@ -76,6 +76,7 @@ def main():
         "powerup_us": settling["powerup_s"] * 1e6,
         "filter_settle_us": settling["filter_s"] * 1e6,
         "reference_settle_us": settling["reference_s"] * 1e6,
+        "cancellation_settle_us": settling["cancellation_s"] * 1e6,
     })
 
     # SAMPLER COMMON MODE

@@ -7,6 +7,7 @@ Vtia vdd_tia 0 {vdd}
 Vs2d vdd_s2d 0 {vdd}
 Vla vdd_la 0 {vdd}
 Vbias vdd_bias 0 {vdd}
+Vdc vdd_dc 0 {vdd}
 Vring vdd_ring 0 {vdd}
 
 * BENCH NETWORK
@@ -16,9 +17,10 @@ Xlink ipd pad link
 
 * FRONT END
 Xtia pad tia_out vdd_tia 0 tia
+Xdc pad tia_out idc vdd_dc 0 dccancel
 Xs2d tia_out s2d_p s2d_n itail vdd_s2d 0 s2d
 Xla s2d_p s2d_n la_p la_n vdd_la 0 la
-Xbias iref itail iring vdd_bias 0 bias
+Xbias iref itail iring idc vdd_bias 0 bias
 
 * DCO RING SOURCE
 Npring iring iring vdd_ring vdd_ring pmos_lvt nfin=8 l=20n
@@ -40,6 +42,7 @@ Cs2dn s2d_n 0 {wire_cap*wire_scale}
 Clap la_p 0 {wire_cap*wire_scale}
 Clan la_n 0 {wire_cap*wire_scale}
 Citail itail 0 {wire_cap*wire_scale}
+Cidc idc 0 {wire_cap*wire_scale}
 Ciring iring 0 {wire_cap*wire_scale}
 
 * TIMED SAMPLER
@@ -156,6 +159,30 @@ let sampler_noise_mvrms = pair_density/sqrt($integration_s)*1e3
 let sampler_noise_uarms = sampler_noise_mvrms*1e-3/$zt_mid_ohm*1e6
 let decision_noise_uarms = sqrt($la_noise_uarms^2+sampler_noise_uarms^2)
 print sampler_noise_mvrms sampler_noise_uarms decision_noise_uarms
+
+* DC CANCELLATION
+* At ten times the bench's light, a 420 uA mean, the loop sinks the excess at the TIA input and
+* holds the TIA output at the replica's level for the nominal 42 uA. The loop is an integrator,
+* so the TIA output's response to the photocurrent rises through its crossover: the crossover
+* is read where that response has come within 3 dB of its value at 100 MHz. The range is read at
+* a 580 uA mean, where the sink must take some 500 uA.
+alter ipd dc = 420u
+op
+let dc_sink_ua = @n.xdc.ndc[ids]*1e6
+let dc_error_mv = (v(tia_out)-v(xdc.target))*1e3
+print dc_sink_ua dc_error_mv
+ac dec 20 100 1e9
+let ztia = db(v(tia_out))
+meas ac ztia_mid find ztia at=100e6
+let ztia_down = ztia_mid-3
+meas ac dc_crossover when ztia=ztia_down rise=1
+let dc_crossover_khz = dc_crossover/1e3
+print dc_crossover_khz
+alter ipd dc = 580u
+op
+let dc_range_sink_ua = @n.xdc.ndc[ids]*1e6
+let dc_range_error_mv = (v(tia_out)-v(xdc.target))*1e3
+print dc_range_sink_ua dc_range_error_mv
 
 .endc
 .end

@@ -43,7 +43,9 @@ def cpu_seconds():
 
 
 class Bench:
-    def __init__(self):
+    def __init__(self, mean=lane.I_MEAN, swing=linear.I_PP):
+        self.mean = mean
+        self.swing = swing
         self.corner = setting("SIGNOFF_CORNER")
         self.vdd = float(setting("SIGNOFF_VDD"))
         self.header = Path(setting("SIGNOFF_HEADER")).resolve()
@@ -67,7 +69,7 @@ class Bench:
                 *step.tran_control(stop, value, output, probes),
             ])
             return blocks.write_deck(self.workdir / f"{name}.sp",
-                                     f"orx8 front end at {linear.I_PP * 1e6:g} uA pp, {name}, "
+                                     f"orx8 front end at {self.swing * 1e6:g} uA pp, {name}, "
                                      f"{self.corner}",
                                      [self.header, self.netlist, blocks.LINK],
                                      network + "\n\n" + control)
@@ -77,8 +79,8 @@ class Bench:
 
     def photocurrent(self, name, bits, t_start):
         table = self.workdir / f"{name}.pwl"
-        centres = stimulus.photocurrent_pwl(bits, lane.UNIT_INTERVAL, t_start, lane.I_MEAN,
-                                            linear.I_PP, lane.EDGE_20_80, table)
+        centres = stimulus.photocurrent_pwl(bits, lane.UNIT_INTERVAL, t_start, self.mean,
+                                            self.swing, lane.EDGE_20_80, table)
         return stimulus.pwl_instance("Ipd", "0", "ipd", table), np.array(centres)
 
     # STEPS

@@ -138,9 +138,11 @@ def nominal_deck(header, netlist, link, names):
              f"Iref 0 iref {REFERENCE_A}",
              "Xlink ipd pad link",
              "Xtia pad in vdd 0 tia",
+             "Xdc pad in idc vdd 0 dccancel",
+             "Cidc idc 0 {wire_cap*wire_scale}",
              "Xs2d in s2d_p s2d_n itail vdd 0 s2d",
              "Xla s2d_p s2d_n la_p la_n vdd 0 la",
-             "Xbias iref itail iring vdd 0 bias",
+             "Xbias iref itail iring idc vdd 0 bias",
              "Npring iring iring vdd vdd pmos_lvt nfin=8 l=20n",
              "Cpad pad 0 {wire_cap*wire_scale}"]
     lines += [f"C{net} {net} 0 {{wire_cap*wire_scale}}" for net in TOP_NETS]
@@ -162,7 +164,7 @@ def sample_deck(title, header, netlist, sample, cells, input_v, analysis, method
     lines += ["Vdd vdd 0 {vdd}",
               f"Vinput input 0 {input_v:.9g}",
               f"Iref{k} 0 iref{k} {REFERENCE_A}",
-              f"Xbias{k} iref{k} itail{k} iring{k} vdd 0 bias",
+              f"Xbias{k} iref{k} itail{k} iring{k} vdd vdd 0 bias",
               f"Npring{k} iring{k} iring{k} vdd vdd pmos_lvt nfin=8 l=20n",
               f"Rsource{k} input in{k} {SOURCE_OHM}",
               f"Xs2d{k} in{k} s2d_p{k} s2d_n{k} itail{k} vdd 0 s2d_seed{k}",

@@ -7,6 +7,7 @@ Vtia vdd_tia 0 {vdd}
 Vs2d vdd_s2d 0 {vdd}
 Vla vdd_la 0 {vdd}
 Vbias vdd_bias 0 {vdd}
+Vdc vdd_dc 0 {vdd}
 Vring vdd_ring 0 {vdd}
 
 * BENCH NETWORK
@@ -16,9 +17,10 @@ Xlink ipd pad link
 
 * FRONT END
 Xtia pad tia_out vdd_tia 0 tia
+Xdc pad tia_out idc vdd_dc 0 dccancel
 Xs2d tia_out s2d_p s2d_n itail vdd_s2d 0 s2d
 Xla s2d_p s2d_n la_p la_n vdd_la 0 la
-Xbias iref itail iring vdd_bias 0 bias
+Xbias iref itail iring idc vdd_bias 0 bias
 
 * DCO RING SOURCE
 Npring iring iring vdd_ring vdd_ring pmos_lvt nfin=8 l=20n
@@ -40,6 +42,7 @@ Cs2dn s2d_n 0 {wire_cap*wire_scale}
 Clap la_p 0 {wire_cap*wire_scale}
 Clan la_n 0 {wire_cap*wire_scale}
 Citail itail 0 {wire_cap*wire_scale}
+Cidc idc 0 {wire_cap*wire_scale}
 Ciring iring 0 {wire_cap*wire_scale}
 
 .control

@@ -30,7 +30,7 @@ LIMIT_RANGE = 3.0  # v_linear must reach this many times the output swing
 # The saturated LA output droops some 0.3 mV past its peak, because the last stage's input
 # keeps rising. A larger fall means the curve is not a limiter.
 FOLD_BACK = 0.01
-FRONT_BLOCKS = ("tia", "s2d", "la", "bias")
+FRONT_BLOCKS = ("tia", "dccancel", "s2d", "la", "bias")
 
 # SAMPLER
 OFFSET_SEEDS = 8
@@ -137,7 +137,7 @@ def front_end_network(photocurrent, samplers=True):
         lines.append(line.replace(" vdd vss ", f" vdd_{block} 0 "))
     # ring mirror as the lane bench draws it
     lines.append("Rring vdd_ring iring 5k")
-    for net in ("tia_out", "s2d_p", "s2d_n", "la_p", "la_n", "itail", "iring"):
+    for net in ("tia_out", "s2d_p", "s2d_n", "la_p", "la_n", "itail", "iring", "idc"):
         lines.append(f"Cw_{net} {net} 0 {{wire_cap*wire_scale}}")
     if samplers:
         lines += [f"xsampler_{stream} la_p la_n 0 {stream} {stream}_b vdd_samplers 0 sampler"
@@ -420,7 +420,7 @@ def powerup_deck(path, header, netlist):
         # few ns once the common-mode loop comes out of saturation, where a 20 ns step stopped
         # at ff.
         f"tran 10n {POWERUP_STOP:g} 0 5n",
-        "wrdata powerup.txt v(xla.oc_p) v(xla.oc_n) v(xs2d.ref)",
+        "wrdata powerup.txt v(xla.oc_p) v(xla.oc_n) v(xs2d.ref) v(xdc.g)",
         ".endc",
     ]
     return write_deck(path, "orx8 blocks: front-end power-up", [header, netlist, LINK],
@@ -450,17 +450,20 @@ def settle_time(t, error, band):
 
 
 def powerup(header, netlist, workdir, voltages):
-    """Settling of the offset filter difference and the S2D reference after a supply ramp."""
+    """Settling of the offset filter difference, the S2D reference and the DC-cancellation
+    loop's gate after a supply ramp."""
     workdir = Path(workdir)
     deck = powerup_deck(workdir / "powerup.sp", header, netlist)
     spice.run(deck, workdir, expect=["powerup.txt"])
-    probes = ["v(xla.oc_p)", "v(xla.oc_n)", "v(xs2d.ref)"]
+    probes = ["v(xla.oc_p)", "v(xla.oc_n)", "v(xs2d.ref)", "v(xdc.g)"]
     data = waves.read_wrdata(workdir / "powerup.txt", probes)
     filter_settled = voltages["xla.oc_p"] - voltages["xla.oc_n"]
     filter_error = data["v(xla.oc_p)"] - data["v(xla.oc_n)"] - filter_settled
     reference_error = data["v(xs2d.ref)"] - voltages["xs2d.ref"]
+    cancellation_error = data["v(xdc.g)"] - voltages["xdc.g"]
     times = {"filter_s": settle_time(data["time"], filter_error, SETTLE_BAND),
-             "reference_s": settle_time(data["time"], reference_error, SETTLE_BAND)}
+             "reference_s": settle_time(data["time"], reference_error, SETTLE_BAND),
+             "cancellation_s": settle_time(data["time"], cancellation_error, SETTLE_BAND)}
     times["powerup_s"] = max(times.values())
     return times
 

@@ -286,7 +286,7 @@ def iring_sink(netlist):
     if ".subckt bias " in text:
         # The reference diode starts near its own voltage. From 0 V the gmin steps of the held
         # ring lose node iref at ss and 0 C, and 0.4 V fails there too.
-        return ("Vbias vbias 0 {vdd}\nIref vbias iref 20u\nxbias iref itail iring vbias 0 bias\n"
+        return ("Vbias vbias 0 {vdd}\nIref vbias iref 20u\nxbias iref itail iring vbias vbias 0 bias\n"
                 "Vtail itail 0 0.3\n.nodeset v(iref)=0.33")
     return "Iring iring 0 40u"
 

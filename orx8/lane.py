@@ -27,8 +27,8 @@ CODE_RESISTANCE = 1e3
 STREAMS = ("d0", "e90", "d180", "e270")
 DEMUX_OUTPUTS = tuple(f"dm_{stream}_{half}" for stream in STREAMS for half in ("even", "odd"))
 DCO_CELLS = ("dco_stage", "dco_coarse", "dco_fine", "dco_prop")
-LEAF_BLOCKS = ("tia", "s2d", "la", "bias", "sampler", "bbpd", "retimer", *DCO_CELLS, "clkbuf",
-               "divider", "demux")
+LEAF_BLOCKS = ("tia", "dccancel", "s2d", "la", "bias", "sampler", "bbpd", "retimer", *DCO_CELLS,
+               "clkbuf", "divider", "demux")
 # Units that have a behavioural view. The DCO's view replaces its four leaf cells and the
 # generated parent together.
 VIEWS = ("tia", "s2d", "la", "bias", "sampler", "bbpd", "retimer", "dco", "clkbuf", "divider",
@@ -37,17 +37,18 @@ VIEWS = ("tia", "s2d", "la", "bias", "sampler", "bbpd", "retimer", "dco", "clkbu
 # The front end as rx_lane connects it, for its operating point on its own
 FRONT_END = (
     "xtia pad tia_out vdd vss tia",
+    "xdc pad tia_out idc vdd vss dccancel",
     "xs2d tia_out s2d_p s2d_n itail vdd vss s2d",
     "xla s2d_p s2d_n la_p la_n vdd vss la",
-    "xbias iref itail iring vdd vss bias",
+    "xbias iref itail iring idc vdd vss bias",
 )
 
-FRONT_END_NETS = ("tia_out", "s2d_p", "s2d_n", "la_p", "la_n", "itail")
+FRONT_END_NETS = ("tia_out", "s2d_p", "s2d_n", "la_p", "la_n", "itail", "idc")
 BENCH_NETS = ("pad", "ipd", "iref")
 SOURCE_NETS = ("vdda", "code_high", "code_low", "enable_high")
-# Slow nodes of the front end, which the fixed point holds and the settled check compares. A
-# new loop's filter node joins here.
-SETTLED_NODES = {"oc_p": "xla.oc_p", "oc_n": "xla.oc_n", "ref": "xs2d.ref"}
+# Slow nodes of the front end, which the fixed point holds and the settled check compares:
+# the offset filter, the S2D reference and the DC-cancellation loop's gate.
+SETTLED_NODES = {"oc_p": "xla.oc_p", "oc_n": "xla.oc_n", "ref": "xs2d.ref", "dc": "xdc.g"}
 
 # STATE UNDER DATA
 # The held nodes' currents are averaged over one whole PRBS7 period after a preamble, since
@@ -329,7 +330,7 @@ def hold_source(node):
 
 def lane_node(name):
     """The name in the lane deck of a front-end node, or None for a node the lane does not share."""
-    if name in FRONT_END_NETS or name.startswith(("xtia.", "xs2d.", "xla.", "xbias.")):
+    if name in FRONT_END_NETS or name.startswith(("xtia.", "xdc.", "xs2d.", "xla.", "xbias.")):
         return "xlane." + name
     if name in BENCH_NETS or name.startswith("xlink."):
         return name

@@ -310,7 +310,7 @@ def run_with_failures(monkeypatch, tmp_path, messages):
 
     monkeypatch.setattr(dco.spice, "run", fake_run)
     cells = tmp_path / "cells.sp"
-    cells.write_text(".subckt bias iref itail iring vdd vss\n.ends bias\n"
+    cells.write_text(".subckt bias iref itail iring idc vdd vss\n.ends bias\n"
                      + "".join((dco.ROOT / "analog" / f"dco_{bank}.sp").read_text()
                                for bank in ("coarse", "fine")))
     with pytest.raises(dco.spice.SimulationError):

@@ -287,7 +287,7 @@ def test_mismatch_sigma_follows_fins():
             elif line.startswith("Npgate "):
                 narrow.append(float(line.split("delvtrand=")[1]))
     assert np.std(wide) == pytest.approx(0.020 / np.sqrt(480), rel=0.1)
-    assert np.std(narrow) == pytest.approx(0.020 / np.sqrt(4), rel=0.1)
+    assert np.std(narrow) == pytest.approx(0.020 / np.sqrt(8), rel=0.1)
 
 
 # NET NAMES
@@ -591,7 +591,7 @@ def test_planted_sense_pair_shift_sets_the_residual(tmp_path):
                       ".param clock_wire_cap=1e-15\n.param wire_scale=1.0\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join((ROOT / "analog" / f"{name}.sp").read_text()
-                               for name in ("tia", "s2d", "la", "bias")))
+                               for name in ("tia", "dccancel", "s2d", "la", "bias")))
     text = netlist.read_text()
     inner = {cell: la_offset.inner_nets(la_offset.subckt_lines(text, cell))
              for cell in ("bias", "s2d", "la")}

@@ -14,6 +14,7 @@ xla.oc_n = 4.5219707637e-01
 xla.oc_p = 4.5219919180e-01
 xlink.bump = 3.4000000000e-01
 xs2d.ref = 3.1421150485e-01
+xdc.g = 1.2377000000e-01
 iring = 4.8950042607e-01
 """
 
@@ -41,7 +42,7 @@ def test_operating_point_reads_node_voltages():
     assert not any("#" in name for name in voltages)
 
 
-@pytest.mark.parametrize("node", ["xla.oc_p", "xla.oc_n", "xs2d.ref"])
+@pytest.mark.parametrize("node", ["xla.oc_p", "xla.oc_n", "xs2d.ref", "xdc.g"])
 def test_operating_point_without_a_settled_node_raises(node):
     text = "\n".join(line for line in OPERATING_POINT.splitlines()
                      if not line.startswith(node + " "))
@@ -82,13 +83,14 @@ def ic_values(text):
 
 def test_initial_conditions_hold_every_node():
     nodes = lane.voltage_nodes(LISTING) + ["ipd", "xlane.tia_out", "xlane.xla.oc_n",
-                                           "xlink.bump", "xlane.xs2d.ref"]
+                                           "xlink.bump", "xlane.xs2d.ref", "xlane.xdc.g"]
     voltages = lane.operating_point(OPERATING_POINT)
     values = ic_values(lane.initial_conditions(nodes, voltages, {"xlane.xdco.xdco.ph1p": 0.4}))
     assert values == pytest.approx({
         "clk2g": 0.0, "pad": 0.3393919005, "xlane.la_p": 0.0, "xlane.xla.oc_p": 0.4521991918,
         "xlane.xdco.xdco.ph1p": 0.4, "ipd": 0.3402739005, "xlane.tia_out": 0.31419185041,
-        "xlane.xla.oc_n": 0.45219707637, "xlink.bump": 0.34, "xlane.xs2d.ref": 0.31421150485})
+        "xlane.xla.oc_n": 0.45219707637, "xlink.bump": 0.34, "xlane.xs2d.ref": 0.31421150485,
+        "xlane.xdc.g": 0.12377})
 
 
 def test_initial_conditions_miss_no_front_end_node():
