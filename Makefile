@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/orx8.toml
 CORNER ?= tt
 
-.PHONY: all deps lane dco frontend test signoff ci pending step-pairs plots model-plots training-plot record-runs record-logic record-flow fixpoint-window lane-crossings layout-plot wire-x2 eye-wire-x2 datasheet readme-table clean
+.PHONY: all deps lane dco frontend test signoff ci pending step-pairs plots model-plots training-plot record-runs record-logic record-flow fixpoint-window lane-crossings layout-plot wire-x2 eye-wire-x2 input-range datasheet readme-table clean
 
 all: test
 
@@ -156,6 +156,12 @@ record-flow:
 # The routed logic from the flow run that record-flow leaves in build/runs.
 layout-plot:
 	$(PYTHON) doc/plot_layout.py build/runs/flow/spec/flow/tt
+
+# The slice's input range at tt: frontend_overload at 1 to 10 times the bench's light, two
+# at a time (about 7 CPU minutes), its record doc/runs/range/input_range_tt.csv and doc/input_range.png.
+input-range:
+	$(PYTHON) doc/plot_range.py run build/input_range
+	$(PYTHON) doc/plot_range.py plot build/input_range
 
 datasheet:
 	$(PYTHON) doc/gen_datasheet.py write doc/runs doc/datasheet.rst

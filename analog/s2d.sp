@@ -34,8 +34,8 @@ Nsinkp outp repdrain vss vss nmos_lvt nfin=48 l=20n $ half of the tail current
 Nsinkn outn repdrain vss vss nmos_lvt nfin=48 l=20n $ matches Nsinkp
 Rloadp outp mid {1.2e3*res_scale} $ gain 4 at tt with the pair gm and the LA input sinks
 Rloadn outn mid {1.2e3*res_scale} $ matches Rloadp
-Nmid mid mid vss vss nmos_lvt nfin=16 l=20n $ replica of the LA input inverter ratio
-Npmid mid mid vdd vdd pmos_lvt nfin=16 l=20n $ replica of the LA input inverter ratio
+Nmid mid mid vss vss nmos_lvt nfin=4 l=20n $ replica of the LA input inverter ratio; it carries only the loads' common-mode current
+Npmid mid mid vdd vdd pmos_lvt nfin=4 l=20n $ replica of the LA input inverter ratio
 
 * WIRE LOADS
 Cref ref vss {wire_cap*wire_scale}

@@ -9,6 +9,7 @@ sinks the excess at the TIA input, and the eye is read at the sampler input over
 the start, to show how far the data moves them; they gate nothing.
 """
 import importlib.util
+import os
 import sys
 from pathlib import Path
 
@@ -25,14 +26,30 @@ SPEC = importlib.util.spec_from_file_location("frontend_linear", ROOT / "benches
 frontend_linear = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(frontend_linear)
 
-I_MEAN = 420e-6  # ten times the bench's optical power
-I_PP = 500e-6
+# Ten times the bench's light, 42 uA mean and 50 uA pp; ORX8_LIGHT_SCALE sets another multiple
+# for the input-range sweep (make input-range), never for the rows.
+SCALE_VARIABLE = "ORX8_LIGHT_SCALE"
+SCALE = 10.0
 SETTLED_NODES = {"oc_p": "v(xla.oc_p)", "oc_n": "v(xla.oc_n)", "ref": "v(xs2d.ref)",
                  "dc": "v(xdc.g)"}
 
 
+def light_scale(text):
+    """The multiple of the bench's light, 10 unless ORX8_LIGHT_SCALE says otherwise."""
+    if text is None or text == "":
+        return SCALE
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise FrontEndLinearError(f"{SCALE_VARIABLE} is not a number: {text!r}") from error
+    if not (0 < value <= 20):
+        raise FrontEndLinearError(f"{SCALE_VARIABLE} must lie in (0, 20], got {value!r}")
+    return value
+
+
 def main():
-    bench = frontend_linear.Bench(mean=I_MEAN, swing=I_PP)
+    scale = light_scale(os.environ.get(SCALE_VARIABLE))
+    bench = frontend_linear.Bench(mean=scale * lane.I_MEAN, swing=scale * lane.I_PP)
     small = blocks.small_signal(bench.header, bench.netlist, bench.workdir / "small_signal")
 
     latency = bench.latency()
@@ -51,6 +68,7 @@ def main():
     opening = measure.eye(t, vdiff, at_sampler, np.array(sent)[window], lane.UNIT_INTERVAL)
     figures = {"overload_eye_mv": opening["height"] * 1e3,
                "overload_eye_ui": opening["width"],
+               "light_scale": scale,
                "latency_ps": latency * 1e12}
     for name in SETTLED_NODES:
         start_v = float(named[name][0])
