@@ -9,9 +9,9 @@ Nbn bn bn vss vss nmos_lvt nfin=1 l=20n $ load diode
 Npclamp vclamp idc vdd vdd pmos_lvt nfin=1 l=20n $ 0.5 uA into the clamp reference
 
 * TARGET
-Nrepn out_rep in_rep vss vss nmos_lvt nfin=43 l=20n $ the TIA scaled by 5 uA over 42 uA
+Nrepn out_rep in_rep vss vss nmos_lvt nfin=43 l=20n $ a self-biased copy of the TIA's inverter, its trip point
 Nrepp out_rep in_rep vdd vdd pmos_lvt nfin=43 l=20n $ matches Nrepn
-Rrep in_rep out_rep {5.86e3*res_scale} $ Rf scaled up by the same ratio
+Rrep in_rep out_rep {5.86e3*res_scale} $ at 7 uA it drops what Rf drops at 59 uA, some 15 mV under the TIA output at 42 uA, three sigmas of the pair
 * The target rises behind the TIA output at power-up, so the loop stays on its clamp while
 * the supply ramps and has no excursion to unwind at its slow crossover.
 Rtarget out_rep target {1e6*res_scale} $ 2 us with Ctarget, longer than the supply ramp
@@ -22,7 +22,7 @@ Rsense out avg {160e3*res_scale} $ 1 MHz with Csense, far above the loop's cross
 Csense avg vss {1e-12*cap_scale} $ 1 MHz with Rsense
 
 * FIRST STAGE
-Npa d1 avg sa vdd pmos_lvt nfin=32 l=20n $ more light lowers avg and pulls o1 down; 32 fins for a 3.5 mV pair sigma
+Npa d1 avg sa vdd pmos_lvt nfin=32 l=20n $ more light lowers avg and pulls o1 down; 32 fins, 3.5 mV sigma a device
 Npb o1 target sb vdd pmos_lvt nfin=32 l=20n $ matches Npa
 Rsa ota sa {100e3*res_scale} $ degeneration sets a 3 uS gm
 Rsb ota sb {100e3*res_scale} $ matches Rsa
@@ -33,7 +33,7 @@ Nm2 o1 d1 vss vss nmos_lvt nfin=2 l=20n $ matches Nm1
 Nst2 g o1 s2 vss nmos_lvt nfin=2 l=20n $ lowers the sink gate as o1 rises; at 0.5 uA it sits at Nm1's density, so o1 matches d1
 Nlim s2 bn vss vss nmos_lvt nfin=2 l=20n $ 1 uA, the most that the second stage pulls down
 Npl2 g idc vdd vdd pmos_lvt nfin=1 l=20n $ 0.5 uA pull-up
-Cm g o1 {7e-12*cap_scale} $ Miller integrator
+Cm g o1 {7e-12*cap_scale} $ Miller integrator; with 14 pF the power-up took 45.6 us at ss
 
 * CLAMP
 * At the nominal input the loop has nothing to sink, and an integrator would wind its two
@@ -49,7 +49,7 @@ Rcla xdeg vss {200*res_scale} $ replica of Rdeg
 
 * SINK
 Rgate g gs {100e3*res_scale} $ with Cgate a 0.8 MHz pole that keeps the amplifiers' noise off the sink
-Cgate gs vss {2e-12*cap_scale} $ 0.8 MHz with Rgate, ten times the crossover
+Cgate gs vss {2e-12*cap_scale} $ 0.8 MHz with Rgate, five times the highest crossover
 Ndc in gs sdeg vss nmos_lvt nfin=96 l=20n $ 5 uA a fin at 500 uA
 Rdeg sdeg vss {200*res_scale} $ 0.1 V at 500 uA
 

@@ -80,13 +80,14 @@ let tia_mw = -i(vtia)*v(vdd_tia)*1e3
 let s2d_mw = -i(vs2d)*v(vdd_s2d)*1e3
 let la_mw = -i(vla)*v(vdd_la)*1e3
 let bias_mw = -i(vbias)*v(vdd_bias)*1e3
+let dccancel_mw = -i(vdc)*v(vdd_dc)*1e3
 let output_cm_v = (v(la_p)+v(la_n))/2
 let oc_p_v = v(xla.oc_p)
 let oc_n_v = v(xla.oc_n)
 let ref_v = v(xs2d.ref)
 let oc_settled = v(xla.oc_p)-v(xla.oc_n)
 let ref_settled = v(xs2d.ref)
-print tia_mw s2d_mw la_mw bias_mw output_cm_v oc_p_v oc_n_v ref_v
+print tia_mw dccancel_mw s2d_mw la_mw bias_mw output_cm_v oc_p_v oc_n_v ref_v
 let supply_v = v(vdd_sampler)
 let threshold_v = abs(@nthreshold[vth])
 

@@ -26,7 +26,7 @@ MAX_STEP = 2e-12  # at 4 ps every deck stopped on its time step at tt
 PROBES = {
     "la_p": "v(la_p)", "la_n": "v(la_n)",
     **{clock: f"v({clock})" for clock in linear.CLOCKS},
-    "oc_p": "v(xla.oc_p)", "oc_n": "v(xla.oc_n)", "ref": "v(xs2d.ref)",
+    "oc_p": "v(xla.oc_p)", "oc_n": "v(xla.oc_n)", "ref": "v(xs2d.ref)", "dc": "v(xdc.g)",
 }
 
 

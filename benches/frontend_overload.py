@@ -59,7 +59,6 @@ def main():
                                   "their quadrature places")
     start = lane.data_start(clock["last_edge"], clock["period"], latency,
                             frontend_linear.DATA_FROM)
-    frontend_linear.PROBES["dc"] = "v(xdc.g)"
     sent, t, named, centres = bench.main_run(start, latency)
 
     window = slice(lane.FIRST_COMPARED, lane.LANE_BITS)

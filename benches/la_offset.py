@@ -63,6 +63,7 @@ SEGMENT_STEP_S = 100e-9
 ATTEMPTS = ((1e-6, False), (500e-9, False), (500e-9, True), (200e-9, True))  # step, paced
 TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
 SETTLE_LIMIT_V = 0.1e-3
+SMALL_CHARGE_TOLERANCE = 1e-16  # C, against the default 1e-14
 
 # With pacing, a damped sine on a capacitor of its own, tied to nothing else, holds the step
 # at 10 ns or less over the first microsecond and lets it grow back to the full step by
@@ -146,7 +147,9 @@ def nominal_deck(header, netlist, link, names):
              "Npring iring iring vdd vdd pmos_lvt nfin=8 l=20n",
              "Cpad pad 0 {wire_cap*wire_scale}"]
     lines += [f"C{net} {net} 0 {{wire_cap*wire_scale}}" for net in TOP_NETS]
-    lines += [".option reltol=1e-4", ".control", "op"] + [f"print v({name})" for name in names]
+    # gmin stepping from the start: at ff with R and C 15 % high the plain Newton start failed
+    lines += [".option reltol=1e-4 noopiter", ".control", "op"]
+    lines += [f"print v({name})" for name in names]
     for level, current in (("low", PHOTOCURRENT_A - DATA_SWING_A),
                            ("high", PHOTOCURRENT_A + DATA_SWING_A)):
         lines += [f"alter ipd dc = {current:.6g}", "op", f"let input_{level} = v(in)",
@@ -154,7 +157,8 @@ def nominal_deck(header, netlist, link, names):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def sample_deck(title, header, netlist, sample, cells, input_v, analysis, method="gear"):
+def sample_deck(title, header, netlist, sample, cells, input_v, analysis, method="gear",
+                charge_tolerance=None):
     k = sample
     lines = [title, f".include {header}", f".include {netlist}", ""] + cells + [""]
 
@@ -178,7 +182,10 @@ def sample_deck(title, header, netlist, sample, cells, input_v, analysis, method
     # window's segment takes steps short enough for the trapezoidal rule.
     if method not in ("gear", "trap"):
         raise OffsetBenchError(f"unknown integration method {method!r}")
-    lines += [f".option reltol=1e-4 method={method}"]
+    option = f".option reltol=1e-4 method={method}"
+    if charge_tolerance is not None:
+        option += f" chgtol={charge_tolerance:g}"
+    lines += [option]
     return "\n".join(lines + analysis + [".end"]) + "\n"
 
 
@@ -466,10 +473,21 @@ def settle_sample(work, header, netlist, sample, cells, nominal, inner, limited=
     # twenty times the operating point itself.
     guess = {name: nominal[base] for base, name in zip(sample_nets("", inner), names)}
     for stop, window in zip(STOPS_S, WINDOWS_S):
-        log = attempted(lambda step, paced: simulate(
-            work, f"la_offset_{k}_settle",
-            sample_deck("la offset settling", header, netlist, k, cells, nominal["in"],
-                        settling_analysis(k, guess, stop, window, step, paced, names))))
+        def settle(step, paced, charge_tolerance=None):
+            return simulate(work, f"la_offset_{k}_settle",
+                            sample_deck("la offset settling", header, netlist, k, cells,
+                                        nominal["in"],
+                                        settling_analysis(k, guess, stop, window, step, paced,
+                                                          names),
+                                        charge_tolerance=charge_tolerance))
+
+        try:
+            log = attempted(settle)
+        except TimestepError:
+            # At ff with R and C 15 % high two seeds stopped on the time step at every
+            # setting, some 30 ns after their kick, and ran through with ngspice's charge
+            # tolerance a hundredth of its default.
+            log = settle(*ATTEMPTS[-1], charge_tolerance=SMALL_CHARGE_TOLERANCE)
         values = read_measures(log, ("balance", "filter_start", "filter_kicked", "kick"))
         check_kick(values["filter_start"], values["filter_kicked"], k)
         ends = read_measures(log, [f"end_{index}" for index in range(len(names))])

@@ -171,10 +171,17 @@ class Bench:
         if held:
             network += "\n" + lane.hold_lines(held)
         # The first plain Newton step is singular at the pmos diodes, so gmin stepping starts
-        # at once.
-        control = "\n".join([".option noopiter", ".control", "op", "print all", ".endc"])
-        deck = self.deck(name, network + "\n" + control)
-        return lane.operating_point(spice.run(deck, self.workdir))
+        # at once. At ss and 0 C one held operating point met a singular matrix inside gmin
+        # stepping, and a 1 Tohm shunt on every node is tried after it, as for the LA's curve.
+        for attempt, options in enumerate(blocks.LIMITING_OPTIONS):
+            control = "\n".join([f".option {options}", ".control", "op", "print all", ".endc"])
+            deck = self.deck(name, network + "\n" + control)
+            try:
+                return lane.operating_point(spice.run(deck, self.workdir))
+            except spice.SimulationError as error:
+                if "singular matrix" not in str(error) or \
+                        attempt == len(blocks.LIMITING_OPTIONS) - 1:
+                    raise
 
     def held_currents(self, held, window_bits, preamble_bits=lane.FIXPOINT_PREAMBLE_BITS):
         """Mean current of each holding source under data, over window_bits after preamble_bits.

@@ -15,23 +15,36 @@ the figures that the bench printed, as the records in ``doc/runs`` do. ``la_stag
 ``make record-crossed-BENCH_CROSSING`` runs a bench with ``--at`` as listed below and makes
 its record. The deck benches at the two RC crossings (``frontend``, ``frontend_powerup``,
 ``sampler_delay``, ``la_stage``) ran in the configuration below instead, which that target does
-not use. ``make -j2 lane-crossings`` runs the four lanes. On commit 34e9b8b a lane took 399 to
-448 CPU s, against 22 to 24 CPU minutes two at a time on earlier designs.
+not use. ``make -j2 lane-crossings`` runs the four lanes. On the code of commit fb14881 a lane
+took 390 to 460 CPU s, against 22 to 24 CPU minutes two at a time on earlier designs.
 
-The front-end benches (``frontend``, ``frontend_powerup``, ``frontend_linear``, ``la_stage``,
-``sampler_offset``, ``sampler_delay``, ``la_offset``) were run again at the four crossings on
-the code of commit 493e687, where the LA's common-mode loop targets the trip point of a replica
-of the LA's last stage through an error amplifier, and the samplers are measured at that trip
-point. ``frontend_powerup`` ran on the deck with a 5 ns maximum step, committed with the
-records in 1fe868c. ``frontend_linear`` was run again on commit 34e9b8b and gave the same
-figures to the digits given here. The plain ss and ff references of these benches are the
-datasheet's records ``frontend_ss``, ``la_stage_ss`` and so on, made on the same code
-(``la_stage`` has no plain ff record). The ``model`` and ``lane`` records are on commit 34e9b8b
-(see "Later runs"). The ``dco`` records at the four crossings were made on the code of commit
-d518046, after the cost changes that followed commit 65ee507 (the sampler offset search by
-brackets, the LA offset bench's single run, the model's shorter DCO decks and the ``dco``
-bench's shorter schedule). The other records here are older and were not made again, as those
-changes do not reach their benches.
+The front end changed after the earlier records here. The S2D's input pair and tail are
+doubled, with its sink replica doubled. The LA's input-node current sources run at a different
+size, and the LA's sinks are resistors. Two band-limiting capacitors sit across the feedback
+resistors of LA stages 2 and 4. The TIA has 320 + 320 fins and a 700 ohm feedback resistor. A
+new block, the DC-cancellation loop (``analog/dccancel.sp``), sinks the excess mean photocurrent
+at the TIA input, and a new bench, ``frontend_overload``, runs the front end at 500 uA pp on a
+420 uA mean with the samplers clocked. The benches that these changes reach (``frontend``,
+``frontend_powerup``, ``frontend_linear``, ``frontend_overload``, ``la_offset``,
+``sampler_offset``, ``la_stage``, ``model`` and ``lane``) were run again at the four crossings
+on the code of commit fb14881, and so were their datasheet records at tt, ss and ff. Below,
+"the code of commit fb14881" means that commit with the repairs committed beside these records:
+the ``frontend`` deck's print of the DC block's power, ``frontend_linear``'s probe of the
+DC-cancellation gate, an operating-point retry in the lane bench, gmin stepping for the
+``la_offset`` bench's nominal point and a smaller charge tolerance for a seed that stops on its
+time step at every setting. Their netlists differ from fb14881 in comments only.
+``frontend_powerup`` runs on the deck with a 5 ns maximum step. The plain ss and ff references
+of these benches are the datasheet's records ``frontend_ss``, ``la_stage_ss`` and so on, made on
+the same code (``la_stage`` has no plain ff record).
+
+The ``sampler_delay``, ``dco``, ``bbpd_decisions``, ``retimer_alignment``, ``divider`` and
+``demux`` records were not made again. ``sampler_delay`` is on the code of commit 493e687,
+where the LA's common-mode loop targets the trip point of a replica of the LA's last stage
+through an error amplifier, and the samplers are measured at that trip point. The ``dco``
+records at the four crossings were made on the code of commit d518046, after the cost changes
+that followed commit 65ee507 (the sampler offset search by brackets, the LA offset bench's
+single run, the model's shorter DCO decks and the ``dco`` bench's shorter schedule). The other
+records are older, as none of those changes reaches their benches.
 
 Crossings
 ---------
@@ -73,9 +86,10 @@ configuration that includes ``signoff/orx8.toml`` and adds nothing else, with
    temp = 0
    params = { res_scale = 1.15, cap_scale = 1.15, wire_cap = 0.15e-15, clock_wire_cap = 1.0e-15, wire_scale = 1.0 }
 
-The command benches (``dco``, ``divider``, ``demux``) take ``--at`` as listed. R and C do not
-enter the sampler, phase detector, retimer, divider or demux, so their passive crossings repeat
-the datasheet's plain ss and ff figures to the digits given there, which checks the set-up. The
+The command benches (``dco``, ``divider``, ``demux``, and ``frontend_overload`` with the other
+Python benches) take ``--at`` as listed. R and C do not enter the sampler, phase detector,
+retimer, divider or demux, so their passive crossings repeat the datasheet's plain ss and ff
+figures to the digits given there, which checks the set-up. The
 ff hot crossing was added because the ff hot low run showed that temperature, not the supply,
 lifts the bottom of the DCO range. Plain ss and ff runs of ``frontend`` and ``la_stage`` are
 given as references.
@@ -94,7 +108,12 @@ Limits: ``transimpedance`` at least 75 dBohm, ``bandwidth`` at least 5 GHz, ``no
 4 MHz, ``dco_proportional_step`` 8 to 16 MHz near 4 GHz, no errors in ``bbpd_function``,
 ``retimer_function``, ``divider_function`` and ``demux_function``. The locked front-end rows
 name one corner each. They are judged here at every crossing, because the crossings are inside
-the specification's ranges.
+the specification's ranges. Our rows of the band-limited front end and the DC-cancellation loop
+are ``bandwidth_floor`` at least 5.5 GHz, ``decision_noise`` at most 1.5 uA rms,
+``dc_cancellation_crossover`` 10 to 200 kHz, ``dc_cancellation_range`` at least 500 uA sunk,
+``overload_eye_height`` at least 130 mVppd and ``overload_eye_width`` at least 0.55 UI.
+signoff judges them at tt, ss and ff. At the crossings they are budgets, and we report each
+against its limit here, with our budget of at least 80 dBohm for the transimpedance.
 
 .. list-table::
    :header-rows: 1
@@ -106,61 +125,94 @@ the specification's ranges.
      - Verdict
    * - ``frontend``
      - ss
-     - Zt 89.64 dBohm, bandwidth 6.93 GHz, noise 1.25 uA rms, low corner 0.051 MHz, peaking
-       0.04 dB (``frontend_ss``)
+     - Zt 95.27 dBohm, bandwidth 5.64 GHz, noise 0.84 uA rms, low corner 0.050 MHz, peaking
+       0.03 dB, decision noise 1.17 uA rms, DC-cancellation crossover 79.4 kHz and range
+       516.7 uA (``frontend_ss``)
      - reference
    * - ``frontend``
      - ss cold
-     - 92.68 dBohm, 8.35 GHz, 0.95 uA rms, 0.070 MHz, 0.09 dB (``crossed/frontend_ss_cold``)
-     - all five rows hold
+     - 98.54 dBohm, 6.57 GHz, 0.66 uA rms, 0.069 MHz, 0.07 dB, 1.00 uA rms, 94.5 kHz,
+       518.8 uA (``crossed/frontend_ss_cold``)
+     - all nine rows and the 80 dBohm budget hold, bandwidth the lowest of the crossings
    * - ``frontend``
      - ff hot low
-     - 90.32 dBohm, 10.11 GHz, 1.39 uA rms, 0.115 MHz, 0.07 dB
-       (``crossed/frontend_ff_hot_low``)
-     - all five rows hold
+     - 95.94 dBohm, 8.16 GHz, 0.90 uA rms, 0.110 MHz, 0.05 dB, 1.66 uA rms, 127.3 kHz,
+       513.2 uA (``crossed/frontend_ff_hot_low``)
+     - ``decision_noise`` missed (1.66 against 1.5 uA rms), the other eight rows and the
+       80 dBohm budget hold
    * - ``frontend``
      - ss low RC
-     - 78.16 dBohm, 8.26 GHz, 1.76 uA rms, 0.078 MHz, 0.01 dB (before the fix below:
-       70.99 dBohm) (``crossed/frontend_ss_rc_low``)
-     - all five rows hold, transimpedance 3.2 dB inside
+     - 84.08 dBohm, 7.44 GHz, 1.06 uA rms, 0.076 MHz, 0.00 dB, 1.88 uA rms, 113.2 kHz,
+       517.6 uA (before the fix below: 70.99 dBohm) (``crossed/frontend_ss_rc_low``)
+     - ``decision_noise`` missed (1.88 against 1.5 uA rms), the other eight rows hold,
+       transimpedance 9.1 dB inside 75 dBohm and 4.1 dB over the 80 dBohm budget
    * - ``frontend``
      - ff high RC
-     - 109.49 dBohm, 9.75 GHz, 0.77 uA rms, 0.416 MHz, 0.64 dB
-       (``crossed/frontend_ff_rc_high``)
-     - all five rows hold, low corner 17 % inside
+     - 114.88 dBohm, 6.72 GHz, 0.58 uA rms, 0.395 MHz, 0.61 dB, 0.89 uA rms, 105.0 kHz,
+       510.8 uA (``crossed/frontend_ff_rc_high``)
+     - all nine rows and the 80 dBohm budget hold, low corner 21 % inside
    * - ``frontend``
      - ff
-     - 98.95 dBohm, 13.17 GHz, 1.02 uA rms, 0.382 MHz, 0.33 dB (``frontend_ff``)
+     - 104.60 dBohm, 9.81 GHz, 0.69 uA rms, 0.361 MHz, 0.31 dB, 1.39 uA rms, 156.9 kHz,
+       511.5 uA (``frontend_ff``)
+     - reference
+   * - ``frontend_overload``
+     - ss
+     - eye 1035.8 mVppd and 0.963 UI at 500 uA pp on a 420 uA mean, 40 CPU s
+       (``frontend_overload_ss``)
+     - reference
+   * - ``frontend_overload``
+     - ss cold
+     - 1076.1 mVppd, 0.962 UI, 43 s (``crossed/frontend_overload_ss_cold``)
+     - ``overload_eye_height`` and ``overload_eye_width`` hold
+   * - ``frontend_overload``
+     - ff hot low
+     - 1068.3 mVppd, 0.988 UI, 45 s (``crossed/frontend_overload_ff_hot_low``)
+     - both rows hold
+   * - ``frontend_overload``
+     - ss low RC
+     - 924.2 mVppd, 0.989 UI, 45 s (``crossed/frontend_overload_ss_rc_low``)
+     - both rows hold
+   * - ``frontend_overload``
+     - ff high RC
+     - 1292.4 mVppd, 0.971 UI, 82 s, one deck run again at the 1 ps fallback step
+       (``crossed/frontend_overload_ff_rc_high``)
+     - both rows hold
+   * - ``frontend_overload``
+     - ff
+     - 1233.5 mVppd, 0.989 UI, 71 s, one deck run again at the 1 ps fallback step
+       (``frontend_overload_ff``)
      - reference
    * - ``la_stage``
      - ss
-     - TIA 55.88 dBohm (7.26 GHz), S2D 5.78 dB (26.3 GHz), LA stages 1 and 2 14.06 dB
-       (45.1 GHz), stages 3 and 4 13.91 dB (37.0 GHz) (``la_stage_ss``)
+     - TIA 57.36 dBohm (7.02 GHz), S2D 9.93 dB (28.4 GHz), LA stages 1 and 2 14.07 dB
+       (19.5 GHz), stages 3 and 4 13.93 dB (17.1 GHz) (``la_stage_ss``)
      - reference, no row
    * - ``la_stage``
      - ss cold
-     - 56.01 dBohm (8.78), 7.62 dB (25.3), 14.54 dB (46.3), 14.51 dB (38.5)
+     - 57.48 dBohm (8.47), 12.01 dB (26.4), 14.54 dB (20.0), 14.51 dB (17.7)
        (``crossed/la_stage_ss_cold``)
      - no row
    * - ``la_stage``
      - ff hot low
-     - 53.30 dBohm (10.84), 5.40 dB (31.6), 15.90 dB (55.6), 15.72 dB (46.8)
+     - 54.75 dBohm (9.91), 9.56 dB (33.8), 15.90 dB (30.2), 15.73 dB (26.2)
        (``crossed/la_stage_ff_hot_low``)
      - no row
    * - ``la_stage``
      - ss low RC
-     - 53.06 dBohm (8.64), 3.46 dB (34.2), 10.89 dB (54.3), 10.75 dB (43.3)
+     - 54.59 dBohm (8.60), 7.84 dB (36.3), 10.89 dB (30.4), 10.77 dB (25.3)
        (``crossed/la_stage_ss_rc_low``)
-     - no row, 11.5 dB below ss in all
+     - no row, 11.2 dB below ss in all
    * - ``la_stage``
      - ff high RC
-     - 56.20 dBohm (10.89), 10.05 dB (24.5), 21.66 dB (49.9), 21.58 dB (44.7)
+     - 57.60 dBohm (9.44), 14.05 dB (26.1), 21.66 dB (19.6), 21.58 dB (18.0)
        (``crossed/la_stage_ff_rc_high``)
      - no row
    * - ``la_stage``
      - ff
      - 53.49 dBohm (14.66), 7.75 dB (29.7), 18.85 dB (61.2), 18.76 dB (53.9), from a run on
-       an earlier design (entered with commit 2dc5ef0), as ``la_stage`` has no plain ff record
+       a design before the present front end (entered with commit 2dc5ef0), as ``la_stage``
+       has no plain ff record, so it does not compare with the rows above
      - reference, no row
    * - ``sampler_delay``
      - ss cold
@@ -334,20 +386,21 @@ Later runs
 Limits: ``sampler_offset`` at most 20 mV, ``la_offset`` at most 10 mV with no unsettled sample
 (``la_offset_settled``), ``la_common_mode`` (ours) at most 30 mV, ``lock_time`` at most 50 us,
 ``jitter_tolerance`` at least 0.3 UIpp, ``sensitivity`` at most 30 uA pp (a stretch row),
+``sensitivity_decision`` (ours, a budget at the crossings as above) at most 25 uA pp,
 ``model_dco_error`` at most 2.5 MHz, ``search_fmax_under_flow_clock`` at most 4.285 GHz, and
 for the lane no errors in ``prbs7`` and ``edge_order``, ``bits_compared`` at least 127,
 ``eye_height`` at least 130 mVppd, ``eye_width`` at least 0.55 UI, ``energy`` at most
 1.4 pJ/bit and ``model_agreement`` at most 20 %. ``la_common_mode`` is the largest distance of
 the LA output common mode of any ``la_offset`` seed, idle or limited, from the sampler common
 mode, which is the replica's trip point. ``frontend_powerup`` carries no row. It gives the time
-after which the S2D reference and each offset filter node stay within 2 mV of their operating
-point, and the filter difference stays inside that band from the start except at ff high RC. As
-above, rows that name one corner are judged at every crossing. The ``frontend_powerup``,
-``sampler_offset`` and ``la_offset`` records are on commit 493e687 (see above), and the
-``model`` and ``lane`` records on commit 34e9b8b (see below). The
+after which the S2D reference, each offset filter node and the gate of the DC-cancellation loop
+stay within 2 mV of their operating point, and the filter difference stays inside that band
+from the start at every crossing. As above, rows that name one corner are judged at every
+crossing. The records in this section are on the code of commit fb14881 (see above). The
 model's sensitivity takes the decision noise and the seeded LA residual, with the figure from
-the noise to 6 GHz in parentheses. The decision noise and ``frontend_linear`` at the crossings
-are in "Decision noise and the linear agreement at the crossings" below.
+the noise to 6 GHz in parentheses, and ``sensitivity_decision`` reads the same figure. The
+decision noise and ``frontend_linear`` at the crossings are in "Decision noise and the linear
+agreement at the crossings" below.
 
 .. list-table::
    :header-rows: 1
@@ -359,21 +412,20 @@ are in "Decision noise and the linear agreement at the crossings" below.
      - Verdict
    * - ``frontend_powerup``
      - ss cold
-     - settled 16.39 us after power-up (reference 16.39 us, offset filter nodes 5.38 us)
-       (``crossed/frontend_powerup_ss_cold``)
+     - settled 19.70 us after power-up (reference 15.27 us, offset filter nodes 4.97 us,
+       DC-cancellation gate 19.70 us) (``crossed/frontend_powerup_ss_cold``)
      - no row
    * - ``frontend_powerup``
      - ff hot low
-     - 10.42 us (10.42, 4.56) (``crossed/frontend_powerup_ff_hot_low``)
+     - 16.81 us (10.59, 4.65, 16.81) (``crossed/frontend_powerup_ff_hot_low``)
      - no row
    * - ``frontend_powerup``
      - ss low RC
-     - 10.13 us (10.13, 2.79) (``crossed/frontend_powerup_ss_rc_low``)
+     - 18.31 us (10.10, 3.44, 18.31) (``crossed/frontend_powerup_ss_rc_low``)
      - no row
    * - ``frontend_powerup``
      - ff high RC
-     - 17.98 us (17.98, 7.29), filter difference settled in 9.17 us
-       (``crossed/frontend_powerup_ff_rc_high``)
+     - 17.46 us (16.96, 6.79, 17.46) (``crossed/frontend_powerup_ff_rc_high``)
      - no row
    * - ``sampler_offset``
      - ss cold
@@ -395,70 +447,72 @@ are in "Decision noise and the linear agreement at the crossings" below.
    * - ``la_offset``
      - ss cold
      - residual mean plus 3 sigma 5.09 mV over 100 seeds (sigma 1.68 mV), 0 unsettled, LA
-       output common mode within 16.47 mV of the sampler common mode (idle 0.340 to
-       0.372 V, limited 0.353 to 0.360 V) (``crossed/la_offset_ss_cold``)
+       output common mode within 15.87 mV of the sampler common mode (idle 0.343 to
+       0.372 V, limited 0.356 to 0.366 V) (``crossed/la_offset_ss_cold``)
      - ``la_offset``, ``la_offset_settled`` and ``la_common_mode`` hold
    * - ``la_offset``
      - ff hot low
-     - 5.54 mV (1.83 mV), 0 unsettled, 16.73 mV (0.355 to 0.387 V, 0.359 to 0.368 V)
+     - 5.54 mV (1.84 mV), 0 unsettled, 18.59 mV (0.359 to 0.389 V, 0.360 to 0.365 V)
        (``crossed/la_offset_ff_hot_low``)
      - ``la_offset``, ``la_offset_settled`` and ``la_common_mode`` hold
    * - ``la_offset``
      - ss low RC
-     - 5.69 mV (1.88 mV), 0 unsettled, 18.35 mV (0.358 to 0.389 V, 0.365 to 0.392 V)
+     - 5.66 mV (1.88 mV), 0 unsettled, 18.37 mV (0.362 to 0.392 V, 0.367 to 0.388 V)
        (``crossed/la_offset_ss_rc_low``)
      - ``la_offset``, ``la_offset_settled`` and ``la_common_mode`` hold
    * - ``la_offset``
      - ff high RC
-     - 4.72 mV (1.56 mV), 0 unsettled, 23.81 mV (0.371 to 0.410 V, 0.384 to 0.385 V)
+     - 4.72 mV (1.56 mV), 0 unsettled, 16.04 mV (0.382 to 0.411 V, 0.3845 to 0.3850 V)
        (``crossed/la_offset_ff_rc_high``), after the injection tail was enlarged (59.67 mV
        and 1 unsettled before)
      - ``la_offset``, ``la_offset_settled`` and ``la_common_mode`` hold
    * - ``model``
      - ss cold
-     - lock 21.20 us, jitter tolerance 2.00 UIpp, sensitivity 30.57 uA pp (15.10), table
-       error 0.366 MHz, highest search frequency 4.196 GHz, lock codes (18, 25), 121 CPU s
+     - lock 21.20 us, jitter tolerance 2.00 UIpp, sensitivity 15.01 uA pp (10.22), table
+       error 0.523 MHz, highest search frequency 4.196 GHz, lock codes (18, 25), 119 CPU s
        (``crossed/model_ss_cold``)
-     - ``sensitivity`` (stretch) fails, the other rows hold
+     - all six rows hold
    * - ``model``
      - ff hot low
-     - 19.31 us, 2.00 UIpp, 47.52 uA pp (21.92), 0.083 MHz, 4.039 GHz, (40, 26), 109 s
+     - 19.31 us, 1.95 UIpp, 24.98 uA pp (13.94), 0.083 MHz, 4.039 GHz, (40, 26), 112 s
        (``crossed/model_ff_hot_low``)
-     - ``sensitivity`` (stretch) fails, the other rows hold
+     - all six rows hold, ``sensitivity_decision`` 0.02 uA pp inside
    * - ``model``
      - ss low RC
-     - 20.54 us, 1.95 UIpp, 62.75 uA pp (33.15), 0.318 MHz, 4.106 GHz, (25, 31), 113 s
+     - 20.54 us, 2.00 UIpp, 31.06 uA pp (19.02), 0.318 MHz, 4.106 GHz, (25, 31), 113 s
        (``crossed/model_ss_rc_low``)
-     - ``sensitivity`` (stretch) fails, the other rows hold
+     - ``sensitivity`` (stretch) fails at 31.06 against 30 uA pp and ``sensitivity_decision``
+       is missed at 31.06 against 25 uA pp, the other four rows hold
    * - ``model``
      - ff high RC
-     - 20.26 us, 2.00 UIpp, 26.12 uA pp (11.62), 0.729 MHz, 4.165 GHz, (29, 44), 126 s
+     - 20.26 us, 2.00 UIpp, 13.42 uA pp (8.78), 0.729 MHz, 4.165 GHz, (29, 44), 143 s
        (``crossed/model_ff_rc_high``)
-     - all five rows hold
+     - all six rows hold
    * - ``lane``
      - ss cold
-     - 0 errors in 127 bits, 0 edge errors, eye 1034.8 mVppd and 0.992 UI, 0.197 pJ/bit,
-       model eye 1067.4 mVppd (3.15 % off), from codes (18, 25), 417 CPU s
+     - 0 errors in 127 bits, 0 edge errors, eye 1071.7 mVppd and 0.987 UI, 0.241 pJ/bit,
+       model eye 1074.2 mVppd (0.24 % off), from codes (18, 25), 405 CPU s
        (``crossed/lane_ss_cold``)
      - all seven rows hold
    * - ``lane``
      - ff hot low
-     - 0 errors in 127, 0 edge errors, 1004.2 mVppd and 0.969 UI, 0.371 pJ/bit, model
-       1017.8 mVppd (1.35 %), (40, 26), 412 s (``crossed/lane_ff_hot_low``)
+     - 0 errors in 127, 0 edge errors, 1053.3 mVppd and 0.977 UI, 0.444 pJ/bit, model
+       1061.2 mVppd (0.75 %), (40, 26), 409 s (``crossed/lane_ff_hot_low``)
      - all seven rows hold
    * - ``lane``
      - ss low RC
-     - 0 errors in 127, 0 edge errors, 392.4 mVppd and 0.981 UI, 0.253 pJ/bit, model
-       376.0 mVppd (4.17 %), (25, 31), 399 s (``crossed/lane_ss_rc_low``)
+     - 0 errors in 127, 0 edge errors, 600.7 mVppd and 0.990 UI, 0.306 pJ/bit, model
+       675.7 mVppd (12.48 %), (25, 31), 390 s (``crossed/lane_ss_rc_low``)
      - all seven rows hold
    * - ``lane``
      - ff high RC
-     - 0 errors in 127, 0 edge errors, 1293.1 mVppd and 0.985 UI, 0.437 pJ/bit, model
-       1291.2 mVppd (0.14 %), (29, 44), 448 s (``crossed/lane_ff_rc_high``)
+     - 0 errors in 127, 0 edge errors, 1292.2 mVppd and 0.985 UI, 0.520 pJ/bit, model
+       1290.9 mVppd (0.10 %), (29, 44), 460 s (``crossed/lane_ff_rc_high``)
      - all seven rows hold
 
-Every bench that a row uses has a run at every crossing. One row fails, the stretch row
-``sensitivity``, which gates nothing:
+Every bench that a row uses has a run at every crossing. At ss low RC the stretch row
+``sensitivity`` fails, which gates nothing, and our budget ``sensitivity_decision`` is missed.
+Our budget ``decision_noise`` is missed at ss low RC and ff hot low (see "Results"):
 
 - **la_offset at ff high RC (mended):** ``la_offset`` there first gave 59.67 mV against
   10 mV, with sample 28 of 100 unsettled (``signoff sim signoff/orx8.toml la_offset --corner
@@ -469,81 +523,87 @@ Every bench that a row uses has a run at every crossing. One row fails, the stre
   follows Rbias, so R 15 % high leaves the least range. The residual grows smoothly with the
   mismatch, and no start state or kick finds a second state. The tail was raised from 160 to
   192 fins at the same loop gain (Design failures, "LA offset at ff with R and C high: cause
-  and fix"), and the crossing then gave 4.30 mV with no unsettled sample. On commit 493e687
-  it gives 4.72 mV, also with none (``crossed/la_offset_ff_rc_high``).
-- **sensitivity with the decision noise:** 30.57 uA pp at ss cold, 47.52 at ff hot low and
-  62.75 at ss low RC against the 30 uA pp of the stretch row, and 26.12 at ff high RC. At ss
-  low RC the front end has the least gain (78.2 dBohm) and the decision noise is 3.77 uA rms,
-  and at ff hot low it is 3.16 uA rms. The resistor spread described below sets both. With
-  the noise to 6 GHz the figures are 11.6 to 33.2 uA pp. The band-limited front end is the fix,
-  and the row stays open in ``signoff/pending``.
+  and fix"), and the crossing then gave 4.30 mV with no unsettled sample, and 4.72 mV with
+  none on commit 493e687. On the code of commit fb14881 it gives 4.72 mV, again with none
+  (``crossed/la_offset_ff_rc_high``).
+- **sensitivity with the decision noise:** 15.01 uA pp at ss cold, 24.98 at ff hot low, 31.06
+  at ss low RC and 13.42 at ff high RC, against the 30 uA pp of the stretch row and the
+  25 uA pp of ``sensitivity_decision``. Before the present front end they were 30.57,
+  47.52, 62.75 and 26.12 uA pp. ss low RC misses both limits, by 1.06 and 6.06 uA pp, and ff
+  hot low holds ``sensitivity_decision`` by 0.02 uA pp. At ss low RC the front end still has
+  the least gain (84.1 dBohm) and the decision noise is 1.88 uA rms, and at ff hot low it is
+  1.66 uA rms, both over the 1.5 uA rms of ``decision_noise``. R is 15 % low at both
+  crossings, and the resistor spread described below sets both. With the noise to 6 GHz the
+  figures are 8.8 to 19.0 uA pp.
 
-The lane's eye is smallest at ss low RC, 392.4 mVppd, 3.0 times the 130 mVppd of
-``eye_height``, and the model's eye is within 4.2 % of it. ``sampler_offset`` at the two RC
-crossings repeats plain ss and ff to the digit (15.31 and 14.65 mV, records
-``sampler_offset_ss`` and ``sampler_offset_ff``), as R and C do not enter the sampler, and so
-does ``sampler_delay``. ``frontend_powerup`` follows the offset filter's R and C, from
-10.13 us at ss low RC to 17.98 us at ff high RC (17.94 us at plain ss, ``frontend_powerup_ss``).
+The lane's eye is smallest at ss low RC, 600.7 mVppd, 4.6 times the 130 mVppd of
+``eye_height``. The model's eye there is 12.48 % above it, inside the 20 % of
+``model_agreement`` but the widest gap of the crossings (4.17 % before the present front end).
+The overload eye is also smallest at ss low RC, 924.2 mVppd and 0.989 UI, 7.1 times the
+130 mVppd of ``overload_eye_height``. ``sampler_offset`` at the two RC crossings repeats plain
+ss and ff to the digit (15.31 and 14.65 mV, records ``sampler_offset_ss`` and
+``sampler_offset_ff``), as R and C do not enter the sampler, and so does ``sampler_delay``.
+The S2D reference in ``frontend_powerup`` follows the offset filter's R and C, from 10.10 us at
+ss low RC to 16.96 us at ff high RC (17.99 us at plain ss, ``frontend_powerup_ss``). The gate of
+the DC-cancellation loop settles last at every crossing, from 16.81 us at ff hot low to
+19.70 us at ss cold (25.68 us at plain ss), and sets the power-up time.
 
-The four lanes, four at once on the shared 8-core machine, and then the four ``model`` runs
-were made again on the code of commit 34e9b8b. Each lane simulates its own blocks, locks its
-model part and then starts the transistor lane from the state under data, a fixed point of the
-held slow nodes (``oc_p``, ``oc_n``, ``ref``) found by short front-end transients at a 2 ps
-maximum step. The latency run is at 1 ps and the preamble and main run at 1.5 ps. Each lane
-locked at the same codes as the ``model`` run at its crossing. The fixed point was found in one
-step (six front-end runs) at each crossing and lies within 0.17 mV of the idle operating point.
-At the first compared bit the slow nodes are within 0.11 mV of it, inside the lane's settled
-check of 0.2 mV:
+The four lanes and the four ``model`` runs were made again on the code of commit fb14881. Each
+lane simulates its own blocks, locks its model part and then starts the transistor lane from
+the state under data, a fixed point of the held slow nodes (``oc_p``, ``oc_n``, ``ref`` and the
+DC-cancellation gate ``dc``) found by short front-end transients at a 2 ps maximum step. The
+latency run is at 1 ps and the preamble and main run at 1.5 ps. Each lane locked at the same
+codes as the ``model`` run at its crossing. The fixed point was found in one step (seven
+front-end runs) at three crossings and in two steps (eight runs) at ff high RC. It lies within 0.32 mV of the idle operating point, and at the first compared bit the slow nodes
+are within 0.07 mV of it, inside the lane's settled check of 0.2 mV:
 
 .. list-table::
    :header-rows: 1
    :widths: 14 18 14 14 14 14 12
 
    * - Crossing
-     - Fixed point from idle, oc_p, oc_n, ref (mV)
+     - Fixed point from idle, oc_p, oc_n, ref, dc (mV)
      - First compared bit from the fixed point, largest (mV)
      - Model's eye at idle (mVppd)
      - Model's eye under data (mVppd)
      - LA slope at idle and under data
      - Fixed point (CPU s)
    * - ss cold
-     - +0.056, +0.011, -0.141
-     - 0.016
-     - 1067.1
-     - 1067.4
-     - 28.3, 28.0
-     - 42.5
+     - +0.078, -0.031, -0.164, +0.012
+     - 0.030
+     - 1074.2
+     - 1074.2
+     - 28.4, 27.9
+     - 53.1
    * - ff hot low
-     - -0.105, -0.027, -0.097
-     - 0.020
-     - 1026.2
-     - 1017.8
-     - 38.1, 38.3
-     - 42.1
+     - -0.311, -0.160, -0.110, +0.041
+     - 0.056
+     - 1064.8
+     - 1061.2
+     - 38.1, 31.0
+     - 50.6
    * - ss low RC
-     - +0.040, +0.006, -0.164
-     - 0.023
-     - 377.1
-     - 376.0
-     - 12.08, 12.04
-     - 36.9
+     - +0.049, +0.007, -0.118, +0.045
+     - 0.037
+     - 676.0
+     - 675.7
+     - 12.11, 12.04
+     - 51.8
    * - ff high RC
-     - -0.137, -0.157, -0.167
-     - 0.102
-     - 1291.1
-     - 1291.2
-     - 145.0, 30.7
-     - 42.2
+     - -0.121, -0.144, -0.312, +0.009
+     - 0.069
+     - 1290.9
+     - 1290.9
+     - 145.0, 14.7
+     - 65.7
 
 The figures are from the lane records named in the table above (schematic, and the model for
 the model's eyes). The LA slope is the static curve's slope at the origin with the slow nodes
-held at idle or at the fixed point. On commit 4ff95f5 the ss cold lane ran through its main
-run and then stopped in the model's eye at the state under data, on a singular matrix in the
-limiting deck (node ``n.xla.np2p#di``). That commit runs the sweep with a 1 Tohm shunt on
-every node, and 34e9b8b runs it without the shunt first and adds it only after a singular
-matrix. On 34e9b8b the ss cold lane ran whole, and the other three lanes and the four
-``model`` runs gave the same figures on both commits, to the digits given here, apart from
-their CPU times.
+held at idle or at the fixed point. On an earlier design, commit 4ff95f5 ran the ss cold lane
+through its main run and then stopped in the model's eye at the state under data, on a
+singular matrix in the limiting deck (node ``n.xla.np2p#di``). That commit runs the sweep with
+a 1 Tohm shunt on every node, and 34e9b8b runs it without the shunt first and adds it only
+after a singular matrix. On 34e9b8b the ss cold lane ran whole.
 
 ``bbpd_decisions`` at ss cold and ff hot low was run again on the dynamic flops (``make
 record-crossed-bbpd_decisions_CROSSING``). The detector has no R or C, so signoff refuses its
@@ -564,10 +624,10 @@ Transimpedance with slow devices and low R
   3 dB to each LA pair, and the offset filter's resistors from 22M to 47M, which moves the
   filter corner from 260 to 120 Hz and takes back the loop gain that the LA added. After the
   fix the front end gave 78.17 dBohm at ss low RC and the low corner 0.412 MHz at ff high RC
-  (was 0.441). The table above holds later runs of the fixed design, on commit 493e687 (78.16
-  dBohm and 0.416 MHz), and Design failures ("Transimpedance at ss devices with R and C low")
-  lists the attempts. The resistor spread itself remains: the transimpedance spans 78.2 to
-  109.5 dBohm over the crossings. Biasing the gain stages from a reference whose
+  (was 0.441). The table above holds later runs, on the code of commit fb14881 (84.08 dBohm
+  and 0.395 MHz), and Design failures ("Transimpedance at ss devices with R and C low") lists
+  the attempts. The resistor spread itself remains, and the transimpedance spans 84.1 to
+  114.9 dBohm over the crossings. Biasing the gain stages from a reference whose
   transconductance tracks 1/R would narrow it and is not done.
 
 DCO range bottom when fast and hot
@@ -740,11 +800,11 @@ Decision noise and the linear agreement at the crossings
 --------------------------------------------------------
 
 ``frontend`` (deck, the RC crossings through the added corners above) and ``frontend_linear``
-(``--at`` as listed) were run at each crossing on commit 493e687 (``frontend_linear`` again on
-commit 34e9b8b), with records ``crossed/frontend_CROSSING`` and ``crossed/frontend_linear_CROSSING``
-(schematic, and the model for the model's eyes). The noise to 6 GHz is the noise row's band,
-and the decision noise is the LA output noise to 40 GHz with the sampler's own, both over the
-transimpedance at 100 MHz. ``model_agreement_linear`` compares the opening at the sampler
+(``--at`` as listed) were run at each crossing on the code of commit fb14881, with records
+``crossed/frontend_CROSSING`` and ``crossed/frontend_linear_CROSSING`` (schematic, and the model
+for the model's eyes). The noise to 6 GHz is the noise row's band, and the decision noise is
+the LA output noise to 40 GHz with the sampler's own, both over the transimpedance at
+100 MHz. ``model_agreement_linear`` compares the opening at the sampler
 input at the data clock edges with the model's at the same instants, against our 5 %. The
 best-phase eyes, which the row compared before against 20 %, are given as well.
 
@@ -762,52 +822,53 @@ best-phase eyes, which the row compared before against 20 %, are given as well.
      - Model at the same instants (mVppd)
      - model_agreement_linear (%)
    * - ss cold
-     - 92.68
-     - 0.949
-     - 2.01
-     - 216.7
-     - 206.2
-     - 204.9
-     - 205.7
-     - 0.40, met
+     - 98.54
+     - 0.665
+     - 1.00
+     - 398.6
+     - 403.5
+     - 398.7
+     - 403.4
+     - 1.17, met
    * - ff hot low
-     - 90.32
-     - 1.395
-     - 3.16
-     - 178.4
-     - 159.6
-     - 157.5
-     - 159.0
-     - 0.99, met
+     - 95.94
+     - 0.899
+     - 1.66
+     - 314.4
+     - 301.6
+     - 298.3
+     - 301.0
+     - 0.92, met
    * - ss low RC
-     - 78.16
-     - 1.765
-     - 3.77
-     - 46.0
-     - 38.6
-     - 38.1
-     - 38.5
-     - 1.19, met
+     - 84.08
+     - 1.057
+     - 1.88
+     - 85.6
+     - 76.5
+     - 75.8
+     - 76.4
+     - 0.84, met
    * - ff high RC
-     - 109.49
-     - 0.769
-     - 1.74
-     - 1176.9
-     - 1193.4
-     - 1173.3
-     - 1190.6
-     - 1.48, met
+     - 114.88
+     - 0.578
+     - 0.89
+     - 1297.4
+     - 1298.2
+     - 1297.3
+     - 1298.2
+     - 0.07, met
 
-``model_agreement_linear`` holds at every crossing, with 1.48 % at ff high RC the largest. There
-the transimpedance is high enough that the LA limits even at 5 uA pp (the model's eye without
-its limiting curve would be 1,460 mVppd), so the row checks the limiting curve, as
+``model_agreement_linear`` holds at every crossing, with 1.17 % at ss cold the largest. At ff
+high RC the transimpedance is high enough that the LA limits even at 5 uA pp (the model's eye
+without its limiting curve would be 2,674 mVppd), so the row checks the limiting curve there, as
 ``model_agreement`` does. On the design before the replica common-mode target that crossing
-missed at 5.50 % (Design failures, "Linear model agreement at ff high RC"). The best-phase
-eyes differ by 1.40 % (ff high RC) to 15.99 % (ss low RC), under the former 20 % at every
-crossing. The decision noise reaches 3.77 uA rms at ss low RC and 3.16 at ff hot low, well
-over the 1.5 uA rms that the band-limited front end is budgeted for, so the crossings are
-where that work must be judged. ``frontend_linear`` took 33 to 36 CPU s a crossing on commit
-34e9b8b (46 to 60 CPU s on 493e687).
+missed at 5.50 % (Design failures, "Linear model agreement at ff high RC"). The best-phase eyes
+differ by 0.06 % (ff high RC) to 10.65 % (ss low RC), under the former 20 % at every crossing.
+On the present front end the decision noise fell from 3.77 to 1.88 uA rms at ss low RC and
+from 3.16 to 1.66 uA rms at ff hot low, but both stay over the 1.5 uA rms of
+``decision_noise``, while ss cold (1.00) and ff high RC (0.89) are inside it. The same two
+crossings have the most noise to 6 GHz (1.057 and 0.899 uA rms). ``frontend_linear`` took
+39 to 45 CPU s a crossing on the code of commit fb14881 (33 to 36 CPU s on commit 34e9b8b).
 
 Not covered
 -----------

@@ -173,10 +173,16 @@ for it while the part is not built.
        the nominal mean, so the S2D reference settles after 82 us, past power-up and lock. The
        trip-point target also lifts the S2D input by 23 mV and costs 1.6 dB of S2D gain.
      - serious
-     - The loop's target is the TIA output at the nominal 42 uA mean, so it idles there. It is
-       in series with the S2D average and the offset loop, with its crossover at least 10 kHz
-       at ss and at most 0.2 MHz at ff with R and C high.
-     - not built: pending ``dc_cancellation``
+     - The loop (``analog/dccancel.sp``) senses the TIA output through a 1 MHz filter against a
+       scaled replica of the TIA at the nominal input, and sinks the excess at the TIA input.
+       At the nominal 42 uA mean it rests on a clamp that holds its sink near 0.5 uA and keeps
+       both integrator nodes at their working levels, so it has nothing to settle and no
+       wind-up. It is in series with the S2D average and the offset loop.
+     - own rows ``dc_cancellation_crossover`` (10 to 200 kHz at a 420 uA mean) and
+       ``dc_cancellation_range`` (at least 500 uA at a 580 uA mean) at tt, ss and ff (records
+       ``frontend_C``, crossings ``crossed/frontend_X``); ``offset_loop_low_corner`` with the
+       loop present; ``frontend_powerup``, whose settling check holds the loop's gate; the
+       model's lock state and ``lock_time``; the lane's settled check (node ``xdc.g``)
    * - 22
      - LOS is asserted from reset until the front end settles. A sequencer that holds on LOS
        before COARSE locks at about 54 us with the FINE retry, and one that ignores LOS times
@@ -211,8 +217,9 @@ for it while the part is not built.
      - serious
      - The bandwidth pole tracks the corner in the circuit. LOS thresholds come from DC sweeps
        and its times from one short transient. Room is made first in the lane and flow benches.
-     - the whole CI run's CPU time with faults, recorded in the README; pending
-       ``band_limited_front_end`` for the pole
+     - the whole CI run's CPU time with faults, recorded in the README; the band-limiting
+       poles are capacitors across the LA's feedback resistors, with no trim (row
+       ``bandwidth_floor``)
 
 Review of the built design
 --------------------------
@@ -419,8 +426,17 @@ records.
      - At 420 uA mean the TIA output falls out of the S2D's range, and the current sources on
        the LA input node carry 30 % of the decision noise at ss.
      - serious
-     - Not built yet: DC cancellation with an overload mode, and quieter sources.
-     - pending ``dc_cancellation``, ``band_limited_front_end``
+     - DC cancellation at the TIA input (case 21) holds the TIA output at its target up to
+       500 uA of excess mean. The S2D pair is doubled, which divides every source on the LA
+       input node by its gm times Rf, and those sources run at higher density or are
+       resistors. At 500 uA pp on a 420 uA mean the eye at the sampler input stays open at
+       every corner and crossing, so neither an S2D clamp nor a switched TIA feedback was
+       built. The TIA's compression and the S2D's swing at the overload were not measured
+       apart.
+     - own rows ``overload_eye_height`` and ``overload_eye_width`` (``frontend_overload`` at
+       500 uA pp on a 420 uA mean, records ``frontend_overload_C`` and
+       ``crossed/frontend_overload_X``), caught by fault ``dc_cancellation_sense_reversed``;
+       own row ``decision_noise``
    * - 43
      - Sensing the LA input for the common-mode loop would leave the output common mode open
        loop at 47 V/V.
@@ -443,8 +459,12 @@ records.
    * - 45
      - A band window of 5.5 to 7.5 GHz does not hold with one pole over the corners.
      - serious
-     - Not built yet: a bandwidth floor with the noise rows.
-     - pending ``band_limited_front_end``
+     - A bandwidth floor with the noise rows, and no servo: the noise rows are met at tt, ss
+       and ff with two fixed poles.
+     - own rows ``bandwidth_floor``, ``decision_noise`` and ``sensitivity_decision`` at tt, ss
+       and ff (records ``frontend_C``, ``model_C``); the crossings in the datasheet's table
+       "Front end over corners and crossings", with the two that miss the decision-noise
+       budget in ``signoff/pending``
    * - 46
      - When the light goes its mean goes too, and the S2D output's DC step would hold a
        rectifying detector in signal for 6.5 to 12 us.

@@ -1734,3 +1734,109 @@ Lane eye from the state under data
   The former idle start gave 1,150.6, 886.7 and 1,239 mVppd at tt, ss and ff. The settled
   check held every slow node within 0.11 mV of the state under data at the first compared
   bit.
+
+Decision noise over its budget with the whole band at the samplers
+------------------------------------------------------------------
+
+- **Seen:** the decision noise (LA output noise to 40 GHz over the mid-band transimpedance,
+  with the sampler's own) was 2.33, 2.45 and 2.52 uA rms at tt, ss and ff (records
+  ``frontend_C`` on commit 8645c5b), against 1.5 uA rms.
+- **Cause:** a per-device split of the noise at ss (an exploratory noise run of the
+  ``frontend`` deck with a summary a device, schematic) gave the TIA 29.5 % of the power, the
+  S2D 31.6 % (its pair 12.6 %, its sinks 10.7 %, its loads 8.1 %), the LA 28.5 % (its
+  common-mode sources 8.3 %, the injection pair 6.7 %, its sinks 4.6 %) and the channel's
+  resistors 10.3 %. Every source on the LA input node is referred to the photocurrent through
+  the S2D pair's gm times Rf, and nothing limited the band above the TIA's.
+- **Fix:** the S2D pair and its tail doubled, which alone took the decision noise at ss from
+  2.45 to 1.79 uA rms in the same exploratory runs; capacitors of 1.4 fF across the feedback
+  resistors of LA stages 2 and 4; the TIA at 320 + 320 fins with Rf = 700 ohm; the LA's
+  sinks as resistors. An ideal single pole after the LA, tried first, needed 12.3 GHz at ss
+  to keep 5.5 GHz and then left 1.76 uA rms there, and two ideal poles did only 4 % better
+  for the same band at ss, so the sources had to be quieter as well. The datasheet gives the
+  final figures.
+
+S2D with resistor sinks lost its common mode to the tail mirror
+---------------------------------------------------------------
+
+- **Seen:** with the S2D's mirrored sinks replaced by resistors to ground, ``la_offset`` at
+  tt read a common-mode error of 137 mV, one seed's idle output common mode at 0.242 V
+  (exploratory run on the working copy, schematic).
+- **Cause:** the S2D tail is mirrored 1 to 16 from an 8-fin diode, whose mismatch moves the
+  tail current by some 20 % (that seed's PMOS diode was 12.9 mV off). The mirrored sinks had
+  followed the tail through their replica; resistors do not, and the error ran the LA's
+  common-mode sources to their end.
+- **Fix:** back to replica-biased sinks, with the replica doubled to a quarter of the tail
+  and pair, so that the sinks' common-mode error is the LA loop's to absorb.
+
+Quieter LA input sources ran out of range at the crossings
+----------------------------------------------------------
+
+- **Seen:** on the first band-limited design (commit e732d3c), ``la_offset`` at ss and 0 C
+  read a common-mode error of 59.3 mV, and at ff with R and C high two seeds did not settle
+  and the residual was 62.4 mV (records made then at the crossings, not kept). With 4-fin
+  source diodes one seed had its diode 20.7 mV off; with 16-fin injection devices two seeds
+  ran out of gate swing. An error amplifier with a 0.32 V drop, tried for more common-mode
+  gain, left the steering tail at 0.08 V at ff, 0.665 V and 100 C, and one seed's common mode
+  at 0.432 V (61.5 mV of error).
+- **Cause:** the doubled S2D doubles the current errors that the LA's loops must absorb,
+  while the quieter sources had been cut to the old errors.
+- **Fix:** the source diodes back at 8 fins, the injection pair at 40 fins on a 256-fin
+  (144 uA) tail, the steering tail at 48 fins (sources up to 270 uA a side), resistor sinks
+  of 39 uA that put the sources mid-range, and the error amplifier's 0.22 V drop kept. All
+  seven corners and crossings then settled every seed (records ``la_offset_C`` and
+  ``crossed/la_offset_X``).
+
+DC-cancellation loop: one stage had too little gain
+---------------------------------------------------
+
+- **Seen:** a degenerated single-stage amplifier driving the sink's gate left the TIA output
+  15 mV under its target at a 420 uA mean at tt, and the sink short of the excess at ss
+  (exploratory operating points, schematic).
+- **Cause:** at the kit's 20 nm length a device's output resistance gives the stage a gain
+  of about 12.
+- **Fix:** a second stage with a Miller capacitor, for a gain of some hundreds.
+
+DC-cancellation loop: offset from the mirror's drains
+-----------------------------------------------------
+
+- **Seen:** with a PMOS second stage the loop held the TIA output 19.6 mV above its target
+  and sank 26 uA at the nominal input at tt (exploratory operating point).
+- **Cause:** the PMOS stage needed o1 near 0.43 V while the mirror's diode side sat near
+  0.25 V, and the difference in drain voltage became a current error of the first stage.
+- **Fix:** an NMOS second stage with a current limit below it, sized so that o1 sits at the
+  diode's density.
+
+DC-cancellation loop: a clamp that latched the loop
+---------------------------------------------------
+
+- **Seen:** a clamp device from o1 into the sink's gate gave the loop a second operating
+  point at a 420 uA mean, with the TIA output at 0.077 V and the sink at 3 uA (tt).
+- **Cause:** with o1 under the gate voltage the clamp conducted backwards and tied the gate
+  to o1.
+- **Fix:** the clamp conducts from a diode to vdd into the gate, and a copy of its current
+  enters the first stage's diode side, so the first stage's push is taken back from o1.
+
+DC-cancellation loop: slow power-up
+-----------------------------------
+
+- **Seen:** the loop's gate took 45.6 us to settle within 2 mV after the supply ramp at ss
+  (``frontend_powerup`` on the working copy), against a lock within 50 us that counts from
+  power-up.
+- **Cause:** during the ramp the replica target came up before the TIA output, the loop
+  turned its sink on, and it unwound at the small error that the nominal input leaves, some
+  4 mV a microsecond.
+- **Fix:** the target rises through a 2 us filter, so the loop stays on its clamp through
+  the ramp; the clamp's current feeds back to the first stage; and the integrator's
+  capacitor is 7 pF, which doubled the crossover inside its 10 to 200 kHz. The record
+  ``frontend_powerup_ss`` gives the final time.
+
+DC-cancellation loop: the amplifiers' noise on the sink
+-------------------------------------------------------
+
+- **Seen:** with the loop in place the decision noise at ss rose from 1.15 to 1.29 uA rms,
+  20 % of its power from the loop's amplifier devices (exploratory noise split, schematic).
+- **Cause:** the gate node's impedance carried the second stage's channel noise into the
+  band, and the sink turned it into current at the TIA input.
+- **Fix:** 100 kohm and 2 pF between the integrator and the sink's gate, a 0.8 MHz pole
+  some five times the highest crossover at tt, ss and ff; the decision noise at ss returned
+  to 1.15 uA rms in the same runs.

@@ -19,7 +19,10 @@ CORNERS = ("tt", "ss", "ff")
 NOT_RECORDED = "not recorded yet"
 DOUBLED = re.compile(r"\bwire_scale=2(?:\.0*)?(?![\d.])")
 CUT_ITEM = re.compile(r"^(\w+=\S+) and (\d+) more$")
-LOGGED_FIGURE = re.compile(r"^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
+# a command bench prints "name = value"; ngspice pads its measures' "=" with spaces and
+# follows a max or min with "at= time"
+LOGGED_FIGURE = re.compile(r"^(\w+)\s+=\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+                           r"(?:\s+at=\s*\S+)?$")
 REFERENCE_STEP = re.compile(r"\bmax_step=1e-12(?![\d.])")
 
 
@@ -65,11 +68,15 @@ def printed_figures(text, bench, wire=False, reference=False):
 
 
 def logged_figures(values_path, bench, where):
-    """Every 'name = number' line of the bench's own log for one run condition."""
+    """Every 'name = number' line of the bench's own log for one run condition: a command
+    bench's command.log, or a deck bench's ngspice run.log."""
     folder = Path(values_path).parent / bench / where.replace(" ", "_").replace("=", "_")
-    path = folder / "command.log"
-    if not path.is_file():
-        raise RecordError(f"no bench log at {path}")
+    logs = [folder / name for name in ("command.log", "run.log") if (folder / name).is_file()]
+    if not logs:
+        raise RecordError(f"no bench log in {folder}")
+    if len(logs) > 1:
+        raise RecordError(f"two bench logs in {folder}")
+    path = logs[0]
     figures = {}
     for line in path.read_text().splitlines():
         found = LOGGED_FIGURE.match(line.strip())
@@ -284,8 +291,9 @@ def frontend_section(runs):
              "current to the LA output at the 42 uA mean, its -3 dB bandwidth, the input-referred",
              "noise to 6 GHz and the closed-loop low corner of the offset loop. The LA drives the",
              "four samplers of the lane, held in reset with their clock low. ``frontend_powerup``",
-             "gives the time for the offset-loop filter and the S2D reference to settle within",
-             "2 mV after a 1 us supply ramp. Output CM is the LA output common mode at rest.", ""]
+             "gives the time for the offset-loop filter, the S2D reference and the",
+             "DC-cancellation loop's gate to settle within 2 mV after a 1 us supply ramp. Output",
+             "CM is the LA output common mode at rest.", ""]
     lines += table(header, rows) + ["", *source_line(used)]
     return section("Front end", lines)
 
@@ -313,11 +321,13 @@ NOISE_FIGURES = [("Input noise to 6 GHz (uA rms)", "noise"),
 
 def noise_section(runs):
     lines = ["The noise row integrates the input-referred noise to 6 GHz. The samplers see the",
-             "whole LA band, so the decision noise adds the LA output noise integrated to 40 GHz",
-             "and the sampler's own noise, each referred to the photodiode current by the",
-             "transimpedance at 100 MHz, in power. The model's sensitivity, bathtub and printed",
-             "margins use the decision noise, while jitter tolerance keeps the 2.5 uA rms that the",
-             "specification states.", "",
+             "whole band at the LA output, so the decision noise takes the LA output noise",
+             "integrated to 40 GHz and the sampler's own noise, each referred to the photodiode",
+             "current by the transimpedance at 100 MHz, in power. Capacitors across the feedback",
+             "resistors of LA stages 2 and 4 put two poles at the LA output, which set the band",
+             "that the samplers see. The model's sensitivity, bathtub and printed margins use the",
+             "decision noise, while jitter tolerance keeps the 2.5 uA rms that the specification",
+             "states.", "",
              "A StrongARM integrates the difference of its input pair's drain currents on its",
              "output nodes from the clock's mid-rise until the output common mode has fallen by",
              "one PMOS threshold, when the latch takes over. The ``frontend`` bench times that",
@@ -359,9 +369,10 @@ def linear_section(runs):
              "pulse response. Its bench, ``frontend_linear``, runs the photodiode, channel, TIA,",
              "S2D and LA with the four samplers clocked at 4 GHz through inverter drivers, and",
              "builds the model's front end from block runs at the same corner. The model has no",
-             "sampler kickback, and the transistor eye overshoots by about 20 mV some 12 ps after",
-             "each clock edge, which the best-phase eye height picks up, so a model with 25 % too",
-             "much gain would pass a 20 % limit on the best-phase eyes. The row therefore takes",
+             "sampler kickback. On the front end before its band-limiting poles the transistor",
+             "eye overshot by about 20 mV some 12 ps after each clock edge, which the best-phase",
+             "eye height picked up, so a model with 25 % too much gain would have passed a 20 %",
+             "limit on the best-phase eyes (design review, case 37). The row therefore takes",
              "the opening at the data samplers' clock edges (the mid-rise of clk0 and clk180),",
              "lowest 1 minus highest 0 over the 127 compared bits, and reads the model at the same",
              "instants after each bit's photodiode centre, so the model's latency is compared as",
@@ -498,6 +509,7 @@ def blocks_section(runs):
 
 
 POWER_FIGURES = [("TIA", "frontend_tt", "frontend.tia_mw", 1.0),
+                 ("DC cancellation", "frontend_tt", "frontend.dccancel_mw", 1.0),
                  ("S2D", "frontend_tt", "frontend.s2d_mw", 1.0),
                  ("LA", "frontend_tt", "frontend.la_mw", 1.0),
                  ("Bias", "frontend_tt", "frontend.bias_mw", 1.0),
@@ -523,6 +535,113 @@ def power_section(runs):
              "energy figure is in the lane table.", ""]
     lines += table(["Block", "Power (mW)", "Run"], rows) + ["", *source_line(used)]
     return section("Power at tt", lines)
+
+
+CROSSINGS = (("ss cold", "ss_cold"), ("ff hot low", "ff_hot_low"), ("ss low RC", "ss_rc_low"),
+             ("ff high RC", "ff_rc_high"))
+RANGE_FIGURES = [("Transimpedance (dBohm)", "frontend", "frontend.zt_dbohm"),
+                 ("-3 dB bandwidth (GHz)", "frontend", "frontend.bw_ghz"),
+                 ("Input noise to 6 GHz (uA rms)", "frontend", "frontend.noise_uarms"),
+                 ("Decision noise (uA rms)", "frontend", "frontend.decision_noise_uarms"),
+                 ("Sensitivity at 1e-12, decision noise (uA pp, model)", "model",
+                  "model.sensitivity_uapp"),
+                 ("Sensitivity at 1e-12, noise to 6 GHz (uA pp, model)", "model",
+                  "model.sensitivity_6ghz_uapp"),
+                 ("Energy over the compared bits (pJ/bit)", "lane", "lane.pj_per_bit")]
+
+
+def crossed_runs(folder):
+    """The records of doc/runs/crossed at the four crossings, named crossed/BENCH_CROSSING."""
+    runs = {}
+    for path in sorted((Path(folder) / "crossed").glob("*.csv")):
+        if not any(path.stem.endswith(f"_{crossing}") for _, crossing in CROSSINGS):
+            continue
+        run = Run(path)
+        run.name = f"crossed/{path.stem}"
+        runs[run.name] = run
+    return runs
+
+
+def crossing_table(runs, crossed, figures, lines, title, kind=None):
+    """A figure a line with a column for each corner and each crossing."""
+    columns = [(corner, f"{{bench}}_{corner}") for corner in CORNERS]
+    columns += [(label, f"crossed/{{bench}}_{crossing}") for label, crossing in CROSSINGS]
+    every = {**runs, **crossed}
+    rows, used = [], []
+    for label, bench, figure in figures:
+        row = [label]
+        for _, pattern in columns:
+            run = every.get(pattern.format(bench=bench))
+            if run is None or figure not in run.values:
+                row.append(NOT_RECORDED)
+                continue
+            row.append(number(run.get(figure), 3))
+            if run not in used:
+                used.append(run)
+        rows.append(row)
+    lines = lines + table(["Figure", *(label for label, _ in columns)], rows)
+    if used:
+        lines += ["", *source_line(used, kind)]
+    return section(title, lines)
+
+
+def range_section(runs, crossed):
+    lines = ["The front end at the bench's light, 50 uA pp on a 42 uA mean, at the three corners",
+             "and the four crossings of ``doc/crossed_corners.rst``. The plan's budgets are a",
+             "bandwidth of at least 5.5 GHz and a transimpedance of at least 80 dBohm at every",
+             "corner and crossing, a decision noise of at most 1.5 uA rms and a sensitivity of at",
+             "most 25 uA pp with it, and 0.40 pJ/bit at tt. Our rows ``bandwidth_floor``,",
+             "``decision_noise`` and ``sensitivity_decision`` judge tt, ss and ff; the crossings",
+             "that miss a budget stand in ``signoff/pending``. Sensitivity is the model's estimate",
+             "on PRBS31 at the lock phase with the measured offsets, with the decision noise or",
+             "with the noise row's 6 GHz figure. Energy is the transistor lane's over its compared",
+             "bits.", ""]
+    return crossing_table(runs, crossed, RANGE_FIGURES, lines,
+                          "Front end over corners and crossings", "schematic and model")
+
+
+OVERLOAD_FIGURES = [("Eye height at the sampler input (mVppd)", "frontend_overload",
+                     "frontend_overload.overload_eye_mv"),
+                    ("Eye width at the sampler input (UI)", "frontend_overload",
+                     "frontend_overload.overload_eye_ui"),
+                    ("S2D reference moved over the run (mV)", "frontend_overload",
+                     "frontend_overload.ref_moved_mv"),
+                    ("DC-cancellation gate moved over the run (mV)", "frontend_overload",
+                     "frontend_overload.dc_moved_mv"),
+                    ("CPU time of the bench (s)", "frontend_overload", "frontend_overload.cpu_s"),
+                    ("DC-cancellation sink at a 420 uA mean (uA)", "frontend",
+                     "frontend.dc_sink_ua"),
+                    ("TIA output against its target there (mV)", "frontend",
+                     "frontend.dc_error_mv"),
+                    ("DC-cancellation crossover there (kHz)", "frontend",
+                     "frontend.dc_crossover_khz"),
+                    ("DC-cancellation sink at a 580 uA mean (uA)", "frontend",
+                     "frontend.dc_range_sink_ua"),
+                    ("TIA output against its target there (mV)", "frontend",
+                     "frontend.dc_range_error_mv"),
+                    ("Power-up settling, every slow node (us)", "frontend_powerup",
+                     "frontend_powerup.powerup_us"),
+                    ("Power-up settling of the DC-cancellation gate (us)", "frontend_powerup",
+                     "frontend_powerup.dc_us")]
+
+
+def overload_section(runs, crossed):
+    lines = ["The DC-cancellation loop (``analog/dccancel.sp``) senses the TIA output through a",
+             "1 MHz filter against a scaled replica of the TIA at 59 uA, some 15 mV under the TIA",
+             "output at the nominal 42 uA, and sinks the excess mean at the TIA input. At the",
+             "nominal input it rests on a clamp that holds its sink near 0.5 uA with both",
+             "integrator nodes at their working levels. The ``frontend_overload`` bench runs the",
+             "photodiode, channel, TIA with the loop, S2D and LA into the four samplers, clocked at",
+             "4 GHz through inverter drivers, with 500 uA pp of PRBS7 on a 420 uA mean, ten times",
+             "the bench's light, from the operating point at that mean, and reads the eye at the",
+             "sampler input over the last 127 of 160 bits. The slow nodes' movement over the run",
+             "is printed beside it and gates nothing. The ``frontend`` bench gives the loop's",
+             "operating points and crossover at 420 and 580 uA. Our rows are",
+             "``overload_eye_height`` (at least 130 mVppd), ``overload_eye_width`` (at least",
+             "0.55 UI), ``dc_cancellation_crossover`` (10 to 200 kHz) and",
+             "``dc_cancellation_range`` (at least 500 uA) at tt, ss and ff.", ""]
+    return crossing_table(runs, crossed, OVERLOAD_FIGURES, lines,
+                          "Overload and DC cancellation", "schematic")
 
 
 MODEL_FIGURES = [("Lock time from cold, 200 ppm offset (us)", "lock_time"),
@@ -637,7 +756,12 @@ PLOTS = [("channel_loss.png", "Loss and pulse response of the bench channel, fro
           "frequency error against time, RTL in Icarus on the model at each corner "
           "(``doc/plot_training.py``, ``make training-plot``)."),
          ("layout_rx_digital.png", "rx_digital after detailed routing, routed logic, run ``flow`` "
-          "(``doc/plot_layout.py``, ``make layout-plot``).")]
+          "(``doc/plot_layout.py``, ``make layout-plot``)."),
+         ("input_range.png", "Input range at tt: eye height and width at the sampler input from "
+          "the bench's light to ten times it, schematic, ``frontend_overload`` runs at "
+          "ORX8_LIGHT_SCALE 1 to 10 (record ``range/input_range_tt``), with the model's "
+          "sensitivity from run ``model_tt`` and the overload rows' point marked "
+          "(``doc/plot_range.py``, ``make input-range``).")]
 
 
 def plots_section(folder):
@@ -782,6 +906,14 @@ STEP_FIGURES = {
                         ("frontend_linear.max_step_ps", SHOWN),
                         ("frontend_linear.step_fallbacks", SAME),
                         ("frontend_linear.cpu_s", SHOWN)],
+    "frontend_overload": [("frontend_overload.overload_eye_mv", WITHIN_1_PERCENT),
+                          ("frontend_overload.overload_eye_ui", WITHIN_1_PERCENT),
+                          ("frontend_overload.latency_ps", WITHIN_1_PERCENT),
+                          ("frontend_overload.ref_moved_mv", HALF_MV),
+                          ("frontend_overload.dc_moved_mv", HALF_MV),
+                          ("frontend_overload.max_step_ps", SHOWN),
+                          ("frontend_overload.step_fallbacks", SAME),
+                          ("frontend_overload.cpu_s", SHOWN)],
     "divider": [("divider.divider_errors", SAME), ("divider.clk2g_start_ps", WITHIN_1_PERCENT),
                 ("divider.clk_to_clk2g_rise_ps", WITHIN_1_PERCENT),
                 ("divider.clk_to_clk2g_fall_ps", WITHIN_1_PERCENT),
@@ -886,7 +1018,7 @@ def methods_section(runs):
 
 # DATASHEET
 
-def datasheet(runs):
+def datasheet(runs, crossed=None):
     lines = [".. Generated by doc/gen_datasheet.py from the run records in doc/runs (make",
              "   datasheet). Edit the generator or rerun the benches, not this file.", "",
              "orx8 datasheet", "==============", "",
@@ -903,9 +1035,13 @@ def datasheet(runs):
              "Corners: tt 0.7 V 25 C, ss 0.665 V 100 C with R and C 15 % high, ff 0.735 V 0 C",
              "with R and C 15 % low. Figures with doubled wire loads are in their own section.",
              ""]
-    for build in (lane_section, frontend_section, noise_section, linear_section, la_stage_section,
-                  dco_section, blocks_section, power_section, model_section, logic_section,
-                  flow_section):
+    crossed = crossed or {}
+    for build in (lane_section, frontend_section, noise_section):
+        lines += build(runs)
+    lines += range_section(runs, crossed)
+    lines += overload_section(runs, crossed)
+    for build in (linear_section, la_stage_section, dco_section, blocks_section, power_section,
+                  model_section, logic_section, flow_section):
         lines += build(runs)
     lines += wire_section(runs, wire_prose)
     lines += methods_section(runs)
@@ -917,7 +1053,7 @@ def write(folder, output):
     runs = load_runs(folder)
     if not runs:
         raise RecordError(f"no run records in {folder}")
-    Path(output).write_text(datasheet(runs))
+    Path(output).write_text(datasheet(runs, crossed_runs(folder)))
 
 
 # README TABLE
@@ -1039,6 +1175,19 @@ def limit_text(row):
     return text + (f" ({', '.join(notes)})" if notes else "")
 
 
+def margin_text(row, value):
+    """Distance from the limit in the passing direction, in % of the limit; the nearer side of
+    a window; empty for a limit of 0, which has no share."""
+    sides = []
+    if "min" in row and row["min"] != 0:
+        sides.append((value - row["min"]) / abs(row["min"]))
+    if "max" in row and row["max"] != 0:
+        sides.append((row["max"] - value) / abs(row["max"]))
+    if not sides or any(("min" in row and row["min"] == 0, "max" in row and row["max"] == 0)):
+        return ""
+    return f"{number(min(sides) * 100, 3)} %"
+
+
 def readme_rows(config_path, runs, pending):
     design = Path(config_path).stem
     corners, rows = read_config(config_path)
@@ -1053,7 +1202,7 @@ def readme_rows(config_path, runs, pending):
         if (row["name"], corner, settings) not in found:
             figure = f"not run ({reason})" if reason else "not run"
             lines.append([row["name"], what, where, figure, limit_text(row),
-                          "open" if reason else "not run", "", source or ""])
+                          "open" if reason else "not run", "", source or "", ""])
             continue
         run, value, netlist = found[row["name"], corner, settings]
         # A record that holds its bench's figures but not the row's was made before the row
@@ -1061,26 +1210,27 @@ def readme_rows(config_path, runs, pending):
         bench = row["figure"].split(".")[0] + "."
         if row["figure"] not in run.values and any(name.startswith(bench) for name in run.values):
             lines.append([row["name"], what, where, f"not run (`{run.name}` predates "
-                          f"{row['figure']})", limit_text(row), "not run", "", source or ""])
+                          f"{row['figure']})", limit_text(row), "not run", "", source or "", ""])
             continue
         met = row.get("min", -math.inf) <= value <= row.get("max", math.inf)
         verdict = "met" if met else "open" if reason else "unmet"
         figure = f"{number(value, 4)} {row.get('unit', '')}".rstrip()
         lines.append([row["name"], what, where, figure, limit_text(row), verdict,
-                      f"`{run.name}`", source or netlist])
+                      f"`{run.name}`", source or netlist, margin_text(row, value)])
     return lines
 
 
 def readme_table(config_path, runs, pending):
-    header = ["Row", "What", "Corner", "Figure", "Limit", "Verdict", "Run", "Source"]
+    header = ["Row", "What", "Corner", "Figure", "Limit", "Verdict", "Run", "Source", "Margin"]
     rows = readme_rows(config_path, runs, pending)
     cells = [[cell.replace("|", "\\|") for cell in row] for row in rows]
     lines = textwrap.wrap(
         "This table is generated by `doc/gen_datasheet.py` from the run records in `doc/runs`, "
         "the rows in `signoff/` and `signoff/pending` (`make readme-table`). It gives every "
-        "binding row at every corner where `signoff run` judges it. The verdict compares the "
-        "recorded figure with the limit, and a row that is unmet or not run but stands in "
-        "`signoff/pending` is open.", 95)
+        "binding row at every corner where `signoff run` judges it. The margin is the figure's "
+        "distance from the limit in the passing direction, in % of the limit, and is left "
+        "empty for a limit of 0. The verdict compares the recorded figure with the limit, and "
+        "a row that is unmet or not run but stands in `signoff/pending` is open.", 95)
     lines += ["", "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(row) + " |" for row in cells]
     return "\n".join(lines) + "\n"

@@ -13,9 +13,9 @@ BENCH = "blocks"
 # blocks bench with every module it imports or loads from benches/. Nothing in model/ runs when
 # a set is made, and the kit's models and corner header come from signoff, not from this tree.
 DECKS = ("analog/dco.sp", "channel/link.sp")
-CODE = ("benches/blocks.py", "benches/dco.py", "benches/sampler_offset.py", "orx8/blocks.py",
-        "orx8/dco.py", "orx8/lane.py", "orx8/measure.py", "orx8/spice.py", "orx8/step.py",
-        "orx8/waves.py")
+CODE = ("benches/blocks.py", "benches/dco.py", "benches/la_offset.py", "benches/sampler_offset.py",
+        "orx8/blocks.py", "orx8/dco.py", "orx8/lane.py", "orx8/measure.py", "orx8/spice.py",
+        "orx8/step.py", "orx8/waves.py")
 
 
 class DigestError(Exception):

@@ -202,9 +202,10 @@ def table_rows(tmp_path, records, pending=None):
 def test_a_row_at_two_corners_takes_each_from_its_own_record(tmp_path):
     rows = table_rows(tmp_path, {"amp_tt": [("gain", "tt", 25.0, "dB")],
                                  "amp_ss": [("gain", "ss", 21.5, "dB")]})
-    assert rows["gain", "tt"][3:] == ["25 dB", "at least 20 dB", "met", "`amp_tt`", "schematic"]
+    assert rows["gain", "tt"][3:] == ["25 dB", "at least 20 dB", "met", "`amp_tt`", "schematic",
+                                      "25 %"]
     assert rows["gain", "ss"][3:] == ["21.50 dB", "at least 20 dB", "met", "`amp_ss`",
-                                      "schematic"]
+                                      "schematic", "7.50 %"]
     assert ("gain", "ff") not in rows
     assert rows["gain", "tt"][1] == "Gain at 100 MHz, loaded by the next stage"
 
@@ -233,7 +234,7 @@ def test_a_missing_record_is_not_run_with_its_pending_reason(tmp_path):
     pending = {"chip:spec:slack": "the flow is not built", "chip:spec:off*": "offset trim to come"}
     rows = table_rows(tmp_path, {"amp_tt": [("gain", "tt", 25, "dB")]}, pending)
     assert rows["slack", "tt"][3:] == ["not run (the flow is not built)", "at least 0 ns", "open",
-                                       "", "routed logic"]
+                                       "", "routed logic", ""]
     assert rows["offset", "tt"][5] == "open"
     assert rows["gain", "ss"][3] == "not run" and rows["gain", "ss"][5] == "not run"
 
@@ -370,3 +371,46 @@ def test_a_record_without_the_rows_present_figure_does_not_judge_it(tmp_path):
     assert rows["offset", "tt"][5] == "met"
     assert rows["gain", "ss"][3:6] == ["not run (`amp_ss` predates amp.gain_db)",
                                        "at least 20 dB", "not run"]
+
+
+# CORNERS AND CROSSINGS
+
+def test_crossing_table_takes_each_column_from_its_own_record(tmp_path):
+    write_run(tmp_path, "frontend_tt", {"frontend.bw_ghz": 7.5})
+    write_run(tmp_path, "frontend_ss", {"frontend.bw_ghz": 5.5})
+    (tmp_path / "crossed").mkdir()
+    write_run(tmp_path / "crossed", "frontend_ss_cold", {"frontend.bw_ghz": 6.5})
+    runs = gen.load_runs(tmp_path)
+    crossed = gen.crossed_runs(tmp_path)
+    assert sorted(crossed) == ["crossed/frontend_ss_cold"]
+    text = "\n".join(gen.crossing_table(runs, crossed, [("BW", "frontend", "frontend.bw_ghz")],
+                                        [], "T"))
+    row = next(line for line in text.splitlines() if line.startswith("BW"))
+    cells = row.split("  ")
+    assert [cell.strip() for cell in cells if cell.strip()][:5] == ["BW", "7.50", "5.50",
+                                                                   gen.NOT_RECORDED, "6.50"]
+    assert row.count(gen.NOT_RECORDED) == 4
+    assert "``crossed/frontend_ss_cold``" in text
+
+
+def test_a_garbled_crossed_record_fails(tmp_path):
+    (tmp_path / "crossed").mkdir()
+    (tmp_path / "crossed" / "frontend_ss_cold.csv").write_text("row,where\nbw,ss\n")
+    with pytest.raises(gen.RecordError):
+        gen.crossed_runs(tmp_path)
+
+
+@pytest.mark.parametrize("row, value, margin", [("gain", 25, "25 %"), ("gain", 19, "-5 %"),
+                                                ("offset", 4, "20 %"), ("offset", 6, "-20 %"),
+                                                ("settled", 0, "")])
+def test_the_margin_is_taken_in_the_passing_direction(tmp_path, row, value, margin):
+    rows = table_rows(tmp_path, {"amp_tt": [(row, "tt", value, "")]})
+    assert rows[row, "tt"][8] == margin
+
+
+def test_a_window_takes_the_margin_of_its_nearer_side():
+    window = {"min": 8, "max": 16}
+    assert gen.margin_text(window, 14) == "12.5 %"
+    assert gen.margin_text(window, 9) == "12.5 %"
+    assert gen.margin_text(window, 15) == "6.25 %"
+    assert gen.margin_text(window, 10) == "25 %"

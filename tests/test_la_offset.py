@@ -709,3 +709,11 @@ def test_nominal_deck_reads_the_tia_output_at_both_data_levels():
                        "print input_low",
                        "alter ipd dc = 6.7e-05", "op", "let input_high = v(in)",
                        "print input_high", ".endc", ".end"]
+
+
+def test_a_sample_deck_takes_a_smaller_charge_tolerance_only_when_asked():
+    plain = la_offset.sample_deck("t", "h.sp", "n.sp", 3, [], 0.3, [".end"])
+    small = la_offset.sample_deck("t", "h.sp", "n.sp", 3, [], 0.3, [".end"],
+                                  charge_tolerance=la_offset.SMALL_CHARGE_TOLERANCE)
+    assert ".option reltol=1e-4 method=gear\n" in plain and "chgtol" not in plain
+    assert ".option reltol=1e-4 method=gear chgtol=1e-16\n" in small
