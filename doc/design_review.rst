@@ -182,7 +182,9 @@ for it while the part is not built.
        ``dc_cancellation_range`` (at least 500 uA at a 580 uA mean) at tt, ss and ff (records
        ``frontend_C``, crossings ``crossed/frontend_X``); ``offset_loop_low_corner`` with the
        loop present; ``frontend_powerup``, whose settling check holds the loop's gate; the
-       model's lock state and ``lock_time``; the lane's settled check (node ``xdc.g``)
+       model's lock state and ``lock_time``; the lane's settled check (node ``xdc.g``). A step
+       of the light from 42 to 420 uA, run after these records, left the loop in a limit
+       cycle; its fix and a row on the step stand in pending ``dc_cancellation_step``
    * - 22
      - LOS is asserted from reset until the front end settles. A sequencer that holds on LOS
        before COARSE locks at about 54 us with the FINE retry, and one that ignores LOS times

@@ -1840,3 +1840,32 @@ DC-cancellation loop: the amplifiers' noise on the sink
 - **Fix:** 100 kohm and 2 pF between the integrator and the sink's gate, a 0.8 MHz pole
   some five times the highest crossover at tt, ss and ff; the decision noise at ss returned
   to 1.15 uA rms in the same runs.
+
+Overload bench at ff falls back to 1 ps
+---------------------------------------
+
+- **Seen:** at ff one of the ``frontend_overload`` bench's decks stopped at the 2 ps step and
+  ran again at 1 ps (``step_fallbacks`` 1 in the record ``frontend_overload_ff``), so the ff
+  run took 70.6 CPU s against 43.3 at tt and 40.2 at ss. Its eye, latency and slow-node
+  figures at 2 ps and at 1 ps agree within the methods section's tolerances at tt, ss and ff
+  (records ``frontend_overload_C`` against ``frontend_overload_step1p_C``), so that section
+  marks only the count of fallbacks as a miss.
+- **Cause:** not found. The same fallback happened at ff with R and C 15 % high (record
+  ``crossed/frontend_overload_ff_rc_high``, 82.2 CPU s).
+- **Fix:** none; the bench's own fallback keeps the run inside its cost of 3 CPU minutes.
+
+DC-cancellation loop: a limit cycle after a step of the light
+-------------------------------------------------------------
+
+- **Seen:** after the CI run on commit b3d6399, an exploratory deck (not committed) stepped the
+  mean photocurrent from 42 to 420 uA in 0.1 us at tt, with no data, from the operating point
+  at 42 uA. The loop's sense node swung between 0.23 and 0.64 V and had not settled 39 us after
+  the step (schematic, the loop as committed). The rows read the loop only at operating points
+  and in a 40 ns run from one, so none of them sees it.
+- **Cause:** after the step the first stage saturates and the Miller node is slewed by the
+  second stage's 0.5 uA pull-up and 1 uA limit, so the sink's gate runs past the level it
+  needs and the sink reaches its top before the loop turns round.
+- **Fix, not yet committed:** four times the second stage's currents (pull-up 2 uA, limit
+  4 uA, its devices four times as wide) settled the same step to within 2 mV of the target by
+  8 us in the same deck at tt. The fix, a row on the step response at every corner and the
+  planted fault aimed at that row stand in ``signoff/pending`` (``dc_cancellation_step``).

@@ -317,7 +317,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy:
 | `bbpd_up_dn_swapped` | up and dn swapped at the phase detector's output | `bbpd_function` |
 | `bbpd_up_dn_swapped_model` | the same slip, through the model's measured proportional sign | `lock_time` |
 | `la_offset_loop_reversed` | the offset-cancellation feedback reversed | `la_offset_settled` |
-| `dc_cancellation_sense_reversed` | the DC-cancellation loop's amplifier inputs swapped | `overload_eye_height` |
+| `dc_cancellation_sense_reversed` | the DC-cancellation loop's amplifier inputs swapped | `overload_eye_height` at tt and ff; at ss the run starts from the reversed loop's balance and passes (`signoff/pending`, `dc_cancellation_step`) |
 | `loop_filter_integral_sign` | the loop filter's integral sign reversed | `logic_bench` |
 | `die_too_small` | a die of 25 by 25 um in place of the utilization target, which stops global placement | `route` and the slack rows |
 
@@ -325,36 +325,38 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy:
 
 `.ci/run` installs what it uses, runs the pytest tests and then `signoff run` on
 `signoff/orx8.toml`, every bench at tt, ss and ff and every fault. The whole run was timed once
-on this design: a clean clone of commit ccc5be0 with an empty HOME and the locked limits beside
+on this design: a clean clone of commit b3d6399 with an empty HOME and the locked limits beside
 it, pinned to two cores (`taskset -c 0,1 bash .ci/run` under `/usr/bin/time -v`, so signoff ran
-two workers). Other record runs used four to six of the machine's other cores for the first
-ten minutes, and the machine was otherwise idle. It gave 1,177 passed tests and SIGNOFF PASS,
-with lock 2 of 2, spec 48 of 48 in 1,936 s and faults 5 of 5 in 164 s. It was not run on
-8 cores on this design. The earlier runs are given for comparison. The run on 796dd10 shared
-the machine with other runs on its other six cores, and its `dco` bench, whose circuit has not
-changed since, printed 125 to 154 CPU s against 89 to 103 here, so the machine's load moves
-these figures by a third.
+two workers), on a machine otherwise idle. It gave 1,199 passed tests and SIGNOFF PASS, with
+lock 2 of 2, spec 55 of 55 in 2,026 s and faults 6 of 6 in 206 s. It took 4,457 CPU s
+(74 CPU minutes) and 37.8 minutes, against the front end's budgets of 180 CPU minutes on
+8 cores and 105 minutes pinned to two cores. It was not run on 8 cores on this design. The
+earlier runs are given for comparison; the run on 796dd10 shared the machine with other runs,
+and the machine's load moved those figures by about a third.
 
 | Run | CPU time (user and system) | Wall time |
 |---|---|---|
+| commit b3d6399, pinned to two cores | 4,457 CPU s (74 CPU minutes) | 37.8 minutes |
 | commit ccc5be0, pinned to two cores | 4,173 CPU s (70 CPU minutes) | 35.6 minutes |
 | commit 796dd10, pinned to two cores | 5,536 CPU s (92 CPU minutes) | 47.2 minutes |
 | commit d518046, 8 cores | 13,509 CPU s (225 CPU minutes) | 45.2 minutes |
 
-The CPU time that each bench printed in the run on ccc5be0 (s):
+The CPU time that each bench printed in the run on b3d6399 (s):
 
 | Bench | tt | ss | ff | Doubled wire loads, tt, ss, ff |
 |---|---|---|---|---|
-| lane, with its model part and the search for the state under data | 400 | 385 | 410 | |
-| search for the state under data, in the lane | 42 | 40 | 41 | |
-| model | 101 | 101 | 112 | |
-| dco | 91 | 92 | 89 | 101, 103, 99 |
-| frontend_linear | 44 | 42 | 43 | |
-| logic | 120 | | | |
-| flow | 1,066 | | | |
-| fault `bbpd_up_dn_swapped_model` (model) | 50 | 49 | 41 | |
-| fault `loop_filter_integral_sign` (logic) | 27 | | | |
-| fault `die_too_small` (flow) | 49 | | | |
+| lane, with its model part and the search for the state under data | 407 | 395 | 409 | |
+| search for the state under data, in the lane | 52 | 52 | 48 | |
+| model | 107 | 110 | 117 | |
+| dco | 85 | 86 | 94 | 100, 109, 98 |
+| frontend_linear | 43 | 42 | 49 | |
+| frontend_overload | 48 | 40 | 72 | |
+| logic | 114 | | | |
+| flow | 1,017 | | | |
+| fault `bbpd_up_dn_swapped_model` (model) | 41 | 43 | 41 | |
+| fault `dc_cancellation_sense_reversed` (frontend_overload) | 41 | 37 | 41 | |
+| fault `loop_filter_integral_sign` (logic) | 25 | | | |
+| fault `die_too_small` (flow) | 45 | | | |
 
 The deck benches, `sampler_offset`, `la_offset`, `divider`, `demux` and `retimer_alignment`
 print no CPU time, and neither do the faults `bbpd_up_dn_swapped` and
