@@ -1867,5 +1867,11 @@ DC-cancellation loop: a limit cycle after a step of the light
   needs and the sink reaches its top before the loop turns round.
 - **Fix, not yet committed:** four times the second stage's currents (pull-up 2 uA, limit
   4 uA, its devices four times as wide) settled the same step to within 2 mV of the target by
-  8 us in the same deck at tt. The fix, a row on the step response at every corner and the
-  planted fault aimed at that row stand in ``signoff/pending`` (``dc_cancellation_step``).
+  8 us in the same deck at tt, and 7.1 and 4.0 us at ss and ff. With that fix, a deck for the
+  step (``dc_step``) and a row on it, the reversed-sense fault failed the row at tt, ss and ff
+  on a working copy. The records then made on that working copy showed two runs that stop:
+  ``frontend_overload``'s main run at tt met a singular-matrix warning at the S2D's mid node,
+  at 2 ps and again at 1 ps, and the model part's power-up at ff with R and C 15 % high
+  stopped on its time step at the photodiode node. The fix is therefore not in the design,
+  and it stands with the row and the fault's new aim in ``signoff/pending``
+  (``dc_cancellation_step``).
