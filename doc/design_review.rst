@@ -480,3 +480,9 @@ records.
      - The flow runs two threads on any machine with a 60-minute time-out, and its layout
        fault stops in placement. Each later item's budget is set on 8 cores and on two.
      - the CI run on commit 796dd10 pinned to two cores, in the README
+   * - 48
+     - No document named the current at ``iref``. In an exploratory schematic run at ff hot
+       with low RC, 25 uA put the slowest DCO code above 3.6 GHz.
+     - minor
+     - Stated as 20 uA sourced into the pin.
+     - README; datasheet conditions

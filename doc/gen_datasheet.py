@@ -1034,6 +1034,7 @@ def datasheet(runs, crossed=None):
              'parasitics. No analog figure is from an extracted layout.', "",
              "Corners: tt 0.7 V 25 C, ss 0.665 V 100 C with R and C 15 % high, ff 0.735 V 0 C",
              "with R and C 15 % low. Figures with doubled wire loads are in their own section.",
+             "The bias pin ``iref`` takes 20 uA sourced into the pin, and every figure is at 20 uA.",
              ""]
     crossed = crossed or {}
     for build in (lane_section, frontend_section, noise_section):

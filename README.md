@@ -31,6 +31,9 @@ model.
    iref ──► bias ──► S2D tail, DCO ring current, DC cancellation
 ```
 
+The bias pin `iref` takes 20 uA sourced into the pin, and every figure in this README and the
+datasheet is at 20 uA.
+
 ## Results
 
 Every figure names its run, kept in `doc/runs/` (`lane_tt` is
