@@ -333,12 +333,22 @@ it, pinned to two cores (`taskset -c 0,1 bash .ci/run` under `/usr/bin/time -v`,
 two workers), on a machine otherwise idle. It gave 1,199 passed tests and SIGNOFF PASS, with
 lock 2 of 2, spec 55 of 55 in 2,026 s and faults 6 of 6 in 206 s. It took 4,457 CPU s
 (74 CPU minutes) and 37.8 minutes, against the front end's budgets of 180 CPU minutes on
-8 cores and 105 minutes pinned to two cores. It was not run on 8 cores on this design. The
-earlier runs are given for comparison; the run on 796dd10 shared the machine with other runs,
-and the machine's load moved those figures by about a third.
+8 cores and 105 minutes pinned to two cores.
+
+Commit 63125c9 changes only documents, and its CI runs on a clean clone passed the same way
+(1,199 tests, SIGNOFF PASS, spec 55 of 55, faults 6 of 6). On 8 cores it took 12,550 CPU s
+(209 CPU minutes, over the 180-minute budget) and 43.7 minutes. Pinned to two cores it took
+10,741 CPU s and 91.2 minutes, inside the 105 and the 120 minutes. In the pinned run the
+benches printed 2.2 to 2.8 times their CPU seconds of the run on b3d6399 (at tt, lane 927
+against 407, dco 236 against 85 and flow 2,672 against 1,017), on the same circuits, so the
+machine was slower that day. The 8-core miss stands in `signoff/pending` as `ci_cpu_8_cores`. The earlier runs are given
+for comparison. The run on 796dd10 shared the machine with other runs, and the machine's load
+moved those figures by about a third.
 
 | Run | CPU time (user and system) | Wall time |
 |---|---|---|
+| commit 63125c9, 8 cores | 12,550 CPU s (209 CPU minutes) | 43.7 minutes |
+| commit 63125c9, pinned to two cores | 10,741 CPU s (179 CPU minutes) | 91.2 minutes |
 | commit b3d6399, pinned to two cores | 4,457 CPU s (74 CPU minutes) | 37.8 minutes |
 | commit ccc5be0, pinned to two cores | 4,173 CPU s (70 CPU minutes) | 35.6 minutes |
 | commit 796dd10, pinned to two cores | 5,536 CPU s (92 CPU minutes) | 47.2 minutes |
