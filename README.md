@@ -341,9 +341,9 @@ Commit 63125c9 changes only documents, and its CI runs on a clean clone passed t
 10,741 CPU s and 91.2 minutes, inside the 105 and the 120 minutes. In the pinned run the
 benches printed 2.2 to 2.8 times their CPU seconds of the run on b3d6399 (at tt, lane 927
 against 407, dco 236 against 85 and flow 2,672 against 1,017), on the same circuits, so the
-machine was slower that day. The 8-core miss stands in `signoff/pending` as `ci_cpu_8_cores`. The earlier runs are given
-for comparison. The run on 796dd10 shared the machine with other runs, and the machine's load
-moved those figures by about a third.
+machine was slower that day. The 8-core miss stands in `signoff/pending` as
+`ci_cpu_8_cores`. The earlier runs are given for comparison. The run on 796dd10 shared the
+machine with other runs, and the machine's load moved those figures by about a third.
 
 | Run | CPU time (user and system) | Wall time |
 |---|---|---|
